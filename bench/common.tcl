@@ -1,0 +1,114 @@
+# ============================================================================
+# common.tcl  -  corner setup, deck writing and ngspice runs
+# ============================================================================
+
+set bench_dir [file dirname [file normalize [info script]]]
+set root [file dirname $bench_dir]
+source [file join $bench_dir measure.tcl]
+source [file join $bench_dir corner.tcl]
+
+namespace eval bench {
+    variable leaf_cells {
+        dll_delay_stage dll_delay_line dll_input_buffer dll_tap_buffer dll_bias
+        dll_pfd dll_charge_pump dll_fast_lock dll_lock_monitor dll_divider
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Corner and netlist
+# ----------------------------------------------------------------------------
+
+# Under signoff the corner header, the cell netlist and the run folder come
+# from its environment. Run by hand, the script writes both itself from
+# bench/corner.tcl and spice/, so a bench can be tried at one corner alone.
+proc bench::setup {name} {
+    global env root
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "tt_1v80_27c"}]
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set dir $env(SIGNOFF_DIR)
+    } else {
+        set dir [file join $root build $name $corner]
+    }
+    file mkdir $dir
+    if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
+        set header $env(SIGNOFF_HEADER)
+        set netlist $env(SIGNOFF_NETLIST)
+        set vdd $env(SIGNOFF_VDD)
+    } else {
+        set header [file join $dir header.spice]
+        set handle [open $header w]
+        puts $handle [::header $corner]
+        close $handle
+        set netlist [file join $dir cells.spice]
+        set handle [open $netlist w]
+        puts $handle "* cells of the $name bench, from spice/"
+        foreach cell $bench::leaf_cells {
+            puts $handle ".include [file join $root spice $cell.spice]"
+        }
+        close $handle
+        set vdd [lindex [dict get $::corners $corner] 1]
+    }
+    foreach path [list $header $netlist] {
+        if {![file exists $path]} {
+            error "$path is missing"
+        }
+    }
+    set stdcells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file exists $stdcells]} {
+        error "kit standard cells not found at $stdcells"
+    }
+    return [dict create corner $corner dir $dir header $header netlist $netlist vdd $vdd stdcells $stdcells]
+}
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+# Writes NAME.sp in the run folder: title, models, cells, core, then the body.
+proc bench::write_deck {setup name title body} {
+    global root
+    set path [file join [dict get $setup dir] $name.sp]
+    set handle [open $path w]
+    puts $handle "* $title"
+    puts $handle ".include [dict get $setup header]"
+    puts $handle ".include [dict get $setup stdcells]"
+    puts $handle ".include [dict get $setup netlist]"
+    puts $handle ".include [file join $root spice dll_core.spice]"
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
+# Runs one deck in the run folder. Any ngspice error, a non-zero exit or a
+# missing waveform file stops the bench with a non-zero exit.
+proc bench::run {setup deck waveform} {
+    set dir [dict get $setup dir]
+    set log [file rootname $deck].log
+    file delete -force $waveform
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
+        if {[regexp -line "^.*$pattern.*\$" $text line]} {
+            error "ngspice failed on [file tail $deck]: $line (see $log)"
+        }
+    }
+    if {$status} {
+        error "ngspice exited with an error on [file tail $deck]: $message (see $log)"
+    }
+    if {![file exists $waveform]} {
+        error "ngspice wrote no waveform for [file tail $deck] (see $log)"
+    }
+    return [measure::read_wrdata $waveform]
+}
+
+# Prints one figure in the form signoff reads.
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}

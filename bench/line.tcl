@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# line.tcl  -  band span and overlap of the delay line
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# The line runs from a 400 MHz input, so the slowest band at vbot (up to
+# two periods) still passes every pulse; edges are paired by count.
+set frequency  400e6
+set period     [expr {1.0 / $frequency}]
+set open_time  [expr {0.2e-9 + 2.2 * $period}]
+set cycles     10
+
+# Vc is tied to the bias's own vtop or vbot output, so no bench source sets
+# the window ends. The pump's and the detector's input diodes are stood in
+# for by one kit pfet each.
+proc line_circuit {setup band level} {
+    global period open_time cycles
+    set vdd [dict get $setup vdd]
+    set high [expr {$period / 2 - 40e-12}]
+    set stop [expr {$open_time + $cycles * $period}]
+    set step [expr {$period / 200}]
+    set band0 [expr {($band & 1) * $vdd}]
+    set band1 [expr {(($band >> 1) & 1) * $vdd}]
+    set open_edge [expr {$open_time + 40e-12}]
+    return "
+* supplies
+Vdd_ip vdd    0 $vdd
+Vdd_tb vdd_tb 0 $vdd
+
+* clock source, 50 ohm, 40 ps edges, into a kit clock buffer
+Vclk clk_src 0 PULSE(0 $vdd 0.2n 40p 40p [format %.4e $high] [format %.4e $period])
+Rsource clk_src clk_pad 50
+Xclk_drv clk_pad 0 0 vdd_tb vdd_tb clk_in sky130_fd_sc_hd__clkbuf_4
+
+* controls through kit buffers
+Vband0 band0_src 0 $band0
+Vband1 band1_src 0 $band1
+Vline_en line_en_src 0 PWL(0 0 [format %.4e $open_time] 0 [format %.4e $open_edge] $vdd)
+Xband0_drv band0_src 0 0 vdd_tb vdd_tb band0 sky130_fd_sc_hd__buf_2
+Xband1_drv band1_src 0 0 vdd_tb vdd_tb band1 sky130_fd_sc_hd__buf_2
+Xline_en_drv line_en_src 0 0 vdd_tb vdd_tb line_en sky130_fd_sc_hd__buf_2
+
+* blocks
+Xinput clk_in line_en clk_buf en_latched vdd 0 dll_input_buffer
+Xline clk_buf en_latched s0 s2 s4 s6 s8 vbn vbp vdd 0 dll_delay_line
+Xtap_ref s0 ref     vdd 0 dll_tap_buffer
+Xtap_90  s2 clk_90  vdd 0 dll_tap_buffer
+Xtap_180 s4 clk_180 vdd 0 dll_tap_buffer
+Xtap_270 s6 clk_270 vdd 0 dll_tap_buffer
+Xtap_0   s8 clk_0   vdd 0 dll_tap_buffer
+Xbias $level band0 band1 vbn vbp vtop vbot ipump itvc vdd 0 dll_bias
+
+* loads: 50 fF and one gate on each tap, input diodes on the current outputs
+XCref ref     0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC90  clk_90  0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC180 clk_180 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC270 clk_270 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC0   clk_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+Xgate_ref ref     0 0 vdd vdd gate_ref sky130_fd_sc_hd__inv_1
+Xgate_90  clk_90  0 0 vdd vdd gate_90  sky130_fd_sc_hd__inv_1
+Xgate_180 clk_180 0 0 vdd vdd gate_180 sky130_fd_sc_hd__inv_1
+Xgate_270 clk_270 0 0 vdd vdd gate_270 sky130_fd_sc_hd__inv_1
+Xgate_0   clk_0   0 0 vdd vdd gate_0   sky130_fd_sc_hd__inv_1
+XMpump ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtvc  itvc  itvc  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran [format %.4e $step] [format %.4e $stop] 0 [format %.4e $step]
+wrdata wave.txt v(ref) v(clk_0) v(vtop) v(vbot)
+.endc
+"
+}
+
+proc line_delay {setup band level} {
+    global open_time
+    set name line_b${band}_$level
+    set deck [bench::write_deck $setup $name "line delay, band $band, Vc at $level" \
+                  [line_circuit $setup $band $level]]
+    set dir [dict get $setup dir]
+    set data [bench::run $setup $deck [file join $dir wave.txt]]
+    file rename -force [file join $dir wave.txt] [file join $dir $name.txt]
+    set vdd [dict get $setup vdd]
+    set times [measure::column $data time]
+    set ref [measure::crossings $times [measure::column $data v(ref)] [expr {$vdd / 2}] rise $open_time]
+    set fb [measure::crossings $times [measure::column $data v(clk_0)] [expr {$vdd / 2}] rise $open_time]
+    set delays [measure::edge_delays $ref $fb]
+    if {[llength $delays] < 5} {
+        error "band $band at $level: only [llength $delays] edges passed the line"
+    }
+    set delay [measure::mean [lrange $delays 2 end]]
+    bench::figure band${band}_${level}_ns [expr {$delay * 1e9}]
+    bench::figure ${level}_v [lindex [measure::column $data v($level)] end]
+    return $delay
+}
+
+if {[catch {
+    set setup [bench::setup line]
+    puts "line bench at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist]"
+    set ranges [dict create]
+    foreach band {0 1 2 3} {
+        dict set ranges $band [list [line_delay $setup $band vtop] [line_delay $setup $band vbot]]
+    }
+    set result [measure::band_ranges $ranges]
+    foreach band {0 1 2} overlap [dict get $result overlaps] {
+        bench::figure overlap_b${band}_b[expr {$band + 1}]_pct $overlap
+    }
+    bench::figure span_low_ns [expr {[dict get $result span_low] * 1e9}]
+    bench::figure span_high_ns [expr {[dict get $result span_high] * 1e9}]
+    bench::figure overlap_min_pct [dict get $result overlap_min]
+} message]} {
+    puts stderr "line bench failed: $message"
+    exit 1
+}

@@ -1,0 +1,156 @@
+* ============================================================================
+* dll_charge_pump.spice  -  current-steering charge pump with dummy buffer
+* ============================================================================
+
+.subckt dll_charge_pump up upb dn dnb vc vtop ipump precharge hold vdd vss
+
+* ----------------------------------------------------------------------------
+* Current references
+* ----------------------------------------------------------------------------
+
+* ipump diode, one unit
+* LVT at W/L = 40 keeps Vsg near 0.75 V at 75 uA (ss, 125 C), so the bias
+* sink keeps its headroom and the up source saturates at 0.3 V.
+XMPD  ipump ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* Copy into the n reference
+* Narrowed by 2.5 % because this copy runs at 1 V of Vsd against 0.6 V in the
+* diode, which centres the up to down mismatch over the control window.
+XMPR  nbias ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=2 ad=22.6 as=22.6 pd=156.58 ps=156.58
+
+* n reference diode, one unit
+* W/L = 20 gives 0.2 V overdrive at 75 uA in the slow corner.
+XMNR  nbias nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ----------------------------------------------------------------------------
+* Pump sources, two units each
+* ----------------------------------------------------------------------------
+
+XMPU1 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPU2 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMND1 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMND2 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ----------------------------------------------------------------------------
+* Steering switches
+* ----------------------------------------------------------------------------
+
+* Up pair
+* LVT so that the switch still conducts at vc = 0.45 V, where it runs as a
+* cascode with su a threshold above vc.
+XSUV  vc    gupvc su    vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSUD  dummy gupdm su    vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Down pair
+XSDV  vc    gdnvc sd    vss sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XSDD  dummy gdndm sd    vss sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ----------------------------------------------------------------------------
+* Mode decode
+* ----------------------------------------------------------------------------
+
+* offb = nor(hold, precharge)
+XMOP1 offm  hold      vdd   vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMOP2 offb  precharge offm  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMON1 offb  hold      vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMON2 offb  precharge vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* off
+XMOIP off   offb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOIN off   offb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge and its complement
+XMPIP preb  precharge vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPIN preb  precharge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Switch drivers
+* ----------------------------------------------------------------------------
+
+* The vc and dummy gates of each pair are driven by one NAND2 and one NOR2
+* from the complementary PFD outputs, so both edges cross together and the
+* source node never sees both switches open.
+
+* gupvc = nand(up, offb)
+XGA1P gupvc up    vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGA2P gupvc offb  vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGA1N gupvc up    gam   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGA2N gam   offb  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gupdm = nor(upb, off)
+XGB1P gbm   off   vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGB2P gupdm upb   gbm   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGB1N gupdm upb   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGB2N gupdm off   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gdnvc = nor(dnb, off)
+XGC1P gcm   off   vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC2P gdnvc dnb   gcm   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGC1N gdnvc dnb   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGC2N gdnvc off   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gdndm = nand(dn, offb)
+XGD1P gdndm dn    vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD2P gdndm offb  vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD1N gdndm dn    gdm   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD2N gdm   offb  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Dummy buffer amplifier
+* ----------------------------------------------------------------------------
+
+* Input select
+* The off gate sits at least 0.45 V beyond its source, so the vtop gate
+* leaks far below a picoampere into vc in hold.
+XTVN  ainp  preb  vc    vss sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTVP  ainp  precharge vc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTTN  ainp  precharge vtop vss sky130_fd_pr__nfet_01v8   w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTTP  ainp  preb  vtop  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Input pair
+* LVT keeps the tail in saturation down to vc = 0.6 V, and the buffer
+* still tracks below that with a triode tail.
+XMA1  a1    dummy tail  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA2  a2    ainp  tail  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Tail, one unit
+XMAT  tail  nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Mirror load
+XMA3  a1    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4  a2    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output stage
+* Three units of sink, because in ramp the whole up current lands on dummy
+* and must leave through this device.
+XMA5  dummy a2    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMA61 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA62 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA63 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Miller compensation
+* Rz sits above 1/gm of the output stage so the zero moves to the left half
+* plane, which keeps the buffer stable with 2.25 pF on it in precharge.
+XRZ   a2    cz    vss   sky130_fd_pr__res_high_po_0p35 l=3
+XCC   cz    dummy sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* Precharge path, dummy onto vc
+XTPN  vc    precharge dummy vss sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPP  vc    preb      dummy vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Cwvc    vc    vss 5f
+Cwdum   dummy vss 3f
+Cwsu    su    vss 2f
+Cwsd    sd    vss 2f
+Cwipump ipump vss 2f
+Cwnbias nbias vss 2f
+Cwgupvc gupvc vss 1f
+Cwgupdm gupdm vss 1f
+Cwgdnvc gdnvc vss 1f
+Cwgdndm gdndm vss 1f
+
+.ends dll_charge_pump

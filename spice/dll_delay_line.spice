@@ -1,0 +1,106 @@
+* ============================================================================
+* dll_delay_line.spice  -  gated eight-stage starved delay line
+* ============================================================================
+
+.subckt dll_delay_line in en s0 tap90 tap180 tap270 tap0 vbn vbp vdd vss
+
+* ----------------------------------------------------------------------------
+* S0, starved NAND gate
+* ----------------------------------------------------------------------------
+
+* Starving devices
+* The pfet is 40 % wider than a stage's. The sharp clock edge turns the switch
+* fully on at once, so the top node's charge loads s0, and with w=4 the s0 rise
+* was 20 % slower than a stage's and the duty cycle shrank along the line.
+XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=5.6  l=0.6  ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.6  ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* Clock switches, same as a stage
+XMPA0 s0   in  top0 vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+
+* Enable switches
+* The enable pfet is minimum width to add little drain capacitance to s0.
+* The enable nfet sits next to the starving device and is twice the clock
+* switch, so the series stack still looks like one stage switch.
+XMPE0 s0   en  top0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNE0 mid0 en  bot0 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+Cwtop0  top0    vss 0.3f
+Cwbot0  bot0    vss 0.3f
+
+* ----------------------------------------------------------------------------
+* S1 to S8, dummies S9 and S10
+* ----------------------------------------------------------------------------
+
+* S2, S4, S6 and S8 drive the tap nodes directly.
+XS1  s0      s1      vbn vbp vdd vss dll_delay_stage
+XS2  s1      tap90   vbn vbp vdd vss dll_delay_stage
+XS3  tap90   s3      vbn vbp vdd vss dll_delay_stage
+XS4  s3      tap180  vbn vbp vdd vss dll_delay_stage
+XS5  tap180  s5      vbn vbp vdd vss dll_delay_stage
+XS6  s5      tap270  vbn vbp vdd vss dll_delay_stage
+XS7  tap270  s7      vbn vbp vdd vss dll_delay_stage
+XS8  s7      tap0    vbn vbp vdd vss dll_delay_stage
+XS9  tap0    s9      vbn vbp vdd vss dll_delay_stage
+
+* S10 loads s9 like a stage node, so the Miller charge of S9 reaches tap0 at
+* the same time as in the other stages.
+XS10 s9      s10     vbn vbp vdd vss dll_delay_stage
+
+* ----------------------------------------------------------------------------
+* Dummy tap loads
+* ----------------------------------------------------------------------------
+
+* Copies of the first two inverters of dll_tap_buffer on s1, s3, s5, s7 and
+* s9, so that every stage node sees the same gate and Miller load. Keep these
+* sizes equal to the tap buffer's.
+XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMND3a d3a s3  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMND5a d5a s5  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMND7a d7a s7  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Cws0    s0      vss 1.5f
+Cws1    s1      vss 1.5f
+Cws2    tap90   vss 1.5f
+Cws3    s3      vss 1.5f
+Cws4    tap180  vss 1.5f
+Cws5    s5      vss 1.5f
+Cws6    tap270  vss 1.5f
+Cws7    s7      vss 1.5f
+Cws8    tap0    vss 1.5f
+Cws9    s9      vss 1.5f
+Cws10   s10     vss 1.5f
+Cwd1    d1a     vss 0.3f
+Cwd3    d3a     vss 0.3f
+Cwd5    d5a     vss 0.3f
+Cwd7    d7a     vss 0.3f
+Cwd9    d9a     vss 0.3f
+Cwvbn   vbn     vss 5f
+Cwvbp   vbp     vss 5f
+
+.ends dll_delay_line

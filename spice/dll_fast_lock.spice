@@ -1,0 +1,151 @@
+* ============================================================================
+* dll_fast_lock.spice  -  time-to-voltage detector and hand-over latch
+* ============================================================================
+
+.subckt dll_fast_lock ref fb itvc start ramp busy near early vdd vss
+
+* ----------------------------------------------------------------------------
+* Detector current
+* ----------------------------------------------------------------------------
+
+* Diode and mirror fingers match the line's starving pfet (w=4 l=0.6), so
+* the ramp slope tracks I_line and the window tracks the period.
+XMDIO  itvc   itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2:1 for the near ramp, so the capacitor outweighs the switch parasitics
+XMNR1  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNR2  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4:1 for the early ramp
+XMER1  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMER2  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMER3  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMER4  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Cascodes
+* Gate at ground, so the large mirror drains sit near 1 V and never load
+* the ramp capacitors.
+XCNR  snear  vss mnear  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCER  searly vss mearly vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Steering switches
+* The mirror current goes either to the capacitor or to ground, so the
+* mirror stays in saturation and its drain starts each gap near 0 V. Pass
+* nfets, because the ramp runs from 0 V to the trip point. Both paths open
+* while start is low, which turns the mirrors off.
+XSNR  snear  chg   tnear  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDNR  snear  dumpg vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Wider for four times the current, which keeps the drop small
+XSER  searly chg   tearly vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDER  searly dumpg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Reset switches
+* Sized to empty the capacitors in the 200 ps left at a gap of 0.7 T
+XRNR1 tnear  dis1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNR2 tnear  dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRER1 tearly dis1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRER2 tearly dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Ramp capacitors
+* Near: about 42 fF in all reaches the inverter threshold after 0.35 T at
+* 50 uA. Early: the node is mostly switch and inverter parasitics, aiming at
+* 0.05 T with twice the near current.
+XCAPN tnear  vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+XCAPE tearly vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* ----------------------------------------------------------------------------
+* Gap gating
+* ----------------------------------------------------------------------------
+
+* fb itself starts the ramp and seen holds it after fb falls, which keeps the
+* flop's clock-to-output delay out of the measured gap. ref stops it through
+* two inverters and one gate, which roughly matches the start path. The ramp
+* is not gated by start, only the dump path is.
+XACT  fb  seen     vss vss vdd vdd nactive sky130_fd_sc_hd__nor2_2
+XCHG  refd nactive vss vss vdd vdd chg     sky130_fd_sc_hd__nor2_4
+XDMP  chg startb   vss vss vdd vdd dumpg   sky130_fd_sc_hd__nor2_2
+
+* Reset gating
+* The capacitors are held from the ref edge to the decision sample. They are
+* emptied while fb is idle, and also from the sample to the fall of ref,
+* which covers gaps over half a period.
+XREFB ref  vss vss vdd vdd refb  sky130_fd_sc_hd__inv_2
+XREFD refb vss vss vdd vdd refd  sky130_fd_sc_hd__inv_4
+XHLD  refb samp vss vss vdd vdd hold  sky130_fd_sc_hd__nor2_1
+XDS1  fb seen hold vss vss vdd vdd dis1 sky130_fd_sc_hd__nor3_2
+XDS2  samp ref  vss vss vdd vdd dis2  sky130_fd_sc_hd__and2_1
+
+* Threshold comparators
+* Inverters skewed to trip near 0.64 V, low enough that the pass switch and
+* the mirror stay out of triode over the whole ramp. The trip point follows
+* the nfet threshold, so the window moves with process.
+XPCN  tnearb tnear  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNCN  tnearb tnear  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XPCE  tearb  tearly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNCE  tearb  tearly vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* Kit inverters add the gain that the skewed first stage lacks near its trip
+* point.
+XFAR  tnearb vss vss vdd vdd far    sky130_fd_sc_hd__inv_1
+XSHRT far    vss vss vdd vdd short  sky130_fd_sc_hd__inv_1
+XLONG tearb  vss vss vdd vdd long   sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* Sample clock and fb flag
+* ----------------------------------------------------------------------------
+
+XSMV  refb   vss vss vdd vdd sampv  sky130_fd_sc_hd__inv_1
+XSM1  sampv  vss vss vdd vdd sampd  sky130_fd_sc_hd__buf_1
+XSM2  sampd  vss vss vdd vdd samp   sky130_fd_sc_hd__buf_2
+
+* Clear pulse after the decision sample
+* It ends about 0.4 ns after ref. An fb edge earlier than that, which needs
+* a line shorter than 0.45 ns, is lost and the next sample reads invalid.
+XCD1  samp   vss vss vdd vdd sd1    sky130_fd_sc_hd__inv_1
+XCD2  sd1    vss vss vdd vdd sd2    sky130_fd_sc_hd__inv_1
+XCD3  sd2    vss vss vdd vdd sd3    sky130_fd_sc_hd__inv_1
+XCD4  sd3    vss vss vdd vdd sd4    sky130_fd_sc_hd__inv_1
+XCD5  sd4    vss vss vdd vdd sd5    sky130_fd_sc_hd__inv_1
+XSTB  start  vss vss vdd vdd startb sky130_fd_sc_hd__inv_1
+XCLR  samp sd5 startb vss vss vdd vdd seenrb sky130_fd_sc_hd__a21oi_1
+
+XSEEN fb vdd seenrb vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
+
+* A sample counts if fb rose since the last clear or is still high, the
+* latter covering gaps shorter than the flag's clock-to-output delay.
+XVLD  fb seen vss vss vdd vdd valid sky130_fd_sc_hd__or2_1
+
+* ----------------------------------------------------------------------------
+* Hand-over state
+* ----------------------------------------------------------------------------
+
+* The first ref edge after start only arms the block. Samples count from the
+* second edge on, so a band test whose first fb edge misses that edge reads
+* late instead of wrapping into the next cycle.
+XARM  samp vdd   start vss vss vdd vdd armed   sky130_fd_sc_hd__dfrtp_1
+XDEC  samp armed start vss vss vdd vdd decided sky130_fd_sc_hd__dfrtp_1
+
+* One gate from comparator to flop, so little of the ramp is lost to setup
+XNEXT armed valid short near vss vss vdd vdd neard sky130_fd_sc_hd__a31o_1
+XENOW armed valid long  vss vss vdd vdd earlynow sky130_fd_sc_hd__and3_1
+XRNXT neard armed   vss vss vdd vdd rampd sky130_fd_sc_hd__and2b_1
+XEHLD earlynow early decided vss vss vdd vdd earlyd sky130_fd_sc_hd__mux2_1
+
+XNEAR samp neard  start vss vss vdd vdd near  sky130_fd_sc_hd__dfrtp_1
+XRAMP samp rampd  start vss vss vdd vdd ramp  sky130_fd_sc_hd__dfrtp_1
+XERLY samp earlyd start vss vss vdd vdd early sky130_fd_sc_hd__dfrtp_1
+
+XBUSY near startb vss vss vdd vdd busy sky130_fd_sc_hd__nor2_1
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Cwref   ref    vss 2f
+Cwfb    fb     vss 2f
+Cwitvc  itvc   vss 1f
+Cwsamp  samp   vss 3f
+Cwtn    tnear  vss 0.5f
+Cwte    tearly vss 0.5f
+Cwchg   chg    vss 1f
+Cwstart start  vss 2f
+
+.ends dll_fast_lock
