@@ -5,22 +5,24 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# The line runs from a 400 MHz input, so the slowest band at vbot (up to
-# two periods) still passes every pulse; edges are paired by count.
-set frequency  400e6
-set period     [expr {1.0 / $frequency}]
-set open_time  [expr {0.2e-9 + 2.2 * $period}]
-set cycles     10
+# A starved stage swallows pulses once it takes more than about a sixth of
+# the period, so bands 0 and 1 run from a 200 MHz input and bands 2 and 3
+# from 100 MHz, which their vbot ends still pass whole. Edges are paired by
+# count.
+set periods    {0 5e-9 1 5e-9 2 10e-9 3 10e-9}
+set cycles     5
 
 # Vc is tied to the bias's own vtop or vbot output, so no bench source sets
 # the window ends. The pump's and the detector's input diodes are stood in
 # for by one kit pfet each.
 proc line_circuit {setup band level} {
-    global period open_time cycles
+    global periods cycles
+    set period [dict get $periods $band]
+    set open_time [expr {0.2e-9 + 2.2 * $period}]
     set vdd [dict get $setup vdd]
     set high [expr {$period / 2 - 40e-12}]
     set stop [expr {$open_time + $cycles * $period}]
-    set step [expr {$period / 200}]
+    set step [expr {$period / 400}]
     set band0 [expr {($band & 1) * $vdd}]
     set band1 [expr {(($band >> 1) & 1) * $vdd}]
     set open_edge [expr {$open_time + 40e-12}]
@@ -77,7 +79,8 @@ wrdata wave.txt v(ref) v(clk_0) v(vtop) v(vbot)
 }
 
 proc line_delay {setup band level} {
-    global open_time
+    global periods
+    set open_time [expr {0.2e-9 + 2.2 * [dict get $periods $band]}]
     set name line_b${band}_$level
     set deck [bench::write_deck $setup $name "line delay, band $band, Vc at $level" \
                   [line_circuit $setup $band $level]]
@@ -89,10 +92,10 @@ proc line_delay {setup band level} {
     set ref [measure::crossings $times [measure::column $data v(ref)] [expr {$vdd / 2}] rise $open_time]
     set fb [measure::crossings $times [measure::column $data v(clk_0)] [expr {$vdd / 2}] rise $open_time]
     set delays [measure::edge_delays $ref $fb]
-    if {[llength $delays] < 5} {
+    if {[llength $delays] < 4} {
         error "band $band at $level: only [llength $delays] edges passed the line"
     }
-    set delay [measure::mean [lrange $delays 2 end]]
+    set delay [measure::mean [lrange $delays 1 end]]
     bench::figure band${band}_${level}_ns [expr {$delay * 1e9}]
     bench::figure ${level}_v [lindex [measure::column $data v($level)] end]
     return $delay

@@ -57,28 +57,28 @@ XS10 s9      s10     vbn vbp vdd vss dll_delay_stage
 * sizes equal to the tap buffer's.
 XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMND3a d3a s3  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMND5a d5a s5  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMND7a d7a s7  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * ----------------------------------------------------------------------------
 * Wire loads
