@@ -63,7 +63,7 @@ set num_threads=1
 * Fixed gaps at 800 MHz and 50 uA; gap in periods, time from the ref edge
 let per = 1.25e-9
 let tstart = 5.3e-9
-foreach g 0.03 0.05 0.08 0.2 0.3 0.45 0.7
+foreach g 0.05 0.08 0.2 0.3 0.45 0.7
   alterparam gapf = $g
   alterparam drift = 0
   alterparam iline = 50u

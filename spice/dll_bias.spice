@@ -58,11 +58,13 @@ XCZ   cz   x    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Band scaling
 * ----------------------------------------------------------------------------
 
-* Units of I_vc/5, switched as 5 + 3 + 5 + 7 for m = 1.0, 1.6, 2.6, 4.0
+* Units of I_vc/5, switched as 5 + 3 + 5 + 10 for m = 1.0, 1.6, 2.6, 4.6
+* Band 0 carries three more units than a x1.5 step, so its vtop end stays
+* short of 0.95 T at 800 MHz at the slow corner.
 XMU0  u0   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
 XMU1  u1   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=3
 XMU2  u2   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
-XMU3  u3   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=7
+XMU3  u3   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=10
 
 * Band switches
 * Each group switch matches the drop of the always-on dummy in the base group.

@@ -23,13 +23,19 @@ XMPR  nbias ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=2 ad=22.6 as=22.6
 XMNR  nbias nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ----------------------------------------------------------------------------
-* Pump sources, two units each
+* Pump sources, four units each
 * ----------------------------------------------------------------------------
 
+* Icp = 4 I_line sets the loop gain near 0.05 a cycle at the 800 MHz lock
+* point, and halves the phase offset that stray charge on vc costs.
 XMPU1 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPU2 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPU3 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPU4 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMND1 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMND2 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMND3 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMND4 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ----------------------------------------------------------------------------
 * Steering switches
@@ -38,12 +44,12 @@ XMND2 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6
 * Up pair
 * LVT so that the switch still conducts at vc = 0.45 V, where it runs as a
 * cascode with su a threshold above vc.
-XSUV  vc    gupvc su    vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSUD  dummy gupdm su    vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSUV  vc    gupvc su    vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSUD  dummy gupdm su    vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Down pair
-XSDV  vc    gdnvc sd    vss sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XSDD  dummy gdndm sd    vss sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XSDV  vc    gdnvc sd    vss sky130_fd_pr__nfet_01v8     w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDD  dummy gdndm sd    vss sky130_fd_pr__nfet_01v8     w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
 * Mode decode
@@ -121,12 +127,14 @@ XMA3  a1    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.
 XMA4  a2    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output stage
-* Three units of sink, because in ramp the whole up current lands on dummy
-* and must leave through this device.
+* Five units of sink, because in ramp the whole up current (four units)
+* lands on dummy and must leave through this device.
 XMA5  dummy a2    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMA61 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA62 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA63 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA64 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA65 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Miller compensation
 * Rz sits above 1/gm of the output stage so the zero moves to the left half

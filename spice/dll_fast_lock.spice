@@ -48,7 +48,7 @@ XRER2 tearly dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * Near: about 42 fF in all reaches the inverter threshold after 0.35 T at
 * 50 uA. Early: the node is mostly switch and inverter parasitics, aiming at
 * 0.05 T with twice the near current.
-XCAPN tnear  vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+XCAPN tnear  vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XCAPE tearly vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * ----------------------------------------------------------------------------
@@ -58,10 +58,10 @@ XCAPE tearly vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * fb itself starts the ramp and seen holds it after fb falls, which keeps the
 * flop's clock-to-output delay out of the measured gap. ref stops it through
 * two inverters and one gate, which roughly matches the start path. The ramp
-* is not gated by start, only the dump path is.
+* is not gated by start, only the dump path is, through busy.
 XACT  fb  seen     vss vss vdd vdd nactive sky130_fd_sc_hd__nor2_2
-XCHG  refd nactive vss vss vdd vdd chg     sky130_fd_sc_hd__nor2_4
-XDMP  chg startb   vss vss vdd vdd dumpg   sky130_fd_sc_hd__nor2_2
+XCHG  refd nactive idle vss vss vdd vdd chg sky130_fd_sc_hd__nor3_4
+XDMP  chg idle     vss vss vdd vdd dumpg   sky130_fd_sc_hd__nor2_2
 
 * Reset gating
 * The capacitors are held from the ref edge to the decision sample. They are
@@ -79,7 +79,7 @@ XDS2  samp ref  vss vss vdd vdd dis2  sky130_fd_sc_hd__and2_1
 * the nfet threshold, so the window moves with process.
 XPCN  tnearb tnear  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNCN  tnearb tnear  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XPCE  tearb  tearly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPCE  tearb  tearly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNCE  tearb  tearly vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * Kit inverters add the gain that the skewed first stage lacks near its trip
@@ -97,15 +97,21 @@ XSM1  sampv  vss vss vdd vdd sampd  sky130_fd_sc_hd__buf_1
 XSM2  sampd  vss vss vdd vdd samp   sky130_fd_sc_hd__buf_2
 
 * Clear pulse after the decision sample
-* It ends about 0.4 ns after ref. An fb edge earlier than that, which needs
-* a line shorter than 0.45 ns, is lost and the next sample reads invalid.
+* About 200 ps wide, because a shorter pulse does not reset the flag while
+* fb is still high. It ends about 0.5 ns after ref, so an fb edge earlier
+* than that (a line shorter than 0.5 ns) is lost and the sample reads
+* invalid.
 XCD1  samp   vss vss vdd vdd sd1    sky130_fd_sc_hd__inv_1
 XCD2  sd1    vss vss vdd vdd sd2    sky130_fd_sc_hd__inv_1
 XCD3  sd2    vss vss vdd vdd sd3    sky130_fd_sc_hd__inv_1
 XCD4  sd3    vss vss vdd vdd sd4    sky130_fd_sc_hd__inv_1
 XCD5  sd4    vss vss vdd vdd sd5    sky130_fd_sc_hd__inv_1
+XCD6  sd5    vss vss vdd vdd sd6    sky130_fd_sc_hd__inv_1
+XCD7  sd6    vss vss vdd vdd sd7    sky130_fd_sc_hd__inv_1
+XCD8  sd7    vss vss vdd vdd sd8    sky130_fd_sc_hd__inv_1
+XCD9  sd8    vss vss vdd vdd sd9    sky130_fd_sc_hd__inv_1
 XSTB  start  vss vss vdd vdd startb sky130_fd_sc_hd__inv_1
-XCLR  samp sd5 startb vss vss vdd vdd seenrb sky130_fd_sc_hd__a21oi_1
+XCLR  samp sd9 startb vss vss vdd vdd seenrb sky130_fd_sc_hd__a21oi_1
 
 XSEEN fb vdd seenrb vss vss vdd vdd seen sky130_fd_sc_hd__dfrtp_1
 
@@ -123,17 +129,29 @@ XVLD  fb seen vss vss vdd vdd valid sky130_fd_sc_hd__or2_1
 XARM  samp vdd   start vss vss vdd vdd armed   sky130_fd_sc_hd__dfrtp_1
 XDEC  samp armed start vss vss vdd vdd decided sky130_fd_sc_hd__dfrtp_1
 
-* One gate from comparator to flop, so little of the ramp is lost to setup
-XNEXT armed valid short near vss vss vdd vdd neard sky130_fd_sc_hd__a31o_1
+* Two nand stages from comparator to flop, because the comparator resolves
+* late when the ramp ends just above its trip point
+XNRB  near  vss vss vdd vdd nearb  sky130_fd_sc_hd__inv_1
+XNOW  armed valid short vss vss vdd vdd nearnowb sky130_fd_sc_hd__nand3_1
+XNEXT nearb nearnowb    vss vss vdd vdd neard    sky130_fd_sc_hd__nand2_1
 XENOW armed valid long  vss vss vdd vdd earlynow sky130_fd_sc_hd__and3_1
-XRNXT neard armed   vss vss vdd vdd rampd sky130_fd_sc_hd__and2b_1
 XEHLD earlynow early decided vss vss vdd vdd earlyd sky130_fd_sc_hd__mux2_1
 
 XNEAR samp neard  start vss vss vdd vdd near  sky130_fd_sc_hd__dfrtp_1
-XRAMP samp rampd  start vss vss vdd vdd ramp  sky130_fd_sc_hd__dfrtp_1
 XERLY samp earlyd start vss vss vdd vdd early sky130_fd_sc_hd__dfrtp_1
 
+* Ramp and busy
+* Both rise with start and fall together at the hand-over, which the near
+* flop times just after a ref edge. The PFD is then released with the fb edge
+* of the current cycle still ahead of it, so a ramp that overshoots one
+* period is met by up pulses of the right sign.
 XBUSY near startb vss vss vdd vdd busy sky130_fd_sc_hd__nor2_1
+XRAMP near startb vss vss vdd vdd ramp sky130_fd_sc_hd__nor2_1
+
+* Mirrors off after the hand-over
+* The charge and dump paths both open once near is set, as before start, so
+* the ramp mirrors (6 I_line) carry no current while the PFD tracks.
+XIDLE busy   vss vss vdd vdd idle   sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Wire loads
