@@ -11,7 +11,7 @@ set tolerance  [expr {0.02 * $period}]
 set window     64
 set open_time  [expr {0.2e-9 + 4.2 * $period}]
 set ramp_time  [expr {0.2e-9 + 12.2 * $period}]
-set cycles     170
+set cycles     150
 
 # ----------------------------------------------------------------------------
 # Bench circuit
