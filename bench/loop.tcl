@@ -115,6 +115,14 @@ proc band_delay {setup band} {
     if {[llength $delays] < 6} {
         error "band $band: only [llength $delays] edges passed the line"
     }
+
+    # A band too slow for the input swallows pulses, which shows as a gap of
+    # about two periods between feedback edges; it reads as late.
+    if {[measure::lost_edges $fb $period]} {
+        puts "band $band loses edges at vtop, read as late"
+        bench::figure band${band}_lost_edges 1
+        return [expr {2 * $period}]
+    }
     set delay [measure::mean [lrange $delays 3 end]]
     bench::figure band${band}_delay_vtop_ns [expr {$delay * 1e9}]
     return $delay
@@ -180,6 +188,8 @@ proc closed_loop {setup band} {
 
     set last [lrange $errors end-[expr {$window - 1}] end]
     set mean_error [measure::mean $last]
+    set delays [measure::edge_delays $ref $fb]
+    set settled_delay [measure::mean [lrange $delays end-[expr {$window - 1}] end]]
     set power [measure::supply_power $times [measure::column $data i(Vdd_ip)] $vdd \
                    [lindex $ref end-$window] [lindex $ref end]]
 
@@ -191,6 +201,8 @@ proc closed_loop {setup band} {
     bench::figure phase_error_worst_last_ps [expr {[measure::worst $last] * 1e12}]
     bench::figure phase_error_mean_ps [expr {$mean_error * 1e12}]
     bench::figure vc_final_v [lindex $vc end]
+    bench::figure start_gap_periods [expr {-[lindex $errors $first] / $period}]
+    bench::figure settled_delay_periods [expr {$settled_delay / $period}]
     bench::figure locked [measure::locked $errors $tolerance $window]
     bench::figure static_phase_error_ps [expr {abs($mean_error) * 1e12}]
     bench::figure power_mw [expr {$power * 1e3}]

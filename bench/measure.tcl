@@ -120,6 +120,17 @@ proc measure::edge_delays {ref_edges fb_edges} {
     return $delays
 }
 
+# 1 when two successive edges lie more than 1.5 periods apart, which is how a
+# line that swallows a pulse shows at its output.
+proc measure::lost_edges {edges period} {
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        if {$later - $earlier > 1.5 * $period} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Index of the first cycle from which every error stays within tolerance,
 # or -1 when the last error is still outside.
 proc measure::settle_index {errors tolerance} {

@@ -103,10 +103,12 @@ below with what was found for it.
      - 800 MHz, beta 0.12, band at 0.94 T at vtop. The ramp started with the gap already
        inside the window, the preset dn outlived the hand-over, and the loop ran towards 2T.
      - Held for the plan, fixed in dll_fast_lock. The detector holds the PFD cleared (busy)
-       and measures the gap once before ramping. It ramps only when the gap exceeds the
-       window, and it releases the PFD just after a reference edge, so the next edge at the
-       PFD is the feedback edge of the current cycle.
-     - detector bench (bench/tb_dll_fast_lock.sp) and the loop bench.
+       while it ramps, and the hand-over resets the PFD and releases it just after the
+       sampling reference edge, so no preset dn outlives the hand-over and the next edge at
+       the PFD is the feedback edge of the current cycle. A ramp that carries the line past
+       one period then meets up pulses of the right sign.
+     - Row handover_inside_window of signoff/dll.toml. At tt_1v80_27c band 0 starts with
+       the gap inside the window, and the loop bench holds the settled delay to one period.
    * - S3
      - A change to a slower band entered RAMP with Vc near vbot, so the delay started near
        1.36 T and the ramp pushed it towards 2T.

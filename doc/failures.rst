@@ -62,3 +62,28 @@ locked edges follow rising input edges and every control changes half a period a
 The first loop bench ran ngspice from the calling folder, so the waveform file landed in the
 project root and the bench reported a missing waveform. bench/common.tcl now runs each deck in
 its own run folder.
+
+1.8 Loop settled outside the lock window
+----------------------------------------
+
+With a pump current of twice the line current, the loop at tt_1v80_27c corrected only about
+0.025 of its error a cycle, was still drifting after 170 cycles, and settled near −22 ps, so
+its last 64 cycles were not all inside the 25 ps window (locked = 0, static phase error 24 ps).
+A PFD and pump bench with the real tap buffers showed about +7 ps of offset from the pump
+itself and about −10 ps more once the lock monitor loaded up and dn. The pump now carries four
+times the line current, which doubles the loop gain and halves the offset that a fixed stray
+charge costs. The loop then locked by cycle 39 with −8 ps (doc/attempts/lock_typical.rst).
+
+1.9 Detector mirrors ran after the hand-over
+--------------------------------------------
+
+The time-to-voltage mirrors (six times the line current) stayed on for as long as ramp_start
+was high, about 0.5 mW at 800 MHz. Their charge and dump paths now both open once near is set.
+
+1.10 Band 0 late at the slow corner
+-----------------------------------
+
+At ss_1v71_125c band 0 took 1.22 ns at vtop, later than 0.95 T at 800 MHz, so band search would
+end in FAIL. Band 0 now carries 4.6 times I_vc instead of 4.0, which brings it to 1.17 ns in the
+line bench at that corner while the overlap to band 1 stays at 11.7 %. The switch devices of the
+stage limit the gain from more current there, so the 1.12 ns budget is not yet met.

@@ -132,6 +132,18 @@ test delays {edge delay is fb minus the ref edge that launched it} -body {
     all_near [measure::edge_delays {0 1 2} {0.8 1.8 2.8}] {0.8 0.8 0.8}
 } -result 1
 
+test lost-none {evenly spaced edges lose nothing} -body {
+    measure::lost_edges {0 1.0 2.01 2.99 4.0} 1.0
+} -result 0
+
+test lost-one {a missing edge leaves a gap of two periods} -body {
+    list [measure::lost_edges {0 1.0 3.0 4.0} 1.0] [measure::lost_edges {0 2.0 3.0} 1.0] [measure::lost_edges {0 1.0 2.0 4.0} 1.0]
+} -result {1 1 1}
+
+test lost-period {the gap is judged against the period given} -body {
+    list [measure::lost_edges {0 2.0 4.0} 2.0] [measure::lost_edges {0 2.0 4.0} 1.0]
+} -result {0 1}
+
 test settle {the first cycle from which every error stays inside} -body {
     measure::settle_index {-0.5 -0.3 0.01 -0.2 0.01 -0.01 0.0} 0.02
 } -result 4
