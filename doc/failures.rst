@@ -21,7 +21,8 @@ read a line that loses edges as late.
 1.2 S0 edge slower than a stage edge
 ------------------------------------
 
-With the stage's 4 um starving pfet, the NAND gate S0 rose 20 % slower than a stage, the
+In bench/tb_dll_delay_line.sp, with the stage's 4 um starving pfet, the NAND gate S0 rose 20 %
+slower than a stage, the
 reference tap buffer ran 10 ps late, and the pulse shrank from 563 to 449 ps along the line.
 The sharp clock edge turns the switch on at once, so the charge of the top node loads s0. The
 starving pfet of S0 is 5.6 um wide, which holds the duty cycle near 50 %.
@@ -29,7 +30,8 @@ starving pfet of S0 is 5.6 um wide, which holds the duty cycle near 50 %.
 1.3 PFD missed the first edge after release
 -------------------------------------------
 
-In the first cut of dll_pfd, an fb edge 100 ps after clear or ramp fell was missed, and the PFD
+In the first cut of dll_pfd (bench/tb_dll_pfd.sp), an fb edge 100 ps after clear or ramp fell
+was missed, and the PFD
 paired the next edges the wrong way, giving a wrong-sign up pulse of about 400 ps. The reset
 NAND3 released the edge cells later than the outputs. Its stack was reordered so that clear and
 ramp release first. The edge is now caught, though 460 ps late, so dll_fast_lock releases the
@@ -38,22 +40,25 @@ PFD just after a reference edge, far from the next feedback edge.
 1.4 Line current copied from vbn fell into triode
 -------------------------------------------------
 
-A stage-sized copy of the line current taken from vbn lost current at the top of band 0, where
+In bench/tb_dll_bias.sp, a stage-sized copy of the line current taken from vbn lost current at
+the top of band 0, where
 vbp sits near 0.25 V. The bias now sinks every copy from a master diode five times the starving
 width, and feeds the replica halves from it.
 
 1.5 Pump reference diode out of headroom
 ----------------------------------------
 
-A diode-connected pfet of w=4 l=0.6 on ipump pulled the node down to about 0.3 V at 75 uA, so
+In bench/tb_dll_charge_pump.sp, a diode-connected pfet of w=4 l=0.6 on ipump pulled the node
+down to about 0.3 V at 75 uA, so
 the pump's mirror had no headroom. The pump's reference diode is an 80/2 low-Vt pfet.
 
 1.6 Control changes on the loop's edges
 ---------------------------------------
 
-With four-inverter tap buffers, the rising edges of ref and clk_0 followed falling input edges,
-so the controls re-timed on falling edges in dll_core changed within about 100 ps of a
-reference edge, the case of review finding R10. The tap buffer now has three inverters, so the
+With four-inverter tap buffers, the rising edges of ref and clk_0 followed falling input edges.
+Adding the delays of S0, the tap buffer and a kit flop's clock-to-output (an estimate from the
+block benches, not a loop run), the controls re-timed on falling edges in dll_core changed
+within about 100 ps of a reference edge, the case of review finding R10. The tap buffer now has three inverters, so the
 locked edges follow rising input edges and every control changes half a period away.
 
 1.7 Loop bench wrote its waveform in the project root
@@ -78,7 +83,7 @@ charge costs. The loop then locked by cycle 39 with −8 ps (doc/attempts/lock_t
 --------------------------------------------
 
 The time-to-voltage mirrors (six times the line current) stayed on for as long as ramp_start
-was high, about 0.5 mW at 800 MHz. Their charge and dump paths now both open once near is set.
+was high, an estimated 0.5 mW at 800 MHz (six times 45 uA at 1.8 V). Their charge and dump paths now both open once near is set.
 
 1.10 Band 0 late at the slow corner
 -----------------------------------

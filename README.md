@@ -32,7 +32,26 @@ Every figure below comes from the schematic: hand-written netlists with junction
 estimated wire loads, with no layout yet. Each names its run. Rows that are not met or not yet
 built stand in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+The table below gives each row that a bench of this first loop measures, at the three sign-off
+corners. Every figure comes from `signoff run signoff/dll.toml` as `.ci/run` runs it on a clean
+clone. The loop figures are at 800 MHz from preset, and power is that of the IP's own supply.
+Figures in parentheses are printed at a corner where the row does not bind.
+
+| Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
+|---|---|---|---|---|---|
+| lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | schematic, loop bench |
+| static_phase_error | ≤ 40 ps | 7.95 ps | 6.47 ps | 7.65 ps | schematic, loop bench |
+| power | ≤ 5 mW at tt | 4.55 mW | (4.59 mW) | (4.80 mW) | schematic, loop bench |
+| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.994 T | (0.995 T) | (0.994 T) | schematic, loop bench |
+| band_span_low | ≤ 1.25 ns | 0.923 ns | 1.172 ns | 0.722 ns | schematic, line bench |
+| band_span_high | ≥ 2.5 ns | 5.28 ns | 6.39 ns | 4.51 ns | schematic, line bench |
+| band_overlap | ≥ 10 % | 12.6 % | 11.7 % | 13.3 % | schematic, line bench |
+
+At every corner the loop picks its band as band search will, ramps from vtop and hands over at
+cycle 3. It is inside the 25 ps window from cycle 39 (tt and ss) and cycle 30 (ff). Band 0 at
+vtop is 1.17 ns at ss_1v71_125c, inside the limit but above the planned 1.12 ns. The other rows
+of the specification (acquisition, relock, bandwidth, standby hold, supply rejection, tap
+spacing, the logic and the model's agreement) have no bench yet and stand in `signoff/pending`.
 
 The lock transient below is Vc and the phase error of each cycle (clk_0 against the next ref
 edge at the PFD) from run 3 of `doc/attempts/lock_typical.rst`. The ramp pulls Vc from vtop in
