@@ -74,8 +74,10 @@ its own run folder.
 With a pump current of twice the line current, the loop at tt_1v80_27c corrected only about
 0.025 of its error a cycle, was still drifting after 170 cycles, and settled near −22 ps, so
 its last 64 cycles were not all inside the 25 ps window (locked = 0, static phase error 24 ps).
-A PFD and pump bench with the real tap buffers showed about +7 ps of offset from the pump
-itself and about −10 ps more once the lock monitor loaded up and dn. The pump now carries four
+A scratch deck, not kept in bench/, drove the PFD and pump from two clocks through the real
+tap buffers into 100 pF at 0.72 V and found the offset where the charge per cycle is zero. The
+pump itself gave about +4 ps, and the lock monitor on up and dn moved that by about −11 ps (the
+first cut) and −10 ps (the repaired one). The pump now carries four
 times the line current, which doubles the loop gain and halves the offset that a fixed stray
 charge costs. The loop then locked by cycle 39 with −8 ps (doc/attempts/lock_typical.rst).
 
