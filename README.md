@@ -134,5 +134,5 @@ Block testbenches are plain ngspice decks in `bench/tb_*.sp`. They include corne
 | spice/ | one subcircuit a file, dll_core last |
 | bench/ | block testbenches, the loop and line bench scripts, the measurements |
 | signoff/ | dll.toml, the copied limits, pending |
-| tests/ | unit tests of the measurements, with cases/, fixtures/ and faults/ |
+| tests/ | unit tests of the measurements |
 | doc/ | design_review.rst, failures.rst, attempts/, plots/ |
