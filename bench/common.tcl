@@ -109,6 +109,53 @@ proc bench::run {setup deck waveform} {
     return [measure::read_wrdata $waveform]
 }
 
+# ----------------------------------------------------------------------------
+# Drivers
+# ----------------------------------------------------------------------------
+
+# The IP's supply and the bench's are separate sources, so the IP's power can
+# be read alone. The clock comes from a 50 ohm source with 40 ps edges into a
+# kit clock buffer.
+proc bench::drivers {vdd period} {
+    set high [expr {$period / 2 - 40e-12}]
+    return "
+* supplies
+Vdd_ip vdd    0 $vdd
+Vdd_tb vdd_tb 0 $vdd
+
+* clock source, 50 ohm, 40 ps edges, into a kit clock buffer
+Vclk clk_src 0 PULSE(0 $vdd 0.2n 40p 40p [format %.4e $high] [format %.4e $period])
+Rsource clk_src clk_pad 50
+Xclk_drv clk_pad 0 0 vdd_tb vdd_tb clk_in sky130_fd_sc_hd__clkbuf_4
+"
+}
+
+# A control from a PWL source through a kit buffer on the bench supply, as
+# the logic's output buffers would drive it. points is a list of time and
+# level (0 or 1) pairs; a pair at time 0 sets the starting level.
+proc bench::control_source {name points vdd} {
+    set level 0
+    if {[llength $points] > 0 && [lindex $points 0] == 0} {
+        set level [lindex $points 1]
+        set points [lrange $points 2 end]
+    }
+    set pwl "0 [expr {$level * $vdd}]"
+    foreach {time value} $points {
+        set edge [expr {$time + 40e-12}]
+        append pwl " [format %.4e $time] [expr {$level * $vdd}] [format %.4e $edge] [expr {$value * $vdd}]"
+        set level $value
+    }
+    set lines "V$name ${name}_src 0 PWL($pwl)\n"
+    append lines "X${name}_drv ${name}_src 0 0 vdd_tb vdd_tb $name sky130_fd_sc_hd__buf_2"
+    return $lines
+}
+
+proc bench::level_source {name value vdd} {
+    set lines "V$name ${name}_src 0 [expr {$value * $vdd}]\n"
+    append lines "X${name}_drv ${name}_src 0 0 vdd_tb vdd_tb $name sky130_fd_sc_hd__buf_2"
+    return $lines
+}
+
 # Prints one figure in the form signoff reads.
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]

@@ -20,29 +20,13 @@ proc line_circuit {setup band level} {
     set period [dict get $periods $band]
     set open_time [expr {0.2e-9 + 2.2 * $period}]
     set vdd [dict get $setup vdd]
-    set high [expr {$period / 2 - 40e-12}]
     set stop [expr {$open_time + $cycles * $period}]
     set step [expr {$period / 400}]
-    set band0 [expr {($band & 1) * $vdd}]
-    set band1 [expr {(($band >> 1) & 1) * $vdd}]
-    set open_edge [expr {$open_time + 40e-12}]
-    return "
-* supplies
-Vdd_ip vdd    0 $vdd
-Vdd_tb vdd_tb 0 $vdd
-
-* clock source, 50 ohm, 40 ps edges, into a kit clock buffer
-Vclk clk_src 0 PULSE(0 $vdd 0.2n 40p 40p [format %.4e $high] [format %.4e $period])
-Rsource clk_src clk_pad 50
-Xclk_drv clk_pad 0 0 vdd_tb vdd_tb clk_in sky130_fd_sc_hd__clkbuf_4
-
+    return "[bench::drivers $vdd $period]
 * controls through kit buffers
-Vband0 band0_src 0 $band0
-Vband1 band1_src 0 $band1
-Vline_en line_en_src 0 PWL(0 0 [format %.4e $open_time] 0 [format %.4e $open_edge] $vdd)
-Xband0_drv band0_src 0 0 vdd_tb vdd_tb band0 sky130_fd_sc_hd__buf_2
-Xband1_drv band1_src 0 0 vdd_tb vdd_tb band1 sky130_fd_sc_hd__buf_2
-Xline_en_drv line_en_src 0 0 vdd_tb vdd_tb line_en sky130_fd_sc_hd__buf_2
+[bench::level_source band0 [expr {$band & 1}] $vdd]
+[bench::level_source band1 [expr {($band >> 1) & 1}] $vdd]
+[bench::control_source line_en [list $open_time 1] $vdd]
 
 * blocks
 Xinput clk_in line_en clk_buf en_latched vdd 0 dll_input_buffer

@@ -9,6 +9,9 @@ set frequency  800e6
 set period     [expr {1.0 / $frequency}]
 set tolerance  [expr {0.02 * $period}]
 set window     64
+
+# Control edges sit 0.2 of a period after a rising clock edge, where the
+# logic's own outputs would change.
 set open_time  [expr {0.2e-9 + 4.2 * $period}]
 set ramp_time  [expr {0.2e-9 + 12.2 * $period}]
 set cycles     150
@@ -17,52 +20,15 @@ set cycles     150
 # Bench circuit
 # ----------------------------------------------------------------------------
 
-# Controls come from PWL sources through kit buffers on the bench supply, as
-# the logic's output buffers would drive them. Edges sit 0.2 of a period
-# after a rising clock edge, where the logic's own outputs would change.
-proc control_source {name points vdd} {
-    set level 0
-    if {[llength $points] > 0 && [lindex $points 0] == 0} {
-        set level [lindex $points 1]
-        set points [lrange $points 2 end]
-    }
-    set pwl "0 [expr {$level * $vdd}]"
-    foreach {time value} $points {
-        set edge [expr {$time + 40e-12}]
-        append pwl " [format %.4e $time] [expr {$level * $vdd}] [format %.4e $edge] [expr {$value * $vdd}]"
-        set level $value
-    }
-    set lines "V$name ${name}_src 0 PWL($pwl)\n"
-    append lines "X${name}_drv ${name}_src 0 0 vdd_tb vdd_tb $name sky130_fd_sc_hd__buf_2"
-    return $lines
-}
-
-proc level_source {name value vdd} {
-    set lines "V$name ${name}_src 0 [expr {$value * $vdd}]\n"
-    append lines "X${name}_drv ${name}_src 0 0 vdd_tb vdd_tb $name sky130_fd_sc_hd__buf_2"
-    return $lines
-}
-
 proc bench_circuit {setup band controls stop step} {
     global period
     set vdd [dict get $setup vdd]
-    set high [expr {$period / 2 - 40e-12}]
-    set body "
-* supplies
-Vdd_ip vdd    0 $vdd
-Vdd_tb vdd_tb 0 $vdd
-
-* clock source, 50 ohm, 40 ps edges, into a kit clock buffer
-Vclk clk_src 0 PULSE(0 $vdd 0.2n 40p 40p [format %.4e $high] [format %.4e $period])
-Rsource clk_src clk_pad 50
-Xclk_drv clk_pad 0 0 vdd_tb vdd_tb clk_in sky130_fd_sc_hd__clkbuf_4
-
-* controls
-[level_source band0 [expr {$band & 1}] $vdd]
-[level_source band1 [expr {($band >> 1) & 1}] $vdd]
-"
+    set body [bench::drivers $vdd $period]
+    append body "\n* controls\n"
+    append body [bench::level_source band0 [expr {$band & 1}] $vdd] \n
+    append body [bench::level_source band1 [expr {($band >> 1) & 1}] $vdd] \n
     foreach {name points} $controls {
-        append body [control_source $name $points $vdd] \n
+        append body [bench::control_source $name $points $vdd] \n
     }
     append body "
 * core
