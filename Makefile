@@ -5,7 +5,11 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test loop line sim check datasheet plots clean
+.PHONY: all test loop line sim check plots corners blocks clean
+
+CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
+BLOCK_TBS  := $(wildcard bench/tb_*.sp)
+PDK_ROOT   ?= /opt/pdk
 
 all: test
 
@@ -28,6 +32,24 @@ sim:
 # every row at every corner
 check:
 	signoff run $(CONFIG)
+
+# model headers that the block testbenches include
+corners: $(CORNERS:%=build/corner/%.spice) build/corner/stdcells.spice
+
+build/corner/stdcells.spice:
+	mkdir -p build/corner
+	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
+build/corner/%.spice: bench/corner.tcl
+	mkdir -p build/corner
+	tclsh bench/corner.tcl $* > $@
+
+# every block testbench at tt, one run folder each
+blocks: corners
+	for deck in $(BLOCK_TBS); do \
+	    name=$$(basename $$deck .sp); mkdir -p build/blocks/$$name; \
+	    (cd build/blocks/$$name && ngspice -b $(CURDIR)/$$deck > run.log 2>&1) || exit 1; \
+	done
 
 # lock transient plot from the last loop run at the typical corner
 plots:

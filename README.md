@@ -122,10 +122,11 @@ The machine needs ngspice, Tcl, make, the sky130A kit under `$PDK_ROOT` and `sig
 | `make line CORNER=ss_1v71_125c` | band span and overlap at one corner |
 | `make check` | `signoff run signoff/dll.toml`, every row at every corner |
 | `make plots` | the lock transient plot from the last typical loop run |
+| `make blocks` | every block testbench at tt, after `make corners` |
 
-Block testbenches are plain ngspice decks in `bench/tb_*.sp`. They include corner headers that
-`tclsh bench/corner.tcl CORNER > build/corner/CORNER.spice` writes, and
-`build/corner/stdcells.spice`, a single `.include` of the kit's standard cells.
+Block testbenches are plain ngspice decks in `bench/tb_*.sp`. They include the corner headers
+and the kit's standard cells from `build/corner/`, which `make corners` writes. `make blocks` runs
+every one of them at tt, each in its own folder under `build/blocks/`.
 
 ## 7. Repository
 
