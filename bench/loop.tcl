@@ -33,7 +33,8 @@ proc bench_circuit {setup band controls stop step} {
     append body "
 * core
 Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
-+ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low vdd 0 dll_core
++ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
++ vdd vdd vdd vdd vdd vdd 0 dll_core
 
 * loads: 50 fF on each clock, one logic gate on each flag and on clk_logic
 XC0   clk_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9

@@ -3,32 +3,43 @@
 * ============================================================================
 
 .subckt dll_core clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
-+ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low vdd vss
++ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
++ vdd_line vdd_clk vdd_bias vdd_pump vdd_pfd vdd_det vss
+
+* Supply groups
+* One pin a block group, tied together on the chip. Benches feed each from
+* its own source so that the power of every group can be read alone.
+*   vdd_line  delay line, tap buffers and their loads
+*   vdd_clk   input buffer, re-timing flops, divider
+*   vdd_bias  bias
+*   vdd_pump  charge pump
+*   vdd_pfd   phase detector and its clear gate
+*   vdd_det   fast-lock detector and lock monitor
 
 * ----------------------------------------------------------------------------
 * Clock input and control re-timing
 * ----------------------------------------------------------------------------
 
-Xinput clk_in line_en_rt clk_buf en_latched vdd vss dll_input_buffer
+Xinput clk_in line_en_rt clk_buf en_latched vdd_clk vss dll_input_buffer
 
 * Falling-edge flops
 * Controls from the logic change half a period away from the rising edges
 * that the line, the PFD and the detector use.
-Xrt_line  clk_buf line_en    vdd vss vss vdd vdd line_en_rt    sky130_fd_sc_hd__dfrtn_1
-Xrt_clear clk_buf pfd_clear  vdd vss vss vdd vdd pfd_clear_rt  sky130_fd_sc_hd__dfrtn_1
-Xrt_ramp  clk_buf ramp_start vdd vss vss vdd vdd ramp_start_rt sky130_fd_sc_hd__dfrtn_1
+Xrt_line  clk_buf line_en    vdd_clk vss vss vdd_clk vdd_clk line_en_rt    sky130_fd_sc_hd__dfrtn_1
+Xrt_clear clk_buf pfd_clear  vdd_clk vss vss vdd_clk vdd_clk pfd_clear_rt  sky130_fd_sc_hd__dfrtn_1
+Xrt_ramp  clk_buf ramp_start vdd_clk vss vss vdd_clk vdd_clk ramp_start_rt sky130_fd_sc_hd__dfrtn_1
 
 * ----------------------------------------------------------------------------
 * Delay line and tap buffers
 * ----------------------------------------------------------------------------
 
-Xline clk_buf en_latched s0 s2 s4 s6 s8 vbn vbp vdd vss dll_delay_line
+Xline clk_buf en_latched s0 s2 s4 s6 s8 vbn vbp vdd_line vss dll_delay_line
 
-Xtap_ref s0 ref     vdd vss dll_tap_buffer
-Xtap_90  s2 clk_90  vdd vss dll_tap_buffer
-Xtap_180 s4 clk_180 vdd vss dll_tap_buffer
-Xtap_270 s6 clk_270 vdd vss dll_tap_buffer
-Xtap_0   s8 clk_0   vdd vss dll_tap_buffer
+Xtap_ref s0 ref     vdd_line vss dll_tap_buffer
+Xtap_90  s2 clk_90  vdd_line vss dll_tap_buffer
+Xtap_180 s4 clk_180 vdd_line vss dll_tap_buffer
+Xtap_270 s6 clk_270 vdd_line vss dll_tap_buffer
+Xtap_0   s8 clk_0   vdd_line vss dll_tap_buffer
 
 * Reference load
 * ref stays inside, so it gets the 50 fF that each output clock drives.
@@ -36,24 +47,24 @@ XCref ref vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * Dummy gates
 * The 90, 180 and 270 clocks see one gate each, as ref and clk_0 do at the PFD.
-Xdummy_90  clk_90  vss vss vdd vdd dummy_90  sky130_fd_sc_hd__inv_1
-Xdummy_180 clk_180 vss vss vdd vdd dummy_180 sky130_fd_sc_hd__inv_1
-Xdummy_270 clk_270 vss vss vdd vdd dummy_270 sky130_fd_sc_hd__inv_1
+Xdummy_90  clk_90  vss vss vdd_line vdd_line dummy_90  sky130_fd_sc_hd__inv_1
+Xdummy_180 clk_180 vss vss vdd_line vdd_line dummy_180 sky130_fd_sc_hd__inv_1
+Xdummy_270 clk_270 vss vss vdd_line vdd_line dummy_270 sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Bias, phase detector, pump and filter
 * ----------------------------------------------------------------------------
 
-Xbias vc band0 band1 vbn vbp vtop vbot ipump itvc vdd vss dll_bias
+Xbias vc band0 band1 vbn vbp vtop vbot ipump itvc vdd_bias vss dll_bias
 
 * PFD clear
 * The detector holds the PFD cleared (busy) from the start of the ramp until
 * its hand-over, which falls just after a ref edge.
-Xclear_or pfd_clear_rt busy vss vss vdd vdd pfd_clr sky130_fd_sc_hd__or2_1
+Xclear_or pfd_clear_rt busy vss vss vdd_pfd vdd_pfd pfd_clr sky130_fd_sc_hd__or2_1
 
-Xpfd ref clk_0 pfd_clr ramp up upb dn dnb vdd vss dll_pfd
+Xpfd ref clk_0 pfd_clr ramp up upb dn dnb vdd_pfd vss dll_pfd
 
-Xpump up upb dn dnb vc vtop ipump precharge hold vdd vss dll_charge_pump
+Xpump up upb dn dnb vc vtop ipump precharge hold vdd_pump vss dll_charge_pump
 
 * Filter capacitor
 * 34 x 34 um gives 2.07 pF at the low-capacitance corner (2.33 pF typical).
@@ -63,11 +74,11 @@ XCfilter vc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * Fast lock, lock monitor and divider
 * ----------------------------------------------------------------------------
 
-Xfast ref clk_0 itvc ramp_start_rt ramp busy near early vdd vss dll_fast_lock
+Xfast ref clk_0 itvc ramp_start_rt ramp busy near early vdd_det vss dll_fast_lock
 
-Xmonitor ref up dn vc vtop vbot monitor_clear miss vc_high vc_low vdd vss dll_lock_monitor
+Xmonitor ref up dn vc vtop vbot monitor_clear miss vc_high vc_low vdd_det vss dll_lock_monitor
 
-Xdivider clk_buf clk_logic vdd vss dll_divider
+Xdivider clk_buf clk_logic vdd_clk vss dll_divider
 
 * Wire loads
 Cw_ref   ref   vss 4f
