@@ -13,9 +13,12 @@ PDK_ROOT   ?= /opt/pdk
 
 all: test
 
-# unit tests of the bench measurements
+# unit tests of the bench measurements, the model and the logic
+TCL_TESTS := $(wildcard tests/test_*.tcl)
+
 test:
-	tclsh tests/test_measure.tcl
+	for script in $(TCL_TESTS); do tclsh $$script || exit 1; done
+	if ls tests/test_*.py >/dev/null 2>&1; then python3 -m unittest discover -s tests -p 'test_*.py' -v; fi
 
 # closed transistor loop at one corner (the main job)
 loop:
