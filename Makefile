@@ -5,7 +5,7 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test loop line sim check plots corners blocks clean
+.PHONY: all test loop line sim check plots corners blocks block clean
 
 CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
 BLOCK_TBS  := $(wildcard bench/tb_*.sp)
@@ -47,12 +47,19 @@ build/corner/%.spice: bench/corner.tcl
 	mkdir -p build/corner
 	tclsh bench/corner.tcl $* > $@
 
-# every block testbench at tt, one run folder each
+# every block testbench at one corner, one run folder each
 blocks: corners
 	for deck in $(BLOCK_TBS); do \
-	    name=$$(basename $$deck .sp); mkdir -p build/blocks/$$name; \
-	    (cd build/blocks/$$name && ngspice -b $(CURDIR)/$$deck > run.log 2>&1) || exit 1; \
+	    $(MAKE) --no-print-directory block TB=$$(basename $$deck .sp) CORNER=$(CORNER) || exit 1; \
 	done
+
+# one block testbench at one corner: make block TB=tb_dll_pfd CORNER=ss_1v71_125c
+# The deck is copied with its corner header swapped and its paths made absolute.
+block: corners
+	mkdir -p build/blocks/$(CORNER)/$(TB)
+	sed -e 's#\.\./#$(CURDIR)/#g' -e 's#tt_1v80_27c\.spice#$(CORNER).spice#' \
+	    bench/$(TB).sp > build/blocks/$(CORNER)/$(TB)/$(TB).sp
+	cd build/blocks/$(CORNER)/$(TB) && ngspice -b $(TB).sp > run.log 2>&1
 
 # lock transient plot from the last loop run at the typical corner
 plots:
