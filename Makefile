@@ -5,7 +5,7 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test loop line sim check plots corners blocks block clean
+.PHONY: all test loop line taps psr pump model logic sim check plots corners blocks block clean
 
 CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
 BLOCK_TBS  := $(wildcard bench/tb_*.sp)
@@ -27,6 +27,14 @@ loop:
 # band span and overlap at one corner
 line:
 	signoff sim $(CONFIG) line --corner $(CORNER)
+
+# one row bench at one corner
+taps psr pump model:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic's cocotb bench around the phase model
+logic:
+	signoff sim $(CONFIG) logic
 
 # one bench by hand, outside signoff: make sim BENCH=loop
 sim:
