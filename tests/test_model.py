@@ -1,0 +1,294 @@
+# ============================================================================
+# test_model.py  -  phase model and block figure files
+# ============================================================================
+
+import json
+import sys
+import tempfile
+import unittest
+from dataclasses import replace
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+from dll_model import (Controls, DllModel, TRACK, bandwidth_fraction,  # noqa: E402
+                       loop_bandwidths, period_step, tracking_model)
+from figures import BlockFigures  # noqa: E402
+
+FREQUENCY = 800e6
+PERIOD = 1.0 / FREQUENCY
+
+
+def linear_figures(beta=0.1, slope=2e-9, shortest=0.9e-9, tau=0.0, **changes):
+    """Straight delay lines and flat pump currents, so beta = slope * I / C exactly."""
+    capacitance = 2.25e-12
+    current = beta * capacitance / slope
+    delays = {}
+    for band in range(4):
+        top = shortest * (1 + 0.5 * band)
+        delays[band] = [[vc, top + slope * (1.15 - vc)] for vc in (0.55, 0.75, 0.95, 1.15)]
+    figures = dict(
+        corner="test", vtop=1.15, vbot=0.55, vc_high_trip=1.175, vc_low_trip=0.535,
+        delay_table=delays, i_up=[[0.5, current], [1.2, current]],
+        i_dn=[[0.5, current], [1.2, current]], t_rst=1e-15, i_leak_hold=0.0,
+        i_leak_track=0.0, c_filter=capacitance, tau_bias=tau, window_fraction=0.35,
+        early_fraction=0.05, miss_fraction=0.02, precharge_slew=0.5e9)
+    figures.update(changes)
+    return BlockFigures(**figures)
+
+
+def vc_for(figures, delay, band=0):
+    vc = figures.vc_for_delay(delay, band)
+    if vc is None:
+        # linear tables extend beyond their ends
+        table = figures.delay_table[band]
+        (v0, d0), (v1, d1) = table[0], table[1]
+        vc = v0 + (delay - d0) * (v1 - v0) / (d1 - d0)
+    return vc
+
+
+def run(model, controls, cycles):
+    return [model.step(controls) for _ in range(cycles)]
+
+
+class PhaseStep(unittest.TestCase):
+
+    def test_period_step_decays_by_one_minus_beta(self):
+        for beta in (0.1, 0.2):
+            figures = linear_figures(beta=beta)
+            errors = period_step(figures, FREQUENCY, 10e-12, cycles=12, band=0, start_phase=0.25)
+            first = next(index for index, error in enumerate(errors) if abs(error) > 1e-13)
+            self.assertAlmostEqual(errors[first], -10e-12, delta=0.05e-12)
+            for earlier, later in zip(errors[first:first + 8], errors[first + 1:first + 9]):
+                self.assertAlmostEqual(later / earlier, 1 - beta, delta=2e-3)
+
+    def test_offset_start_decays_towards_lock(self):
+        figures = linear_figures(beta=0.1)
+        model = tracking_model(figures, FREQUENCY, vc_for(figures, 0.95 * PERIOD), 0, 0.25)
+        flags = run(model, TRACK, 6)
+        errors = [flag.error for flag in flags]
+        # the PFD is released after the first pair has passed
+        self.assertAlmostEqual(errors[0], -0.05 * PERIOD, delta=1e-13)
+        self.assertAlmostEqual(errors[1], -0.05 * PERIOD, delta=1e-13)
+        self.assertAlmostEqual(errors[2] / errors[1], 0.9, delta=2e-3)
+
+    def test_bias_pole_slows_the_first_correction(self):
+        fast = linear_figures(beta=0.1)
+        slow = linear_figures(beta=0.1, tau=2e-9)
+        errors_fast = period_step(fast, FREQUENCY, 10e-12, cycles=6, band=0, start_phase=0.25)
+        errors_slow = period_step(slow, FREQUENCY, 10e-12, cycles=6, band=0, start_phase=0.25)
+        self.assertLess(abs(errors_fast[2]), abs(errors_slow[2]))
+
+
+class Pfd(unittest.TestCase):
+
+    def open_loop(self, delay_periods):
+        figures = linear_figures(beta=0.1, t_rst=100e-12)
+        model = tracking_model(figures, FREQUENCY, vc_for(figures, delay_periods * PERIOD), 0, 0.25)
+        return figures, model, run(model, TRACK, 4)
+
+    def test_feedback_first_gives_dn(self):
+        figures, model, flags = self.open_loop(0.9)
+        last = flags[-1]
+        self.assertAlmostEqual(last.dn - last.up, -last.error, delta=1e-12)
+        self.assertAlmostEqual(last.up, 100e-12, delta=1e-12)
+        self.assertLess(last.error, 0)
+        self.assertLess(flags[-1].vc, flags[1].vc)
+
+    def test_reference_first_gives_up(self):
+        figures, model, flags = self.open_loop(1.1)
+        last = flags[-1]
+        self.assertAlmostEqual(last.up - last.dn, last.error, delta=1e-12)
+        self.assertAlmostEqual(last.dn, 100e-12, delta=1e-12)
+        self.assertGreater(last.error, 0)
+        self.assertGreater(flags[-1].vc, flags[1].vc)
+
+    def test_clear_holds_both_low(self):
+        figures = linear_figures()
+        model = DllModel(figures, FREQUENCY, vc0=vc_for(figures, 0.9 * PERIOD), start_phase=0.25)
+        controls = replace(TRACK, pfd_clear=True)
+        model.pending = replace(controls)
+        vc = model.vc
+        for flags in run(model, controls, 6):
+            self.assertEqual((flags.up, flags.dn), (0.0, 0.0))
+        self.assertEqual(model.vc, vc)
+
+
+class HarmonicLock(unittest.TestCase):
+
+    def settle(self, start_periods):
+        figures = linear_figures(beta=0.1, slope=3e-9, shortest=1.0e-9)
+        model = DllModel(figures, FREQUENCY, vc0=vc_for(figures, start_periods * PERIOD),
+                         start_phase=0.25)
+        filling = replace(TRACK, pfd_clear=True)
+        model.pending = replace(filling)
+        run(model, filling, 4)
+        flags = run(model, TRACK, 300)
+        return flags[-1]
+
+    def test_start_near_two_periods_locks_on_two(self):
+        last = self.settle(1.9)
+        self.assertAlmostEqual(last.delay / PERIOD, 2.0, delta=0.02)
+        self.assertAlmostEqual(last.error / PERIOD, 1.0, delta=0.02)
+
+    def test_start_near_one_period_locks_on_one(self):
+        last = self.settle(0.9)
+        self.assertAlmostEqual(last.delay / PERIOD, 1.0, delta=0.02)
+        self.assertAlmostEqual(last.error / PERIOD, 0.0, delta=0.02)
+
+
+class RampAndHandOver(unittest.TestCase):
+
+    def acquire(self, figures, band=0):
+        model = DllModel(figures, FREQUENCY, start_phase=0.25)
+        reset = Controls(band=band)
+        release = replace(reset, line_en=True)
+        ramp = replace(TRACK, band=band, ramp_start=True)
+        history = run(model, reset, 8) + run(model, release, 8)
+        ramping = run(model, ramp, 200)
+        return model, history, ramping
+
+    def test_ramp_pulls_vc_down_then_hands_over_inside_window(self):
+        figures = linear_figures(beta=0.05, shortest=0.4e-9)
+        model, history, ramping = self.acquire(figures)
+        self.assertAlmostEqual(history[-1].vc, figures.vtop, delta=1e-6)
+        handover = next(index for index, flags in enumerate(ramping) if flags.near)
+        self.assertGreater(handover, 6)
+        for flags in ramping[2:handover]:
+            self.assertAlmostEqual(flags.dn, PERIOD, delta=1e-15)
+            self.assertEqual(flags.up, 0.0)
+        gap = -ramping[handover].error
+        self.assertGreater(gap, 0)
+        self.assertLess(gap, figures.window_fraction * PERIOD)
+        self.assertAlmostEqual(ramping[-1].delay / PERIOD, 1.0, delta=0.02)
+        self.assertLess(abs(ramping[-1].error), 0.02 * PERIOD)
+
+    def test_no_hand_over_without_ramp_start(self):
+        figures = linear_figures(beta=0.1)
+        model = DllModel(figures, FREQUENCY, start_phase=0.25)
+        controls = replace(TRACK, precharge=True)
+        model.pending = replace(controls)
+        self.assertFalse(any(flags.near for flags in run(model, controls, 20)))
+
+    def test_precharge_moves_vc_at_its_slew(self):
+        figures = linear_figures(precharge_slew=0.2e9)
+        model = DllModel(figures, FREQUENCY, vc0=0.55)
+        flags = run(model, Controls(), 3)
+        # the first call's controls are the reset ones, applied from the start
+        self.assertAlmostEqual(flags[0].vc - 0.55, 0.2e9 * PERIOD, delta=1e-9)
+        self.assertAlmostEqual(flags[1].vc - flags[0].vc, 0.2e9 * PERIOD, delta=1e-9)
+
+
+class BandTest(unittest.TestCase):
+
+    def early_after_opening(self, delay_periods):
+        figures = linear_figures(shortest=delay_periods * PERIOD)
+        model = DllModel(figures, FREQUENCY, start_phase=0.25)
+        closed = Controls(band=0, ramp_start=True)
+        opened = replace(closed, line_en=True)
+        run(model, closed, 8)
+        return run(model, opened, 8)[-1].early
+
+    def test_early_for_a_short_line_and_not_for_a_long_one(self):
+        self.assertTrue(self.early_after_opening(0.9))
+        self.assertFalse(self.early_after_opening(0.97))
+        self.assertFalse(self.early_after_opening(1.1))
+
+
+class Monitor(unittest.TestCase):
+
+    def miss_at(self, delay_periods):
+        figures = linear_figures(beta=1e-6)
+        model = tracking_model(figures, FREQUENCY, vc_for(figures, delay_periods * PERIOD), 0, 0.25)
+        return run(model, TRACK, 6)[-1].miss
+
+    def test_miss_outside_window_on_both_sides(self):
+        self.assertTrue(self.miss_at(0.97))
+        self.assertTrue(self.miss_at(1.03))
+        self.assertFalse(self.miss_at(0.99))
+        self.assertFalse(self.miss_at(1.01))
+
+    def test_window_trips(self):
+        figures = linear_figures()
+        model = DllModel(figures, FREQUENCY, vc0=1.2, start_phase=0.25)
+        controls = replace(TRACK, pfd_clear=True)
+        model.pending = replace(controls)
+        flags = run(model, controls, 3)[-1]
+        self.assertTrue(flags.vc_high)
+        self.assertFalse(flags.vc_low)
+
+
+class Bandwidth(unittest.TestCase):
+
+    def test_first_order_loop(self):
+        # |beta / (z - 1 + beta)| = 1/sqrt(2) at cos(w) = (1 + (1-b)^2 - 2 b^2) / (2 (1-b))
+        for beta, expected in ((0.1, 0.016783), (0.2, 0.035663)):
+            self.assertAlmostEqual(bandwidth_fraction(beta, 0.0, PERIOD), expected, delta=2e-4)
+
+    def test_bias_pole_adds_peaking_bandwidth(self):
+        plain = bandwidth_fraction(0.1, 0.0, PERIOD)
+        slow = bandwidth_fraction(0.1, 3e-9, PERIOD)
+        self.assertGreater(slow, plain)
+
+    def test_lock_points_give_beta(self):
+        figures = linear_figures(beta=0.1)
+        points = loop_bandwidths(figures, FREQUENCY)
+        self.assertTrue(points)
+        for point in points:
+            self.assertAlmostEqual(point["beta"], 0.1, delta=1e-9)
+
+
+class FigureFiles(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "figures.json"
+        linear_figures().save(self.path)
+        with open(self.path) as handle:
+            self.data = json.load(handle)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, data):
+        with open(self.path, "w") as handle:
+            if isinstance(data, str):
+                handle.write(data)
+            else:
+                json.dump(data, handle)
+
+    def test_round_trip(self):
+        figures = BlockFigures.load(self.path)
+        self.assertEqual(figures, linear_figures())
+
+    def test_garbled_files_fail(self):
+        cases = {
+            "missing": {key: value for key, value in self.data.items() if key != "tau_bias"},
+            "unknown": dict(self.data, tau_bais=1e-9),
+            "text": dict(self.data, c_filter="2 pF"),
+            "nan": dict(self.data, t_rst=float("nan")),
+            "negative": dict(self.data, c_filter=-1e-12),
+            "band": dict(self.data, delay_table={k: v for k, v in self.data["delay_table"].items() if k != "3"}),
+            "rising": dict(self.data, delay_table=dict(self.data["delay_table"], **{"0": [[0.55, 1e-9], [1.15, 2e-9]]})),
+            "unsorted": dict(self.data, i_up=[[1.2, 1e-4], [0.5, 1e-4]]),
+            "short": dict(self.data, i_dn=[[0.5, 1e-4]]),
+            "window": dict(self.data, vbot=1.2),
+        }
+        for name, data in cases.items():
+            with self.subTest(name):
+                self.write(data)
+                with self.assertRaises(ValueError):
+                    BlockFigures.load(self.path)
+        for text in ("", "{\"corner\": ", "[1, 2]"):
+            with self.subTest(text):
+                self.write(text)
+                with self.assertRaises(ValueError):
+                    BlockFigures.load(self.path)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            BlockFigures.load(Path(self.folder.name) / "absent.json")
+
+
+if __name__ == "__main__":
+    unittest.main()
