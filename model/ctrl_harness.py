@@ -174,10 +174,10 @@ async def write_register(dut, model, address, value):
 
 
 async def read_register(dut, model, address):
-    """Returns the register's value; the read data is valid after one edge."""
+    """Returns the register's value and the records; the data is valid after one edge."""
     dut.reg_sel.value = 1
     dut.reg_write.value = 0
     dut.reg_addr.value = address
-    await run_to_edge(dut, model)
+    records = await run_to_edge(dut, model)
     dut.reg_sel.value = 0
-    return port_value(dut, "reg_rdata")
+    return port_value(dut, "reg_rdata"), records

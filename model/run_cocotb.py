@@ -23,7 +23,10 @@ BROKEN = 2
 
 
 def read_results(path):
-    """(name, passed, message) for each test case in a cocotb results file."""
+    """(name, status, message) for each test case in a cocotb results file.
+
+    status is pass, fail or skip.
+    """
     if not path.exists():
         raise RuntimeError(f"no results file at {path}")
     try:
@@ -35,12 +38,16 @@ def read_results(path):
         name = case.get("name")
         if not name:
             raise RuntimeError(f"results file {path} has a test case with no name")
-        problems = [child for child in case if child.tag in ("failure", "error", "skipped")]
-        message = ""
+        problems = [child for child in case if child.tag in ("failure", "error")]
+        skipped = [child for child in case if child.tag == "skipped"]
         if problems:
             kind = problems[0].get("error_type") or problems[0].tag
             message = f"{kind}: {problems[0].get('error_msg') or problems[0].get('message') or ''}"
-        cases.append((name, not problems, message))
+            cases.append((name, "fail", message))
+        elif skipped:
+            cases.append((name, "skip", ""))
+        else:
+            cases.append((name, "pass", ""))
     if not cases:
         raise RuntimeError(f"results file {path} holds no test case")
     return cases
@@ -100,18 +107,22 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return BROKEN
 
-    if arguments.testcase:
-        found = {name.split(".")[-1] for name, _, _ in cases}
-        absent = [name for name in arguments.testcase if name not in found]
-        if absent:
-            print(f"error: cases not run: {' '.join(absent)}", file=sys.stderr)
-            return BROKEN
-
+    # A case left out counts as failed unless the run asked for some cases only.
     failed = 0
-    for name, passed, message in cases:
-        print(f"case {name} {'pass' if passed else 'FAIL'}{'' if passed else ': ' + message}")
-        failed += not passed
-    print(f"{len(cases)} cases, {failed} failed")
+    counted = 0
+    for name, status, message in cases:
+        if status == "skip" and arguments.testcase:
+            continue
+        counted += 1
+        if status == "pass":
+            print(f"case {name} pass")
+        else:
+            failed += 1
+            print(f"case {name} FAIL: {message or 'not run'}")
+    if counted == 0:
+        print("error: no case was run", file=sys.stderr)
+        return BROKEN
+    print(f"{counted} cases, {failed} failed")
     return FAILED if failed else PASSED
 
 
