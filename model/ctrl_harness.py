@@ -153,9 +153,11 @@ async def reset(dut, model, logic_cycles=2):
     """Hold rst_n low for logic_cycles clk periods with the loop running.
 
     rst_n falls and rises between steps, half an input cycle away from any
-    clk edge. The model keeps running throughout, as the
-    analog part does on the chip.
+    clk edge. The model keeps running throughout, as the analog part does on
+    the chip. On the first call every input is set to its idle level.
     """
+    if not dut.clk.value.is_resolvable:
+        drive_idle(dut)
     dut.rst_n.value = 0
     records = await run_closed_loop(dut, model, logic_cycles * LOGIC_RATIO)
     dut.rst_n.value = 1
