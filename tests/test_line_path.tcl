@@ -1,0 +1,312 @@
+# ============================================================================
+# test_line_path.tcl  -  unit tests of the lock point search
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench common.tcl]
+source [file join $here .. bench line_path.tcl]
+
+set period 1.25e-9
+
+proc near {a b {tolerance 1e-15}} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# A step line as the search deck prints it, from a delay and four spacings
+# in ps; every edge is relative to ref.
+proc step_line {index vc delay spacings {period_ps 1250.0} {found 1}} {
+    lassign $spacings s1 s2 s3
+    set edges [list $period_ps [expr {$delay - 2 * $period_ps}] [expr {$delay - $period_ps}] $delay \
+                   $s1 [expr {$s1 + $s2}] [expr {$s1 + $s2 + $s3}]]
+    if {!$found} {
+        set edges [lrepeat 7 0]
+    }
+    return "line_path step $index vc $vc found $found ref 9.45E-09 edges_ps [join $edges]"
+}
+
+proc search_log {lines} {
+    return "Circuit: * line path\n line_path window 1.15023 0.55012\n[join $lines \n]\nline_path end\n"
+}
+
+set even {312.5 312.5 312.5 312.5}
+
+# ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
+set setup [dict create vdd 1.8 dir . corner tt_1v80_27c]
+
+test circuit-band-bits {band 2 sets band1 high and band0 low} -body {
+    set text [line_path::circuit $setup 2 vc $period]
+    list [regexp {Vband0 band0_src 0 0(\.0)?\s} $text] [regexp {Vband1 band1_src 0 1.8\s} $text]
+} -result {1 1}
+
+test circuit-taps {five tap buffers, each with 50 fF and one gate, and vc on the bias} -body {
+    set text [line_path::circuit $setup 0 vtop $period]
+    list [regexp -all {dll_tap_buffer} $text] [regexp -all {cap_mim_m3_1 w=4.9 l=4.9} $text] \
+        [regexp -all {sky130_fd_sc_hd__inv_1} $text] [regexp {Xbias vtop band0 band1 vbn vbp vtop vbot ipump itvc vdd 0 dll_bias} $text] \
+        [regexp {Xtap_ref s0 ref } $text] [regexp {Xtap_0   s8 clk_0 } $text]
+} -result {5 5 5 1 1 1}
+
+test circuit-bad-band {a band outside 0 to 3 fails} -body {
+    line_path::circuit $setup 4 vc $period
+} -returnCodes error -match glob -result {*band must be 0 to 3*}
+
+test settle-edge {edge index from the settle time} -body {
+    set line_path::settle_time 12.5e-9
+    set at_800 [line_path::settle_edge 1.25e-9]
+    set at_400 [line_path::settle_edge 2.5e-9]
+    set line_path::settle_time 8.75e-9
+    set short [line_path::settle_edge 1.25e-9]
+    set line_path::settle_time 12.5e-9
+    list $at_800 $at_400 $short
+} -result {11 6 8}
+
+# ----------------------------------------------------------------------------
+# Parsing
+# ----------------------------------------------------------------------------
+
+test parse-good {window, band tests, choice, steps and end are read} -body {
+    set text "line_path window 1.15023 0.55012
+line_path band 1 ref 7.00031E-10 first_ps 1202.65
+line_path band 0 ref 6.57575E-10 first_ps 917.545
+line_path chosen 0
+[step_line 1 0.697316 1152.87 {287.49 289.76 286.86 288.76}]
+line_path end"
+    set parsed [line_path::parse_log $text]
+    set step [lindex [dict get $parsed steps] 0]
+    list [dict get $parsed window] [llength [dict get $parsed bands]] [dict get $parsed chosen] \
+        [dict get $parsed ended] [dict get $step vc] [near [lindex [dict get $step edges] 3] 1152.87e-12]
+} -result {{1.15023 0.55012} 2 0 1 0.697316 1}
+
+test parse-band-missing-edge {a band test without a feedback edge reads -1} -body {
+    set parsed [line_path::parse_log "line_path band 2 ref 7.65E-10 first_ps -1\n"]
+    lindex [dict get $parsed bands] 0
+} -result {2 7.65E-10 -1}
+
+test parse-garbled-number {a garbled number fails} -body {
+    line_path::parse_log "line_path step 1 vc 0.6x found 1 ref 9E-09 edges_ps 1 2 3 4 5 6 7\n"
+} -returnCodes error -match glob -result {*garbled*}
+
+test parse-short-line {a step line cut short fails} -body {
+    line_path::parse_log "line_path step 1 vc 0.6 found 1 ref 9E-09 edges_ps 1 2 3 4 5 6\n"
+} -returnCodes error -match glob -result {*garbled*}
+
+test parse-unknown {an unknown search line fails} -body {
+    line_path::parse_log "line_path stride 1\n"
+} -returnCodes error -match glob -result {*unknown*}
+
+test parse-ignores-other {ngspice's own lines are left alone} -body {
+    set parsed [line_path::parse_log "Error: measure  ref_k  when(WHEN) : out of interval\nNote: done\n"]
+    list [llength [dict get $parsed steps]] [dict get $parsed ended]
+} -result {0 0}
+
+# ----------------------------------------------------------------------------
+# Step figures
+# ----------------------------------------------------------------------------
+
+test step-figures {error, delay and spacings of a known step} -body {
+    set parsed [line_path::parse_log [step_line 1 0.6 1252.0 {300 320 310 322}]]
+    set figures [line_path::step_figures [lindex [dict get $parsed steps] 0] $period]
+    list [dict get $figures clean] [near [dict get $figures error] 2.0e-12] [near [dict get $figures delay] 1252e-12] \
+        [lmap spacing [dict get $figures spacings] {format %.1f [expr {$spacing * 1e12}]}]
+} -result {1 1 1 {300.0 320.0 310.0 322.0}}
+
+test step-figures-short {a short line gives a negative error} -body {
+    set parsed [line_path::parse_log [step_line 1 0.9 1100.0 $even]]
+    set figures [line_path::step_figures [lindex [dict get $parsed steps] 0] $period]
+    format %.1f [expr {[dict get $figures error] * 1e12}]
+} -result {-150.0}
+
+test step-figures-lost {a clk_0 period of two periods reads as a lost edge} -body {
+    set line "line_path step 1 vc 0.5 found 1 ref 9E-09 edges_ps 1250 -3700 -1200 1300 325 650 975"
+    set parsed [line_path::parse_log $line]
+    dict get [line_path::step_figures [lindex [dict get $parsed steps] 0] $period] clean
+} -result 0
+
+test step-figures-period-limit {clk_0 periods 5 % off pass, either one 20 % off reads as lost} -body {
+    set inside "line_path step 1 vc 0.6 found 1 ref 9E-09 edges_ps 1250 -1262.5 -50 1262.5 315 630 945"
+    set first_off "line_path step 1 vc 0.6 found 1 ref 9E-09 edges_ps 1250 -1500 0 1250 315 630 945"
+    set second_off "line_path step 1 vc 0.6 found 1 ref 9E-09 edges_ps 1250 -1250 0 1500 315 630 945"
+    lmap line [list $inside $first_off $second_off] {
+        dict get [line_path::step_figures [lindex [dict get [line_path::parse_log $line] steps] 0] $period] clean
+    }
+} -result {1 0 0}
+
+test step-figures-missing {a step with a missing edge is not clean} -body {
+    set parsed [line_path::parse_log [step_line 1 0.5 1300 $even 1250.0 0]]
+    dict get [line_path::step_figures [lindex [dict get $parsed steps] 0] $period] clean
+} -result 0
+
+# ----------------------------------------------------------------------------
+# Slope
+# ----------------------------------------------------------------------------
+
+# D = 2 ns - 1.5 ns/V * vc + 0.8 ns/V^2 * vc^2, so dD/dVc = -1.5 + 1.6 vc ns/V.
+proc parabola {vc} {
+    return [expr {2e-9 - 1.5e-9 * $vc + 0.8e-9 * $vc * $vc}]
+}
+
+test slope-parabola {three points give the exact slope of a parabola} -body {
+    set points [lmap vc {0.9 0.7 0.6 0.62} {list $vc [parabola $vc]}]
+    format %.4e [line_path::slope $points 0.6]
+} -result {-5.4000e-10}
+
+test slope-order {the order of the points does not matter} -body {
+    set points [lmap vc {0.62 0.6 0.9 0.7} {list $vc [parabola $vc]}]
+    format %.4e [line_path::slope $points 0.6]
+} -result {-5.4000e-10}
+
+test slope-secant {two points give the secant} -body {
+    format %.4e [line_path::slope {{0.6 1.3e-9} {0.7 1.2e-9}} 0.6]
+} -result {-1.0000e-09}
+
+test slope-close-points {points closer than 5 mV are skipped} -body {
+    set points [list [list 0.6 [parabola 0.6]] [list 0.6004 1e-9] [list 0.7 [parabola 0.7]] [list 0.9 [parabola 0.9]]]
+    format %.4e [line_path::slope $points 0.6]
+} -result {-5.4000e-10}
+
+test slope-one-point {one point gives no slope} -body {
+    line_path::slope {{0.6 1.25e-9} {0.6002 1.2499e-9}} 0.6
+} -returnCodes error -match glob -result {*two points*}
+
+# ----------------------------------------------------------------------------
+# Judging
+# ----------------------------------------------------------------------------
+
+test judge-converged {the closest clean step is the lock point} -body {
+    set log [search_log [list \
+        [step_line 1 1.15023 921.0 $even] \
+        [step_line 2 0.70 1150.0 $even] \
+        [step_line 3 0.56 1305.0 $even] \
+        [step_line 4 0.605 1250.1 {310.9 314.9 311.4 312.9}]]]
+    set result [line_path::judge [line_path::parse_log $log] 0 $period]
+    list [dict get $result band] [dict get $result vc] [format %.1f [expr {[dict get $result delay] * 1e12}]] \
+        [dict get $result runs] [expr {[dict get $result kdl] < 0}] \
+        [lmap spacing [dict get $result spacings] {format %.1f [expr {$spacing * 1e12}]}]
+} -result {0 0.605 1250.1 4 1 {310.9 314.9 311.4 312.9}}
+
+test judge-vc-tolerance {an error above 0.2 ps passes when it is under 0.5 mV of Vc} -body {
+    set log [search_log [list \
+        [step_line 1 1.15023 1192.4 $even] \
+        [step_line 2 1.0898 1230.5 $even] \
+        [step_line 3 1.0603 1250.3 $even]]]
+    dict get [line_path::judge [line_path::parse_log $log] 1 $period] vc
+} -result 1.0603
+
+test judge-not-closed {an error of 0.3 ps on a shallow slope fails} -body {
+    set log [search_log [list \
+        [step_line 1 1.15023 1240.0 $even] \
+        [step_line 2 1.0 1249.7 $even]]]
+    line_path::judge [line_path::parse_log $log] 1 $period
+} -returnCodes error -match glob -result {*did not close*}
+
+test judge-vtop-long {a band longer than one period at vtop fails} -body {
+    set log [search_log [list [step_line 1 1.15023 1310.0 $even]]]
+    line_path::judge [line_path::parse_log $log] 2 $period
+} -returnCodes error -match glob -result {*cannot reach one period: at vtop*longer than*}
+
+test judge-vtop-lost {a band with no clean edge at vtop fails} -body {
+    set log [search_log [list [step_line 1 1.15023 0 $even 1250.0 0]]]
+    line_path::judge [line_path::parse_log $log] 3 $period
+} -returnCodes error -match glob -result {*cannot reach one period: at vtop*no clean*}
+
+test judge-vbot-short {a band still short at vbot fails} -body {
+    set log [search_log [list \
+        [step_line 1 1.15023 927.7 $even 2500.0] \
+        [step_line 2 0.55012 1394.3 $even 2500.0]]]
+    line_path::judge [line_path::parse_log $log] 0 2.5e-9
+} -returnCodes error -match glob -result {*cannot reach one period: at 0.5501 V (vbot 0.5501 V)*}
+
+test judge-lost-long {a step that loses edges counts as too long, and is never the result} -body {
+    set log [search_log [list \
+        [step_line 1 1.15023 1000.0 $even] \
+        [step_line 2 0.60 0 $even 1250.0 0] \
+        [step_line 3 0.80 1240.0 $even] \
+        [step_line 4 0.70 1250.05 $even]]]
+    dict get [line_path::judge [line_path::parse_log $log] 0 $period] vc
+} -result 0.70
+
+test judge-all-lost {a search that never passes every edge fails} -body {
+    set log [search_log [list \
+        [step_line 1 0.9 0 $even 1250.0 0] \
+        [step_line 2 0.8 0 $even 1250.0 0]]]
+    line_path::judge [line_path::parse_log $log] 0 $period
+} -returnCodes error -match glob -result {*loses edges at every step*}
+
+test judge-no-end {a log that stops early fails} -body {
+    set text "line_path window 1.15023 0.55012\n[step_line 1 0.6 1250.0 $even]\n"
+    line_path::judge [line_path::parse_log $text] 0 $period
+} -returnCodes error -match glob -result {*before its end*}
+
+test judge-no-window {a log without the window levels fails} -body {
+    line_path::judge [line_path::parse_log "[step_line 1 0.6 1250.0 $even]\nline_path end\n"] 0 $period
+} -returnCodes error -match glob -result {*vtop and vbot*}
+
+test judge-no-steps {a log without steps fails} -body {
+    line_path::judge [line_path::parse_log [search_log {}]] 0 $period
+} -returnCodes error -match glob -result {*no step*}
+
+# ----------------------------------------------------------------------------
+# Band tests
+# ----------------------------------------------------------------------------
+
+proc band_log {tests chosen steps} {
+    set lines {}
+    foreach {band first} $tests {
+        lappend lines "line_path band $band ref 7E-10 first_ps $first"
+    }
+    lappend lines "line_path chosen $chosen"
+    return [search_log [concat $lines $steps]]
+}
+
+set lock_steps [list [step_line 1 0.70 1150.0 $even] [step_line 2 0.56 1305.0 $even] [step_line 3 0.605 1250.1 $even]]
+
+test bands-late-one {band 1 late and band 0 early give band 0} -body {
+    set log [band_log {1 1202.65 0 917.5} 0 $lock_steps]
+    set result [line_path::judge [line_path::parse_log $log] search $period]
+    list [dict get $result band] [dict get $result runs] [dict get $result first_delays]
+} -result {0 5 {1 1.20265e-9 0 9.175e-10}}
+
+test bands-early-two {band 1 and band 2 early and band 3 late give band 2} -body {
+    set log [band_log {1 900 2 1100 3 1200} 2 $lock_steps]
+    dict get [line_path::judge [line_path::parse_log $log] search $period] band
+} -result 2
+
+test bands-threshold {a first edge just inside 0.95 T is early, just outside is late} -body {
+    set early [band_log {1 1187.4 2 1300} 1 $lock_steps]
+    set late [band_log {1 1187.6 0 1000} 0 $lock_steps]
+    list [dict get [line_path::judge [line_path::parse_log $early] search $period] band] \
+        [dict get [line_path::judge [line_path::parse_log $late] search $period] band]
+} -result {1 0}
+
+test bands-missing-edge {a band test with no feedback edge is late} -body {
+    set log [band_log {1 -1 0 1100} 0 $lock_steps]
+    dict get [line_path::judge [line_path::parse_log $log] search $period] band
+} -result 0
+
+test bands-disagree {a choice in the deck that the tests do not give fails} -body {
+    set log [band_log {1 900 2 1100 3 1200} 3 $lock_steps]
+    line_path::judge [line_path::parse_log $log] search $period
+} -returnCodes error -match glob -result {*chose '3', the tests give 2*}
+
+test bands-none {a late band 0 fails} -body {
+    set log [band_log {1 1300 0 1200} -1 {}]
+    line_path::judge [line_path::parse_log $log] search $period
+} -returnCodes error -match glob -result {*no band is early*}
+
+test bands-no-ref {a band test without a reference edge fails} -body {
+    set log "line_path window 1.15 0.55\nline_path band 1 ref -1 first_ps -1\nline_path chosen 0\nline_path end\n"
+    line_path::judge [line_path::parse_log $log] search $period
+} -returnCodes error -match glob -result {*no reference edge*}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+if {$failed > 0} {
+    exit 1
+}
