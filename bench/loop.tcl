@@ -1,42 +1,504 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# loop.tcl  -  closed transistor loop at 800 MHz from preset
+# loop.tcl  -  closed transistor loop with the control logic
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set frequency  800e6
-set period     [expr {1.0 / $frequency}]
-set tolerance  [expr {0.02 * $period}]
-set window     64
+namespace eval loop {
+    variable frequency      800e6
+    variable period         [expr {1.0 / 800e6}]
+    variable tolerance      [expr {0.02 / 800e6}]
+    variable window         64
+    variable reset_cycles   24
+    variable step_cycle     190
+    variable after_cycles   80
+    variable step_fraction  0.03
+    variable steps_a_cycle  50
+    variable fit_cycles     48
+    variable final_cycles   16
+    variable groups         {line clk bias pump pfd det}
 
-# Control edges sit 0.2 of a period after a rising clock edge, where the
-# logic's own outputs would change.
-set open_time  [expr {0.2e-9 + 4.2 * $period}]
-set ramp_time  [expr {0.2e-9 + 12.2 * $period}]
-set cycles     150
+    # Bridge timing
+    # The logic's outputs change one flop clock-to-output after clk_logic,
+    # which the d_cosim delay stands for; the bridges themselves add little.
+    variable logic_delay    300e-12
+    variable bridge_delay   10e-12
+    variable bridge_edge    40e-12
+}
 
 # ----------------------------------------------------------------------------
-# Bench circuit
+# Cycle bookkeeping
 # ----------------------------------------------------------------------------
 
-proc bench_circuit {setup band controls stop step} {
-    global period
-    set vdd [dict get $setup vdd]
-    set body [bench::drivers $vdd $period]
-    append body "\n* controls\n"
-    append body [bench::level_source band0 [expr {$band & 1}] $vdd] \n
-    append body [bench::level_source band1 [expr {($band >> 1) & 1}] $vdd] \n
-    foreach {name points} $controls {
-        append body [bench::control_source $name $points $vdd] \n
+# Number of edges in (from, to].
+proc loop::count_between {edges from to} {
+    set count 0
+    foreach edge $edges {
+        if {$edge > $from && $edge <= $to} {
+            incr count
+        }
     }
-    append body "
+    return $count
+}
+
+proc loop::first_after {edges time} {
+    foreach edge $edges {
+        if {$edge > $time} {
+            return $edge
+        }
+    }
+    return {}
+}
+
+proc loop::last_before {edges time} {
+    set result {}
+    foreach edge $edges {
+        if {$edge >= $time} {
+            break
+        }
+        set result $edge
+    }
+    return $result
+}
+
+proc loop::check_numbers {name values} {
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$name: '$value' is not a number"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+# Index of the first error that lies off the final level by more than half
+# of the period step, which is where the loop first sees the new period.
+proc loop::response_start {errors step final} {
+    check_numbers "step response" $errors
+    if {$step == 0} {
+        error "the period step is zero"
+    }
+    set index 0
+    foreach error $errors {
+        if {abs($error - $final) > 0.5 * abs($step)} {
+            return $index
+        }
+        incr index
+    }
+    error "no cycle departs from the final level by half the step"
+}
+
+# Solves a small dense system by Gauss elimination with partial pivoting.
+# A pivot below 1e-9 of the largest entry counts as singular.
+proc loop::solve {matrix vector} {
+    set size [llength $vector]
+    set largest 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-9 * $largest} {
+            error "singular fit"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Least squares of targets against rows of regressors. Returns the
+# coefficients followed by the sum of squared residuals.
+proc loop::least_squares {rows targets} {
+    set size [llength [lindex $rows 0]]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach row $rows target $targets {
+        for {set i 0} {$i < $size} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $target}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    set coefficients [solve $matrix $vector]
+    set residual 0.0
+    foreach row $rows target $targets {
+        set fitted 0.0
+        foreach value $row coefficient $coefficients {
+            set fitted [expr {$fitted + $value * $coefficient}]
+        }
+        set residual [expr {$residual + ($target - $fitted) ** 2}]
+    }
+    return [concat $coefficients $residual]
+}
+
+# Per-cycle loop gain from a step response that starts at the jump.
+# The delay follows Vc through a bias pole p (the share of the last cycle's
+# state that remains), so the error obeys
+#   x[n+1] = (1 + p - (1 - p) beta) x[n] - p x[n-1] + c
+# and a first-order loop is p = 0. The second-order fit is kept only when
+# it finds a pole of min_pole or more and halves the residual of the
+# first-order fit, because on a response without a pole its extra term
+# only fits noise.
+proc loop::fit_gain {errors {min_pole 0.02}} {
+    check_numbers "gain fit" $errors
+    if {[llength $errors] < 8} {
+        error "gain fit needs at least 8 cycles, got [llength $errors]"
+    }
+    set scale [expr {abs([lindex $errors 0] - [lindex $errors end])}]
+    if {$scale == 0} {
+        error "gain fit: the response does not move"
+    }
+    set x [lmap error $errors {expr {$error / $scale}}]
+
+    set rows {}
+    set targets {}
+    for {set n 0} {$n < [llength $x] - 1} {incr n} {
+        lappend rows [list [lindex $x $n] 1.0]
+        lappend targets [lindex $x $n+1]
+    }
+    if {[catch {least_squares $rows $targets} first]} {
+        error "gain fit: the response holds too little information"
+    }
+    lassign $first a c first_residual
+    if {$a >= 1} {
+        error "gain fit: the response does not converge (a = $a)"
+    }
+    set result [dict create beta [expr {1 - $a}] pole 0.0 final [expr {$scale * $c / (1 - $a)}] order 1]
+
+    set rows {}
+    set targets {}
+    for {set n 1} {$n < [llength $x] - 1} {incr n} {
+        lappend rows [list [lindex $x $n] [lindex $x $n-1] 1.0]
+        lappend targets [lindex $x $n+1]
+    }
+    if {![catch {least_squares $rows $targets} second]} {
+        lassign $second a1 a2 c second_residual
+        set pole [expr {-$a2}]
+        if {$pole >= $min_pole && $pole < 1 && $second_residual < 0.5 * $first_residual} {
+            set result [dict create beta [expr {(1 + $pole - $a1) / (1 - $pole)}] pole $pole \
+                            final [expr {$scale * $c / (1 - $a1 - $a2)}] order 2]
+        }
+    }
+    return $result
+}
+
+# Overshoot in percent: how far the response passes its final level, as a
+# share of its whole change from the first value.
+proc loop::overshoot {errors final} {
+    check_numbers "overshoot" $errors
+    if {[llength $errors] < 2} {
+        error "overshoot needs a response of two cycles or more"
+    }
+    set change [expr {$final - [lindex $errors 0]}]
+    if {$change == 0} {
+        error "overshoot: the response has no change"
+    }
+    set sign [expr {$change > 0 ? 1.0 : -1.0}]
+    set worst 0.0
+    foreach error $errors {
+        set beyond [expr {$sign * ($error - $final)}]
+        if {$beyond > $worst} {
+            set worst $beyond
+        }
+    }
+    return [expr {100.0 * $worst / abs($change)}]
+}
+
+# Figures of one step response, measured alike for transistors and model:
+# the final level from the last cycles, the response from the jump on, the
+# fit over fit_cycles from the jump and the overshoot over all of it.
+proc loop::step_figures {errors step fit_cycles final_cycles} {
+    check_numbers "step response" $errors
+    if {[llength $errors] < $fit_cycles + 1 || [llength $errors] < $final_cycles + 2} {
+        error "step response of [llength $errors] cycles is too short"
+    }
+    set final [measure::mean [lrange $errors end-[expr {$final_cycles - 1}] end]]
+    set start [response_start $errors $step $final]
+    set response [lrange $errors $start end]
+    if {[llength $response] < $fit_cycles} {
+        error "only [llength $response] cycles follow the jump"
+    }
+    set fit [fit_gain [lrange $response 0 [expr {$fit_cycles - 1}]]]
+    dict set fit start $start
+    dict set fit overshoot [overshoot $response $final]
+    dict set fit jump [expr {[lindex $response 0] - $final}]
+    return $fit
+}
+
+# ----------------------------------------------------------------------------
+# Timing margins
+# ----------------------------------------------------------------------------
+
+# Hand-over: from the sampling ref edge (the last one before busy falls) to
+# the fall, and from the fall to the next fb edge, which the freed PFD must
+# see.
+proc loop::handover_margins {ref fb busy_fall} {
+    set sample [last_before $ref $busy_fall]
+    set next [first_after $fb $busy_fall]
+    if {$sample eq {}} {
+        error "no ref edge before busy falls"
+    }
+    if {$next eq {}} {
+        error "no fb edge after busy falls"
+    }
+    return [list [expr {$busy_fall - $sample}] [expr {$next - $busy_fall}]]
+}
+
+# line_en margins: for each edge of the re-timed enable, the latch must
+# pass it before the clock low phase that began with the flop's clock edge
+# ends. Returns the smallest margin (next clock rise less the latched edge)
+# and the longest delay from the clock fall to the latched edge.
+proc loop::line_en_margins {retimed_rises retimed_falls latched_rises latched_falls clock_rises clock_falls} {
+    set margins {}
+    set delays {}
+    foreach {retimed latched} [list $retimed_rises $latched_rises $retimed_falls $latched_falls] {
+        foreach edge $retimed {
+            set clock_fall [last_before $clock_falls $edge]
+            if {$clock_fall eq {}} {
+                error "no clock fall before the re-timed line_en edge at $edge"
+            }
+            set clock_rise [first_after $clock_rises $clock_fall]
+            set passed [first_after $latched $edge]
+            if {$clock_rise eq {} || $passed eq {}} {
+                error "line_en edge at $edge has no latched edge or no following clock rise"
+            }
+            lappend margins [expr {$clock_rise - $passed}]
+            lappend delays [expr {$passed - $clock_fall}]
+        }
+    }
+    if {[llength $margins] == 0} {
+        error "line_en never changed"
+    }
+    return [list [lindex [lsort -real $margins] 0] [lindex [lsort -real $delays] end]]
+}
+
+# Intervals where a signal is above threshold, clipped to [from, to].
+proc loop::high_intervals {times values threshold from to} {
+    set rises [measure::crossings $times $values $threshold rise]
+    set falls [measure::crossings $times $values $threshold fall]
+    set edges {}
+    foreach edge $rises {
+        lappend edges [list $edge 1]
+    }
+    foreach edge $falls {
+        lappend edges [list $edge 0]
+    }
+    set edges [lsort -real -index 0 $edges]
+    set high [expr {[lindex $values 0] >= $threshold}]
+    set start [lindex $times 0]
+    set intervals {}
+    foreach item $edges {
+        lassign $item time rising
+        if {$rising && !$high} {
+            set start $time
+            set high 1
+        } elseif {!$rising && $high} {
+            lappend intervals [list $start $time]
+            set high 0
+        }
+    }
+    if {$high} {
+        lappend intervals [list $start [lindex $times end]]
+    }
+    set clipped {}
+    foreach interval $intervals {
+        lassign $interval left right
+        set left [expr {max($left, $from)}]
+        set right [expr {min($right, $to)}]
+        if {$right > $left} {
+            lappend clipped [list $left $right]
+        }
+    }
+    return $clipped
+}
+
+# Total time that two interval lists overlap.
+proc loop::overlap_time {first second} {
+    set total 0.0
+    foreach a $first {
+        lassign $a a0 a1
+        foreach b $second {
+            lassign $b b0 b1
+            set left [expr {max($a0, $b0)}]
+            set right [expr {min($a1, $b1)}]
+            if {$right > $left} {
+                set total [expr {$total + $right - $left}]
+            }
+        }
+    }
+    return $total
+}
+
+# ----------------------------------------------------------------------------
+# Power by block group
+# ----------------------------------------------------------------------------
+
+# Mean power of each group's supply over [from, to], as a dict in watts.
+proc loop::group_power {data groups vdd from to} {
+    set times [measure::column $data time]
+    set powers [dict create]
+    foreach group $groups {
+        set currents [measure::column $data i(vdd_$group)]
+        dict set powers $group [measure::supply_power $times $currents $vdd $from $to]
+    }
+    return $powers
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# Rising edge times of the clock source: the period steps by the given
+# share after step_index edges.
+proc loop::source_edges {first count step_index step_fraction} {
+    variable period
+    set edges {}
+    set time $first
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges $time
+        set time [expr {$time + ($k < $step_index ? $period : $period * (1 + $step_fraction))}]
+    }
+    return $edges
+}
+
+# Clock source of 50 ohm with 40 ps edges into a kit clock buffer, as the
+# other benches drive it, but piecewise linear so that its period can step.
+proc loop::clock_source {vdd edges} {
+    set points [list 0 0]
+    set last [expr {[llength $edges] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set rise [lindex $edges $k]
+        if {$k < $last} {
+            set length [expr {[lindex $edges $k+1] - $rise}]
+        } else {
+            set length [expr {$rise - [lindex $edges $k-1]}]
+        }
+        set fall [expr {$rise + $length / 2}]
+        lappend points $rise 0 [expr {$rise + 40e-12}] $vdd $fall $vdd [expr {$fall + 40e-12}] 0
+    }
+    set lines "Vclk clk_src 0 PWL("
+    set count 0
+    foreach {time value} $points {
+        if {$count % 4 == 0} {
+            append lines "\n+"
+        }
+        append lines [format " %.6e %g" $time $value]
+        incr count
+    }
+    append lines " )\nRsource clk_src clk_pad 50\n"
+    append lines "Xclk_drv clk_pad 0 0 vdd_tb vdd_tb clk_in sky130_fd_sc_hd__clkbuf_4\n"
+    return $lines
+}
+
+proc loop::supplies {vdd} {
+    variable groups
+    set lines ""
+    foreach group $groups {
+        append lines [format "Vdd_%-5s vdd_%-5s 0 %s\n" $group $group $vdd]
+    }
+    append lines "Vdd_tb    vdd_tb    0 $vdd\n"
+    return $lines
+}
+
+# The logic through XSPICE bridges: flags and clk_logic in, controls out
+# into kit buffers on the bench supply, as the logic's output cells drive
+# dll_core.
+proc loop::logic {vdd vvp release} {
+    variable logic_delay
+    variable bridge_delay
+    variable bridge_edge
+    set inputs {clk_logic rst_n near early miss vc_high vc_low}
+    set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
+    set status {locked cal_fail}
+    set half [expr {$vdd / 2}]
+
+    set lines "Vrst rst_n 0 PWL(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 40e-12}]] $vdd)\n"
+    append lines "aflags \[[join $inputs]\] \[[join [lmap name $inputs {string cat d_$name}]]\] flag_bridge\n"
+    append lines "acontrol \[[join [lmap name $inputs {string cat d_$name}]]\]\n"
+    append lines "+ \[[join [lmap name [concat $controls $status] {string cat d_$name}]]\] dll_ctrl\n"
+    append lines "aout \[[join [lmap name [concat $controls $status] {string cat d_$name}]]\]\n"
+    append lines "+ \[[join [lmap name $controls {string cat ${name}_src}]] [join $status]\] control_bridge\n"
+    append lines [format ".model flag_bridge adc_bridge in_low=%g in_high=%g rise_delay=%g fall_delay=%g\n" \
+                      $half $half $bridge_delay $bridge_delay]
+    append lines [format ".model dll_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"%s\"\] delay=%g\n" $vvp $logic_delay]
+    append lines [format ".model control_bridge dac_bridge out_low=0 out_high=%g t_rise=%g t_fall=%g\n" \
+                      $vdd $bridge_edge $bridge_edge]
+    foreach name $controls {
+        append lines "X${name}_drv ${name}_src 0 0 vdd_tb vdd_tb $name sky130_fd_sc_hd__buf_2\n"
+    }
+    return $lines
+}
+
+proc loop::probes {} {
+    variable groups
+    set probes {
+        v(xcore.clk_buf) v(xcore.ref) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
+        v(xcore.up) v(xcore.dn) v(xcore.line_en_rt) v(xcore.en_latched)
+        v(band0) v(band1) v(precharge) v(ramp_start) v(locked) v(cal_fail)
+        v(near) v(early) v(miss) v(vc_high) v(vc_low)
+    }
+    foreach group $groups {
+        lappend probes i(vdd_$group)
+    }
+    return $probes
+}
+
+proc loop::deck_body {setup edges release stop vvp} {
+    variable period
+    variable steps_a_cycle
+    set vdd [dict get $setup vdd]
+    set step [expr {$period / $steps_a_cycle}]
+    set body "
+* supplies, one a block group
+[supplies $vdd]
+* clock
+[clock_source $vdd $edges]
+* logic
+[logic $vdd $vvp $release]
 * core
 Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
 + clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
-+ vdd vdd vdd vdd vdd vdd 0 dll_core
++ vdd_line vdd_clk vdd_bias vdd_pump vdd_pfd vdd_det 0 dll_core
 
-* loads: 50 fF on each clock, one logic gate on each flag and on clk_logic
+* Preset Vc
+* The bridges hold every control low in the operating point, and precharge
+* cannot start the bias from a Vc near 0 V, so Vc begins at the planned vtop.
+.ic v(xcore.vc)=1.15
+
+* loads, 50 fF on each clock and one logic gate on each flag and clk_logic
 XC0   clk_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XC90  clk_90  0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XC180 clk_180 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
@@ -45,169 +507,385 @@ XC270 clk_270 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
     foreach pin {clk_logic near early miss vc_high vc_low} {
         append body "Xload_$pin $pin 0 0 vdd_tb vdd_tb load_$pin sky130_fd_sc_hd__inv_1\n"
     }
+    set saves [lmap probe [probes] {
+        expr {[string match i(* $probe] ? "[string range $probe 2 end-1]#branch" : $probe}
+    }]
     append body "
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+set xtrtol=7
+save [join $saves]
 tran [format %.4e $step] [format %.4e $stop] 0 [format %.4e $step]
-wrdata wave.txt v(xcore.ref) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp) i(Vdd_ip)
+wrdata wave.txt [join [probes]]
 .endc
 "
     return $body
 }
 
 # ----------------------------------------------------------------------------
-# Band pick
+# Logic build
 # ----------------------------------------------------------------------------
 
-# Delay of buffered S0 to buffered S8 with Vc held at vtop by the pump's
-# precharge, in a run of its own for the band.
-proc band_delay {setup band} {
-    global open_time period
-    set stop [expr {$open_time + 14 * $period}]
-    set controls [list precharge [list 0 1] pfd_clear [list 0 1] line_en [list $open_time 1] \
-                      ramp_start {} hold {} monitor_clear [list 0 1]]
-    set deck [bench::write_deck $setup band$band "band $band delay at vtop" \
-                  [bench_circuit $setup $band $controls $stop [expr {$period / 100}]]]
-    set dir [dict get $setup dir]
-    set data [bench::run $setup $deck [file join $dir wave.txt]]
-    file rename -force [file join $dir wave.txt] [file join $dir band$band.txt]
-    set vdd [dict get $setup vdd]
-    set times [measure::column $data time]
-    set ref [measure::crossings $times [measure::column $data v(xcore.ref)] [expr {$vdd / 2}] rise $open_time]
-    set fb [measure::crossings $times [measure::column $data v(clk_0)] [expr {$vdd / 2}] rise $open_time]
-    set delays [measure::edge_delays $ref $fb]
-    if {[llength $delays] < 6} {
-        error "band $band: only [llength $delays] edges passed the line"
+proc loop::compile_logic {setup} {
+    global root
+    set sources [lsort [glob -nocomplain [file join $root rtl *.sv]]]
+    if {[llength $sources] == 0} {
+        error "no logic sources in rtl/"
     }
+    set wrapper [file join $root bench dll_ctrl_cosim.sv]
+    set vvp [file join [dict get $setup dir] dll_ctrl.vvp]
+    file delete -force $vvp
+    if {[catch {exec iverilog -g2012 -s dll_ctrl_cosim -o $vvp $wrapper {*}$sources 2>@1} message]} {
+        error "iverilog failed on the logic: $message"
+    }
+    if {![file exists $vvp]} {
+        error "iverilog wrote no $vvp"
+    }
+    return $vvp
+}
 
-    # A band too slow for the input swallows pulses, which shows as a gap of
-    # about two periods between feedback edges; it reads as late.
-    if {[measure::lost_edges $fb $period]} {
-        puts "band $band loses edges at vtop, read as late"
-        bench::figure band${band}_lost_edges 1
-        return [expr {2 * $period}]
+# Events of the logic from the file that the wrapper writes: a list of
+# {time tag fields}.
+proc loop::logic_events {path} {
+    if {![file exists $path]} {
+        error "the logic wrote no event file $path"
     }
-    set delay [measure::mean [lrange $delays 3 end]]
-    bench::figure band${band}_delay_vtop_ns [expr {$delay * 1e9}]
-    return $delay
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set events {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {![regexp {^(logic_out|logic_in) (\d+) (.*)$} [string trim $line] -> tag time fields]} {
+            error "garbled logic event '$line'"
+        }
+        set pairs {}
+        foreach field $fields {
+            if {![regexp {^(\w+)=(\S+)$} $field -> name value]} {
+                error "garbled logic event '$line'"
+            }
+            lappend pairs $name $value
+        }
+        lappend events [list [expr {$time * 1e-12}] $tag $pairs]
+    }
+    return $events
+}
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# Per-cycle error of the phase model after the same period step, at the
+# block figures of this corner.
+proc loop::model_step {figures band step cycles} {
+    global root
+    variable frequency
+    set script [file join $root model dll_model.py]
+    if {[catch {exec python3 $script step $figures --frequency $frequency --step $step \
+                    --cycles $cycles --band $band 2>@1} output]} {
+        error "phase model step failed: $output"
+    }
+    set errors {}
+    foreach line [split [string trim $output] \n] {
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            error "phase model step printed '$line'"
+        }
+        lappend errors [lindex $line 1]
+    }
+    if {[llength $errors] != $cycles} {
+        error "phase model step gave [llength $errors] cycles, not $cycles"
+    }
+    return $errors
 }
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 
-proc closed_loop {setup band} {
-    global open_time ramp_time period cycles tolerance window
-    set stop [expr {$ramp_time + $cycles * $period}]
+proc loop::value_at {times values time} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    return [lindex $values [expr {max($index, 0)}]]
+}
 
-    # reset with precharge, release the line, then precharge off and ramp
-    set controls [list \
-        precharge     [list 0 1 $ramp_time 0] \
-        pfd_clear     [list 0 1 $ramp_time 0] \
-        line_en       [list $open_time 1] \
-        ramp_start    [list $ramp_time 1] \
-        hold          {} \
-        monitor_clear [list 0 1 $ramp_time 0]]
-    set deck [bench::write_deck $setup loop "closed loop at 800 MHz, band $band" \
-                  [bench_circuit $setup $band $controls $stop [expr {$period / 100}]]]
-    set dir [dict get $setup dir]
-    set data [bench::run $setup $deck [file join $dir wave.txt]]
+proc loop::level_at {data name time threshold} {
+    set times [measure::column $data time]
+    return [expr {[value_at $times [measure::column $data $name] $time] > $threshold}]
+}
+
+# Runs the loop from reset through band search, ramp, tracking and lock,
+# steps the input period and writes the per-cycle records. Returns a dict
+# of what the step comparison and the plots need.
+proc loop::closed_loop {setup vvp} {
+    variable period
+    variable tolerance
+    variable window
+    variable reset_cycles
+    variable step_cycle
+    variable after_cycles
+    variable step_fraction
+    variable groups
 
     set vdd [dict get $setup vdd]
+    set half [expr {$vdd / 2}]
+    set dir [dict get $setup dir]
+    set step_index [expr {$reset_cycles + $step_cycle}]
+    set edges [source_edges 0.2e-9 [expr {$step_index + $after_cycles + 3}] $step_index $step_fraction]
+    set release [expr {0.2e-9 + ($reset_cycles + 0.3) * $period}]
+    set step_edge [lindex $edges $step_index]
+    set stop [expr {[lindex $edges end] + 0.5 * $period}]
+
+    set title "closed loop with the logic at 800 MHz, period step of [expr {100 * $step_fraction}] %"
+    set deck [bench::write_deck $setup loop $title [deck_body $setup $edges $release $stop [file tail $vvp]]]
+    file delete -force [file join $dir logic_events.txt]
+    set started [clock milliseconds]
+    set data [bench::run $setup $deck [file join $dir wave.txt]]
+    puts [format "loop run: %.0f s of ngspice with Icarus, %d cycles, %d time points" \
+              [expr {([clock milliseconds] - $started) / 1000.0}] [llength $edges] \
+              [llength [measure::column $data time]]]
+
+    # Edges
     set times [measure::column $data time]
-    set ref [measure::crossings $times [measure::column $data v(xcore.ref)] [expr {$vdd / 2}] rise $open_time]
-    set fb [measure::crossings $times [measure::column $data v(clk_0)] [expr {$vdd / 2}] rise $open_time]
+    set clock [measure::column $data v(xcore.clk_buf)]
+    set clock_rises [measure::crossings $times $clock $half rise]
+    set clock_falls [measure::crossings $times $clock $half fall]
+    set enable [measure::column $data v(xcore.en_latched)]
+    set opens [measure::crossings $times $enable $half rise $release]
+    set open [last_before $opens $step_edge]
+    set logic [logic_events [file join $dir logic_events.txt]]
+    report_logic $logic $clock_rises $release
+
+    set cal_fail [expr {[llength [measure::crossings $times [measure::column $data v(cal_fail)] $half rise]] > 0}]
+    bench::figure cal_fail $cal_fail
+    if {$open eq {} || ![level_at $data v(xcore.en_latched) $step_edge $half]} {
+        puts "the line is not open at the period step"
+        bench::figure locked 0
+        return {}
+    }
+    set ref [measure::crossings $times [measure::column $data v(xcore.ref)] $half rise $open]
+    set fb [measure::crossings $times [measure::column $data v(clk_0)] $half rise $open]
+    if {[measure::lost_edges $fb $period]} {
+        puts "clk_0 loses edges after the last line opening, so edges cannot be paired"
+        bench::figure locked 0
+        return {}
+    }
     set errors [measure::phase_errors $ref $fb]
-    if {[llength $errors] < $window} {
-        error "only [llength $errors] cycles of phase error in the loop run"
+    set delays [measure::edge_delays $ref $fb]
+    set first_after_step [lsearch -sorted -real -bisect $ref $step_edge]
+    set k_step [expr {$first_after_step + 1}]
+    if {$k_step < $window || $k_step + $after_cycles > [llength $errors]} {
+        error "the run holds [llength $errors] cycles of error with the step at $k_step"
     }
 
-    # cycles counted from the ramp start
-    set first 0
-    while {$first < [llength $ref] && [lindex $ref $first] < $ramp_time} {
-        incr first
-    }
-    set busy_falls [measure::crossings $times [measure::column $data v(xcore.busy)] [expr {$vdd / 2}] fall $ramp_time]
-    set ramp_rises [measure::crossings $times [measure::column $data v(xcore.ramp)] [expr {$vdd / 2}] rise $ramp_time]
-    if {[llength $busy_falls] == 0} {
-        set handover -1
+    # Acquisition
+    set before [lrange $errors 0 [expr {$k_step - 1}]]
+    set precharge_falls [measure::crossings $times [measure::column $data v(precharge)] $half fall $release]
+    set ramp [last_before $precharge_falls $step_edge]
+    set busy_falls [measure::crossings $times [measure::column $data v(xcore.busy)] $half fall]
+    set locked_rises [measure::crossings $times [measure::column $data v(locked)] $half rise $release]
+    set cycle_of [list count_between $clock_rises $release]
+
+    set settle [measure::settle_index $before $tolerance]
+    set band [expr {[level_at $data v(band0) $step_edge $half] + 2 * [level_at $data v(band1) $step_edge $half]}]
+    bench::figure band $band
+    bench::figure ramp_cycle [expr {$ramp eq {} ? -1 : [{*}$cycle_of $ramp]}]
+    if {$ramp ne {}} {
+        set handover [first_after $busy_falls $ramp]
     } else {
-        set handover [cycle_of $ref [lindex $busy_falls 0] $first]
+        set handover {}
     }
-    set settle [measure::settle_index $errors $tolerance]
-    set lock_cycle [expr {$settle < 0 ? -1 : $settle + 1 - $first}]
+    if {$handover ne {}} {
+        bench::figure handover_cycle [{*}$cycle_of $handover]
+        lassign [handover_margins $ref $fb $handover] ref_to_busy busy_to_fb
+        bench::figure handover_ref_to_busy_ps [expr {$ref_to_busy * 1e12}]
+        bench::figure handover_busy_to_fb_ps [expr {$busy_to_fb * 1e12}]
+    } else {
+        puts "busy never fell after the ramp started"
+        bench::figure handover_cycle -1
+    }
+    bench::figure lock_cycle [expr {$settle < 0 ? -1 : [{*}$cycle_of [lindex $ref $settle+1]]}]
+    bench::figure lock_flag_cycle [expr {[llength $locked_rises] ? [{*}$cycle_of [lindex $locked_rises 0]] : -1}]
+    bench::figure lock_flag_at_step [level_at $data v(locked) $step_edge $half]
+    if {$ramp ne {}} {
+        set first_ramp [lsearch -sorted -real -bisect $ref $ramp]
+        if {$first_ramp + 1 < [llength $before]} {
+            bench::figure start_gap_periods [expr {-[lindex $before $first_ramp+1] / $period}]
+        }
+    }
 
-    # per-cycle record for the lock transient plot
+    # line_en re-timing
+    set retimed [measure::column $data v(xcore.line_en_rt)]
+    lassign [line_en_margins \
+                 [measure::crossings $times $retimed $half rise $release] \
+                 [measure::crossings $times $retimed $half fall $release] \
+                 [measure::crossings $times $enable $half rise $release] \
+                 [measure::crossings $times $enable $half fall $release] \
+                 $clock_rises $clock_falls] line_en_margin line_en_delay
+    bench::figure line_en_margin_ps [expr {$line_en_margin * 1e12}]
+    bench::figure line_en_delay_ps [expr {$line_en_delay * 1e12}]
+
+    # Lock
+    set last [lrange $before end-[expr {$window - 1}] end]
+    set mean_error [measure::mean $last]
+    set settled [measure::mean [lrange $delays [expr {$k_step - $window}] [expr {$k_step - 1}]]]
+    set from [lindex $ref [expr {$k_step - $window}]]
+    set to [lindex $ref $k_step]
+    bench::figure phase_error_worst_last_ps [expr {[measure::worst $last] * 1e12}]
+    bench::figure settled_delay_periods [expr {$settled / $period}]
+    bench::figure vc_lock_v [measure::mean [lmap time [lrange $ref [expr {$k_step - $window}] $k_step] {
+        value_at $times [measure::column $data v(xcore.vc)] $time
+    }]]
+    set up [high_intervals $times [measure::column $data v(xcore.up)] $half $from $to]
+    set dn [high_intervals $times [measure::column $data v(xcore.dn)] $half $from $to]
+    bench::figure pfd_overlap_ps [expr {[overlap_time $up $dn] / $window * 1e12}]
+
+    # Power in lock
+    set powers [group_power $data $groups $vdd $from $to]
+    set total 0.0
+    foreach group $groups {
+        bench::figure power_${group}_mw [expr {[dict get $powers $group] * 1e3}]
+        set total [expr {$total + [dict get $powers $group]}]
+    }
+    bench::figure power_mw [expr {$total * 1e3}]
+    bench::figure locked [measure::locked $before $tolerance $window]
+    bench::figure static_phase_error_ps [expr {abs($mean_error) * 1e12}]
+
+    write_records $dir $data $vdd $ref $errors $delays $clock_rises $release
+    return [dict create band $band locked [measure::locked $before $tolerance $window] \
+                after [lrange $errors [expr {$k_step - 1}] [expr {$k_step + $after_cycles - 1}]]]
+}
+
+# Band search, ramp and lock as the logic saw them, one line an event.
+proc loop::report_logic {events clock_rises release} {
+    set previous {}
+    foreach event $events {
+        lassign $event time tag fields
+        set cycle [expr {$time < $release ? 0 : [count_between $clock_rises $release $time]}]
+        puts [format "%s cycle %4d: %s" [expr {$tag eq "logic_out" ? "controls" : "flags   "}] $cycle \
+                  [join [lmap {name value} $fields {string cat $name=$value}]]]
+    }
+}
+
+proc loop::write_records {dir data vdd ref errors delays clock_rises release} {
+    set times [measure::column $data time]
     set vc [measure::column $data v(xcore.vc)]
     set handle [open [file join $dir loop_cycles.txt] w]
-    puts $handle "cycle time_ns phase_error_ps vc_v"
-    set index 0
-    foreach error $errors {
-        set time [lindex $ref [expr {$index + 1}]]
-        puts $handle [format "%d %.4f %.2f %.4f" [expr {$index + 1 - $first}] [expr {$time * 1e9}] \
-                          [expr {$error * 1e12}] [value_at $times $vc $time]]
-        incr index
+    puts $handle "cycle time_ns phase_error_ps delay_ps vc_v"
+    foreach error $errors delay $delays time [lrange $ref 1 end] {
+        if {$error eq {} || $time eq {}} {
+            break
+        }
+        puts $handle [format "%d %.4f %.2f %.2f %.4f" [count_between $clock_rises $release $time] \
+                          [expr {$time * 1e9}] [expr {$error * 1e12}] [expr {$delay * 1e12}] \
+                          [value_at $times $vc $time]]
     }
     close $handle
 
-    set last [lrange $errors end-[expr {$window - 1}] end]
-    set mean_error [measure::mean $last]
-    set delays [measure::edge_delays $ref $fb]
-    set settled_delay [measure::mean [lrange $delays end-[expr {$window - 1}] end]]
-    set power [measure::supply_power $times [measure::column $data i(Vdd_ip)] $vdd \
-                   [lindex $ref end-$window] [lindex $ref end]]
-
-    bench::figure ramp_asserted [expr {[llength $ramp_rises] > 0}]
-    bench::figure handover_cycle $handover
-    bench::figure lock_cycle $lock_cycle
-    bench::figure cycles_run [expr {[llength $errors] - $first}]
-    bench::figure phase_error_first_ps [expr {[lindex $errors $first] * 1e12}]
-    bench::figure phase_error_worst_last_ps [expr {[measure::worst $last] * 1e12}]
-    bench::figure phase_error_mean_ps [expr {$mean_error * 1e12}]
-    bench::figure vc_final_v [lindex $vc end]
-    bench::figure start_gap_periods [expr {-[lindex $errors $first] / $period}]
-    bench::figure settled_delay_periods [expr {$settled_delay / $period}]
-    bench::figure locked [measure::locked $errors $tolerance $window]
-    bench::figure static_phase_error_ps [expr {abs($mean_error) * 1e12}]
-    bench::figure power_mw [expr {$power * 1e3}]
+    # one line an input cycle from reset release, for the plot
+    set handle [open [file join $dir loop_trace.txt] w]
+    puts $handle "cycle time_ns vc_v band precharge ramp_start busy locked"
+    set half [expr {$vdd / 2}]
+    set cycle 0
+    foreach time $clock_rises {
+        if {$time <= $release} {
+            continue
+        }
+        incr cycle
+        set band [expr {[level_at $data v(band0) $time $half] + 2 * [level_at $data v(band1) $time $half]}]
+        puts $handle [format "%d %.4f %.4f %d %d %d %d %d" $cycle [expr {$time * 1e9}] \
+                          [value_at $times $vc $time] $band \
+                          [level_at $data v(precharge) $time $half] [level_at $data v(ramp_start) $time $half] \
+                          [level_at $data v(xcore.busy) $time $half] [level_at $data v(locked) $time $half]]
+    }
+    close $handle
 }
 
-# Number of ref edges from index first up to the given time.
-proc cycle_of {ref time first} {
-    set count 0
-    for {set k $first} {$k < [llength $ref]} {incr k} {
-        if {[lindex $ref $k] > $time} {
+# ----------------------------------------------------------------------------
+# Step against the model
+# ----------------------------------------------------------------------------
+
+# Block figures of this corner for the phase model, measured in this run
+# by the model bench's own procedure. Returns the path of the figures file.
+proc loop::block_figures {setup} {
+    global bench_dir
+    set script [file join $bench_dir blocks.tcl]
+    if {![file exists $script]} {
+        error "bench/blocks.tcl is missing, so the model has no block figures"
+    }
+    source $script
+    return [blocks::measure $setup "SIGNOFF_CORNER=[dict get $setup corner] tclsh bench/loop.tcl"]
+}
+
+proc loop::compare_step {setup result} {
+    variable period
+    variable step_fraction
+    variable after_cycles
+    variable fit_cycles
+    variable final_cycles
+
+    set step [expr {$period * $step_fraction}]
+    set transistor [step_figures [dict get $result after] $step $fit_cycles $final_cycles]
+    bench::figure step_overshoot_pct [dict get $transistor overshoot]
+    bench::figure step_jump_ps [expr {[dict get $transistor jump] * 1e12}]
+    bench::figure loop_gain [dict get $transistor beta]
+    bench::figure loop_pole [dict get $transistor pole]
+
+    set figures [block_figures $setup]
+    set errors [model_step $figures [dict get $result band] $step [expr {$after_cycles + 1}]]
+    set model [step_figures $errors $step $fit_cycles $final_cycles]
+    bench::figure model_gain [dict get $model beta]
+    bench::figure model_pole [dict get $model pole]
+    bench::figure model_step_overshoot_pct [dict get $model overshoot]
+    set ratio [expr {[dict get $model beta] / [dict get $transistor beta] - 1}]
+    bench::figure model_gain_error_pct [expr {100 * abs($ratio)}]
+
+    write_step [dict get $setup dir] [dict get $result after] $transistor $errors $model
+}
+
+# Both responses from their jump, less their final levels, for the plot.
+proc loop::write_step {dir transistor_errors transistor model_errors model} {
+    set first [lrange $transistor_errors [dict get $transistor start] end]
+    set second [lrange $model_errors [dict get $model start] end]
+    set first_final [expr {[lindex $first 0] - [dict get $transistor jump]}]
+    set second_final [expr {[lindex $second 0] - [dict get $model jump]}]
+    set handle [open [file join $dir step_response.txt] w]
+    puts $handle "cycle transistor_ps model_ps"
+    set cycle 0
+    foreach a $first b $second {
+        if {$a eq {} || $b eq {}} {
             break
         }
-        incr count
+        puts $handle [format "%d %.2f %.2f" $cycle [expr {($a - $first_final) * 1e12}] \
+                          [expr {($b - $second_final) * 1e12}]]
+        incr cycle
     }
-    return $count
-}
-
-proc value_at {times values time} {
-    set index [lsearch -sorted -real -bisect $times $time]
-    return [lindex $values [expr {max($index, 0)}]]
+    close $handle
 }
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-if {[catch {
+proc loop::main {} {
     set setup [bench::setup loop]
-    puts "loop bench at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist]"
-    set band [measure::band_search [list band_delay $setup] $period]
-    bench::figure band $band
-    if {$band < 0} {
-        puts "band search: no band is early at vtop, the input is too fast"
-        bench::figure locked 0
-        exit 0
+    puts "loop bench at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist], logic from rtl/ in Icarus"
+    set vvp [compile_logic $setup]
+    set result [closed_loop $setup $vvp]
+    if {$result eq {} || ![dict get $result locked]} {
+        puts "step response not measured: the loop was not in lock before the step"
+        return
     }
-    closed_loop $setup $band
-} message]} {
-    puts stderr "loop bench failed: $message"
-    exit 1
+    compare_step $setup $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {loop::main} message]} {
+        puts stderr "loop bench failed: $message"
+        exit 1
+    }
 }

@@ -1,44 +1,98 @@
 #!/usr/bin/env python3
 # ============================================================================
-# lock_transient.py  -  plot Vc and phase error per cycle
+# lock_transient.py  -  plot the loop run with the logic acting
 # ============================================================================
-"""Usage: lock_transient.py LOOP_CYCLES.TXT OUT.PNG [CAPTION]"""
+"""Usage: lock_transient.py LOOP_CYCLES.TXT OUT.PNG [CAPTION]
+
+LOOP_TRACE.TXT is read from the folder of LOOP_CYCLES.TXT, as the loop
+bench writes both into its run folder.
+"""
 
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+CYCLES_HEADER = ["cycle", "time_ns", "phase_error_ps", "delay_ps", "vc_v"]
+TRACE_HEADER = ["cycle", "time_ns", "vc_v", "band", "precharge", "ramp_start", "busy", "locked"]
+WINDOW_PS = 25.0
 
-def read_cycles(path):
+
+def read_table(path, header):
     with open(path) as handle:
-        header = handle.readline().split()
-        if header != ["cycle", "time_ns", "phase_error_ps", "vc_v"]:
-            raise SystemExit(f"{path}: unexpected header {header}")
-        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
+        found = handle.readline().split()
+        if found != header:
+            raise SystemExit(f"{path}: unexpected header {found}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            if not line.strip():
+                continue
+            values = line.split()
+            if len(values) != len(header):
+                raise SystemExit(f"{path}, line {number}: expected {len(header)} values")
+            try:
+                rows.append([float(value) for value in values])
+            except ValueError:
+                raise SystemExit(f"{path}, line {number}: not a number") from None
     if not rows:
-        raise SystemExit(f"{path}: no cycles")
-    return [list(column) for column in zip(*rows)]
+        raise SystemExit(f"{path}: no rows")
+    return {name: [row[index] for row in rows] for index, name in enumerate(header)}
+
+
+def spans(cycles, flags):
+    """Runs of cycles where a flag is set, as (first, last) pairs."""
+    result = []
+    start = None
+    for cycle, flag in zip(cycles, flags):
+        if flag and start is None:
+            start = cycle
+        elif not flag and start is not None:
+            result.append((start, cycle))
+            start = None
+    if start is not None:
+        result.append((start, cycles[-1]))
+    return result
 
 
 def main():
     if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
-    cycle, _, error, vc = read_cycles(sys.argv[1])
-    caption = sys.argv[3] if len(sys.argv) == 4 else sys.argv[1]
+    cycles_path = Path(sys.argv[1])
+    cycles = read_table(cycles_path, CYCLES_HEADER)
+    trace = read_table(cycles_path.with_name("loop_trace.txt"), TRACE_HEADER)
+    caption = sys.argv[3] if len(sys.argv) == 4 else str(cycles_path.parent)
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    top.plot(cycle, vc, color="tab:blue")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=100)
+
+    # Vc and the logic's phases
+    top.plot(trace["cycle"], trace["vc_v"], color="tab:blue", linewidth=1)
+    shades = (("precharge", "tab:gray", "search, precharge"),
+              ("busy", "tab:orange", "ramp"),
+              ("locked", "tab:green", "lock flag"))
+    for name, color, label in shades:
+        for index, (first, last) in enumerate(spans(trace["cycle"], trace[name])):
+            top.axvspan(first, last, color=color, alpha=0.15, label=label if index == 0 else None)
+    bands = trace["band"]
+    for index, cycle in enumerate(trace["cycle"]):
+        if index == 0 or bands[index] != bands[index - 1]:
+            top.annotate(f"band {int(bands[index])}", (cycle, max(trace["vc_v"])),
+                         fontsize=7, va="top")
     top.set_ylabel("Vc (V)")
+    top.legend(fontsize=7, loc="lower left")
     top.grid(True, alpha=0.3)
-    bottom.plot(cycle, error, color="tab:red")
-    bottom.axhline(25, color="gray", linestyle=":")
-    bottom.axhline(-25, color="gray", linestyle=":")
+
+    # Phase error
+    bottom.plot(cycles["cycle"], cycles["phase_error_ps"], color="tab:red", linewidth=1)
+    bottom.axhline(WINDOW_PS, color="gray", linestyle=":")
+    bottom.axhline(-WINDOW_PS, color="gray", linestyle=":")
     bottom.set_ylabel("phase error (ps)")
-    bottom.set_xlabel("input cycle from ramp start")
+    bottom.set_xlabel("input cycle from reset release")
+    bottom.set_ylim(-300, 100)
     bottom.grid(True, alpha=0.3)
+
     figure.suptitle(caption, fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2])

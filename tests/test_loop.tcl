@@ -1,0 +1,290 @@
+# ============================================================================
+# test_loop.tcl  -  unit tests of the loop bench measurements
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench loop.tcl]
+
+proc near {a b {tolerance 1e-9}} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# First-order response from a jump of size jump to the level final.
+proc first_order {jump final beta cycles} {
+    set errors {}
+    for {set n 0} {$n < $cycles} {incr n} {
+        lappend errors [expr {$final + $jump * pow(1 - $beta, $n)}]
+    }
+    return $errors
+}
+
+# Loop whose delay follows Vc through a bias pole: the static delay v moves
+# by -beta x each cycle and the delay x keeps the share pole of its state.
+proc with_pole {jump final beta pole cycles} {
+    set x $jump
+    set v $jump
+    set errors {}
+    for {set n 0} {$n < $cycles} {incr n} {
+        lappend errors [expr {$final + $x}]
+        set v [expr {$v - $beta * $x}]
+        set x [expr {$pole * $x + (1 - $pole) * $v}]
+    }
+    return $errors
+}
+
+set scratch [makeDirectory loop_scratch]
+
+# ----------------------------------------------------------------------------
+# Cycle bookkeeping
+# ----------------------------------------------------------------------------
+
+test count-between {edges are counted in the half-open interval} -body {
+    list [loop::count_between {1 2 3 4} 1 3] [loop::count_between {1 2 3 4} 0 10] [loop::count_between {} 0 1]
+} -result {2 4 0}
+
+test first-last {the neighbours of a time are found on each side} -body {
+    list [loop::first_after {1 2 3} 2] [loop::last_before {1 2 3} 2] [loop::first_after {1 2 3} 3] [loop::last_before {1 2 3} 1]
+} -result {3 1 {} {}}
+
+test source-edges {the period steps by the share given, after the edge given} -body {
+    set edges [loop::source_edges 0 6 3 0.04]
+    set spacings {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend spacings [format %.4f [expr {($b - $a) / $loop::period}]]
+    }
+    set spacings
+} -result {1.0000 1.0000 1.0000 1.0400 1.0400}
+
+test clock-source {each edge rises in 40 ps and falls half its period later} -body {
+    set text [loop::clock_source 1.8 {1e-9 2e-9 3e-9}]
+    regexp {PWL\(([^)]*)\)} $text -> points
+    lrange [string map {+ {}} $points] 2 9
+} -result {1.000000e-09 0 1.040000e-09 1.8 1.500000e-09 1.8 1.540000e-09 0}
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+test start-found {the response starts where the jump first shows} -body {
+    loop::response_start {-1e-12 -38e-12 -30e-12 -20e-12 -2e-12} -37.5e-12 -1e-12
+} -result 1
+
+test start-positive {a jump of either sign is found} -body {
+    loop::response_start {0 0 37e-12 20e-12} 37.5e-12 0
+} -result 2
+
+test start-none {a response that never leaves its final level fails} -body {
+    loop::response_start {0 1e-12 -1e-12} 37.5e-12 0
+} -returnCodes error -match glob -result {*half the step*}
+
+test start-garbled {a garbled error fails} -body {
+    loop::response_start {0 nan 1e-12} 37.5e-12 0
+} -returnCodes error -match glob -result {*not a number*}
+
+test start-text {a word in place of an error fails} -body {
+    loop::response_start {0 none 1e-12} 37.5e-12 0
+} -returnCodes error -match glob -result {*not a number*}
+
+test fit-first-order {a first-order response gives its gain back} -body {
+    set fit [loop::fit_gain [first_order -37.5e-12 5e-12 0.1 40]]
+    list [near [dict get $fit beta] 0.1 1e-9] [dict get $fit order] [near [dict get $fit final] 5e-12 1e-18]
+} -result {1 1 1}
+
+test fit-half-gain {half the gain is told apart from the gain} -body {
+    set fit [loop::fit_gain [first_order -37.5e-12 0 0.05 40]]
+    near [dict get $fit beta] 0.05 1e-9
+} -result 1
+
+test fit-sign {a step of the other sign gives the same gain} -body {
+    set fit [loop::fit_gain [first_order 37.5e-12 -2e-12 0.1 40]]
+    near [dict get $fit beta] 0.1 1e-9
+} -result 1
+
+test fit-pole {a loop with a bias pole gives its gain and pole back} -body {
+    set fit [loop::fit_gain [with_pole -37.5e-12 3e-12 0.08 0.3 48]]
+    list [near [dict get $fit beta] 0.08 1e-6] [near [dict get $fit pole] 0.3 1e-6] [dict get $fit order]
+} -result {1 1 2}
+
+test fit-short {a response of a few cycles fails} -body {
+    loop::fit_gain {1 0.5 0.25}
+} -returnCodes error -match glob -result {*at least 8*}
+
+test fit-flat {a response that does not move fails} -body {
+    loop::fit_gain [lrepeat 20 1e-12]
+} -returnCodes error -match glob -result {*does not move*}
+
+test fit-diverging {a growing response fails} -body {
+    loop::fit_gain [first_order -1e-12 0 -0.1 20]
+} -returnCodes error -match glob -result {*converge*}
+
+test fit-noise-no-pole {noise on a first-order response does not make a pole} -body {
+    expr {srand(7)}
+    set errors [lmap error [first_order -37.5e-12 0 0.1 48] {expr {$error + 0.3e-12 * (rand() - 0.5)}}]
+    set fit [loop::fit_gain $errors]
+    list [dict get $fit order] [near [dict get $fit beta] 0.1 0.01]
+} -result {1 1}
+
+test fit-garbled {a garbled error fails} -body {
+    loop::fit_gain {1 2 3 x 5 6 7 8 9}
+} -returnCodes error -match glob -result {*not a number*}
+
+test overshoot-none {a monotone response has no overshoot} -body {
+    loop::overshoot [first_order -30 0 0.2 30] 0
+} -result 0.0
+
+test overshoot-known {passing the final level by a fifth of the change is 20 %} -body {
+    loop::overshoot {-30 -10 6 3 0} 0
+} -result 20.0
+
+test overshoot-sign {a step of the other sign gives the same overshoot} -body {
+    loop::overshoot {30 10 -6 -3 0} 0
+} -result 20.0
+
+test overshoot-orders {the larger peak wins in either order} -body {
+    list [loop::overshoot {-30 6 0 3 0} 0] [loop::overshoot {-30 3 0 6 0} 0]
+} -result {20.0 20.0}
+
+test overshoot-final {the overshoot is taken against the final level given} -body {
+    loop::overshoot {-20 0 16 12 10} 10
+} -result 20.0
+
+test overshoot-undershoot {a swing away from the final level is not overshoot} -body {
+    loop::overshoot {-30 -36 -10 0} 0
+} -result 0.0
+
+test overshoot-empty {no response fails} -body {
+    loop::overshoot {} 0
+} -returnCodes error -match glob -result {*two cycles*}
+
+test overshoot-garbled {a garbled error fails} -body {
+    loop::overshoot {-30 abc 0} 0
+} -returnCodes error -match glob -result {*not a number*}
+
+test step-figures {the jump, gain and overshoot of a whole record} -body {
+    set record [concat {-1e-12} [first_order -37.5e-12 -1e-12 0.1 80]]
+    set fit [loop::step_figures $record -37.5e-12 48 16]
+    list [dict get $fit start] [near [dict get $fit beta] 0.1 1e-4] [expr {[dict get $fit overshoot] < 0.5}] \
+        [near [dict get $fit jump] -37.5e-12 1e-13]
+} -result {1 1 1 1}
+
+test step-short {a record shorter than the fit fails} -body {
+    loop::step_figures [first_order -37.5e-12 0 0.1 20] -37.5e-12 48 16
+} -returnCodes error -match glob -result {*too short*}
+
+# ----------------------------------------------------------------------------
+# Timing margins
+# ----------------------------------------------------------------------------
+
+test handover-known {margins on each side of busy's fall} -body {
+    lassign [loop::handover_margins {0 1.25 2.5} {1.2 2.45} 1.8] first second
+    list [near $first 0.55] [near $second 0.65]
+} -result {1 1}
+
+test handover-order {an fb edge before the fall is not the next one} -body {
+    lassign [loop::handover_margins {0 1.25} {1.3 1.7 2.9} 1.5] first second
+    list [near $first 0.25] [near $second 0.2]
+} -result {1 1}
+
+test handover-no-ref {busy falling before any ref edge fails} -body {
+    loop::handover_margins {2 3} {2.5} 1.0
+} -returnCodes error -match glob -result {*no ref edge*}
+
+test handover-no-fb {no fb edge after the fall fails} -body {
+    loop::handover_margins {0 1} {0.5} 1.2
+} -returnCodes error -match glob -result {*no fb edge*}
+
+# Clock of period 1.25 with falls half a period after each rise
+set clock_rises {0 1.25 2.5 3.75 5.0}
+set clock_falls {0.625 1.875 3.125 4.375}
+
+test line-en-known {the smallest margin and the longest delay of both edges} -body {
+    lassign [loop::line_en_margins {0.7} {3.2} {0.8} {3.5} $clock_rises $clock_falls] margin delay
+    list [near $margin 0.25] [near $delay 0.375]
+} -result {1 1}
+
+test line-en-orders {the worst edge wins whichever direction it is} -body {
+    lassign [loop::line_en_margins {0.7} {3.2} {1.1} {3.25} $clock_rises $clock_falls] margin delay
+    list [near $margin 0.15] [near $delay 0.475]
+} -result {1 1}
+
+test line-en-late {a latched edge after the clock rises gives a negative margin} -body {
+    lassign [loop::line_en_margins {0.7} {} {1.35} {} $clock_rises $clock_falls] margin delay
+    near $margin -0.1
+} -result 1
+
+test line-en-no-clock {an edge before any clock fall fails} -body {
+    loop::line_en_margins {0.3} {} {0.4} {} $clock_rises $clock_falls
+} -returnCodes error -match glob -result {*no clock fall*}
+
+test line-en-unlatched {an edge that the latch never passes fails} -body {
+    loop::line_en_margins {0.7} {} {} {} $clock_rises $clock_falls
+} -returnCodes error -match glob -result {*no latched edge*}
+
+test line-en-none {no line_en edge at all fails} -body {
+    loop::line_en_margins {} {} {} {} $clock_rises $clock_falls
+} -returnCodes error -match glob -result {*never changed*}
+
+test intervals {high intervals of a pulse, clipped to the window} -body {
+    set intervals [loop::high_intervals {0 1 2 3 4 5} {0 0 1 1 0 0} 0.5 0 3.2]
+    set intervals
+} -result {{1.5 3.2}}
+
+test overlap-known {two pulses overlapping for 0.1} -body {
+    near [loop::overlap_time {{0.1 0.4}} {{0.3 0.5}}] 0.1
+} -result 1
+
+test overlap-double {twice the overlap reads twice} -body {
+    near [loop::overlap_time {{0.1 0.4} {1.1 1.4}} {{0.3 0.5} {1.3 1.5}}] 0.2
+} -result 1
+
+test overlap-none {pulses apart do not overlap} -body {
+    loop::overlap_time {{0.1 0.2}} {{0.3 0.5}}
+} -result 0.0
+
+# ----------------------------------------------------------------------------
+# Power by block group
+# ----------------------------------------------------------------------------
+
+test group-power {each group's current gives its own power} -body {
+    set data [dict create time {0 1e-9 2e-9} i(vdd_line) {-1e-3 -1e-3 -1e-3} i(vdd_pump) {-2e-3 -2e-3 -2e-3}]
+    set powers [loop::group_power $data {line pump} 1.8 0 2e-9]
+    list [near [dict get $powers line] 1.8e-3 1e-12] [near [dict get $powers pump] 3.6e-3 1e-12]
+} -result {1 1}
+
+test group-power-missing {a group without its supply current fails} -body {
+    set data [dict create time {0 1e-9} i(vdd_line) {-1e-3 -1e-3}]
+    loop::group_power $data {line bias} 1.8 0 1e-9
+} -returnCodes error -match glob -result {*i(vdd_bias)*}
+
+test group-power-garbled {a garbled current file fails when read} -body {
+    set path [makeFile "time i(vdd_line)\n0 -1e-3\n1e-9 x\n2e-9 -1e-3\n" garbled_power.txt $scratch]
+    loop::group_power [measure::read_wrdata $path] {line} 1.8 0 2e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+# ----------------------------------------------------------------------------
+# Logic events
+# ----------------------------------------------------------------------------
+
+test events-read {events are read with their time in seconds} -body {
+    set path [makeFile "logic_in 0 rst_n=0 near=0\nlogic_out 12500 band=1 locked=0\n" events.txt $scratch]
+    set events [loop::logic_events $path]
+    list [llength $events] [lindex $events 1 1] [lindex $events 1 2] [near [lindex $events 1 0] 12.5e-9 1e-15]
+} -result {2 logic_out {band 1 locked 0} 1}
+
+test events-garbled {a garbled event line fails} -body {
+    set path [makeFile "logic_in 0 rst_n=0\nlogic_out 12 band 1\n" events_bad.txt $scratch]
+    loop::logic_events $path
+} -returnCodes error -match glob -result {*garbled*}
+
+test events-missing {a missing event file fails} -body {
+    loop::logic_events [file join $scratch no_events.txt]
+} -returnCodes error -match glob -result {*no event file*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$failed > 0} {
+    exit 1
+}
