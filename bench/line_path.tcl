@@ -88,8 +88,10 @@ proc line_path::settle_edge {period} {
 # which is near linear in Vc because the delay goes with one over the line
 # current: a secant on two points, an inverse parabola on three, and halving
 # of the bracket when either lands outside it. A step that loses edges
-# counts as too long, and a guess below vbot is tried at vbot once. Each
-# step prints its edges relative to ref, and the Tcl side judges them.
+# counts as too long, and a guess below vbot is tried at vbot once the
+# bracket is within 50 mV of it. When the clean steps span less than 5 mV
+# at the end, one more step 10 mV away gives the slope. Each step prints
+# its edges relative to ref, and the Tcl side judges them.
 proc line_path::search_control {setup period searching_bands} {
     variable tolerance_delay
     variable tolerance_vc
@@ -260,21 +262,24 @@ if chosen ge 0
   let v3 = 0
   let u3 = 0
   let vc_now = top_v
-  let bot_tried = 0
   if guided
     let have = 1
     let v1 = top_v
     let u1 = @T@ / guide - 1
     let vc_now = v1 - u1 / @SLOPE@
     if vc_now le lo_v
-      let vc_now = bot_v
-      let bot_tried = 1
+      let vc_now = (hi_v + lo_v) / 2
     end
   end
   let step_count = 0
   let searching = 1
+  let slope_step = 0
+  let span_lo = 0
+  let span_hi = 0
+  let clean_count = 0
   while searching
     let step_count = step_count + 1
+    let outcome = 0
     set vc_text = "$&vc_now"
     alter vvc dc = $vc_text
     tran @STEP@ @STOP@ 0 @STEP@
@@ -346,6 +351,17 @@ if chosen ge 0
       else
         let lo_v = vc_now
       end
+      if clean_count eq 0
+        let span_lo = vc_now
+        let span_hi = vc_now
+      end
+      let clean_count = clean_count + 1
+      if vc_now lt span_lo
+        let span_lo = vc_now
+      end
+      if vc_now gt span_hi
+        let span_hi = vc_now
+      end
       if have eq 3
         let v1 = v2
         let u1 = u2
@@ -370,24 +386,24 @@ if chosen ge 0
         let have = 1
       end
       if abs(error) le @TOLE@
-        let searching = 0
+        let outcome = 1
       end
       if (step_count eq 1) and (guided eq 0) and (error gt 0)
-        let searching = 0
+        let outcome = 2
       end
       if (error lt 0) and (vc_now le bot_v)
-        let searching = 0
+        let outcome = 2
       end
     else
       let lo_v = vc_now
       if (step_count eq 1) and (guided eq 0)
-        let searching = 0
+        let outcome = 2
       end
     end
-    if step_count ge @MAX@
-      let searching = 0
+    if (slope_step eq 1) or (step_count ge @MAX@)
+      let outcome = 2
     end
-    if searching
+    if outcome eq 0
       let vc_next = (hi_v + lo_v) / 2
       if have eq 1
         let vc_next = v1 - u1 / @SLOPE@
@@ -405,15 +421,29 @@ if chosen ge 0
       let vc_next_raw = vc_next
       if (vc_next le lo_v) or (vc_next ge hi_v)
         let vc_next = (hi_v + lo_v) / 2
-        if (vc_next_raw le lo_v) and (lo_v eq bot_v) and (bot_tried eq 0)
+        if (vc_next_raw le lo_v) and (lo_v eq bot_v) and (hi_v - bot_v lt 0.05)
           let vc_next = bot_v
-          let bot_tried = 1
         end
       end
       if abs(vc_next - vc_now) lt @TOLV@
-        let searching = 0
+        let outcome = 1
+      else
+        let vc_now = vc_next
       end
-      let vc_now = vc_next
+    end
+    if outcome eq 1
+      let outcome = 2
+      if span_hi - span_lo lt 5e-3
+        let slope_step = 1
+        let outcome = 0
+        let vc_now = vc_now - 0.01
+        if vc_now le bot_v
+          let vc_now = vc_now + 0.02
+        end
+      end
+    end
+    if outcome eq 2
+      let searching = 0
     end
   end
 end
@@ -506,7 +536,7 @@ proc line_path::step_figures {step period} {
 # ----------------------------------------------------------------------------
 
 # dD/dVc at vc from points {vc delay}: a parabola through the point at vc and
-# the two nearest points at least 5 mV from those already taken, or a secant
+# the two nearest points at least 2 mV from those already taken, or a secant
 # when only one such point exists. The line's delay falls as Vc rises, so the
 # slope is negative.
 proc line_path::slope {points vc} {
@@ -518,7 +548,7 @@ proc line_path::slope {points vc} {
         set x [lindex $item 1]
         set apart 1
         foreach taken $chosen {
-            if {abs($x - [lindex $taken 0]) < 5e-3} {
+            if {abs($x - [lindex $taken 0]) < 2e-3} {
                 set apart 0
             }
         }
@@ -530,7 +560,7 @@ proc line_path::slope {points vc} {
         }
     }
     if {[llength $chosen] < 2} {
-        error "slope needs two points at least 5 mV apart, got [llength $chosen]"
+        error "slope needs two points at least 2 mV apart, got [llength $chosen]"
     }
     if {abs([lindex $chosen 0 0] - $vc) > 1e-12} {
         error "slope: no point at vc = $vc"

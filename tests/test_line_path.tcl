@@ -164,8 +164,8 @@ test slope-secant {two points give the secant} -body {
     format %.4e [line_path::slope {{0.6 1.3e-9} {0.7 1.2e-9}} 0.6]
 } -result {-1.0000e-09}
 
-test slope-close-points {points closer than 5 mV are skipped} -body {
-    set points [list [list 0.6 [parabola 0.6]] [list 0.6004 1e-9] [list 0.7 [parabola 0.7]] [list 0.9 [parabola 0.9]]]
+test slope-close-points {points closer than 2 mV are skipped} -body {
+    set points [list [list 0.6 [parabola 0.6]] [list 0.6015 1e-9] [list 0.7 [parabola 0.7]] [list 0.9 [parabola 0.9]]]
     format %.4e [line_path::slope $points 0.6]
 } -result {-5.4000e-10}
 

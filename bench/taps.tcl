@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# taps.tcl  -  output clock spacing at 800 MHz under mismatch
+# ============================================================================
+
+set bench_dir [file dirname [file normalize [info script]]]
+source [file join $bench_dir common.tcl]
+source [file join $bench_dir line_path.tcl]
+
+namespace eval taps {
+    variable frequency 800e6
+    variable names {ref_90 90_180 180_270 270_0}
+}
+
+# Spacings are read at edge 7 (7.7 ns) to keep a sample inside 20 s of CPU.
+# In the schematic without mismatch, band 0, they are within 0.14 ps at
+# tt_1v80_27c and 0.11 ps at ss_1v71_125c of those read at edge 14, though
+# the lock point is 1.9 and 3.1 mV lower (line_path::find_vc).
+set line_path::settle_time 7.5e-9
+
+# ----------------------------------------------------------------------------
+# Spacing figures
+# ----------------------------------------------------------------------------
+
+# Degrees of the period from the four spacings in seconds (ref to clk_90 to
+# clk_180 to clk_270 to clk_0). Their sum is the line's delay, which the
+# search has set to one period, so a sum more than 2 % away means edges
+# were paired wrongly.
+proc taps::degrees {spacings period} {
+    if {[llength $spacings] != 4} {
+        error "expected four spacings, got [llength $spacings]"
+    }
+    set sum 0.0
+    foreach spacing $spacings {
+        if {![string is double -strict $spacing] || $spacing <= 0} {
+            error "spacing '$spacing' is not a positive number"
+        }
+        set sum [expr {$sum + $spacing}]
+    }
+    if {abs($sum - $period) > 0.02 * $period} {
+        error [format "spacings add up to %.2f ps, not one period (%.2f ps)" [expr {$sum * 1e12}] [expr {$period * 1e12}]]
+    }
+    return [lmap spacing $spacings {expr {360.0 * $spacing / $period}}]
+}
+
+# Smallest and largest of a list of degrees.
+proc taps::extremes {degrees} {
+    set sorted [lsort -real $degrees]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+proc taps::run {} {
+    variable frequency
+    variable names
+    global env
+
+    set setup [bench::setup taps]
+    set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : "none"}]
+    puts "taps bench at [dict get $setup corner], [dict get $setup vdd] V, seed $seed, transistor netlist [dict get $setup netlist]"
+
+    set period [expr {1.0 / $frequency}]
+    set result [line_path::find_vc $setup search $frequency]
+    dict for {band delay} [dict get $result first_delays] {
+        bench::figure band${band}_first_delay_ps [expr {$delay * 1e12}]
+    }
+    bench::figure band [dict get $result band]
+    bench::figure vc_v [dict get $result vc]
+    bench::figure delay_ps [expr {[dict get $result delay] * 1e12}]
+    bench::figure error_ps [expr {[dict get $result error] * 1e12}]
+    bench::figure kdl_ns_per_v [expr {[dict get $result kdl] * 1e9}]
+    bench::figure search_runs [dict get $result runs]
+
+    set degrees [degrees [dict get $result spacings] $period]
+    foreach name $names spacing [dict get $result spacings] angle $degrees {
+        bench::figure spacing_${name}_ps [expr {$spacing * 1e12}]
+        bench::figure spacing_${name}_deg $angle
+    }
+    lassign [extremes $degrees] smallest largest
+    bench::figure spacing_min_deg $smallest
+    bench::figure spacing_max_deg $largest
+}
+
+if {[info script] eq $argv0} {
+    if {[catch {taps::run} message]} {
+        puts stderr "taps bench failed: $message"
+        exit 1
+    }
+}
