@@ -237,7 +237,7 @@ class DllModel:
         self._sample_detector(now)
 
     def _evaluate(self, edge):
-        tau = self.figures.tau_bias
+        tau = self.figures.tau(self.band)
         span = edge.guess
         remaining = edge.launch + span - self.now
         known = self.integral - edge.integral
@@ -339,7 +339,7 @@ class DllModel:
     # ------------------------------------------------------------------------
 
     def _bias_estimate(self):
-        tau = self.figures.tau_bias
+        tau = self.figures.tau(self.band)
         if tau <= 0:
             return self.vc
         ratio = tau / self.period * (1.0 - math.exp(-self.period / tau))
@@ -388,7 +388,7 @@ class DllModel:
         if span <= 0:
             return
         v0 = self.vc
-        tau = self.figures.tau_bias
+        tau = self.figures.tau(self.band)
         if tau > 0:
             decay = math.exp(-span / tau)
             offset = self.bias - v0 + slope * tau
@@ -454,15 +454,20 @@ def loop_bandwidths(figures, frequency):
         point = lock_point(figures, frequency, band)
         if point is None:
             continue
-        point["bandwidth"] = bandwidth_fraction(point["beta"], figures.tau_bias, period)
+        point["bandwidth"] = bandwidth_fraction(point["beta"], figures.tau(band), period)
         results.append(point)
     return results
 
 
-def searched_band(figures, frequency):
-    """Band that band search keeps: the slowest whose vtop delay leads by the early threshold."""
+def searched_band(figures, frequency, margin=None):
+    """Band that band search keeps: the slowest whose vtop delay leads by margin.
+
+    The margin is the detector's early threshold unless one is given.
+    """
     period = 1.0 / frequency
-    limit = (1.0 - figures.early_fraction) * period
+    if margin is None:
+        margin = figures.early_fraction
+    limit = (1.0 - margin) * period
     chosen = None
     for band in (0, 1, 2, 3):
         if figures.delay(figures.vtop, band) <= limit:
@@ -494,14 +499,16 @@ def period_step(figures, frequency, step, cycles=80, band=None, settle=300, star
 
     The model starts at the band's lock point with the line open and the PFD
     free, tracks for settle cycles, then the period changes. The list holds
-    the error of each cycle from the first one at the new period.
+    the error of each cycle from the first one at the new period. Without a
+    band, the one that band search keeps with the planned early margin of
+    5 % of the period is taken.
     """
     if not isinstance(figures, BlockFigures):
         figures = BlockFigures.load(figures)
     if band is None:
-        band = searched_band(figures, frequency)
+        band = searched_band(figures, frequency, margin=0.05)
         if band is None:
-            raise ValueError(f"no band is early at {frequency / 1e6:.0f} MHz")
+            raise ValueError(f"no band is early by 5 % at {frequency / 1e6:.0f} MHz")
     point = lock_point(figures, frequency, band)
     if point is None:
         raise ValueError(f"band {band} holds no lock point at {frequency / 1e6:.0f} MHz")

@@ -25,6 +25,8 @@ class BlockFigures:
     which they were measured. pump_scale is the pump current of each band
     over that of the band in which i_up and i_dn were measured, and
     precharge_slew is the rate at which precharge moves Vc towards vtop.
+    tau_band holds the bias pole of each band where it was measured apart,
+    and tau_bias, the largest of them, stands in for a band without one.
     """
 
     corner: str
@@ -45,6 +47,7 @@ class BlockFigures:
     miss_fraction: float
     pump_scale: dict = field(default_factory=lambda: {band: 1.0 for band in BANDS})
     precharge_slew: float = 1e8
+    tau_band: dict = field(default_factory=dict)
     generator: str = ""
     source: str = ""
 
@@ -52,6 +55,7 @@ class BlockFigures:
         self.delay_table = {int(band): [list(map(float, point)) for point in table]
                             for band, table in self.delay_table.items()}
         self.pump_scale = {int(band): float(scale) for band, scale in self.pump_scale.items()}
+        self.tau_band = {int(band): float(tau) for band, tau in self.tau_band.items()}
         self.i_up = [list(map(float, point)) for point in self.i_up]
         self.i_dn = [list(map(float, point)) for point in self.i_dn]
         self.validate()
@@ -90,6 +94,9 @@ class BlockFigures:
         for band, scale in self.pump_scale.items():
             if not math.isfinite(scale) or scale <= 0:
                 raise ValueError(f"pump_scale of band {band} must be positive, not {scale}")
+        for band, tau in self.tau_band.items():
+            if band not in BANDS or not math.isfinite(tau) or tau < 0:
+                raise ValueError(f"tau_band has a bad entry for band {band}: {tau}")
 
     # ------------------------------------------------------------------------
     # Look-ups
@@ -106,6 +113,9 @@ class BlockFigures:
         index = segment(table, vc)
         (v0, d0), (v1, d1) = table[index], table[index + 1]
         return (d1 - d0) / (v1 - v0)
+
+    def tau(self, band):
+        return self.tau_band.get(band, self.tau_bias)
 
     def current_up(self, vc, band):
         return interpolate(self.i_up, vc) * self.pump_scale[band]
@@ -152,6 +162,7 @@ class BlockFigures:
         data = asdict(self)
         data["delay_table"] = {str(band): table for band, table in self.delay_table.items()}
         data["pump_scale"] = {str(band): scale for band, scale in self.pump_scale.items()}
+        data["tau_band"] = {str(band): tau for band, tau in self.tau_band.items()}
         with open(path, "w") as handle:
             json.dump(data, handle, indent=1)
             handle.write("\n")

@@ -1,0 +1,260 @@
+# ============================================================================
+# test_blocks.tcl  -  unit tests of the block figure measurements
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench blocks.tcl]
+
+set scratch [makeDirectory blocks_scratch]
+
+proc near {a b {tolerance 1e-15}} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# ----------------------------------------------------------------------------
+# Printed records
+# ----------------------------------------------------------------------------
+
+test records-read {lines of one kind are read, others skipped} -body {
+    blocks::records "noise\nblocks delay 0 1.15 9.2E-10 9.3E-10 2E-09\nblocks tau 0 1 2 3 4\n" delay 5
+} -result {{0 1.15 9.2E-10 9.3E-10 2E-09}}
+
+test records-short {a line with a missing value fails} -body {
+    blocks::records "blocks delay 0 1.15 9.2E-10 2E-09\n" delay 5
+} -returnCodes error -match glob -result {garbled 'delay' line*}
+
+test records-text {a value that is not a number fails} -body {
+    blocks::records "blocks delay 0 1.15 9.2E-10 nan 2E-09\n" delay 5
+} -returnCodes error -match glob -result {garbled 'delay' line*}
+
+test records-missing {a log without the kind fails} -body {
+    blocks::records "blocks tau 0 1 2 3 4\n" delay 5
+} -returnCodes error -result {no 'delay' lines in the log}
+
+# ----------------------------------------------------------------------------
+# Delay table
+# ----------------------------------------------------------------------------
+
+set delays {
+    {0 1.15 0.90e-9 0.92e-9 2e-9}
+    {0 0.55 1.36e-9 1.38e-9 2e-9}
+    {0 0.85 1.03e-9 1.05e-9 2e-9}
+    {1 1.15 1.20e-9 1.22e-9 3e-9}
+}
+
+test delay-table-sorted {points of the band are sorted by rising Vc, second edge kept} -body {
+    blocks::delay_table $delays 0
+} -result {{0.55 1.38e-9} {0.85 1.05e-9} {1.15 0.92e-9}}
+
+test delay-table-band {another band's points stay out} -body {
+    blocks::delay_table $delays 1
+} -returnCodes error -result {band 1: fewer than two delay points}
+
+test delay-table-lost-edge {a missing edge fails} -body {
+    blocks::delay_table [linsert $delays 0 {0 0.7 -1 1.2e-9 2e-9}] 0
+} -returnCodes error -match glob -result {band 0 at 0.7 V: an edge did not pass*}
+
+test delay-table-edges-differ {edges more than 10 % apart fail} -body {
+    blocks::delay_table [linsert $delays 0 {0 0.7 1.0e-9 1.2e-9 2e-9}] 0
+} -returnCodes error -match glob -result {*differ by more than 10 %*}
+
+test delay-table-rising {a delay that rises with Vc fails} -body {
+    blocks::delay_table [linsert $delays 0 {0 0.7 1.5e-9 1.5e-9 3e-9}] 0
+} -returnCodes error -match glob -result {band 0: the delay does not fall*}
+
+test vc-for-delay {Vc of a delay between two points, linear} -body {
+    set vc [blocks::vc_for_delay {{0.55 1.4e-9} {0.85 1.1e-9} {1.15 0.9e-9}} 1.25e-9]
+    near $vc 0.70 1e-12
+} -result 1
+
+test vc-for-delay-outside {a delay beyond both ends gives nothing} -body {
+    list [blocks::vc_for_delay {{0.55 1.4e-9} {1.15 0.9e-9}} 0.8e-9] \
+         [blocks::vc_for_delay {{0.55 1.4e-9} {1.15 0.9e-9}} 1.5e-9]
+} -result {{} {}}
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+
+# band vc up dn leak_track leak_hold
+set pump_records {
+    {0 0.4 100e-6 90e-6  1e-12 2e-12}
+    {0 0.6 120e-6 110e-6 3e-12 -8e-12}
+    {0 0.8 140e-6 130e-6 -5e-12 4e-12}
+    {0 1.2 180e-6 170e-6 9e-12 9e-12}
+    {1 0.6 60e-6  55e-6  0 0}
+    {1 0.8 70e-6  65e-6  0 0}
+    {2 0.6 30e-6  27.5e-6 0 0}
+    {2 0.8 35e-6  32.5e-6 0 0}
+    {3 0.6 12e-6  11e-6  0 0}
+    {3 0.8 14e-6  13e-6  0 0}
+}
+
+test pump-tables {band 0 gives the tables} -body {
+    set figures [blocks::pump_figures $pump_records 0.5 1.0]
+    list [dict get $figures i_up] [dict get $figures i_dn]
+} -result {{{0.4 100e-6} {0.6 120e-6} {0.8 140e-6} {1.2 180e-6}} {{0.4 90e-6} {0.6 110e-6} {0.8 130e-6} {1.2 170e-6}}}
+
+test pump-scale {each band against band 0 inside the window} -body {
+    set scale [dict get [blocks::pump_figures $pump_records 0.5 1.0] pump_scale]
+    list [near [dict get $scale 0] 1.0 1e-12] [near [dict get $scale 1] 0.5 1e-12] \
+         [near [dict get $scale 2] 0.25 1e-12] [near [dict get $scale 3] 0.1 1e-12]
+} -result {1 1 1 1}
+
+test pump-leak-worst {the largest leak inside the window, with its sign, either order} -body {
+    set forward [blocks::pump_figures $pump_records 0.5 1.0]
+    set backward [blocks::pump_figures [lreverse $pump_records] 0.5 1.0]
+    list [dict get $forward i_leak_track] [dict get $forward i_leak_hold] \
+         [dict get $backward i_leak_track] [dict get $backward i_leak_hold]
+} -result {-5e-12 -8e-12 -5e-12 -8e-12}
+
+test pump-no-scale-point {a band without a point inside the window fails} -body {
+    blocks::pump_figures [lrange $pump_records 0 7] 0.5 1.0
+} -returnCodes error -result {band 3 has no pump point inside the window}
+
+test pump-negative {a band 0 current that is not positive fails} -body {
+    blocks::pump_figures [linsert $pump_records 0 {0 0.3 -1e-6 90e-6 0 0}] 0.5 1.0
+} -returnCodes error -match glob -result {band 0 pump current is not positive*}
+
+# ----------------------------------------------------------------------------
+# Thresholds
+# ----------------------------------------------------------------------------
+
+test threshold-falling {near: set below the window, the middle of the closest pair} -body {
+    set records {{0.37 1} {0.48 0} {0.42 0} {0.395 1} {0.41 0}}
+    near [blocks::threshold $records 0] 0.4025 1e-12
+} -result 1
+
+test threshold-rising {early: set above the threshold} -body {
+    set records {{0.17 1} {0.08 1} {0.035 0} {0.06 1} {0.05 0}}
+    near [blocks::threshold $records 1] 0.055 1e-12
+} -result 1
+
+test threshold-order {the result does not depend on the order of the runs} -body {
+    set records {{0.17 1} {0.08 1} {0.035 0} {0.06 1} {0.05 0}}
+    expr {[blocks::threshold $records 1] == [blocks::threshold [lreverse $records] 1]}
+} -result 1
+
+test threshold-one-sided {a search that never crossed fails} -body {
+    blocks::threshold {{0.1 1} {0.2 1}} 1
+} -returnCodes error -result {the search never crossed the threshold}
+
+test threshold-overlap {decisions that overlap fail} -body {
+    blocks::threshold {{0.1 1} {0.2 0}} 1
+} -returnCodes error -match glob -result {the decisions overlap*}
+
+# ----------------------------------------------------------------------------
+# Miss window
+# ----------------------------------------------------------------------------
+
+# Pulses every 1.25 ns whose lagging edge trails by 4, 6, 8 ... ps; miss
+# rises 0.3 ns after the reference edge that follows the 20 ps pulse.
+proc slide {count} {
+    set leading {}
+    set lagging {}
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {1e-9 + $k * 1.25e-9}]
+        lappend leading $edge
+        lappend lagging [expr {$edge + 4e-12 + 2e-12 * $k}]
+    }
+    return [list $leading $lagging]
+}
+
+test miss-window {mean of the widths before and at the pulse that set miss} -body {
+    lassign [slide 20] leading lagging
+    set hit [expr {1e-9 + 8 * 1.25e-9}]
+    set window [blocks::miss_window $leading $lagging [expr {$hit + 1.25e-9 + 0.3e-9}] 1.25e-9]
+    near $window 19e-12 1e-15
+} -result 1
+
+test miss-window-early {miss before two pulses fails} -body {
+    lassign [slide 20] leading lagging
+    blocks::miss_window $leading $lagging 1.5e-9 1.25e-9
+} -returnCodes error -result {miss rose before two pulses had passed}
+
+test miss-window-swapped {lagging edges given as leading ones fail} -body {
+    lassign [slide 20] leading lagging
+    blocks::miss_window $lagging $leading 12e-9 1.25e-9
+} -returnCodes error -match glob -result {no lagging edge follows*}
+
+# ----------------------------------------------------------------------------
+# Netlist ports
+# ----------------------------------------------------------------------------
+
+set cell_text {* cells
+.subckt demo_block in out
++ ctl vdd vss params: w=1
+XA in mid vdd vss sky130_fd_sc_hd__inv_1
+XF clk mid vss vss vdd vdd out sky130_fd_sc_hd__dfxtp_1
+.ends demo_block
+}
+set cells [makeFile $cell_text cells_inner.spice $scratch]
+set top [makeFile ".include cells_inner.spice\n" cells_top.spice $scratch]
+set setup [dict create netlist $top]
+
+test ports-included {ports are read through an include, continuation lines joined} -body {
+    blocks::subckt_ports $top demo_block
+} -result {in out ctl vdd vss params:}
+
+test instance-wired {every port gets the bench's net in port order} -body {
+    set ports [dict create in a out b ctl c vdd vdd vss 0 params: {}]
+    blocks::instance $setup Xdemo demo_block $ports
+} -result {Xdemo a b c vdd 0  demo_block}
+
+test instance-unknown-port {a port the bench does not wire fails} -body {
+    blocks::instance $setup Xdemo demo_block [dict create in a out b vdd vdd vss 0]
+} -returnCodes error -result {demo_block has a port 'ctl' that the block bench does not wire}
+
+test ports-missing-cell {a cell that is not in the netlist fails} -body {
+    blocks::subckt_ports $top nokit_block
+} -returnCodes error -match glob -result {subcircuit nokit_block is not in*}
+
+test flop-input {the D net of the flop that drives an output} -body {
+    blocks::flop_input $setup demo_block out
+} -result mid
+
+test flop-input-none {an output with no flop ahead of it fails} -body {
+    blocks::flop_input $setup demo_block mid
+} -returnCodes error -result {no kit flop drives mid in demo_block}
+
+# ----------------------------------------------------------------------------
+# Figures file
+# ----------------------------------------------------------------------------
+
+proc sample_figures {} {
+    set table [dict create]
+    foreach band {0 1 2 3} {
+        set top [expr {0.9e-9 * (1 + 0.5 * $band)}]
+        dict set table $band [list [list 0.55 [expr {2 * $top}]] [list 1.15 $top]]
+    }
+    return [dict create corner tt_1v80_27c generator "tclsh bench/blocks.tcl" source schematic \
+        vtop 1.15 vbot 0.55 vc_high_trip 1.17 vc_low_trip 0.54 delay_table $table \
+        i_up {{0.4 1e-4} {1.3 3e-4}} i_dn {{0.4 1e-4} {1.3 3e-4}} pump_scale {0 1 1 0.5 2 0.3 3 0.2} \
+        t_rst 2.9e-10 i_leak_hold 1e-12 i_leak_track -2e-12 c_filter 2.3e-12 tau_bias 4e-9 \
+        tau_band {0 3e-9 1 3.5e-9 2 3.8e-9 3 4e-9} window_fraction 0.35 early_fraction 0.05 \
+        miss_fraction 0.02 precharge_slew 2e8]
+}
+
+test figures-file-reads {the phase model reads the file that blocks.tcl writes} -body {
+    set path [file join $scratch figures.json]
+    blocks::write_figures $path [sample_figures]
+    set model [file join $here .. model]
+    exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
+f = BlockFigures.load('$path'); print(f.corner, f.delay(0.85, 1), f.tau(2), f.pump_scale\[3\])"
+} -result {tt_1v80_27c 2.025e-09 3.8e-09 0.2}
+
+test figures-file-nan {a figure that is not a number is never written} -body {
+    blocks::write_figures [file join $scratch bad.json] [dict replace [sample_figures] t_rst nan]
+} -returnCodes error -result {'nan' is not a finite number}
+
+test figures-file-missing {a missing figure stops the writer} -body {
+    blocks::write_figures [file join $scratch bad.json] [dict remove [sample_figures] c_filter]
+} -returnCodes error -match glob -result {key "c_filter" not known in dictionary}
+
+cleanupTests
+if {$::tcltest::numTests(Failed) > 0} {
+    exit 1
+}
