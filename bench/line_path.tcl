@@ -87,7 +87,10 @@ proc line_path::settle_edge {period} {
 # first edge read. The Vc search then interpolates on u = -error/delay,
 # which is near linear in Vc because the delay goes with one over the line
 # current: a secant on two points, an inverse parabola on three, and halving
-# of the bracket when either lands outside it. A step that loses edges
+# of the bracket when either lands outside it. The first-edge delay of the
+# band test guides the first two steps only, because it reads a few ps off
+# the settled delay. Until a step comes out long, no step goes further than
+# three times the one before. A step that loses edges
 # counts as too long, and a guess below vbot is tried at vbot once the
 # bracket is within 50 mV of it. When the clean steps span less than 5 mV
 # at the end, one more step 10 mV away gives the slope. Each step prints
@@ -107,13 +110,16 @@ proc line_path::search_control {setup period searching_bands} {
     # The ref path from the clock source to ref takes about 0.6 ns at ss in
     # band 0 and more in the slower bands, so 1.2 ns is allowed for it. A
     # band test reads first delays of up to one period, and a search step
-    # delays of up to 1.4 periods.
+    # delays of up to 1.4 periods. After band tests, a search step ends
+    # 1.25 periods plus 0.15 ns after the ref edge it reads, taken from the
+    # chosen band's first ref edge, because S0 is slower below vtop.
     set latency 1.2e-9
     set band_stop [format %.4e [expr {0.2e-9 + $latency + $period}]]
     set search_stop [format %.4e [expr {0.2e-9 + $latency + ($k + 0.4) * $period}]]
+    set guided_stop [format %.4e [expr {($k + 0.25) * $period + 0.15e-9}]]
     set map [list \
         @VH@ [expr {$vdd / 2.0}] @VDD@ $vdd @T@ [format %.6e $period] @TPS@ [format %.6f [expr {$period * 1e12}]] \
-        @STEP@ $step @BANDSTOP@ $band_stop @STOP@ $search_stop \
+        @STEP@ $step @BANDSTOP@ $band_stop @STOP@ $search_stop @GSTOP@ $guided_stop \
         @K@ $k @K1@ [expr {$k + 1}] @KM1@ [expr {$k - 1}] @KM2@ [expr {$k - 2}] \
         @LATE@ [format %.6e [expr {(1.0 - $early_margin) * $period}]] \
         @TOLE@ [format %.3e $tolerance_delay] @TOLV@ [format %.3e $tolerance_vc] \
@@ -142,6 +148,7 @@ let bot_v = $bot_text
 echo "line_path window $&top_v $&bot_v"
 let guided = 0
 let chosen = 0
+let stop_now = @STOP@
 }
 
     # Band tests
@@ -153,6 +160,10 @@ let first0 = -1
 let first1 = -1
 let first2 = -1
 let first3 = -1
+let ref0 = 0
+let ref1 = 0
+let ref2 = 0
+let ref3 = 0
 while chosen eq -2
   let bit1 = floor(band / 2)
   let bit0 = band - 2 * bit1
@@ -184,15 +195,19 @@ while chosen eq -2
   let late = (first_ps lt 0) or (first gt @LATE@)
   if band eq 0
     let first0 = first
+    let ref0 = ref_1
   end
   if band eq 1
     let first1 = first
+    let ref1 = ref_1
   end
   if band eq 2
     let first2 = first
+    let ref2 = ref_1
   end
   if band eq 3
     let first3 = first
+    let ref3 = ref_1
   end
   if band eq 1
     if late
@@ -236,14 +251,18 @@ if chosen ge 0
   alter vband0 dc = $level0_text
   alter vband1 dc = $level1_text
   let guide = first0
+  let stop_now = ref0 + @GSTOP@
   if chosen eq 1
     let guide = first1
+    let stop_now = ref1 + @GSTOP@
   end
   if chosen eq 2
     let guide = first2
+    let stop_now = ref2 + @GSTOP@
   end
   if chosen eq 3
     let guide = first3
+    let stop_now = ref3 + @GSTOP@
   end
 end
 }
@@ -262,7 +281,10 @@ if chosen ge 0
   let v3 = 0
   let u3 = 0
   let vc_now = top_v
+  let vc_last = top_v + 0.2
+  let guide_held = guided
   if guided
+    let vc_last = top_v
     let have = 1
     let v1 = top_v
     let u1 = @T@ / guide - 1
@@ -282,7 +304,8 @@ if chosen ge 0
     let outcome = 0
     set vc_text = "$&vc_now"
     alter vvc dc = $vc_text
-    tran @STEP@ @STOP@ 0 @STEP@
+    set stop_text = "$&stop_now"
+    tran @STEP@ $stop_text 0 @STEP@
     let ref_k = -1
     let ref_k1 = -1
     let fb_km2 = -1
@@ -370,10 +393,21 @@ if chosen ge 0
         let v3 = vc_now
         let u3 = u
       end
+      if (have eq 2) and (guide_held eq 1)
+        let v1 = v2
+        let u1 = u2
+        let v2 = vc_now
+        let u2 = u
+        let guide_held = 0
+        let have = 4
+      end
       if have eq 2
         let v3 = vc_now
         let u3 = u
         let have = 3
+      end
+      if have eq 4
+        let have = 2
       end
       if have eq 1
         let v2 = vc_now
@@ -418,6 +452,9 @@ if chosen ge 0
           let vc_next = v1 * u2 * u3 / ((u1 - u2) * (u1 - u3)) + v2 * u1 * u3 / ((u2 - u1) * (u2 - u3)) + v3 * u1 * u2 / ((u3 - u1) * (u3 - u2))
         end
       end
+      if (lo_v eq bot_v) and (abs(vc_next - vc_now) gt 3 * abs(vc_now - vc_last))
+        let vc_next = vc_now - 3 * abs(vc_now - vc_last)
+      end
       let vc_next_raw = vc_next
       if (vc_next le lo_v) or (vc_next ge hi_v)
         let vc_next = (hi_v + lo_v) / 2
@@ -428,6 +465,7 @@ if chosen ge 0
       if abs(vc_next - vc_now) lt @TOLV@
         let outcome = 1
       else
+        let vc_last = vc_now
         let vc_now = vc_next
       end
     end

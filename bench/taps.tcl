@@ -12,11 +12,11 @@ namespace eval taps {
     variable names {ref_90 90_180 180_270 270_0}
 }
 
-# Spacings are read at edge 7 (7.7 ns) to keep a sample inside 20 s of CPU.
-# In the schematic without mismatch, band 0, they are within 0.14 ps at
-# tt_1v80_27c and 0.11 ps at ss_1v71_125c of those read at edge 14, though
-# the lock point is 1.9 and 3.1 mV lower (line_path::find_vc).
-set line_path::settle_time 7.5e-9
+# Spacings are read at edge 6 (6.45 ns) to keep a sample inside 20 s of CPU.
+# In the schematic without mismatch, band 0, they are within 0.28 ps at
+# tt_1v80_27c and 0.18 ps at ss_1v71_125c of those read at edge 14, though
+# the lock point is 3.5 and 5.2 mV lower (line_path::find_vc).
+set line_path::settle_time 6.25e-9
 
 # ----------------------------------------------------------------------------
 # Spacing figures
