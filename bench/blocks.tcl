@@ -12,7 +12,7 @@ namespace eval blocks {
     # Vc points as shares of the window from vbot, vtop first, so each point
     # takes its clock period from the delay of the one before.
     variable shares          {1.0 0.75 0.5 0.25 0.0}
-    variable first_guess     {0 0.9e-9 1 1.4e-9 2 2.2e-9 3 3.5e-9}
+    variable first_guess     {0 0.9e-9}
 
     # Bias pole, a Vc step with the clock stopped
     variable tau_step        0.05
@@ -23,7 +23,11 @@ namespace eval blocks {
     # Detector, monitor and PFD at 800 MHz
     variable frequency       800e6
     variable fast_step       25e-12
-    variable search_steps    5
+    variable search_steps    6
+
+    # Gaps searched, in periods. A gap over about 0.5 T puts the fb edge in
+    # the detector's clear pulse after the arming edge.
+    variable detector_range  {near {0.05 0.6} early {0.0 0.45}}
 
     # Monitor runs: fb slides against ref by slide a cycle from offset
     variable slide           1.5e-12
@@ -304,29 +308,37 @@ proc blocks::pump_figures {records vbot vtop} {
 
 # Threshold of a bisection from records {gap decision}: the middle of the
 # largest gap decided 0 and the smallest decided 1 when decision grows with
-# the gap (rising 1), or the other way round (rising 0). Fails when the two
-# sides overlap or one is empty.
-proc blocks::threshold {records rising} {
+# the gap (rising 1), or the other way round (rising 0). When every run fell
+# on one side, the threshold lies beyond the range searched, and the end of
+# that range is returned with clipped set. Decisions that overlap fail.
+# Returns {threshold clipped}.
+proc blocks::threshold {records rising low high} {
     set below {}
     set above {}
     foreach record $records {
         lassign $record gap decision
-        set high [expr {$decision > 0.5}]
-        if {$high == ($rising ? 1 : 0)} {
+        set set [expr {$decision > 0.5}]
+        if {$set == ($rising ? 1 : 0)} {
             lappend above $gap
         } else {
             lappend below $gap
         }
     }
-    if {[llength $below] == 0 || [llength $above] == 0} {
-        error "the search never crossed the threshold"
+    if {[llength $records] == 0} {
+        error "the search made no run"
+    }
+    if {[llength $above] == 0} {
+        return [list $high 1]
+    }
+    if {[llength $below] == 0} {
+        return [list $low 1]
     }
     set top_below [lindex [lsort -real $below] end]
     set bottom_above [lindex [lsort -real $above] 0]
     if {$top_below >= $bottom_above} {
         error "the decisions overlap: $top_below is below and $bottom_above above"
     }
-    return [expr {0.5 * ($top_below + $bottom_above)}]
+    return [list [expr {0.5 * ($top_below + $bottom_above)}] 0]
 }
 
 # Window of the miss flag from the rising edges of the leading and lagging
@@ -430,8 +442,9 @@ alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]"
 # ----------------------------------------------------------------------------
 
 # Line path at every band: the delay of the first and second edge at each
-# Vc point, each run with a period twice the delay of the point before, then
-# the bias pole of bands 0 and 3 from a Vc step with the clock stopped.
+# Vc point, each run with a period 1.2 times the delay of the point before,
+# so the second edge sees the bias as the running loop does. Then the bias
+# pole of every band from a Vc step with the clock stopped.
 proc blocks::line_deck {setup} {
     variable shares
     variable first_guess
@@ -449,20 +462,14 @@ echo \"blocks window \$&top \$&bot\"
 set top_text = \"\$&top\"
 set bot_text = \"\$&bot\"
 "
-    foreach band {0 1 2 3} {
-        append control "
-* band $band
-[band_control $vdd $band]
-set last_text = [dict get $first_guess $band]
-"
-        foreach share $shares {
-            append control "
-let vcx = \$bot_text + $share * (\$top_text - \$bot_text)
-let per = max(2 * \$last_text, 2e-9)
+    # A probe edge at band 0 and vtop gives the first guess. Each point then
+    # runs at 1.1 times the guess, which is 1.15 times the delay before it,
+    # and each band starts from 1.4 times the vtop delay of the band before.
+    set point "
+let per = max(1.1 * \$guess_text, 0.8e-9)
 let high = per / 2 - 40e-12
-let stop = 0.5e-9 + per + 2 * \$last_text
-let tstep = min(max(\$last_text / 100, 5e-12), 25e-12)
-set vc_text = \"\$&vcx\"
+let stop = 1e-9 + per + 1.5 * \$guess_text
+let tstep = min(max(\$guess_text / 50, 5e-12), 40e-12)
 set per_text = \"\$&per\"
 set high_text = \"\$&high\"
 set stop_text = \"\$&stop\"
@@ -477,9 +484,36 @@ meas tran f2 when v(clk_0)=$half rise=2
 let d1 = f1 - r1
 let d2 = f2 - r2
 let pr = r2 - r1
-echo \"blocks delay $band \$vc_text \$&d1 \$&d2 \$&pr\"
-set last_text = \"\$&d2\"
+let next = 1.15 * d2
+set next_text = \"\$&next\"
 "
+    append control "
+* probe
+[band_control $vdd 0]
+set guess_text = [dict get $first_guess 0]
+set vc_text = \$top_text
+$point
+set guess_text = \$next_text
+"
+    foreach band {0 1 2 3} {
+        append control "
+* band $band
+[band_control $vdd $band]
+"
+        if {$band > 0} {
+            append control "let start = 1.4 * \$top_delay_text / 1.15\nset guess_text = \"\$&start\"\n"
+        }
+        foreach share $shares {
+            append control "
+let vcx = \$bot_text + $share * (\$top_text - \$bot_text)
+set vc_text = \"\$&vcx\"
+$point
+echo \"blocks delay $band \$vc_text \$&d1 \$&d2 \$&pr\"
+set guess_text = \$next_text
+"
+            if {$share == [lindex $shares 0]} {
+                append control "set top_delay_text = \$next_text\n"
+            }
         }
     }
 
@@ -492,7 +526,7 @@ let vcx = \$bot_text + 0.5 * (\$top_text - \$bot_text)
 set vc_text = \"\$&vcx\"
 alter vvc dc = \$vc_text
 alter @vstep\[pulse\] = \[ 0 $tau_step 10n 20p 20p 1 2 \]
-tran 20p 40n 0 20p
+tran 50p 40n 0 50p
 meas tran n0 avg v(vbn) from=8n to=10n
 meas tran n1 avg v(vbn) from=36n to=40n
 meas tran p0 avg v(vbp) from=8n to=10n
@@ -605,12 +639,15 @@ echo \"blocks overlap $edge \$&wu \$&wd\"
 }
 
 # Precharge of the filter from below the window, and the capacitance of the
-# whole Vc node in hold against a Vc ramp.
+# whole Vc node in hold against a Vc ramp. The pump holds dn until 2 ns, so
+# the operating point starts the filter near ground without an initial
+# condition, then precharge takes over.
 proc blocks::filter_deck {setup} {
     set vdd [dict get $setup vdd]
-    set lines [list [supplies $vdd] [levels $vdd 0] [bench::control_source precharge {0 1} $vdd] \
+    set lines [list [supplies $vdd] [levels $vdd 0] [bench::control_source precharge {0 0 2e-9 1} $vdd] \
+        [bench::control_source dn {0 1 2e-9 0} $vdd] [bench::control_source dnb {0 0 2e-9 1} $vdd] \
         "* precharge onto the filter" [bias $setup c vcc] [diode c itvc_c] \
-        [block $setup Xpump_c dll_charge_pump [dict create up low upb high dn low dnb high vc vcc \
+        [block $setup Xpump_c dll_charge_pump [dict create up low upb high dn dn dnb dnb vc vcc \
             vtop vtop_c ipump ipump_c precharge precharge hold low ramp low]] \
         [filter_capacitor XCfilter_c vcc] "Cw_vcc vcc 0 2f" \
         "* Vc node in hold, driven by a ramp" [bias $setup k vck] [diode k itvc_k] \
@@ -618,7 +655,7 @@ proc blocks::filter_deck {setup} {
             vtop vtop_k ipump ipump_k precharge low hold high ramp low]] \
         [filter_capacitor XCfilter_k vck] "Cw_vck vck 0 2f" \
         "Vck vck 0 PWL(0 0.6 10n 0.6 30n 1.0 60n 1.0)" \
-        ".ic v(vcc)=0.45" ".options method=trap" "
+        ".options method=trap" "
 .control
 set num_threads=1
 tran 50p 60n 0 50p
@@ -707,7 +744,7 @@ proc blocks::detector_deck {setup band vc_window vc_early} {
     set vdd [dict get $setup vdd]
     set half [expr {$vdd / 2.0}]
     set start 0.2e-9
-    set stop [expr {$start + 2 * $period + 0.7e-9}]
+    set stop [expr {$start + 2 * $period + min(0.9 * $period, 1.2e-9)}]
     set sample [format %.6e [expr {$stop - 0.05e-9}]]
     set high [format %.6e [expr {$period / 2 - 40e-12}]]
     set lines [list [supplies $vdd] [levels $vdd $band] \
@@ -723,14 +760,16 @@ proc blocks::detector_deck {setup band vc_window vc_early} {
 .control
 set num_threads=1
 "
-    foreach {flag vc low high rising} [list near $vc_window 0.15 0.6 0 early $vc_early 0.0 0.35 1] {
+    variable detector_range
+    foreach {flag vc rising} [list near $vc_window 0 early $vc_early 1] {
+        lassign [dict get $detector_range $flag] gap_low gap_high
         set when_set [expr {$rising ? "hi" : "lo"}]
         set when_clear [expr {$rising ? "lo" : "hi"}]
         append control "
 * $flag threshold
 alter vvc dc = [format %.5f $vc]
-set lo = $low
-set hi = $high
+set lo = $gap_low
+set hi = $gap_high
 repeat $search_steps
   let mid = (\$lo + \$hi) / 2
   let delay = $start + $period * (2 - mid)
@@ -766,6 +805,7 @@ end
 # Returns the path of the file. Each figure is printed as it is found.
 proc blocks::measure {setup generator} {
     variable frequency
+    variable detector_range
     set period [expr {1.0 / $frequency}]
     set corner [dict get $setup corner]
     set vdd [dict get $setup vdd]
@@ -871,10 +911,16 @@ proc blocks::measure {setup generator} {
         error "no band holds a delay of one period at [expr {$frequency / 1e6}] MHz"
     }
     set text [run $setup [detector_deck $setup $band $lock $vtop]]
-    set window_fraction [threshold [records $text near 2] 0]
-    set early_fraction [threshold [records $text early 2] 1]
-    bench::figure window_fraction $window_fraction
-    bench::figure early_fraction $early_fraction
+    foreach {name flag rising} {window_fraction near 0 early_fraction early 1} {
+        lassign [dict get $detector_range $flag] low high
+        lassign [threshold [records $text $flag 2] $rising $low $high] value clipped
+        if {$clipped} {
+            puts [format "%s: the threshold lies beyond the gaps searched (%.2f to %.2f of the period),\
+                          so the end of that range is taken" $name $low $high]
+        }
+        bench::figure $name $value
+        set $name $value
+    }
 
     # Figures file
     set path [file join [dict get $setup dir] figures.json]

@@ -459,6 +459,20 @@ def loop_bandwidths(figures, frequency):
     return results
 
 
+def worst_bandwidth(figures, low=400e6, high=800e6, steps=16):
+    """Largest bandwidth share over the band lock points from low to high."""
+    worst = None
+    for index in range(steps + 1):
+        frequency = low + (high - low) * index / steps
+        for point in loop_bandwidths(figures, frequency):
+            point["frequency"] = frequency
+            if worst is None or point["bandwidth"] > worst["bandwidth"]:
+                worst = point
+    if worst is None:
+        raise ValueError(f"no band holds a lock point from {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
+    return worst
+
+
 def searched_band(figures, frequency, margin=None):
     """Band that band search keeps: the slowest whose vtop delay leads by margin.
 
@@ -494,14 +508,17 @@ def tracking_model(figures, frequency, vc0, band, start_phase=0.0, fill=4):
     return model
 
 
-def period_step(figures, frequency, step, cycles=80, band=None, settle=300, start_phase=0.0):
+def period_step(figures, frequency, step, cycles=80, band=None, settle=300, start_phase=0.25):
     """Per-cycle phase error after the input period steps by step seconds from lock.
 
     The model starts at the band's lock point with the line open and the PFD
-    free, tracks for settle cycles, then the period changes. The list holds
-    the error of each cycle from the first one at the new period. Without a
-    band, the one that band search keeps with the planned early margin of
-    5 % of the period is taken.
+    free, tracks for settle cycles, then the period changes. Entry k is the
+    error of the k-th feedback edge launched at the new period. With the
+    reference edge a quarter period into the cycle, each feedback edge
+    arrives in the cycle after its launch while the error is under a quarter
+    period, so entry k is read in the (k + 1)-th cycle after the change.
+    Without a band, the one that band search keeps with the planned early
+    margin of 5 % of the period is taken.
     """
     if not isinstance(figures, BlockFigures):
         figures = BlockFigures.load(figures)
@@ -517,7 +534,7 @@ def period_step(figures, frequency, step, cycles=80, band=None, settle=300, star
     for _ in range(settle):
         model.step(controls)
     model.set_period(1.0 / frequency + step)
-    return [model.step(controls).error for _ in range(cycles)]
+    return [model.step(controls).error for _ in range(cycles + 1)][1:]
 
 
 def main(argv=None):
@@ -532,10 +549,21 @@ def main(argv=None):
     bandwidth = commands.add_parser("bandwidth", help="bandwidth at each lock point")
     bandwidth.add_argument("figures")
     bandwidth.add_argument("--frequency", type=float, default=800e6)
+    worst = commands.add_parser("worst-bandwidth", help="largest bandwidth from 400 to 800 MHz")
+    worst.add_argument("figures")
     arguments = parser.parse_args(argv)
 
     figures = BlockFigures.load(arguments.figures)
-    if arguments.command == "step":
+    if arguments.command == "worst-bandwidth":
+        for frequency in (400e6, 800e6):
+            for point in loop_bandwidths(figures, frequency):
+                print(f"lock point {frequency / 1e6:.0f} MHz, band {point['band']}: vc {point['vc']:.4f} V, "
+                      f"beta {point['beta']:.4f}, bandwidth {100 * point['bandwidth']:.3f} %")
+        point = worst_bandwidth(figures)
+        print(f"worst lock point {point['frequency'] / 1e6:.0f} MHz, band {point['band']}: "
+              f"beta {point['beta']:.4f}")
+        print(f"bandwidth_pct = {100 * point['bandwidth']:.6g}")
+    elif arguments.command == "step":
         errors = period_step(figures, arguments.frequency, arguments.step,
                              arguments.cycles, arguments.band)
         for cycle, error in enumerate(errors):

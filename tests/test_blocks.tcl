@@ -125,25 +125,35 @@ test pump-negative {a band 0 current that is not positive fails} -body {
 
 test threshold-falling {near: set below the window, the middle of the closest pair} -body {
     set records {{0.37 1} {0.48 0} {0.42 0} {0.395 1} {0.41 0}}
-    near [blocks::threshold $records 0] 0.4025 1e-12
-} -result 1
+    lassign [blocks::threshold $records 0 0.05 0.6] value clipped
+    list [near $value 0.4025 1e-12] $clipped
+} -result {1 0}
 
 test threshold-rising {early: set above the threshold} -body {
     set records {{0.17 1} {0.08 1} {0.035 0} {0.06 1} {0.05 0}}
-    near [blocks::threshold $records 1] 0.055 1e-12
-} -result 1
+    lassign [blocks::threshold $records 1 0 0.45] value clipped
+    list [near $value 0.055 1e-12] $clipped
+} -result {1 0}
 
 test threshold-order {the result does not depend on the order of the runs} -body {
     set records {{0.17 1} {0.08 1} {0.035 0} {0.06 1} {0.05 0}}
-    expr {[blocks::threshold $records 1] == [blocks::threshold [lreverse $records] 1]}
+    expr {[blocks::threshold $records 1 0 0.45] eq [blocks::threshold [lreverse $records] 1 0 0.45]}
 } -result 1
 
-test threshold-one-sided {a search that never crossed fails} -body {
-    blocks::threshold {{0.1 1} {0.2 1}} 1
-} -returnCodes error -result {the search never crossed the threshold}
+test threshold-beyond-high {never early: the top of the range, marked clipped} -body {
+    blocks::threshold {{0.2 0} {0.3 0} {0.4 0}} 1 0 0.45
+} -result {0.45 1}
+
+test threshold-beyond-low {near at no gap: the bottom of the range, marked clipped} -body {
+    blocks::threshold {{0.2 0} {0.1 0} {0.06 0}} 0 0.05 0.6
+} -result {0.05 1}
+
+test threshold-empty {a search without runs fails} -body {
+    blocks::threshold {} 1 0 0.45
+} -returnCodes error -result {the search made no run}
 
 test threshold-overlap {decisions that overlap fail} -body {
-    blocks::threshold {{0.1 1} {0.2 0}} 1
+    blocks::threshold {{0.1 1} {0.2 0}} 1 0 0.45
 } -returnCodes error -match glob -result {the decisions overlap*}
 
 # ----------------------------------------------------------------------------

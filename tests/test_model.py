@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from dll_model import (Controls, DllModel, TRACK, bandwidth_fraction,  # noqa: E402
-                       loop_bandwidths, period_step, tracking_model)
+                       loop_bandwidths, period_step, tracking_model, worst_bandwidth)
 from figures import BlockFigures  # noqa: E402
 
 FREQUENCY = 800e6
@@ -56,10 +56,9 @@ class PhaseStep(unittest.TestCase):
     def test_period_step_decays_by_one_minus_beta(self):
         for beta in (0.1, 0.2):
             figures = linear_figures(beta=beta)
-            errors = period_step(figures, FREQUENCY, 10e-12, cycles=12, band=0, start_phase=0.25)
-            first = next(index for index, error in enumerate(errors) if abs(error) > 1e-13)
-            self.assertAlmostEqual(errors[first], -10e-12, delta=0.05e-12)
-            for earlier, later in zip(errors[first:first + 8], errors[first + 1:first + 9]):
+            errors = period_step(figures, FREQUENCY, 10e-12, cycles=12, band=0)
+            self.assertAlmostEqual(errors[0], -10e-12, delta=0.05e-12)
+            for earlier, later in zip(errors[:8], errors[1:9]):
                 self.assertAlmostEqual(later / earlier, 1 - beta, delta=2e-3)
 
     def test_offset_start_decays_towards_lock(self):
@@ -292,3 +291,72 @@ class FigureFiles(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Scenarios(unittest.TestCase):
+    """Judging of the acquisition and relock runs of the model bench."""
+
+    def setUp(self):
+        import scenarios
+        self.scenarios = scenarios
+
+    def test_settle_index(self):
+        settle = self.scenarios.settle_index
+        errors = [0.5, -0.3, 0.1, 0.01, -0.01, 0.0, 0.01]
+        self.assertEqual(settle(errors, 0.02, settled_run=4), 3)
+        self.assertIsNone(settle(errors, 0.02, settled_run=5))
+        self.assertIsNone(settle(errors + [float("nan")], 0.02, settled_run=1))
+        self.assertEqual(settle([-0.5, 0.3] + [0.0] * 4, 0.02, settled_run=4), 2)
+
+    def test_harmonic_on_two_periods_only(self):
+        harmonic = self.scenarios.is_harmonic
+        period = 1.25e-9
+        self.assertTrue(harmonic([2.0 * period] * 64, period))
+        self.assertFalse(harmonic([1.0 * period] * 64, period))
+        self.assertFalse(harmonic([2.0 * period] * 63, period))
+        wandering = [period * (1.5 + 0.1 * (index % 2)) for index in range(64)]
+        self.assertFalse(harmonic(wandering, period))
+
+    def test_worst_counts_a_run_that_never_settled(self):
+        worst = self.scenarios.worst
+        self.assertEqual(worst([12, 30, 7], 400), 30)
+        self.assertEqual(worst([7, 30, 12], 400), 30)
+        self.assertEqual(worst([12, None], 400), 400)
+
+    def test_report(self):
+        run = {"frequency": 800e6, "phase": 0.0, "cycles": 100, "harmonic": False, "cal_fail": False,
+               "band": 0, "final_delay": 1.25e-9}
+        results = {"acquisition": [run], "relock": [{"frequency": 800e6, "phase": 0.0, "cycles": 9,
+                                                     "droop": -2e-4}],
+                   "acquire_cycles_800": 100, "acquire_cycles_400": 90, "harmonic_locks": 0,
+                   "relock_cycles": 9}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "results.json"
+            path.write_text(json.dumps(results))
+            lines = self.scenarios.report(path)
+            self.assertIn("acquire_cycles_800 = 100", lines)
+            self.assertIn("relock_cycles = 9", lines)
+            self.assertIn("standby_droop_mv = -0.2", lines)
+            for broken in ({key: value for key, value in results.items() if key != "relock_cycles"},
+                           dict(results, harmonic_locks="none"), dict(results, acquisition=[])):
+                path.write_text(json.dumps(broken))
+                with self.assertRaises(ValueError):
+                    self.scenarios.report(path)
+            path.write_text("{")
+            with self.assertRaises(ValueError):
+                self.scenarios.report(path)
+
+
+class WorstBandwidth(unittest.TestCase):
+
+    def test_largest_beta_wins(self):
+        figures = linear_figures(beta=0.1)
+        figures.pump_scale = {0: 1.0, 1: 2.0, 2: 1.0, 3: 1.0}
+        worst = worst_bandwidth(figures)
+        self.assertEqual(worst["band"], 1)
+        self.assertAlmostEqual(worst["beta"], 0.2, delta=1e-9)
+
+    def test_no_lock_point_fails(self):
+        figures = linear_figures(shortest=3e-9)
+        with self.assertRaises(ValueError):
+            worst_bandwidth(figures)

@@ -1,0 +1,79 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model.tcl  -  phase model with the logic at one corner's block figures
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] blocks.tcl]
+
+# Runs a Python command from the project's root with the given environment
+# added, and returns its output. A non-zero exit stops the bench.
+proc python_run {arguments environment log} {
+    global env root
+    set saved [array get env]
+    foreach {name value} $environment {
+        set env($name) $value
+    }
+    set here [pwd]
+    cd $root
+    set status [catch {exec python3 {*}$arguments > $log 2>@1} message]
+    cd $here
+    array unset env
+    array set env $saved
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "python3 [lindex $arguments 0] failed: $message (see $log)"
+    }
+    return $text
+}
+
+# Prints the figure lines of a report and returns the names it saw.
+proc print_figures {text} {
+    set names {}
+    foreach line [split [string trim $text] \n] {
+        puts $line
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![blocks::is_number $value]} {
+                error "figure $name is not a number: $value"
+            }
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+if {[catch {
+    set setup [bench::setup model]
+    set corner [dict get $setup corner]
+    set dir [dict get $setup dir]
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set generator "signoff bench model at $corner (tclsh bench/model.tcl)"
+    } else {
+        set generator "SIGNOFF_CORNER=$corner tclsh bench/model.tcl"
+    }
+
+    # Block figures from this run's simulations
+    set figures [blocks::measure $setup $generator]
+
+    # Bandwidth from beta and the bias pole at the lock points
+    set text [python_run [list model/dll_model.py worst-bandwidth $figures] {} [file join $dir bandwidth.log]]
+    set names [print_figures $text]
+
+    # Acquisition, harmonic locks and relock with dll_ctrl in cocotb
+    set results [file join $dir model_results.json]
+    file delete -force $results
+    python_run [list model/run_cocotb.py scenarios [file join $dir cocotb]] \
+        [list DLL_FIGURES $figures DLL_RESULTS $results] [file join $dir cocotb.log]
+    set text [python_run [list model/scenarios.py report $results] {} [file join $dir report.log]]
+    lappend names {*}[print_figures $text]
+
+    foreach name {bandwidth_pct acquire_cycles_800 acquire_cycles_400 harmonic_locks relock_cycles} {
+        if {$name ni $names} {
+            error "the model printed no $name"
+        }
+    }
+} message]} {
+    puts stderr "model bench failed: $message"
+    exit 1
+}
