@@ -12,8 +12,8 @@ namespace eval loop {
     variable window         64
     variable reset_cycles   24
     variable step_cycle     190
-    variable after_cycles   80
-    variable step_fraction  0.03
+    variable after_cycles   64
+    variable step_fraction  -0.02
     variable steps_a_cycle  50
     variable fit_cycles     48
     variable final_cycles   16
@@ -138,8 +138,7 @@ proc loop::solve {matrix vector} {
     return $result
 }
 
-# Least squares of targets against rows of regressors. Returns the
-# coefficients followed by the sum of squared residuals.
+# Least squares of targets against rows of regressors.
 proc loop::least_squares {rows targets} {
     set size [llength [lindex $rows 0]]
     set matrix [lrepeat $size [lrepeat $size 0.0]]
@@ -152,27 +151,16 @@ proc loop::least_squares {rows targets} {
             }
         }
     }
-    set coefficients [solve $matrix $vector]
-    set residual 0.0
-    foreach row $rows target $targets {
-        set fitted 0.0
-        foreach value $row coefficient $coefficients {
-            set fitted [expr {$fitted + $value * $coefficient}]
-        }
-        set residual [expr {$residual + ($target - $fitted) ** 2}]
-    }
-    return [concat $coefficients $residual]
+    return [solve $matrix $vector]
 }
 
 # Per-cycle loop gain from a step response that starts at the jump.
 # The delay follows Vc through a bias pole p (the share of the last cycle's
 # state that remains), so the error obeys
 #   x[n+1] = (1 + p - (1 - p) beta) x[n] - p x[n-1] + c
-# and a first-order loop is p = 0. The second-order fit is kept only when
-# it finds a pole of min_pole or more and halves the residual of the
-# first-order fit, because on a response without a pole its extra term
-# only fits noise.
-proc loop::fit_gain {errors {min_pole 0.02}} {
+# and a first-order loop is p = 0, which the fit falls back to when the
+# second-order one is singular or finds no pole between 0 and 1.
+proc loop::fit_gain {errors} {
     check_numbers "gain fit" $errors
     if {[llength $errors] < 8} {
         error "gain fit needs at least 8 cycles, got [llength $errors]"
@@ -192,7 +180,7 @@ proc loop::fit_gain {errors {min_pole 0.02}} {
     if {[catch {least_squares $rows $targets} first]} {
         error "gain fit: the response holds too little information"
     }
-    lassign $first a c first_residual
+    lassign $first a c
     if {$a >= 1} {
         error "gain fit: the response does not converge (a = $a)"
     }
@@ -205,9 +193,9 @@ proc loop::fit_gain {errors {min_pole 0.02}} {
         lappend targets [lindex $x $n+1]
     }
     if {![catch {least_squares $rows $targets} second]} {
-        lassign $second a1 a2 c second_residual
+        lassign $second a1 a2 c
         set pole [expr {-$a2}]
-        if {$pole >= $min_pole && $pole < 1 && $second_residual < 0.5 * $first_residual} {
+        if {$pole > 0 && $pole < 1} {
             set result [dict create beta [expr {(1 + $pole - $a1) / (1 - $pole)}] pole $pole \
                             final [expr {$scale * $c / (1 - $a1 - $a2)}] order 2]
         }
@@ -755,8 +743,14 @@ proc loop::closed_loop {setup vvp} {
     bench::figure locked [measure::locked $before $tolerance $window]
     bench::figure static_phase_error_ps [expr {abs($mean_error) * 1e12}]
 
+    # A lock lost at the step sends the logic back through precharge, and
+    # the record then shows a new acquisition rather than the loop's response.
+    set precharge_rises [measure::crossings $times [measure::column $data v(precharge)] $half rise $step_edge]
+    set reacquired [expr {[llength $precharge_rises] > 0}]
+    bench::figure reacquired_after_step $reacquired
+
     write_records $dir $data $vdd $ref $errors $delays $clock_rises $release
-    return [dict create band $band locked [measure::locked $before $tolerance $window] \
+    return [dict create band $band locked [measure::locked $before $tolerance $window] reacquired $reacquired \
                 after [lrange $errors [expr {$k_step - 1}] [expr {$k_step + $after_cycles - 1}]]]
 }
 
@@ -817,7 +811,7 @@ proc loop::block_figures {setup} {
     if {![file exists $script]} {
         error "bench/blocks.tcl is missing, so the model has no block figures"
     }
-    source $script
+    uplevel #0 [list source $script]
     return [blocks::measure $setup "SIGNOFF_CORNER=[dict get $setup corner] tclsh bench/loop.tcl"]
 }
 
@@ -878,6 +872,10 @@ proc loop::main {} {
     set result [closed_loop $setup $vvp]
     if {$result eq {} || ![dict get $result locked]} {
         puts "step response not measured: the loop was not in lock before the step"
+        return
+    }
+    if {[dict get $result reacquired]} {
+        puts "step response not measured: the logic reacquired after the step"
         return
     }
     compare_step $setup $result

@@ -120,11 +120,11 @@ test fit-diverging {a growing response fails} -body {
     loop::fit_gain [first_order -1e-12 0 -0.1 20]
 } -returnCodes error -match glob -result {*converge*}
 
-test fit-noise-no-pole {noise on a first-order response does not make a pole} -body {
+test fit-noise {noise on a first-order response leaves its gain} -body {
     expr {srand(7)}
     set errors [lmap error [first_order -37.5e-12 0 0.1 48] {expr {$error + 0.3e-12 * (rand() - 0.5)}}]
     set fit [loop::fit_gain $errors]
-    list [dict get $fit order] [near [dict get $fit beta] 0.1 0.01]
+    list [near [dict get $fit beta] 0.1 0.005] [expr {[dict get $fit pole] < 0.05}]
 } -result {1 1}
 
 test fit-garbled {a garbled error fails} -body {
