@@ -212,9 +212,13 @@ proc blocks::records {text kind count} {
 # ----------------------------------------------------------------------------
 
 # Delay table of one band from records {band vc first second period}: points
-# {vc delay} sorted by rising Vc, the delay of the second edge. Fails on a
-# missing edge, a lost pulse or a delay that does not fall as Vc rises.
-proc blocks::delay_table {records band} {
+# {vc delay} sorted by rising Vc, the delay of the second edge, or of the
+# first with edge first. Fails on a missing edge, a lost pulse or a delay
+# that does not fall as Vc rises.
+proc blocks::delay_table {records band {edge second}} {
+    if {$edge ni {first second}} {
+        error "edge must be first or second, not $edge"
+    }
     set points {}
     foreach record $records {
         lassign $record tested vc first second period
@@ -227,7 +231,7 @@ proc blocks::delay_table {records band} {
         if {abs($second - $first) > 0.1 * $second} {
             error "band $band at $vc V: the two edges differ by more than 10 % ($first, $second)"
         }
-        lappend points [list $vc $second]
+        lappend points [list $vc [set $edge]]
     }
     if {[llength $points] < 2} {
         error "band $band: fewer than two delay points"
@@ -641,12 +645,13 @@ echo \"blocks overlap $edge \$&wu \$&wd\"
 # Precharge of the filter from below the window, and the capacitance of the
 # whole Vc node in hold against a Vc ramp. The pump holds dn until 2 ns, so
 # the operating point starts the filter near ground without an initial
-# condition, then precharge takes over.
+# condition, then precharge takes over. The bias of that pump sits at mid
+# window, because a bias input near ground stalls its operating point.
 proc blocks::filter_deck {setup} {
     set vdd [dict get $setup vdd]
     set lines [list [supplies $vdd] [levels $vdd 0] [bench::control_source precharge {0 0 2e-9 1} $vdd] \
         [bench::control_source dn {0 1 2e-9 0} $vdd] [bench::control_source dnb {0 0 2e-9 1} $vdd] \
-        "* precharge onto the filter" [bias $setup c vcc] [diode c itvc_c] \
+        "* precharge onto the filter" "Vvcb vcb 0 DC 0.85" [bias $setup c vcb] [diode c itvc_c] \
         [block $setup Xpump_c dll_charge_pump [dict create up low upb high dn dn dnb dnb vc vcc \
             vtop vtop_c ipump ipump_c precharge precharge hold low ramp low]] \
         [filter_capacitor XCfilter_c vcc] "Cw_vcc vcc 0 2f" \
@@ -817,8 +822,11 @@ proc blocks::measure {setup generator} {
     lassign [lindex [records $text window 2] 0] vtop vbot
     set delays [records $text delay 5]
     set table [dict create]
+    set first_table [dict create]
     foreach band {0 1 2 3} {
         dict set table $band [delay_table $delays $band]
+        dict set first_table $band [delay_table $delays $band first]
+        bench::figure band${band}_vtop_first_delay_ns [expr {[lindex [dict get $first_table $band] end 1] * 1e9}]
         bench::figure band${band}_vtop_delay_ns [expr {[lindex [dict get $table $band] end 1] * 1e9}]
         bench::figure band${band}_vbot_delay_ns [expr {[lindex [dict get $table $band] 0 1] * 1e9}]
     }
@@ -928,7 +936,7 @@ proc blocks::measure {setup generator} {
         corner $corner generator $generator \
         source "schematic: hand-written netlists with junction areas and estimated wire loads" \
         vtop $vtop vbot $vbot vc_high_trip $high_trip vc_low_trip $low_trip \
-        delay_table $table i_up [dict get $pump i_up] i_dn [dict get $pump i_dn] \
+        delay_table $table first_delay_table $first_table i_up [dict get $pump i_up] i_dn [dict get $pump i_dn] \
         pump_scale [dict get $pump pump_scale] t_rst $t_rst \
         i_leak_hold [dict get $pump i_leak_hold] i_leak_track [dict get $pump i_leak_track] \
         c_filter $capacitance tau_bias $tau tau_band $tau_band window_fraction $window_fraction \
@@ -978,11 +986,13 @@ proc blocks::write_figures {path figures} {
                  window_fraction early_fraction miss_fraction precharge_slew} {
         lappend lines "  \"$key\": [json_number [dict get $figures $key]]"
     }
-    set bands {}
-    dict for {band points} [dict get $figures delay_table] {
-        lappend bands "    \"$band\": [json_points $points]"
+    foreach key {delay_table first_delay_table} {
+        set bands {}
+        dict for {band points} [dict get $figures $key] {
+            lappend bands "    \"$band\": [json_points $points]"
+        }
+        lappend lines "  \"$key\": \{\n[join $bands ",\n"]\n  \}"
     }
-    lappend lines "  \"delay_table\": \{\n[join $bands ",\n"]\n  \}"
     lappend lines "  \"i_up\": [json_points [dict get $figures i_up]]"
     lappend lines "  \"i_dn\": [json_points [dict get $figures i_dn]]"
     set scales {}

@@ -48,7 +48,7 @@ if {[catch {
     set corner [dict get $setup corner]
     set dir [dict get $setup dir]
     if {[info exists env(SIGNOFF_DIR)]} {
-        set generator "signoff bench model at $corner (tclsh bench/model.tcl)"
+        set generator "signoff bench model at $corner, $env(SIGNOFF_TEMP) C (tclsh bench/model.tcl)"
     } else {
         set generator "SIGNOFF_CORNER=$corner tclsh bench/model.tcl"
     }

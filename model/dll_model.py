@@ -46,11 +46,12 @@ class Flags:
 class Edge:
     """One clock edge in flight through the line."""
 
-    def __init__(self, launch, integral, guess, cycle):
+    def __init__(self, launch, integral, guess, cycle, first):
         self.launch = launch
         self.integral = integral
         self.guess = guess
         self.cycle = cycle
+        self.first = first
         self.arrival = None
 
 
@@ -134,6 +135,8 @@ class DllModel:
         self.queue = []
         self.sequence = 0
         self.in_flight = 0
+        self.launched = False
+        self.launched_before = False
         self.up_time = 0.0
         self.dn_time = 0.0
         self.error = math.nan
@@ -162,6 +165,8 @@ class DllModel:
             self.miss = False
             self.hit = self._one_sided_long(start)
 
+        self.launched_before = self.launched
+        self.launched = self.enable
         if self.enable:
             self._push(start + self.ref_offset, REFERENCE, self.period)
         self._push(start + 0.5 * self.period, FALL, applied)
@@ -222,7 +227,8 @@ class DllModel:
     def _reference(self, cycle):
         now = self.now
         guess = self.figures.delay(self._bias_estimate(), self.band)
-        edge = Edge(now, self.integral, guess, cycle)
+        first = self.in_flight == 0 and not self.launched_before
+        edge = Edge(now, self.integral, guess, cycle, first)
         self.in_flight += 1
         self._push(now + 0.5 * guess, EVALUATE, edge)
 
@@ -245,7 +251,10 @@ class DllModel:
         if tau > 0:
             projected += (self.bias - self.vc) * tau * (1.0 - math.exp(-remaining / tau))
         effective = (known + projected) / span
-        delay = self.figures.delay(effective, self.band)
+        if edge.first:
+            delay = self.figures.first_delay(effective, self.band)
+        else:
+            delay = self.figures.delay(effective, self.band)
         edge.arrival = max(edge.launch + delay, self.now)
         self._push(edge.arrival, FEEDBACK, edge)
 

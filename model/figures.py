@@ -27,6 +27,8 @@ class BlockFigures:
     precharge_slew is the rate at which precharge moves Vc towards vtop.
     tau_band holds the bias pole of each band where it was measured apart,
     and tau_bias, the largest of them, stands in for a band without one.
+    first_delay_table, where given, is the delay of the first edge through a
+    line that was empty, which is the edge that a band test reads.
     """
 
     corner: str
@@ -48,12 +50,15 @@ class BlockFigures:
     pump_scale: dict = field(default_factory=lambda: {band: 1.0 for band in BANDS})
     precharge_slew: float = 1e8
     tau_band: dict = field(default_factory=dict)
+    first_delay_table: dict = field(default_factory=dict)
     generator: str = ""
     source: str = ""
 
     def __post_init__(self):
         self.delay_table = {int(band): [list(map(float, point)) for point in table]
                             for band, table in self.delay_table.items()}
+        self.first_delay_table = {int(band): [list(map(float, point)) for point in table]
+                                  for band, table in self.first_delay_table.items()}
         self.pump_scale = {int(band): float(scale) for band, scale in self.pump_scale.items()}
         self.tau_band = {int(band): float(tau) for band, tau in self.tau_band.items()}
         self.i_up = [list(map(float, point)) for point in self.i_up]
@@ -87,6 +92,10 @@ class BlockFigures:
             raise ValueError(f"delay_table must hold bands 0 to 3, has {sorted(self.delay_table)}")
         for band, table in self.delay_table.items():
             check_table(f"delay_table band {band}", table, falling=True)
+        if self.first_delay_table and sorted(self.first_delay_table) != list(BANDS):
+            raise ValueError(f"first_delay_table must hold bands 0 to 3, has {sorted(self.first_delay_table)}")
+        for band, table in self.first_delay_table.items():
+            check_table(f"first_delay_table band {band}", table, falling=True)
         check_table("i_up", self.i_up)
         check_table("i_dn", self.i_dn)
         if sorted(self.pump_scale) != list(BANDS):
@@ -106,6 +115,13 @@ class BlockFigures:
         """Line delay at vc, linear between points and beyond the ends."""
         shortest = self.delay_table[band][-1][1]
         return max(interpolate(self.delay_table[band], vc, extrapolate=True), 0.5 * shortest)
+
+    def first_delay(self, vc, band):
+        """Delay of the first edge into an empty line."""
+        if not self.first_delay_table:
+            return self.delay(vc, band)
+        shortest = self.first_delay_table[band][-1][1]
+        return max(interpolate(self.first_delay_table[band], vc, extrapolate=True), 0.5 * shortest)
 
     def delay_slope(self, vc, band):
         """dD/dVc at vc (negative: the delay falls as Vc rises)."""
@@ -163,6 +179,7 @@ class BlockFigures:
         data["delay_table"] = {str(band): table for band, table in self.delay_table.items()}
         data["pump_scale"] = {str(band): scale for band, scale in self.pump_scale.items()}
         data["tau_band"] = {str(band): tau for band, tau in self.tau_band.items()}
+        data["first_delay_table"] = {str(band): table for band, table in self.first_delay_table.items()}
         with open(path, "w") as handle:
             json.dump(data, handle, indent=1)
             handle.write("\n")

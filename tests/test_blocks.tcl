@@ -49,6 +49,10 @@ test delay-table-sorted {points of the band are sorted by rising Vc, second edge
     blocks::delay_table $delays 0
 } -result {{0.55 1.38e-9} {0.85 1.05e-9} {1.15 0.92e-9}}
 
+test delay-table-first {the first edge on request} -body {
+    blocks::delay_table $delays 0 first
+} -result {{0.55 1.36e-9} {0.85 1.03e-9} {1.15 0.90e-9}}
+
 test delay-table-band {another band's points stay out} -body {
     blocks::delay_table $delays 1
 } -returnCodes error -result {band 1: fewer than two delay points}
@@ -241,7 +245,7 @@ proc sample_figures {} {
         dict set table $band [list [list 0.55 [expr {2 * $top}]] [list 1.15 $top]]
     }
     return [dict create corner tt_1v80_27c generator "tclsh bench/blocks.tcl" source schematic \
-        vtop 1.15 vbot 0.55 vc_high_trip 1.17 vc_low_trip 0.54 delay_table $table \
+        vtop 1.15 vbot 0.55 vc_high_trip 1.17 vc_low_trip 0.54 delay_table $table first_delay_table $table \
         i_up {{0.4 1e-4} {1.3 3e-4}} i_dn {{0.4 1e-4} {1.3 3e-4}} pump_scale {0 1 1 0.5 2 0.3 3 0.2} \
         t_rst 2.9e-10 i_leak_hold 1e-12 i_leak_track -2e-12 c_filter 2.3e-12 tau_bias 4e-9 \
         tau_band {0 3e-9 1 3.5e-9 2 3.8e-9 3 4e-9} window_fraction 0.35 early_fraction 0.05 \

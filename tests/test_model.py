@@ -193,6 +193,17 @@ class BandTest(unittest.TestCase):
         self.assertFalse(self.early_after_opening(0.97))
         self.assertFalse(self.early_after_opening(1.1))
 
+    def test_band_test_reads_the_first_edge(self):
+        steady = linear_figures(shortest=0.97 * PERIOD)
+        first = linear_figures(shortest=0.90 * PERIOD)
+        figures = replace(steady, first_delay_table=first.delay_table)
+        model = DllModel(figures, FREQUENCY, start_phase=0.25)
+        closed = Controls(band=0, ramp_start=True)
+        run(model, closed, 8)
+        flags = run(model, replace(closed, line_en=True), 8)
+        self.assertTrue(flags[-1].early)
+        self.assertAlmostEqual(flags[-1].delay, 0.97 * PERIOD, delta=1e-15)
+
 
 class Monitor(unittest.TestCase):
 
