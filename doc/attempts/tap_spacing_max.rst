@@ -23,5 +23,7 @@ buffer, input buffer and bias of commit 350f0c8.
        (ff_1v89_n40c sample 20); 5 of 20 ss samples give no figure (band search finds no early
        band)
 
-Without mismatch at ff_1v89_n40c (band 1) the spacing from clk_90 to clk_180 is already 317.1 ps,
-4.6 ps above a quarter period, against 3 ps budgeted for the systematic part.
+Without mismatch the spacing from clk_90 to clk_180 is already 317.1 ps at ff_1v89_n40c (band 1),
+4.6 ps above a quarter period, against 3 ps budgeted for the systematic part
+(``SIGNOFF_CORNER=ff_1v89_n40c tclsh bench/taps.tcl``, same blocks). At tt_1v80_27c and
+ss_1v71_125c no spacing is more than 2.4 ps from a quarter period.
