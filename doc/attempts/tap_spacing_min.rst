@@ -23,7 +23,6 @@ buffer, input buffer and bias of commit 350f0c8.
        (ff_1v89_n40c sample 1); σ of a spacing 5.8 to 7.4 ps; 5 of 20 ss samples give no
        figure, because band 0's first edge at vtop (1187.7 to 1211.3 ps) is not early
 
-The spread comes from the stages and the tap buffers in about equal parts. Decomposed at the lock
-points of the 14 tt_1v80_27c samples that pick band 0, a stage delay (about 156 ps) varies with a
-σ of 3.8 to 7.2 ps and a tap buffer delay (about 231 ps) with a σ of 2.9 to 6.2 ps, the tap buffer
-on s0 being the widest. A σ of 3.0 ps a spacing needs both cut to about 2 ps.
+Without mismatch no spacing is more than 4.7 ps from a quarter period at any corner
+(``SIGNOFF_CORNER=CORNER tclsh bench/taps.tcl``, same blocks), so the misses come from the random
+part, whose σ of 5.8 to 7.4 ps a spacing is about twice the 3.0 ps budgeted.
