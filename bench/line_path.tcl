@@ -87,14 +87,15 @@ proc line_path::settle_edge {period} {
 # first edge read. The Vc search then interpolates on u = -error/delay,
 # which is near linear in Vc because the delay goes with one over the line
 # current: a secant on two points, an inverse parabola on three, and halving
-# of the bracket when either lands outside it. The first-edge delay of the
-# band test guides the first two steps only, because it reads a few ps off
-# the settled delay. Until a step comes out long, no step goes further than
-# three times the one before. A step that loses edges
-# counts as too long, and a guess below vbot is tried at vbot once the
-# bracket is within 50 mV of it. When the clean steps span less than 5 mV
-# at the end, one more step 10 mV away gives the slope. Each step prints
-# its edges relative to ref, and the Tcl side judges them.
+# of the bracket when either lands outside it.
+#
+# The first-edge delay of the chosen band guides the first two steps only,
+# because it reads a few ps off the settled delay. Until a step comes out
+# long, no step goes more than three times as far as the one before. A step
+# that loses edges counts as too long, and a guess below vbot is tried at
+# vbot once the bracket is within 50 mV of it. When the clean steps span
+# less than 5 mV at the end, one more step 10 mV away gives the slope. Each
+# step prints its edges relative to ref, and the Tcl side judges them.
 proc line_path::search_control {setup period searching_bands} {
     variable tolerance_delay
     variable tolerance_vc
