@@ -17,6 +17,11 @@ namespace eval blocks {
     # Bias pole, a Vc step with the clock stopped
     variable tau_step        0.05
 
+    # A delay point may miss an edge on its first run and is run again,
+    # so the line deck expects these measure failures.
+    variable line_misses     {{^Error: measure\s+[rf][12]\s+when\(WHEN\) : out of interval$}
+                              {^\s*meas tran [rf][12] when .* failed!$}}
+
     # Pump sweep, wider than the window so the model can read past its ends
     variable sweep           {0.40 1.30 0.1}
 
@@ -154,8 +159,9 @@ proc blocks::subckt_body {path cell} {
 # ----------------------------------------------------------------------------
 
 # Runs one deck in the run folder and returns its log. Any ngspice error,
-# a failed measure or a non-zero exit stops the bench.
-proc blocks::run {setup deck} {
+# a failed measure or a non-zero exit stops the bench, except lines that
+# match one of the patterns in tolerated.
+proc blocks::run {setup deck {tolerated {}}} {
     set log [file rootname $deck].log
     set here [pwd]
     cd [dict get $setup dir]
@@ -164,9 +170,20 @@ proc blocks::run {setup deck} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {failed}} {
-        if {[regexp -line "^.*$pattern.*\$" $text line]} {
-            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+    foreach line [split $text \n] {
+        set expected 0
+        foreach pattern $tolerated {
+            if {[regexp $pattern $line]} {
+                set expected 1
+            }
+        }
+        if {$expected} {
+            continue
+        }
+        foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {failed}} {
+            if {[regexp $pattern $line]} {
+                error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+            }
         }
     }
     if {$status} {
@@ -469,6 +486,16 @@ set bot_text = \"\$&bot\"
     # A probe edge at band 0 and vtop gives the first guess. Each point then
     # runs at 1.1 times the guess, which is 1.15 times the delay before it,
     # and each band starts from 1.4 times the vtop delay of the band before.
+    # A point whose second edge is not out by the end of the run is run
+    # again at three times the guess. A missing edge reads -1.
+    set edges "let r1 = -1
+let f1 = -1
+let r2 = -1
+let f2 = -1
+meas tran r1 when v(ref)=$half rise=1
+meas tran f1 when v(clk_0)=$half rise=1
+meas tran r2 when v(ref)=$half rise=2
+meas tran f2 when v(clk_0)=$half rise=2"
     set point "
 let per = max(1.1 * \$guess_text, 0.8e-9)
 let high = per / 2 - 40e-12
@@ -481,10 +508,18 @@ set step_text = \"\$&tstep\"
 alter vvc dc = \$vc_text
 alter @vclk\[pulse\] = \[ 0 $vdd 0.2n 40p 40p \$high_text \$per_text \]
 tran \$step_text \$stop_text 0 \$step_text
-meas tran r1 when v(ref)=$half rise=1
-meas tran f1 when v(clk_0)=$half rise=1
-meas tran r2 when v(ref)=$half rise=2
-meas tran f2 when v(clk_0)=$half rise=2
+$edges
+if f2 < 0
+  let per = 3 * \$guess_text
+  let high = per / 2 - 40e-12
+  let stop = 1e-9 + per + 4 * \$guess_text
+  set per_text = \"\$&per\"
+  set high_text = \"\$&high\"
+  set stop_text = \"\$&stop\"
+  alter @vclk\[pulse\] = \[ 0 $vdd 0.2n 40p 40p \$high_text \$per_text \]
+  tran \$step_text \$stop_text 0 \$step_text
+$edges
+end
 let d1 = f1 - r1
 let d2 = f2 - r2
 let pr = r2 - r1
@@ -810,6 +845,7 @@ end
 # Returns the path of the file. Each figure is printed as it is found.
 proc blocks::measure {setup generator} {
     variable frequency
+    variable line_misses
     variable detector_range
     set period [expr {1.0 / $frequency}]
     set corner [dict get $setup corner]
@@ -818,7 +854,7 @@ proc blocks::measure {setup generator} {
     puts "block figures at $corner, [format %.3g $vdd] V, schematic netlist [dict get $setup netlist]"
 
     # Line delay and bias pole
-    set text [run $setup [line_deck $setup]]
+    set text [run $setup [line_deck $setup] $line_misses]
     lassign [lindex [records $text window 2] 0] vtop vbot
     set delays [records $text delay 5]
     set table [dict create]

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import sys
 import tempfile
 import unittest
@@ -11,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-from dll_model import (Controls, DllModel, TRACK, bandwidth_fraction,  # noqa: E402
+from dll_model import (Controls, DllModel, TRACK, bandwidth_fraction, bias_weight,  # noqa: E402
                        loop_bandwidths, period_step, tracking_model, worst_bandwidth)
 from figures import BlockFigures  # noqa: E402
 
@@ -77,6 +78,22 @@ class PhaseStep(unittest.TestCase):
         errors_fast = period_step(fast, FREQUENCY, 10e-12, cycles=6, band=0, start_phase=0.25)
         errors_slow = period_step(slow, FREQUENCY, 10e-12, cycles=6, band=0, start_phase=0.25)
         self.assertLess(abs(errors_fast[2]), abs(errors_slow[2]))
+
+
+    def test_bias_pole_matches_the_loop_of_the_bandwidth(self):
+        # The difference equations behind closed_loop(), stepped by hand
+        slope, beta, step = 2e-9, 0.1, 10e-12
+        for tau in (2e-9, 5e-9):
+            errors = period_step(linear_figures(beta=beta, tau=tau), FREQUENCY, step, cycles=20, band=0)
+            pole = math.exp(-PERIOD / tau)
+            weight = bias_weight(tau, PERIOD)
+            vc = bias = previous = 0.0
+            for error in errors:
+                vc += beta / slope * previous
+                effective = vc + weight * (bias - vc)
+                bias = vc + pole * (bias - vc)
+                previous = -slope * effective - step
+                self.assertAlmostEqual(error, previous, delta=0.05e-12)
 
 
 class Pfd(unittest.TestCase):
