@@ -53,7 +53,7 @@ def read_results(path):
     return cases
 
 
-def run(module, build_dir, testcases=None, seed=SEED):
+def run(module, build_dir, testcases=None, seed=SEED, test_filter=None):
     from cocotb_tools.runner import get_runner
 
     sources = sorted((ROOT / "rtl").glob("*.sv"))
@@ -75,7 +75,7 @@ def run(module, build_dir, testcases=None, seed=SEED):
                      build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
         runner.test(test_module=module, hdl_toplevel=TOPLEVEL, build_dir=build_dir / "sim",
                     test_dir=build_dir, results_xml=str(results), seed=seed,
-                    testcase=testcases, log_file=build_dir / "sim.log")
+                    testcase=testcases, test_filter=test_filter, log_file=build_dir / "sim.log")
     except SystemExit as error:
         raise RuntimeError(f"simulator stopped with status {error.code}") from None
     return read_results(results)
@@ -89,6 +89,7 @@ def main(argv=None):
     parser.add_argument("module", help="test module in model/, such as test_logic")
     parser.add_argument("build_dir", help="run folder")
     parser.add_argument("--testcase", action="append", help="run this case only (repeatable)")
+    parser.add_argument("--filter", help="run the cases whose names match this expression")
     parser.add_argument("--seed", type=int, default=SEED)
     arguments = parser.parse_args(argv)
 
@@ -102,7 +103,8 @@ def main(argv=None):
             print(f"{name} = {os.environ[name]}")
 
     try:
-        cases = run(arguments.module, arguments.build_dir, arguments.testcase, arguments.seed)
+        cases = run(arguments.module, arguments.build_dir, arguments.testcase, arguments.seed,
+                    arguments.filter)
     except Exception as error:  # a bench that cannot run is never a pass
         print(f"error: {error}", file=sys.stderr)
         return BROKEN
@@ -111,7 +113,7 @@ def main(argv=None):
     failed = 0
     counted = 0
     for name, status, message in cases:
-        if status == "skip" and arguments.testcase:
+        if status == "skip" and (arguments.testcase or arguments.filter):
             continue
         counted += 1
         if status == "pass":

@@ -17,7 +17,7 @@ from ctrl_harness import (ADDR_BAND, ADDR_CONTROL, ADDR_STATE, ADDR_STATUS,  # n
                           CONTROL_RESTART, CONTROL_STANDBY, LOGIC_RATIO, STATE_NAMES,
                           drive_idle, read_register, reset, run_closed_loop, unknown_outputs,
                           write_register)
-from dll_model import DllModel, searched_band  # noqa: E402
+from dll_model import DllModel  # noqa: E402
 from figures import BlockFigures  # noqa: E402
 
 ROOT        = Path(__file__).resolve().parent.parent
@@ -33,6 +33,7 @@ PRECHARGE_CYCLES = 6       # logic cycles
 WAKE_CYCLES      = 4       # logic cycles
 STANDBY_TIME     = 10e-6   # seconds
 PRECHARGE_ERROR  = 0.01    # V, Vc from vtop when PRECHARGE ends
+DRIFT_RATE       = 1e-4    # period change a cycle, slow enough to track in the window
 
 RESET_LEVELS = {"precharge": 1, "pfd_clear": 1, "monitor_clear": 1, "line_en": 0,
                 "ramp_start": 0, "hold": 0, "band": 1, "locked": 0, "cal_fail": 0}
@@ -50,16 +51,17 @@ def load_figures(corner):
 
 
 def early_at_vtop(figures, band, period):
-    return figures.delay(figures.vtop, band) <= (1 - figures.early_fraction) * period
+    """The detector's early flag in a band test: the first edge through an empty line."""
+    return figures.first_delay(figures.vtop, band) <= (1 - figures.early_fraction) * period
 
 
-def expected_tests(figures, period):
-    """Bands that band search tests, in order."""
+def expected_search(figures, period):
+    """Bands that band search tests, in order, and the band it keeps (None for FAIL)."""
     if not early_at_vtop(figures, 1, period):
-        return [1, 0]
+        return [1, 0], 0 if early_at_vtop(figures, 0, period) else None
     if not early_at_vtop(figures, 2, period):
-        return [1, 2]
-    return [1, 2, 3]
+        return [1, 2], 1
+    return [1, 2, 3], 3 if early_at_vtop(figures, 3, period) else 2
 
 
 def holds(figures, band, period):
@@ -67,13 +69,14 @@ def holds(figures, band, period):
 
 
 def band_period(figures, band):
-    """A period in the middle of the range where search keeps band."""
-    low = figures.delay(figures.vtop, band) / (1 - figures.early_fraction)
+    """A period in the middle of the range where search keeps band and the band holds it."""
+    low = max(figures.first_delay(figures.vtop, band) / (1 - figures.early_fraction),
+              figures.delay(figures.vtop, band))
     high = figures.delay(figures.vbot, band)
     if band < 3:
-        high = min(high, figures.delay(figures.vtop, band + 1) / (1 - figures.early_fraction))
+        high = min(high, figures.first_delay(figures.vtop, band + 1) / (1 - figures.early_fraction))
     if not low < high:
-        raise AssertionError(f"band {band} has no period that search keeps at {figures.corner}")
+        raise AssertionError(f"no period is kept and held by band {band} at {figures.corner}")
     return math.sqrt(low * high)
 
 
@@ -221,6 +224,21 @@ def check_precharge(loop, records, band, to_search):
     assert abs(error) <= PRECHARGE_ERROR, f"Vc {1e3 * error:.1f} mV from vtop when PRECHARGE ends"
 
 
+def check_start_path(path, steps):
+    """RESET, SEARCH, then one RAMP (and TRACK) a band step ending in PRECHARGE, then lock."""
+    middle = path[2:-3]
+    segments = []
+    for state in middle:
+        if not segments or segments[-1][-1] == "PRECHARGE":
+            segments.append([])
+        segments[-1].append(state)
+    good = (path[:2] == START_PATH[:2] and path[-3:] == START_PATH[2:]
+            and len(segments) == steps
+            and all(segment in (["RAMP", "PRECHARGE"], ["RAMP", "TRACK", "PRECHARGE"])
+                    for segment in segments))
+    assert good, f"start-up path {path} with {steps} band steps"
+
+
 def check_closed_before_tests(search):
     """Every band test after the first opens a line closed on its band for a logic cycle."""
     closed = 0
@@ -271,42 +289,60 @@ def drifting(loop, target, rate, until):
 # Shared sequences
 # ----------------------------------------------------------------------------
 
-async def acquire(loop, limit=400, acquisition_limit=None):
-    """Run from reset release to locked and check the start-up path."""
+async def acquire(loop, limit=600, acquisition_limit=None):
+    """Run from reset release to locked and check the start-up path.
+
+    When the band that search keeps cannot hold the period, vc_low or vc_high
+    must step the band through PRECHARGE until one does.
+    """
     figures, period = loop.figures, loop.period
+    tests, kept = expected_search(figures, period)
     record = await loop.run_until(lambda record: record.locked or record.cal_fail, limit,
                                   "locked or cal_fail")
     records = loop.since(loop.release)
     path = path_names(records)
+    assert tested_bands(records) == tests, f"bands tested {tested_bands(records)}, expected {tests}"
+    assert kept is not None, \
+        f"no band early by the detector's threshold of {figures.early_fraction:.3f} T, path {path}"
     assert not record.cal_fail, f"cal_fail set, path {path}"
-    assert path == START_PATH, f"start-up path {path}"
 
-    # Band search in the order of the tests, Vc held at vtop
-    expected = expected_tests(figures, period)
-    tests = tested_bands(records)
-    assert tests == expected, f"bands tested {tests}, expected {expected}"
-    band = searched_band(figures, 1 / period)
-    assert record.controls.band == band, f"band {record.controls.band} kept, expected {band}"
+    # Band search, Vc held at vtop
     search = [record for record in records if record.state == "SEARCH"]
     check_levels(search, {"precharge": 1, "pfd_clear": 1, "monitor_clear": 1, "hold": 0},
                  "search")
     check_closed_before_tests(search)
+    ramps = visits(records, "RAMP")
+    assert ramps[0][0].controls.band == kept, \
+        f"band {ramps[0][0].controls.band} kept, expected {kept}"
+
+    # Band steps towards a band that holds the period
+    steps = []
+    band = kept
+    while not holds(figures, band, period):
+        band += 1 if figures.delay(figures.vbot, band) < period else -1
+        assert 0 <= band <= 3, f"no band holds {period:.4e} s"
+        steps.append(band)
+    check_start_path(path, len(steps))
+    for visit, band in zip(visits(records, "PRECHARGE"), steps):
+        check_precharge(loop, visit, band, to_search=False)
+    if steps:
+        loop.log(f"band {kept} kept by search cannot hold the period, stepped to {steps}")
 
     # Ramp and hand-over
-    ramp = [record for record in records if record.state == "RAMP"]
-    check_levels(ramp, {"precharge": 0, "pfd_clear": 0, "ramp_start": 1, "line_en": 1,
-                        "hold": 0, "band": band}, "ramp")
-    handed = next((record for record in ramp if record.flags.near), None)
-    assert handed is not None, "near never set in RAMP"
+    for ramp in ramps:
+        check_levels(ramp, {"precharge": 0, "pfd_clear": 0, "ramp_start": 1, "line_en": 1,
+                            "hold": 0}, "ramp")
+    handed = next((record for record in ramps[-1] if record.flags.near), None)
+    assert handed is not None, "near never set in the last RAMP"
 
     # Lock inside the window
     assert loop.in_window(record), f"error {record.flags.error:.3e} s when locked rose"
     settled = loop.settle_cycle(records)
     assert settled is not None, "error never settled inside the lock window"
     acquisition = settled - loop.release
-    loop.log(f"bands tested {tests}, band {band}, search {len(search)} cycles, near after "
-             f"{handed.cycle - ramp[0].cycle + 1} cycles of RAMP, lock window at {acquisition}, "
-             f"locked at {record.cycle - loop.release} input cycles from reset release")
+    loop.log(f"bands tested {tests}, band {record.controls.band}, search {len(search)} cycles, "
+             f"near after {handed.cycle - ramps[-1][0].cycle + 1} cycles of RAMP, lock window at "
+             f"{acquisition}, locked at {record.cycle - loop.release} input cycles from reset release")
     if acquisition_limit is not None:
         assert acquisition <= acquisition_limit, \
             f"lock window reached {acquisition} input cycles after reset release"
@@ -335,9 +371,11 @@ async def wake(loop, use_register=False, disturb=None):
 
     disturb(record), when given, is called every cycle until WAKE ends.
     """
+    # Through the register, the request falls on the edge that writes it.
     requested = loop.model.cycle
     if use_register:
         await loop.write(ADDR_CONTROL, 0)
+        requested = loop.records[-1].cycle
     else:
         loop.dut.standby.value = 0
 
@@ -535,7 +573,7 @@ async def input_too_slow(dut):
 
 @cocotb.test()
 async def loss_of_lock(dut):
-    """One miss is kept, two misses reacquire in the same band through PRECHARGE."""
+    """One miss is kept, two misses search the band again through PRECHARGE."""
     figures = load_figures("tt")
     period = 1 / 800e6
     loop = Loop(dut, figures, 1 / period)
@@ -562,19 +600,54 @@ async def loss_of_lock(dut):
               and record.cycle % LOGIC_RATIO == 0 and record.controls.monitor_clear]
     assert len(misses) == 2, f"lock fell after {len(misses)} misses"
 
-    await loop.run_until(lambda record: record.locked or record.cal_fail, 400, "relock")
+    await loop.run_until(lambda record: record.locked or record.cal_fail, 600, "relock")
     records = loop.since(fell.cycle)
     path = path_names(records)
-    assert path == ["PRECHARGE", "RAMP", "TRACK", "LOCKED"], f"reacquisition path {path}"
-    check_precharge(loop, visits(records, "PRECHARGE")[0], band, to_search=False)
+    assert path == ["PRECHARGE", "SEARCH", "RAMP", "TRACK", "LOCKED"], f"reacquisition path {path}"
+    check_precharge(loop, visits(records, "PRECHARGE")[0], 1, to_search=True)
+    assert loop.records[-1].controls.band == band, f"band {loop.records[-1].controls.band} after"
     assert loop.in_window(loop.records[-1]), "relocked outside the window"
     await hold_lock(loop, 100)
+
+
+def check_relock_path(loop, records):
+    """A way back to lock where every RAMP follows PRECHARGE or SEARCH.
+
+    A PRECHARGE towards RAMP carries the next slower band after vc_low. One
+    towards SEARCH carries band 1 after vc_high or a miss.
+    """
+    path = path_names(records)
+    for previous, state in zip(path, path[1:]):
+        assert state != "RAMP" or previous in ("PRECHARGE", "SEARCH"), \
+            f"RAMP after {previous}, path {path}"
+        assert state != "SEARCH" or previous == "PRECHARGE", f"SEARCH after {previous}, path {path}"
+    band = records[0].controls.band
+    for visit in visits(records, "PRECHARGE"):
+        entered = visit[0]
+        before = [record for record in records
+                  if entered.cycle - 2 * LOGIC_RATIO <= record.cycle < entered.cycle]
+        to_search = not entered.controls.line_en
+        if to_search:
+            assert any(record.flags.vc_high or record.flags.miss for record in before), \
+                f"search again without vc_high or a miss at cycle {entered.cycle}"
+            check_precharge(loop, visit, 1, to_search=True)
+        else:
+            assert any(record.flags.vc_low for record in before), \
+                f"band step without vc_low at cycle {entered.cycle}"
+            check_precharge(loop, visit, band + 1, to_search=False)
+        band = visit[-1].controls.band
+    assert "FAIL" not in path, f"path {path}"
+    return path
 
 
 @cocotb.test()
 @cocotb.parametrize(direction=("slower", "faster"))
 async def band_change_while_locked(dut, direction):
-    """A period drifting out of the band steps the band, with PRECHARGE before RAMP."""
+    """A period drifting out of the band changes the band, with PRECHARGE before the RAMP.
+
+    Slower, vc_low steps the band and ramps again. Faster, vc_high or the
+    misses of a pump error that grows near vtop search the bands again.
+    """
     figures = load_figures("tt")
     band = 1
     loop = Loop(dut, figures, 1 / band_period(figures, band))
@@ -584,25 +657,74 @@ async def band_change_while_locked(dut, direction):
     await hold_lock(loop, 64)
 
     if direction == "slower":
-        target, new_band, flag = 1.05 * figures.delay(figures.vbot, band), band + 1, "vc_low"
+        target, new_band = 1.05 * figures.delay(figures.vbot, band), band + 1
     else:
-        target, new_band, flag = 0.95 * figures.delay(figures.vtop, band), band - 1, "vc_high"
+        target, new_band = 0.95 * figures.delay(figures.vtop, band), band - 1
     assert holds(figures, new_band, target), f"band {new_band} does not hold {target:.3e} s"
 
     drift = loop.model.cycle
-    await loop.run(3000, drifting(loop, target, 5e-4, lambda record: not record.locked))
-    left = loop.records[-1]
-    assert not left.locked, "lock held through the drift"
-    assert any(getattr(record.flags, flag) for record in loop.since(left.cycle - LOGIC_RATIO)), \
-        f"lock left without {flag}"
-    assert left.state == "PRECHARGE" and left.controls.band == new_band, \
-        f"left lock for {left.state} in band {left.controls.band}"
-    await loop.run(3000, drifting(loop, target, 5e-4,
-                                  lambda record: record.locked or record.cal_fail))
+    await loop.run(12000, drifting(loop, target, DRIFT_RATE, lambda record: record.cal_fail or (
+        record.locked and record.controls.band == new_band)))
     records = loop.since(drift)
+    path = check_relock_path(loop, records)
+    assert records[-1].locked and records[-1].controls.band == new_band, \
+        f"not locked in band {new_band}, path {path}"
+    if direction == "slower":
+        assert path == ["LOCKED", "PRECHARGE", "RAMP", "TRACK", "LOCKED"], f"path {path}"
+    loop.log(f"path after the drift began: {path}")
+    assert loop.in_window(records[-1]), "relocked outside the window"
+    await hold_lock(loop, 100)
+
+
+@cocotb.test()
+async def period_doubled(dut):
+    """The input drops from 800 to 400 MHz while locked; vc_low steps the bands to a lock."""
+    figures = load_figures("tt")
+    loop = Loop(dut, figures, 800e6)
+    await loop.start()
+    await acquire(loop)
+    await hold_lock(loop, 64)
+
+    jumped = loop.model.cycle
+    loop.set_period(2.5e-9)
+    await loop.run_until(lambda record: not record.locked, 8 * LOGIC_RATIO, "lock lost")
+    await loop.run_until(lambda record: record.locked or record.cal_fail, 2000, "relock")
+    records = loop.since(jumped)
+    path = check_relock_path(loop, records)
+    assert records[-1].locked, f"not locked after the jump, path {path}"
+    assert holds(figures, records[-1].controls.band, loop.period), \
+        f"locked in band {records[-1].controls.band}, which cannot hold the period"
+    assert loop.in_window(records[-1]), "relocked outside the window"
+    loop.log(f"path after the jump: {path}, band {records[-1].controls.band}")
+    await hold_lock(loop, 100)
+
+
+@cocotb.test()
+async def period_halved_restart(dut):
+    """The input rises from 400 to 800 MHz; a restart through the register relocks on one period.
+
+    A line locked on 2.5 ns is then two periods long, which no flag can tell
+    from one, so a change of input frequency is followed by a restart.
+    """
+    figures = load_figures("tt")
+    loop = Loop(dut, figures, 400e6)
+    await loop.start()
+    await acquire(loop)
+    await hold_lock(loop, 64)
+
+    loop.set_period(1.25e-9)
+    await loop.run(4 * LOGIC_RATIO)
+    restarted = loop.model.cycle
+    await loop.write(ADDR_CONTROL, CONTROL_RESTART)
+    await loop.run_until(lambda record: record.state == "PRECHARGE", 2 * LOGIC_RATIO, "restart")
+    await loop.run_until(lambda record: record.locked or record.cal_fail, 600, "relock")
+    records = loop.since(restarted)
     path = path_names(records)
-    assert path == ["LOCKED", "PRECHARGE", "RAMP", "TRACK", "LOCKED"], f"path {path}"
-    check_precharge(loop, visits(records, "PRECHARGE")[0], new_band, to_search=False)
+    assert path[-5:] == ["PRECHARGE", "SEARCH", "RAMP", "TRACK", "LOCKED"], f"path {path}"
+    tests, kept = expected_search(figures, loop.period)
+    assert tested_bands(records) == tests, f"bands tested {tested_bands(records)}, expected {tests}"
+    assert records[-1].controls.band == kept, f"band {records[-1].controls.band}, expected {kept}"
+    assert loop.in_window(records[-1]), "relocked outside the window"
     await hold_lock(loop, 100)
 
 
@@ -723,236 +845,6 @@ async def register_map(dut):
     relock = loop.records[-1].cycle - woken.cycle
     assert loop.records[-1].locked and relock <= RELOCK_LIMIT, \
         f"{loop.records[-1].state} {relock} input cycles after the wake edge"
-
-    restarted = loop.model.cycle
-    await loop.write(ADDR_CONTROL, CONTROL_RESTART)
-    await loop.run_until(lambda record: not record.cal_fail, 2 * LOGIC_RATIO, "restart")
-    await loop.run_until(lambda record: record.cal_fail, 200, "cal_fail after restart")
-    records = loop.since(restarted)
-    assert path_names(records) == ["FAIL", "PRECHARGE", "SEARCH", "FAIL"], \
-        f"path {path_names(records)}"
-    check_precharge(loop, visits(records, "PRECHARGE")[0], 1, to_search=True)
-    assert tested_bands(records) == [1, 0], f"bands tested {tested_bands(records)}"
-
-    # Restart after the input has come into range
-    loop.set_period(band_period(figures, 0))
-    await loop.write(ADDR_CONTROL, CONTROL_RESTART)
-    await loop.run_until(lambda record: record.locked, 400, "locked after restart")
-    await hold_lock(loop, 100)
-
-
-@cocotb.test()
-async def input_too_slow(dut):
-    """An input slower than band 3 is taken by band 3, whose Vc falls below vbot, then FAIL."""
-    figures = load_figures("tt")
-    loop = Loop(dut, figures, 1 / (1.3 * figures.delay(figures.vbot, 3)))
-    await loop.start()
-    await loop.run_until(lambda record: record.cal_fail, 800, "cal_fail")
-    records = loop.since(loop.release)
-    path = path_names(records)
-    assert path[:3] == ["RESET", "SEARCH", "RAMP"] and path[-1] == "FAIL", f"path {path}"
-    assert "LOCKED" not in path and "PRECHARGE" not in path, f"path {path}"
-    assert tested_bands(records) == [1, 2, 3], f"bands tested {tested_bands(records)}"
-    assert any(record.flags.vc_low for record in records[-2 * LOGIC_RATIO:]), \
-        "FAIL without vc_low"
-
-    held = await loop.run(200)
-    assert all(record.state == "FAIL" for record in held), "FAIL left without restart"
-    check_levels(held, {**FAIL_LEVELS, "band": 3}, "fail")
-
-
-# ----------------------------------------------------------------------------
-# Loss of lock and band change
-# ----------------------------------------------------------------------------
-
-@cocotb.test()
-async def loss_of_lock(dut):
-    """One miss is kept, two misses reacquire in the same band through PRECHARGE."""
-    figures = load_figures("tt")
-    period = 1 / 800e6
-    loop = Loop(dut, figures, 1 / period)
-    await loop.start()
-    record = await acquire(loop)
-    band = record.controls.band
-    await hold_lock(loop, 100)
-
-    # A single long period costs one dirty window
-    glitch = loop.model.cycle
-    loop.set_period(1.1 * period)
-    await loop.run(1)
-    loop.set_period(period)
-    records = await loop.run(6 * LOGIC_RATIO)
-    assert any(record.flags.miss for record in records), "the glitch raised no miss"
-    assert all(record.locked for record in loop.since(glitch)), "one miss dropped lock"
-
-    # A disturbed input drops lock at the second miss
-    disturbed = loop.model.cycle
-    await loop.run(16 * LOGIC_RATIO, toggling(loop, period, lambda record: not record.locked))
-    fell = loop.records[-1]
-    assert not fell.locked, "lock held through a disturbed input"
-    misses = [record for record in loop.since(disturbed) if record.state == "LOCKED"
-              and record.cycle % LOGIC_RATIO == 0 and record.controls.monitor_clear]
-    assert len(misses) == 2, f"lock fell after {len(misses)} misses"
-
-    await loop.run_until(lambda record: record.locked or record.cal_fail, 400, "relock")
-    records = loop.since(fell.cycle)
-    path = path_names(records)
-    assert path == ["PRECHARGE", "RAMP", "TRACK", "LOCKED"], f"reacquisition path {path}"
-    check_precharge(loop, visits(records, "PRECHARGE")[0], band, to_search=False)
-    assert loop.in_window(loop.records[-1]), "relocked outside the window"
-    await hold_lock(loop, 100)
-
-
-@cocotb.test()
-@cocotb.parametrize(direction=("slower", "faster"))
-async def band_change_while_locked(dut, direction):
-    """A period drifting out of the band steps the band, with PRECHARGE before RAMP."""
-    figures = load_figures("tt")
-    band = 1
-    loop = Loop(dut, figures, 1 / band_period(figures, band))
-    await loop.start()
-    record = await acquire(loop)
-    assert record.controls.band == band, f"start in band {record.controls.band}"
-    await hold_lock(loop, 64)
-
-    if direction == "slower":
-        target, new_band, flag = 1.05 * figures.delay(figures.vbot, band), band + 1, "vc_low"
-    else:
-        target, new_band, flag = 0.95 * figures.delay(figures.vtop, band), band - 1, "vc_high"
-    assert holds(figures, new_band, target), f"band {new_band} does not hold {target:.3e} s"
-
-    drift = loop.model.cycle
-    await loop.run(3000, drifting(loop, target, 5e-4, lambda record: not record.locked))
-    left = loop.records[-1]
-    assert not left.locked, "lock held through the drift"
-    assert any(getattr(record.flags, flag) for record in loop.since(left.cycle - LOGIC_RATIO)), \
-        f"lock left without {flag}"
-    assert left.state == "PRECHARGE" and left.controls.band == new_band, \
-        f"left lock for {left.state} in band {left.controls.band}"
-    await loop.run(3000, drifting(loop, target, 5e-4,
-                                  lambda record: record.locked or record.cal_fail))
-    records = loop.since(drift)
-    path = path_names(records)
-    assert path == ["LOCKED", "PRECHARGE", "RAMP", "TRACK", "LOCKED"], f"path {path}"
-    check_precharge(loop, visits(records, "PRECHARGE")[0], new_band, to_search=False)
-    await hold_lock(loop, 100)
-
-
-# ----------------------------------------------------------------------------
-# Standby
-# ----------------------------------------------------------------------------
-
-@cocotb.test()
-@cocotb.parametrize(corner=tuple(CORNERS), mhz=(400, 800))
-async def standby(dut, corner, mhz):
-    """10 us of standby at each corner, relock counted from the wake edge."""
-    loop = Loop(dut, load_figures(corner), mhz * 1e6)
-    await loop.start()
-    await acquire(loop)
-    await hold_lock(loop, 64)
-    await standby_and_relock(loop, STANDBY_TIME)
-    await hold_lock(loop, 100)
-
-
-@cocotb.test()
-async def standby_long_droop(dut):
-    """A droop through vbot is seen in WAKE, which returns to SEARCH through PRECHARGE."""
-    figures = load_figures("tt")
-    loop = Loop(dut, figures, 800e6)
-    await loop.start()
-    record = await acquire(loop)
-    band = record.controls.band
-
-    # The hold leakage is raised so that Vc crosses the vc_low trip within
-    # about 15 us, which the measured leakage would take milliseconds to do.
-    time = 20e-6
-    leak = figures.c_filter * (record.flags.vc - figures.vc_low_trip) / 15e-6
-    loop.model.figures = replace(figures, i_leak_hold=-leak)
-    await enter_standby(loop)
-    records = await loop.run(round(time / loop.period))
-    assert records[-1].flags.vc_low, f"Vc {records[-1].flags.vc:.3f} V after the long standby"
-    loop.model.figures = figures
-
-    woken = await wake(loop)
-    records = loop.since(woken.cycle)
-    assert records[-1].state == "PRECHARGE", f"WAKE went to {records[-1].state}"
-    assert len(visits(records, "WAKE")[0]) <= 2 * LOGIC_RATIO, "vc_low not acted on at once"
-    await loop.run_until(lambda record: record.locked or record.cal_fail, 600, "relock")
-    records = loop.since(woken.cycle)
-    path = path_names(records)
-    assert path == ["WAKE", "PRECHARGE", "SEARCH", "RAMP", "TRACK", "LOCKED"], f"path {path}"
-    check_precharge(loop, visits(records, "PRECHARGE")[0], 1, to_search=True)
-    assert loop.records[-1].controls.band == band, "a different band after the new search"
-    await hold_lock(loop, 100)
-
-
-@cocotb.test()
-async def wake_timeout(dut):
-    """WAKE without a clean sample for four logic cycles returns to SEARCH."""
-    figures = load_figures("tt")
-    period = 1 / 800e6
-    loop = Loop(dut, figures, 1 / period)
-    await loop.start()
-    await acquire(loop)
-    await enter_standby(loop)
-    await loop.run(round(1e-6 / period))
-
-    woken = await wake(loop, disturb=toggling(loop, period, lambda record: record.state
-                                             not in ("STANDBY", "WAKE")))
-    records = loop.since(woken.cycle)
-    wake_records = visits(records, "WAKE")[0]
-    assert len(wake_records) == WAKE_CYCLES * LOGIC_RATIO, \
-        f"WAKE lasted {len(wake_records)} input cycles"
-    assert not any(record.flags.vc_low or record.flags.vc_high for record in wake_records), \
-        "a Vc flag in WAKE"
-    await loop.run_until(lambda record: record.locked or record.cal_fail, 600, "relock")
-    records = loop.since(woken.cycle)
-    path = path_names(records)
-    assert path == ["WAKE", "PRECHARGE", "SEARCH", "RAMP", "TRACK", "LOCKED"], f"path {path}"
-    check_precharge(loop, visits(records, "PRECHARGE")[0], 1, to_search=True)
-    await hold_lock(loop, 100)
-
-
-# ----------------------------------------------------------------------------
-# Release phase and registers
-# ----------------------------------------------------------------------------
-
-@cocotb.test()
-@cocotb.parametrize(eighth=tuple(range(8)))
-async def release_phase(dut, eighth):
-    """Start-up and wake with the reference edges moved by eighths of a period."""
-    loop = Loop(dut, load_figures("tt"), 800e6, start_phase=eighth / 8)
-    await loop.start()
-    await acquire(loop, acquisition_limit=ACQUIRE_LIMIT)
-    await hold_lock(loop, 64)
-    await standby_and_relock(loop, 1e-6)
-    await hold_lock(loop, 64)
-
-
-@cocotb.test()
-async def register_map(dut):
-    """Status, state and band read back; standby and restart through the control register."""
-    figures = load_figures("tt")
-    loop = Loop(dut, figures, 800e6)
-    await loop.start()
-    record = await acquire(loop)
-    band = record.controls.band
-
-    reads = {address: await loop.read(address) for address in range(8)}
-    expected = {ADDR_CONTROL: 0x00, ADDR_STATUS: 0x01, ADDR_STATE: STATE_NAMES.index("LOCKED"),
-                ADDR_BAND: band, 4: 0, 5: 0, 6: 0, 7: 0}
-    assert reads == expected, f"registers {reads}, expected {expected}"
-
-    await loop.write(ADDR_STATUS, 0xff)
-    assert await loop.read(ADDR_STATUS) == 0x01, "status register took a write"
-
-    await standby_and_relock(loop, 1e-6, use_register=False)
-    await loop.write(ADDR_CONTROL, CONTROL_STANDBY)
-    await loop.run(2 * LOGIC_RATIO)
-    reads = [await loop.read(address) for address in (ADDR_CONTROL, ADDR_STATUS, ADDR_STATE)]
-    assert reads == [0x01, 0x04, STATE_NAMES.index("STANDBY")], f"in standby {reads}"
-    await loop.write(ADDR_CONTROL, 0)
-    await loop.run_until(lambda record: record.locked, 4 * LOGIC_RATIO, "locked")
 
     restarted = loop.model.cycle
     await loop.write(ADDR_CONTROL, CONTROL_RESTART)

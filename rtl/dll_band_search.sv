@@ -10,7 +10,6 @@ module dll_band_search (
     input  logic       early,
     input  logic       band_reset,
     input  logic       step_slower,
-    input  logic       step_faster,
 
     output logic [1:0] band,
     output logic       line_en_next,
@@ -94,8 +93,6 @@ module dll_band_search (
             band_next = 2'd1;
         else if (step_slower)
             band_next = band + 2'd1;
-        else if (step_faster)
-            band_next = band - 2'd1;
     end
 
     assign line_en_next    = phase_next != CLOSE;

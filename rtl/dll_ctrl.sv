@@ -48,7 +48,6 @@ module dll_ctrl (
 
     logic       band_reset;
     logic       step_slower;
-    logic       step_faster;
     logic       search_line_en;
     logic       search_ramp_start;
     logic       search_done;
@@ -116,7 +115,6 @@ module dll_ctrl (
         .searching         (searching),
         .band_reset        (band_reset),
         .step_slower       (step_slower),
-        .step_faster       (step_faster),
         .clean_sample      (clean_sample),
         .lock_gained       (lock_gained),
         .lock_lost         (lock_lost),
@@ -144,7 +142,6 @@ module dll_ctrl (
         .early           (early_sampled),
         .band_reset      (band_reset),
         .step_slower     (step_slower),
-        .step_faster     (step_faster),
         .band            (band),
         .line_en_next    (search_line_en),
         .ramp_start_next (search_ramp_start),

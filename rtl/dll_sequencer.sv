@@ -24,7 +24,6 @@ module dll_sequencer #(
     output logic       searching,
     output logic       band_reset,
     output logic       step_slower,
-    output logic       step_faster,
 
     // Lock detection
     input  logic       clean_sample,
@@ -68,7 +67,7 @@ module dll_sequencer #(
     logic [3:0] state_next;
     logic [3:0] cycles;
     logic       restart_search;
-    logic       reacquire;
+    logic       ramp_again;
     logic       resume_search;
     logic       to_search_next;
     logic       to_search;
@@ -82,6 +81,13 @@ module dll_sequencer #(
     // A flag at the end of the band range cannot be met by another band.
     assign band_exhausted = (vc_low && band == 2'd3) || (vc_high && band == 2'd0);
 
+    // vc_low steps to the next slower band and ramps again, which is safe
+    // because the bands overlap: the new band's vtop end is still short of
+    // the period. vc_high and a lost lock search the bands again instead,
+    // because the period may have left the vtop end of the next faster band
+    // or of the current one, and a ramp there only lengthens the line, into
+    // a harmonic lock or a vc_low on the wrong side.
+
     // ------------------------------------------------------------------------
     // Next state
     // ------------------------------------------------------------------------
@@ -89,10 +95,9 @@ module dll_sequencer #(
     always_comb begin
         state_next     = state;
         restart_search = 1'b0;
-        reacquire      = 1'b0;
+        ramp_again     = 1'b0;
         resume_search  = 1'b0;
         step_slower    = 1'b0;
-        step_faster    = 1'b0;
 
         case (state)
             RESET: state_next = SEARCH;
@@ -114,10 +119,9 @@ module dll_sequencer #(
                     state_next = FAIL;
                 end else if (vc_low) begin
                     step_slower = 1'b1;
-                    reacquire   = 1'b1;
+                    ramp_again  = 1'b1;
                 end else if (vc_high) begin
-                    step_faster = 1'b1;
-                    reacquire   = 1'b1;
+                    resume_search = 1'b1;
                 end else if (state == RAMP) begin
                     if (near)
                         state_next = TRACK;
@@ -129,7 +133,7 @@ module dll_sequencer #(
                     else if (cycles == 4'(TRACK_CYCLES - 1))
                         state_next = FAIL;
                 end else if (lock_lost) begin
-                    reacquire = 1'b1;
+                    resume_search = 1'b1;
                 end else if (standby_request) begin
                     state_next = STANDBY;
                 end
@@ -157,10 +161,9 @@ module dll_sequencer #(
         if (restart && state != RESET)
             restart_search = 1'b1;
 
-        if (reacquire || resume_search || restart_search) begin
+        if (ramp_again || resume_search || restart_search) begin
             state_next  = PRECHARGE;
             step_slower = step_slower && !restart_search;
-            step_faster = step_faster && !restart_search;
         end
     end
 
@@ -180,7 +183,7 @@ module dll_sequencer #(
         end else begin
             state     <= state_next;
             to_search <= to_search_next;
-            if (state_next != state || band_reset || reacquire)
+            if (state_next != state || band_reset || ramp_again)
                 cycles <= 4'd0;
             else if (cycles != 4'hf)
                 cycles <= cycles + 4'd1;
