@@ -67,6 +67,17 @@ def is_harmonic(delays, period):
     return mean is not None and abs(mean / period - 1.0) > HARMONIC_GAP
 
 
+def state_path(records):
+    """States in the order visited, each with its length in input cycles."""
+    path = []
+    for record in records:
+        if path and path[-1][0] == record.state:
+            path[-1][1] += 1
+        else:
+            path.append([record.state, 1])
+    return path
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -93,6 +104,7 @@ async def acquisition_run(dut, figures, frequency, phase):
         "harmonic": is_harmonic(delays, period),
         "locked": records[-1].locked, "cal_fail": records[-1].cal_fail,
         "band": records[-1].controls.band, "final_delay": delays[-1], "final_vc": records[-1].flags.vc,
+        "path": state_path(records),
     }
     return model, records, result
 
@@ -187,7 +199,8 @@ def report(path):
         cycles = "never settled" if run["cycles"] is None else f"{run['cycles']} cycles"
         lines.append(f"acquisition {run['frequency'] / 1e6:.0f} MHz, start phase {run['phase']:.4f}: "
                      f"{cycles}, band {run['band']}, delay {run['final_delay'] * 1e12:.1f} ps, "
-                     f"harmonic {int(run['harmonic'])}, cal_fail {int(run['cal_fail'])}")
+                     f"harmonic {int(run['harmonic'])}, cal_fail {int(run['cal_fail'])}, "
+                     f"states {' '.join(f'{state} {length}' for state, length in run.get('path', []))}")
     droops = []
     for run in results["relock"]:
         cycles = "never settled" if run["cycles"] is None else f"{run['cycles']} cycles"
