@@ -5,9 +5,13 @@
 
 source [file join [file dirname [file normalize [info script]]] blocks.tcl]
 
+namespace eval model_bench {
+    variable figures {bandwidth_pct acquire_cycles_800 acquire_cycles_400 harmonic_locks relock_cycles}
+}
+
 # Runs a Python command from the project's root with the given environment
 # added, and returns its output. A non-zero exit stops the bench.
-proc python_run {arguments environment log} {
+proc model_bench::python {arguments environment log} {
     global env root
     set saved [array get env]
     foreach {name value} $environment {
@@ -28,22 +32,33 @@ proc python_run {arguments environment log} {
     return $text
 }
 
-# Prints the figure lines of a report and returns the names it saw.
-proc print_figures {text} {
-    set names {}
-    foreach line [split [string trim $text] \n] {
-        puts $line
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+# Figures "name = number" in a report, as a dict. Other lines are passed
+# over; a figure line whose value is not a finite number fails.
+proc model_bench::figures_of {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (.*)$} [string trim $line] -> name value]} {
             if {![blocks::is_number $value]} {
-                error "figure $name is not a number: $value"
+                error "figure $name is not a number: '$value'"
             }
-            lappend names $name
+            dict set result $name $value
         }
     }
-    return $names
+    return $result
 }
 
-if {[catch {
+# Checks that every figure the rows read was printed.
+proc model_bench::check_complete {printed} {
+    variable figures
+    foreach name $figures {
+        if {![dict exists $printed $name]} {
+            error "the model printed no $name"
+        }
+    }
+}
+
+proc model_bench::main {} {
+    global env
     set setup [bench::setup model]
     set corner [dict get $setup corner]
     set dir [dict get $setup dir]
@@ -57,23 +72,23 @@ if {[catch {
     set figures [blocks::measure $setup $generator]
 
     # Bandwidth from beta and the bias pole at the lock points
-    set text [python_run [list model/dll_model.py worst-bandwidth $figures] {} [file join $dir bandwidth.log]]
-    set names [print_figures $text]
+    set text [python [list model/dll_model.py worst-bandwidth $figures] {} [file join $dir bandwidth.log]]
+    puts [string trim $text]
+    set printed [figures_of $text]
 
     # Acquisition, harmonic locks and relock with dll_ctrl in cocotb
     set results [file join $dir model_results.json]
     file delete -force $results
-    python_run [list model/run_cocotb.py scenarios [file join $dir cocotb]] \
+    python [list model/run_cocotb.py scenarios [file join $dir cocotb]] \
         [list DLL_FIGURES $figures DLL_RESULTS $results] [file join $dir cocotb.log]
-    set text [python_run [list model/scenarios.py report $results] {} [file join $dir report.log]]
-    lappend names {*}[print_figures $text]
+    set text [python [list model/scenarios.py report $results] {} [file join $dir report.log]]
+    puts [string trim $text]
+    check_complete [dict merge $printed [figures_of $text]]
+}
 
-    foreach name {bandwidth_pct acquire_cycles_800 acquire_cycles_400 harmonic_locks relock_cycles} {
-        if {$name ni $names} {
-            error "the model printed no $name"
-        }
+if {[info script] eq $argv0} {
+    if {[catch model_bench::main message]} {
+        puts stderr "model bench failed: $message"
+        exit 1
     }
-} message]} {
-    puts stderr "model bench failed: $message"
-    exit 1
 }

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. bench blocks.tcl]
+source [file join $here .. bench model.tcl]
 
 set scratch [makeDirectory blocks_scratch]
 
@@ -267,6 +268,29 @@ test figures-file-nan {a figure that is not a number is never written} -body {
 test figures-file-missing {a missing figure stops the writer} -body {
     blocks::write_figures [file join $scratch bad.json] [dict remove [sample_figures] c_filter]
 } -returnCodes error -match glob -result {key "c_filter" not known in dictionary}
+
+# ----------------------------------------------------------------------------
+# Model bench report
+# ----------------------------------------------------------------------------
+
+set report "lock point 800 MHz, band 0: vc 0.64 V\nbandwidth_pct = 3.29375\nacquisition 400 MHz: 107 cycles\n\
+acquire_cycles_800 = 74\nacquire_cycles_400 = 107\nharmonic_locks = 0\nrelock_cycles = 0\n"
+
+test report-figures {figure lines are read, other lines passed over} -body {
+    model_bench::figures_of $report
+} -result {bandwidth_pct 3.29375 acquire_cycles_800 74 acquire_cycles_400 107 harmonic_locks 0 relock_cycles 0}
+
+test report-garbled {a figure that is not a number fails} -body {
+    model_bench::figures_of "relock_cycles = nan\n"
+} -returnCodes error -result {figure relock_cycles is not a number: 'nan'}
+
+test report-complete {every figure of the rows printed} -body {
+    model_bench::check_complete [model_bench::figures_of $report]
+} -result {}
+
+test report-missing {a missing figure fails} -body {
+    model_bench::check_complete [dict remove [model_bench::figures_of $report] harmonic_locks]
+} -returnCodes error -result {the model printed no harmonic_locks}
 
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} {
