@@ -574,7 +574,7 @@ proc loop::model_step {figures band step cycles} {
     global root
     variable frequency
     set script [file join $root model dll_model.py]
-    if {[catch {exec python3 $script step $figures --frequency $frequency --step $step \
+    if {[catch {exec python3 $script step $figures --frequency $frequency --step=$step \
                     --cycles $cycles --band $band 2>@1} output]} {
         error "phase model step failed: $output"
     }

@@ -284,6 +284,28 @@ test events-missing {a missing event file fails} -body {
 } -returnCodes error -match glob -result {*no event file*}
 
 set failed $::tcltest::numTests(Failed)
+# ----------------------------------------------------------------------------
+# Model step
+# ----------------------------------------------------------------------------
+
+# A first-order loop of known gain, Kdl Icp / C = 0.05
+set figures [file join $here cases loop_figures.json]
+
+test model-sign {a shorter period makes the line late, a longer one early} -body {
+    set shorter [loop::model_step $figures 0 -25e-12 4]
+    set longer [loop::model_step $figures 0 25e-12 4]
+    list [expr {[lindex $shorter 0] > 20e-12}] [expr {[lindex $longer 0] < -20e-12}] [llength $shorter]
+} -result {1 1 4}
+
+test model-gain {the fit of the model's step gives its known gain} -body {
+    set fit [loop::step_figures [loop::model_step $figures 0 -25e-12 65] -25e-12 48 16]
+    near [dict get $fit beta] 0.05 0.001
+} -result 1
+
+test model-missing {a missing figures file fails} -body {
+    loop::model_step [file join $scratch no_figures.json] 0 -25e-12 4
+} -returnCodes error -match glob -result {*phase model step failed*}
+
 cleanupTests
 if {$failed > 0} {
     exit 1
