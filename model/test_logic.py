@@ -80,6 +80,11 @@ def band_period(figures, band):
     return math.sqrt(low * high)
 
 
+def steady_frequency(figures):
+    """Input of the cases whose subject is not start-up: band 1's period, kept by any search."""
+    return 1 / band_period(figures, 1)
+
+
 def write_unknown_outputs(complete, outputs):
     """The reset case's result for bench/logic.tcl."""
     RESULTS_DIR.mkdir(parents=True, exist_ok=True)
@@ -225,14 +230,16 @@ def check_precharge(loop, records, band, to_search):
 
 
 def check_start_path(path, steps):
-    """RESET, SEARCH, then one RAMP (and TRACK) a band step ending in PRECHARGE, then lock."""
+    """RESET (or the PRECHARGE of a restart) and SEARCH, then one RAMP (and TRACK) a band
+    step ending in PRECHARGE, then lock."""
     middle = path[2:-3]
     segments = []
     for state in middle:
         if not segments or segments[-1][-1] == "PRECHARGE":
             segments.append([])
         segments[-1].append(state)
-    good = (path[:2] == START_PATH[:2] and path[-3:] == START_PATH[2:]
+    good = (path[0] in ("RESET", "PRECHARGE") and path[1] == "SEARCH"
+            and path[-3:] == START_PATH[2:]
             and len(segments) == steps
             and all(segment in (["RAMP", "PRECHARGE"], ["RAMP", "TRACK", "PRECHARGE"])
                     for segment in segments))
@@ -323,7 +330,8 @@ async def acquire(loop, limit=600, acquisition_limit=None):
         assert 0 <= band <= 3, f"no band holds {period:.4e} s"
         steps.append(band)
     check_start_path(path, len(steps))
-    for visit, band in zip(visits(records, "PRECHARGE"), steps):
+    searched = next(record.cycle for record in records if record.state == "SEARCH")
+    for visit, band in zip(visits(loop.since(searched), "PRECHARGE"), steps):
         check_precharge(loop, visit, band, to_search=False)
     if steps:
         loop.log(f"band {kept} kept by search cannot hold the period, stepped to {steps}")
@@ -434,7 +442,8 @@ async def reset_outputs_known(dut):
         unknown.update(unknown_outputs(dut))
         check_reset_levels(dut, "reset with the inputs undriven")
 
-        loop = Loop(dut, load_figures("tt"), 800e6)
+        figures = load_figures("tt")
+        loop = Loop(dut, figures, steady_frequency(figures))
         await loop.start()
         unknown.update(unknown_outputs(dut))
         check_reset_levels(dut, "clocked reset")
@@ -575,7 +584,7 @@ async def input_too_slow(dut):
 async def loss_of_lock(dut):
     """One miss is kept, two misses search the band again through PRECHARGE."""
     figures = load_figures("tt")
-    period = 1 / 800e6
+    period = 1 / steady_frequency(figures)
     loop = Loop(dut, figures, 1 / period)
     await loop.start()
     record = await acquire(loop)
@@ -678,15 +687,16 @@ async def band_change_while_locked(dut, direction):
 
 @cocotb.test()
 async def period_doubled(dut):
-    """The input drops from 800 to 400 MHz while locked; vc_low steps the bands to a lock."""
+    """The input period doubles while locked in band 0; vc_low steps the bands to a lock."""
     figures = load_figures("tt")
-    loop = Loop(dut, figures, 800e6)
+    period = band_period(figures, 0)
+    loop = Loop(dut, figures, 1 / period)
     await loop.start()
     await acquire(loop)
     await hold_lock(loop, 64)
 
     jumped = loop.model.cycle
-    loop.set_period(2.5e-9)
+    loop.set_period(2 * period)
     await loop.run_until(lambda record: not record.locked, 8 * LOGIC_RATIO, "lock lost")
     await loop.run_until(lambda record: record.locked or record.cal_fail, 2000, "relock")
     records = loop.since(jumped)
@@ -701,30 +711,25 @@ async def period_doubled(dut):
 
 @cocotb.test()
 async def period_halved_restart(dut):
-    """The input rises from 400 to 800 MHz; a restart through the register relocks on one period.
+    """The input period halves while locked in band 2; a restart relocks on one period.
 
-    A line locked on 2.5 ns is then two periods long, which no flag can tell
-    from one, so a change of input frequency is followed by a restart.
+    A line locked on the old period is then two periods long, which no flag
+    can tell from one, so a change of input frequency is followed by a restart.
     """
     figures = load_figures("tt")
-    loop = Loop(dut, figures, 400e6)
+    period = band_period(figures, 2)
+    loop = Loop(dut, figures, 1 / period)
     await loop.start()
     await acquire(loop)
     await hold_lock(loop, 64)
 
-    loop.set_period(1.25e-9)
+    loop.set_period(period / 2)
     await loop.run(4 * LOGIC_RATIO)
-    restarted = loop.model.cycle
     await loop.write(ADDR_CONTROL, CONTROL_RESTART)
-    await loop.run_until(lambda record: record.state == "PRECHARGE", 2 * LOGIC_RATIO, "restart")
-    await loop.run_until(lambda record: record.locked or record.cal_fail, 600, "relock")
-    records = loop.since(restarted)
-    path = path_names(records)
-    assert path[-5:] == ["PRECHARGE", "SEARCH", "RAMP", "TRACK", "LOCKED"], f"path {path}"
-    tests, kept = expected_search(figures, loop.period)
-    assert tested_bands(records) == tests, f"bands tested {tested_bands(records)}, expected {tests}"
-    assert records[-1].controls.band == kept, f"band {records[-1].controls.band}, expected {kept}"
-    assert loop.in_window(records[-1]), "relocked outside the window"
+    record = await loop.run_until(lambda record: record.state == "PRECHARGE", 2 * LOGIC_RATIO,
+                                  "restart")
+    loop.release = record.cycle
+    await acquire(loop)
     await hold_lock(loop, 100)
 
 
@@ -748,7 +753,7 @@ async def standby(dut, corner, mhz):
 async def standby_long_droop(dut):
     """A droop through vbot is seen in WAKE, which returns to SEARCH through PRECHARGE."""
     figures = load_figures("tt")
-    loop = Loop(dut, figures, 800e6)
+    loop = Loop(dut, figures, steady_frequency(figures))
     await loop.start()
     record = await acquire(loop)
     band = record.controls.band
@@ -780,7 +785,7 @@ async def standby_long_droop(dut):
 async def wake_timeout(dut):
     """WAKE without a clean sample for four logic cycles returns to SEARCH."""
     figures = load_figures("tt")
-    period = 1 / 800e6
+    period = 1 / steady_frequency(figures)
     loop = Loop(dut, figures, 1 / period)
     await loop.start()
     await acquire(loop)
@@ -811,7 +816,8 @@ async def wake_timeout(dut):
 @cocotb.parametrize(eighth=tuple(range(8)))
 async def release_phase(dut, eighth):
     """Start-up and wake with the reference edges moved by eighths of a period."""
-    loop = Loop(dut, load_figures("tt"), 800e6, start_phase=eighth / 8)
+    figures = load_figures("tt")
+    loop = Loop(dut, figures, steady_frequency(figures), start_phase=eighth / 8)
     await loop.start()
     await acquire(loop, acquisition_limit=ACQUIRE_LIMIT)
     await hold_lock(loop, 64)
@@ -823,7 +829,7 @@ async def release_phase(dut, eighth):
 async def register_map(dut):
     """Status, state and band read back; standby and restart through the control register."""
     figures = load_figures("tt")
-    loop = Loop(dut, figures, 800e6)
+    loop = Loop(dut, figures, steady_frequency(figures))
     await loop.start()
     record = await acquire(loop)
     band = record.controls.band
