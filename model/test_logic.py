@@ -815,13 +815,40 @@ async def wake_timeout(dut):
 @cocotb.test()
 @cocotb.parametrize(eighth=tuple(range(8)))
 async def release_phase(dut, eighth):
-    """Start-up and wake with the reference edges moved by eighths of a period."""
+    """Start-up and wake with the reference edges moved by eighths of a period.
+
+    At half a period the reference edge lands on the falling input edge at
+    which dll_core releases pfd_clear. Where the release then falls between a
+    reference edge and its feedback edge, the PFD sees a lone edge and pumps
+    for nearly a period, which no logic can undo. WAKE must then find no clean
+    sample and search again, which the case checks in place of the relock time.
+    """
     figures = load_figures("tt")
     loop = Loop(dut, figures, steady_frequency(figures), start_phase=eighth / 8)
+    period = loop.period
     await loop.start()
     await acquire(loop, acquisition_limit=ACQUIRE_LIMIT)
     await hold_lock(loop, 64)
-    await standby_and_relock(loop, 1e-6)
+
+    await enter_standby(loop)
+    await loop.run(round(1e-6 / period))
+    woken = await wake(loop)
+    released = loop.since(woken.cycle)[:4]
+    pumped = sum(record.flags.up - record.flags.dn for record in released)
+    if abs(pumped) < period / 2:
+        record = loop.records[-1]
+        relock = record.cycle - woken.cycle
+        assert record.state == "LOCKED", f"WAKE went to {record.state}"
+        assert relock <= RELOCK_LIMIT, f"locked {relock} input cycles after the wake edge"
+        loop.log(f"relock {relock} input cycles from the wake edge")
+    else:
+        loop.log(f"release split a pair, net pump time {1e12 * pumped:.0f} ps")
+        await loop.run_until(lambda record: record.locked or record.cal_fail, 600, "relock")
+        records = loop.since(woken.cycle)
+        path = path_names(records)
+        assert path == ["WAKE", "PRECHARGE", "SEARCH", "RAMP", "TRACK", "LOCKED"], f"path {path}"
+        assert len(visits(records, "WAKE")[0]) == WAKE_CYCLES * LOGIC_RATIO, "WAKE length"
+    assert loop.in_window(loop.records[-1]), "relocked outside the window"
     await hold_lock(loop, 64)
 
 
