@@ -5,6 +5,8 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+namespace eval line_bench {}
+
 # A starved stage swallows pulses once it takes more than about a sixth of
 # the period, so bands 0 and 1 run from a 200 MHz input and bands 2 and 3
 # from 100 MHz, which their vbot ends still pass whole. Edges are paired by
@@ -85,8 +87,99 @@ proc line_delay {setup band level} {
     return $delay
 }
 
+# ----------------------------------------------------------------------------
+# Wire loads of the drawn line
+# ----------------------------------------------------------------------------
+
+# Text of a netlist with every .include replaced by the file it names,
+# relative paths taken from the including file's folder.
+proc line_bench::flatten {path {depth 0}} {
+    if {$depth > 8} {
+        error "includes nested deeper than 8 at $path"
+    }
+    if {![file exists $path]} {
+        error "netlist $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $path] $name]
+            }
+            lappend lines [flatten $name [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Multiplies the value of every wire load (an element named Cw...) inside
+# the subcircuits dll_delay_line and dll_delay_stage by scale. Values are
+# plain numbers with an optional f or p suffix. Both subcircuits must be
+# found, and at least one wire load in each, or the text is not the line.
+proc line_bench::scale_wires {text scale} {
+    set out {}
+    set inside {}
+    set counts [dict create dll_delay_line 0 dll_delay_stage 0]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string tolower $name]
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside {}
+        } elseif {[dict exists $counts $inside] && [regexp -nocase {^(\s*Cw\S*\s+\S+\s+\S+\s+)([0-9.eE+-]+)([fp]?)(\s*)$} $line -> head value unit tail]} {
+            if {![string is double -strict $value]} {
+                error "wire load value '$value' in $inside is not a number"
+            }
+            set line "$head[format %.6g [expr {$value * $scale}]]$unit$tail"
+            dict incr counts $inside
+        }
+        lappend out $line
+    }
+    dict for {name count} $counts {
+        if {$count == 0} {
+            error "no wire load found in $name"
+        }
+    }
+    return [join $out \n]
+}
+
+# Writes the bench's netlist with the line's wire loads scaled into the run
+# folder and returns the setup pointing at it.
+proc line_bench::scaled_setup {setup scale} {
+    set text [scale_wires [flatten [dict get $setup netlist]] $scale]
+    set path [file join [dict get $setup dir] cells_wires_x$scale.spice]
+    set handle [open $path w]
+    puts $handle "* cells with the line's wire loads times $scale"
+    puts $handle $text
+    close $handle
+    dict set setup netlist $path
+    return $setup
+}
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} {
+    return
+}
+
 if {[catch {
     set setup [bench::setup line]
+    # LINE_WIRE_SCALE runs the bench by hand with the line's wire loads
+    # scaled, as an allowance for the drawn line; CI never sets it.
+    if {[info exists env(LINE_WIRE_SCALE)]} {
+        set scale $env(LINE_WIRE_SCALE)
+        if {![string is double -strict $scale] || $scale <= 0} {
+            error "LINE_WIRE_SCALE must be a positive number, not '$scale'"
+        }
+        set setup [line_bench::scaled_setup $setup $scale]
+        puts "line wire loads times $scale, netlist [dict get $setup netlist]"
+    }
     puts "line bench at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist]"
     set ranges [dict create]
     foreach band {0 1 2 3} {

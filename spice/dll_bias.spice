@@ -1,5 +1,5 @@
 * ============================================================================
-* dll_bias.spice  -  reference, V-to-I, band scaling, replica bias
+* dll_bias.spice  -  V-to-I, band scaling and replica bias of the line
 * ============================================================================
 
 .subckt dll_bias vc band0 band1 vbn vbp vtop vbot ipump itvc vdd vss
@@ -12,8 +12,6 @@
 XMB1  bn   bn   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMB2  bp   bn   bs   vss sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4
 XRB   bs   vss  vss      sky130_fd_pr__res_xhigh_po_0p35 l=4.4
-
-* Wide pfet mirror gives the amplifier tail a low saturation voltage
 XMB3  bn   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMB4  bp   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
@@ -28,94 +26,97 @@ XMS3  su   bn   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29 
 * V-to-I converter
 * ----------------------------------------------------------------------------
 
-* Input pair, 15 uA tail for a fast loop
-* Low-Vt pfets with their wells on the tail keep the pair working up to
-* vc = 1.25 V at 1.71 V supply. Symmetric mirrors below let the output sit
-* near 0.6 V while the pair drains stay low at vc = 0.45 V.
-XMT   tail bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
-XMA1  da   vc   tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMA2  db   x    tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Tail current
+* A slow loop sets the tail current to vbot over a resistor of the same
+* kind as the degeneration, so the pair's range is a fixed share of the
+* supply at every corner, like the window it must cover. The capacitor
+* keeps the pair's source swing out of the tail gates.
+XMQ1  bt   vbot qt   qt  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ2  tb   xt   qt   qt  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQT  qt   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMQ3  tb   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ4  bt   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQO  xt   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
+XRT   xt   vss  vss      sky130_fd_pr__res_high_po_0p35 l=34.3
+XCT   bt   vdd  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* Output mirrors, low-Vt for pair headroom
-XMA3  da   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA4  pm   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA5  pm   pm   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMA6  vg   pm   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMA7  vg   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA8  db   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Output device, five units, and the 64 kohm degeneration
-XMO   x    vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
-XRV   x    vss  vss      sky130_fd_pr__res_high_po_0p35 l=63.3
-
-* Miller compensation with nulling resistor
-* The pole at x (64 kohm and the pair gate) sits near the loop crossover, so
-* 32 fF from vg to x splits it off and 10 kohm moves the zero to the left.
-XRZ   vg   cz   vss      sky130_fd_pr__res_high_po_0p35 l=10
-XCZ   cz   x    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Degenerated pair
+* An open-loop pair leaves no slow node between vc and the line current.
+* Its reference is the middle of the window, and its range is about twice
+* the distance from the middle to either end. Low-Vt pfets with their wells
+* on the sources leave the tails 0.2 V at vtop and 1.71 V.
+XMT1  s1   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
+XMT2  s2   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
+XMA1  vss  vc   s1   s1  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA2  il   vmid s2   s2  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=28.4
 
 * ----------------------------------------------------------------------------
 * Band scaling
 * ----------------------------------------------------------------------------
 
-* Units of I_vc/5, switched as 5 + 3 + 5 + 10 for m = 1.0, 1.6, 2.6, 4.6
-* Band 0 carries three more units than a x1.5 step, so its vtop end stays
-* short of 0.95 T at 800 MHz at the slow corner.
-XMU0  u0   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
-XMU1  u1   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=3
-XMU2  u2   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
-XMU3  u3   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=10
-
-* Band switches
-* Each group switch matches the drop of the always-on dummy in the base group.
-* Group 1 is on unless both bits are high, group 3 only when both are low.
-XMW0  il   vss  u0   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMW1A il   band0 u1  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMW1B il   band1 u1  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMW2  il   band1 u2  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMW3A w3   band1 u3  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMW3B il   band0 w3  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-
-* ----------------------------------------------------------------------------
-* Line current sinks
-* ----------------------------------------------------------------------------
-
-* Wide master and copies
-* Five times the starving width keeps them saturated with vbp near 0.3 V
-* at the top of band 0, where a copy from vbn would fall into triode.
-XMLD  il   il   vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.8  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XMLP  vbp  il   vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.8  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XMLI  ipump il  vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.8  ad=2.9   as=2.9   pd=20.58 ps=20.58
-XMLT  itvc il   vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.8  ad=2.9   as=2.9   pd=20.58 ps=20.58
+* The pair's output enters a diode of 1, 1.77, 2.88 or 4.6 fingers, so the
+* mirrors below carry 1, 0.57, 0.35 or 0.22 of band 0's current.
+* Finger B is on unless both bits are low, C when band1 is high, D in band 3.
+XMFA  fa   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.3  ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMGA  il   vdd  fa   vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMFB  fb   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.3  ad=0.713 as=0.713 pd=5.5   ps=5.5
+XMGB0 il   band0 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
+XMGB1 il   band1 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
+XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.3  ad=1.02  as=1.02  pd=7.62  ps=7.62
+XMGC  il   band1 fc   vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.15 ad=1.02  as=1.02  pd=7.62  ps=7.62
+XMFD  fd   il   vss  vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.3  ad=1.59  as=1.59  pd=11.58 ps=11.58
+XMGD0 fd1  band0 fd   vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
+XMGD1 il   band1 fd1  vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
 
 * ----------------------------------------------------------------------------
 * Replica bias
 * ----------------------------------------------------------------------------
 
-* Stage halves, starving and switch devices as in the line
-XMRPS vbp  vss  rp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XMRP  rp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.6  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMQP  qp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.6  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMQPS vbn  vss  qp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08
-XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.6  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* vbp
+* Three stage halves carry three times the line current. The pole of vbp
+* with the line's gates falls with the replica current, so the extra
+* current is what keeps vbp inside one input period of vc.
+XMKP  vbp  il   vss  vss sky130_fd_pr__nfet_01v8 w=36   l=0.3  ad=10.4  as=10.4  pd=72.58 ps=72.58
+XMRS  vbp  vss  rp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=3
+XMRP  rp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=3
+
+* vbn
+* Fed from its own pfet mirror, so vbn does not wait for vbp.
+XMKG  vg   il   vss  vss sky130_fd_pr__nfet_01v8 w=6    l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMVG  vg   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMGN  vbn  vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
+XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=2
+XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2
+
+* Pump and detector currents
+* Stage halves on vbn, one line current each.
+XMIS  ipump vdd ip   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08
+XMIN  ip   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XMTS  itvc vdd  it   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08
+XMTN  it   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * Decoupling
-XCN   vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCN   vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ----------------------------------------------------------------------------
 * Window levels
 * ----------------------------------------------------------------------------
 
-* Taps at 11/36 and 23/36 of the supply, about 4 uA
+* Taps at 11/36, 17/36 and 23/36 of the supply, about 4 uA
+* The middle tap is the pair's reference. Its capacitor keeps the pair's
+* gate kick out of the reference, which would otherwise settle slowly.
 XRW1  vdd  vtop vss sky130_fd_pr__res_xhigh_po_0p35 l=22.06
-XRW2  vtop vbot vss sky130_fd_pr__res_xhigh_po_0p35 l=20.37
-XRW3  vbot vss  vss sky130_fd_pr__res_xhigh_po_0p35 l=18.67
+XRW2  vtop vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=10.185
+XRW3  vmid vbot vss sky130_fd_pr__res_xhigh_po_0p35 l=10.185
+XRW4  vbot vss  vss sky130_fd_pr__res_xhigh_po_0p35 l=18.67
+XCM   vmid vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Wire loads
 Cwvbn   vbn   vss 10f
 Cwvbp   vbp   vss 10f
+Cwil    il    vss 2f
 Cwipump ipump vss 5f
 Cwitvc  itvc  vss 5f
 Cwvtop  vtop  vss 5f

@@ -10,10 +10,11 @@
 
 * Starving devices
 * The pfet is 40 % wider than a stage's. The sharp clock edge turns the switch
-* fully on at once, so the top node's charge loads s0, and with w=4 the s0 rise
-* was 20 % slower than a stage's and the duty cycle shrank along the line.
-XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=5.6  l=0.6  ad=1.624 as=1.624 pd=11.78 ps=11.78
-XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.6  ad=0.58  as=0.58  pd=4.58 ps=4.58
+* fully on at once, so the top node's charge loads s0, and with a stage's width
+* the s0 rise was 20 % slower than a stage's and the duty cycle shrank along
+* the line.
+XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.6  ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58 ps=6.58
 
 * Clock switches, same as a stage
 XMPA0 s0   in  top0 vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -55,30 +56,30 @@ XS10 s9      s10     vbn vbp vdd vss dll_delay_stage
 * Copies of the first two inverters of dll_tap_buffer on s1, s3, s5, s7 and
 * s9, so that every stage node sees the same gate and Miller load. Keep these
 * sizes equal to the tap buffer's.
-XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMND3a d3a s3  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND3a d3a s3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMND5a d5a s5  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND5a d5a s5  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMND7a d7a s7  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND7a d7a s7  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * ----------------------------------------------------------------------------
 * Wire loads

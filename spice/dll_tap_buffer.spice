@@ -9,14 +9,15 @@
 * edges change half a period away from them.
 
 * First inverter
-* Small, because its gate is part of a stage node's load (about 1.5 fF).
-XMP1 n1  in  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMN1 n1  in  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* Near minimum, because its gate is part of a stage node's load (about
+* 1 fF) and the line's delay at the fast end is mostly such fixed load.
+XMP1 n1  in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98  ps=1.98
+XMN1 n1  in  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * Middle inverter
-* Fanout of about 3.2 on each side.
-XMP2 n2  n1  vdd vdd sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMN2 n2  n1  vss vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78  ps=3.78
+* Fanout of about 3 from the first and 5 to the output inverter.
+XMP2 n2  n1  vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98
+XMN2 n2  n1  vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78  ps=2.78
 
 * Output inverter
 * Sized for 50 fF plus one gate with 50 to 80 ps edges.
