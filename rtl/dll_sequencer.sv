@@ -2,6 +2,9 @@
 // dll_sequencer.sv  -  start-up, tracking, standby and failure states
 // ============================================================================
 
+// PRECHARGE_CYCLES covers a precharge of Vc from vbot to vtop at the
+// smallest pump current of band 3 and the settling of the bias after a band
+// change. The logic bench checks Vc at vtop when every PRECHARGE ends.
 module dll_sequencer #(
     parameter int PRECHARGE_CYCLES = 6,
     parameter int RAMP_CYCLES      = 8,
@@ -81,13 +84,6 @@ module dll_sequencer #(
     // A flag at the end of the band range cannot be met by another band.
     assign band_exhausted = (vc_low && band == 2'd3) || (vc_high && band == 2'd0);
 
-    // vc_low steps to the next slower band and ramps again, which is safe
-    // because the bands overlap: the new band's vtop end is still short of
-    // the period. vc_high and a lost lock search the bands again instead,
-    // because the period may have left the vtop end of the next faster band
-    // or of the current one, and a ramp there only lengthens the line, into
-    // a harmonic lock or a vc_low on the wrong side.
-
     // ------------------------------------------------------------------------
     // Next state
     // ------------------------------------------------------------------------
@@ -114,6 +110,12 @@ module dll_sequencer #(
                     state_next = to_search ? SEARCH : RAMP;
             end
 
+            // vc_low steps to the next slower band and ramps again, which is
+            // safe because the bands overlap, so the new band's vtop end is
+            // still short of the period. vc_high and a lost lock search the
+            // bands again instead, because the period may have left the vtop
+            // end of the next faster band or of the current one, and a ramp
+            // there only lengthens the line into a harmonic lock.
             RAMP, TRACK, LOCKED: begin
                 if (band_exhausted) begin
                     state_next = FAIL;
