@@ -15,7 +15,6 @@ namespace eval loop {
     variable after_cycles   64
     variable step_fraction  -0.02
     variable steps_a_cycle  50
-    variable fit_cycles     48
     variable final_cycles   16
     variable groups         {line clk bias pump pfd det}
 
@@ -91,116 +90,96 @@ proc loop::response_start {errors step final} {
     error "no cycle departs from the final level by half the step"
 }
 
-# Solves a small dense system by Gauss elimination with partial pivoting.
-# A pivot below 1e-9 of the largest entry counts as singular.
-proc loop::solve {matrix vector} {
-    set size [llength $vector]
-    set largest 0.0
-    foreach row $matrix {
-        foreach value $row {
-            set largest [expr {max($largest, abs($value))}]
-        }
+# Response of the loop to a unit jump: Vc moves by beta x[n] each cycle in
+# units of delay, and the delay follows Vc through a bias pole p, the share
+# of the last cycle's state that remains.
+#   v[n+1] = v[n] - beta x[n]        x[n+1] = p x[n] + (1 - p) v[n+1]
+proc loop::unit_response {beta pole count} {
+    set x 1.0
+    set v 1.0
+    set response {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend response $x
+        set v [expr {$v - $beta * $x}]
+        set x [expr {$pole * $x + (1 - $pole) * $v}]
     }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) <= 1e-9 * $largest} {
-            error "singular fit"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
+    return $response
 }
 
-# Least squares of targets against rows of regressors.
-proc loop::least_squares {rows targets} {
-    set size [llength [lindex $rows 0]]
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
-    foreach row $rows target $targets {
-        for {set i 0} {$i < $size} {incr i} {
-            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $target}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
+# Final level and squared error of the best fit of errors by
+# final + (first - final) h[n], for the unit response h.
+proc loop::fit_final {errors unit} {
+    set first [lindex $errors 0]
+    set num 0.0
+    set den 0.0
+    foreach error $errors h $unit {
+        set num [expr {$num + ($error - $first * $h) * (1 - $h)}]
+        set den [expr {$den + (1 - $h) ** 2}]
     }
-    return [solve $matrix $vector]
+    if {$den <= 0} {
+        return [list $first inf]
+    }
+    set final [expr {$num / $den}]
+    set sum 0.0
+    foreach error $errors h $unit {
+        set sum [expr {$sum + ($error - $final - ($first - $final) * $h) ** 2}]
+    }
+    return [list $final $sum]
 }
 
-# Per-cycle loop gain from a step response that starts at the jump.
-# The delay follows Vc through a bias pole p (the share of the last cycle's
-# state that remains), so the error obeys
-#   x[n+1] = (1 + p - (1 - p) beta) x[n] - p x[n-1] + c
-# and a first-order loop is p = 0, which the fit falls back to when the
-# second-order one is singular or finds no pole between 0 and 1.
+# Per-cycle loop gain, bias pole and final level fitted to a step response
+# that starts at the jump. The final level is fitted too, because at a low
+# gain the response has not settled by the end of the record. A coarse grid
+# over gain and pole is refined by a pattern search. A response that the
+# loop cannot describe (a residual over a quarter of the jump) fails, and
+# so does one that covers less than half of the way to its final level.
 proc loop::fit_gain {errors} {
     check_numbers "gain fit" $errors
-    if {[llength $errors] < 8} {
-        error "gain fit needs at least 8 cycles, got [llength $errors]"
+    set count [llength $errors]
+    if {$count < 8} {
+        error "gain fit needs at least 8 cycles, got $count"
     }
-    set scale [expr {abs([lindex $errors 0] - [lindex $errors end])}]
-    if {$scale == 0} {
+    set spread [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
+    if {$spread == 0} {
         error "gain fit: the response does not move"
     }
-    set x [lmap error $errors {expr {$error / $scale}}]
 
-    set rows {}
-    set targets {}
-    for {set n 0} {$n < [llength $x] - 1} {incr n} {
-        lappend rows [list [lindex $x $n] 1.0]
-        lappend targets [lindex $x $n+1]
-    }
-    if {[catch {least_squares $rows $targets} first]} {
-        error "gain fit: the response holds too little information"
-    }
-    lassign $first a c
-    if {$a >= 1} {
-        error "gain fit: the response does not converge (a = $a)"
-    }
-    set result [dict create beta [expr {1 - $a}] pole 0.0 final [expr {$scale * $c / (1 - $a)}] order 1]
-
-    set rows {}
-    set targets {}
-    for {set n 1} {$n < [llength $x] - 1} {incr n} {
-        lappend rows [list [lindex $x $n] [lindex $x $n-1] 1.0]
-        lappend targets [lindex $x $n+1]
-    }
-    if {![catch {least_squares $rows $targets} second]} {
-        lassign $second a1 a2 c
-        set pole [expr {-$a2}]
-        if {$pole > 0 && $pole < 1} {
-            set result [dict create beta [expr {(1 + $pole - $a1) / (1 - $pole)}] pole $pole \
-                            final [expr {$scale * $c / (1 - $a1 - $a2)}] order 2]
+    set best {}
+    foreach beta {0.005 0.01 0.02 0.03 0.05 0.07 0.1 0.15 0.2 0.3 0.5 0.7 1.0} {
+        foreach pole {0.0 0.2 0.4 0.6 0.7 0.8 0.9 0.95} {
+            lassign [fit_final $errors [unit_response $beta $pole $count]] final sum
+            if {$best eq {} || $sum < [lindex $best 3]} {
+                set best [list $beta $pole $final $sum]
+            }
         }
     }
-    return $result
+    set steps [list [expr {0.5 * [lindex $best 0]}] 0.1]
+    while {[lindex $steps 0] > 1e-6 * [lindex $best 0] || [lindex $steps 1] > 1e-6} {
+        set moved 0
+        foreach {dbeta dpole} [list [lindex $steps 0] 0 -[lindex $steps 0] 0 0 [lindex $steps 1] 0 -[lindex $steps 1]] {
+            set beta [expr {[lindex $best 0] + $dbeta}]
+            set pole [expr {[lindex $best 1] + $dpole}]
+            if {$beta <= 0 || $beta > 2 || $pole < 0 || $pole > 0.99} {
+                continue
+            }
+            lassign [fit_final $errors [unit_response $beta $pole $count]] final sum
+            if {$sum < [lindex $best 3]} {
+                set best [list $beta $pole $final $sum]
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            set steps [list [expr {0.5 * [lindex $steps 0]}] [expr {0.5 * [lindex $steps 1]}]]
+        }
+    }
+
+    lassign $best beta pole final sum
+    set jump [expr {[lindex $errors 0] - $final}]
+    if {$jump == 0 || sqrt($sum / $count) > 0.25 * abs($jump)
+        || ([lindex $errors 0] - [lindex $errors end]) / $jump < 0.5} {
+        error "gain fit: the response does not settle as a loop does"
+    }
+    return [dict create beta $beta pole $pole final $final]
 }
 
 # Overshoot in percent: how far the response passes its final level, as a
@@ -226,23 +205,21 @@ proc loop::overshoot {errors final} {
 }
 
 # Figures of one step response, measured alike for transistors and model:
-# the final level from the last cycles, the response from the jump on, the
-# fit over fit_cycles from the jump and the overshoot over all of it.
-proc loop::step_figures {errors step fit_cycles final_cycles} {
+# the response from the jump on, its fitted gain, pole and final level, and
+# its overshoot against that level. The mean of the last cycles only serves
+# to find the jump.
+proc loop::step_figures {errors step final_cycles} {
     check_numbers "step response" $errors
-    if {[llength $errors] < $fit_cycles + 1 || [llength $errors] < $final_cycles + 2} {
+    if {[llength $errors] < $final_cycles + 8} {
         error "step response of [llength $errors] cycles is too short"
     }
-    set final [measure::mean [lrange $errors end-[expr {$final_cycles - 1}] end]]
-    set start [response_start $errors $step $final]
+    set tail [measure::mean [lrange $errors end-[expr {$final_cycles - 1}] end]]
+    set start [response_start $errors $step $tail]
     set response [lrange $errors $start end]
-    if {[llength $response] < $fit_cycles} {
-        error "only [llength $response] cycles follow the jump"
-    }
-    set fit [fit_gain [lrange $response 0 [expr {$fit_cycles - 1}]]]
+    set fit [fit_gain $response]
     dict set fit start $start
-    dict set fit overshoot [overshoot $response $final]
-    dict set fit jump [expr {[lindex $response 0] - $final}]
+    dict set fit jump [expr {[lindex $response 0] - [dict get $fit final]}]
+    dict set fit overshoot [overshoot $response [dict get $fit final]]
     return $fit
 }
 
@@ -819,11 +796,10 @@ proc loop::compare_step {setup result} {
     variable period
     variable step_fraction
     variable after_cycles
-    variable fit_cycles
     variable final_cycles
 
     set step [expr {$period * $step_fraction}]
-    set transistor [step_figures [dict get $result after] $step $fit_cycles $final_cycles]
+    set transistor [step_figures [dict get $result after] $step $final_cycles]
     bench::figure step_overshoot_pct [dict get $transistor overshoot]
     bench::figure step_jump_ps [expr {[dict get $transistor jump] * 1e12}]
     bench::figure loop_gain [dict get $transistor beta]
@@ -831,7 +807,7 @@ proc loop::compare_step {setup result} {
 
     set figures [block_figures $setup]
     set errors [model_step $figures [dict get $result band] $step [expr {$after_cycles + 1}]]
-    set model [step_figures $errors $step $fit_cycles $final_cycles]
+    set model [step_figures $errors $step $final_cycles]
     bench::figure model_gain [dict get $model beta]
     bench::figure model_pole [dict get $model pole]
     bench::figure model_step_overshoot_pct [dict get $model overshoot]
@@ -843,19 +819,16 @@ proc loop::compare_step {setup result} {
 
 # Both responses from their jump, less their final levels, for the plot.
 proc loop::write_step {dir transistor_errors transistor model_errors model} {
-    set first [lrange $transistor_errors [dict get $transistor start] end]
-    set second [lrange $model_errors [dict get $model start] end]
-    set first_final [expr {[lindex $first 0] - [dict get $transistor jump]}]
-    set second_final [expr {[lindex $second 0] - [dict get $model jump]}]
     set handle [open [file join $dir step_response.txt] w]
     puts $handle "cycle transistor_ps model_ps"
     set cycle 0
-    foreach a $first b $second {
+    foreach a [lrange $transistor_errors [dict get $transistor start] end] \
+            b [lrange $model_errors [dict get $model start] end] {
         if {$a eq {} || $b eq {}} {
             break
         }
-        puts $handle [format "%d %.2f %.2f" $cycle [expr {($a - $first_final) * 1e12}] \
-                          [expr {($b - $second_final) * 1e12}]]
+        puts $handle [format "%d %.2f %.2f" $cycle [expr {($a - [dict get $transistor final]) * 1e12}] \
+                          [expr {($b - [dict get $model final]) * 1e12}]]
         incr cycle
     }
     close $handle

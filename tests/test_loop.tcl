@@ -88,25 +88,60 @@ test start-text {a word in place of an error fails} -body {
     loop::response_start {0 none 1e-12} 37.5e-12 0
 } -returnCodes error -match glob -result {*not a number*}
 
-test fit-first-order {a first-order response gives its gain back} -body {
+test unit-response {a first-order loop decays by one less the gain each cycle} -body {
+    set response [loop::unit_response 0.1 0 3]
+    list [near [lindex $response 1] 0.9] [near [lindex $response 2] 0.81]
+} -result {1 1}
+
+test fit-first-order {a first-order response gives its gain back and no pole} -body {
     set fit [loop::fit_gain [first_order -37.5e-12 5e-12 0.1 40]]
-    list [near [dict get $fit beta] 0.1 1e-9] [dict get $fit order] [near [dict get $fit final] 5e-12 1e-18]
+    list [near [dict get $fit beta] 0.1 1e-4] [near [dict get $fit pole] 0 1e-3] \
+        [near [dict get $fit final] 5e-12 1e-15]
 } -result {1 1 1}
 
 test fit-half-gain {half the gain is told apart from the gain} -body {
     set fit [loop::fit_gain [first_order -37.5e-12 0 0.05 40]]
-    near [dict get $fit beta] 0.05 1e-9
+    near [dict get $fit beta] 0.05 1e-4
 } -result 1
 
 test fit-sign {a step of the other sign gives the same gain} -body {
     set fit [loop::fit_gain [first_order 37.5e-12 -2e-12 0.1 40]]
-    near [dict get $fit beta] 0.1 1e-9
+    near [dict get $fit beta] 0.1 1e-4
 } -result 1
 
 test fit-pole {a loop with a bias pole gives its gain and pole back} -body {
-    set fit [loop::fit_gain [with_pole -37.5e-12 3e-12 0.08 0.3 48]]
-    list [near [dict get $fit beta] 0.08 1e-6] [near [dict get $fit pole] 0.3 1e-6] [dict get $fit order]
-} -result {1 1 2}
+    set fit [loop::fit_gain [with_pole -37.5e-12 3e-12 0.08 0.3 64]]
+    list [near [dict get $fit beta] 0.08 1e-4] [near [dict get $fit pole] 0.3 1e-3]
+} -result {1 1}
+
+test fit-slow-pole {a slow pole that makes the loop ring leaves gain and pole} -body {
+    set fit [loop::fit_gain [with_pole 25e-12 -5e-12 0.05 0.75 64]]
+    list [near [dict get $fit beta] 0.05 1e-4] [near [dict get $fit pole] 0.75 1e-3]
+} -result {1 1}
+
+test fit-unsettled {a record that ends before the loop settles gives its final level} -body {
+    set fit [loop::fit_gain [first_order 25e-12 -5e-12 0.03 64]]
+    list [near [dict get $fit beta] 0.03 1e-4] [near [dict get $fit final] -5e-12 1e-15]
+} -result {1 1}
+
+test fit-stairs {a response that stalls and steps keeps the gain of its envelope} -body {
+    set stairs {}
+    foreach x [first_order 25e-12 0 0.05 64] {
+        if {[llength $stairs] % 4 == 0} {
+            set held $x
+        }
+        lappend stairs $held
+    }
+    set fit [loop::fit_gain $stairs]
+    expr {abs([dict get $fit beta] / 0.05 - 1) < 0.15}
+} -result 1
+
+test fit-noise {noise on a first-order response leaves its gain} -body {
+    expr {srand(7)}
+    set errors [lmap error [first_order -37.5e-12 0 0.1 48] {expr {$error + 0.3e-12 * (rand() - 0.5)}}]
+    set fit [loop::fit_gain $errors]
+    list [near [dict get $fit beta] 0.1 0.002] [expr {[dict get $fit pole] < 0.05}]
+} -result {1 1}
 
 test fit-short {a response of a few cycles fails} -body {
     loop::fit_gain {1 0.5 0.25}
@@ -117,15 +152,8 @@ test fit-flat {a response that does not move fails} -body {
 } -returnCodes error -match glob -result {*does not move*}
 
 test fit-diverging {a growing response fails} -body {
-    loop::fit_gain [first_order -1e-12 0 -0.1 20]
-} -returnCodes error -match glob -result {*converge*}
-
-test fit-noise {noise on a first-order response leaves its gain} -body {
-    expr {srand(7)}
-    set errors [lmap error [first_order -37.5e-12 0 0.1 48] {expr {$error + 0.3e-12 * (rand() - 0.5)}}]
-    set fit [loop::fit_gain $errors]
-    list [near [dict get $fit beta] 0.1 0.005] [expr {[dict get $fit pole] < 0.05}]
-} -result {1 1}
+    loop::fit_gain [first_order -1e-12 0 -0.1 30]
+} -returnCodes error -match glob -result {*does not settle*}
 
 test fit-garbled {a garbled error fails} -body {
     loop::fit_gain {1 2 3 x 5 6 7 8 9}
@@ -165,13 +193,13 @@ test overshoot-garbled {a garbled error fails} -body {
 
 test step-figures {the jump, gain and overshoot of a whole record} -body {
     set record [concat {-1e-12} [first_order -37.5e-12 -1e-12 0.1 80]]
-    set fit [loop::step_figures $record -37.5e-12 48 16]
-    list [dict get $fit start] [near [dict get $fit beta] 0.1 1e-4] [expr {[dict get $fit overshoot] < 0.5}] \
+    set fit [loop::step_figures $record -37.5e-12 16]
+    list [dict get $fit start] [near [dict get $fit beta] 0.1 1e-4] [near [dict get $fit overshoot] 0 1e-3] \
         [near [dict get $fit jump] -37.5e-12 1e-13]
 } -result {1 1 1 1}
 
-test step-short {a record shorter than the fit fails} -body {
-    loop::step_figures [first_order -37.5e-12 0 0.1 20] -37.5e-12 48 16
+test step-short {a record too short for its final level fails} -body {
+    loop::step_figures [first_order -37.5e-12 0 0.1 20] -37.5e-12 16
 } -returnCodes error -match glob -result {*too short*}
 
 # ----------------------------------------------------------------------------
@@ -298,7 +326,7 @@ test model-sign {a shorter period makes the line late, a longer one early} -body
 } -result {1 1 4}
 
 test model-gain {the fit of the model's step gives its known gain} -body {
-    set fit [loop::step_figures [loop::model_step $figures 0 -25e-12 65] -25e-12 48 16]
+    set fit [loop::step_figures [loop::model_step $figures 0 -25e-12 65] -25e-12 16]
     near [dict get $fit beta] 0.05 0.001
 } -result 1
 
