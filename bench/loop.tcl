@@ -270,6 +270,25 @@ proc loop::line_en_margins {retimed_rises retimed_falls latched_rises latched_fa
     return [list [lindex [lsort -real $margins] 0] [lindex [lsort -real $delays] end]]
 }
 
+# Smallest distance from any of the edges to the nearest clock edge.
+proc loop::clearance {edges clock_edges} {
+    if {[llength $edges] == 0 || [llength $clock_edges] == 0} {
+        error "clearance needs edges and clock edges"
+    }
+    set result {}
+    foreach edge $edges {
+        foreach neighbour [list [last_before $clock_edges $edge] [first_after $clock_edges [expr {$edge - 1e-15}]]] {
+            if {$neighbour ne {}} {
+                set distance [expr {abs($edge - $neighbour)}]
+                if {$result eq {} || $distance < $result} {
+                    set result $distance
+                }
+            }
+        }
+    }
+    return $result
+}
+
 # Intervals where a signal is above threshold, clipped to [from, to].
 proc loop::high_intervals {times values threshold from to} {
     set rises [measure::crossings $times $values $threshold rise]
@@ -432,7 +451,7 @@ proc loop::probes {} {
     set probes {
         v(xcore.clk_buf) v(xcore.ref) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
         v(xcore.up) v(xcore.dn) v(xcore.line_en_rt) v(xcore.en_latched)
-        v(band0) v(band1) v(precharge) v(ramp_start) v(locked) v(cal_fail)
+        v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(locked) v(cal_fail)
         v(near) v(early) v(miss) v(vc_high) v(vc_low)
     }
     foreach group $groups {
@@ -694,12 +713,22 @@ proc loop::closed_loop {setup vvp} {
     bench::figure line_en_margin_ps [expr {$line_en_margin * 1e12}]
     bench::figure line_en_delay_ps [expr {$line_en_delay * 1e12}]
 
+    # Controls at the re-timing flops, against their falling clock edges
+    set control_edges {}
+    foreach pin {line_en pfd_clear ramp_start} {
+        foreach direction {rise fall} {
+            lappend control_edges {*}[measure::crossings $times [measure::column $data v($pin)] $half $direction $release]
+        }
+    }
+    bench::figure control_to_fall_ps [expr {[clearance $control_edges $clock_falls] * 1e12}]
+
     # Lock
     set last [lrange $before end-[expr {$window - 1}] end]
     set mean_error [measure::mean $last]
     set settled [measure::mean [lrange $delays [expr {$k_step - $window}] [expr {$k_step - 1}]]]
     set from [lindex $ref [expr {$k_step - $window}]]
     set to [lindex $ref $k_step]
+    bench::figure phase_error_mean_ps [expr {$mean_error * 1e12}]
     bench::figure phase_error_worst_last_ps [expr {[measure::worst $last] * 1e12}]
     bench::figure settled_delay_periods [expr {$settled / $period}]
     bench::figure vc_lock_v [measure::mean [lmap time [lrange $ref [expr {$k_step - $window}] $k_step] {

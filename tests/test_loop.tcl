@@ -255,6 +255,18 @@ test line-en-none {no line_en edge at all fails} -body {
     loop::line_en_margins {} {} {} {} $clock_rises $clock_falls
 } -returnCodes error -match glob -result {*never changed*}
 
+test clearance-known {the nearest clock edge on either side counts} -body {
+    list [near [loop::clearance {0.7} {0.625 1.875}] 0.075] [near [loop::clearance {1.8} {0.625 1.875}] 0.075]
+} -result {1 1}
+
+test clearance-orders {the closest of several edges wins in either order} -body {
+    list [near [loop::clearance {0.9 1.85} {0.625 1.875}] 0.025] [near [loop::clearance {1.85 0.9} {0.625 1.875}] 0.025]
+} -result {1 1}
+
+test clearance-none {no edges fail} -body {
+    loop::clearance {} {0.625}
+} -returnCodes error -match glob -result {*needs edges*}
+
 test intervals {high intervals of a pulse, clipped to the window} -body {
     set intervals [loop::high_intervals {0 1 2 3 4 5} {0 0 1 1 0 0} 0.5 0 3.2]
     set intervals
