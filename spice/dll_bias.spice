@@ -84,8 +84,8 @@ XMRP  rp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32 
 * vbn
 * Fed from its own pfet mirror, so vbn does not wait for vbp.
 XMKG  vg   il   vss  vss sky130_fd_pr__nfet_01v8 w=6    l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58
-XMVG  vg   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMGN  vbn  vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
+XMVG  vg   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.2  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMGN  vbn  vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=16   l=0.2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=2
 XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2
 
