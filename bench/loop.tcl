@@ -10,13 +10,19 @@ namespace eval loop {
     variable period         [expr {1.0 / 800e6}]
     variable tolerance      [expr {0.02 / 800e6}]
     variable window         64
-    variable reset_cycles   24
-    variable step_cycle     190
-    variable after_cycles   64
-    variable step_fraction  -0.02
     variable steps_a_cycle  50
-    variable final_cycles   16
     variable groups         {line clk bias pump pfd det}
+
+    # Schedule, in input cycles
+    # The period steps once the lock flag has held for hold_cycles, and the
+    # run stops after_cycles later, at max_cycles, or soon after cal_fail.
+    variable first_edge     200e-12
+    variable reset_cycles   24
+    variable hold_cycles    64
+    variable after_cycles   66
+    variable max_cycles     360
+    variable step_fraction  -0.02
+    variable final_cycles   16
 
     # Bridge timing
     # The logic's outputs change one flop clock-to-output after clk_logic,
@@ -365,46 +371,17 @@ proc loop::group_power {data groups vdd from to} {
 # Deck
 # ----------------------------------------------------------------------------
 
-# Rising edge times of the clock source: the period steps by the given
-# share after step_index edges.
-proc loop::source_edges {first count step_index step_fraction} {
-    variable period
-    set edges {}
-    set time $first
-    for {set k 0} {$k < $count} {incr k} {
-        lappend edges $time
-        set time [expr {$time + ($k < $step_index ? $period : $period * (1 + $step_fraction))}]
-    }
-    return $edges
-}
-
-# Clock source of 50 ohm with 40 ps edges into a kit clock buffer, as the
-# other benches drive it, but piecewise linear so that its period can step.
-proc loop::clock_source {vdd edges} {
-    set points [list 0 0]
-    set last [expr {[llength $edges] - 1}]
-    for {set k 0} {$k <= $last} {incr k} {
-        set rise [lindex $edges $k]
-        if {$k < $last} {
-            set length [expr {[lindex $edges $k+1] - $rise}]
-        } else {
-            set length [expr {$rise - [lindex $edges $k-1]}]
+# Index of the source edge after which the period first departs from the
+# given one by more than half the step, or -1 when it never does.
+proc loop::step_index {edges period step} {
+    set index 0
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        if {abs($later - $earlier - $period) > 0.5 * abs($step)} {
+            return $index
         }
-        set fall [expr {$rise + $length / 2}]
-        lappend points $rise 0 [expr {$rise + 40e-12}] $vdd $fall $vdd [expr {$fall + 40e-12}] 0
+        incr index
     }
-    set lines "Vclk clk_src 0 PWL("
-    set count 0
-    foreach {time value} $points {
-        if {$count % 4 == 0} {
-            append lines "\n+"
-        }
-        append lines [format " %.6e %g" $time $value]
-        incr count
-    }
-    append lines " )\nRsource clk_src clk_pad 50\n"
-    append lines "Xclk_drv clk_pad 0 0 vdd_tb vdd_tb clk_in sky130_fd_sc_hd__clkbuf_4\n"
-    return $lines
+    return -1
 }
 
 proc loop::supplies {vdd} {
@@ -419,37 +396,55 @@ proc loop::supplies {vdd} {
 
 # The logic through XSPICE bridges: flags and clk_logic in, controls out
 # into kit buffers on the bench supply, as the logic's output cells drive
-# dll_core.
-proc loop::logic {vdd vvp release} {
+# dll_core. The bench clock leaves the same simulation through a bridge
+# with 40 ps edges into 50 ohm and a kit clock buffer.
+proc loop::logic {vdd vvp} {
     variable logic_delay
     variable bridge_delay
     variable bridge_edge
-    set inputs {clk_logic rst_n near early miss vc_high vc_low}
+    variable first_edge
+    variable period
+    variable step_fraction
+    variable reset_cycles
+    variable hold_cycles
+    variable after_cycles
+    variable max_cycles
+    set inputs {clk_logic near early miss vc_high vc_low}
     set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
     set status {locked cal_fail}
     set half [expr {$vdd / 2}]
+    set digital [lmap name [concat $controls $status clock done] {string cat d_$name}]
+    set arguments [list $vvp \
+        +first_ps=[expr {round($first_edge * 1e12)}] \
+        +period_ps=[expr {round($period * 1e12)}] \
+        +step_ps=[expr {round($period * $step_fraction * 1e12)}] \
+        +release_ps=[expr {round(($first_edge + ($reset_cycles + 0.3) * $period) * 1e12)}] \
+        +hold_cycles=$hold_cycles +after_cycles=$after_cycles +max_cycles=$max_cycles]
 
-    set lines "Vrst rst_n 0 PWL(0 0 [format %.6e $release] 0 [format %.6e [expr {$release + 40e-12}]] $vdd)\n"
-    append lines "aflags \[[join $inputs]\] \[[join [lmap name $inputs {string cat d_$name}]]\] flag_bridge\n"
+    set lines "aflags \[[join $inputs]\] \[[join [lmap name $inputs {string cat d_$name}]]\] flag_bridge\n"
     append lines "acontrol \[[join [lmap name $inputs {string cat d_$name}]]\]\n"
-    append lines "+ \[[join [lmap name [concat $controls $status] {string cat d_$name}]]\] dll_ctrl\n"
-    append lines "aout \[[join [lmap name [concat $controls $status] {string cat d_$name}]]\]\n"
+    append lines "+ \[[join $digital]\] dll_ctrl\n"
+    append lines "aout \[[join [lrange $digital 0 end-2]]\]\n"
     append lines "+ \[[join [lmap name $controls {string cat ${name}_src}]] [join $status]\] control_bridge\n"
+    append lines "aclock \[d_clock d_done\] \[clk_src done\] control_bridge\n"
     append lines [format ".model flag_bridge adc_bridge in_low=%g in_high=%g rise_delay=%g fall_delay=%g\n" \
                       $half $half $bridge_delay $bridge_delay]
-    append lines [format ".model dll_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"%s\"\] delay=%g\n" $vvp $logic_delay]
+    append lines [format ".model dll_ctrl d_cosim simulation=\"ivlng\" delay=%g\n" $logic_delay]
+    append lines "+ sim_args=\[[join [lmap argument $arguments {string cat \"$argument\"}]]\]\n"
     append lines [format ".model control_bridge dac_bridge out_low=0 out_high=%g t_rise=%g t_fall=%g\n" \
                       $vdd $bridge_edge $bridge_edge]
     foreach name $controls {
         append lines "X${name}_drv ${name}_src 0 0 vdd_tb vdd_tb $name sky130_fd_sc_hd__buf_2\n"
     }
+    append lines "Rsource clk_src clk_pad 50\n"
+    append lines "Xclk_drv clk_pad 0 0 vdd_tb vdd_tb clk_in sky130_fd_sc_hd__clkbuf_4\n"
     return $lines
 }
 
 proc loop::probes {} {
     variable groups
     set probes {
-        v(xcore.clk_buf) v(xcore.ref) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
+        v(clk_src) v(done) v(xcore.clk_buf) v(xcore.ref) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
         v(xcore.up) v(xcore.dn) v(xcore.line_en_rt) v(xcore.en_latched)
         v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(locked) v(cal_fail)
         v(near) v(early) v(miss) v(vc_high) v(vc_low)
@@ -460,18 +455,19 @@ proc loop::probes {} {
     return $probes
 }
 
-proc loop::deck_body {setup edges release stop vvp} {
+proc loop::deck_body {setup vvp} {
     variable period
     variable steps_a_cycle
+    variable first_edge
+    variable max_cycles
     set vdd [dict get $setup vdd]
     set step [expr {$period / $steps_a_cycle}]
+    set stop [expr {$first_edge + ($max_cycles + 4) * $period}]
     set body "
 * supplies, one a block group
 [supplies $vdd]
-* clock
-[clock_source $vdd $edges]
-* logic
-[logic $vdd $vvp $release]
+* logic and bench clock
+[logic $vdd $vvp]
 * core
 Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
 + clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
@@ -502,6 +498,7 @@ set wr_vecnames
 option method=trap
 set xtrtol=7
 save [join $saves]
+stop when v(done) > [expr {$vdd / 2}]
 tran [format %.4e $step] [format %.4e $stop] 0 [format %.4e $step]
 wrdata wave.txt [join [probes]]
 .endc
@@ -545,7 +542,7 @@ proc loop::logic_events {path} {
         if {[string trim $line] eq {}} {
             continue
         }
-        if {![regexp {^(logic_out|logic_in) (\d+) (.*)$} [string trim $line] -> tag time fields]} {
+        if {![regexp {^(logic_out|logic_in|bench) (\d+) (.*)$} [string trim $line] -> tag time fields]} {
             error "garbled logic event '$line'"
         }
         set pairs {}
@@ -609,8 +606,9 @@ proc loop::closed_loop {setup vvp} {
     variable period
     variable tolerance
     variable window
+    variable first_edge
     variable reset_cycles
-    variable step_cycle
+    variable hold_cycles
     variable after_cycles
     variable step_fraction
     variable groups
@@ -618,36 +616,43 @@ proc loop::closed_loop {setup vvp} {
     set vdd [dict get $setup vdd]
     set half [expr {$vdd / 2}]
     set dir [dict get $setup dir]
-    set step_index [expr {$reset_cycles + $step_cycle}]
-    set edges [source_edges 0.2e-9 [expr {$step_index + $after_cycles + 3}] $step_index $step_fraction]
-    set release [expr {0.2e-9 + ($reset_cycles + 0.3) * $period}]
-    set step_edge [lindex $edges $step_index]
-    set stop [expr {[lindex $edges end] + 0.5 * $period}]
+    set release [expr {$first_edge + ($reset_cycles + 0.3) * $period}]
+    set step [expr {round($period * $step_fraction * 1e12) * 1e-12}]
 
-    set title "closed loop with the logic at 800 MHz, period step of [expr {100 * $step_fraction}] %"
-    set deck [bench::write_deck $setup loop $title [deck_body $setup $edges $release $stop [file tail $vvp]]]
+    set title "closed loop with the logic at 800 MHz, period step of [expr {100 * $step_fraction}] % after lock"
+    set deck [bench::write_deck $setup loop $title [deck_body $setup [file tail $vvp]]]
     file delete -force [file join $dir logic_events.txt]
     set started [clock milliseconds]
     set data [bench::run $setup $deck [file join $dir wave.txt]]
-    puts [format "loop run: %.0f s of ngspice with Icarus, %d cycles, %d time points" \
-              [expr {([clock milliseconds] - $started) / 1000.0}] [llength $edges] \
-              [llength [measure::column $data time]]]
+    set times [measure::column $data time]
+    set source [measure::crossings $times [measure::column $data v(clk_src)] $half rise]
+    puts [format "loop run: %.0f s of ngspice with Icarus, %d input cycles, %d time points" \
+              [expr {([clock milliseconds] - $started) / 1000.0}] [llength $source] [llength $times]]
 
     # Edges
-    set times [measure::column $data time]
     set clock [measure::column $data v(xcore.clk_buf)]
     set clock_rises [measure::crossings $times $clock $half rise]
     set clock_falls [measure::crossings $times $clock $half fall]
-    set enable [measure::column $data v(xcore.en_latched)]
-    set opens [measure::crossings $times $enable $half rise $release]
-    set open [last_before $opens $step_edge]
     set logic [logic_events [file join $dir logic_events.txt]]
     report_logic $logic $clock_rises $release
-
     set cal_fail [expr {[llength [measure::crossings $times [measure::column $data v(cal_fail)] $half rise]] > 0}]
     bench::figure cal_fail $cal_fail
-    if {$open eq {} || ![level_at $data v(xcore.en_latched) $step_edge $half]} {
-        puts "the line is not open at the period step"
+
+    # The lock window ends at the period step, or at the end of a run in
+    # which the lock flag never held long enough for one.
+    set index [step_index $source $period $step]
+    if {$index < 0} {
+        puts "no period step: the lock flag never held for $hold_cycles cycles"
+        set step_edge {}
+        set until [lindex $times end]
+    } else {
+        set step_edge [lindex $source $index]
+        set until $step_edge
+    }
+    set enable [measure::column $data v(xcore.en_latched)]
+    set open [last_before [measure::crossings $times $enable $half rise $release] $until]
+    if {$open eq {} || ![level_at $data v(xcore.en_latched) $until $half]} {
+        puts "the line is not open at the end of the lock window"
         bench::figure locked 0
         return {}
     }
@@ -660,22 +665,30 @@ proc loop::closed_loop {setup vvp} {
     }
     set errors [measure::phase_errors $ref $fb]
     set delays [measure::edge_delays $ref $fb]
-    set first_after_step [lsearch -sorted -real -bisect $ref $step_edge]
-    set k_step [expr {$first_after_step + 1}]
-    if {$k_step < $window || $k_step + $after_cycles > [llength $errors]} {
-        error "the run holds [llength $errors] cycles of error with the step at $k_step"
+    if {$step_edge eq {}} {
+        set k_step [llength $errors]
+    } else {
+        set k_step [expr {[lsearch -sorted -real -bisect $ref $step_edge] + 1}]
+        if {$k_step + $after_cycles > [llength $errors]} {
+            error "the run stopped [expr {[llength $errors] - $k_step}] cycles after the step"
+        }
+    }
+    if {$k_step < $window} {
+        puts "only $k_step cycles of phase error before the end of the lock window"
+        bench::figure locked 0
+        return {}
     }
 
     # Acquisition
     set before [lrange $errors 0 [expr {$k_step - 1}]]
     set precharge_falls [measure::crossings $times [measure::column $data v(precharge)] $half fall $release]
-    set ramp [last_before $precharge_falls $step_edge]
+    set ramp [last_before $precharge_falls $until]
     set busy_falls [measure::crossings $times [measure::column $data v(xcore.busy)] $half fall]
     set locked_rises [measure::crossings $times [measure::column $data v(locked)] $half rise $release]
     set cycle_of [list count_between $clock_rises $release]
 
     set settle [measure::settle_index $before $tolerance]
-    set band [expr {[level_at $data v(band0) $step_edge $half] + 2 * [level_at $data v(band1) $step_edge $half]}]
+    set band [expr {[level_at $data v(band0) $until $half] + 2 * [level_at $data v(band1) $until $half]}]
     bench::figure band $band
     bench::figure ramp_cycle [expr {$ramp eq {} ? -1 : [{*}$cycle_of $ramp]}]
     if {$ramp ne {}} {
@@ -694,7 +707,7 @@ proc loop::closed_loop {setup vvp} {
     }
     bench::figure lock_cycle [expr {$settle < 0 ? -1 : [{*}$cycle_of [lindex $ref $settle+1]]}]
     bench::figure lock_flag_cycle [expr {[llength $locked_rises] ? [{*}$cycle_of [lindex $locked_rises 0]] : -1}]
-    bench::figure lock_flag_at_step [level_at $data v(locked) $step_edge $half]
+    bench::figure lock_flag_at_step [level_at $data v(locked) $until $half]
     if {$ramp ne {}} {
         set first_ramp [lsearch -sorted -real -bisect $ref $ramp]
         if {$first_ramp + 1 < [llength $before]} {
@@ -751,13 +764,16 @@ proc loop::closed_loop {setup vvp} {
 
     # A lock lost at the step sends the logic back through precharge, and
     # the record then shows a new acquisition rather than the loop's response.
+    write_records $dir $data $vdd $ref $errors $delays $clock_rises $release
+    if {$step_edge eq {}} {
+        return {}
+    }
     set precharge_rises [measure::crossings $times [measure::column $data v(precharge)] $half rise $step_edge]
     set reacquired [expr {[llength $precharge_rises] > 0}]
     bench::figure reacquired_after_step $reacquired
-
-    write_records $dir $data $vdd $ref $errors $delays $clock_rises $release
+    bench::figure step_cycle [count_between $clock_rises $release $step_edge]
     return [dict create band $band locked [measure::locked $before $tolerance $window] reacquired $reacquired \
-                after [lrange $errors [expr {$k_step - 1}] [expr {$k_step + $after_cycles - 1}]]]
+                step $step after [lrange $errors [expr {$k_step - 1}] [expr {$k_step + $after_cycles - 1}]]]
 }
 
 # Band search, ramp and lock as the logic saw them, one line an event.
@@ -822,12 +838,10 @@ proc loop::block_figures {setup} {
 }
 
 proc loop::compare_step {setup result} {
-    variable period
-    variable step_fraction
     variable after_cycles
     variable final_cycles
 
-    set step [expr {$period * $step_fraction}]
+    set step [dict get $result step]
     set transistor [step_figures [dict get $result after] $step $final_cycles]
     bench::figure step_overshoot_pct [dict get $transistor overshoot]
     bench::figure step_jump_ps [expr {[dict get $transistor jump] * 1e12}]
@@ -873,7 +887,7 @@ proc loop::main {} {
     set vvp [compile_logic $setup]
     set result [closed_loop $setup $vvp]
     if {$result eq {} || ![dict get $result locked]} {
-        puts "step response not measured: the loop was not in lock before the step"
+        puts "step response not measured: no period step, or the loop was not in lock before it"
         return
     }
     if {[dict get $result reacquired]} {

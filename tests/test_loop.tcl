@@ -49,20 +49,17 @@ test first-last {the neighbours of a time are found on each side} -body {
     list [loop::first_after {1 2 3} 2] [loop::last_before {1 2 3} 2] [loop::first_after {1 2 3} 3] [loop::last_before {1 2 3} 1]
 } -result {3 1 {} {}}
 
-test source-edges {the period steps by the share given, after the edge given} -body {
-    set edges [loop::source_edges 0 6 3 0.04]
-    set spacings {}
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        lappend spacings [format %.4f [expr {($b - $a) / $loop::period}]]
-    }
-    set spacings
-} -result {1.0000 1.0000 1.0000 1.0400 1.0400}
+test step-index {the edge after which the period first changes} -body {
+    list [loop::step_index {0 1.25 2.5 3.725 4.95} 1.25 -0.025] [loop::step_index {0 1.25 2.5 3.775} 1.25 0.025]
+} -result {2 2}
 
-test clock-source {each edge rises in 40 ps and falls half its period later} -body {
-    set text [loop::clock_source 1.8 {1e-9 2e-9 3e-9}]
-    regexp {PWL\(([^)]*)\)} $text -> points
-    lrange [string map {+ {}} $points] 2 9
-} -result {1.000000e-09 0 1.040000e-09 1.8 1.500000e-09 1.8 1.540000e-09 0}
+test step-index-none {a steady clock has no step} -body {
+    loop::step_index {0 1.25 2.5 3.75 5.0} 1.25 -0.025
+} -result -1
+
+test step-index-small {a jitter under half the step is no step} -body {
+    loop::step_index {0 1.25 2.51 3.75} 1.25 -0.025
+} -result -1
 
 # ----------------------------------------------------------------------------
 # Step response
