@@ -27,8 +27,10 @@ namespace eval blocks {
     variable line_misses     {{^Error: measure\s+[rf][12]\s+when\(WHEN\) : out of interval$}
                               {^\s*meas tran [rf][12] when .* failed!$}}
 
-    # Pump sweep, wider than the window so the model can read past its ends
+    # Pump sweep, wider than the window so the model can read past its ends,
+    # and a Vc inside the window at every corner, on the sweep's grid
     variable sweep           {0.40 1.30 0.1}
+    variable scale_vc        0.8
 
     # Detector, monitor and PFD at 800 MHz
     variable frequency       800e6
@@ -597,11 +599,13 @@ $control"
     return [bench::write_deck $setup blocks_line "line delay against Vc at every band, bias pole" $body]
 }
 
-# Pump currents and Vc leakage against a forced Vc at every band: up held
-# on, dn held on, both off, and hold. The bias of each pump sees the same
-# Vc, as in dll_core.
+# Pump currents and Vc leakage against a forced Vc: up held on, dn held on,
+# both off, and hold. The bias of each pump sees the same Vc, as in
+# dll_core. Band 0 is swept, and the other bands are read at one Vc inside
+# the window, since their currents are fixed ratios of band 0's.
 proc blocks::pump_deck {setup} {
     variable sweep
+    variable scale_vc
     set vdd [dict get $setup vdd]
     set lines [list [supplies $vdd] [levels $vdd 0]]
     set cases {
@@ -622,9 +626,8 @@ proc blocks::pump_deck {setup} {
 .control
 set num_threads=1
 "
-    foreach band {0 1 2 3} {
-        append control "
-[band_control $vdd $band]
+    append control "
+[band_control $vdd 0]
 dc vvcu $from $to $by
 let k = 0
 while k < length(v(vcu))
@@ -633,9 +636,21 @@ while k < length(v(vcu))
   let cdn = -i(evcd)\[k\]
   let ctrack = i(evct)\[k\]
   let chold = i(evch)\[k\]
-  echo \"blocks pump $band \$&x \$&cup \$&cdn \$&ctrack \$&chold\"
+  echo \"blocks pump 0 \$&x \$&cup \$&cdn \$&ctrack \$&chold\"
   let k = k + 1
 end
+alter vvcu dc = $scale_vc
+"
+    foreach band {1 2 3} {
+        append control "
+[band_control $vdd $band]
+op
+let x = v(vcu)
+let cup = i(vvcu)
+let cdn = -i(evcd)
+let ctrack = i(evct)
+let chold = i(evch)
+echo \"blocks pump $band \$&x \$&cup \$&cdn \$&ctrack \$&chold\"
 "
     }
     append control ".endc\n"
@@ -718,8 +733,11 @@ echo \"blocks capacitance \$&cap\"
 
 # Miss window on both sides: buffered up and dn pulses whose one-sided
 # width grows by slide a cycle, starting at ref edges as the PFD's do. The
-# vc_high and vc_low trips come first, from DC sweeps of Vc read at the
-# inputs of the flops that re-time them, so no comparator delay enters.
+# vc_high and vc_low trips come first, read at the inputs of the flops that
+# re-time them while Vc ramps across each trip and back, with the clock
+# stopped. The mean of the two crossings cancels the comparator's lag.
+# A DC sweep would do, but every point of one needs gmin stepping in the
+# simulator's HSPICE-compatible mode.
 proc blocks::monitor_deck {setup} {
     variable frequency
     variable slide
@@ -751,7 +769,9 @@ proc blocks::monitor_deck {setup} {
         "* up leading (a) and dn leading (b)" \
         [pulses up_a $vdd $leading] [pulses dn_a $vdd $lagging] \
         [pulses dn_b $vdd $leading] [pulses up_b $vdd $lagging] \
-        "* Vc of each monitor, bench stimuli" "Vvca vc_a 0 DC 0.85" "Vvcb vc_b 0 DC 0.85"]
+        "* Vc of each monitor across its trip and back, bench stimuli" \
+        "Vvca vc_a vtop_m PWL(0 -0.06 1u 0.10 2u -0.06)" \
+        "Vvcb vc_b vbot_m PWL(0 0.06 1u -0.10 2u 0.06)"]
     foreach side {a b} {
         lappend lines [block $setup Xmon_$side dll_lock_monitor [dict create ref ref up up_$side dn dn_$side \
             vc vc_$side vtop vtop_m vbot vbot_m clear clear miss miss_$side vc_high vc_high_$side vc_low vc_low_$side]]
@@ -762,12 +782,21 @@ proc blocks::monitor_deck {setup} {
     lappend lines ".options method=trap" "
 .control
 set num_threads=1
-dc vvca 0.9 1.45 2m
-meas dc trip when v(xmon_a.$high_net)=$half cross=1
+alter @vref\[pulse\] = \[ 0 $vdd 1 40p 40p 1n 2n \]
+tran 5n 2u 0 5n
+meas tran up when v(xmon_a.$high_net)=$half cross=1
+meas tran down when v(xmon_a.$high_net)=$half cross=2
+meas tran trip_up find v(vc_a) at=up
+meas tran trip_down find v(vc_a) at=down
+let trip = (trip_up + trip_down) / 2
 echo \"blocks high_trip \$&trip\"
-dc vvcb 0.3 0.8 2m
-meas dc trip when v(xmon_b.$low_net)=$half cross=1
+meas tran down when v(xmon_b.$low_net)=$half cross=1
+meas tran up when v(xmon_b.$low_net)=$half cross=2
+meas tran trip_down find v(vc_b) at=down
+meas tran trip_up find v(vc_b) at=up
+let trip = (trip_up + trip_down) / 2
 echo \"blocks low_trip \$&trip\"
+alter @vref\[pulse\] = \[ 0 $vdd $start 40p 40p [format %.6e [expr {$period / 2 - 40e-12}]] [format %.6e $period] \]
 set wr_singlescale
 set wr_vecnames
 tran [format %.4e $fast_step] [format %.6e $stop] 0 [format %.4e $fast_step]

@@ -13,16 +13,27 @@ namespace eval model_bench {
 # added, and returns its output. A non-zero exit stops the bench.
 proc model_bench::python {arguments environment log} {
     global env root
-    set saved [array get env]
+    set saved [dict create]
     foreach {name value} $environment {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
         set env($name) $value
     }
     set here [pwd]
     cd $root
     set status [catch {exec python3 {*}$arguments > $log 2>@1} message]
     cd $here
-    array unset env
-    array set env $saved
+
+    # Variables are put back one by one, because unsetting the whole env
+    # array cuts its link to the process environment.
+    foreach {name value} $environment {
+        if {[dict exists $saved $name]} {
+            set env($name) [dict get $saved $name]
+        } else {
+            unset env($name)
+        }
+    }
     set handle [open $log r]
     set text [read $handle]
     close $handle

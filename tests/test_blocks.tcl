@@ -292,6 +292,19 @@ test report-missing {a missing figure fails} -body {
     model_bench::check_complete [dict remove [model_bench::figures_of $report] harmonic_locks]
 } -returnCodes error -result {the model printed no harmonic_locks}
 
+test python-environment {a variable reaches the child on every call and is taken back} -body {
+    set log [file join $scratch python.log]
+    set show {-c "import os; print(os.environ.get('DLL_RESULTS'))"}
+    set first [model_bench::python [list {*}$show] {} $log]
+    set second [model_bench::python [list {*}$show] [list DLL_RESULTS /runs/results.json] $log]
+    set third [model_bench::python [list {*}$show] {} $log]
+    list [string trim $first] [string trim $second] [string trim $third] [info exists env(DLL_RESULTS)]
+} -result {None /runs/results.json None 0}
+
+test python-failure {a child that exits non-zero stops the bench} -body {
+    model_bench::python {-c "raise SystemExit(3)"} {} [file join $scratch python.log]
+} -returnCodes error -match glob -result {python3 -c failed:*}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} {
     exit 1
