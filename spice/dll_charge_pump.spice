@@ -2,7 +2,7 @@
 * dll_charge_pump.spice  -  current-steering charge pump with dummy buffer
 * ============================================================================
 
-.subckt dll_charge_pump up upb dn dnb vc vtop ipump precharge hold vdd vss
+.subckt dll_charge_pump up upb dn dnb vc vtop ipump precharge hold ramp vdd vss
 
 * ----------------------------------------------------------------------------
 * Current references
@@ -13,39 +13,43 @@
 * sink keeps its headroom and the up source saturates at 0.3 V.
 XMPD  ipump ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* Copy into the n reference
-* Narrowed by 2.5 % because this copy runs at 1 V of Vsd against 0.6 V in the
-* diode, which centres the up to down mismatch over the control window.
-XMPR  nbias ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=2 ad=22.6 as=22.6 pd=156.58 ps=156.58
+* Copy into the n reference, half a unit
+* Narrowed by 4 % because this copy runs at 1 V of Vsd against 0.6 V in the
+* diode, which centres the up to down mismatch over the control window in
+* bands 0 and 3.
+XMPR  nbias ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=38.4 l=2 ad=11.1 as=11.1 pd=77.38 ps=77.38
 
-* n reference diode, one unit
-* W/L = 20 gives 0.2 V overdrive at 75 uA in the slow corner.
-XMNR  nbias nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* n reference diode, half a unit
+XMNR  nbias nbias vss   vss sky130_fd_pr__nfet_01v8     w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
-* Pump sources, four units each
+* Pump sources, five units each
 * ----------------------------------------------------------------------------
 
-* Icp = 4 I_line sets the loop gain near 0.05 a cycle at the 800 MHz lock
-* point, and halves the phase offset that stray charge on vc costs.
+* Icp = 5 I_line puts the loop gain between 0.05 and 0.12 a cycle at the
+* lock points of 400 and 800 MHz.
 XMPU1 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPU2 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPU3 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPU4 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPU5 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMND1 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMND2 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMND3 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMND4 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMND5 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
 
 * Up pair
-* LVT so that the switch still conducts at vc = 0.45 V, where it runs as a
-* cascode with su a threshold above vc.
-XSUV  vc    gupvc su    vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSUD  dummy gupdm su    vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Minimum length keeps the gate small, because the switch gates toggle
+* every cycle in lock. The width holds the drop at 430 uA (band 0, vc at
+* 1.25 V, 1.71 V) to what the source can spare. At vc = 0.45 V the switch
+* runs as a cascode with su a threshold above vc.
+XSUV  vc    gupvc su    vdd sky130_fd_pr__pfet_01v8     w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XSUD  dummy gupdm su    vdd sky130_fd_pr__pfet_01v8     w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Down pair
 XSDV  vc    gdnvc sd    vss sky130_fd_pr__nfet_01v8     w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -68,6 +72,10 @@ XMOIN off   offb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * precharge and its complement
 XMPIP preb  precharge vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPIN preb  precharge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rampb
+XMKP  rampb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMKN  rampb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Switch drivers
@@ -127,18 +135,32 @@ XMA3  a1    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.
 XMA4  a2    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output stage
-* Five units of sink, because in ramp the whole up current (four units)
-* lands on dummy and must leave through this device.
 XMA5  dummy a2    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMA61 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA62 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA63 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA64 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA65 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Standing sink, two units
+* Idle, the up and down currents into dummy cancel. While dn leads, the
+* whole up current lands on dummy for the width of the lead, and this sink
+* must carry it off within the cycle, or dummy rises and su and sd share
+* their charge with vc at the next switching. Two units of five keep up with
+* leads of 0.4 T, the largest that the detector hands over.
+XMA60 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMA67 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Ramp sink, six units
+* In ramp the PFD holds dn, so the whole up current lands on dummy and
+* leaves here. One unit above the up current lets dummy follow the falling
+* vc, and at the hand-over the output stage drops back by that unit only.
+* The sink has its own reference, switched with ramp, because switching part
+* of the nbias load kicked nbias and left dn short for 30 ns.
+XMRR  rr    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMRS  nramp rampb rr    vdd sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD  nramp nramp vss   vss sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRO  nramp rampb vss   vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMA61 dummy nramp vss   vss sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
 
 * Miller compensation
 * Rz sits above 1/gm of the output stage so the zero moves to the left half
-* plane, which keeps the buffer stable with 2.25 pF on it in precharge.
+* plane, which keeps the buffer stable with 2.3 pF on it in precharge.
 XRZ   a2    cz    vss   sky130_fd_pr__res_high_po_0p35 l=3
 XCC   cz    dummy sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
@@ -154,11 +176,13 @@ Cwvc    vc    vss 5f
 Cwdum   dummy vss 3f
 Cwsu    su    vss 2f
 Cwsd    sd    vss 2f
+Cwnramp nramp vss 1f
 Cwipump ipump vss 2f
 Cwnbias nbias vss 2f
 Cwgupvc gupvc vss 1f
 Cwgupdm gupdm vss 1f
 Cwgdnvc gdnvc vss 1f
 Cwgdndm gdndm vss 1f
+Cwrampb rampb vss 1f
 
 .ends dll_charge_pump

@@ -64,7 +64,7 @@ Xclear_or pfd_clear_rt busy vss vss vdd_pfd vdd_pfd pfd_clr sky130_fd_sc_hd__or2
 
 Xpfd ref clk_0 pfd_clr ramp up upb dn dnb vdd_pfd vss dll_pfd
 
-Xpump up upb dn dnb vc vtop ipump precharge hold vdd_pump vss dll_charge_pump
+Xpump up upb dn dnb vc vtop ipump precharge hold ramp vdd_pump vss dll_charge_pump
 
 * Filter capacitor
 * 34 x 34 um gives 2.07 pF at the low-capacitance corner (2.33 pF typical).
