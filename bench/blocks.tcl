@@ -41,7 +41,9 @@ namespace eval blocks {
     # the detector's clear pulse after the arming edge.
     variable detector_range  {near {0.05 0.6} early {0.0 0.45}}
 
-    # Monitor runs: fb slides against ref by slide a cycle from offset
+    # Monitor pulses: the one-sided width grows by slide a cycle from
+    # slide_start, and both outputs then stay high for about the PFD's reset
+    # overlap
     variable slide           1.5e-12
     variable slide_start     4e-12
     variable slide_cycles    40
