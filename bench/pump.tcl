@@ -18,6 +18,10 @@ namespace eval pump {
 
     # The operating point must put Vc on the lock point to within this.
     variable start_tolerance 1e-3
+
+    # Up and dn pulses of a PFD in lock, for the pump's power
+    variable overlap      290e-12
+    variable power_cycles 16
 }
 
 # ----------------------------------------------------------------------------
@@ -81,10 +85,15 @@ proc pump::hold_deck {setup name band vc} {
     variable hold_time
     variable hold_step
     set step [format %.4e $hold_step]
+    # The operating point goes straight to source stepping, because the
+    # default Newton start took the bias's poly resistor model out of range.
     set body "[hold_circuit $setup $band $vc]
 .options method=trap
 .control
 set num_threads=1
+option noinit
+option noopiter
+option gminsteps=-1
 set wr_singlescale
 set wr_vecnames
 tran $step [format %.4e $hold_time] 0 $step
@@ -194,6 +203,186 @@ proc pump::worst_shift {shifts} {
 }
 
 # ----------------------------------------------------------------------------
+# Loop gain at the lock points
+# ----------------------------------------------------------------------------
+
+# Deck of the pump at a lock point: up held on and dn held on into Vc forced
+# at the lock point, each pump with its own bias as in dll_core; a third pump
+# on the filter, on its own supply, driven by up and dn pulses together as a
+# PFD in lock gives them; and the filter MIM alone for its capacitance.
+proc pump::gain_deck {setup name band vc period} {
+    variable overlap
+    variable power_cycles
+    if {$band ni {0 1 2 3}} {
+        error "band must be 0 to 3, not $band"
+    }
+    set vdd [dict get $setup vdd]
+    set edge 40e-12
+    set width [format %.4e [expr {$overlap - $edge}]]
+    set period_text [format %.4e $period]
+    set step [format %.4e [expr {$period / 200}]]
+    set stop [format %.4e [expr {($power_cycles + 4) * $period}]]
+    set from [format %.4e [expr {4 * $period}]]
+    set lines [list "
+* supplies
+Vdd_ip   vdd    0 $vdd
+Vdd_pump vddp   0 $vdd
+Vdd_tb   vdd_tb 0 $vdd
+
+* band code, held levels and PFD pulses through kit buffers
+[bench::level_source band0 [expr {$band & 1}] $vdd]
+[bench::level_source band1 [expr {($band >> 1) & 1}] $vdd]
+[bench::level_source on 1 $vdd]
+[bench::level_source off 0 $vdd]
+Vup  up_src  0 PULSE(0 $vdd 1n $edge $edge $width $period_text)
+Vupb upb_src 0 PULSE($vdd 0 1n $edge $edge $width $period_text)
+Vdn  dn_src  0 PULSE(0 $vdd 1n $edge $edge $width $period_text)
+Vdnb dnb_src 0 PULSE($vdd 0 1n $edge $edge $width $period_text)
+Xup_drv  up_src  0 0 vdd_tb vdd_tb up  sky130_fd_sc_hd__buf_2
+Xupb_drv upb_src 0 0 vdd_tb vdd_tb upb sky130_fd_sc_hd__buf_2
+Xdn_drv  dn_src  0 0 vdd_tb vdd_tb dn  sky130_fd_sc_hd__buf_2
+Xdnb_drv dnb_src 0 0 vdd_tb vdd_tb dnb sky130_fd_sc_hd__buf_2
+
+* lock point Vc, a bench stimulus
+Vvc vcs 0 [format %.6f $vc]
+"]
+    foreach {tag switches supply} {
+        up   {on off off on}  vdd
+        dn   {off on on off}  vdd
+        lock {up upb dn dnb}  vddp
+    } {
+        set output [expr {$tag eq "lock" ? "vc_lock" : "vc_$tag"}]
+        lappend lines "* pump $tag" \
+            "Xbias_$tag vcs band0 band1 vbn_$tag vbp_$tag vtop_$tag vbot_$tag ipump_$tag itvc_$tag vdd 0 dll_bias" \
+            "XMtvc_$tag itvc_$tag itvc_$tag vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58" \
+            "Vipump_$tag ipump_${tag}_p ipump_$tag 0" \
+            "Xpump_$tag $switches $output vtop_$tag ipump_${tag}_p off off off $supply 0 dll_charge_pump"
+    }
+    lappend lines "Vam_up vcs vc_up 0" "Vam_dn vcs vc_dn 0" \
+        "XCfilter vc_lock 0 sky130_fd_pr__cap_mim_m3_1 w=34 l=34" "Cw_vc vc_lock 0 2f" \
+        ".ic v(vc_lock)=[format %.6f $vc]" "" \
+        "* filter capacitance" "XCac cac 0 sky130_fd_pr__cap_mim_m3_1 w=34 l=34" "Vac cac 0 DC 0 AC 1" ""
+    lappend lines ".options method=trap" "
+.control
+set num_threads=1
+option noinit
+option noopiter
+option gminsteps=-1
+op
+let i_up = -i(vam_up)
+let i_dn = i(vam_dn)
+let ipump = i(vipump_up)
+echo \"pump_gain i_up \$&i_up\"
+echo \"pump_gain i_dn \$&i_dn\"
+echo \"pump_gain ipump \$&ipump\"
+ac lin 1 1e6 1e6
+let capacitance = -imag(i(vac)) / (2 * pi * 1e6)
+echo \"pump_gain capacitance \$&capacitance\"
+tran $step $stop 0 $step
+meas tran supply avg i(vdd_pump) from=$from to=$stop
+let power = -supply * $vdd
+echo \"pump_gain power \$&power\"
+.endc
+"
+    return [bench::write_deck $setup $name "pump gain at the lock point, band $band, Vc [format %.4f $vc] V" [join $lines \n]]
+}
+
+# Runs a deck that prints its figures and returns its log. Any ngspice error
+# or a non-zero exit stops the bench.
+proc pump::run_log {setup deck} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd [dict get $setup dir]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small}} {
+        if {[regexp -line "^.*$pattern.*\$" $text line]} {
+            error "ngspice failed on [file tail $deck]: $line (see $log)"
+        }
+    }
+    if {$status} {
+        error "ngspice exited with an error on [file tail $deck]: $message (see $log)"
+    }
+    return $text
+}
+
+# Figures printed by the gain deck, as a dict. Every name must be there once
+# and be a number.
+proc pump::parse_gain {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^pump_gain\s+(\S+)\s+(\S+)\s*$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            error "pump_gain $name is '$value'"
+        }
+        if {[dict exists $result $name]} {
+            error "pump_gain $name is printed twice"
+        }
+        dict set result $name $value
+    }
+    foreach name {i_up i_dn ipump capacitance power} {
+        if {![dict exists $result $name]} {
+            error "pump_gain $name is missing"
+        }
+    }
+    return $result
+}
+
+# Loop gain a cycle, beta = Kdl Icp / C, with Icp the mean of the up and
+# down currents at the lock point.
+proc pump::loop_gain {kdl i_up i_dn capacitance} {
+    foreach {name value} [list gain $kdl "up current" $i_up "down current" $i_dn capacitance $capacitance] {
+        if {![string is double -strict $value]} {
+            error "loop gain: $name is '$value'"
+        }
+    }
+    if {$kdl >= 0} {
+        error "line gain $kdl s/V is not negative"
+    }
+    if {$i_up <= 0 || $i_dn <= 0 || $capacitance <= 0} {
+        error "loop gain needs positive currents and capacitance"
+    }
+    return [expr {-$kdl * 0.5 * ($i_up + $i_dn) / $capacitance}]
+}
+
+proc pump::gain_point {setup frequency} {
+    set tag [expr {round($frequency / 1e6)}]
+    set point [line_path::find_vc $setup search $frequency]
+    set band [dict get $point band]
+    set vc [dict get $point vc]
+    set kdl [dict get $point kdl]
+    set deck [gain_deck $setup pump_gain_$tag $band $vc [expr {1.0 / $frequency}]]
+    set figures [parse_gain [run_log $setup $deck]]
+    set beta [loop_gain $kdl [dict get $figures i_up] [dict get $figures i_dn] [dict get $figures capacitance]]
+    bench::figure band_$tag $band
+    bench::figure vc_${tag}_v $vc
+    bench::figure kdl_${tag}_ns_per_v [expr {$kdl * 1e9}]
+    bench::figure ipump_${tag}_ua [expr {[dict get $figures ipump] * 1e6}]
+    bench::figure i_up_${tag}_ua [expr {[dict get $figures i_up] * 1e6}]
+    bench::figure i_dn_${tag}_ua [expr {[dict get $figures i_dn] * 1e6}]
+    bench::figure ratio_${tag} [expr {[dict get $figures i_up] / [dict get $figures ipump]}]
+    bench::figure c_filter_${tag}_pf [expr {[dict get $figures capacitance] * 1e12}]
+    bench::figure beta_${tag} $beta
+    bench::figure power_${tag}_uw [expr {[dict get $figures power] * 1e6}]
+    return $beta
+}
+
+# Run by hand at the corner's own temperature: tclsh bench/pump.tcl gain
+proc pump::gain_main {} {
+    variable frequencies
+    set setup [bench::setup pump]
+    puts "pump gain at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist]"
+    foreach frequency $frequencies {
+        gain_point $setup $frequency
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -266,7 +455,8 @@ proc pump::main {} {
 }
 
 if {[info script] eq $argv0} {
-    if {[catch {pump::main} message]} {
+    set command [expr {[lindex $argv 0] eq "gain" ? "pump::gain_main" : "pump::main"}]
+    if {[catch {$command} message]} {
         puts stderr "pump bench failed: $message"
         exit 1
     }

@@ -150,6 +150,49 @@ test circuit-band {a band outside 0 to 3 fails} -body {
 } -returnCodes error -match glob -result {*band must be 0 to 3*}
 
 # ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+test gain-known {beta from the line gain, the mean pump current and C} -body {
+    near [pump::loop_gain -1.2e-9 150e-6 146e-6 2.33e-12] 0.076223 1e-6
+} -result 1
+
+test gain-currents {the mean of unequal currents is used in both orders} -body {
+    list [near [pump::loop_gain -1e-9 100e-6 120e-6 2e-12] 0.055 1e-9] \
+         [near [pump::loop_gain -1e-9 120e-6 100e-6 2e-12] 0.055 1e-9]
+} -result {1 1}
+
+test gain-sign {a line gain that is not negative fails} -body {
+    pump::loop_gain 1.2e-9 150e-6 146e-6 2.33e-12
+} -returnCodes error -match glob -result {*not negative*}
+
+test gain-current-sign {a current of the wrong sign fails} -body {
+    pump::loop_gain -1.2e-9 -150e-6 146e-6 2.33e-12
+} -returnCodes error -match glob -result {*positive*}
+
+test gain-garbled {a capacitance that is not a number fails} -body {
+    pump::loop_gain -1.2e-9 150e-6 146e-6 {}
+} -returnCodes error -match glob -result {*capacitance is ''*}
+
+test parse-gain {every printed figure is read} -body {
+    set text "Circuit: x\npump_gain i_up 1.5e-04\npump_gain i_dn 1.46e-04\npump_gain ipump 2.9e-05\n"
+    append text "pump_gain capacitance 2.33e-12\nsupply = 1\npump_gain power 6.3e-04\n"
+    dict get [pump::parse_gain $text] i_dn
+} -result 1.46e-04
+
+test parse-gain-missing {a figure that was not printed fails} -body {
+    pump::parse_gain "pump_gain i_up 1.5e-04\npump_gain i_dn 1.46e-04\npump_gain ipump 2.9e-05\npump_gain power 1e-3\n"
+} -returnCodes error -match glob -result {*capacitance is missing*}
+
+test parse-gain-garbled {a figure that is not a number fails} -body {
+    pump::parse_gain "pump_gain i_up 1.5e-04\npump_gain i_dn nan\npump_gain ipump 2.9e-05\npump_gain capacitance 2e-12\npump_gain power 1e-3\n"
+} -returnCodes error -match glob -result {*i_dn is 'nan'*}
+
+test parse-gain-twice {a figure printed twice fails} -body {
+    pump::parse_gain "pump_gain i_up 1e-4\npump_gain i_up 2e-4\npump_gain i_dn 1e-4\npump_gain ipump 2e-5\npump_gain capacitance 2e-12\npump_gain power 1e-3\n"
+} -returnCodes error -match glob -result {*twice*}
+
+# ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
 
