@@ -48,23 +48,55 @@ proc loop::count_between {edges from to} {
 }
 
 proc loop::first_after {edges time} {
-    foreach edge $edges {
-        if {$edge > $time} {
-            return $edge
-        }
-    }
-    return {}
+    set index [expr {[lsearch -sorted -real -bisect $edges $time] + 1}]
+    return [lindex $edges $index]
 }
 
 proc loop::last_before {edges time} {
-    set result {}
-    foreach edge $edges {
-        if {$edge >= $time} {
-            break
-        }
-        set result $edge
+    set index [lsearch -sorted -real -bisect $edges $time]
+    if {$index >= 0 && [lindex $edges $index] >= $time} {
+        incr index -1
     }
-    return $result
+    return [expr {$index < 0 ? {} : [lindex $edges $index]}]
+}
+
+# Arrival at the last tap of each reference edge, followed tap by tap: from
+# the edge to the first edge of the next tap after it, and so on. Each hop
+# is a quarter of the line, so it stays under one period unless the line
+# runs at four periods or swallows a pulse, and an edge whose hop exceeds
+# one period has no arrival ({}). This pairs edges without counting them
+# from the line's opening, which a band change or a lost pulse would upset.
+proc loop::trace_edges {ref taps period} {
+    set arrivals {}
+    foreach edge $ref {
+        set time $edge
+        foreach tap $taps {
+            set next [first_after $tap $time]
+            if {$next eq {} || $next - $time > $period} {
+                set time {}
+                break
+            }
+            set time $next
+        }
+        lappend arrivals $time
+    }
+    return $arrivals
+}
+
+# Phase error of each traced edge against the reference edge one period
+# after its own, as the PFD sees it, so a line on two periods reads +T.
+# An edge without an arrival, or without a next reference edge within one
+# and a half periods, has no error ({}).
+proc loop::traced_errors {ref arrivals period} {
+    set errors {}
+    foreach edge $ref arrival $arrivals next [lrange $ref 1 end] {
+        if {$arrival eq {} || $next eq {} || $next - $edge > 1.5 * $period} {
+            lappend errors {}
+        } else {
+            lappend errors [expr {$arrival - $next}]
+        }
+    }
+    return $errors
 }
 
 proc loop::check_numbers {name values} {
@@ -444,7 +476,7 @@ proc loop::logic {vdd vvp} {
 proc loop::probes {} {
     variable groups
     set probes {
-        v(clk_src) v(done) v(xcore.clk_buf) v(xcore.ref) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
+        v(clk_src) v(done) v(xcore.clk_buf) v(xcore.ref) v(clk_90) v(clk_180) v(clk_270) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
         v(xcore.up) v(xcore.dn) v(xcore.line_en_rt) v(xcore.en_latched)
         v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(locked) v(cal_fail)
         v(near) v(early) v(miss) v(vc_high) v(vc_low)
@@ -658,19 +690,20 @@ proc loop::closed_loop {setup vvp} {
     }
     set ref [measure::crossings $times [measure::column $data v(xcore.ref)] $half rise $open]
     set fb [measure::crossings $times [measure::column $data v(clk_0)] $half rise $open]
-    if {[measure::lost_edges $fb $period]} {
-        puts "clk_0 loses edges after the last line opening, so edges cannot be paired"
-        bench::figure locked 0
-        return {}
-    }
-    set errors [measure::phase_errors $ref $fb]
-    set delays [measure::edge_delays $ref $fb]
+    set taps [lmap pin {clk_90 clk_180 clk_270 clk_0} {
+        measure::crossings $times [measure::column $data v($pin)] $half rise $open
+    }]
+    set arrivals [trace_edges $ref $taps $period]
+    set errors [traced_errors $ref $arrivals $period]
+    set delays [lmap edge $ref arrival $arrivals {
+        expr {$arrival eq {} ? {} : $arrival - $edge}
+    }]
     if {$step_edge eq {}} {
-        set k_step [llength $errors]
+        set k_step [expr {[llength $errors] - 1}]
     } else {
         set k_step [expr {[lsearch -sorted -real -bisect $ref $step_edge] + 1}]
-        if {$k_step + $after_cycles > [llength $errors]} {
-            error "the run stopped [expr {[llength $errors] - $k_step}] cycles after the step"
+        if {$k_step + $after_cycles > [llength $errors] - 1} {
+            error "the run stopped [expr {[llength $errors] - 1 - $k_step}] cycles after the step"
         }
     }
     if {$k_step < $window} {
@@ -678,9 +711,14 @@ proc loop::closed_loop {setup vvp} {
         bench::figure locked 0
         return {}
     }
+    set untraced [llength [lsearch -all -exact [lrange $errors 0 [expr {$k_step - 1}]] {}]]
+    bench::figure untraced_edges $untraced
 
     # Acquisition
-    set before [lrange $errors 0 [expr {$k_step - 1}]]
+    # An untraced edge counts as outside every window.
+    set before [lmap error [lrange $errors 0 [expr {$k_step - 1}]] {
+        expr {$error eq {} ? 1.0 : $error}
+    }]
     set precharge_falls [measure::crossings $times [measure::column $data v(precharge)] $half fall $release]
     set ramp [last_before $precharge_falls $until]
     set busy_falls [measure::crossings $times [measure::column $data v(xcore.busy)] $half fall]
@@ -737,13 +775,18 @@ proc loop::closed_loop {setup vvp} {
 
     # Lock
     set last [lrange $before end-[expr {$window - 1}] end]
-    set mean_error [measure::mean $last]
-    set settled [measure::mean [lrange $delays [expr {$k_step - $window}] [expr {$k_step - 1}]]]
+    set last_delays [lrange $delays [expr {$k_step - $window}] [expr {$k_step - 1}]]
+    set traced [expr {[lsearch -exact $last_delays {}] < 0}]
     set from [lindex $ref [expr {$k_step - $window}]]
     set to [lindex $ref $k_step]
-    bench::figure phase_error_mean_ps [expr {$mean_error * 1e12}]
-    bench::figure phase_error_worst_last_ps [expr {[measure::worst $last] * 1e12}]
-    bench::figure settled_delay_periods [expr {$settled / $period}]
+    if {$traced} {
+        set mean_error [measure::mean $last]
+        bench::figure phase_error_mean_ps [expr {$mean_error * 1e12}]
+        bench::figure phase_error_worst_last_ps [expr {[measure::worst $last] * 1e12}]
+        bench::figure settled_delay_periods [expr {[measure::mean $last_delays] / $period}]
+    } else {
+        puts "the lock window holds edges that cannot be traced through the line"
+    }
     bench::figure vc_lock_v [measure::mean [lmap time [lrange $ref [expr {$k_step - $window}] $k_step] {
         value_at $times [measure::column $data v(xcore.vc)] $time
     }]]
@@ -760,7 +803,9 @@ proc loop::closed_loop {setup vvp} {
     }
     bench::figure power_mw [expr {$total * 1e3}]
     bench::figure locked [measure::locked $before $tolerance $window]
-    bench::figure static_phase_error_ps [expr {abs($mean_error) * 1e12}]
+    if {$traced} {
+        bench::figure static_phase_error_ps [expr {abs($mean_error) * 1e12}]
+    }
 
     # A lock lost at the step sends the logic back through precharge, and
     # the record then shows a new acquisition rather than the loop's response.
@@ -772,8 +817,12 @@ proc loop::closed_loop {setup vvp} {
     set reacquired [expr {[llength $precharge_rises] > 0}]
     bench::figure reacquired_after_step $reacquired
     bench::figure step_cycle [count_between $clock_rises $release $step_edge]
+    set after [lrange $errors [expr {$k_step - 1}] [expr {$k_step + $after_cycles - 1}]]
+    if {[lsearch -exact $after {}] >= 0} {
+        error "the step response holds edges that cannot be traced through the line"
+    }
     return [dict create band $band locked [measure::locked $before $tolerance $window] reacquired $reacquired \
-                step $step after [lrange $errors [expr {$k_step - 1}] [expr {$k_step + $after_cycles - 1}]]]
+                step $step after $after]
 }
 
 # Band search, ramp and lock as the logic saw them, one line an event.
@@ -794,7 +843,7 @@ proc loop::write_records {dir data vdd ref errors delays clock_rises release} {
     puts $handle "cycle time_ns phase_error_ps delay_ps vc_v"
     foreach error $errors delay $delays time [lrange $ref 1 end] {
         if {$error eq {} || $time eq {}} {
-            break
+            continue
         }
         puts $handle [format "%d %.4f %.2f %.2f %.4f" [count_between $clock_rises $release $time] \
                           [expr {$time * 1e9}] [expr {$error * 1e12}] [expr {$delay * 1e12}] \

@@ -46,8 +46,38 @@ test count-between {edges are counted in the half-open interval} -body {
 } -result {2 4 0}
 
 test first-last {the neighbours of a time are found on each side} -body {
-    list [loop::first_after {1 2 3} 2] [loop::last_before {1 2 3} 2] [loop::first_after {1 2 3} 3] [loop::last_before {1 2 3} 1]
-} -result {3 1 {} {}}
+    list [loop::first_after {1 2 3} 2] [loop::last_before {1 2 3} 2] [loop::first_after {1 2 3} 3] \
+        [loop::last_before {1 2 3} 1] [loop::first_after {1 2 3} 0.5] [loop::last_before {1 2 3} 2.5]
+} -result {3 1 {} {} 1 2}
+
+test trace-one-period {edges a quarter period apart at each tap arrive one period on} -body {
+    set ref {0 1 2 3}
+    set taps [list {0.25 1.25 2.25 3.25} {0.5 1.5 2.5 3.5} {0.75 1.75 2.75 3.75} {1.0 2.0 3.0 4.0}]
+    set arrivals [loop::trace_edges $ref $taps 1.0]
+    list $arrivals [loop::traced_errors $ref $arrivals 1.0]
+} -result {{1.0 2.0 3.0 4.0} {0.0 0.0 0.0 {}}}
+
+test trace-short {a short line gives negative errors} -body {
+    set ref {0 1 2}
+    set taps [list {0.2 1.2 2.2} {0.4 1.4 2.4} {0.6 1.6 2.6} {0.9 1.9 2.9}]
+    loop::traced_errors $ref [loop::trace_edges $ref $taps 1.0] 1.0
+} -result {-0.09999999999999998 -0.10000000000000009 {}}
+
+test trace-harmonic {a line on two periods reads one period late} -body {
+    set ref {0 1 2 3 4}
+    set taps [list {0.5 1.5 2.5 3.5 4.5} {1.0 2.0 3.0 4.0 5.0} {1.5 2.5 3.5 4.5 5.5} {2.0 3.0 4.0 5.0 6.0}]
+    loop::traced_errors $ref [loop::trace_edges $ref $taps 1.0] 1.0
+} -result {1.0 1.0 1.0 1.0 {}}
+
+test trace-swallowed {an edge lost inside the line has no arrival} -body {
+    set ref {0 1 2}
+    set taps [list {0.25 1.25 2.25} {0.5 2.5} {0.75 2.75} {1.0 3.0}]
+    loop::trace_edges $ref $taps 1.0
+} -result {1.0 {} 3.0}
+
+test trace-gap {a reference edge after the line was closed has no error} -body {
+    loop::traced_errors {0 1 5 6} {0.9 1.9 5.9 6.9} 1.0
+} -result {-0.09999999999999998 {} -0.09999999999999964 {}}
 
 test step-index {the edge after which the period first changes} -body {
     list [loop::step_index {0 1.25 2.5 3.725 4.95} 1.25 -0.025] [loop::step_index {0 1.25 2.5 3.775} 1.25 0.025]
