@@ -36,7 +36,7 @@ XMQ2  tb   xt   qt   qt  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 XMQT  qt   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMQ3  tb   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQ4  bt   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQO  xt   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
+XMQO  xt   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
 XRT   xt   vss  vss      sky130_fd_pr__res_high_po_0p35 l=34.3
 XCT   bt   vdd  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
@@ -44,9 +44,10 @@ XCT   bt   vdd  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * An open-loop pair leaves no slow node between vc and the line current.
 * Its reference is the middle of the window, and its range is about twice
 * the distance from the middle to either end. Low-Vt pfets with their wells
-* on the sources leave the tails 0.2 V at vtop and 1.71 V.
-XMT1  s1   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
-XMT2  s2   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
+* on the sources leave the tails 0.2 V at vtop and 1.71 V. The tails are
+* small because their drain junctions couple supply ripple into the pair.
+XMT1  s1   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
+XMT2  s2   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
 XMA1  vss  vc   s1   s1  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2  il   vmid s2   s2  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=28.4
@@ -58,8 +59,10 @@ XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=28.4
 * The pair's output enters a diode of 1, 1.77, 2.88 or 4.6 fingers, so the
 * mirrors below carry 1, 0.57, 0.35 or 0.22 of band 0's current.
 * Finger B is on unless both bits are low, C when band1 is high, D in band 3.
+* Finger A's switch is held on by vtop rather than vdd, whose ripple its
+* gate would couple into il.
 XMFA  fa   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.3  ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMGA  il   vdd  fa   vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMGA  il   vtop fa   vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98
 XMFB  fb   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.3  ad=0.713 as=0.713 pd=5.5   ps=5.5
 XMGB0 il   band0 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
 XMGB1 il   band1 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
@@ -74,18 +77,26 @@ XMGD1 il   band1 fd1  vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19
 * ----------------------------------------------------------------------------
 
 * vbp
-* Three stage halves carry three times the line current. The pole of vbp
-* with the line's gates falls with the replica current, so the extra
-* current is what keeps vbp inside one input period of vc.
-XMKP  vbp  il   vss  vss sky130_fd_pr__nfet_01v8 w=36   l=0.3  ad=10.4  as=10.4  pd=72.58 ps=72.58
+* Three stage halves carry three times the line current, so the pole of vbp
+* with the line's gates stays near the loop's. The cascode holds the sink's
+* drain, so neither the supply on vbp nor its swing reaches il.
+XMKP  kp   il   vss  vss sky130_fd_pr__nfet_01v8 w=36   l=0.3  ad=10.4  as=10.4  pd=72.58 ps=72.58
+XMKC  vbp  bc   kp   vss sky130_fd_pr__nfet_01v8 w=36   l=0.15 ad=10.4  as=10.4  pd=72.58 ps=72.58
 XMRS  vbp  vss  rp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=3
 XMRP  rp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=3
 
+* Cascode bias
+* A long diode sets bc about 0.25 V above the cascode's own gate-source
+* voltage at every corner, and the capacitor keeps the supply off it.
+XMBCP bc   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMBCD bc   bc   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XCBC  bc   vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
 * vbn
-* Fed from its own pfet mirror, so vbn does not wait for vbp.
-XMKG  vg   il   vss  vss sky130_fd_pr__nfet_01v8 w=6    l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58
-XMVG  vg   vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.2  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMGN  vbn  vg   vdd  vdd sky130_fd_pr__pfet_01v8 w=16   l=0.2  ad=4.64  as=4.64  pd=32.58 ps=32.58
+* Stage halves on vbp feed the nfet replica, so the nfet current copies the
+* pfet current and a supply error on one side is not added on the other.
+XMQP  qp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=2
+XMQS  vbn  vss  qp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=2
 XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=2
 XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2
 
@@ -98,7 +109,7 @@ XMTN  it   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87 
 
 * Decoupling
 XCN   vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ----------------------------------------------------------------------------
 * Window levels
