@@ -21,8 +21,10 @@ namespace eval psr {
 # Measurements
 # ----------------------------------------------------------------------------
 
-# Delay from each start edge to the first end edge at or after it. Edges at
-# the end without a partner are dropped. When the delays straddle a whole
+# Delay from each start edge to the first end edge at or after it, so a
+# section longer than a period reads short by whole periods, which its peak
+# to peak, its slope and a difference of two runs do not see. Edges at the
+# end without a partner are dropped. When the delays straddle a whole
 # period, as a path locked near a multiple of one would, the short ones are
 # moved up by a period so that a few ps of jitter never read as a period.
 # Returns a list of {start delay} pairs.
@@ -94,8 +96,10 @@ proc psr::ripple_slope {pairs amplitude frequency} {
         set sum_xy [expr {$sum_xy + $x * $delay}]
         incr count
     }
+    # A sine sampled at many phases has a variance of half its amplitude
+    # squared; a tenth of that means the edges see one phase only.
     set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
-    if {$spread <= 1e-30 * $count * $count} {
+    if {$spread < 0.05 * $amplitude * $amplitude * $count * $count} {
         error "the edges sample the ripple at one phase only"
     }
     return [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
