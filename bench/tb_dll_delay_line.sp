@@ -40,9 +40,9 @@ Xendr  en_src vss vss vdd vdd line_en sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 
 Iline  vdd vbn DC 40u
-XMRN1  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN2  vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP   vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRN1  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRN2  vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRP   vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCbn   vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCbp   vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
