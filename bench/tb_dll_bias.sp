@@ -120,9 +120,9 @@ alter @Vdd[pwl] = [ 0 $vsupply 1 $vsupply ]
 * Settling after a 20 mV step on vc at 6 ns
 * ----------------------------------------------------------------------------
 
-* The 800 MHz lock points lie in bands 0 to 2 and the 400 MHz ones in bands
-* 2 and 3, between 0.7 and 1.0 V at every corner, so the steps cover both
-* ends of that span. A node has settled when it stays within 5 % of its
+* The 800 MHz lock points lie in bands 1 and 2 and the 400 MHz ones in band
+* 3, between 0.75 and 1.06 V over the corners, so the steps are taken near
+* both ends of that span, in every band. A node has settled when it stays within 5 % of its
 * step from its final value, taken as the mean of the last nanosecond.
 set worst800 = 0
 set worst400 = 0
