@@ -5,7 +5,7 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test loop line taps psr pump model logic sim check plots corners blocks block clean
+.PHONY: all test loop line line_drawn taps psr pump model logic sim check plots corners blocks block clean
 
 CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
 BLOCK_TBS  := $(wildcard bench/tb_*.sp)
@@ -31,6 +31,10 @@ line:
 # one row bench at one corner
 taps psr pump model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# band ends with the line's estimated wire loads doubled, outside CI
+line_drawn:
+	LINE_WIRE_SCALE=2 SIGNOFF_CORNER=$(CORNER) tclsh bench/line.tcl
 
 # the logic's cocotb bench around the phase model
 logic:
