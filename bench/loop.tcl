@@ -10,16 +10,22 @@ namespace eval loop {
     variable period         [expr {1.0 / 800e6}]
     variable tolerance      [expr {0.02 / 800e6}]
     variable window         64
-    variable steps_a_cycle  50
+
+    # Time steps
+    # At 50 a cycle the edge times wander by up to 5 ps wherever the step
+    # control cuts steps around the logic's events, which moved a fitted
+    # loop gain by 12 %. At 64 the wander is about 1 ps.
+    variable steps_a_cycle  64
     variable groups         {line clk bias pump pfd det}
 
     # Schedule, in input cycles
     # The period steps once the lock flag has held for hold_cycles, and the
-    # run stops after_cycles later, at max_cycles, or soon after cal_fail.
+    # run stops a few cycles more than after_cycles later, so that the last
+    # edge of the record has arrived, at max_cycles, or soon after cal_fail.
     variable first_edge     200e-12
     variable reset_cycles   24
     variable hold_cycles    64
-    variable after_cycles   66
+    variable after_cycles   56
     variable max_cycles     360
     variable step_fraction  -0.02
     variable final_cycles   16
@@ -451,7 +457,7 @@ proc loop::logic {vdd vvp} {
         +period_ps=[expr {round($period * 1e12)}] \
         +step_ps=[expr {round($period * $step_fraction * 1e12)}] \
         +release_ps=[expr {round(($first_edge + ($reset_cycles + 0.3) * $period) * 1e12)}] \
-        +hold_cycles=$hold_cycles +after_cycles=$after_cycles +max_cycles=$max_cycles]
+        +hold_cycles=$hold_cycles +after_cycles=[expr {$after_cycles + 4}] +max_cycles=$max_cycles]
 
     set lines "aflags \[[join $inputs]\] \[[join [lmap name $inputs {string cat d_$name}]]\] flag_bridge\n"
     append lines "acontrol \[[join [lmap name $inputs {string cat d_$name}]]\]\n"
@@ -853,17 +859,17 @@ proc loop::write_records {dir data vdd ref errors delays clock_rises release} {
 
     # one line an input cycle from reset release, for the plot
     set handle [open [file join $dir loop_trace.txt] w]
-    puts $handle "cycle time_ns vc_v band precharge ramp_start busy locked"
+    puts $handle "cycle time_ns period_ps vc_v band precharge ramp_start busy locked"
     set half [expr {$vdd / 2}]
     set cycle 0
-    foreach time $clock_rises {
+    foreach time [lrange $clock_rises 0 end-1] next [lrange $clock_rises 1 end] {
         if {$time <= $release} {
             continue
         }
         incr cycle
         set band [expr {[level_at $data v(band0) $time $half] + 2 * [level_at $data v(band1) $time $half]}]
-        puts $handle [format "%d %.4f %.4f %d %d %d %d %d" $cycle [expr {$time * 1e9}] \
-                          [value_at $times $vc $time] $band \
+        puts $handle [format "%d %.4f %.1f %.4f %d %d %d %d %d" $cycle [expr {$time * 1e9}] \
+                          [expr {($next - $time) * 1e12}] [value_at $times $vc $time] $band \
                           [level_at $data v(precharge) $time $half] [level_at $data v(ramp_start) $time $half] \
                           [level_at $data v(xcore.busy) $time $half] [level_at $data v(locked) $time $half]]
     }

@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 CYCLES_HEADER = ["cycle", "time_ns", "phase_error_ps", "delay_ps", "vc_v"]
-TRACE_HEADER = ["cycle", "time_ns", "vc_v", "band", "precharge", "ramp_start", "busy", "locked"]
+TRACE_HEADER = ["cycle", "time_ns", "period_ps", "vc_v", "band", "precharge", "ramp_start", "busy", "locked"]
 WINDOW_PS = 25.0
 
 
@@ -83,6 +83,14 @@ def main():
     top.set_ylabel("Vc (V)")
     top.legend(fontsize=7, loc="lower left")
     top.grid(True, alpha=0.3)
+
+    # Period step
+    periods = trace["period_ps"]
+    for index in range(1, len(periods)):
+        if abs(periods[index] - periods[0]) > 5 and abs(periods[index - 1] - periods[0]) <= 5:
+            for axes in (top, bottom):
+                axes.axvline(trace["cycle"][index], color="black", linestyle="--", linewidth=0.8)
+            bottom.annotate(f"period {periods[index]:.0f} ps", (trace["cycle"][index], 60), fontsize=7)
 
     # Phase error
     bottom.plot(cycles["cycle"], cycles["phase_error_ps"], color="tab:red", linewidth=1)
