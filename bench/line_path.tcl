@@ -307,62 +307,7 @@ if chosen ge 0
     alter vvc dc = $vc_text
     set stop_text = "$&stop_now"
     tran @STEP@ $stop_text 0 @STEP@
-    let ref_k = -1
-    let ref_k1 = -1
-    let fb_km2 = -1
-    let fb_km1 = -1
-    let fb_k = -1
-    let tap_90 = -1
-    let tap_180 = -1
-    let tap_270 = -1
-    meas tran ref_k when v(ref)=@VH@ rise=@K@
-    meas tran ref_k1 when v(ref)=@VH@ rise=@K1@
-    meas tran fb_km2 when v(clk_0)=@VH@ rise=@KM2@
-    meas tran fb_km1 when v(clk_0)=@VH@ rise=@KM1@
-    meas tran fb_k when v(clk_0)=@VH@ rise=@K@
-    meas tran tap_90 when v(clk_90)=@VH@ rise=@K@
-    meas tran tap_180 when v(clk_180)=@VH@ rise=@K@
-    meas tran tap_270 when v(clk_270)=@VH@ rise=@K@
-    let found = (ref_k gt 0) and (ref_k1 gt 0) and (fb_km2 gt 0) and (fb_km1 gt 0) and (fb_k gt 0)
-    let found = found and (tap_90 gt 0) and (tap_180 gt 0) and (tap_270 gt 0)
-    let edge_next = 0
-    let edge_fb2 = 0
-    let edge_fb1 = 0
-    let edge_fb0 = 0
-    let edge_90 = 0
-    let edge_180 = 0
-    let edge_270 = 0
-    if found
-      let edge_next = (ref_k1 - ref_k) * 1e12
-      let edge_fb2 = (fb_km2 - ref_k) * 1e12
-      let edge_fb1 = (fb_km1 - ref_k) * 1e12
-      let edge_fb0 = (fb_k - ref_k) * 1e12
-      let edge_90 = (tap_90 - ref_k) * 1e12
-      let edge_180 = (tap_180 - ref_k) * 1e12
-      let edge_270 = (tap_270 - ref_k) * 1e12
-    end
-    set t0 = "$&found"
-    set t1 = "$&ref_k"
-    set t2 = "$&edge_next"
-    set t3 = "$&edge_fb2"
-    set t4 = "$&edge_fb1"
-    set t5 = "$&edge_fb0"
-    set t6 = "$&edge_90"
-    set t7 = "$&edge_180"
-    set t8 = "$&edge_270"
-    setplot const
-    destroy all
-    let found = $t0
-    let ref_k = $t1
-    let edge_next = $t2
-    let edge_fb2 = $t3
-    let edge_fb1 = $t4
-    let edge_fb0 = $t5
-    let edge_90 = $t6
-    let edge_180 = $t7
-    let edge_270 = $t8
-    echo "line_path step $&step_count vc $&vc_now found $&found ref $&ref_k edges_ps $&edge_next $&edge_fb2 $&edge_fb1 $&edge_fb0 $&edge_90 $&edge_180 $&edge_270"
-    let clean = 0
+@EDGES@    let clean = 0
     if found
       let clean = (abs(edge_fb1 - edge_fb2 - @TPS@) lt 0.1 * @TPS@) and (abs(edge_fb0 - edge_fb1 - @TPS@) lt 0.1 * @TPS@)
     end
@@ -489,7 +434,93 @@ end
 echo "line_path end"
 .endc
 }
-    return [string map $map $text]
+    return [string map $map [string map [list @EDGES@ [step_edges]] $text]]
+}
+
+
+# The .control lines of one search step's edges, printed as a step line.
+# The ref edge is taken by count, and its pulse is then followed tap by
+# tap, each edge the first after the one before, so a pulse swallowed
+# after the line opens (band 3 at ss_1v71_125c, 400 MHz, near 0.87 V) does
+# not pair ref with the next pulse. This holds while every tap spacing is
+# shorter than one period. The two clk_0 edges before the followed one are
+# the first after 2.5 and 1.5 periods back, and must each be a period
+# apart for the step to count as clean.
+proc line_path::step_edges {} {
+    return {    let ref_k = -1
+    let ref_k1 = -1
+    let tap_90 = -1
+    let tap_180 = -1
+    let tap_270 = -1
+    let fb_k = -1
+    let fb_km1 = -1
+    let fb_km2 = -1
+    meas tran ref_k when v(ref)=@VH@ rise=@K@
+    meas tran ref_k1 when v(ref)=@VH@ rise=@K1@
+    if ref_k gt 0
+      set from_text = "$&ref_k"
+      meas tran tap_90 when v(clk_90)=@VH@ rise=1 td=$from_text
+    end
+    if tap_90 gt 0
+      set from_text = "$&tap_90"
+      meas tran tap_180 when v(clk_180)=@VH@ rise=1 td=$from_text
+    end
+    if tap_180 gt 0
+      set from_text = "$&tap_180"
+      meas tran tap_270 when v(clk_270)=@VH@ rise=1 td=$from_text
+    end
+    if tap_270 gt 0
+      set from_text = "$&tap_270"
+      meas tran fb_k when v(clk_0)=@VH@ rise=1 td=$from_text
+    end
+    if fb_k gt 0
+      let from = fb_k - 1.5 * @T@
+      set from_text = "$&from"
+      meas tran fb_km1 when v(clk_0)=@VH@ rise=1 td=$from_text
+      let from = fb_k - 2.5 * @T@
+      set from_text = "$&from"
+      meas tran fb_km2 when v(clk_0)=@VH@ rise=1 td=$from_text
+    end
+    let found = (ref_k gt 0) and (ref_k1 gt 0) and (fb_km2 gt 0) and (fb_km1 gt 0) and (fb_k gt 0)
+    let found = found and (tap_90 gt 0) and (tap_180 gt 0) and (tap_270 gt 0)
+    let edge_next = 0
+    let edge_fb2 = 0
+    let edge_fb1 = 0
+    let edge_fb0 = 0
+    let edge_90 = 0
+    let edge_180 = 0
+    let edge_270 = 0
+    if found
+      let edge_next = (ref_k1 - ref_k) * 1e12
+      let edge_fb2 = (fb_km2 - ref_k) * 1e12
+      let edge_fb1 = (fb_km1 - ref_k) * 1e12
+      let edge_fb0 = (fb_k - ref_k) * 1e12
+      let edge_90 = (tap_90 - ref_k) * 1e12
+      let edge_180 = (tap_180 - ref_k) * 1e12
+      let edge_270 = (tap_270 - ref_k) * 1e12
+    end
+    set t0 = "$&found"
+    set t1 = "$&ref_k"
+    set t2 = "$&edge_next"
+    set t3 = "$&edge_fb2"
+    set t4 = "$&edge_fb1"
+    set t5 = "$&edge_fb0"
+    set t6 = "$&edge_90"
+    set t7 = "$&edge_180"
+    set t8 = "$&edge_270"
+    setplot const
+    destroy all
+    let found = $t0
+    let ref_k = $t1
+    let edge_next = $t2
+    let edge_fb2 = $t3
+    let edge_fb1 = $t4
+    let edge_fb0 = $t5
+    let edge_90 = $t6
+    let edge_180 = $t7
+    let edge_270 = $t8
+    echo "line_path step $&step_count vc $&vc_now found $&found ref $&ref_k edges_ps $&edge_next $&edge_fb2 $&edge_fb1 $&edge_fb0 $&edge_90 $&edge_180 $&edge_270"
+}
 }
 
 # ----------------------------------------------------------------------------

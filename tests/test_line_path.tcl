@@ -142,6 +142,56 @@ test step-figures-missing {a step with a missing edge is not clean} -body {
 } -result 0
 
 # ----------------------------------------------------------------------------
+# Edge measurement in ngspice
+# ----------------------------------------------------------------------------
+
+# Runs the step's edge lines on pulse sources for ref and the four clocks.
+# Each clock rises at ref plus its offset in ps, and skips the first pulses
+# listed in its entry of swallowed. Returns the parsed step.
+proc run_edges {offsets swallowed} {
+    global here period
+    set dir [file join $here .. build tests line_path]
+    file mkdir $dir
+    set deck [file join $dir edges.sp]
+    set lines [list "* edge following on pulse sources"]
+    foreach name {ref clk_90 clk_180 clk_270 clk_0} offset [concat 0 $offsets] skip [concat 0 $swallowed] {
+        set delay [expr {0.3e-9 + $offset * 1e-12 + $skip * $period}]
+        lappend lines "V$name $name 0 PULSE(0 1.8 $delay 20p 20p [expr {$period / 2 - 20e-12}] $period)"
+    }
+    set map [list @VH@ 0.9 @K@ 4 @K1@ 5 @T@ $period]
+    lappend lines ".control" "set num_threads=1" "let step_count = 1" "let vc_now = 0.7" \
+        "tran 2p 9n" [string map $map [line_path::step_edges]] ".endc" ".end"
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+    set text [exec ngspice -b $deck 2>@1]
+    return [lindex [dict get [line_path::parse_log $text] steps] 0]
+}
+
+test edges-followed {edges of a known line are read in ps from ref} -body {
+    set figures [line_path::step_figures [run_edges {300 610 925 1240} {0 0 0 0}] $period]
+    list [dict get $figures clean] [format %.1f [expr {[dict get $figures delay] * 1e12}]] \
+        [format %.1f [expr {[dict get $figures error] * 1e12}]] \
+        [lmap spacing [dict get $figures spacings] {format %.1f [expr {$spacing * 1e12}]}]
+} -result {1 1240.0 -10.0 {300.0 310.0 315.0 315.0}}
+
+test edges-first-pulse-swallowed {a first pulse lost after clk_90 still pairs each edge with its own ref edge} -body {
+    set figures [line_path::step_figures [run_edges {300 610 925 1240} {0 1 1 1}] $period]
+    list [dict get $figures clean] [format %.1f [expr {[dict get $figures delay] * 1e12}]] \
+        [lmap spacing [dict get $figures spacings] {format %.1f [expr {$spacing * 1e12}]}]
+} -result {1 1240.0 {300.0 310.0 315.0 315.0}}
+
+test edges-long-line {a line longer than one period reads a positive error} -body {
+    set figures [line_path::step_figures [run_edges {330 660 990 1320} {0 0 0 0}] $period]
+    list [dict get $figures clean] [format %.1f [expr {[dict get $figures error] * 1e12}]]
+} -result {1 70.0}
+
+test edges-late-pulse-lost {a clk_0 pulse lost one period before the read edge is not clean} -body {
+    set figures [line_path::step_figures [run_edges {300 610 925 1240} {0 0 0 2}] $period]
+    dict get $figures clean
+} -result 0
+
+# ----------------------------------------------------------------------------
 # Slope
 # ----------------------------------------------------------------------------
 
