@@ -27,6 +27,10 @@ namespace eval blocks {
     variable line_misses     {{^Error: measure\s+[rf][12]\s+when\(WHEN\) : out of interval$}
                               {^\s*meas tran [rf][12] when .* failed!$}}
 
+    # A precharge that never gets half way to vtop is read over the whole run
+    variable filter_misses   {{^Error: measure\s+t1\s+when\(WHEN\) : out of interval$}
+                              {^\s*meas tran t1 when .* failed!$}}
+
     # Pump sweep, wider than the window so the model can read past its ends,
     # and a Vc inside the window at every corner, on the sweep's grid
     variable sweep           {0.40 1.30 0.1}
@@ -703,7 +707,9 @@ echo \"blocks overlap $edge \$&wu \$&wd\"
 # whole Vc node in hold against a Vc ramp. The pump holds dn until 2 ns, so
 # the operating point starts the filter near ground without an initial
 # condition, then precharge takes over. The bias of that pump sits at mid
-# window, because a bias input near ground stalls its operating point.
+# window, because a bias input near ground stalls its operating point. The
+# slew is read to half way to vtop, or over the whole run when Vc never
+# gets there.
 proc blocks::filter_deck {setup} {
     set vdd [dict get $setup vdd]
     set lines [list [supplies $vdd] [levels $vdd 0] [bench::control_source precharge {0 0 2e-9 1} $vdd] \
@@ -721,10 +727,18 @@ proc blocks::filter_deck {setup} {
 .control
 set num_threads=1
 tran 50p 60n 0 50p
-meas tran t1 when v(vcc)=0.6 rise=1
-meas tran t2 when v(vcc)=0.9 rise=1
-let slew = 0.3 / (t2 - t1)
-echo \"blocks precharge \$&slew\"
+meas tran v0 find v(vcc) at=2.2e-9
+meas tran vend find v(vcc) at=59e-9
+meas tran top find v(vtop_c) at=59e-9
+let half = v0 + 0.5 * (top - v0)
+let t1 = -1
+meas tran t1 when v(vcc)=half rise=1
+let reached = t1 gt 0
+let slew = (vend - v0) / 56.8e-9
+if reached
+  let slew = (half - v0) / (t1 - 2.2e-9)
+end
+echo \"blocks precharge \$&slew \$&reached\"
 meas tran icap avg i(vck) from=15n to=25n
 let cap = -icap / (0.4 / 20e-9)
 echo \"blocks capacitance \$&cap\"
@@ -882,6 +896,7 @@ end
 proc blocks::measure {setup generator} {
     variable frequency
     variable line_misses
+    variable filter_misses
     variable detector_range
     set period [expr {1.0 / $frequency}]
     set corner [dict get $setup corner]
@@ -947,8 +962,11 @@ proc blocks::measure {setup generator} {
     bench::figure t_rst_ps [expr {$t_rst * 1e12}]
 
     # Precharge and filter
-    set text [run $setup [filter_deck $setup]]
-    lassign [lindex [records $text precharge 1] 0] slew
+    set text [run $setup [filter_deck $setup] $filter_misses]
+    lassign [lindex [records $text precharge 2] 0] slew reached
+    if {!$reached} {
+        puts "precharge: Vc never got half way to vtop in 57 ns, so the slew is its mean rate over the run"
+    }
     lassign [lindex [records $text capacitance 1] 0] capacitance
     if {$slew <= 0 || $capacitance <= 0} {
         error "precharge slew ($slew) or Vc capacitance ($capacitance) is not positive"
