@@ -43,7 +43,8 @@ XPS2  low vs  vs  low vds vtp2 ips2p low low low vs 0 dll_charge_pump
 
 * Precharge from 0.5 V until 40 ns, ramp with dn held from 45 to 51 ns, a
 * 4 ns up pulse at 55 ns and a 4 ns dn pulse at 63 ns, then up and dn pulses
-* of 290 ps together every 1.25 ns from 75 ns, as a PFD in lock gives them.
+* of 290 ps together every 1.25 ns for 16 cycles from 75 ns, as a PFD in
+* lock gives them.
 * The bias input sits at 0.85 V in band 1, about the line current at lock.
 Vpre  presrc 0 PWL(0 {vdd} 40n {vdd} {40n+edge} 0)
 Vrmp  rmpsrc 0 PWL(0 0 45n 0 {45n+edge} {vdd} 51n {vdd} {51n+edge} 0)
@@ -55,16 +56,16 @@ XBR   rmpsrc 0 0 vdd vdd rmp  sky130_fd_sc_hd__buf_2
 * pair reaches the pump through equal kit buffers.
 Vdn1  dnm    0    PWL(0 0 45n 0 {45n+edge} {vdd} 51n {vdd} {51n+edge} 0
 +                     63n 0 {63n+edge} {vdd} 67n {vdd} {67n+edge} 0)
-Vdn2  dnsrc  dnm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk})
+Vdn2  dnsrc  dnm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
 Vdnb0 dnbm1  0    {vdd}
 Vdnb1 dnbm2  dnbm1 PWL(0 0 45n 0 {45n+edge} {-vdd} 51n {-vdd} {51n+edge} 0
 +                     63n 0 {63n+edge} {-vdd} 67n {-vdd} {67n+edge} 0)
-Vdnb2 dnbsrc dnbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk})
+Vdnb2 dnbsrc dnbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
 Vup1  upm    0    PWL(0 0 55n 0 {55n+edge} {vdd} 59n {vdd} {59n+edge} 0)
-Vup2  upsrc  upm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk})
+Vup2  upsrc  upm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
 Vupb0 upbm1  0    {vdd}
 Vupb1 upbm2  upbm1 PWL(0 0 55n 0 {55n+edge} {-vdd} 59n {-vdd} {59n+edge} 0)
-Vupb2 upbsrc upbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk})
+Vupb2 upbsrc upbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
 XBD   dnsrc  0 0 vdd vdd dn   sky130_fd_sc_hd__buf_2
 XBDB  dnbsrc 0 0 vdd vdd dnb  sky130_fd_sc_hd__buf_2
 XBU   upsrc  0 0 vdd vdd up   sky130_fd_sc_hd__buf_2
@@ -100,6 +101,11 @@ XC5   vc5 0 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 .control
 set num_threads=1
+
+* Operating points go straight to source stepping, because the default
+* Newton start takes the bias's poly resistor model out of range.
+option noopiter
+option gminsteps=-1
 
 * ----------------------------------------------------------------------------
 * Icp against vc over the window and 0.1 V beyond, at 1.71 V
@@ -190,6 +196,7 @@ meas tran ppump  avg i(vdp) from=75n to=95n
 meas tran vl1    find v(vc3) at=75n
 meas tran vl2    find v(vc3) at=95n
 let cf = -icr/1e6
+set cf_text = "$&cf"
 let c_filter_pf = 1e12*cf
 let precharge_time_ns = 1e9*tpre
 let precharge_error_mv = 1e3*(vpre-vtop3)
@@ -219,15 +226,17 @@ echo "lock_drift_mv = $&lock_drift_mv"
 * Hold droop over 10 us
 * ----------------------------------------------------------------------------
 
+* Leakage is the net current into vc, positive when it raises vc.
 tran 1n 11u 0 20n
 meas tran v4a    find v(vc4) at=1u
 meas tran v4b    find v(vc4) at=11u
 meas tran v5a    find v(vc5) at=1u
 meas tran v5b    find v(vc5) at=11u
+let cf = $cf_text
 let hold_droop_mv_at_0v6 = 1e3*(v4b-v4a)
 let hold_droop_mv_at_1v1 = 1e3*(v5b-v5a)
-let hold_leak_na_at_0v6 = 1e9*cf*(v4a-v4b)/10e-6
-let hold_leak_na_at_1v1 = 1e9*cf*(v5a-v5b)/10e-6
+let hold_leak_na_at_0v6 = 1e9*cf*(v4b-v4a)/10e-6
+let hold_leak_na_at_1v1 = 1e9*cf*(v5b-v5a)/10e-6
 echo "hold_droop_mv_at_0v6 = $&hold_droop_mv_at_0v6"
 echo "hold_droop_mv_at_1v1 = $&hold_droop_mv_at_1v1"
 echo "hold_leak_na_at_0v6 = $&hold_leak_na_at_0v6"
