@@ -26,7 +26,7 @@ namespace eval loop {
     variable reset_cycles   24
     variable hold_cycles    64
     variable after_cycles   56
-    variable max_cycles     360
+    variable max_cycles     300
     variable step_fraction  -0.02
     variable final_cycles   16
 
