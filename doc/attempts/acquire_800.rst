@@ -1,0 +1,39 @@
+==================================
+Attempts at acquire_800
+==================================
+
+The row asks the phase model, closed around dll_ctrl in cocotb, to bring the phase error inside
+2 % of the period within 150 input cycles of reset release at 800 MHz, worst of eight start
+phases. Every figure below comes from the model with block figures that the same run measured
+on the schematic. A run that ends in FAIL never settles and reads as its length, 400 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Run
+     - What was tried
+     - Command
+     - Figure
+   * - 1
+     - Netlists of commit 23dfb0b in a clean export. The detector's early threshold reads
+       0.269 T at tt and 0.406 T at ss. Band 0's first edge at vtop is 0.918 ns at tt, 4 ps
+       longer than the early limit, so search ends in FAIL at tt and ss.
+     - ``signoff sim signoff/dll.toml model --corner CORNER``
+     - tt 400, ss 400, ff 83
+   * - 2
+     - Netlists of commit a3deb91: line re-centred, faster bias. Band 0's first edge at vtop
+       falls to 0.703 ns at tt, so tt acquires. At ss the early threshold is 0.413 T and no
+       band reads early.
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
+     - tt 82, ss 400, ff 86
+   * - 3
+     - Netlists of commit cdf95b8: new bias, pump at 4.7 line currents. At ss band 0's first
+       edge at vtop is 0.68 T, a gap of 0.32 T against the 0.413 T threshold, and band 1's
+       gap is smaller still, so search ends in FAIL.
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
+     - tt 89, ss 400, ff 83
+
+The row is missed at ss_1v71_125c only through the detector's early threshold, which is about
+eight times its planned 0.05 T. With the planned threshold, band 1 (first edge 0.86 T at vtop in
+run 2) would read early there.

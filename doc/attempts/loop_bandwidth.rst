@@ -1,0 +1,36 @@
+==================================
+Attempts at loop_bandwidth
+==================================
+
+The row holds the closed-loop -3 dB bandwidth to 5 % of the input frequency. The model bench
+takes beta = Kdl Icp / C and the bias pole at the lock point of every band that holds one period,
+from 400 to 800 MHz in steps of 25 MHz, and prints the largest share. Every figure comes from the
+model with schematic block figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Run
+     - What was tried
+     - Command
+     - Figure
+   * - 1
+     - Netlists of commit 23dfb0b in a clean export, pump at four line currents.
+     - ``signoff sim signoff/dll.toml model --corner CORNER``
+     - tt 2.51 %, ss 2.25 %, ff 3.20 %
+   * - 2
+     - Netlists of commit a3deb91: line re-centred, faster bias, pump at five line currents.
+       The worst points are band 2 at 450 MHz at tt (beta 0.21) and band 1 at 725 MHz at ff
+       (beta 0.27), both near the slow end of their band.
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
+     - tt 4.76 %, ss 3.96 %, ff 6.76 %
+   * - 3
+     - Netlists of commit cdf95b8: new bias, pump at 4.7 line currents. Worst points band 2
+       at 450 MHz at tt (beta 0.237, bias pole 4.0 ns) and band 1 at 725 MHz at ff (beta 0.31).
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
+     - tt 5.98 %, ss 4.95 %, ff 7.93 %
+
+The re-centred line is steeper near vbot, so beta there exceeds the planned 0.05 to 0.12 at the
+slow end of bands 1 and 2, and the bias pole adds peaking. At the 800 MHz lock points beta is
+0.08 to 0.20 and the bandwidth 1.7 to 4.8 %.
