@@ -29,11 +29,11 @@ on the schematic. A run that ends in FAIL never settles and reads as its length,
      - tt 82, ss 400, ff 86
    * - 3
      - Netlists of commit cdf95b8: new bias, pump at 4.7 line currents. At ss band 0's first
-       edge at vtop is 0.68 T, a gap of 0.32 T against the 0.413 T threshold, and band 1's
-       gap is smaller still, so search ends in FAIL.
+       edge at vtop is 0.66 T, a gap of 0.34 T against the 0.413 T threshold, and band 1's
+       gap is 0.19 T, so search ends in FAIL.
      - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
      - tt 89, ss 400, ff 83
 
 The row is missed at ss_1v71_125c only through the detector's early threshold, which is about
-eight times its planned 0.05 T. With the planned threshold, band 1 (first edge 0.86 T at vtop in
-run 2) would read early there.
+eight times its planned 0.05 T. With the planned threshold, band 1 (first edge 0.81 T at vtop in
+run 3) would read early there.
