@@ -32,5 +32,5 @@ model with schematic block figures.
      - tt 5.98 %, ss 4.95 %, ff 7.93 %
 
 The re-centred line is steeper near vbot, so beta there exceeds the planned 0.05 to 0.12 at the
-slow end of bands 1 and 2, and the bias pole adds peaking. At the 800 MHz lock points beta is
-0.08 to 0.20 and the bandwidth 1.7 to 4.8 %.
+slow end of bands 1 and 2, and the bias pole adds peaking. At the 800 MHz lock points of run 3 beta
+is 0.07 to 0.20 and the bandwidth 1.3 to 4.8 %.
