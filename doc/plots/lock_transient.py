@@ -9,6 +9,7 @@ bench writes both into its run folder.
 """
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -101,7 +102,7 @@ def main():
     bottom.set_ylim(-300, 100)
     bottom.grid(True, alpha=0.3)
 
-    figure.suptitle(caption, fontsize=8)
+    figure.suptitle(textwrap.fill(caption, 100), fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 

@@ -5,6 +5,7 @@
 """Usage: step_response.py STEP_RESPONSE.TXT OUT.PNG [CAPTION]"""
 
 import sys
+import textwrap
 
 import matplotlib
 
@@ -50,7 +51,7 @@ def main():
     axes.set_ylabel("phase error less final value (ps)")
     axes.legend(fontsize=8)
     axes.grid(True, alpha=0.3)
-    figure.suptitle(caption, fontsize=8)
+    figure.suptitle(textwrap.fill(caption, 100), fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 
