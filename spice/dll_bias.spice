@@ -38,19 +38,36 @@ XMQ3  tb   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29 
 XMQ4  bt   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQO  xt   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
 XRT   xt   vss  vss      sky130_fd_pr__res_high_po_0p35 l=34.3
-XCT   bt   vdd  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCT   bt   vdd  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Degenerated pair
 * An open-loop pair leaves no slow node between vc and the line current.
-* Its reference is the middle of the window, and its range is about twice
-* the distance from the middle to either end. Low-Vt pfets with their wells
-* on the sources leave the tails 0.2 V at vtop and 1.71 V. The tails are
-* small because their drain junctions couple supply ripple into the pair.
+* Its reference is the middle of the window. Low-Vt pfets with their wells
+* on the sources leave the tails 0.2 V at vtop and 1.71 V. The tails carry
+* supply current through their drain junctions and output conductance, the
+* same on both sides, so il takes the difference of the two drain currents
+* and the tail ripple cancels. A filtered copy of half a tail sets the
+* standing current of il.
 XMT1  s1   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
 XMT2  s2   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
-XMA1  vss  vc   s1   s1  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA1  ia   vc   s1   s1  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2  il   vmid s2   s2  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=28.4
+XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=140
+
+* Difference mirror
+* Short and narrow, so its pole stays near 700 MHz and the cancellation
+* holds at 100 MHz.
+XMDA  ia   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMDB  il   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Standing current
+* Half a tail into an nfet diode, filtered near 8 MHz, drawn from ia, so
+* it adds to il. It follows the tail at DC but not its supply ripple.
+XMSP  io   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMSD  io   io   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XRF   io   iof  vss      sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XCF   iof  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMSB  ia   iof  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
 * Band scaling
@@ -61,14 +78,14 @@ XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=28.4
 * Finger B is on unless both bits are low, C when band1 is high, D in band 3.
 * Finger A's switch is held on by vtop rather than vdd, whose ripple its
 * gate would couple into il.
-XMFA  fa   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.3  ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMFA  fa   il   vss  vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.3  ad=0.464 as=0.464 pd=3.78  ps=3.78
 XMGA  il   vtop fa   vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMFB  fb   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.3  ad=0.713 as=0.713 pd=5.5   ps=5.5
+XMFB  fb   il   vss  vss sky130_fd_pr__nfet_01v8 w=1.23 l=0.3  ad=0.357 as=0.357 pd=3.04  ps=3.04
 XMGB0 il   band0 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
 XMGB1 il   band1 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
-XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.3  ad=1.02  as=1.02  pd=7.62  ps=7.62
+XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.3  ad=0.51  as=0.51  pd=4.1   ps=4.1
 XMGC  il   band1 fc   vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.15 ad=1.02  as=1.02  pd=7.62  ps=7.62
-XMFD  fd   il   vss  vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.3  ad=1.59  as=1.59  pd=11.58 ps=11.58
+XMFD  fd   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.3  ad=0.8   as=0.8   pd=6.08  ps=6.08
 XMGD0 fd1  band0 fd   vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
 XMGD1 il   band1 fd1  vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
 
@@ -77,11 +94,12 @@ XMGD1 il   band1 fd1  vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19
 * ----------------------------------------------------------------------------
 
 * vbp
-* Three stage halves carry three times the line current, so the pole of vbp
-* with the line's gates stays near the loop's. The cascode holds the sink's
-* drain, so neither the supply on vbp nor its swing reaches il.
+* Three stage halves carry three times the line current. The cascode holds
+* the sink's drain, so the supply on vbp does not reach il, and it is narrow
+* and 0.3 um long because its drain junction to vss is the largest supply
+* path into vbp.
 XMKP  kp   il   vss  vss sky130_fd_pr__nfet_01v8 w=36   l=0.3  ad=10.4  as=10.4  pd=72.58 ps=72.58
-XMKC  vbp  bc   kp   vss sky130_fd_pr__nfet_01v8 w=36   l=0.15 ad=10.4  as=10.4  pd=72.58 ps=72.58
+XMKC  vbp  bc   kp   vss sky130_fd_pr__nfet_01v8 w=12   l=0.3  ad=3.48  as=3.48  pd=24.58 ps=24.58
 XMRS  vbp  vss  rp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=3
 XMRP  rp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=3
 
@@ -90,15 +108,29 @@ XMRP  rp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32 
 * voltage at every corner, and the capacitor keeps the supply off it.
 XMBCP bc   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMBCD bc   bc   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XCBC  bc   vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCBC  bc   vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * vbn
-* Stage halves on vbp feed the nfet replica, so the nfet current copies the
-* pfet current and a supply error on one side is not added on the other.
-XMQP  qp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=2
-XMQS  vbn  vss  qp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=2
-XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=2
-XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2
+* Four stage halves on vbp feed the nfet replica, so the nfet current copies
+* the pfet current and a supply error on one side is not added on the other.
+* Four rather than two, because with two the line delay and vbn kept
+* oscillating near 120 MHz at ff_1v89_n40c in band 2.
+XMQP  qp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
+XMQS  vbn  vss  qp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=4
+XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=3
+XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=3
+
+* Supply feed-forward
+* The fourth nfet half has its gate on vbn at DC and coupled to vdd through
+* XCC at high frequency, with the RC corner near 130 MHz. A rising supply
+* makes it sink more, vbn falls and the line slows, which cancels the tap
+* buffers' and the line's own speed-up. The corner sets the phase so that
+* the cancellation is in phase at the specification's 100 MHz ripple. At
+* other ripple frequencies it cancels only in part.
+XMNCS vbn  vdd  rc   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08
+XMNC  rc   gc   vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XRC   gc   vbn  vss      sky130_fd_pr__res_xhigh_po_0p35 l=7.8
+XCC   gc   vdd  sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 * Pump and detector currents
 * Stage halves on vbn, one line current each.
@@ -109,7 +141,7 @@ XMTN  it   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87 
 
 * Decoupling
 XCN   vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * ----------------------------------------------------------------------------
 * Window levels
@@ -125,8 +157,9 @@ XRW4  vbot vss  vss sky130_fd_pr__res_xhigh_po_0p35 l=18.67
 XCM   vmid vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Wire loads
+* vbp runs between vdd straps, so its wire load is to vdd.
 Cwvbn   vbn   vss 10f
-Cwvbp   vbp   vss 10f
+Cwvbp   vbp   vdd 10f
 Cwil    il    vss 2f
 Cwipump ipump vss 5f
 Cwitvc  itvc  vss 5f

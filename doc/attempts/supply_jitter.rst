@@ -40,9 +40,45 @@ The table below gives each attempt with its figures at tt_1v80_27c unless named 
        vbp, finger A's switch held by vtop, 12 x 12 um decoupling on vbp (commit 0b924b0).
      - tt_1v80_27c: 20.3 ps (line 11.2, tap 8.8). ss_1v71_125c: 22.1 ps (line 12.4, tap 9.8).
        ff_1v89_n40c: 19.0 ps (line 13.3, tap 8.1). DC steps of 25 mV: -4.1, -10.8 and 1.7 ps.
+   * - 5
+     - Design of run 4, rerun with the line of commit 468ccca.
+     - tt_1v80_27c: 20.3 ps (line 11.2, tap 8.8). ss_1v71_125c: 22.1 ps (line 12.4, tap 9.8).
+       ff_1v89_n40c: no figure, because the lock point search did not close (best error
+       -1.57 ps at 0.984 V in band 2). At Vc 0.93 V the line delay kept oscillating by about
+       80 ps with a period of six to seven cycles, and vbn by 9 mV peak to peak.
+   * - 6
+     - Four stage halves feed and load vbn instead of two, which stops the oscillation of
+       run 5. il takes the difference of the pair's two drain currents through an nfet mirror,
+       so the tails' supply current cancels, plus a standing current from a filtered copy of
+       half a tail. Narrower vbp cascode, 24 x 24 um decoupling on vbp, larger capacitors on
+       the tail and cascode gates.
+     - tt_1v80_27c: 14.3 ps (line 5.8, tap 8.3). ss_1v71_125c: 16.9 ps (line 7.3, tap 9.4).
+       ff_1v89_n40c (cascode 0.15 um long): 13.2 ps (line 9.3, tap 7.5). The line still
+       speeds up with the supply in phase with the ripple, by 4.4 ps at tt_1v80_27c and 7.1 ps
+       at ss_1v71_125c, and adds to the tap buffers.
+   * - 7
+     - As run 6, with a capacitor from vdd to the difference mirror's input, so that il falls
+       as the supply rises. Tried at 2 x 2 and 3 x 3 um, and with 6, 10 and 24 um vbp
+       decoupling.
+     - ss_1v71_125c: 15.8 to 19.4 ps. tt_1v80_27c: 13.2 ps (3 x 3 um). The correction passes
+       the il and vbp poles and arrives 30 to 60 degrees late, so it adds as much out of
+       phase as it removes in phase.
+   * - 8
+     - As run 6, with a supply feed-forward on vbn: one of the four nfet replica halves has
+       its gate on vbn through 400 kohm and on vdd through 2 x 2 um.
+     - tt_1v80_27c: 13.2 ps. ss_1v71_125c: 11.9 ps. The correction arrives on vbn with little
+       delay but about 30 degrees behind the ripple, because of its RC corner near 14 MHz.
+   * - 9
+     - As run 8 with the feed-forward's resistor at 45 kohm and its capacitor at 2.3 x 2.3 um,
+       so that its corner near 130 MHz leads the correction into phase.
+     - tt_1v80_27c: 2.4 ps (line 5.5 and tap -7.6 in phase). ss_1v71_125c: 6.7 ps (line 2.1,
+       tap 8.1). ff_1v89_n40c: 3.8 ps (line 5.0, tap 7.0).
 
-The remaining error of the line comes from supply ripple that reaches the pair's output diode
-through the tails' drain junctions and from the vbp node, which lags the supply at 100 MHz.
-Its pole with the line's gates is estimated near 130 MHz from the replica's transconductance
-and the gate load. The tap buffers' 8 to 10 ps is plain
-CMOS delay and would need a line with a positive slope of the same size to cancel it.
+The tails of the degenerated pair were the largest supply path, through their drain junctions and
+output conductance, and the vbp node the second, through the junction of its sink cascode and
+its wire load to vss. Run 6 removes most of both, and the line is then left with the plain
+CMOS slope of the tap buffers and of its own fixed gates. Run 9 cancels that slope with the
+feed-forward on vbn, whose pole near 700 MHz adds little delay, where every correction fed in
+ahead of vbp arrived late. The feed-forward is tuned for a 100 MHz ripple and cancels less at
+other frequencies. Its 45 kohm resistor adds thermal noise on one nfet replica half, which
+belongs in the random jitter estimate.
