@@ -704,6 +704,7 @@ proc loop::closed_loop {setup vvp} {
     set delays [lmap edge $ref arrival $arrivals {
         expr {$arrival eq {} ? {} : $arrival - $edge}
     }]
+    write_records $dir $data $vdd $ref $errors $delays $clock_rises $release
     if {$step_edge eq {}} {
         set k_step [expr {[llength $errors] - 1}]
     } else {
@@ -815,7 +816,6 @@ proc loop::closed_loop {setup vvp} {
 
     # A lock lost at the step sends the logic back through precharge, and
     # the record then shows a new acquisition rather than the loop's response.
-    write_records $dir $data $vdd $ref $errors $delays $clock_rises $release
     if {$step_edge eq {}} {
         return {}
     }
