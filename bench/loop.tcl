@@ -12,10 +12,12 @@ namespace eval loop {
     variable window         64
 
     # Time steps
-    # At 50 a cycle the edge times wander by up to 5 ps wherever the step
-    # control cuts steps around the logic's events, which moved a fitted
-    # loop gain by 12 %. At 64 the wander is about 1 ps.
-    variable steps_a_cycle  64
+    # Trap needs 100 a cycle here. At 50 the edge times wander by up to 5 ps
+    # at tt wherever the step control cuts steps around the logic's events,
+    # which moved a fitted loop gain by 12 %, and at 64 the bias nodes ring
+    # numerically at ff (vbn wanders by 20 mV and clk_0 periods jump by up to
+    # 50 ps). At 100 the edges stay within 0.1 ps of a run at 200.
+    variable steps_a_cycle  100
     variable groups         {line clk bias pump pfd det}
 
     # Schedule, in input cycles
@@ -23,10 +25,10 @@ namespace eval loop {
     # run stops a few cycles more than after_cycles later, so that the last
     # edge of the record has arrived, at max_cycles, or soon after cal_fail.
     variable first_edge     200e-12
-    variable reset_cycles   24
+    variable reset_cycles   16
     variable hold_cycles    64
-    variable after_cycles   56
-    variable max_cycles     300
+    variable after_cycles   48
+    variable max_cycles     280
     variable step_fraction  -0.02
     variable final_cycles   16
 
