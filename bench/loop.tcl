@@ -690,6 +690,33 @@ proc loop::closed_loop {setup vvp} {
         set until $step_edge
     }
     set enable [measure::column $data v(xcore.en_latched)]
+
+    # line_en re-timing, measured whether or not the loop locks
+    set retimed [measure::column $data v(xcore.line_en_rt)]
+    set retimed_rises [measure::crossings $times $retimed $half rise $release]
+    set retimed_falls [measure::crossings $times $retimed $half fall $release]
+    if {[llength $retimed_rises] + [llength $retimed_falls] == 0} {
+        puts "line_en never changed after reset release"
+    } else {
+        lassign [line_en_margins $retimed_rises $retimed_falls \
+                     [measure::crossings $times $enable $half rise $release] \
+                     [measure::crossings $times $enable $half fall $release] \
+                     $clock_rises $clock_falls] line_en_margin line_en_delay
+        bench::figure line_en_margin_ps [expr {$line_en_margin * 1e12}]
+        bench::figure line_en_delay_ps [expr {$line_en_delay * 1e12}]
+    }
+
+    # Controls at the re-timing flops, against their falling clock edges
+    set control_edges {}
+    foreach pin {line_en pfd_clear ramp_start} {
+        foreach direction {rise fall} {
+            lappend control_edges {*}[measure::crossings $times [measure::column $data v($pin)] $half $direction $release]
+        }
+    }
+    if {[llength $control_edges] > 0} {
+        bench::figure control_to_fall_ps [expr {[clearance $control_edges $clock_falls] * 1e12}]
+    }
+
     set open [last_before [measure::crossings $times $enable $half rise $release] $until]
     if {$open eq {} || ![level_at $data v(xcore.en_latched) $until $half]} {
         puts "the line is not open at the end of the lock window"
@@ -762,25 +789,6 @@ proc loop::closed_loop {setup vvp} {
         }
     }
 
-    # line_en re-timing
-    set retimed [measure::column $data v(xcore.line_en_rt)]
-    lassign [line_en_margins \
-                 [measure::crossings $times $retimed $half rise $release] \
-                 [measure::crossings $times $retimed $half fall $release] \
-                 [measure::crossings $times $enable $half rise $release] \
-                 [measure::crossings $times $enable $half fall $release] \
-                 $clock_rises $clock_falls] line_en_margin line_en_delay
-    bench::figure line_en_margin_ps [expr {$line_en_margin * 1e12}]
-    bench::figure line_en_delay_ps [expr {$line_en_delay * 1e12}]
-
-    # Controls at the re-timing flops, against their falling clock edges
-    set control_edges {}
-    foreach pin {line_en pfd_clear ramp_start} {
-        foreach direction {rise fall} {
-            lappend control_edges {*}[measure::crossings $times [measure::column $data v($pin)] $half $direction $release]
-        }
-    }
-    bench::figure control_to_fall_ps [expr {[clearance $control_edges $clock_falls] * 1e12}]
 
     # Lock
     set last [lrange $before end-[expr {$window - 1}] end]
