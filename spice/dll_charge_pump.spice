@@ -23,23 +23,23 @@ XMPR  nbias ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=38.4 l=2 ad=11.1 as=11
 XMNR  nbias nbias vss   vss sky130_fd_pr__nfet_01v8     w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
-* Pump sources, 4.7 units each
+* Pump sources, 4.3 units each
 * ----------------------------------------------------------------------------
 
-* Icp = 4.7 I_line sits between the smallest and largest Kdl I_line of the
+* Icp = 4.3 I_line sits between the smallest and largest Kdl I_line of the
 * lock points at 400 and 800 MHz, so the loop gain stays in 0.05 to 0.12 a
-* cycle there, except at ff and 800 MHz, where band 2 locks near vtop with a
-* line gain of 0.4 ns/V and no single ratio reaches both ends.
+* cycle there, except at ff and 800 MHz, where band 2 locks high in its
+* range with a line gain of 0.6 ns/V and no single ratio reaches both ends.
 XMPU1 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPU2 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPU3 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMPU4 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMPU5 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMPU5 su    ipump vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMND1 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMND2 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMND3 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMND4 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMND5 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMND5 sd    nbias vss   vss sky130_fd_pr__nfet_01v8     w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ----------------------------------------------------------------------------
 * Steering switches
@@ -143,7 +143,7 @@ XMA5  dummy a2    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.
 * Idle, the up and down currents into dummy cancel. While dn leads, the
 * whole up current lands on dummy for the width of the lead, and this sink
 * must carry it off within the cycle, or dummy rises and su and sd share
-* their charge with vc at the next switching. Two units against 4.7 keep up
+* their charge with vc at the next switching. Two units against 4.3 keep up
 * with leads of 0.4 T, the largest that the detector hands over.
 XMA60 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA67 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
