@@ -73,8 +73,10 @@ XMSB  ia   iof  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58 
 * Band scaling
 * ----------------------------------------------------------------------------
 
-* The pair's output enters a diode of 1, 1.77, 2.88 or 4.6 fingers, so the
-* mirrors below carry 1, 0.57, 0.35 or 0.22 of band 0's current.
+* The pair's output enters a diode of 1, 1.77, 2.88 or 5.26 fingers, so the
+* mirrors below carry 1, 0.57, 0.35 or 0.19 of band 0's current. Band 3
+* takes a larger step than the others, so the 400 MHz lock points sit high
+* in its window, where the line gain is lowest.
 * Finger B is on unless both bits are low, C when band1 is high, D in band 3.
 * Finger A's switch is held on by vtop rather than vdd, whose ripple its
 * gate would couple into il.
@@ -85,7 +87,7 @@ XMGB0 il   band0 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.71
 XMGB1 il   band1 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
 XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.3  ad=0.51  as=0.51  pd=4.1   ps=4.1
 XMGC  il   band1 fc   vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.15 ad=1.02  as=1.02  pd=7.62  ps=7.62
-XMFD  fd   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.3  ad=0.8   as=0.8   pd=6.08  ps=6.08
+XMFD  fd   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.83 l=0.3  ad=1.11  as=1.11  pd=8.24  ps=8.24
 XMGD0 fd1  band0 fd   vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
 XMGD1 il   band1 fd1  vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
 
@@ -122,14 +124,16 @@ XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87 
 
 * Supply feed-forward
 * The fourth nfet half has its gate on vbn at DC and coupled to vdd through
-* XCC at high frequency, with the RC corner near 130 MHz. A rising supply
+* XCC at high frequency, with the RC corner near 100 MHz. A rising supply
 * makes it sink more, vbn falls and the line slows, which cancels the tap
 * buffers' and the line's own speed-up. The corner sets the phase so that
 * the cancellation is in phase at the specification's 100 MHz ripple. At
 * other ripple frequencies it cancels only in part.
+* The resistor is high-resistance poly, because the short extra-high one let
+* the operating point settle with gc far outside the rails.
 XMNCS vbn  vdd  rc   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08
 XMNC  rc   gc   vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XRC   gc   vbn  vss      sky130_fd_pr__res_xhigh_po_0p35 l=7.8
+XRC   gc   vbn  vss      sky130_fd_pr__res_high_po_0p35 l=56.3
 XCC   gc   vdd  sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 * Pump and detector currents

@@ -65,14 +65,21 @@ The table below gives each attempt with its figures at tt_1v80_27c unless named 
        phase as it removes in phase.
    * - 8
      - As run 6, with a supply feed-forward on vbn: one of the four nfet replica halves has
-       its gate on vbn through 400 kohm and on vdd through 2 x 2 um.
+       its gate on vbn through about 500 kohm and on vdd through 2 x 2 um.
      - tt_1v80_27c: 13.2 ps. ss_1v71_125c: 11.9 ps. The correction arrives on vbn with little
-       delay but about 30 degrees behind the ripple, because of its RC corner near 14 MHz.
+       delay but about 30 degrees behind the ripple, because of its RC corner near 10 MHz.
    * - 9
-     - As run 8 with the feed-forward's resistor at 45 kohm and its capacitor at 2.3 x 2.3 um,
-       so that its corner near 130 MHz leads the correction into phase.
+     - As run 8 with the feed-forward's resistor at 57 kohm and its capacitor at 2.3 x 2.3 um,
+       so that its corner near 100 MHz leads the correction into phase.
      - tt_1v80_27c: 2.4 ps (line 5.5 and tap -7.6 in phase). ss_1v71_125c: 6.7 ps (line 2.1,
        tap 8.1). ff_1v89_n40c: 3.8 ps (line 5.0, tap 7.0).
+   * - 10
+     - As run 9 with the feed-forward's resistor in high-resistance poly, because the short
+       extra-high-resistance one let the line bench's operating point put its gate far outside
+       the rails, and band 3 at 0.19 of band 0's current.
+     - tt_1v80_27c: 2.4 ps (line 5.2, tap 7.2). ss_1v71_125c: 6.9 ps (line 2.1, tap 8.1).
+       ff_1v89_n40c: 3.7 ps (line 5.1, tap 7.0). The planted fault (vbp decoupled to vss)
+       gives 88.0 ps at tt_1v80_27c on the design of run 9.
 
 The tails of the degenerated pair were the largest supply path, through their drain junctions and
 output conductance, and the vbp node the second, through the junction of its sink cascode and
@@ -80,5 +87,5 @@ its wire load to vss. Run 6 removes most of both, and the line is then left with
 CMOS slope of the tap buffers and of its own fixed gates. Run 9 cancels that slope with the
 feed-forward on vbn, whose pole near 700 MHz adds little delay, where every correction fed in
 ahead of vbp arrived late. The feed-forward is tuned for a 100 MHz ripple and cancels less at
-other frequencies. Its 45 kohm resistor adds thermal noise on one nfet replica half, which
+other frequencies. Its 57 kohm resistor adds thermal noise on one nfet replica half, which
 belongs in the random jitter estimate.
