@@ -890,19 +890,44 @@ proc loop::write_records {dir data vdd ref errors delays clock_rises release} {
 # Step against the model
 # ----------------------------------------------------------------------------
 
-# Block figures of this corner for the phase model, measured in this run
-# by the model bench's own procedure. Returns the path of the figures file.
-proc loop::block_figures {setup} {
+# Block figures of this corner for the phase model, measured by the model
+# bench's own script in a process of its own beside the loop run, in the
+# folder blocks/ of the run folder. Returns the channel to wait on.
+proc loop::start_blocks {setup} {
     global bench_dir
     set script [file join $bench_dir blocks.tcl]
     if {![file exists $script]} {
         error "bench/blocks.tcl is missing, so the model has no block figures"
     }
-    uplevel #0 [list source $script]
-    return [blocks::measure $setup "SIGNOFF_CORNER=[dict get $setup corner] tclsh bench/loop.tcl"]
+    set dir [file join [dict get $setup dir] blocks]
+    file mkdir $dir
+    file delete -force [file join $dir figures.json]
+    set command [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=[dict get $setup corner] tclsh $script]
+    return [open |[concat $command [list > [file join $dir blocks.log] 2>@1]] w]
 }
 
-proc loop::compare_step {setup result} {
+# Ends the block measurements early, by the ids of their own processes.
+proc loop::stop_blocks {channel} {
+    foreach id [pid $channel] {
+        catch {exec kill $id}
+    }
+    catch {close $channel}
+}
+
+# Waits for the block measurements and returns the path of their figures.
+proc loop::finish_blocks {setup channel} {
+    set dir [file join [dict get $setup dir] blocks]
+    if {[catch {close $channel} message]} {
+        error "block measurements failed: $message (see [file join $dir blocks.log])"
+    }
+    set path [file join $dir figures.json]
+    if {![file exists $path]} {
+        error "block measurements wrote no $path"
+    }
+    return $path
+}
+
+proc loop::compare_step {setup result figures} {
     variable after_cycles
     variable final_cycles
 
@@ -913,7 +938,6 @@ proc loop::compare_step {setup result} {
     bench::figure loop_gain [dict get $transistor beta]
     bench::figure loop_pole [dict get $transistor pole]
 
-    set figures [block_figures $setup]
     set errors [model_step $figures [dict get $result band] $step [expr {$after_cycles + 1}]]
     set model [step_figures $errors $step $final_cycles]
     bench::figure model_gain [dict get $model beta]
@@ -950,7 +974,13 @@ proc loop::main {} {
     set setup [bench::setup loop]
     puts "loop bench at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist], logic from rtl/ in Icarus"
     set vvp [compile_logic $setup]
-    set result [closed_loop $setup $vvp]
+    set blocks [start_blocks $setup]
+    if {[catch {closed_loop $setup $vvp} result options]} {
+        stop_blocks $blocks
+        return -options $options $result
+    }
+    set figures [finish_blocks $setup $blocks]
+    puts "block figures for the model: $figures"
     if {$result eq {} || ![dict get $result locked]} {
         puts "step response not measured: no period step, or the loop was not in lock before it"
         return
@@ -959,7 +989,7 @@ proc loop::main {} {
         puts "step response not measured: the logic reacquired after the step"
         return
     }
-    compare_step $setup $result
+    compare_step $setup $result $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
