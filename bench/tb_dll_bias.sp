@@ -121,9 +121,10 @@ alter @Vdd[pwl] = [ 0 $vsupply 1 $vsupply ]
 * ----------------------------------------------------------------------------
 
 * The 800 MHz lock points lie in bands 1 and 2 and the 400 MHz ones in band
-* 3, between 0.75 and 1.06 V over the corners, so the steps are taken near
-* both ends of that span, in every band. A node has settled when it stays within 5 % of its
-* step from its final value, taken as the mean of the last nanosecond.
+* 3, between 0.65 and 0.97 V over the corners, so the steps are taken inside
+* that span and just above it, in every band. A node has settled when it
+* stays within 5 % of its step from its final value, taken as the mean of
+* the last nanosecond.
 set worst800 = 0
 set worst400 = 0
 foreach pband 0 1 2 3
