@@ -18,7 +18,7 @@ XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  
 
 * Clock switches, same as a stage
 XMPA0 s0   in  top0 vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * Enable switches
 * The enable pfet is minimum width to add little drain capacitance to s0.
@@ -55,31 +55,31 @@ XS10 s9      s10     vbn vbp vdd vss dll_delay_stage
 
 * Copies of the first two inverters of dll_tap_buffer on s1, s3, s5, s7 and
 * s9, so that every stage node sees the same gate and Miller load. Keep these
-* sizes equal to the tap buffer's.
-XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* sizes and device types equal to the tap buffer's.
+XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMND3a d3a s3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND3a d3a s3  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMND5a d5a s5  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND5a d5a s5  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMND7a d7a s7  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND7a d7a s7  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8 w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -13,9 +13,12 @@ XMPS top  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd
 XMNS bot  vbn vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * Switching pair
-* Wider switches load the previous stage more than they save here.
+* Wider switches load the previous stage more than they save here. The
+* nfet's threshold offset on the slow input edge is delay, and at 0.75/0.15
+* the kit gives it a sigma of about 27 mV, so it is 0.2 long (about 20 mV).
+* A longer pfet costs band 0 too much speed at its fast end.
 XMP  out  in  top vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XMN  out  in  bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08
+XMN  out  in  bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 pd=2.08  ps=2.08
 
 * Wire loads
 Cwtop top vss 0.3f
