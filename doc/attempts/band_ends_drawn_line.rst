@@ -47,9 +47,18 @@ The table below gives each design that was run this way.
      - As above.
      - ff_1v89_n40c, doubled
      - band 0 at vtop 0.706 ns, band 3 at vbot 7.95 ns, smallest overlap 43.4 %
+   * - 4
+     - As run 3 with the bias of commit 89042a5, stage and S0 clock nfet switches 0.2 um long
+       and low-Vt nfets in the tap buffer's first inverter and its dummy copies (commit c69ceac).
+     - ss_1v71_125c, doubled
+     - band 0 at vtop 1.056 ns, band 0 at vbot 1.491 ns, smallest overlap 18.3 %
+   * - 4
+     - As above.
+     - ff_1v89_n40c, doubled
+     - band 0 at vtop 0.744 ns, band 3 at vbot 7.84 ns, smallest overlap 37.7 %
 
-With the estimated loads, run 3 gives the band ends in the next table, from
-``SIGNOFF_CORNER=CORNER tclsh bench/line.tcl``.
+With the estimated loads, run 4 gives the band ends in the next table, from
+``signoff sim signoff/dll.toml line -j 2`` at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -60,14 +69,14 @@ With the estimated loads, run 3 gives the band ends in the next table, from
      - band 3 at vbot
      - smallest overlap
    * - tt_1v80_27c
-     - 0.672 ns
-     - 5.65 ns
-     - 32.6 %
-   * - ss_1v71_125c
-     - 0.828 ns (band 0 at vbot 1.284 ns)
+     - 0.706 ns
      - 5.46 ns
-     - 23.3 %
+     - 29.1 %
+   * - ss_1v71_125c
+     - 0.870 ns (band 0 at vbot 1.201 ns)
+     - 4.87 ns
+     - 17.2 %
    * - ff_1v89_n40c
-     - 0.570 ns
-     - 6.35 ns
-     - 42.2 %
+     - 0.606 ns
+     - 6.31 ns
+     - 36.7 %
