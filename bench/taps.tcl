@@ -13,9 +13,9 @@ namespace eval taps {
 }
 
 # Spacings are read at edge 6 (6.45 ns) to keep a sample inside 20 s of CPU.
-# In the schematic without mismatch, band 0, they are within 0.28 ps at
-# tt_1v80_27c and 0.18 ps at ss_1v71_125c of those read at edge 14, though
-# the lock point is 3.5 and 5.2 mV lower (line_path::find_vc).
+# In the schematic without mismatch, band 2 (commit c69ceac), they are
+# within 0.11 ps at tt_1v80_27c and 0.08 ps at ff_1v89_n40c of those read at
+# edge 14, though the lock point is 2.4 and 2.1 mV lower (line_path::find_vc).
 set line_path::settle_time 6.25e-9
 
 # ----------------------------------------------------------------------------
