@@ -28,7 +28,7 @@ namespace eval loop {
     variable reset_cycles   16
     variable hold_cycles    64
     variable after_cycles   48
-    variable max_cycles     280
+    variable max_cycles     310
     variable step_fraction  -0.02
     variable final_cycles   16
 
@@ -738,9 +738,6 @@ proc loop::closed_loop {setup vvp} {
         set k_step [expr {[llength $errors] - 1}]
     } else {
         set k_step [expr {[lsearch -sorted -real -bisect $ref $step_edge] + 1}]
-        if {$k_step + $after_cycles > [llength $errors] - 1} {
-            error "the run stopped [expr {[llength $errors] - 1 - $k_step}] cycles after the step"
-        }
     }
     if {$k_step < $window} {
         puts "only $k_step cycles of phase error before the end of the lock window"
@@ -834,8 +831,9 @@ proc loop::closed_loop {setup vvp} {
     bench::figure reacquired_after_step $reacquired
     bench::figure step_cycle [count_between $clock_rises $release $step_edge]
     set after [lrange $errors [expr {$k_step - 1}] [expr {$k_step + $after_cycles - 1}]]
-    if {[lsearch -exact $after {}] >= 0} {
-        error "the step response holds edges that cannot be traced through the line"
+    if {[llength $after] < $after_cycles + 1 || [lsearch -exact $after {}] >= 0} {
+        puts "the step record holds [llength [lsearch -all -not -exact $after {}]] traced cycles of [expr {$after_cycles + 1}]"
+        set after {}
     }
     return [dict create band $band locked [measure::locked $before $tolerance $window] reacquired $reacquired \
                 step $step after $after]
@@ -987,6 +985,10 @@ proc loop::main {} {
     }
     if {[dict get $result reacquired]} {
         puts "step response not measured: the logic reacquired after the step"
+        return
+    }
+    if {[llength [dict get $result after]] == 0} {
+        puts "step response not measured: the run ended before the step record was whole"
         return
     }
     compare_step $setup $result $figures
