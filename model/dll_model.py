@@ -226,7 +226,7 @@ class DllModel:
 
     def _reference(self, cycle):
         now = self.now
-        guess = self.figures.delay(self._bias_estimate(), self.band)
+        guess = self.figures.delay(self._bias_estimate(), self.band, self.period)
         first = self.in_flight == 0 and not self.launched_before
         edge = Edge(now, self.integral, guess, cycle, first)
         self.in_flight += 1
@@ -254,7 +254,7 @@ class DllModel:
         if edge.first:
             delay = self.figures.first_delay(effective, self.band)
         else:
-            delay = self.figures.delay(effective, self.band)
+            delay = self.figures.delay(effective, self.band, self.period)
         edge.arrival = max(edge.launch + delay, self.now)
         self._push(edge.arrival, FEEDBACK, edge)
 
@@ -449,7 +449,7 @@ def lock_point(figures, frequency, band):
     vc = figures.vc_for_delay(period, band)
     if vc is None:
         return None
-    slope = figures.delay_slope(vc, band)
+    slope = figures.delay_slope(vc, band, period)
     current = 0.5 * (figures.current_up(vc, band) + figures.current_dn(vc, band))
     beta = abs(slope) * current / figures.c_filter
     return {"band": band, "vc": vc, "kdl": slope, "icp": current, "beta": beta}
@@ -564,13 +564,17 @@ def main(argv=None):
 
     figures = BlockFigures.load(arguments.figures)
     if arguments.command == "worst-bandwidth":
+        print("bandwidth taken over every band at every input frequency from 400 to 800 MHz in steps of "
+              "25 MHz where the band holds one period between vbot and vtop, because the logic can step "
+              "a band on vc_low or vc_high; beta uses the line gain at a fixed period")
         for frequency in (400e6, 800e6):
             for point in loop_bandwidths(figures, frequency):
                 print(f"lock point {frequency / 1e6:.0f} MHz, band {point['band']}: vc {point['vc']:.4f} V, "
+                      f"kdl {point['kdl'] * 1e9:.3f} ns/V, icp {point['icp'] * 1e6:.1f} uA, "
                       f"beta {point['beta']:.4f}, bandwidth {100 * point['bandwidth']:.3f} %")
         point = worst_bandwidth(figures)
         print(f"worst lock point {point['frequency'] / 1e6:.0f} MHz, band {point['band']}: "
-              f"beta {point['beta']:.4f}")
+              f"vc {point['vc']:.4f} V, kdl {point['kdl'] * 1e9:.3f} ns/V, beta {point['beta']:.4f}")
         print(f"bandwidth_pct = {100 * point['bandwidth']:.6g}")
     elif arguments.command == "step":
         errors = period_step(figures, arguments.frequency, arguments.step,

@@ -12,6 +12,12 @@ SCALARS = (
     "vtop", "vbot", "vc_high_trip", "vc_low_trip", "t_rst", "i_leak_hold", "i_leak_track",
     "c_filter", "tau_bias", "window_fraction", "early_fraction", "miss_fraction",
 )
+INTERPOLATIONS = ("linear", "reciprocal")
+
+# Share of the delay over which a period differs from the lock delay
+# before its slope is no longer followed
+PERIOD_REACH = 0.3
+
 POSITIVE = ("vtop", "vbot", "t_rst", "c_filter", "window_fraction", "early_fraction", "miss_fraction")
 
 
@@ -29,6 +35,13 @@ class BlockFigures:
     and tau_bias, the largest of them, stands in for a band without one.
     first_delay_table, where given, is the delay of the first edge through a
     line that was empty, which is the edge that a band test reads.
+
+    With interpolation "reciprocal", delays between points follow a cubic
+    through 1/delay, which is near linear in Vc because the delay goes with
+    one over the line current, and the delay table holds the lock delay
+    (the delay when the period equals it). period_slope then gives the
+    slope of the delay against the period at each point, so the delay at
+    another period moves along it, by at most period_reach of the delay.
     """
 
     corner: str
@@ -51,6 +64,8 @@ class BlockFigures:
     precharge_slew: float = 1e8
     tau_band: dict = field(default_factory=dict)
     first_delay_table: dict = field(default_factory=dict)
+    period_slope: dict = field(default_factory=dict)
+    interpolation: str = "linear"
     generator: str = ""
     source: str = ""
 
@@ -59,6 +74,8 @@ class BlockFigures:
                             for band, table in self.delay_table.items()}
         self.first_delay_table = {int(band): [list(map(float, point)) for point in table]
                                   for band, table in self.first_delay_table.items()}
+        self.period_slope = {int(band): [list(map(float, point)) for point in table]
+                             for band, table in self.period_slope.items()}
         self.pump_scale = {int(band): float(scale) for band, scale in self.pump_scale.items()}
         self.tau_band = {int(band): float(tau) for band, tau in self.tau_band.items()}
         self.i_up = [list(map(float, point)) for point in self.i_up]
@@ -96,6 +113,14 @@ class BlockFigures:
             raise ValueError(f"first_delay_table must hold bands 0 to 3, has {sorted(self.first_delay_table)}")
         for band, table in self.first_delay_table.items():
             check_table(f"first_delay_table band {band}", table, falling=True)
+        if self.interpolation not in INTERPOLATIONS:
+            raise ValueError(f"interpolation must be one of {INTERPOLATIONS}, not {self.interpolation!r}")
+        if self.period_slope and sorted(self.period_slope) != list(BANDS):
+            raise ValueError(f"period_slope must hold bands 0 to 3, has {sorted(self.period_slope)}")
+        for band, table in self.period_slope.items():
+            check_table(f"period_slope band {band}", table, positive=False)
+            if any(not -1 < point[1] < 1 for point in table):
+                raise ValueError(f"period_slope band {band} must lie between -1 and 1")
         check_table("i_up", self.i_up)
         check_table("i_dn", self.i_dn)
         if sorted(self.pump_scale) != list(BANDS):
@@ -111,24 +136,47 @@ class BlockFigures:
     # Look-ups
     # ------------------------------------------------------------------------
 
-    def delay(self, vc, band):
-        """Line delay at vc, linear between points and beyond the ends."""
-        shortest = self.delay_table[band][-1][1]
-        return max(interpolate(self.delay_table[band], vc, extrapolate=True), 0.5 * shortest)
+    def delay(self, vc, band, period=None):
+        """Line delay at vc, and at period where the slope against it is known."""
+        table = self.delay_table[band]
+        base = self._curve(table, vc)
+        if period is not None and self.period_slope:
+            base += self._period_shift(vc, band, period, base)[0]
+        return max(base, 0.5 * table[-1][1])
 
     def first_delay(self, vc, band):
         """Delay of the first edge into an empty line."""
         if not self.first_delay_table:
             return self.delay(vc, band)
-        shortest = self.first_delay_table[band][-1][1]
-        return max(interpolate(self.first_delay_table[band], vc, extrapolate=True), 0.5 * shortest)
+        table = self.first_delay_table[band]
+        return max(self._curve(table, vc), 0.5 * table[-1][1])
 
-    def delay_slope(self, vc, band):
-        """dD/dVc at vc (negative: the delay falls as Vc rises)."""
+    def delay_slope(self, vc, band, period=None):
+        """dD/dVc at vc and a fixed period (negative: the delay falls as Vc rises)."""
         table = self.delay_table[band]
-        index = segment(table, vc)
-        (v0, d0), (v1, d1) = table[index], table[index + 1]
-        return (d1 - d0) / (v1 - v0)
+        if self.interpolation == "reciprocal":
+            slope = reciprocal_curve(table, vc)[1]
+        else:
+            index = segment(table, vc)
+            (v0, d0), (v1, d1) = table[index], table[index + 1]
+            slope = (d1 - d0) / (v1 - v0)
+        if period is not None and self.period_slope:
+            shift, free = self._period_shift(vc, band, period, self._curve(table, vc))
+            if free:
+                slope *= 1.0 - interpolate(self.period_slope[band], vc)
+        return slope
+
+    def _curve(self, table, vc):
+        if self.interpolation == "reciprocal":
+            return reciprocal_curve(table, vc)[0]
+        return interpolate(table, vc, extrapolate=True)
+
+    def _period_shift(self, vc, band, period, base):
+        """Delay change from the lock delay base to period, and whether the
+        period lies inside the reach where the slope holds."""
+        reach = PERIOD_REACH * base
+        offset = min(max(period - base, -reach), reach)
+        return interpolate(self.period_slope[band], vc) * offset, abs(period - base) <= reach
 
     def tau(self, band):
         return self.tau_band.get(band, self.tau_bias)
@@ -140,11 +188,20 @@ class BlockFigures:
         return interpolate(self.i_dn, vc) * self.pump_scale[band]
 
     def vc_for_delay(self, delay, band):
-        """Vc at which the band's delay equals delay, or None outside its table."""
+        """Vc at which the band's lock delay equals delay, or None outside its table."""
         table = self.delay_table[band]
         for (v0, d0), (v1, d1) in zip(table, table[1:]):
             if min(d0, d1) <= delay <= max(d0, d1):
-                return v0 + (delay - d0) * (v1 - v0) / (d1 - d0)
+                if self.interpolation != "reciprocal":
+                    return v0 + (delay - d0) * (v1 - v0) / (d1 - d0)
+                low, high = v0, v1
+                for _ in range(60):
+                    middle = 0.5 * (low + high)
+                    if reciprocal_curve(table, middle)[0] > delay:
+                        low = middle
+                    else:
+                        high = middle
+                return 0.5 * (low + high)
         return None
 
     # ------------------------------------------------------------------------
@@ -180,6 +237,7 @@ class BlockFigures:
         data["pump_scale"] = {str(band): scale for band, scale in self.pump_scale.items()}
         data["tau_band"] = {str(band): tau for band, tau in self.tau_band.items()}
         data["first_delay_table"] = {str(band): table for band, table in self.first_delay_table.items()}
+        data["period_slope"] = {str(band): table for band, table in self.period_slope.items()}
         with open(path, "w") as handle:
             json.dump(data, handle, indent=1)
             handle.write("\n")
@@ -189,13 +247,13 @@ class BlockFigures:
 # Tables
 # ----------------------------------------------------------------------------
 
-def check_table(name, table, falling=False):
+def check_table(name, table, falling=False, positive=True):
     if not isinstance(table, list) or len(table) < 2:
         raise ValueError(f"{name} needs at least two points")
     for point in table:
         if len(point) != 2 or not all(math.isfinite(value) for value in point):
             raise ValueError(f"{name} has a bad point {point}")
-        if point[1] <= 0:
+        if positive and point[1] <= 0:
             raise ValueError(f"{name} has a value that is not positive at {point[0]} V")
     voltages = [point[0] for point in table]
     if any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
@@ -222,3 +280,58 @@ def interpolate(table, x, extrapolate=False):
     index = segment(table, x)
     (x0, y0), (x1, y1) = table[index], table[index + 1]
     return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
+
+
+def reciprocal_curve(table, x):
+    """Delay and dD/dx at x from points {x delay}: a monotone cubic through
+    1/delay inside the table, straight lines in delay beyond its ends."""
+    xs = [point[0] for point in table]
+    gs = [1.0 / point[1] for point in table]
+    count = len(xs)
+    widths = [xs[i + 1] - xs[i] for i in range(count - 1)]
+    secants = [(gs[i + 1] - gs[i]) / widths[i] for i in range(count - 1)]
+    slopes = node_slopes(widths, secants)
+    if x <= xs[0] or x >= xs[-1]:
+        end = 0 if x <= xs[0] else count - 1
+        delay = table[end][1]
+        slope = -delay * delay * slopes[end]
+        return delay + slope * (x - xs[end]), slope
+    index = segment(table, x)
+    width = widths[index]
+    t = (x - xs[index]) / width
+    h00 = (1 + 2 * t) * (1 - t) ** 2
+    h10 = t * (1 - t) ** 2
+    h01 = t * t * (3 - 2 * t)
+    h11 = t * t * (t - 1)
+    g = h00 * gs[index] + h10 * width * slopes[index] + h01 * gs[index + 1] + h11 * width * slopes[index + 1]
+    d00 = 6 * t * t - 6 * t
+    d10 = 3 * t * t - 4 * t + 1
+    d01 = -d00
+    d11 = 3 * t * t - 2 * t
+    dg = (d00 * gs[index] + d01 * gs[index + 1]) / width + d10 * slopes[index] + d11 * slopes[index + 1]
+    return 1.0 / g, -dg / (g * g)
+
+
+def node_slopes(widths, secants):
+    """Slopes at the points of a monotone cubic: the parabola through each
+    point and its neighbours, limited so the curve keeps its direction."""
+    count = len(secants) + 1
+    if count == 2:
+        return [secants[0], secants[0]]
+    slopes = [0.0] * count
+    for i in range(1, count - 1):
+        left, right = secants[i - 1], secants[i]
+        if left * right <= 0:
+            continue
+        slope = (widths[i] * left + widths[i - 1] * right) / (widths[i - 1] + widths[i])
+        slopes[i] = math.copysign(min(abs(slope), 3 * abs(left), 3 * abs(right)), slope)
+    for end, first, second, near, far in ((0, 0, 1, widths[0], widths[1]),
+                                          (count - 1, -1, -2, widths[-1], widths[-2])):
+        secant, other = secants[first], secants[second]
+        slope = ((2 * near + far) * secant - near * other) / (near + far)
+        if slope * secant <= 0:
+            slope = 0.0
+        elif abs(slope) > 3 * abs(secant):
+            slope = 3 * secant
+        slopes[end] = slope
+    return slopes

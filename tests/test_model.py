@@ -52,6 +52,77 @@ def run(model, controls, cycles):
     return [model.step(controls) for _ in range(cycles)]
 
 
+def reciprocal_figures(sensitivity=0.0, scale=1.0e9, offset=0.3, **changes):
+    """Delay 1/(scale (vc - offset)), whose reciprocal is a straight line, in
+    every band, with a flat slope against the period."""
+    table = [[vc, 1.0 / (scale * (vc - offset))] for vc in (0.55, 0.7, 0.85, 1.0, 1.15)]
+    slopes = [[0.55, sensitivity], [1.15, sensitivity]]
+    return linear_figures(delay_table={band: table for band in range(4)},
+                          period_slope={band: slopes for band in range(4)},
+                          interpolation="reciprocal", **changes)
+
+
+class ReciprocalTable(unittest.TestCase):
+
+    def test_delay_between_points(self):
+        figures = reciprocal_figures()
+        for vc in (0.6, 0.77, 1.08):
+            self.assertAlmostEqual(figures.delay(vc, 2) / (1.0 / (1e9 * (vc - 0.3))), 1.0, delta=1e-9)
+
+    def test_slope_between_points(self):
+        figures = reciprocal_figures()
+        for vc in (0.6, 0.77, 1.08):
+            expected = -1.0 / (1e9 * (vc - 0.3) ** 2)
+            self.assertAlmostEqual(figures.delay_slope(vc, 1) / expected, 1.0, delta=1e-6)
+
+    def test_curved_reciprocal(self):
+        # 1/delay quadratic in Vc: slopes within 2 % between the points
+        table = [[vc, 1.0 / (2e9 * (vc - 0.3) ** 2)] for vc in (0.55, 0.7, 0.85, 1.0, 1.15)]
+        figures = linear_figures(delay_table={band: table for band in range(4)}, interpolation="reciprocal")
+        for vc in (0.63, 0.8, 0.93, 1.1):
+            expected = -1.0 / (1e9 * (vc - 0.3) ** 3)
+            self.assertAlmostEqual(figures.delay_slope(vc, 0) / expected, 1.0, delta=0.02)
+
+    def test_lock_point_where_delay_is_the_period(self):
+        figures = reciprocal_figures(sensitivity=0.2)
+        vc = figures.vc_for_delay(PERIOD, 0)
+        self.assertAlmostEqual(vc, 0.3 + 1.0 / (1e9 * PERIOD), delta=1e-9)
+        self.assertAlmostEqual(figures.delay(vc, 0, PERIOD), PERIOD, delta=1e-18)
+
+    def test_longer_period_longer_delay(self):
+        figures = reciprocal_figures(sensitivity=0.2)
+        base = figures.delay(0.9, 0)
+        self.assertAlmostEqual(figures.delay(0.9, 0, 1.1 * base) - base, 0.02 * base, delta=1e-18)
+        self.assertAlmostEqual(figures.delay(0.9, 0, 0.9 * base) - base, -0.02 * base, delta=1e-18)
+
+    def test_period_slope_held_beyond_its_reach(self):
+        figures = reciprocal_figures(sensitivity=0.2)
+        base = figures.delay(0.9, 0)
+        self.assertAlmostEqual(figures.delay(0.9, 0, 3 * base) - base, 0.2 * 0.3 * base, delta=1e-18)
+
+    def test_slope_at_fixed_period(self):
+        plain = reciprocal_figures()
+        sensitive = reciprocal_figures(sensitivity=0.2)
+        vc = plain.vc_for_delay(PERIOD, 0)
+        self.assertAlmostEqual(sensitive.delay_slope(vc, 0, PERIOD) / plain.delay_slope(vc, 0), 0.8, delta=1e-9)
+
+    def test_beta_at_fixed_period(self):
+        plain = {point["band"]: point["beta"] for point in loop_bandwidths(reciprocal_figures(), FREQUENCY)}
+        sensitive = {point["band"]: point["beta"]
+                     for point in loop_bandwidths(reciprocal_figures(sensitivity=0.25), FREQUENCY)}
+        self.assertTrue(plain)
+        for band, beta in plain.items():
+            self.assertAlmostEqual(sensitive[band] / beta, 0.75, delta=1e-9)
+
+    def test_bad_period_slope_fails(self):
+        with self.assertRaises(ValueError):
+            reciprocal_figures(sensitivity=1.0)
+        with self.assertRaises(ValueError):
+            linear_figures(period_slope={0: [[0.55, 0.1], [1.15, 0.1]]})
+        with self.assertRaises(ValueError):
+            linear_figures(interpolation="spline")
+
+
 class PhaseStep(unittest.TestCase):
 
     def test_period_step_decays_by_one_minus_beta(self):
