@@ -7,7 +7,8 @@ output clocks of at most 94 degrees at 800 MHz, with the line's delay searched t
 the band that band search picks. Every run below is on the schematic. Where the command is
 ``tclsh bench/taps.tcl``, it was run with the corner's model header, mismatch switched on and
 ``.option seed=N`` for N from 1 to 20, so its draws differ from signoff's, whose netlist orders
-the devices differently.
+the devices differently. The second run 6 is on the bias of commit 5282ff3, which changes
+band 3 alone, a band that no 800 MHz run uses.
 
 .. list-table::
    :header-rows: 1
