@@ -10,9 +10,17 @@ source [file join $bench_dir line_path.tcl]
 namespace eval blocks {
     # Delay table
     # Vc points as shares of the window from vbot, vtop first, so each point
-    # takes its clock period from the delay of the one before.
+    # takes its clock period from the delays before it. band_ratio guesses
+    # each band's vtop delay from the band before, and the second point of
+    # a band is guessed from the band before (first_step for band 0).
     variable shares          {1.0 0.75 0.5 0.25 0.0}
-    variable first_guess     {0 0.9e-9}
+    variable first_guess     0.7e-9
+    variable first_step      1.06
+    variable band_ratio      {1.25 1.45 1.7}
+    variable settle_time     5e-9
+    variable period_stretch  1.1
+    variable period_match    0.12
+    variable point_runs      3
 
     # Bias pole, a Vc step with the clock stopped
     variable tau_step        0.05
@@ -24,8 +32,8 @@ namespace eval blocks {
 
     # A delay point may miss an edge on its first run and is run again,
     # so the line deck expects these measure failures.
-    variable line_misses     {{^Error: measure\s+[rf][12]\s+when\(WHEN\) : out of interval$}
-                              {^\s*meas tran [rf][12] when .* failed!$}}
+    variable line_misses     {{^Error: measure\s+(first|a|b|c)_(ref|clk_\d+)\s+when\(WHEN\) : out of interval$}
+                              {^\s*meas tran (first|a|b|c)_(ref|clk_\d+) when .* failed!$}}
 
     # A precharge that never gets half way to vtop is read over the whole run
     variable filter_misses   {{^Error: measure\s+t1\s+when\(WHEN\) : out of interval$}
@@ -33,24 +41,24 @@ namespace eval blocks {
 
     # Pump sweep, wider than the window so the model can read past its ends,
     # and a Vc inside the window at every corner, on the sweep's grid
-    variable sweep           {0.40 1.30 0.1}
-    variable scale_vc        0.8
+    variable sweep           {0.40 1.30 0.15}
+    variable scale_vc        0.85
 
     # Detector, monitor and PFD at 800 MHz
     variable frequency       800e6
     variable fast_step       25e-12
-    variable search_steps    6
+    variable search_steps    5
 
     # Gaps searched, in periods. A gap over about 0.5 T puts the fb edge in
     # the detector's clear pulse after the arming edge.
-    variable detector_range  {near {0.05 0.6} early {0.0 0.45}}
+    variable detector_range  {near {0.1 0.6} early {0.0 0.45}}
 
     # Monitor pulses: the one-sided width grows by slide a cycle from
     # slide_start, and both outputs then stay high for about the PFD's reset
     # overlap
-    variable slide           1.5e-12
-    variable slide_start     4e-12
-    variable slide_cycles    40
+    variable slide           2e-12
+    variable slide_start     6e-12
+    variable slide_cycles    26
     variable overlap_guess   290e-12
 }
 
@@ -241,38 +249,91 @@ proc blocks::records {text kind count} {
 # Reductions
 # ----------------------------------------------------------------------------
 
-# Delay table of one band from records {band vc first second period}: points
-# {vc delay} sorted by rising Vc, the delay of the second edge, or of the
-# first with edge first. Fails on a missing edge, a lost pulse or a delay
-# that does not fall as Vc rises.
-proc blocks::delay_table {records band {edge second}} {
-    if {$edge ni {first second}} {
-        error "edge must be first or second, not $edge"
-    }
+# Tables of one band from records {band vc first delay period delay2
+# period2}: the delay at which the period equals the delay (lock delay),
+# the slope of the delay against the period there, and the delay of the
+# first edge into the empty line, each as points {vc value} sorted by
+# rising Vc. The lock delay moves the delay read at the run's period along
+# the slope, which is short because each run is within period_match of it.
+# The first edge is taken at vtop, where band tests read it, and its ratio
+# to the lock delay there is carried to the other points, because at a
+# period near the delay the line can drop its first pulses. Where it drops
+# the first pulse at vtop too (band 3 at ff_1v89_n40c), the ratio of the
+# highest point that passed it is taken.
+# A point whose stretched edge was lost (delay2 -1) takes the slope of
+# the nearest point that has one. Fails on a missing edge, a run too far
+# from its period, a slope of one or more, a band without any slope, or a
+# delay that does not fall as Vc rises.
+proc blocks::lock_tables {records band} {
+    variable period_match
     set points {}
     foreach record $records {
-        lassign $record tested vc first second period
+        lassign $record tested vc first_delay delay period delay2 period2
         if {int($tested) != $band} {
             continue
         }
-        if {$first <= 0 || $second <= 0 || $period <= 0} {
+        if {$first_delay <= 0 || $delay <= 0} {
             error "band $band at $vc V: an edge did not pass the line"
         }
-        if {abs($second - $first) > 0.1 * $second} {
-            error "band $band at $vc V: the two edges differ by more than 10 % ($first, $second)"
+        if {$period <= 0 || $period2 <= $period} {
+            error "band $band at $vc V: the periods $period and $period2 do not rise"
         }
-        lappend points [list $vc [set $edge]]
+        if {abs($delay - $period) > 2 * $period_match * $period} {
+            error "band $band at $vc V: the delay [format %.4g $delay] is too far from its period [format %.4g $period]"
+        }
+        set slope {}
+        if {$delay2 > 0} {
+            set slope [expr {($delay2 - $delay) / ($period2 - $period)}]
+            if {$slope >= 1} {
+                error "band $band at $vc V: the delay rises with the period by $slope"
+            }
+        }
+        lappend points [list $vc $first_delay $delay $period $slope]
     }
     if {[llength $points] < 2} {
         error "band $band: fewer than two delay points"
     }
     set points [lsort -real -index 0 $points]
-    foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
+
+    # A point without a slope takes that of the nearest point with one
+    set known [lsearch -all -inline -not -index 4 $points {}]
+    if {[llength $known] == 0} {
+        error "band $band: no point gives the slope against the period"
+    }
+    set lock {}
+    set slopes {}
+    foreach point $points {
+        lassign $point vc - delay period slope
+        if {$slope eq {}} {
+            set nearest [lindex [lsort -real -index 0 [lmap other $known {
+                list [expr {abs([lindex $other 0] - $vc)}] [lindex $other 4]
+            }]] 0 1]
+            set slope $nearest
+        }
+        lappend lock [list $vc [expr {($delay - $slope * $period) / (1 - $slope)}]]
+        lappend slopes [list $vc $slope]
+    }
+    foreach lower [lrange $lock 0 end-1] upper [lrange $lock 1 end] {
         if {[lindex $upper 1] >= [lindex $lower 1]} {
-            error "band $band: the delay does not fall from [lindex $lower 0] V to [lindex $upper 0] V"
+            error "band $band: the lock delay does not fall from [lindex $lower 0] V to [lindex $upper 0] V"
         }
     }
-    return $points
+
+    # First edge against the lock delay, from the highest point where the
+    # first pulse passed
+    set ratio {}
+    foreach point [lreverse $points] locked [lreverse $lock] {
+        set share [expr {[lindex $point 1] / [lindex $locked 1]}]
+        if {$share >= 0.8 && $share <= 1.5} {
+            set ratio $share
+            break
+        }
+    }
+    if {$ratio eq {}} {
+        error "band $band: the first edge is lost or far from the lock delay at every point"
+    }
+    set first [lmap point $lock {list [lindex $point 0] [expr {[lindex $point 1] * $ratio}]}]
+    return [dict create lock $lock slopes $slopes first $first]
 }
 
 # Vc where a delay table {vc delay} (delay falling) meets delay, or {} when
@@ -475,20 +536,45 @@ alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]"
 # Decks
 # ----------------------------------------------------------------------------
 
-# Line path at every band: the delay of the first and second edge at each
-# Vc point, each run with a period 1.2 times the delay of the point before,
-# so the second edge sees the bias as the running loop does. Then the bias
+# Line path at every band. Each Vc point runs with the clock at a period
+# near the delay it is expected to give. After settle_time the delay of
+# one edge (a) is read, the clock stretches by period_stretch for two
+# edges (b) and returns for two more (c). The delay of an edge follows the
+# low time before it, so the second edge after each change is read. The
+# bias is still drifting
+# slowly after the line starts, so the stretched delay is moved by the
+# drift from a to c before it gives the slope against the period. Near
+# vbot the line can drop pulses for some time after it opens, so a traced
+# edge that lands a period late is not used: without a the slope is taken
+# from b and c alone, and without b, or with a slope outside -0.2 to 0.5
+# where the last stages shrink the stretched pulse, it is left out
+# (printed as -1).
+# A point whose delay is more than period_match away from its period runs
+# again at the delay found, because the delay of an edge follows the
+# period before it within one edge (7 % from 1.25 to 2.5 ns at tt). The
+# first edge into the empty line is read in the same run. Then the bias
 # pole of every band from a Vc step with the clock stopped.
 proc blocks::line_deck {setup} {
     variable shares
     variable first_guess
+    variable first_step
+    variable band_ratio
+    variable settle_time
+    variable period_stretch
+    variable period_match
+    variable point_runs
     variable tau_step
     set vdd [dict get $setup vdd]
     set half [expr {$vdd / 2.0}]
 
+    # Operating points go straight to source stepping, as in line_path
     set control "
 .control
 set num_threads=1
+option noinit
+option noopiter
+option gminsteps=-1
+save ref clk_90 clk_180 clk_270 clk_0 vbn vbp vtop vbot
 op
 let top = v(vtop)
 let bot = v(vbot)
@@ -496,76 +582,136 @@ echo \"blocks window \$&top \$&bot\"
 set top_text = \"\$&top\"
 set bot_text = \"\$&bot\"
 "
-    # A probe edge at band 0 and vtop gives the first guess. Each point then
-    # runs at 1.1 times the guess, which is 1.15 times the delay before it,
-    # and each band starts from 1.4 times the vtop delay of the band before.
-    # A point whose second edge is not out by the end of the run is run
-    # again at three times the guess. A missing edge reads -1.
-    set edges "let r1 = -1
-let f1 = -1
-let r2 = -1
-let f2 = -1
-meas tran r1 when v(ref)=$half rise=1
-meas tran f1 when v(clk_0)=$half rise=1
-meas tran r2 when v(ref)=$half rise=2
-meas tran f2 when v(clk_0)=$half rise=2"
-    set point "
-let per = max(1.1 * \$guess_text, 0.8e-9)
+    set point [string map [list @VH@ $half @VDD@ $vdd @SETTLE@ $settle_time @STRETCH@ $period_stretch \
+        @MATCH@ $period_match @RUNS@ $point_runs \
+        @TRACE_FIRST@ [trace_edge first {} $half] @TRACE_A@ [trace_edge a {$a_text} $half] \
+        @TRACE_B@ [trace_edge b {$b_text} $half] @TRACE_C@ [trace_edge c {$c_text} $half]] {
+let vcx = $bot_text + @SHARE@ * ($top_text - $bot_text)
+set vc_text = "$&vcx"
+alter vvc dc = $vc_text
+set per_text = $guess_text
+set again_text = 1
+repeat @RUNS@
+if $again_text
+let per = $per_text
+let per2 = @STRETCH@ * per
 let high = per / 2 - 40e-12
-let stop = 1e-9 + per + 1.5 * \$guess_text
-let tstep = min(max(\$guess_text / 50, 5e-12), 40e-12)
-set per_text = \"\$&per\"
-set high_text = \"\$&high\"
-set stop_text = \"\$&stop\"
-set step_text = \"\$&tstep\"
-alter vvc dc = \$vc_text
-alter @vclk\[pulse\] = \[ 0 $vdd 0.2n 40p 40p \$high_text \$per_text \]
-tran \$step_text \$stop_text 0 \$step_text
-$edges
-if f2 < 0
-  let per = 3 * \$guess_text
-  let high = per / 2 - 40e-12
-  let stop = 1e-9 + per + 4 * \$guess_text
-  set per_text = \"\$&per\"
-  set high_text = \"\$&high\"
-  set stop_text = \"\$&stop\"
-  alter @vclk\[pulse\] = \[ 0 $vdd 0.2n 40p 40p \$high_text \$per_text \]
-  tran \$step_text \$stop_text 0 \$step_text
-$edges
+let high2 = per2 / 2 - 40e-12
+let count = floor(@SETTLE@ / per) + 1
+if count lt 3
+  let count = 3
 end
-let d1 = f1 - r1
-let d2 = f2 - r2
-let pr = r2 - r1
-let next = 1.15 * d2
-set next_text = \"\$&next\"
-"
-    append control "
-* probe
-[band_control $vdd 0]
-set guess_text = [dict get $first_guess 0]
-set vc_text = \$top_text
-$point
-set guess_text = \$next_text
-"
+let t_a = 0.2e-9 + count * per
+let t_switch = t_a + 0.75 * per
+let t_next = t_a + per2
+let t_b = t_a + 2 * per2
+let t_switch2 = t_b + 0.75 * per2
+let t_back = t_b + per
+let t_c = t_b + 2 * per
+let t_stop = t_c + 1.4 * per + 1.2e-9
+let tstep = per / 50
+set high_text = "$&high"
+set high2_text = "$&high2"
+set per2_text = "$&per2"
+set a_text = "$&t_a"
+set b_text = "$&t_b"
+set c_text = "$&t_c"
+set switch_text = "$&t_switch"
+set switch2_text = "$&t_switch2"
+set next_text = "$&t_next"
+set back_text = "$&t_back"
+set stop_text = "$&t_stop"
+set step_text = "$&tstep"
+let share_b = (t_b - t_a) / (t_c - t_a)
+set share_text = "$&share_b"
+alter @vclk[pulse] = [ 0 @VDD@ 0.2n 40p 40p $high_text $per_text ]
+delete all
+stop when time = $switch_text
+tran $step_text $stop_text 0 $step_text
+alter @vclk[pulse] = [ 0 @VDD@ $next_text 40p 40p $high2_text $per2_text ]
+delete all
+stop when time = $switch2_text
+resume
+alter @vclk[pulse] = [ 0 @VDD@ $back_text 40p 40p $high_text $per_text ]
+resume
+@TRACE_FIRST@
+@TRACE_A@
+@TRACE_B@
+@TRACE_C@
+let per = $per_text
+let per2 = @STRETCH@ * per
+let again = 0
+let found = delay_c gt 0
+let guess = 1.5 * per
+let stretched = -1
+if found
+  let guess = delay_c
+  let near_b = (delay_b gt 0) and (abs(delay_b - delay_c) lt 0.3 * delay_c)
+  if near_b
+    let stretched = delay_b
+    if (delay_a gt 0) and (abs(delay_a - delay_c) lt 0.05 * delay_c)
+      let stretched = delay_b - (delay_a + $share_text * (delay_c - delay_a)) + delay_c
+    end
+    let sens = (stretched - delay_c) / (per2 - per)
+    if (sens gt -0.2) and (sens lt 0.5)
+      let guess = (delay_c - sens * per) / (1 - sens)
+    else
+      let stretched = -1
+    end
+  end
+  let again = abs(delay_c - per) gt @MATCH@ * per
+else
+  let again = 1
+end
+echo "blocks try @BAND@ $vc_text $&delay_first $&delay_c $&per $&stretched $&per2"
+set again_text = "$&again"
+set per_text = "$&guess"
+set first_text = "$&delay_first"
+set delay_text = "$&delay_c"
+set stretched_text = "$&stretched"
+set run_text = "$&per"
+set run2_text = "$&per2"
+end
+end
+echo "blocks delay @BAND@ $vc_text $first_text $delay_text $run_text $stretched_text $run2_text"
+}]
+
+    # Guesses of the next period: 1/delay carried on along a straight line
+    # from the last two points, which holds to a few percent because the
+    # delay goes with one over the line current.
+    set predict {
+let back = 1 / $last_text
+let here = 1 / $delay_text
+let ahead = 2 * here - back
+if ahead lt 0.5 * here
+  let ahead = 0.5 * here
+end
+let guess = 1 / ahead
+set last_text = $delay_text
+set guess_text = "$&guess"
+}
     foreach band {0 1 2 3} {
         append control "
 * band $band
 [band_control $vdd $band]
 "
-        if {$band > 0} {
-            append control "let start = 1.4 * \$top_delay_text / 1.15\nset guess_text = \"\$&start\"\n"
+        if {$band == 0} {
+            append control "set guess_text = $first_guess\nset ratio_text = $first_step\n"
+        } else {
+            append control "let guess = [lindex $band_ratio [expr {$band - 1}]] * \$top_delay_text\nset guess_text = \"\$&guess\"\n"
         }
+        set index 0
         foreach share $shares {
-            append control "
-let vcx = \$bot_text + $share * (\$top_text - \$bot_text)
-set vc_text = \"\$&vcx\"
-$point
-echo \"blocks delay $band \$vc_text \$&d1 \$&d2 \$&pr\"
-set guess_text = \$next_text
-"
-            if {$share == [lindex $shares 0]} {
-                append control "set top_delay_text = \$next_text\n"
+            append control [string map [list @SHARE@ $share @BAND@ $band] $point]
+            if {$index == 0} {
+                append control "set top_delay_text = \$delay_text\nset last_text = \$delay_text\nlet guess = \$ratio_text * \$delay_text\nset guess_text = \"\$&guess\"\n"
+            } else {
+                if {$index == 1} {
+                    append control "let ratio = \$delay_text / \$top_delay_text\nset ratio_text = \"\$&ratio\"\n"
+                }
+                append control $predict
             }
+            incr index
         }
     }
 
@@ -573,12 +719,13 @@ set guess_text = \$next_text
         append control "
 * bias pole, band $band
 [band_control $vdd $band]
+delete all
 alter @vclk\[pulse\] = \[ 0 $vdd 1 40p 40p 1n 2n \]
 let vcx = \$bot_text + 0.5 * (\$top_text - \$bot_text)
 set vc_text = \"\$&vcx\"
 alter vvc dc = \$vc_text
 alter @vstep\[pulse\] = \[ 0 $tau_step 10n 20p 20p 1 2 \]
-tran 50p 40n 0 50p
+tran 200p 40n 0 200p
 meas tran n0 avg v(vbn) from=8n to=10n
 meas tran n1 avg v(vbn) from=36n to=40n
 meas tran p0 avg v(vbp) from=8n to=10n
@@ -596,13 +743,37 @@ alter @vstep\[pulse\] = \[ 0 0 10n 20p 20p 1 2 \]
 "
     }
     append control ".endc\n"
-    set body "[line_path::circuit $setup 0 vc [expr {2 * [dict get $first_guess 0]}]]
+    set body "[line_path::circuit $setup 0 vc 1e-9]
 * control voltage and its step, bench stimuli
 Vvc vcd 0 DC 0.85
 Vstep vc vcd PULSE(0 0 1 20p 20p 1 2)
 .options method=trap
 $control"
-    return [bench::write_deck $setup blocks_line "line delay against Vc at every band, bias pole" $body]
+    return [bench::write_deck $setup blocks_line "line delay against Vc and period at every band, bias pole" $body]
+}
+
+# The .control lines that follow one edge through the line, from the first
+# ref edge after time from (the run's start when empty) tap by tap to
+# clk_0, and leave its delay in delay_NAME, or -1 when an edge is missing.
+# Each tap is the first edge after the one before, which holds while the
+# spacings are shorter than a period.
+proc blocks::trace_edge {name from half} {
+    set text "let delay_$name = -1\n"
+    set previous {}
+    foreach node {ref clk_90 clk_180 clk_270 clk_0} {
+        set vector ${name}_$node
+        append text "let $vector = -1\n"
+        if {$previous ne {}} {
+            append text "if $previous gt 0\n  set from_text = \"\$&$previous\"\n  meas tran $vector when v($node)=$half rise=1 td=\$from_text\nend\n"
+        } elseif {$from eq {}} {
+            append text "meas tran $vector when v($node)=$half rise=1\n"
+        } else {
+            append text "meas tran $vector when v($node)=$half rise=1 td=$from\n"
+        }
+        set previous $vector
+    }
+    append text "if ${name}_clk_0 gt 0\n  let delay_$name = ${name}_clk_0 - ${name}_ref\nend"
+    return $text
 }
 
 # Pump currents and Vc leakage against a forced Vc: up held on, dn held on,
@@ -672,7 +843,7 @@ proc blocks::overlap_deck {setup} {
     set period [expr {1.0 / $frequency}]
     set vdd [dict get $setup vdd]
     set half [expr {$vdd / 2.0}]
-    set stop [expr {3e-9 + 5.5 * $period}]
+    set stop [expr {3e-9 + 3.5 * $period}]
     set lines [list [supplies $vdd] [levels $vdd 0] [bench::control_source clear {0 1 3e-9 0} $vdd] \
         "* reference and feedback" [clock ref $vdd $period 0.2e-9] [clock fb $vdd $period 0.2e-9] \
         "* PFD and its loads" \
@@ -688,7 +859,7 @@ proc blocks::overlap_deck {setup} {
 set num_threads=1
 tran [format %.4e $fast_step] [format %.6e $stop] 0 [format %.4e $fast_step]
 "
-    foreach edge {2 3 4 5} {
+    foreach edge {2 3} {
         append control "meas tran ur$edge when v(up)=$half rise=$edge
 meas tran uf$edge when v(up)=$half fall=$edge
 meas tran dr$edge when v(dn)=$half rise=$edge
@@ -786,8 +957,8 @@ proc blocks::monitor_deck {setup} {
         [pulses up_a $vdd $leading] [pulses dn_a $vdd $lagging] \
         [pulses dn_b $vdd $leading] [pulses up_b $vdd $lagging] \
         "* Vc of each monitor across its trip and back, bench stimuli" \
-        "Vvca vc_a vtop_m PWL(0 -0.06 1u 0.10 2u -0.06)" \
-        "Vvcb vc_b vbot_m PWL(0 0.06 1u -0.10 2u 0.06)"]
+        "Vvca vc_a vtop_m PWL(0 -0.06 250n 0.10 500n -0.06)" \
+        "Vvcb vc_b vbot_m PWL(0 0.06 250n -0.10 500n 0.06)"]
     foreach side {a b} {
         lappend lines [block $setup Xmon_$side dll_lock_monitor [dict create ref ref up up_$side dn dn_$side \
             vc vc_$side vtop vtop_m vbot vbot_m clear clear miss miss_$side vc_high vc_high_$side vc_low vc_low_$side]]
@@ -799,7 +970,7 @@ proc blocks::monitor_deck {setup} {
 .control
 set num_threads=1
 alter @vref\[pulse\] = \[ 0 $vdd 1 40p 40p 1n 2n \]
-tran 5n 2u 0 5n
+tran 1n 500n 0 1n
 meas tran up when v(xmon_a.$high_net)=$half cross=1
 meas tran down when v(xmon_a.$high_net)=$half cross=2
 meas tran trip_up find v(vc_a) at=up
@@ -907,15 +1078,19 @@ proc blocks::measure {setup generator} {
     # Line delay and bias pole
     set text [run $setup [line_deck $setup] $line_misses]
     lassign [lindex [records $text window 2] 0] vtop vbot
-    set delays [records $text delay 5]
+    set delays [records $text delay 7]
     set table [dict create]
     set first_table [dict create]
+    set slope_table [dict create]
     foreach band {0 1 2 3} {
-        dict set table $band [delay_table $delays $band]
-        dict set first_table $band [delay_table $delays $band first]
+        set tables [lock_tables $delays $band]
+        dict set table $band [dict get $tables lock]
+        dict set first_table $band [dict get $tables first]
+        dict set slope_table $band [dict get $tables slopes]
         bench::figure band${band}_vtop_first_delay_ns [expr {[lindex [dict get $first_table $band] end 1] * 1e9}]
         bench::figure band${band}_vtop_delay_ns [expr {[lindex [dict get $table $band] end 1] * 1e9}]
         bench::figure band${band}_vbot_delay_ns [expr {[lindex [dict get $table $band] 0 1] * 1e9}]
+        bench::figure band${band}_period_slope_max [measure::worst [lmap point [dict get $slope_table $band] {lindex $point 1}]]
     }
     set tau 0.0
     set tau_band [dict create]
@@ -1026,7 +1201,7 @@ proc blocks::measure {setup generator} {
         corner $corner generator $generator \
         source "schematic: hand-written netlists with junction areas and estimated wire loads" \
         vtop $vtop vbot $vbot vc_high_trip $high_trip vc_low_trip $low_trip \
-        delay_table $table first_delay_table $first_table i_up [dict get $pump i_up] i_dn [dict get $pump i_dn] \
+        delay_table $table first_delay_table $first_table period_slope $slope_table interpolation reciprocal i_up [dict get $pump i_up] i_dn [dict get $pump i_dn] \
         pump_scale [dict get $pump pump_scale] t_rst $t_rst \
         i_leak_hold [dict get $pump i_leak_hold] i_leak_track [dict get $pump i_leak_track] \
         c_filter $capacitance tau_bias $tau tau_band $tau_band window_fraction $window_fraction \
@@ -1069,14 +1244,14 @@ proc blocks::json_points {points} {
 # Writes the figures dict in the layout that model/figures.py reads.
 proc blocks::write_figures {path figures} {
     set lines {}
-    foreach key {corner generator source} {
+    foreach key {corner generator source interpolation} {
         lappend lines "  \"$key\": \"[string map {\\ \\\\ \" \\\"} [dict get $figures $key]]\""
     }
     foreach key {vtop vbot vc_high_trip vc_low_trip t_rst i_leak_hold i_leak_track c_filter tau_bias
                  window_fraction early_fraction miss_fraction precharge_slew} {
         lappend lines "  \"$key\": [json_number [dict get $figures $key]]"
     }
-    foreach key {delay_table first_delay_table} {
+    foreach key {delay_table first_delay_table period_slope} {
         set bands {}
         dict for {band points} [dict get $figures $key] {
             lappend bands "    \"$band\": [json_points $points]"

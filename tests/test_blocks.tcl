@@ -39,36 +39,74 @@ test records-missing {a log without the kind fails} -body {
 # Delay table
 # ----------------------------------------------------------------------------
 
+# Records {band vc first delay period delay2 period2}. At 0.85 V the delay
+# equals its period, so it is the lock delay. At 0.55 V the delay is 0.02 ns
+# over its period with a slope of 0.2, so the lock delay is 0.025 ns over.
 set delays {
-    {0 1.15 0.90e-9 0.92e-9 2e-9}
-    {0 0.55 1.36e-9 1.38e-9 2e-9}
-    {0 0.85 1.03e-9 1.05e-9 2e-9}
-    {1 1.15 1.20e-9 1.22e-9 3e-9}
+    {0 1.15 0.90e-9 0.92e-9 0.92e-9 0.9384e-9 1.012e-9}
+    {0 0.55 1.36e-9 1.40e-9 1.38e-9 1.4276e-9 1.518e-9}
+    {0 0.85 1.03e-9 1.05e-9 1.05e-9 1.071e-9 1.155e-9}
+    {1 1.15 1.20e-9 1.22e-9 1.22e-9 1.25e-9 1.342e-9}
 }
 
-test delay-table-sorted {points of the band are sorted by rising Vc, second edge kept} -body {
-    blocks::delay_table $delays 0
-} -result {{0.55 1.38e-9} {0.85 1.05e-9} {1.15 0.92e-9}}
+proc rounded {points} {
+    return [lmap point $points {list [lindex $point 0] [format %.5g [lindex $point 1]]}]
+}
 
-test delay-table-first {the first edge on request} -body {
-    blocks::delay_table $delays 0 first
-} -result {{0.55 1.36e-9} {0.85 1.03e-9} {1.15 0.90e-9}}
+test lock-tables-sorted {lock delays sorted by rising Vc, moved along the period slope} -body {
+    rounded [dict get [blocks::lock_tables $delays 0] lock]
+} -result {{0.55 1.405e-09} {0.85 1.05e-09} {1.15 9.2e-10}}
 
-test delay-table-band {another band's points stay out} -body {
-    blocks::delay_table $delays 1
+test lock-tables-order {the tables do not depend on the order of the records} -body {
+    expr {[blocks::lock_tables $delays 0] eq [blocks::lock_tables [lreverse $delays] 0]}
+} -result 1
+
+test lock-tables-slope {slope of the delay against the period at each point} -body {
+    rounded [dict get [blocks::lock_tables $delays 0] slopes]
+} -result {{0.55 0.2} {0.85 0.2} {1.15 0.2}}
+
+test lock-tables-first {first edges at the vtop ratio to the lock delay} -body {
+    rounded [dict get [blocks::lock_tables $delays 0] first]
+} -result {{0.55 1.3745e-09} {0.85 1.0272e-09} {1.15 9e-10}}
+
+test lock-tables-first-lost {a first edge lost at vtop takes the ratio of the next point down} -body {
+    rounded [dict get [blocks::lock_tables [lreplace $delays 0 0 {0 1.15 2.0e-9 0.92e-9 0.92e-9 0.9384e-9 1.012e-9}] 0] first]
+} -result {{0.55 1.3782e-09} {0.85 1.03e-09} {1.15 9.0248e-10}}
+
+test lock-tables-first-never {a band whose first edge is lost everywhere fails} -body {
+    blocks::lock_tables [lmap record $delays {lreplace $record 2 2 5e-9}] 0
+} -returnCodes error -result {band 0: the first edge is lost or far from the lock delay at every point}
+
+test lock-tables-band {another band's points stay out} -body {
+    blocks::lock_tables $delays 1
 } -returnCodes error -result {band 1: fewer than two delay points}
 
-test delay-table-lost-edge {a missing edge fails} -body {
-    blocks::delay_table [linsert $delays 0 {0 0.7 -1 1.2e-9 2e-9}] 0
+test lock-tables-lost-edge {a missing edge fails} -body {
+    blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 -1 1.2e-9 1.3e-9 1.32e-9}] 0
 } -returnCodes error -match glob -result {band 0 at 0.7 V: an edge did not pass*}
 
-test delay-table-edges-differ {edges more than 10 % apart fail} -body {
-    blocks::delay_table [linsert $delays 0 {0 0.7 1.0e-9 1.2e-9 2e-9}] 0
-} -returnCodes error -match glob -result {*differ by more than 10 %*}
+test lock-tables-lost-stretch {a point without its stretched edge takes the nearest slope} -body {
+    set lost [lreplace $delays 1 1 {0 0.55 1.36e-9 1.40e-9 1.38e-9 -1 1.518e-9}]
+    lset lost 2 5 1.0605e-9
+    list [rounded [dict get [blocks::lock_tables $lost 0] slopes]] \
+         [rounded [dict get [blocks::lock_tables [lreverse $lost] 0] slopes]]
+} -result {{{0.55 0.1} {0.85 0.1} {1.15 0.2}} {{0.55 0.1} {0.85 0.1} {1.15 0.2}}}
 
-test delay-table-rising {a delay that rises with Vc fails} -body {
-    blocks::delay_table [linsert $delays 0 {0 0.7 1.5e-9 1.5e-9 3e-9}] 0
-} -returnCodes error -match glob -result {band 0: the delay does not fall*}
+test lock-tables-no-slope {a band where every stretched edge was lost fails} -body {
+    blocks::lock_tables [lmap record $delays {lreplace $record 5 5 -1}] 0
+} -returnCodes error -result {band 0: no point gives the slope against the period}
+
+test lock-tables-far {a delay far from its period fails} -body {
+    blocks::lock_tables [linsert $delays 0 {0 0.7 1.3e-9 1.3e-9 1.0e-9 1.32e-9 1.1e-9}] 0
+} -returnCodes error -match glob -result {band 0 at 0.7 V: the delay * is too far from its period*}
+
+test lock-tables-steep {a delay that grows as fast as the period fails} -body {
+    blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 1.2e-9 1.2e-9 1.32e-9 1.32e-9}] 0
+} -returnCodes error -match glob -result {band 0 at 0.7 V: the delay rises with the period*}
+
+test lock-tables-rising {a delay that rises with Vc fails} -body {
+    blocks::lock_tables [linsert $delays 0 {0 0.7 1.5e-9 1.5e-9 1.5e-9 1.53e-9 1.65e-9}] 0
+} -returnCodes error -match glob -result {band 0: the lock delay does not fall*}
 
 test vc-for-delay {Vc of a delay between two points, linear} -body {
     set vc [blocks::vc_for_delay {{0.55 1.4e-9} {0.85 1.1e-9} {1.15 0.9e-9}} 1.25e-9]
@@ -247,6 +285,8 @@ proc sample_figures {} {
     }
     return [dict create corner tt_1v80_27c generator "tclsh bench/blocks.tcl" source schematic \
         vtop 1.15 vbot 0.55 vc_high_trip 1.17 vc_low_trip 0.54 delay_table $table first_delay_table $table \
+        period_slope {0 {{0.55 0.1} {1.15 0.2}} 1 {{0.55 0.1} {1.15 0.2}} 2 {{0.55 0.1} {1.15 0.2}} 3 {{0.55 0.1} {1.15 0.2}}} \
+        interpolation reciprocal \
         i_up {{0.4 1e-4} {1.3 3e-4}} i_dn {{0.4 1e-4} {1.3 3e-4}} pump_scale {0 1 1 0.5 2 0.3 3 0.2} \
         t_rst 2.9e-10 i_leak_hold 1e-12 i_leak_track -2e-12 c_filter 2.3e-12 tau_bias 4e-9 \
         tau_band {0 3e-9 1 3.5e-9 2 3.8e-9 3 4e-9} window_fraction 0.35 early_fraction 0.05 \
@@ -258,8 +298,8 @@ test figures-file-reads {the phase model reads the file that blocks.tcl writes} 
     blocks::write_figures $path [sample_figures]
     set model [file join $here .. model]
     exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
-f = BlockFigures.load('$path'); print(f.corner, f.delay(0.85, 1), f.tau(2), f.pump_scale\[3\])"
-} -result {tt_1v80_27c 2.025e-09 3.8e-09 0.2}
+f = BlockFigures.load('$path'); print(f.corner, '%.6e' % f.delay(0.85, 1), '%.4f' % f.period_slope\[2\]\[1\]\[1\], f.tau(2), f.pump_scale\[3\])"
+} -result {tt_1v80_27c 1.800000e-09 0.2000 3.8e-09 0.2}
 
 test figures-file-nan {a figure that is not a number is never written} -body {
     blocks::write_figures [file join $scratch bad.json] [dict replace [sample_figures] t_rst nan]
