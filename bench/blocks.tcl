@@ -313,10 +313,31 @@ proc blocks::lock_tables {records band} {
         lappend lock [list $vc [expr {($delay - $slope * $period) / (1 - $slope)}]]
         lappend slopes [list $vc $slope]
     }
-    foreach lower [lrange $lock 0 end-1] upper [lrange $lock 1 end] {
-        if {[lindex $upper 1] >= [lindex $lower 1]} {
-            error "band $band: the lock delay does not fall from [lindex $lower 0] V to [lindex $upper 0] V"
+    # A lock delay that does not fall from the point below is dropped when
+    # its slope was borrowed, because the period slope at ff_1v89_n40c can
+    # be steep where the stretched edge was lost
+    set index 1
+    while {$index < [llength $lock]} {
+        lassign [lindex $lock [expr {$index - 1}]] v0 d0
+        lassign [lindex $lock $index] v1 d1
+        if {$d1 < $d0} {
+            incr index
+            continue
         }
+        set drop {}
+        foreach candidate [list $index [expr {$index - 1}]] {
+            if {[lindex $points $candidate 4] eq {} && $drop eq {}} {
+                set drop $candidate
+            }
+        }
+        if {$drop eq {} || [llength $lock] <= 3} {
+            error "band $band: the lock delay does not fall from $v0 V to $v1 V"
+        }
+        puts "band $band: the lock delay at [lindex $lock $drop 0] V is left out, because it does not fall from $v0 V to $v1 V and its slope against the period was borrowed"
+        set lock [lreplace $lock $drop $drop]
+        set slopes [lreplace $slopes $drop $drop]
+        set points [lreplace $points $drop $drop]
+        set index 1
     }
 
     # First edge against the lock delay, from the highest point where the
@@ -546,7 +567,7 @@ alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]"
 # drift from a to c before it gives the slope against the period. Near
 # vbot the line can drop pulses for some time after it opens, so a traced
 # edge that lands a period late is not used: without a the slope is taken
-# from b and c alone, and without b, or with a slope outside -0.2 to 0.5
+# from b and c alone, and without b, or with a slope outside -0.2 to 0.9
 # where the last stages shrink the stretched pulse, it is left out
 # (printed as -1).
 # A point whose delay is more than period_match away from its period runs
@@ -653,7 +674,7 @@ if found
       let stretched = delay_b - (delay_a + $share_text * (delay_c - delay_a)) + delay_c
     end
     let sens = (stretched - delay_c) / (per2 - per)
-    if (sens gt -0.2) and (sens lt 0.5)
+    if (sens gt -0.2) and (sens lt 0.9)
       let guess = (delay_c - sens * per) / (1 - sens)
     else
       let stretched = -1

@@ -92,6 +92,12 @@ test lock-tables-lost-stretch {a point without its stretched edge takes the near
          [rounded [dict get [blocks::lock_tables [lreverse $lost] 0] slopes]]
 } -result {{{0.55 0.1} {0.85 0.1} {1.15 0.2}} {{0.55 0.1} {0.85 0.1} {1.15 0.2}}}
 
+test lock-tables-drop-borrowed {a lock delay out of order with a borrowed slope is left out} -body {
+    set records [linsert $delays 0 {0 0.7 1.0e-9 1.0e-9 1.0e-9 -1 1.1e-9}]
+    list [rounded [dict get [blocks::lock_tables $records 0] lock]] \
+         [rounded [dict get [blocks::lock_tables [lreverse $records] 0] lock]]
+} -result {{{0.55 1.405e-09} {0.85 1.05e-09} {1.15 9.2e-10}} {{0.55 1.405e-09} {0.85 1.05e-09} {1.15 9.2e-10}}}
+
 test lock-tables-no-slope {a band where every stretched edge was lost fails} -body {
     blocks::lock_tables [lmap record $delays {lreplace $record 5 5 -1}] 0
 } -returnCodes error -result {band 0: no point gives the slope against the period}
