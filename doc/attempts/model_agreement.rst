@@ -1,0 +1,37 @@
+==================================
+Attempts at model_agreement
+==================================
+
+The row compares the per-cycle loop gain that the loop bench fits to the transistor loop's
+response to a −2 % step of the input period, taken 64 cycles after dll_ctrl raises its lock
+flag, with the gain fitted in the same way to the phase model's response to the same step. The
+model runs on block figures that the same bench run measured at the same corner. Transistor
+figures come from the schematic, model figures from the model.
+
+The fit takes gain, bias pole and final level together, so a record that ends before the loop
+settles still gives its gain. The gain is the share of the remaining error that Vc removes each
+cycle, and the pole is the share of the delay's last state that the bias keeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Run
+     - What was tried
+     - Command
+     - Figure
+   * - 1
+     - Netlists of commit 908354b, 64 time steps a cycle. Band 1 at tt.
+     - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``
+     - tt: transistors 0.095 (no pole), model 0.103 (pole 0.69), error 8.4 %
+   * - 2
+     - Netlists of commit b8181c1, 100 time steps a cycle, because trap rang on the bias
+       nodes at ff with 64. Band 1 at tt, band 2 at ff.
+     - ``signoff sim signoff/dll.toml loop --corner CORNER``
+     - tt: transistors 0.090 (pole 0.60), model 0.094 (pole 0.73), error 4.8 %;
+       ff: transistors 0.105 (no pole), model 0.074 (pole 0.73), error 30.1 %
+
+At ff_1v89_n40c the transistor loop removes a third of its error within three cycles of the
+step, while the model holds it back through a bias pole of 0.73 a cycle and a lower gain. The
+model's pole and gain come from the block figures of that corner (lock point at 1.047 V in band
+2, near the top of the band's table).
