@@ -514,8 +514,8 @@ Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_cle
 + vdd_line vdd_clk vdd_bias vdd_pump vdd_pfd vdd_det 0 dll_core
 
 * Preset Vc
-* The bridges hold every control low in the operating point, and precharge
-* cannot start the bias from a Vc near 0 V, so Vc begins at the planned vtop.
+* The bridges hold every control low in the operating point, so Vc is set
+* there to the planned vtop, where precharge in reset will hold it.
 .ic v(xcore.vc)=1.15
 
 * loads, 50 fF on each clock and one logic gate on each flag and clk_logic
