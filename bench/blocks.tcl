@@ -313,9 +313,10 @@ proc blocks::lock_tables {records band} {
         lappend lock [list $vc [expr {($delay - $slope * $period) / (1 - $slope)}]]
         lappend slopes [list $vc $slope]
     }
-    # A lock delay that does not fall from the point below is dropped when
-    # its slope was borrowed, because the period slope at ff_1v89_n40c can
-    # be steep where the stretched edge was lost
+    # A lock delay that does not fall from the point below is left out,
+    # the one with a borrowed slope first. At ff_1v89_n40c the delay is
+    # pulled towards a period near it (slopes up to 0.75), so the lock delay
+    # of two close points can come out in the wrong order.
     set index 1
     while {$index < [llength $lock]} {
         lassign [lindex $lock [expr {$index - 1}]] v0 d0
@@ -324,16 +325,14 @@ proc blocks::lock_tables {records band} {
             incr index
             continue
         }
-        set drop {}
-        foreach candidate [list $index [expr {$index - 1}]] {
-            if {[lindex $points $candidate 4] eq {} && $drop eq {}} {
-                set drop $candidate
-            }
+        set drop $index
+        if {[lindex $points [expr {$index - 1}] 4] eq {} && [lindex $points $index 4] ne {}} {
+            set drop [expr {$index - 1}]
         }
-        if {$drop eq {} || [llength $lock] <= 3} {
+        if {[llength $lock] <= 3} {
             error "band $band: the lock delay does not fall from $v0 V to $v1 V"
         }
-        puts "band $band: the lock delay at [lindex $lock $drop 0] V is left out, because it does not fall from $v0 V to $v1 V and its slope against the period was borrowed"
+        puts "band $band: the lock delay at [lindex $lock $drop 0] V is left out, because it does not fall from $v0 V to $v1 V"
         set lock [lreplace $lock $drop $drop]
         set slopes [lreplace $slopes $drop $drop]
         set points [lreplace $points $drop $drop]

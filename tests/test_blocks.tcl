@@ -110,8 +110,12 @@ test lock-tables-steep {a delay that grows as fast as the period fails} -body {
     blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 1.2e-9 1.2e-9 1.32e-9 1.32e-9}] 0
 } -returnCodes error -match glob -result {band 0 at 0.7 V: the delay rises with the period*}
 
-test lock-tables-rising {a delay that rises with Vc fails} -body {
-    blocks::lock_tables [linsert $delays 0 {0 0.7 1.5e-9 1.5e-9 1.5e-9 1.53e-9 1.65e-9}] 0
+test lock-tables-rising {a lock delay out of order is left out} -body {
+    rounded [dict get [blocks::lock_tables [linsert $delays 0 {0 0.7 1.5e-9 1.5e-9 1.5e-9 1.53e-9 1.65e-9}] 0] lock]
+} -result {{0.55 1.405e-09} {0.85 1.05e-09} {1.15 9.2e-10}}
+
+test lock-tables-rising-few {a band left with three points whose delay rises fails} -body {
+    blocks::lock_tables [lreplace $delays 2 2 {0 0.85 1.5e-9 1.5e-9 1.5e-9 1.53e-9 1.65e-9}] 0
 } -returnCodes error -match glob -result {band 0: the lock delay does not fall*}
 
 test vc-for-delay {Vc of a delay between two points, linear} -body {
