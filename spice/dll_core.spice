@@ -23,10 +23,9 @@
 Xinput clk_in line_en_rt clk_buf en_latched vdd_clk vss dll_input_buffer
 
 * Falling-edge flops
-* Controls from the logic change half a period away from the rising edges
-* that the line, the PFD and the detector use.
+* line_en and ramp_start change half a period away from the rising input
+* edges that the gate and the detector use.
 Xrt_line  clk_buf line_en    vdd_clk vss vss vdd_clk vdd_clk line_en_rt    sky130_fd_sc_hd__dfrtn_1
-Xrt_clear clk_buf pfd_clear  vdd_clk vss vss vdd_clk vdd_clk pfd_clear_rt  sky130_fd_sc_hd__dfrtn_1
 Xrt_ramp  clk_buf ramp_start vdd_clk vss vss vdd_clk vdd_clk ramp_start_rt sky130_fd_sc_hd__dfrtn_1
 
 * ----------------------------------------------------------------------------
@@ -58,6 +57,14 @@ Xdummy_270 clk_270 vss vss vdd_line vdd_line dummy_270 sky130_fd_sc_hd__inv_1
 Xbias vc band0 band1 vbn vbp vtop vbot ipump itvc vdd_bias vss dll_bias
 
 * PFD clear
+* pfd_clear sets the flop at once and is released on a falling edge of ref,
+* half a period from the ref and fb pair. ref's latency from the input is
+* near half a period at 800 MHz, so a release on a falling input edge could
+* split a ref and fb pair and leave the PFD a pulse of nearly a period.
+Xclear_inv pfd_clear vss vss vdd_pfd vdd_pfd pfd_clear_b sky130_fd_sc_hd__inv_1
+Xrt_clear ref pfd_clear vdd_pfd pfd_clear_b vss vss vdd_pfd vdd_pfd pfd_clear_rt pfd_clear_rtb
++ sky130_fd_sc_hd__dfbbn_1
+
 * The detector holds the PFD cleared (busy) from the start of the ramp until
 * its hand-over, which falls just after a ref edge.
 Xclear_or pfd_clear_rt busy vss vss vdd_pfd vdd_pfd pfd_clr sky130_fd_sc_hd__or2_1
