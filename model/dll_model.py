@@ -60,7 +60,7 @@ class Edge:
 # ----------------------------------------------------------------------------
 
 # Event order at equal times
-RESET, FEEDBACK, REFERENCE, FALL, EVALUATE = range(5)
+RESET, FEEDBACK, REFERENCE, FALL, EVALUATE, REFERENCE_FALL = range(6)
 
 
 class DllModel:
@@ -69,8 +69,10 @@ class DllModel:
     A call of step() covers one input cycle, from a rising input edge to the
     next. Its controls are the logic's outputs during that cycle, and dll_core
     acts on them in the following cycle: band, precharge, hold and
-    monitor_clear from its rising edge, line_en, pfd_clear and ramp_start from
-    its falling edge, where dll_core re-times them. The reference edge follows
+    monitor_clear from its rising edge, line_en and ramp_start from its falling
+    edge, where dll_core re-times them. pfd_clear clears the PFD at once and
+    lets it go on the next falling edge of the reference, half a period from
+    the reference and feedback pair. The reference edge follows
     each rising input edge that the gate passes by start_phase periods, and
     the feedback edge follows it by the line delay.
 
@@ -106,6 +108,7 @@ class DllModel:
         self.monitor_clear = True
         self.enable = False
         self.pfd_clear = True
+        self.release_wanted = False
         self.start = False
 
         # PFD
@@ -161,6 +164,10 @@ class DllModel:
         self.precharge = bool(applied.precharge)
         self.hold = bool(applied.hold)
         self.monitor_clear = bool(applied.monitor_clear)
+        self.release_wanted = not applied.pfd_clear
+        if applied.pfd_clear and not self.pfd_clear:
+            self.pfd_clear = True
+            self._update_pfd_hold()
         if self.monitor_clear:
             self.miss = False
             self.hit = self._one_sided_long(start)
@@ -211,11 +218,14 @@ class DllModel:
                 self._set_pfd(False, False)
         elif kind == FALL:
             self._fall(payload)
+        elif kind == REFERENCE_FALL:
+            if self.release_wanted and self.pfd_clear:
+                self.pfd_clear = False
+                self._update_pfd_hold()
 
     def _fall(self, applied):
         # The enable latch is transparent while the clock is low.
         self.enable = bool(applied.line_en)
-        self.pfd_clear = bool(applied.pfd_clear)
         start = bool(applied.ramp_start)
         if start and not self.start:
             self.last_sample = max(self.last_sample, self.now)
@@ -231,6 +241,7 @@ class DllModel:
         edge = Edge(now, self.integral, guess, cycle, first)
         self.in_flight += 1
         self._push(now + 0.5 * guess, EVALUATE, edge)
+        self._push(now + 0.5 * self.period, REFERENCE_FALL)
 
         # Monitor flops sample before anything else moves
         self._check_monitor(now)

@@ -85,6 +85,14 @@ def steady_frequency(figures):
     return 1 / band_period(figures, 1)
 
 
+INPUTS = ("band_1", "800_mhz")
+
+
+def input_frequency(figures, clock):
+    """Band 1's period, or 800 MHz, where the band search itself takes part."""
+    return steady_frequency(figures) if clock == "band_1" else 800e6
+
+
 def write_unknown_outputs(complete, outputs):
     """The reset case's result for bench/logic.tcl."""
     RESULTS_DIR.mkdir(parents=True, exist_ok=True)
@@ -432,7 +440,8 @@ def check_reset_levels(dut, what):
 
 
 @cocotb.test()
-async def reset_outputs_known(dut):
+@cocotb.parametrize(clock=INPUTS)
+async def reset_outputs_known(dut, clock):
     """Every output known and at its reset level under reset, from inputs left undriven."""
     unknown = set()
     complete = False
@@ -443,7 +452,7 @@ async def reset_outputs_known(dut):
         check_reset_levels(dut, "reset with the inputs undriven")
 
         figures = load_figures("tt")
-        loop = Loop(dut, figures, steady_frequency(figures))
+        loop = Loop(dut, figures, input_frequency(figures, clock))
         await loop.start()
         unknown.update(unknown_outputs(dut))
         check_reset_levels(dut, "clocked reset")
@@ -581,10 +590,11 @@ async def input_too_slow(dut):
 # ----------------------------------------------------------------------------
 
 @cocotb.test()
-async def loss_of_lock(dut):
+@cocotb.parametrize(clock=INPUTS)
+async def loss_of_lock(dut, clock):
     """One miss is kept, two misses search the band again through PRECHARGE."""
     figures = load_figures("tt")
-    period = 1 / steady_frequency(figures)
+    period = 1 / input_frequency(figures, clock)
     loop = Loop(dut, figures, 1 / period)
     await loop.start()
     record = await acquire(loop)
@@ -686,10 +696,11 @@ async def band_change_while_locked(dut, direction):
 
 
 @cocotb.test()
-async def period_doubled(dut):
-    """The input period doubles while locked in band 0; vc_low steps the bands to a lock."""
+@cocotb.parametrize(clock=("band_0", "800_mhz"))
+async def period_doubled(dut, clock):
+    """The input period doubles while locked; vc_low steps the bands to a lock."""
     figures = load_figures("tt")
-    period = band_period(figures, 0)
+    period = band_period(figures, 0) if clock == "band_0" else 1.25e-9
     loop = Loop(dut, figures, 1 / period)
     await loop.start()
     await acquire(loop)
@@ -710,14 +721,15 @@ async def period_doubled(dut):
 
 
 @cocotb.test()
-async def period_halved_restart(dut):
-    """The input period halves while locked in band 2; a restart relocks on one period.
+@cocotb.parametrize(clock=("band_2", "400_mhz"))
+async def period_halved_restart(dut, clock):
+    """The input period halves while locked; a restart relocks on one period.
 
     A line locked on the old period is then two periods long, which no flag
     can tell from one, so a change of input frequency is followed by a restart.
     """
     figures = load_figures("tt")
-    period = band_period(figures, 2)
+    period = band_period(figures, 2) if clock == "band_2" else 2.5e-9
     loop = Loop(dut, figures, 1 / period)
     await loop.start()
     await acquire(loop)
@@ -750,10 +762,11 @@ async def standby(dut, corner, mhz):
 
 
 @cocotb.test()
-async def standby_long_droop(dut):
+@cocotb.parametrize(clock=INPUTS)
+async def standby_long_droop(dut, clock):
     """A droop through vbot is seen in WAKE, which returns to SEARCH through PRECHARGE."""
     figures = load_figures("tt")
-    loop = Loop(dut, figures, steady_frequency(figures))
+    loop = Loop(dut, figures, input_frequency(figures, clock))
     await loop.start()
     record = await acquire(loop)
     band = record.controls.band
@@ -782,10 +795,11 @@ async def standby_long_droop(dut):
 
 
 @cocotb.test()
-async def wake_timeout(dut):
+@cocotb.parametrize(clock=INPUTS)
+async def wake_timeout(dut, clock):
     """WAKE without a clean sample for four logic cycles returns to SEARCH."""
     figures = load_figures("tt")
-    period = 1 / steady_frequency(figures)
+    period = 1 / input_frequency(figures, clock)
     loop = Loop(dut, figures, 1 / period)
     await loop.start()
     await acquire(loop)
@@ -813,50 +827,29 @@ async def wake_timeout(dut):
 # ----------------------------------------------------------------------------
 
 @cocotb.test()
-@cocotb.parametrize(eighth=tuple(range(8)))
-async def release_phase(dut, eighth):
+@cocotb.parametrize(clock=INPUTS, eighth=tuple(range(8)))
+async def release_phase(dut, clock, eighth):
     """Start-up and wake with the reference edges moved by eighths of a period.
 
-    At half a period the reference edge lands on the falling input edge at
-    which dll_core releases pfd_clear. Where the release then falls between a
-    reference edge and its feedback edge, the PFD sees a lone edge and pumps
-    for nearly a period, which no logic can undo. WAKE must then find no clean
-    sample and search again, which the case checks in place of the relock time.
+    dll_core releases pfd_clear on a falling edge of the reference, so the
+    release never splits a reference and feedback pair, whatever the
+    reference's latency from the input.
     """
     figures = load_figures("tt")
-    loop = Loop(dut, figures, steady_frequency(figures), start_phase=eighth / 8)
-    period = loop.period
+    loop = Loop(dut, figures, input_frequency(figures, clock), start_phase=eighth / 8)
     await loop.start()
     await acquire(loop, acquisition_limit=ACQUIRE_LIMIT)
     await hold_lock(loop, 64)
-
-    await enter_standby(loop)
-    await loop.run(round(1e-6 / period))
-    woken = await wake(loop)
-    released = loop.since(woken.cycle)[:4]
-    pumped = sum(record.flags.up - record.flags.dn for record in released)
-    if abs(pumped) < period / 2:
-        record = loop.records[-1]
-        relock = record.cycle - woken.cycle
-        assert record.state == "LOCKED", f"WAKE went to {record.state}"
-        assert relock <= RELOCK_LIMIT, f"locked {relock} input cycles after the wake edge"
-        loop.log(f"relock {relock} input cycles from the wake edge")
-    else:
-        loop.log(f"release split a pair, net pump time {1e12 * pumped:.0f} ps")
-        await loop.run_until(lambda record: record.locked or record.cal_fail, 600, "relock")
-        records = loop.since(woken.cycle)
-        path = path_names(records)
-        assert path == ["WAKE", "PRECHARGE", "SEARCH", "RAMP", "TRACK", "LOCKED"], f"path {path}"
-        assert len(visits(records, "WAKE")[0]) == WAKE_CYCLES * LOGIC_RATIO, "WAKE length"
-    assert loop.in_window(loop.records[-1]), "relocked outside the window"
+    await standby_and_relock(loop, 1e-6)
     await hold_lock(loop, 64)
 
 
 @cocotb.test()
-async def register_map(dut):
+@cocotb.parametrize(clock=INPUTS)
+async def register_map(dut, clock):
     """Status, state and band read back; standby and restart through the control register."""
     figures = load_figures("tt")
-    loop = Loop(dut, figures, steady_frequency(figures))
+    loop = Loop(dut, figures, input_frequency(figures, clock))
     await loop.start()
     record = await acquire(loop)
     band = record.controls.band
