@@ -18,7 +18,7 @@ TCL_TESTS := $(wildcard tests/test_*.tcl)
 
 test:
 	for script in $(TCL_TESTS); do tclsh $$script || exit 1; done
-	if ls tests/test_*.py >/dev/null 2>&1; then python3 -m unittest discover -s tests -p 'test_*.py' -v; fi
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # closed transistor loop at one corner (the main job)
 loop:
