@@ -16,7 +16,8 @@ namespace eval loop {
     # at tt wherever the step control cuts steps around the logic's events,
     # which moved a fitted loop gain by 12 %, and at 64 the bias nodes ring
     # numerically at ff (vbn wanders by 20 mV and clk_0 periods jump by up to
-    # 50 ps). At 100 the edges stay within 0.1 ps of a run at 200.
+    # 50 ps). At 100 the edges stay within 0.1 ps of a run at 200. KLU gives
+    # the same edges as the default solver and factors faster.
     variable steps_a_cycle  100
     variable groups         {line clk bias pump pfd det}
 
@@ -24,11 +25,16 @@ namespace eval loop {
     # The period steps once the lock flag has held for hold_cycles, and the
     # run stops a few cycles more than after_cycles later, so that the last
     # edge of the record has arrived, at max_cycles, or soon after cal_fail.
+    # The lock window of 64 cycles before the step then starts 16 cycles
+    # before the flag, inside the monitor's two clean samples that raised it.
+    # A short reset is enough because Vc starts at its preset and the logic's
+    # reset synchroniser adds two logic cycles of precharge after release.
     variable first_edge     200e-12
-    variable reset_cycles   16
-    variable hold_cycles    64
-    variable after_cycles   48
-    variable max_cycles     310
+    variable reset_cycles   4
+    variable hold_cycles    48
+    variable after_cycles   36
+    variable tail_cycles    3
+    variable max_cycles     250
     variable step_fraction  -0.02
     variable final_cycles   16
 
@@ -448,6 +454,7 @@ proc loop::logic {vdd vvp} {
     variable reset_cycles
     variable hold_cycles
     variable after_cycles
+    variable tail_cycles
     variable max_cycles
     set inputs {clk_logic near early miss vc_high vc_low}
     set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
@@ -459,7 +466,7 @@ proc loop::logic {vdd vvp} {
         +period_ps=[expr {round($period * 1e12)}] \
         +step_ps=[expr {round($period * $step_fraction * 1e12)}] \
         +release_ps=[expr {round(($first_edge + ($reset_cycles + 0.3) * $period) * 1e12)}] \
-        +hold_cycles=$hold_cycles +after_cycles=[expr {$after_cycles + 4}] +max_cycles=$max_cycles]
+        +hold_cycles=$hold_cycles +after_cycles=[expr {$after_cycles + $tail_cycles}] +max_cycles=$max_cycles]
 
     set lines "aflags \[[join $inputs]\] \[[join [lmap name $inputs {string cat d_$name}]]\] flag_bridge\n"
     append lines "acontrol \[[join [lmap name $inputs {string cat d_$name}]]\]\n"
@@ -536,6 +543,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+option klu
 set xtrtol=7
 save [join $saves]
 stop when v(done) > [expr {$vdd / 2}]
