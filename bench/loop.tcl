@@ -946,6 +946,7 @@ proc loop::compare_step {setup result figures} {
 
     set errors [model_step $figures [dict get $result band] $step [expr {$after_cycles + 1}]]
     set model [step_figures $errors $step $final_cycles]
+    bench::figure model_step_jump_ps [expr {[dict get $model jump] * 1e12}]
     bench::figure model_gain [dict get $model beta]
     bench::figure model_pole [dict get $model pole]
     bench::figure model_step_overshoot_pct [dict get $model overshoot]

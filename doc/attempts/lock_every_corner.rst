@@ -32,6 +32,13 @@ through the loop bench's co-simulation from reset. Every run below is on the sch
      - Netlists of commit b8181c1, 100 time steps a cycle. Band 1 at tt, band 2 at ff.
      - ``signoff sim signoff/dll.toml loop --corner CORNER``
      - tt: locked = 1, 9.4 ps; ff: locked = 1, 6.5 ps
+   * - 4
+     - Netlists of commit 6116a97 with the loop bench of commit 5622310, run on a clean copy of
+       the tree. The bench resets for 4 cycles, steps the period 48 cycles after the lock flag,
+       records 36 cycles after the step, stops at 250 cycles and factors with KLU, so a corner
+       takes 235 cycles. Band 1 at both corners, flag at cycle 144.
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/loop.tcl``
+     - tt: locked = 1, 7.20 ps, 15.2 CPU-minutes; ff: locked = 1, 9.07 ps, 17.3 CPU-minutes
 
 The row is missed at ss_1v71_125c only through band search, whose early test reads late in
 every band because the detector's early threshold is several times its planned 0.05 T.

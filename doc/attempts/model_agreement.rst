@@ -30,8 +30,20 @@ cycle, and the pole is the share of the delay's last state that the bias keeps.
      - ``signoff sim signoff/dll.toml loop --corner CORNER``
      - tt: transistors 0.090 (pole 0.60), model 0.094 (pole 0.73), error 4.8 %;
        ff: transistors 0.105 (no pole), model 0.074 (pole 0.73), error 30.1 %
+   * - 3
+     - Netlists of commit 6116a97 with the loop bench of commit 5622310 (step record of 36
+       cycles), run on a clean copy of the tree. Band 1 at tt and ff.
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/loop.tcl``
+     - tt: transistors 0.083 (pole 0.51), model 0.063 (pole 0.74), error 23.4 %;
+       ff: transistors 0.108 (no pole), model 0.091 (pole 0.67), error 16.0 %
 
 At ff_1v89_n40c the transistor loop removes a third of its error within three cycles of the
 step, while the model holds it back through a bias pole of 0.73 a cycle and a lower gain. The
 model's pole and gain come from the block figures of that corner (lock point at 1.047 V in band
 2, near the top of the band's table).
+
+In run 3 the model's first error after the step is 15.5 ps above its final level at tt and
+16.3 ps at ff, while the transistor loop's is 28.6 ps at both corners, for a period step of
+25 ps. The model shortens its line delay with the period through the period slope of its
+block figures, so about 40 % of the step never reaches the loop, and a slower decay with a
+larger pole is fitted to what remains.
