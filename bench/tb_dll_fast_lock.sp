@@ -1,51 +1,88 @@
-tb_dll_fast_lock - fast-lock detector, fixed gaps and window sweep
+tb_dll_fast_lock - fast-lock detector at the top of each band
 * ============================================================================
-* tb_dll_fast_lock.sp  -  fast-lock detector gaps and window
+* tb_dll_fast_lock.sp  -  early threshold, near window and hand-over
 * ============================================================================
 
 .include ../build/corner/tt_1v80_27c.spice
 .include ../build/corner/stdcells.spice
+.include ../spice/dll_delay_stage.spice
+.include ../spice/dll_delay_line.spice
+.include ../spice/dll_input_buffer.spice
+.include ../spice/dll_tap_buffer.spice
+.include ../spice/dll_bias.spice
 .include ../spice/dll_fast_lock.spice
 
+Vdd  vdd  0 {vdd}
+Vdet vdet 0 {vdd}
+Vss  vss  0 0
+
 * ----------------------------------------------------------------------------
-* Stimulus
+* Line path at vtop
 * ----------------------------------------------------------------------------
 
-.param per    = 1.25n
-.param gapf   = 0.3
-.param drift  = 0
-.param iline  = 50u
-.param tref0  = 2n
-.param tstart = 5.3n
-.param edge   = 40p
+* Input clock, 50 ohm and 40 ps edges into a kit clock buffer
+Vclk clksrc 0 PULSE(0 {vdd} 0.2n 40p 40p 2.46n 5n)
+Rclk clksrc clkpad 50
+Xclk clkpad vss vss vdd vdd clk_in sky130_fd_sc_hd__clkbuf_4
 
-Vdd  vdd 0 {vdd}
-Vss  vss 0 0
+* Band code and line enable through kit buffers
+Vb0  b0src 0 0
+Vb1  b1src 0 0
+Ven  ensrc 0 0
+Xb0  b0src vss vss vdd vdd band0   sky130_fd_sc_hd__buf_2
+Xb1  b1src vss vss vdd vdd band1   sky130_fd_sc_hd__buf_2
+Xen  ensrc vss vss vdd vdd line_en sky130_fd_sc_hd__buf_2
 
-* Clocks through 50 ohm into kit buffers
-* fb runs (1 + drift) times slower than ref, so with drift > 0 its lead on
-* the next ref edge shrinks every cycle, as it does in the ramp.
-Vref refsrc 0 PULSE(0 {vdd} {tref0} {edge} {edge} {per/2-edge} {per})
-Vfb  fbsrc  0 PULSE(0 {vdd} {tref0+per-gapf*per} {edge} {edge} {per*(1+drift)/2-edge} {per*(1+drift)})
+Xinput   clk_in line_en clk_buf en_latched vdd vss dll_input_buffer
+Xline    clk_buf en_latched s0 s2 s4 s6 s8 vbn vbp vdd vss dll_delay_line
+Xtap_ref s0 lref    vdd vss dll_tap_buffer
+Xtap_90  s2 clk_90  vdd vss dll_tap_buffer
+Xtap_180 s4 clk_180 vdd vss dll_tap_buffer
+Xtap_270 s6 clk_270 vdd vss dll_tap_buffer
+Xtap_0   s8 lfb     vdd vss dll_tap_buffer
+
+* Tap loads, 50 fF and one gate each
+XClref lref    vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC90   clk_90  vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC180  clk_180 vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC270  clk_270 vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XClfb  lfb     vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XGlref lref    vss vss vdd vdd glref sky130_fd_sc_hd__inv_1
+XG90   clk_90  vss vss vdd vdd g90   sky130_fd_sc_hd__inv_1
+XG180  clk_180 vss vss vdd vdd g180  sky130_fd_sc_hd__inv_1
+XG270  clk_270 vss vss vdd vdd g270  sky130_fd_sc_hd__inv_1
+XGlfb  lfb     vss vss vdd vdd glfb  sky130_fd_sc_hd__inv_1
+
+* Bias with Vc on its own vtop, so the detector gets the band's vtop current
+* The pump's input diode loads ipump, and the zero-volt source reads the
+* current into the detector.
+Xbias vtop band0 band1 vbn vbp vtop vbot ipump itvcb vdd vss dll_bias
+XMpump ipump ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+Vitvc itvc itvcb 0
+
+* ----------------------------------------------------------------------------
+* Detector
+* ----------------------------------------------------------------------------
+
+* ref and fb through 50 ohm into kit clock buffers, fb leading ref by a gap
+Vref refsrc 0 PULSE(0 {vdd} 1n 40p 40p 0.585n 1.25n)
+Vfb  fbsrc  0 PULSE(0 {vdd} 1.95n 40p 40p 0.585n 1.25n)
 Rref refsrc refin 50
 Rfb  fbsrc  fbin  50
 XBRF refin vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 XBFB fbin  vss vss vdd vdd fb  sky130_fd_sc_hd__clkbuf_4
 
-Vst  stsrc 0 PULSE(0 {vdd} {tstart} {edge} {edge} 1u 2u)
+* start rises in the low half of the cycle before the arming edge, as the
+* falling-edge flop in the core raises it
+Vst  stsrc 0 PULSE(0 {vdd} 1.6n 40p 40p 1u 2u)
 Rst  stsrc stin 50
 XBST stin vss vss vdd vdd start sky130_fd_sc_hd__buf_1
 
-* Line current sunk by the bias
-Iitvc itvc 0 {iline}
+* The detector has its own supply source, as vdd_det in the core, so that
+* its current can be read.
+XDUT ref fb itvc start ramp busy near early vdet vss dll_fast_lock
 
-* ----------------------------------------------------------------------------
-* Device under test and loads
-* ----------------------------------------------------------------------------
-
-XDUT ref fb itvc start ramp busy near early vdd vss dll_fast_lock
-
-* busy and ramp each drive one OR input in the core, near and early one flop
+* busy and ramp each drive one gate in the core, near and early one flop
 XLBY busy  vss vss vdd vdd nbusy  sky130_fd_sc_hd__inv_1
 XLRP ramp  vss vss vdd vdd nramp  sky130_fd_sc_hd__inv_1
 XLNR near  vss vss vdd vdd nnear  sky130_fd_sc_hd__inv_1
@@ -57,87 +94,271 @@ XLER early vss vss vdd vdd nearly sky130_fd_sc_hd__inv_1
 * Runs
 * ----------------------------------------------------------------------------
 
+* Each band is measured at its own vtop current. The line delay D at vtop
+* comes first. The early threshold t is the smallest gap that reads early,
+* given as a fraction t / (D + t) of the period for which the band's vtop
+* delay leaves exactly that gap. The near window w is the largest gap that
+* sets near, given the same way. The detector runs at that period or at
+* 1.25 ns, whichever is longer, because its sample and clear timing is
+* made for input periods from 1.25 ns up. Flags are read 1.4 ns after the
+* deciding ref edge, after the slow flops at ss have settled and before
+* the next edge can act.
+*
+* A bisection whose gaps all read the same way has not found its edge, and
+* a measurement that fails prints "failed" instead of a number. Either
+* makes the run exit with code 1.
+
 .control
 set num_threads=1
 
-* Fixed gaps at 800 MHz and 50 uA; gap in periods, time from the ref edge
-let per = 1.25e-9
-let tstart = 5.3e-9
-foreach g 0.05 0.08 0.2 0.3 0.45 0.7
-  alterparam gapf = $g
-  alterparam drift = 0
-  alterparam iline = 50u
-  alterparam per = 1.25n
-  reset
-  tran 2p 14n 0 2p
-  meas tran tref0m  when v(ref)=0.9 rise=1
-  meas tran tfb0m   when v(fb)=0.9  rise=1
-  meas tran nearend find v(near)  at=14n
-  meas tran erlyend find v(early) at=14n
-  meas tran busyend find v(busy)  at=14n
-  meas tran rampmax max  v(ramp) from=5.3n to=14n
-  let pingap = (tref0m + per - tfb0m)*1e12
-  let nearbit = nearend gt 0.9
-  let earlybit = erlyend gt 0.9
-  let rampbit = rampmax gt 0.9
-  echo "pin_gap_ps_$g = $&pingap"
-  echo "near_$g = $&nearbit"
-  echo "early_$g = $&earlybit"
-  echo "ramp_asserted_$g = $&rampbit"
-  if busyend < 0.9
-    meas tran tbusy when v(busy)=0.9 fall=1
-    let k = floor((tbusy - tref0m)/per)
-    let after = (tbusy - tref0m - k*per)*1e12
-    let edgeno = k - floor((tstart - tref0m)/per)
-    echo "busy_fall_after_ref_ps_$g = $&after"
-    echo "busy_fall_ref_edge_after_start_$g = $&edgeno"
-  else
-    echo "busy_fall_after_ref_ps_$g = never"
+* Vectors that outlive each analysis are made before the first one, in the
+* constant plot, and later lines only assign to them.
+let vsup = 0
+let vhalf = 0
+let dl = 0
+let per = 0
+let pw = 0
+let tst = 0
+let tend = 0
+let tdec = 0
+let lo = 0
+let hi = 0
+let seenlo = 0
+let seenhi = 0
+let k = 0
+let tth = 0
+let wth = 0
+let g = 0
+let tfb = 0
+let e = 0
+let n = 0
+let nfail = 0
+let bandok = 0
+let vdline = 0
+let viline = 0
+let vtref = 0
+let vtbusy = 0
+let vtramp = 0
+let vrampmax = 0
+let viramp = 0
+let viidle = 0
+let tw0 = 0
+let tw1 = 0
+op
+let vsup = v(vdd)
+let vhalf = 0.5*vsup
+
+foreach band 0 1 2 3
+  if $band = 0
+    alter vb0 dc=0
+    alter vb1 dc=0
   end
-  if $g = 0.3
-    meas tran iidle avg i(vdd) from=2.1n to=4.6n
-    meas tran iramp avg i(vdd) from=8.35n to=13.35n
-    let pidle = -iidle*1.8e6
-    let pramp = -iramp*1.8e6
-    echo "supply_uw_start_low = $&pidle"
-    echo "supply_uw_start_high = $&pramp"
+  if $band = 1
+    alter vb0 dc=$&vsup
+    alter vb1 dc=0
+  end
+  if $band = 2
+    alter vb0 dc=0
+    alter vb1 dc=$&vsup
+  end
+  if $band = 3
+    alter vb0 dc=$&vsup
+    alter vb1 dc=$&vsup
+  end
+
+  * line delay at vtop, detector idle, edges paired from the line's opening
+  alter ven dc=$&vsup
+  alter @vst[pulse] = [ 0 0 1n 40p 40p 1u 2u ]
+  tran 4p 32n 0 4p
+  let vdline = -1
+  let viline = -1
+  meas tran dline trig v(lref) val=$&vhalf rise=4 targ v(lfb) val=$&vhalf rise=4
+  meas tran iline avg i(vitvc) from=25n to=32n
+  let vdline = dline
+  let viline = iline
+  alter ven dc=0
+  let bandok = 1
+  if vdline <= 0
+    let bandok = 0
+  end
+  if viline <= 0
+    let bandok = 0
+  end
+  if bandok = 0
+    echo "delay_vtop_ns_b$band = failed"
+    echo "iline_vtop_ua_b$band = failed"
+    let nfail = nfail + 1
+  else
+    let dl = vdline
+    let dns = dl*1e9
+    let iua = viline*1e6
+    echo "delay_vtop_ns_b$band = $&dns"
+    echo "iline_vtop_ua_b$band = $&iua"
+  end
+
+  * early threshold, bisection on the gap between 0.02 D and 0.1 D
+  if bandok = 1
+    let per = dl/0.95
+    if per < 1.25e-9
+      let per = 1.25e-9
+    end
+    let pw = per/2 - 40e-12
+    let tst = 1e-9 + 0.6*per
+    let tend = 1e-9 + 2*per + 1.4e-9
+    alter @vref[pulse] = [ 0 $&vsup 1n 40p 40p $&pw $&per ]
+    alter @vst[pulse] = [ 0 $&vsup $&tst 40p 40p 1u 2u ]
+    let lo = 0.02*dl
+    let hi = 0.1*dl
+    let seenlo = 0
+    let seenhi = 0
+    let k = 0
+    while k < 8
+      let g = (lo + hi)/2
+      let tfb = 1e-9 + per - g
+      alter @vfb[pulse] = [ 0 $&vsup $&tfb 40p 40p $&pw $&per ]
+      tran 2p $&tend 0 2p
+      let e = v(early)[length(v(early))-1]
+      if e > vhalf
+        let hi = g
+        let seenhi = 1
+      else
+        let lo = g
+        let seenlo = 1
+      end
+      let k = k + 1
+    end
+    if seenlo*seenhi = 1
+      let tth = (lo + hi)/2
+      let tps = tth*1e12
+      let frac = tth/(dl + tth)
+      echo "early_threshold_ps_b$band = $&tps"
+      echo "early_threshold_fraction_b$band = $&frac"
+    else
+      echo "early_threshold_ps_b$band = failed"
+      echo "early_threshold_fraction_b$band = failed"
+      let nfail = nfail + 1
+    end
+  end
+
+  * near window, bisection on the gap between 0.2 D and D
+  if bandok = 1
+    let per = dl/0.6
+    if per < 1.25e-9
+      let per = 1.25e-9
+    end
+    let pw = per/2 - 40e-12
+    let tst = 1e-9 + 0.6*per
+    let tend = 1e-9 + 2*per + 1.4e-9
+    alter @vref[pulse] = [ 0 $&vsup 1n 40p 40p $&pw $&per ]
+    alter @vst[pulse] = [ 0 $&vsup $&tst 40p 40p 1u 2u ]
+    let lo = 0.2*dl
+    let hi = 1.0*dl
+    let seenlo = 0
+    let seenhi = 0
+    let k = 0
+    while k < 7
+      let g = (lo + hi)/2
+      let tfb = 1e-9 + per - g
+      alter @vfb[pulse] = [ 0 $&vsup $&tfb 40p 40p $&pw $&per ]
+      tran 2p $&tend 0 2p
+      let n = v(near)[length(v(near))-1]
+      if n > vhalf
+        let lo = g
+        let seenlo = 1
+      else
+        let hi = g
+        let seenhi = 1
+      end
+      let k = k + 1
+    end
+    if seenlo*seenhi = 1
+      let wth = (lo + hi)/2
+      let wps = wth*1e12
+      let wfrac = wth/(dl + wth)
+      echo "near_window_ps_b$band = $&wps"
+      echo "near_window_fraction_b$band = $&wfrac"
+    else
+      echo "near_window_ps_b$band = failed"
+      echo "near_window_fraction_b$band = failed"
+      let nfail = nfail + 1
+      let bandok = 0
+    end
+  end
+
+  * hand-over inside the window at 0.8 of it: busy and ramp fall after the
+  * deciding ref edge and ahead of the current cycle's fb edge. The supply
+  * current is averaged over one period of the ramp and one period of
+  * tracking after the hand-over.
+  if bandok = 1
+    let g = 0.8*wth
+    let tfb = 1e-9 + per - g
+    let tdec = 1e-9 + 2*per
+    let tend = 1e-9 + 3*per + 1.4e-9
+    alter @vfb[pulse] = [ 0 $&vsup $&tfb 40p 40p $&pw $&per ]
+    tran 2p $&tend 0 2p
+    let vtref = -1
+    let vtbusy = -1
+    let vtramp = -1
+    let vrampmax = -1
+    meas tran tref when v(ref)=$&vhalf rise=3
+    meas tran tbusy when v(busy)=$&vhalf fall=1
+    meas tran tramp when v(ramp)=$&vhalf fall=1
+    meas tran rampmax max v(ramp) from=$&tst to=$&tdec
+    let vtref = tref
+    let vtbusy = tbusy
+    let vtramp = tramp
+    let vrampmax = rampmax
+    if vtref*vtbusy*vtramp > 0
+      let after = (vtbusy - vtref)*1e12
+      let margin = (vtref + per - g - vtbusy)*1e12
+      let skew = abs(vtramp - vtbusy)*1e12
+      echo "busy_fall_after_ref_ps_b$band = $&after"
+      echo "handover_margin_ps_b$band = $&margin"
+      echo "ramp_busy_skew_ps_b$band = $&skew"
+    else
+      echo "busy_fall_after_ref_ps_b$band = failed"
+      echo "handover_margin_ps_b$band = failed"
+      echo "ramp_busy_skew_ps_b$band = failed"
+      let nfail = nfail + 1
+    end
+    if vrampmax > vhalf
+      echo "ramp_asserted_b$band = 1"
+    else
+      echo "ramp_asserted_b$band = 0"
+      let nfail = nfail + 1
+    end
+    let viramp = 1
+    let viidle = 1
+    let tw0 = tst + 0.1e-9
+    let tw1 = tw0 + per
+    meas tran iramp avg i(vdet) from=$&tw0 to=$&tw1
+    let viramp = iramp
+    if vtbusy > 0
+      let tw0 = vtbusy + 0.2e-9
+      let tw1 = tw0 + per
+      meas tran iidle avg i(vdet) from=$&tw0 to=$&tw1
+      let viidle = iidle
+    end
+    if viramp < 0
+      let iua = -viramp*1e6
+      echo "detector_supply_ua_ramp_b$band = $&iua"
+    else
+      echo "detector_supply_ua_ramp_b$band = failed"
+      let nfail = nfail + 1
+    end
+    if viidle < 0
+      let iua = -viidle*1e6
+      echo "detector_supply_ua_tracking_b$band = $&iua"
+    else
+      echo "detector_supply_ua_tracking_b$band = failed"
+      let nfail = nfail + 1
+    end
   end
 end
 
-* Window: fb slides toward ref by 1.5 % of a period each cycle
-* run 1: 25 uA at 400 MHz, run 2: 50 uA and run 3: 75 uA at 800 MHz
-foreach run 1 2 3
-  if $run = 1
-    alterparam per = 2.5n
-    alterparam iline = 25u
-    let per = 2.5e-9
-  end
-  if $run = 2
-    alterparam per = 1.25n
-    alterparam iline = 50u
-    let per = 1.25e-9
-  end
-  if $run = 3
-    alterparam per = 1.25n
-    alterparam iline = 75u
-    let per = 1.25e-9
-  end
-  alterparam gapf = 0.5
-  alterparam drift = 0.015
-  reset
-  tran 2p 40n 0 2p
-  meas tran tref0m when v(ref)=0.9 rise=1
-  meas tran tfb0m  when v(fb)=0.9 rise=1
-  meas tran tnear  when v(near)=0.9 rise=1
-  let pfb = per*1.015
-  let k = floor((tnear - tref0m)/per)
-  let tk = tref0m + k*per
-  let n = floor((tk - tfb0m)/pfb)
-  let gapk = tk - (tfb0m + n*pfb)
-  let win = (gapk + 0.0075*per)*1e12
-  let winf = win*1e-12/per
-  echo "window_ps_run$run = $&win"
-  echo "window_fraction_run$run = $&winf"
+echo "failed_measurements = $&nfail"
+if nfail > 0
+  quit 1
 end
 .endc
 

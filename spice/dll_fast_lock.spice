@@ -8,23 +8,18 @@
 * Detector current
 * ----------------------------------------------------------------------------
 
-* Diode and mirror fingers match the line's starving pfet (w=4 l=0.6), so
-* the ramp slope tracks I_line and the window tracks the period.
-XMDIO  itvc   itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Diode and mirror fingers match the line's starving pfet (w=8 l=0.6), so
+* itvc sits near vbp, the bias's cascoded sink stays saturated, and the ramp
+* slopes track I_line.
+XMDIO  itvc   itvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 2:1 for the near ramp, so the capacitor outweighs the switch parasitics
-XMNR1  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNR2  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4:1 for the early ramp
-XMER1  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMER2  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMER3  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMER4  mearly itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNR1  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNR2  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cascodes
 * Gate at ground, so the large mirror drains sit near 1 V and never load
 * the ramp capacitors.
 XCNR  snear  vss mnear  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCER  searly vss mearly vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Steering switches
 * The mirror current goes either to the capacitor or to ground, so the
@@ -33,32 +28,76 @@ XCER  searly vss mearly vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 * while start is low, which turns the mirrors off.
 XSNR  snear  chg   tnear  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDNR  snear  dumpg vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Wider for four times the current, which keeps the drop small
-XSER  searly chg   tearly vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDER  searly dumpg vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Reset switches
-* Sized to empty the capacitors in the 200 ps left at a gap of 0.7 T
+* Sized to empty the capacitor in the 200 ps left at a gap of 0.7 T
 XRNR1 tnear  dis1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRNR2 tnear  dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRER1 tearly dis1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRER2 tearly dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Ramp capacitors
-* Near: about 42 fF in all reaches the inverter threshold after 0.35 T at
-* 50 uA. Early: the node is mostly switch and inverter parasitics, aiming at
-* 0.05 T with twice the near current.
+* Near ramp capacitor
+* About 42 fF in all reaches the inverter threshold after 0.35 T at 50 uA.
 XCAPN tnear  vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCAPE tearly vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* ----------------------------------------------------------------------------
+* Early ramp
+* ----------------------------------------------------------------------------
+
+* Current copy
+* One line current is copied into a small diode, whose fingers carry the
+* same current as the line's device with an eighth of its drain area. The
+* nfet mirror leaves saturation at the top bands' currents, so the ramp gets
+* less of its nominal current in band 0 than in band 3, which stands in for
+* the part of the line delay that does not scale with current. The fingers
+* are 0.3 um long because at 0.15 um their current rose with the ramp
+* voltage much more at ff than at ss, which spread band 3 over the whole
+* window (Attempts at the early threshold, section 2).
+* The copy is off while idle, and busy pulls gearly up, so the fingers carry
+* nothing outside the band test and the ramp.
+XMCE  mcopy  itvc   vdd   vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XENE  ncopy  idle   mcopy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XNDE  ncopy  ncopy  vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XNFE  gearly ncopy  vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XPDE  gearly gearly vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XPUE  gearly busy   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* Ramp current, 15 I_line nominal
+XMER  tearly gearly vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=15
+
+* Clamp
+* Holds tearly near 0 V while fb is low and lets go on the fb edge through
+* one gate. seenx keeps it open after fb falls until samp, which covers gaps
+* over half a period, and closes it from samp on so that the node is empty
+* again before the next fb edge at the shortest periods. Its size and its
+* gate set the fixed part of the threshold.
+XCLX  samp   seen   vss vss vdd vdd seenx  sky130_fd_sc_hd__and2b_1
+XCLG  fb     seenx  vss vss vdd vdd clampe sky130_fd_sc_hd__nor2_2
+XCLE  tearly clampe vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Ramp capacitor
+* Sets the threshold near 0.05 T at the top of every band, with the fingers
+* and the clamp as the rest of the node (Attempts at the early threshold,
+* section 1). A larger share of MIM capacitance moved the threshold with the
+* MIM corner (high at ss, low at ff), against the line delay, whose node
+* capacitance is the devices'.
+XCAPE tearly vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+
+* Sampler
+* The early flop samples the running ramp at the decision ref edge, and its
+* input inverter (about 0.78 V) is the comparator. The clock gate passes
+* only that edge, because sel is latched while ref is low.
+XUND  decided vss vss vdd vdd undecided sky130_fd_sc_hd__inv_1
+XSEL  armed undecided vss vss vdd vdd sel sky130_fd_sc_hd__and2_1
+XEGT  ref sel vss vss vdd vdd eclk sky130_fd_sc_hd__dlclkp_1
+XERLY eclk tearly start vss vss vdd vdd early sky130_fd_sc_hd__dfrtp_1
 
 * ----------------------------------------------------------------------------
 * Gap gating
 * ----------------------------------------------------------------------------
 
-* fb itself starts the ramp and seen holds it after fb falls, which keeps the
-* flop's clock-to-output delay out of the measured gap. ref stops it through
-* two inverters and one gate, which roughly matches the start path. The ramp
-* is not gated by start, only the dump path is, through busy.
+* fb itself starts the near ramp and seen holds it after fb falls, which
+* keeps the flop's clock-to-output delay out of the measured gap. ref stops
+* it through two inverters and one gate, which roughly matches the start
+* path. The ramp is not gated by start, only the dump path is, through busy.
 XACT  fb  seen     vss vss vdd vdd nactive sky130_fd_sc_hd__nor2_2
 XCHG  refd nactive idle vss vss vdd vdd chg sky130_fd_sc_hd__nor3_4
 XDMP  chg idle     vss vss vdd vdd dumpg   sky130_fd_sc_hd__nor2_2
@@ -73,20 +112,17 @@ XHLD  refb samp vss vss vdd vdd hold  sky130_fd_sc_hd__nor2_1
 XDS1  fb seen hold vss vss vdd vdd dis1 sky130_fd_sc_hd__nor3_2
 XDS2  samp ref  vss vss vdd vdd dis2  sky130_fd_sc_hd__and2_1
 
-* Threshold comparators
-* Inverters skewed to trip near 0.64 V, low enough that the pass switch and
+* Near comparator
+* Inverter skewed to trip near 0.64 V, low enough that the pass switch and
 * the mirror stay out of triode over the whole ramp. The trip point follows
 * the nfet threshold, so the window moves with process.
 XPCN  tnearb tnear  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNCN  tnearb tnear  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XPCE  tearb  tearly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNCE  tearb  tearly vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * Kit inverters add the gain that the skewed first stage lacks near its trip
 * point.
 XFAR  tnearb vss vss vdd vdd far    sky130_fd_sc_hd__inv_1
 XSHRT far    vss vss vdd vdd short  sky130_fd_sc_hd__inv_1
-XLONG tearb  vss vss vdd vdd long   sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Sample clock and fb flag
@@ -134,11 +170,8 @@ XDEC  samp armed start vss vss vdd vdd decided sky130_fd_sc_hd__dfrtp_1
 XNRB  near  vss vss vdd vdd nearb  sky130_fd_sc_hd__inv_1
 XNOW  armed valid short vss vss vdd vdd nearnowb sky130_fd_sc_hd__nand3_1
 XNEXT nearb nearnowb    vss vss vdd vdd neard    sky130_fd_sc_hd__nand2_1
-XENOW armed valid long  vss vss vdd vdd earlynow sky130_fd_sc_hd__and3_1
-XEHLD earlynow early decided vss vss vdd vdd earlyd sky130_fd_sc_hd__mux2_1
 
 XNEAR samp neard  start vss vss vdd vdd near  sky130_fd_sc_hd__dfrtp_1
-XERLY samp earlyd start vss vss vdd vdd early sky130_fd_sc_hd__dfrtp_1
 
 * Ramp and busy
 * Both rise with start and fall together at the hand-over, which the near
@@ -149,8 +182,9 @@ XBUSY near startb vss vss vdd vdd busy sky130_fd_sc_hd__nor2_1
 XRAMP near startb vss vss vdd vdd ramp sky130_fd_sc_hd__nor2_1
 
 * Mirrors off after the hand-over
-* The charge and dump paths both open once near is set, as before start, so
-* the ramp mirrors (6 I_line) carry no current while the PFD tracks.
+* The near charge and dump paths both open once near is set, as before
+* start, and the early copy turns off, so neither ramp draws current while
+* the PFD tracks.
 XIDLE busy   vss vss vdd vdd idle   sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
@@ -163,6 +197,7 @@ Cwitvc  itvc   vss 1f
 Cwsamp  samp   vss 3f
 Cwtn    tnear  vss 0.5f
 Cwte    tearly vss 0.5f
+Cwge    gearly vss 0.5f
 Cwchg   chg    vss 1f
 Cwstart start  vss 2f
 
