@@ -34,7 +34,7 @@ namespace eval loop {
     variable hold_cycles    48
     variable after_cycles   36
     variable tail_cycles    3
-    variable max_cycles     250
+    variable max_cycles     270
     variable step_fraction  -0.02
     variable final_cycles   16
 
