@@ -555,6 +555,71 @@ wrdata wave.txt [join [probes]]
 }
 
 # ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+# Checks an ngspice log of the loop deck. Every error fails it, except the
+# kit's poly resistor overflowing a power in an early Newton step of the
+# operating point, which ngspice drops before it finishes by gmin stepping.
+# That overflow is accepted only ahead of the transient, and only when gmin
+# stepping completes after it.
+proc loop::check_log {text} {
+    set transient 0
+    set unresolved {}
+    foreach line [split $text \n] {
+        if {[string match "Initial Transient Solution*" $line]} {
+            if {$unresolved ne {}} {
+                error "[string trim $unresolved] (the operating point did not recover)"
+            }
+            set transient 1
+            continue
+        }
+        if {!$transient} {
+            if {[regexp {^Error: \S+, \S+ out of range for \^$} $line]} {
+                set unresolved $line
+                continue
+            }
+            if {[string match "*Dynamic gmin stepping completed*" $line]} {
+                set unresolved {}
+            }
+        }
+        foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small}} {
+            if {[regexp $pattern $line]} {
+                error [string trim $line]
+            }
+        }
+    }
+    if {!$transient} {
+        error "the log holds no transient"
+    }
+}
+
+# Runs the loop deck in the run folder and reads its waveform. A failed
+# check of the log, a non-zero exit or a missing waveform stops the bench.
+proc loop::run_deck {setup deck waveform} {
+    set dir [dict get $setup dir]
+    set log [file rootname $deck].log
+    file delete -force $waveform
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[catch {check_log $text} line]} {
+        error "ngspice failed on [file tail $deck]: $line (see $log)"
+    }
+    if {$status} {
+        error "ngspice exited with an error on [file tail $deck]: $message (see $log)"
+    }
+    if {![file exists $waveform]} {
+        error "ngspice wrote no waveform for [file tail $deck] (see $log)"
+    }
+    return [measure::read_wrdata $waveform]
+}
+
+# ----------------------------------------------------------------------------
 # Logic build
 # ----------------------------------------------------------------------------
 
@@ -671,7 +736,7 @@ proc loop::closed_loop {setup vvp} {
     set deck [bench::write_deck $setup loop $title [deck_body $setup [file tail $vvp]]]
     file delete -force [file join $dir logic_events.txt]
     set started [clock milliseconds]
-    set data [bench::run $setup $deck [file join $dir wave.txt]]
+    set data [run_deck $setup $deck [file join $dir wave.txt]]
     set times [measure::column $data time]
     set source [measure::crossings $times [measure::column $data v(clk_src)] $half rise]
     puts [format "loop run: %.0f s of ngspice with Icarus, %d input cycles, %d time points" \

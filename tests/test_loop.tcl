@@ -332,6 +332,42 @@ test group-power-garbled {a garbled current file fails when read} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ----------------------------------------------------------------------------
+# ngspice log
+# ----------------------------------------------------------------------------
+
+set overflow "Error: 4.98924e+178, 2 out of range for ^\n    in line b.xcore.xbias.xrf.x0.brbody\n"
+set recovered "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+set transient "Initial Transient Solution\n--------------------------\n35: condition met: stop  when v(done) > 0.9\n"
+
+test log-clean {a log without errors passes} -body {
+    loop::check_log "Circuit: loop\n$recovered$transient"
+} -result {}
+
+test log-overflow-recovered {an overflow in the operating point that gmin stepping recovers passes} -body {
+    loop::check_log "$overflow$recovered$transient"
+} -result {}
+
+test log-overflow-unrecovered {an overflow that no completed gmin stepping follows fails} -body {
+    loop::check_log "$recovered${overflow}$transient"
+} -returnCodes error -match glob -result {*out of range*did not recover*}
+
+test log-overflow-transient {an overflow during the transient fails} -body {
+    loop::check_log "$recovered$transient$overflow"
+} -returnCodes error -match glob -result {*out of range*}
+
+test log-other-error {any other error in the operating point fails} -body {
+    loop::check_log "Error: no such vector v(x)\n$recovered$transient"
+} -returnCodes error -match glob -result {*no such vector*}
+
+test log-timestep {a time step too small fails} -body {
+    loop::check_log "$recovered${transient}doAnalyses: TRAN:  Timestep too small\n"
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test log-no-transient {a log that stops before the transient fails} -body {
+    loop::check_log "$overflow$recovered"
+} -returnCodes error -match glob -result {*no transient*}
+
+# ----------------------------------------------------------------------------
 # Logic events
 # ----------------------------------------------------------------------------
 
