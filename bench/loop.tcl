@@ -25,17 +25,21 @@ namespace eval loop {
     # The period steps once the lock flag has held for hold_cycles, and the
     # run stops a few cycles more than after_cycles later, so that the last
     # edge of the record has arrived, at max_cycles, or soon after cal_fail.
-    # The lock window of 64 cycles before the step then starts 16 cycles
-    # before the flag, inside the monitor's two clean samples that raised it.
-    # A short reset is enough because Vc starts at its preset and the logic's
-    # reset synchroniser adds two logic cycles of precharge after release.
+    # A hold of 48 left the loop settling through the first half of the lock
+    # window at tt, because the flag rises while the error is still inside
+    # the monitor's window on its way to the static error. The static error
+    # is the mean of the last static_cycles of the window, and its drift is
+    # the change between their two halves. A short reset is enough because Vc
+    # starts at its preset and the logic's reset synchroniser adds two logic
+    # cycles of precharge after release.
     variable first_edge     200e-12
-    variable reset_cycles   4
-    variable hold_cycles    48
+    variable reset_cycles   2
+    variable hold_cycles    64
     variable after_cycles   36
     variable tail_cycles    3
-    variable max_cycles     270
+    variable max_cycles     290
     variable step_fraction  -0.02
+    variable static_cycles  16
     variable final_cycles   16
 
     # Bridge timing
@@ -119,6 +123,19 @@ proc loop::check_numbers {name values} {
             error "$name: '$value' is not a number"
         }
     }
+}
+
+# Static error and its drift from the last count errors: their mean, and
+# the mean of their second half less that of their first.
+proc loop::static_error {errors count} {
+    check_numbers "static error" $errors
+    if {$count < 2 || $count % 2 || [llength $errors] < $count} {
+        error "static error needs an even count of at least 2 and as many errors, got $count of [llength $errors]"
+    }
+    set tail [lrange $errors end-[expr {$count - 1}] end]
+    set half [expr {$count / 2}]
+    set drift [expr {[measure::mean [lrange $tail $half end]] - [measure::mean [lrange $tail 0 [expr {$half - 1}]]]}]
+    return [list [measure::mean $tail] $drift]
 }
 
 # ----------------------------------------------------------------------------
@@ -719,6 +736,7 @@ proc loop::closed_loop {setup vvp} {
     variable period
     variable tolerance
     variable window
+    variable static_cycles
     variable first_edge
     variable reset_cycles
     variable hold_cycles
@@ -867,8 +885,9 @@ proc loop::closed_loop {setup vvp} {
     set from [lindex $ref [expr {$k_step - $window}]]
     set to [lindex $ref $k_step]
     if {$traced} {
-        set mean_error [measure::mean $last]
-        bench::figure phase_error_mean_ps [expr {$mean_error * 1e12}]
+        bench::figure phase_error_mean_ps [expr {[measure::mean $last] * 1e12}]
+        lassign [static_error $last $static_cycles] mean_error drift
+        bench::figure static_drift_ps [expr {$drift * 1e12}]
         bench::figure phase_error_worst_last_ps [expr {[measure::worst $last] * 1e12}]
         bench::figure settled_delay_periods [expr {[measure::mean $last_delays] / $period}]
     } else {

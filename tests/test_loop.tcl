@@ -92,6 +92,37 @@ test step-index-small {a jitter under half the step is no step} -body {
 } -result -1
 
 # ----------------------------------------------------------------------------
+# Static error
+# ----------------------------------------------------------------------------
+
+test static-settled {a settled tail gives its level and no drift} -body {
+    lassign [loop::static_error {-40 -30 -14 -14 -14 -14} 4] mean drift
+    list [near $mean -14] [near $drift 0]
+} -result {1 1}
+
+test static-drift {a drifting tail gives the mean of its last cycles and the change between halves} -body {
+    lassign [loop::static_error {5 -10 -12 -14 -16} 4] mean drift
+    list [near $mean -13] [near $drift -4]
+} -result {1 1}
+
+test static-drift-sign {a tail drifting the other way gives a drift of the other sign} -body {
+    lassign [loop::static_error {5 -16 -14 -12 -10} 4] mean drift
+    list [near $mean -13] [near $drift 4]
+} -result {1 1}
+
+test static-short {fewer errors than the count fail} -body {
+    loop::static_error {1 2 3} 4
+} -returnCodes error -match glob -result {*even count*}
+
+test static-odd {an odd count fails} -body {
+    loop::static_error {1 2 3 4 5} 3
+} -returnCodes error -match glob -result {*even count*}
+
+test static-garbled {a garbled error fails} -body {
+    loop::static_error {1 2 x 4} 4
+} -returnCodes error -match glob -result {*not a number*}
+
+# ----------------------------------------------------------------------------
 # Step response
 # ----------------------------------------------------------------------------
 
