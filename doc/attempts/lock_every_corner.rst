@@ -39,6 +39,25 @@ through the loop bench's co-simulation from reset. Every run below is on the sch
        takes 235 cycles. Band 1 at both corners, flag at cycle 144.
      - ``SIGNOFF_CORNER=CORNER tclsh bench/loop.tcl``
      - tt: locked = 1, 7.20 ps, 15.2 CPU-minutes; ff: locked = 1, 9.07 ps, 17.3 CPU-minutes
+   * - 5
+     - Detector of commit 16e4e69 (early threshold near 0.05 T) on the netlists of run 4, loop
+       bench of commit 4dc2b8d, on a clean copy of the tree. Band search keeps band 1, the
+       lock flag rises at cycle 160 and the period steps at 208. The error reaches −1.6 ps at
+       cycle 145 and then drifts towards about −26 ps, by 0.1 ps a cycle at the step, while Vc
+       rises. The lock window of 64 cycles ends before the drift leaves 25 ps.
+     - ``SIGNOFF_CORNER=ss_1v71_125c tclsh bench/loop.tcl``
+     - ss: locked = 1, mean of the window −14.8 ps, worst −24.3 ps, 14.5 CPU-minutes
+   * - 6
+     - Netlists of commit 16e4e69, loop bench of commit 648fed2. ngspice reported the kit's
+       poly resistor overflowing a power in the operating point (feed-forward resistor of the
+       bias), which gmin stepping recovered from, and the bench stopped on that message after
+       the whole transient. The bench now accepts that message in the operating point alone.
+       Its figures, read again from the same waveform, showed the error still settling from
+       +19.9 ps to −13.9 ps through the first half of a window that started 16 cycles before
+       the lock flag, so the step again waits 64 cycles after the flag and the static error is
+       the mean of the last 16 cycles of the window.
+     - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``
+     - tt: no figures (bench exit 1)
 
 The row is missed at ss_1v71_125c only through band search, whose early test reads late in
 every band because the detector's early threshold is several times its planned 0.05 T.
