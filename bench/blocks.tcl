@@ -47,11 +47,11 @@ namespace eval blocks {
     # Detector, monitor and PFD at 800 MHz
     variable frequency       800e6
     variable fast_step       25e-12
-    variable search_steps    5
+    variable search_steps    6
 
     # Gaps searched, in periods. A gap over about 0.5 T puts the fb edge in
     # the detector's clear pulse after the arming edge.
-    variable detector_range  {near {0.1 0.6} early {0.0 0.45}}
+    variable detector_range  {near {0.1 0.6} early {0.0 0.2}}
 
     # Monitor pulses: the one-sided width grows by slide a cycle from
     # slide_start, and both outputs then stay high for about the PFD's reset
@@ -1016,7 +1016,10 @@ wrdata monitor.txt v(ref) v(up_a) v(dn_a) v(up_b) v(dn_b) v(miss_a) v(miss_b)
 # Detector thresholds by bisection on the gap from an fb edge to the next
 # ref edge: the near window with the bias at vc_window, then the early
 # threshold at vc_early, both at the given band. start rises after the first
-# ref edge, the second arms the detector and the third decides.
+# ref edge, the second arms the detector and the third decides. fb runs from
+# before the arming edge, as it does in the loop, because the early clamp
+# holds its state from the fb edge of the cycle before. The flags are read
+# 1.4 ns after the deciding edge, once the slow corner's flops have settled.
 proc blocks::detector_deck {setup band vc_window vc_early} {
     variable frequency
     variable search_steps
@@ -1025,7 +1028,7 @@ proc blocks::detector_deck {setup band vc_window vc_early} {
     set vdd [dict get $setup vdd]
     set half [expr {$vdd / 2.0}]
     set start 0.2e-9
-    set stop [expr {$start + 2 * $period + min(0.9 * $period, 1.2e-9)}]
+    set stop [expr {$start + 2 * $period + 1.45e-9}]
     set sample [format %.6e [expr {$stop - 0.05e-9}]]
     set high [format %.6e [expr {$period / 2 - 40e-12}]]
     set lines [list [supplies $vdd] [levels $vdd $band] \
@@ -1053,14 +1056,14 @@ set lo = $gap_low
 set hi = $gap_high
 repeat $search_steps
   let mid = (\$lo + \$hi) / 2
-  let delay = $start + $period * (2 - mid)
+  let delay = $start + $period * (1 - mid)
   set mid_text = \"\$&mid\"
   set delay_text = \"\$&delay\"
   alter @vfb\[pulse\] = \[ 0 $vdd \$delay_text 40p 40p $high $period \]
   tran [format %.4e $fast_step] [format %.6e $stop] 0 [format %.4e $fast_step]
   meas tran flag find v($flag) at=$sample
   meas tran r when v(ref)=$half rise=3
-  meas tran f when v(fb)=$half rise=1
+  meas tran f when v(fb)=$half rise=2
   let gap = (r - f) / $period
   let bit = flag gt $half
   echo \"blocks $flag \$&gap \$&bit\"
