@@ -31,8 +31,8 @@ its length, 160 cycles. Every figure comes from the model with schematic block f
      - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
      - tt 0, ss 160, ff 0
    * - 4
-     - Detector of commit 16e4e69 and block figures of commit cb9f0c6, all three corners at
-       125 C. tt and ss acquire and relock at once. At ff_1v89_n40c and 125 C band 3 reaches
+     - Detector of commit 16e4e69, block figures of commit 2783cae at tt and ss and of commit
+       cb9f0c6 at ff, all three corners at 125 C. tt and ss acquire and relock at once. At ff_1v89_n40c and 125 C band 3 reaches
        only 2.399 ns at vbot (printed as band3_vbot_delay_ns by the same run), so at 400 MHz
        the logic tracks in band 3 until vc_low and ends in FAIL, and both 400 MHz runs read
        160. At −40 C the same corner reaches 6.33 ns, so the line bench, which holds the
