@@ -534,6 +534,12 @@ proc blocks::diode {tag node} {
     return "XMdiode_$tag $node $node vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 }
 
+# The line current's diode as the fast-lock detector holds it in dll_core,
+# for benches whose block mirrors itvc.
+proc blocks::line_diode {tag node} {
+    return "XMline_$tag $node $node vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+}
+
 proc blocks::block {setup name cell nets} {
     return [instance $setup $name $cell [dict merge [dict create vdd vdd vss 0] $nets]]
 }
@@ -945,7 +951,7 @@ echo \"blocks capacitance \$&cap\"
 # stopped. The mean of the two crossings cancels the comparator's lag.
 # A DC sweep would do, but every point of one needs gmin stepping in the
 # simulator's HSPICE-compatible mode.
-proc blocks::monitor_deck {setup} {
+proc blocks::monitor_deck {setup band vc} {
     variable frequency
     variable slide
     variable slide_start
@@ -969,10 +975,11 @@ proc blocks::monitor_deck {setup} {
     }
     set high_net [flop_input $setup dll_lock_monitor vc_high]
     set low_net [flop_input $setup dll_lock_monitor vc_low]
-    set lines [list [supplies $vdd] [levels $vdd 0] \
+    set lines [list [supplies $vdd] [levels $vdd $band] \
         [bench::control_source clear [list 0 1 [expr {$start + 2.5 * $period}] 0] $vdd] \
         [clock ref $vdd $period $start] \
-        "* window levels" [bias $setup m vtop_m] [diode m itvc_m] [diode pm ipump_m] \
+        "* window levels and line current at the lock point" "Vvcm vc_m 0 DC [format %.5f $vc]" \
+        [bias $setup m vc_m] [line_diode m itvc_m] [diode pm ipump_m] \
         "* up leading (a) and dn leading (b)" \
         [pulses up_a $vdd $leading] [pulses dn_a $vdd $lagging] \
         [pulses dn_b $vdd $leading] [pulses up_b $vdd $lagging] \
@@ -981,7 +988,8 @@ proc blocks::monitor_deck {setup} {
         "Vvcb vc_b vbot_m PWL(0 0.06 250n -0.10 500n 0.06)"]
     foreach side {a b} {
         lappend lines [block $setup Xmon_$side dll_lock_monitor [dict create ref ref up up_$side dn dn_$side \
-            vc vc_$side vtop vtop_m vbot vbot_m clear clear miss miss_$side vc_high vc_high_$side vc_low vc_low_$side]]
+            vc vc_$side vtop vtop_m vbot vbot_m itvc itvc_m clear clear miss miss_$side vc_high vc_high_$side \
+            vc_low vc_low_$side]]
         foreach flag {miss vc_high vc_low} {
             lappend lines "Xload_${flag}_$side ${flag}_$side 0 0 vdd vdd n${flag}_$side sky130_fd_sc_hd__inv_1"
         }
@@ -1172,8 +1180,20 @@ proc blocks::measure {setup generator} {
     bench::figure precharge_slew_mv_ns [expr {$slew * 1e-6}]
     bench::figure c_filter_pf [expr {$capacitance * 1e12}]
 
-    # Lock monitor
-    set text [run $setup [monitor_deck $setup]]
+    # Lock point of the band that holds one period
+    set lock {}
+    foreach band {0 1 2 3} {
+        set lock [vc_for_delay [dict get $table $band] $period]
+        if {$lock ne {}} {
+            break
+        }
+    }
+    if {$lock eq {}} {
+        error "no band holds a delay of one period at [expr {$frequency / 1e6}] MHz"
+    }
+
+    # Lock monitor at the lock point's line current
+    set text [run $setup [monitor_deck $setup $band $lock]]
     set data [measure::read_wrdata [file join [dict get $setup dir] monitor.txt]]
     set times [measure::column $data time]
     set windows {}
@@ -1196,16 +1216,6 @@ proc blocks::measure {setup generator} {
     bench::figure vc_low_trip_v $low_trip
 
     # Detector at the lock point and at vtop of the band that holds one period
-    set lock {}
-    foreach band {0 1 2 3} {
-        set lock [vc_for_delay [dict get $table $band] $period]
-        if {$lock ne {}} {
-            break
-        }
-    }
-    if {$lock eq {}} {
-        error "no band holds a delay of one period at [expr {$frequency / 1e6}] MHz"
-    }
     set text [run $setup [detector_deck $setup $band $lock $vtop]]
     foreach {name flag rising} {window_fraction near 0 early_fraction early 1} {
         lassign [dict get $detector_range $flag] low high
