@@ -103,7 +103,8 @@ XLLO vc_low  vss vss vdd vdd nlow  sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 
 * Band search keeps the slowest band whose delay at vtop is short of the
-* period by 5 %. In that band Vc is searched until the line delay (buffered
+* period by 5 %. A line that passes no edge at the period counts as too
+* slow, and the delay at the lock point found must be read again. In that band Vc is searched until the line delay (buffered
 * S0 to S8, third rising edges of a clock at the period itself) is one
 * period, and the bias's current at that Vc sets the window. The window is the smallest phase
 * offset, either sign, that sets miss eight cycles after clear.
@@ -156,11 +157,16 @@ foreach mhz 800 400
     let dline = -1
     meas tran dline trig v(lref) val=$&vh rise=3 targ v(lfb) val=$&vh rise=3
     if dline <= 0
-      echo "line delay at vtop in band $&b failed"
-      quit 1
+      if b = 0
+        echo "line delay at vtop in band 0 failed"
+        quit 1
+      end
+      echo "band $&b passes no edge at vtop at $mhz MHz"
+      let dline = 1
+    else
+      let dns = dline*1e9
+      echo "delay_vtop_ns_{$mhz}_b$&b = $&dns"
     end
-    let dns = dline*1e9
-    echo "delay_vtop_ns_{$mhz}_b$&b = $&dns"
     set dlines = "$&dline"
     setplot const
     let dtop[b] = $dlines
@@ -207,8 +213,8 @@ foreach mhz 800 400
     let dline = -1
     meas tran dline trig v(lref) val=$&vh rise=3 targ v(lfb) val=$&vh rise=3
     if dline <= 0
-      echo "line delay at Vc $&vcm failed"
-      quit 1
+      echo "the line passes no edge at Vc $&vcm"
+      let dline = 1
     end
     set dlines = "$&dline"
     setplot const
