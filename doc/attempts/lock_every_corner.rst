@@ -58,6 +58,16 @@ through the loop bench's co-simulation from reset. Every run below is on the sch
        the mean of the last 16 cycles of the window.
      - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``
      - tt: no figures (bench exit 1)
+   * - 7
+     - Detector of commit 16e4e69 on the netlists of commit 6116a97, loop bench of commits
+       91af1ef to 256a1de (step 64 cycles after the lock flag, static error from the last 16
+       cycles), block figures of commit cb9f0c6 at ss. Band 1 at tt and ss, band 2 at ff. At ss
+       the error settles towards the edge of the window, with a drift of −0.19 ps between the
+       halves of the last 16 cycles and a line_en margin of 0.50 ps at the input latch.
+     - ``signoff sim signoff/dll.toml loop --corner CORNER``
+     - tt: locked = 1, 13.6 ps, worst −13.9 ps, 18.4 CPU-minutes;
+       ss: locked = 1, 24.4 ps, worst −24.5 ps, 18.0 CPU-minutes;
+       ff: locked = 1, 6.4 ps, worst 7.9 ps, 20.1 CPU-minutes
 
 The row is missed at ss_1v71_125c only through band search, whose early test reads late in
 every band because the detector's early threshold is several times its planned 0.05 T.

@@ -36,6 +36,13 @@ cycle, and the pole is the share of the delay's last state that the bias keeps.
      - ``SIGNOFF_CORNER=CORNER tclsh bench/loop.tcl``
      - tt: transistors 0.083 (pole 0.51), model 0.063 (pole 0.74), error 23.4 %;
        ff: transistors 0.108 (no pole), model 0.091 (pole 0.67), error 16.0 %
+   * - 4
+     - Detector of commit 16e4e69 on the netlists of commit 6116a97, loop bench of commits
+       91af1ef to 256a1de. Band 1 at tt and ss, band 2 at ff.
+     - ``signoff sim signoff/dll.toml loop --corner CORNER``
+     - tt: transistors 0.083 (pole 0.52), model 0.063 (pole 0.74), error 23.8 %;
+       ss: transistors 0.050 (pole 0.59), model 0.062 (pole 0.79), error 24.5 %;
+       ff: transistors 0.102 (no pole), model 0.090 (pole 0.72), error 12.0 %
 
 At ff_1v89_n40c the transistor loop removes a third of its error within three cycles of the
 step, while the model holds it back through a bias pole of 0.73 a cycle and a lower gain. The
@@ -44,6 +51,7 @@ model's pole and gain come from the block figures of that corner (lock point at 
 
 In run 3 the model's first error after the step is 15.5 ps above its final level at tt and
 16.3 ps at ff, while the transistor loop's is 28.6 ps at both corners, for a period step of
-25 ps. The model shortens its line delay with the period through the period slope of its
+25 ps. Run 4 gives 15.5, 19.5 and 19.2 ps for the model against 28.7, 30.6 and 25.0 ps for
+the transistors at tt, ss and ff. The model shortens its line delay with the period through the period slope of its
 block figures, so about 40 % of the step never reaches the loop, and a slower decay with a
 larger pole is fitted to what remains.

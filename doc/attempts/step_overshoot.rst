@@ -25,3 +25,9 @@ error against the final level of the fitted response. Every run below is on the 
        the lock flag, record of 36 cycles, run on a clean copy of the tree. Band 1 at tt and ff.
      - ``SIGNOFF_CORNER=CORNER tclsh bench/loop.tcl``
      - tt: 0 %; ff: 0 %
+   * - 3
+     - Detector of commit 16e4e69 on the netlists of commit 6116a97, loop bench of commits
+       91af1ef to 256a1de, step 64 cycles after the lock flag, record of 36 cycles. Band 1 at
+       tt and ss, band 2 at ff.
+     - ``signoff sim signoff/dll.toml loop --corner CORNER``
+     - tt: 0 %; ss: 0 %; ff: 0 %
