@@ -52,6 +52,6 @@ model's pole and gain come from the block figures of that corner (lock point at 
 In run 3 the model's first error after the step is 15.5 ps above its final level at tt and
 16.3 ps at ff, while the transistor loop's is 28.6 ps at both corners, for a period step of
 25 ps. Run 4 gives 15.5, 19.5 and 19.2 ps for the model against 28.7, 30.6 and 25.0 ps for
-the transistors at tt, ss and ff. The model shortens its line delay with the period through the period slope of its
-block figures, so about 40 % of the step never reaches the loop, and a slower decay with a
-larger pole is fitted to what remains.
+the transistors at tt, ss and ff. The model shortens its line delay with the period through
+the period slope of its block figures, so a quarter to two fifths of the step never reaches
+the loop, and a slower decay with a larger pole is fitted to what remains.
