@@ -2,6 +2,12 @@
 # ============================================================================
 # lock_transient.py  -  plot the loop run with the logic acting
 # ============================================================================
+
+# Caption of doc/plots/lock_transient.png
+# Schematic, loop bench at tt_1v80_27c with dll_ctrl acting, run by
+# signoff sim signoff/dll.toml loop --corner tt_1v80_27c on the netlists of
+# commit 16e4e69 with the loop bench of commit 91af1ef.
+
 """Usage: lock_transient.py LOOP_CYCLES.TXT OUT.PNG [CAPTION]
 
 LOOP_TRACE.TXT is read from the folder of LOOP_CYCLES.TXT, as the loop
