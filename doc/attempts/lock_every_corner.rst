@@ -69,5 +69,7 @@ through the loop bench's co-simulation from reset. Every run below is on the sch
        ss: locked = 1, 24.4 ps, worst −24.5 ps, 18.0 CPU-minutes;
        ff: locked = 1, 6.4 ps, worst 7.9 ps, 20.1 CPU-minutes
 
-The row is missed at ss_1v71_125c only through band search, whose early test reads late in
-every band because the detector's early threshold is several times its planned 0.05 T.
+Since run 7 the row is met at every corner with band search on the early flag, but the
+margin at ss_1v71_125c is 0.5 ps. The loop there settles at about −24.5 ps, where the up
+current's excess over the dn current, through the PFD's reset overlap of 369 ps, balances
+the dn pulses (pump currents 234.6 and 228.5 uA at 0.7 V in the block figures of run 5).
