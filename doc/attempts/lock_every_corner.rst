@@ -70,6 +70,7 @@ through the loop bench's co-simulation from reset. Every run below is on the sch
        ff: locked = 1, 6.4 ps, worst 7.9 ps, 20.1 CPU-minutes
 
 Since run 7 the row is met at every corner with band search on the early flag, but the
-margin at ss_1v71_125c is 0.5 ps. The loop there settles at about −24.5 ps, where the up
-current's excess over the dn current, through the PFD's reset overlap of 369 ps, balances
-the dn pulses (pump currents 234.6 and 228.5 uA at 0.7 V in the block figures of run 5).
+margin at ss_1v71_125c is 0.5 ps. The loop there settles at about −24.5 ps with Vc still
+rising slowly. The pump's up current exceeds its dn current by 2.7 % at 0.7 V in the block
+figures of run 5, which over the PFD's reset overlap of 386 ps accounts for about 10 ps of
+that offset. The rest has not been traced.
