@@ -33,7 +33,11 @@ on the schematic. A run that ends in FAIL never settles and reads as its length,
        gap is 0.19 T, so search ends in FAIL.
      - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
      - tt 89, ss 400, ff 83
+   * - 4
+     - Detector of commit 16e4e69 (early threshold 0.045 to 0.055 T), block figures of commits
+       2783cae (tt, ss) and cb9f0c6 (ff).
+     - ``signoff sim signoff/dll.toml model --corner CORNER``
+     - tt 96, ss 106, ff 99
 
-The row is missed at ss_1v71_125c only through the detector's early threshold, which is about
-eight times its planned 0.05 T. With the planned threshold, band 1 (first edge 0.81 T at vtop in
-run 3) would read early there.
+Until run 3 the row was missed at ss_1v71_125c through the detector's early threshold, then
+about eight times its planned 0.05 T. Run 4 meets it at every corner with band 1 kept at ss.

@@ -33,6 +33,12 @@ transistors.
        in a copy under ``build/logic/planned`` that is not committed.
      - ``DLL_FIGURES_DIR=build/logic/planned tclsh bench/logic.tcl``
      - failures = 0, unknown_outputs = 0
+   * - 4
+     - Model with pfd_clear released on a falling reference edge (commit ded799a), the cases of
+       run 2 at 800 MHz beside band 1's period (58 cases), block figures of the detector of
+       commit 16e4e69 (commit 15ee2a0).
+     - ``signoff sim signoff/dll.toml logic``
+     - failures = 0, unknown_outputs = 0
 
 The six cases that fail in run 2 all stop on the early threshold. At 800 MHz no band is early at
 tt_1v80_27c and ss_1v71_125c, so start-up and the two standby cases there end in FAIL. At

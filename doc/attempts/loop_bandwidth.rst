@@ -30,6 +30,16 @@ model with schematic block figures.
        at 450 MHz at tt (beta 0.237, bias pole 4.0 ns) and band 1 at 725 MHz at ff (beta 0.31).
      - ``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``
      - tt 5.98 %, ss 4.95 %, ff 7.93 %
+   * - 4
+     - Detector of commit 16e4e69, block figures of commits 2783cae (tt, ss) and cb9f0c6 (ff).
+       The same netlists run by hand (``SIGNOFF_CORNER=ff_1v89_n40c tclsh bench/model.tcl``)
+       read 6.28 % at ff_1v89_n40c, at a lock point of 550 MHz in band 1 next to vbot, where
+       the line gain is 5.7 ns/V. The two runs assemble their netlists differently (signoff's
+       configured cells file against the by-hand includes) and differ in the seed option of
+       their headers. Their delay tables differ by about 2 %, which moves that lock point in
+       and out of band 1's range. The cause of the 2 % has not been traced.
+     - ``signoff sim signoff/dll.toml model --corner CORNER``
+     - tt 2.74 %, ss 1.25 %, ff 3.51 %
 
 The re-centred line is steeper near vbot, so beta there exceeds the planned 0.05 to 0.12 at the
 slow end of bands 1 and 2, and the bias pole adds peaking. At the 800 MHz lock points of run 3 beta
