@@ -76,6 +76,7 @@ block: corners
 # lock transient plot from the last loop run at the typical corner
 plots:
 	python3 doc/plots/lock_transient.py build/signoff/dll.sim.loop/spec/loop/tt_1v80_27c/loop_cycles.txt doc/plots/lock_transient.png
+	python3 doc/plots/step_response.py build/signoff/dll.sim.loop/spec/loop/tt_1v80_27c/step_response.txt doc/plots/step_response.png
 
 clean:
 	rm -rf build

@@ -97,8 +97,9 @@ below with what was found for it.
        lock and the harmonic_lock row would always pass.
      - Held for the plan. Rule for the model: the PFD is an edge-driven state machine on
        time-stamped reference and feedback edges, with clear, preset and hand-over state, and
-       a test started near 2T must report a harmonic lock. The model is not built yet.
-     - pending: model bench.
+       a test started near 2T must report a harmonic lock. model/dll_model.py holds that PFD,
+       and tests/test_model.py starts it near 2T.
+     - Row harmonic_lock of the model bench, at three corners.
    * - S2
      - 800 MHz, beta 0.12, band at 0.94 T at vtop. The ramp started with the gap already
        inside the window, the preset dn outlived the hand-over, and the loop ran towards 2T.
@@ -114,8 +115,9 @@ below with what was found for it.
        1.36 T and the ramp pushed it towards 2T.
      - Held for the plan. Rule for the sequencer: every band change and reacquisition passes
        a precharge state, with the PFD cleared until Vc is back at vtop and the bias has
-       settled. The logic is not built yet.
-     - pending: logic bench.
+       settled. dll_sequencer passes PRECHARGE (six logic cycles) before every RAMP after a
+       band change or reacquisition.
+     - Logic bench cases band_change_while_locked and loss_of_lock.
    * - S4
      - No row was measured on the extracted line, so a 5 fF layout load per stage node (about
        6.6 degrees of tap error) would pass.
@@ -128,5 +130,79 @@ below with what was found for it.
        the controller stays in WAKE with neither locked nor cal_fail.
      - Held for the plan. Rule for the sequencer: WAKE accepts a clean sample only with
        vc_low and vc_high clear, and on either flag or after four logic cycles without a
-       clean sample it precharges Vc and returns to SEARCH. The logic is not built yet.
-     - pending: logic bench.
+       clean sample it precharges Vc and returns to SEARCH. dll_standby and dll_sequencer do so.
+     - Logic bench cases standby_long_droop and wake_timeout.
+
+3. Review of the first loop
+===========================
+
+The first closed loop on transistors was reviewed from its netlists, its benches and the
+waveforms of a clean-clone CI run, and seven findings were entered. Each is listed below with
+what was changed and the run that now covers it. Every figure is from the schematic, and each
+names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Finding
+     - Change
+     - Covered by
+   * - F1
+     - The detector's early test tripped at 0.2 to 0.5 T instead of 0.05 T, so band search on
+       the early flag would end in FAIL at tt and ss.
+     - The early ramp is a copy of the line current on 15 fingers 0.3 um long into a clamp and
+       a 1.7 x 1.7 um MIM capacitor, sampled by a kit flop at the deciding reference edge. The
+       MIM is about a third of the ramp node (a quarter at ss), and the devices' drains the
+       rest, because a larger MIM share moved the threshold with the MIM corner.
+     - bench/tb_dll_fast_lock.sp (``make block TB=tb_dll_fast_lock CORNER=C`` at three
+       corners, commit 16e4e69) prints 0.0446 to 0.0548 T over four bands and three corners.
+       The loop bench takes its band from band search on the early flag: band 1 at tt and ss and band 2 at ff, with the lock flag at cycles 103, 122 and 112 (run 7
+       of doc/attempts/lock_every_corner.rst).
+   * - F2
+     - With the line's wire loads doubled, band 0 at vtop was 1.416 ns at ss_1v71_125c.
+     - Starving devices, switches and the tap buffer's first inverter re-sized and the bias
+       re-centred (doc/attempts/band_ends_drawn_line.rst).
+     - Run 4 of that file, doubled loads: band 0 at vtop 1.056 ns at ss_1v71_125c, band 3 at
+       vbot 7.84 ns at ff_1v89_n40c (outside CI, ``make line_drawn``). With the estimated loads
+       the line bench gives band 0 at vtop 0.706, 0.870 and 0.606 ns at tt, ss and ff
+       (``signoff sim signoff/dll.toml line --corner C``, commit 6116a97). At ff_1v89_n40c and
+       125 C band 3 reaches only 2.399 ns at vbot (model bench block run, commit cb9f0c6), so
+       400 MHz is out of range at that crossing and the relock row misses there.
+   * - F3
+     - vbn and vbp lagged Vc by two to three cycles and the lock transient rang with a damping
+       ratio near 0.16.
+     - Four bias designs were tried (doc/attempts/bias_settling.rst). The bias still settles
+       in 7.5 to 8.8 ns, and its pole is carried by the phase model at the time constant that
+       each run measures. The loop bench prints the overshoot of its period step, and the own
+       row step_overshoot holds it to 10 %.
+     - Own row step_overshoot: 0 % at every corner (run 3 of doc/attempts/step_overshoot.rst).
+       The bias pole itself stays in signoff/pending.
+   * - F4
+     - A 25 mV supply step moved clk_in to clk_0 by 28.5 ps at ss_1v71_125c.
+     - Degenerated V-to-I tails removed from the supply path, vbp decoupled to vdd, and a
+       supply feed-forward on one vbn replica half (doc/attempts/supply_jitter.rst).
+     - psr bench, 25 mV peak to peak at 100 MHz: 2.47, 8.99 and 2.67 ps at tt, ss and ff
+       (``signoff sim signoff/dll.toml psr --corner C``, commit 6116a97), against 15 ps.
+   * - F5
+     - 4.55 mW at tt, of which bias and pump 1.31 mW.
+     - The pump's dummy sink runs two units of line current outside RAMP and six more only in
+       RAMP. The loop bench feeds six block groups from their own supplies.
+     - Loop bench at tt (run 7 of doc/attempts/lock_every_corner.rst): 4.31 mW, of which bias
+       0.54 and pump 0.69 mW, against 3.5 mW planned for the analog part. Stays in
+       signoff/pending.
+   * - F6
+     - The lock monitor's miss window was a fixed time, about 25 ps at tt.
+     - Not changed yet. Designs that take the window from the line current were tried in
+       scratch decks (doc/attempts/monitor_window.rst). The model bench now reads the window
+       at the 800 MHz lock point's line current.
+     - bench/tb_dll_lock_monitor.sp prints the window at the 400 and 800 MHz lock points. Stays
+       in signoff/pending.
+   * - F7
+     - A pending reason quoted a figure that no run had made.
+     - Every reason in signoff/pending was measured again and names its run.
+     - signoff/pending.
+
+The PFD's reset overlap, already pending, reads 296, 386 and 239 ps at tt, ss and ff in the
+model bench's block runs (``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``, commit 15ee2a0), against 80 to 150 ps planned. It stays in signoff/pending.

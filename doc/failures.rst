@@ -94,3 +94,88 @@ At ss_1v71_125c band 0 took 1.22 ns at vtop, later than 0.95 T at 800 MHz, so ba
 end in FAIL. Band 0 now carries 4.6 times I_vc instead of 4.0, which brings it to 1.17 ns in the
 line bench at that corner while the overlap to band 1 stays at 11.7 %. The switch devices of the
 stage limit the gain from more current there, so the 1.12 ns budget is not yet met.
+
+1.11 Poly resistor bodies gave false operating points
+-----------------------------------------------------
+
+With the kit's extra-high-resistance poly in the bias, the operating point at ff_1v89_n40c
+converged to node voltages of about 20 V, and in another variant to −9.7e14 V, in
+bench/tb_dll_bias.sp. The model's body terms overflow in early Newton steps. The bias now uses
+the kit's high-resistance poly, and the benches that hold a poly resistor find their operating
+point by source stepping.
+
+1.12 Band currents spread between corners
+-----------------------------------------
+
+A V-to-I converter referenced to ground let the band 0 current at vbot fall to almost nothing
+at ff_1v89_n40c, so β at the lock points spread far past its budget (bench/tb_dll_bias.sp). The
+converter's tail loop is now referenced to vbot.
+
+1.13 Short bias mirrors moved the band ratios
+---------------------------------------------
+
+Band unit mirrors of L = 0.15 um shifted the ratio between bands with drain voltage, because of
+channel-length modulation. They are now 0.3 um long.
+
+1.14 vbn copied the supply into the line
+----------------------------------------
+
+A pfet mirror that fed the vbn diode coupled the supply into vbn, against the sign that vbp's
+coupling needed, and the psr bench showed the line's share of the jitter doubled. The stage
+replica halves now take their current from vbp.
+
+1.15 Bias ringing at the fast corner
+------------------------------------
+
+At ff_1v89_n40c the bias rang near 120 MHz after a Vc step, through the impedance of the vbn
+node (bench/tb_dll_bias.sp). vbn is now driven by four replica halves.
+
+1.16 Pump tracking gain and precharge step
+------------------------------------------
+
+In bench/tb_dll_charge_pump.sp, dropping the pump's dummy sink to save power left a tracking
+gain of 0.66 between Vc and the dummy, gating the sink's bias kicked the shared nbias node, an
+always-on ramp sink pulled Vc 190 mV at the end of precharge, and 6 um up switches gave 19 %
+up-dn mismatch. The sink is now two standing units on a one-unit tail with its own reference,
+six ramp-only units switched by ramp, and the up switches are 24 um wide.
+
+1.17 Tap spacing from threshold mismatch
+----------------------------------------
+
+The taps bench showed nfet threshold mismatch of 27 mV (0.75/0.15 um) and 55 mV (0.42/0.15 um)
+in the tap buffers and switches, several ps a spacing. The tap buffer's first inverter now has
+a low-Vt nfet and the stage and S0 nfet switches are 0.2 um long. Making both switches 0.2 um
+long moved band 0 at vtop to 1.310 ns at ss with doubled wire loads, so only the nfet switch
+was lengthened. The spacing is still short of its rows (doc/attempts/tap_spacing_min.rst).
+
+1.18 DC sweeps too slow for the model's block runs
+--------------------------------------------------
+
+With the kit's models under ngbehavior=hsa a DC sweep of Vc took minutes, and an operating
+point with initial conditions stopped at the poly resistor's power term. The block runs for the
+model (bench/blocks.tcl) sweep Vc with a slow transient ramp and find their operating point by
+source stepping.
+
+1.19 Early ramp moved with the MIM corner
+-----------------------------------------
+
+An early ramp whose node was mostly MIM capacitance read its threshold high at ss and low at
+ff, because the MIM corner moves against the line delay, whose node capacitance is the
+devices'. The ramp capacitor now holds about 40 % of the node, with the current copy's and
+clamp's drains the rest (doc/attempts/early_threshold.rst).
+
+1.20 pfd_clear released inside a reference and feedback pair
+------------------------------------------------------------
+
+The logic bench's release-phase case found that with the reference about half a period after
+the input edge, as at 800 MHz at ss, a pfd_clear released on a falling input edge could let the
+PFD see a feedback edge without its reference and pump for nearly a period. dll_core now sets
+its clear flop at once and releases it on a falling edge of ref, half a period from the pair,
+and the model does the same.
+
+1.21 Harmonic lock through a band step
+--------------------------------------
+
+A sequencer that answered vc_high or a loss of lock by stepping one band and ramping again
+could settle on two periods in the logic bench. Both now start a new band search through
+PRECHARGE.

@@ -6,8 +6,9 @@ SKY130 (sky130A). It runs from 400 to 800 MHz at 1.8 V ±5 % over −40 to 125 �
 A two-bit band code sets the starving current range, and a time-to-voltage detector ramps the
 control voltage from the minimum-delay end at full pump current until the gap to the next
 reference edge is inside its window, then hands over to a tristate PFD and a current-matched
-charge pump on one MIM capacitor. Every circuit is hand-written SPICE on kit devices, one block
-a file in `spice/`.
+charge pump on one MIM capacitor. dll_ctrl, synthesisable SystemVerilog clocked at f_in/8,
+sequences band search, fast lock, tracking and standby. Every circuit is hand-written SPICE on
+kit devices, one block a file in `spice/`.
 
 ## 1. Block diagram
 
@@ -28,80 +29,125 @@ clk_in ─► input buffer ─┬─► S0 (starved NAND, gate) ─► S1 S2 ─
 
 ## 2. Results
 
-Every figure below comes from the schematic: hand-written netlists with junction areas and
-estimated wire loads, with no layout yet. Each names its run. Rows that are not met or not yet
-built stand in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic (hand-written netlists with junction areas and
+estimated wire loads, no layout yet) or from the phase model run on block figures that the same
+bench measured on the schematic, as the Source column says. Each names its run. Rows that are
+not met or not yet built stand in `signoff/pending`, which CI prints. Figures in parentheses are
+printed at a corner where the row does not bind.
 
-The table below gives each row that a bench of this first loop measures, at the three sign-off
-corners. Every figure comes from `signoff run signoff/dll.toml` as `.ci/run` runs it on a clean
-clone. The loop figures are at 800 MHz from preset, and power is that of the IP's own supply.
-Figures in parentheses are printed at a corner where the row does not bind.
+The table below gives every row of `signoff/dll.toml` that a bench measures, at the three
+sign-off corners. The runs are `signoff sim signoff/dll.toml BENCH --corner CORNER` on the
+netlists named in the Run column (loop: run 7 of `doc/attempts/lock_every_corner.rst`).
 
-| Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
+| Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source, run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | schematic, loop bench |
-| static_phase_error | ≤ 40 ps | 7.95 ps | 6.47 ps | 7.65 ps | schematic, loop bench |
-| power | ≤ 5 mW at tt | 4.55 mW | (4.59 mW) | (4.80 mW) | schematic, loop bench |
-| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.994 T | (0.995 T) | (0.994 T) | schematic, loop bench |
-| band_span_low | ≤ 1.25 ns | 0.923 ns | 1.172 ns | 0.722 ns | schematic, line bench |
-| band_span_high | ≥ 2.5 ns | 5.28 ns | 6.39 ns | 4.51 ns | schematic, line bench |
-| band_overlap | ≥ 10 % | 12.6 % | 11.7 % | 13.3 % | schematic, line bench |
+| band_span_low | ≤ 1.25 ns | 0.706 ns | 0.870 ns | 0.606 ns | schematic, line, commit 6116a97 |
+| band_span_high | ≥ 2.5 ns | 5.46 ns | 4.87 ns | 6.31 ns | schematic, line, commit 6116a97 |
+| band_overlap | ≥ 10 % | 29.1 % | 17.2 % | 36.7 % | schematic, line, commit 6116a97 |
+| lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | schematic, loop with dll_ctrl, detector of 16e4e69 |
+| static_phase_error | ≤ 40 ps | 13.6 ps | 24.4 ps | 6.4 ps | schematic, loop, same run |
+| step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | schematic, loop, same run |
+| model_agreement | ≤ 20 % | 23.8 % (missed) | 24.5 % (missed) | 12.0 % | loop and model, same run |
+| power | ≤ 5 mW at tt | 4.31 mW | (4.13 mW) | (4.55 mW) | schematic, loop, same run |
+| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991 T | (0.984 T) | (1.005 T) | schematic, loop, same run |
+| acquire_800 | ≤ 150 cycles | 96 | 106 | 99 | model, commits 2783cae (tt, ss) and cb9f0c6 (ff) |
+| acquire_400 | ≤ 150 cycles | 133 | 138 | 102 | model, same runs |
+| harmonic_lock | 0 | 0 | 0 | 0 | model, same runs |
+| relock (at 125 °C) | ≤ 32 cycles | 0 | 0 | 160 (missed) | model, same runs |
+| loop_bandwidth | ≤ 5 % of f_in | 2.74 % | 1.25 % | 3.51 % | model, same runs |
+| standby_hold (at 125 °C) | ≤ 20 ps | 0.26 ps | 0.25 ps | 0.27 ps | schematic, pump, commit 6116a97 |
+| supply_jitter | ≤ 15 ps | 2.47 ps | 8.99 ps | 2.67 ps | schematic, psr, commit 6116a97 |
+| tap_spacing_min | ≥ 86° | 85.46° (missed) | 85.18° (missed) | 3 of 20 samples fail | schematic, taps, 20 samples, commit 6116a97 |
+| tap_spacing_max | ≤ 94° | 97.40° (missed) | 98.61° (missed) | 3 of 20 samples fail | schematic, taps, same runs |
+| logic_bench | 0 failures | 0 of 58 cases | | | RTL with the model, logic, commit 15ee2a0 |
+| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic, same run |
 
-At every corner the loop picks its band as band search will, ramps from vtop and hands over at
-cycle 3. It is inside the 25 ps window from cycle 39 (tt and ss) and cycle 30 (ff). Band 0 at
-vtop is 1.17 ns at ss_1v71_125c, inside the limit but above the planned 1.12 ns. The other rows
-of the specification (acquisition, relock, bandwidth, standby hold, supply rejection, tap
-spacing, the logic and the model's agreement) have no bench yet and stand in `signoff/pending`.
+The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
+ngspice's d_cosim bridge. The logic picks the band from the detector's early flag (band 1 at tt
+and ss, band 2 at ff), ramps, hands over and raises its lock flag at cycles 103, 122 and 112.
+The relock row at ff_1v89_n40c is missed because band 3 reaches only 2.4 ns at vbot at 125 °C,
+so the 400 MHz runs end in FAIL (`doc/attempts/relock.rst`). The taps rows are short by a
+σ of 6 to 9 ps a spacing, from threshold mismatch and from pulse shrinking along the line
+(`doc/attempts/tap_spacing_min.rst`). The model's gain differs from the transistors' by about a
+quarter at tt and ss, because the model's period slope takes part of the step
+(`doc/attempts/model_agreement.rst`). The flow rows (route, setup and hold slack) have no bench
+yet.
 
-The lock transient below is Vc and the phase error of each cycle (clk_0 against the next ref
-edge at the PFD) from run 3 of `doc/attempts/lock_typical.rst`. The ramp pulls Vc from vtop in
-three cycles, the detector hands over at cycle 3, and the PFD then settles the error inside the
-25 ps window by cycle 39. The ringing comes from the bias, whose vbn and vbp settle in 3.5 to 5 ns
-after a Vc step.
+The power of each block group, from the same tt loop run with each group on its own supply,
+is given below.
+
+| Group | Power at tt_1v80_27c |
+|---|---|
+| line and tap buffers | 1.69 mW |
+| input buffer, re-timing flops and divider | 0.25 mW |
+| bias | 0.54 mW |
+| pump and filter | 0.69 mW |
+| PFD and its clear gate | 0.53 mW |
+| fast-lock detector and lock monitor | 0.61 mW |
+| total | 4.31 mW |
+
+The lock transient below is Vc and the phase error of each cycle from the tt loop run with the
+logic acting, and the step response below it compares the transistor loop with the model after
+a −2 % step of the input period. Their scripts in `doc/plots/` name the runs.
 
 ![Lock transient at tt_1v80_27c](doc/plots/lock_transient.png)
 
+![Step response at tt_1v80_27c](doc/plots/step_response.png)
+
 ## 3. Operation
 
-The controls come from the logic at f_in/8. Until the logic exists, the loop bench drives them
-through kit buffers in the order that the sequencer will use, and dll_core re-times line_en,
-pfd_clear and ramp_start on falling input edges. The locked rising edges of ref and fb follow
-rising input edges, so every control changes half a period away from them.
+dll_ctrl (rtl/) runs on clk_logic, the input divided by eight, and drives the controls of
+dll_core, which re-times line_en and ramp_start on falling input edges. pfd_clear clears the PFD
+at once and is let go on a falling edge of ref, half a period from the ref and fb pair. The
+states are listed below in the order of a start-up.
 
-| Step | Controls | What happens |
+| State | Code | Controls | Leaves when |
+|---|---|---|---|
+| RESET | 0 | precharge, pfd_clear and monitor_clear high, line_en low, band 1 | reset is released |
+| SEARCH | 1 | as RESET, the line opened for each band test | a band is kept by the early flag (band 1 first, then band 0 or band 2, band 3 only after an early band 2), or FAIL when none holds the period |
+| PRECHARGE | 2 | precharge and pfd_clear high for six logic cycles | Vc is back at vtop and the bias has settled |
+| RAMP | 3 | ramp_start high, the detector holds the PFD cleared and pumps down | near is set, and busy and ramp fall just after a reference edge |
+| TRACK | 4 | line_en high, PFD and pump free | the monitor gives clean samples, or vc_low steps one band slower through PRECHARGE |
+| LOCKED | 5 | as TRACK, locked high | two misses, or vc_high, start a new SEARCH through PRECHARGE |
+| STANDBY | 6 | hold high, pfd_clear high, Vc held on the filter capacitor | standby falls |
+| WAKE | 7 | as TRACK | a clean sample with vc_low and vc_high clear gives LOCKED; a flag or four logic cycles without one give PRECHARGE and SEARCH |
+| FAIL | 8 | as RESET, cal_fail high | restart or reset |
+
+The registers are read and written on clk_logic through reg_sel, reg_write, reg_addr and
+reg_wdata. Read data appears on reg_rdata one clock after the access. The table gives the map.
+
+| Address | Access | Bits |
 |---|---|---|
-| Reset | precharge, pfd_clear, monitor_clear high, line_en low | Vc is driven to vtop, the PFD is cleared and the line is empty (the preset) |
-| Release | line_en high | the line fills with Vc at vtop |
-| Band pick | as release, one run for each band tested | band 1 first, then band 0 or band 2, then band 3 after an early band 2; the slowest band whose delay at vtop is short of the period by 5 % is kept |
-| Ramp | precharge, pfd_clear and monitor_clear low, ramp_start high | the detector raises busy (PFD cleared) and ramp (PFD holds dn), so Vc falls at the full pump current |
-| Hand-over | none | at a reference edge whose measured gap is inside the window (0.3 to 0.4 T), near is set and busy and ramp fall just after that edge, so the next PFD edge is the fb edge of the current cycle |
-| Track | none | the PFD and pump hold clk_0 on the next ref edge |
-
-The detector's window scales with the line current, because its ramp current is a copy of it.
-A ramp that overshoots one period is met by up pulses of the right sign, because the PFD is
-released with no feedback edge between the sampling reference edge and the release.
+| 0, control | read and write | [0] standby, [1] restart (write 1, reads 0) |
+| 1, status | read only | [0] locked, [1] cal_fail, [2] standby requested |
+| 2, state | read only | [3:0] state code of the table above |
+| 3, band | read only | [1:0] band in use (1 after reset) |
+| 4 to 7 | read only | 0 |
 
 ## 4. Blocks
 
 Each leaf block is one subcircuit, and the table below gives its ports. Supplies vdd and vss
-come last on every block.
+come last on every block. dll_core brings out one supply a block group: vdd_line, vdd_clk,
+vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 
 | Subcircuit | Ports | Design |
 |---|---|---|
 | dll_input_buffer | clk_in line_en clk_buf en_latched | two inverters, kit latch on line_en transparent while the clock is low |
-| dll_delay_stage | in out vbn vbp | starved inverter, starving devices L = 0.6 um (n 2 um, p 4 um) |
+| dll_delay_stage | in out vbn vbp | starved inverter, starving pfet 8/0.6 um and nfet 3/0.6 um, nfet switch 0.2 um long |
 | dll_delay_line | in en s0 tap90 tap180 tap270 tap0 vbn vbp | starved NAND S0, S1 to S8, two dummy stages, dummy tap loads on odd nodes |
-| dll_tap_buffer | in out | three inverters (inverting), 50 fF plus one gate |
-| dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, OTA V-to-I on a 64 kΩ poly resistor, band units 5 + 3 + 5 + 10, replica halves, window divider |
-| dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells, reset through NAND gates, about 290 ps of overlap |
-| dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold | current steering, Icp = 4 I_line, dummy held at Vc by a Miller amplifier that also precharges Vc to vtop |
-| dll_fast_lock | ref fb itvc start ramp busy near early | time-to-voltage ramps on kit MIM capacitors, skewed-inverter comparators, kit flops for arming, decision and hand-over |
-| dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (about 25 ps at tt), offset comparators, flags re-timed on ref |
+| dll_tap_buffer | in out | three inverters, low-Vt nfet in the first, 50 fF plus one gate |
+| dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I referenced to vbot, band units, four replica halves on vbn with a supply feed-forward on one, vbp decoupled to vdd |
+| dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells, reset through NAND gates, about 300 ps of overlap |
+| dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 I_line, dummy held at Vc by an amplifier with two standing sink units and six more in RAMP |
+| dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
+| dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (a fixed window, about 22 ps at tt), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic | three-bit synchronous counter of kit flops |
-| dll_core | all pins | the blocks, three falling-edge kit flops, the PFD clear gate, the 34 × 34 um filter MIM |
+| dll_core | all pins | the blocks, the falling-edge re-timing flops, the pfd_clear flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
 
-The busy port of dll_fast_lock is an addition to the planned ports. It holds the PFD cleared
-from the start of the ramp to the hand-over.
+The logic is synthesisable SystemVerilog in rtl/: dll_ctrl with dll_sequencer, dll_band_search,
+dll_lock_detect, dll_standby and dll_registers. The phase model in model/ steps once per input
+cycle on time-stamped reference and feedback edges, with the PFD, pump, filter, bias pole,
+detector and monitor taken from block figures that the model bench measures at its corner.
 
 ## 5. Sign-off
 
@@ -112,28 +158,36 @@ open, the verdict is SIGNOFF OPEN, and `signoff/pending` says what is missing an
 
 ## 6. Set-up and commands
 
-The machine needs ngspice, Tcl, make, the sky130A kit under `$PDK_ROOT` and `signoff`.
-`.ci/run` installs Tcl and make where they are missing and stops when another of them is absent.
+The machine needs ngspice with its d_cosim bridge to Icarus (ivlng.so), Icarus Verilog, Tcl,
+make, Python 3 with NumPy, the sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs
+Tcl and make where they are missing and cocotb 2.0.1 from the Python registry, and stops when
+another of them is absent. It prints the CPU time of the whole run, which must stay under 150
+CPU-minutes. `make test` is the test command of CI.
 
 | Command | What it does |
 |---|---|
-| `make loop` | the closed transistor loop at 800 MHz from preset at tt_1v80_27c, the main job (about 20 minutes) |
-| `make test` | unit tests of the bench measurements, the test command of CI |
-| `make line CORNER=ss_1v71_125c` | band span and overlap at one corner |
+| `make test` | unit tests of the bench measurements, the logic harness and the phase model |
+| `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (18 to 20 CPU-minutes) |
+| `make line CORNER=C` | band span and overlap at one corner |
+| `make taps CORNER=C`, `make psr CORNER=C`, `make pump CORNER=C`, `make model CORNER=C` | one row bench at one corner |
+| `make logic` | the logic's cocotb bench around the phase model |
+| `make line_drawn CORNER=C` | band ends with the line's wire loads doubled, outside CI |
 | `make check` | `signoff run signoff/dll.toml`, every row at every corner |
-| `make plots` | the lock transient plot from the last typical loop run |
-| `make blocks` | every block testbench at tt, after `make corners` |
+| `make plots` | the lock transient and step response plots from the last typical loop run |
+| `make blocks`, `make block TB=tb_dll_pfd CORNER=C` | block testbenches, every one at tt or one at a corner |
 
 Block testbenches are plain ngspice decks in `bench/tb_*.sp`. They include the corner headers
-and the kit's standard cells from `build/corner/`, which `make corners` writes. `make blocks` runs
-every one of them at tt, each in its own folder under `build/blocks/`.
+and the kit's standard cells from `build/corner/`, which `make corners` writes, and each runs in
+its own folder under `build/blocks/`.
 
 ## 7. Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, dll_core last |
-| bench/ | block testbenches, the loop and line bench scripts, the measurements |
+| rtl/ | dll_ctrl and its modules |
+| model/ | the phase model, its scenarios and the cocotb harness and logic bench |
+| bench/ | block testbenches, the row bench scripts, the measurements |
 | signoff/ | dll.toml, the copied limits, pending |
-| tests/ | unit tests of the measurements |
+| tests/ | unit tests, test cases (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | design_review.rst, failures.rst, attempts/, plots/ |
