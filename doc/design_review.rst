@@ -197,12 +197,18 @@ names its run.
      - Not changed yet. Designs that take the window from the line current were tried in
        scratch decks (doc/attempts/monitor_window.rst). The model bench now reads the window
        at the 800 MHz lock point's line current.
-     - bench/tb_dll_lock_monitor.sp prints the window at the 400 and 800 MHz lock points. Stays
-       in signoff/pending.
+     - bench/tb_dll_lock_monitor.sp prints the window at the 400 and 800 MHz lock points: at
+       tt 0.020 T at 800 MHz and 0.010 T at 400 MHz (``make block TB=tb_dll_lock_monitor``,
+       commit 74b3898). Stays in signoff/pending.
    * - F7
      - A pending reason quoted a figure that no run had made.
      - Every reason in signoff/pending was measured again and names its run.
      - signoff/pending.
 
-The PFD's reset overlap, already pending, reads 296, 386 and 239 ps at tt, ss and ff in the
-model bench's block runs (``SIGNOFF_CORNER=CORNER tclsh bench/model.tcl``, commit 15ee2a0), against 80 to 150 ps planned. It stays in signoff/pending.
+The PFD's reset overlap, already pending, reads 293, 383 and 236 ps at tt, ss and ff in the
+PFD bench (``make block TB=tb_dll_pfd CORNER=C``, commit eacaaa6), against 80 to 150 ps
+planned. It stays in signoff/pending. The hand-over and line_en timing at ss, also pending
+before, were measured by the three-corner loop runs with the logic acting (run 7 of
+doc/attempts/lock_every_corner.rst): busy falls 224 ps or more ahead of the next fb edge, and
+line_en reaches the input latch 0.50 ps ahead of its closing edge at ss_1v71_125c, which stays
+in signoff/pending.

@@ -179,3 +179,24 @@ and the model does the same.
 A sequencer that answered vc_high or a loss of lock by stepping one band and ramping again
 could settle on two periods in the logic bench. Both now start a new band search through
 PRECHARGE.
+
+1.22 First feedback edge after release taken a period late
+----------------------------------------------------------
+
+With the pump's new ports tied off, bench/tb_dll_pfd.sp showed that an fb edge 100 ps after a
+clear or ramp release sets dn a period late at tt and ss (1433 and 1489 ps after the edge),
+where the first cut had caught it 460 ps late. With 200 ps the PFD behaves normally. The
+hand-over releases the PFD just after a reference edge, and the loop runs measure 224 ps or more
+from busy falling to the next fb edge, so the loop is not affected. The PFD itself is not yet
+changed.
+
+1.23 Period-scaled miss window
+------------------------------
+
+Five monitor designs that take the miss window from the line current failed in scratch decks
+(doc/attempts/monitor_window.rst). A kit XOR steering a ramp current was too slow for leads of
+12 to 50 ps. A precharged node discharged by several line currents was set by the switches'
+conductance on the up and dn edges, not by the current. Whole-pulse charges compared by sense
+amplifiers came closest (1.9 and 2.3 % of T at 400 MHz at tt), but the sense amplifiers kicked
+the capacitors below ground as ref rose, and the reversed nfets then ate the window charge.
+The committed monitor keeps its fixed window.
