@@ -68,6 +68,12 @@ through the loop bench's co-simulation from reset. Every run below is on the sch
      - tt: locked = 1, 13.6 ps, worst −13.9 ps, 18.4 CPU-minutes;
        ss: locked = 1, 24.4 ps, worst −24.5 ps, 18.0 CPU-minutes;
        ff: locked = 1, 6.4 ps, worst 7.9 ps, 20.1 CPU-minutes
+   * - 8
+     - Run 7 again at tt and ss on commit 03824cc (block figures of commit b5f1d0c) with less
+       load on the machine. Every loop figure is as in run 7. The lock monitor with a window
+       of 2 % of the period was not yet in the tree.
+     - ``signoff sim signoff/dll.toml loop --corner CORNER``
+     - tt: locked = 1, 13.6 ps, 16.3 CPU-minutes; ss: locked = 1, 24.4 ps, 15.4 CPU-minutes
 
 Since run 7 the row is met at every corner with band search on the early flag, but the
 margin at ss_1v71_125c is 0.5 ps. The loop there settles at about −24.5 ps with Vc still
