@@ -140,7 +140,7 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells, reset through NAND gates, about 300 ps of overlap |
 | dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 I_line, dummy held at Vc by an amplifier with two standing sink units and six more in RAMP |
 | dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
-| dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (a fixed window, about 22 ps at tt), offset comparators, flags re-timed on ref |
+| dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (a fixed window, about 25 ps at tt), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic | three-bit synchronous counter of kit flops |
 | dll_core | all pins | the blocks, the falling-edge re-timing flops, the pfd_clear flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
 
@@ -162,7 +162,8 @@ The machine needs ngspice with its d_cosim bridge to Icarus (ivlng.so), Icarus V
 make, Python 3 with NumPy, the sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs
 Tcl and make where they are missing and cocotb 2.0.1 from the Python registry, and stops when
 another of them is absent. It prints the CPU time of the whole run, which must stay under 150
-CPU-minutes. `make test` is the test command of CI.
+CPU-minutes. The clean-clone run of commit 3adbd1c took 191.5, which stands in `signoff/pending`.
+`make test` is the test command of CI.
 
 | Command | What it does |
 |---|---|
