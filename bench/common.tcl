@@ -80,11 +80,22 @@ proc bench::write_deck {setup name title body} {
     return $path
 }
 
-# Runs one deck in the run folder. Any ngspice error, a non-zero exit or a
-# missing waveform file stops the bench with a non-zero exit. A singular
-# matrix warning alone is not fatal: ngspice reports one at the kit's
-# divider nodes in ss before dynamic gmin stepping finds the operating point.
-proc bench::run {setup deck waveform} {
+# Errors that stop a bench when they appear anywhere in an ngspice log. A
+# singular matrix warning alone is not fatal: ngspice reports one at the
+# kit's divider nodes in ss before dynamic gmin stepping finds the operating
+# point.
+proc bench::check_log {text} {
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small}} {
+        if {[regexp -line "^.*$pattern.*\$" $text line]} {
+            error $line
+        }
+    }
+}
+
+# Runs one deck in the run folder. A line that check rejects in the log, a
+# non-zero exit or a missing waveform file stops the bench with a non-zero
+# exit.
+proc bench::run {setup deck waveform {check bench::check_log}} {
     set dir [dict get $setup dir]
     set log [file rootname $deck].log
     file delete -force $waveform
@@ -95,10 +106,8 @@ proc bench::run {setup deck waveform} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small}} {
-        if {[regexp -line "^.*$pattern.*\$" $text line]} {
-            error "ngspice failed on [file tail $deck]: $line (see $log)"
-        }
+    if {[catch {{*}$check $text} line]} {
+        error "ngspice failed on [file tail $deck]: $line (see $log)"
     }
     if {$status} {
         error "ngspice exited with an error on [file tail $deck]: $message (see $log)"

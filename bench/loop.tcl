@@ -611,31 +611,6 @@ proc loop::check_log {text} {
     }
 }
 
-# Runs the loop deck in the run folder and reads its waveform. A failed
-# check of the log, a non-zero exit or a missing waveform stops the bench.
-proc loop::run_deck {setup deck waveform} {
-    set dir [dict get $setup dir]
-    set log [file rootname $deck].log
-    file delete -force $waveform
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[catch {check_log $text} line]} {
-        error "ngspice failed on [file tail $deck]: $line (see $log)"
-    }
-    if {$status} {
-        error "ngspice exited with an error on [file tail $deck]: $message (see $log)"
-    }
-    if {![file exists $waveform]} {
-        error "ngspice wrote no waveform for [file tail $deck] (see $log)"
-    }
-    return [measure::read_wrdata $waveform]
-}
-
 # ----------------------------------------------------------------------------
 # Logic build
 # ----------------------------------------------------------------------------
@@ -754,7 +729,7 @@ proc loop::closed_loop {setup vvp} {
     set deck [bench::write_deck $setup loop $title [deck_body $setup [file tail $vvp]]]
     file delete -force [file join $dir logic_events.txt]
     set started [clock milliseconds]
-    set data [run_deck $setup $deck [file join $dir wave.txt]]
+    set data [bench::run $setup $deck [file join $dir wave.txt] loop::check_log]
     set times [measure::column $data time]
     set source [measure::crossings $times [measure::column $data v(clk_src)] $half rise]
     puts [format "loop run: %.0f s of ngspice with Icarus, %d input cycles, %d time points" \

@@ -140,11 +140,11 @@ XMA4  a2    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.
 XMA5  dummy a2    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Standing sink, two units
-* Idle, the up and down currents into dummy cancel. While dn leads, the
-* whole up current lands on dummy for the width of the lead, and this sink
-* must carry it off within the cycle, or dummy rises and su and sd share
-* their charge with vc at the next switching. Two units against 4.3 keep up
-* with leads of 0.4 T, the largest that the detector hands over.
+* Idle, the up and down currents into dummy cancel. While dn is on alone,
+* the whole up current lands on dummy for that time, and this sink must
+* carry it off within the cycle, or dummy rises and su and sd share their
+* charge with vc at the next switching. Two units against 4.3 keep up with
+* phase errors of 0.4 T, the largest that the detector hands over.
 XMA60 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA67 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -440,6 +440,22 @@ test model-missing {a missing figures file fails} -body {
     loop::model_step [file join $scratch no_figures.json] 0 -25e-12 4
 } -returnCodes error -match glob -result {*phase model step failed*}
 
+# ----------------------------------------------------------------------------
+# Plain log check of the other benches
+# ----------------------------------------------------------------------------
+
+test bench-log-clean {a log without errors passes} -body {
+    bench::check_log "Circuit: x\nWarning: singular matrix\nInitial Transient Solution\n"
+} -result {}
+
+test bench-log-error {an error line anywhere fails, named} -body {
+    bench::check_log "Circuit: x\nError: unknown subckt: xfoo\n"
+} -returnCodes error -result {Error: unknown subckt: xfoo}
+
+test bench-log-timestep {a time step too small fails} -body {
+    bench::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
+} -returnCodes error -match glob -result {*Timestep too small*}
+
 cleanupTests
 if {$failed > 0} {
     exit 1

@@ -2,7 +2,7 @@
 Attempts at monitor_window
 ==================================
 
-The lock monitor must flag a miss when up or dn leads the other by more than 2 % of the period,
+The lock monitor must flag a miss when up or dn is ahead of the other by more than 2 % of the period,
 within about 0.5 % of the period, at the 400 and 800 MHz lock points of the three corners. The
 line current on itvc is roughly 13 to 15 uA at 400 MHz and 30 to 34 uA at 800 MHz there, and the
 product I_line * T ranges from 34 to 41 fC over the six lock points, so a window made from a
@@ -14,7 +14,7 @@ dll_bias with Vc set by a source to the line path's lock points (tt 0.925 V band
 band 2, ss 0.862 V band 3 and 0.724 V band 1, ff 1.005 V band 3 and 1.049 V band 2), the
 detector's diode on itvc, and the PFD driven from ref and fb through 50 ohm into kit clock
 buffers, as the block bench does. Runs 1 to 3 read the ramp or the discharged node against
-fixed leads of 0.01, 0.02 and 0.03 T. Runs 4 and 5 bisect the lead that sets miss, as the
+fixed offsets of 0.01, 0.02 and 0.03 T. Runs 4 and 5 bisect the offset that sets miss, as the
 block bench does.
 
 .. list-table::
@@ -38,13 +38,13 @@ block bench does.
      - One ramp for both signs. A kit xor2_1 of up and dn steers 3 line currents (cascoded
        copies on itvc) onto a 1 x 1 um MIM, a skewed inverter trips at 0.62 V.
      - scratch deck, tt_1v80_27c, 400 and 800 MHz
-     - The ramp never rose above 8 mV at leads up to 0.03 T. The xor2_1 output peaked at
-       0.07 V, because its edges are slower than the leads it must pass.
+     - The ramp never rose above 8 mV at offsets up to 0.03 T. The xor2_1 output peaked at
+       0.07 V, because its edges are slower than the offsets it must pass.
    * - 2
      - Series steering switches driven by local inverters of up and dn (ub, db) and a second
        inverter on each (upd, dnd), 4 line currents, 1 x 1 um MIM, trip 0.72 V.
      - scratch deck, tt_1v80_27c
-     - Ramp peaks of 66, 107 and 200 mV at 400 MHz and 7 to 11 mV at 800 MHz for leads of
+     - Ramp peaks of 66, 107 and 200 mV at 400 MHz and 7 to 11 mV at 800 MHz for offsets of
        0.01 to 0.03 T. The second inverter put upd about 45 ps behind up, so the stop switch
        opened before the start switch closed. The ub edge coupled 40 to 170 mV below ground
        into the ramp.
@@ -59,7 +59,7 @@ block bench does.
        discharge, not the line current. The pfet gates lifted the node 0.2 to 0.3 V above vdd.
    * - 4
      - Whole-pulse charges. Each of up and dn charges two 1.8 x 1.8 um MIM capacitors with a
-       quarter line current each, steered by nfets, so that a lead shows as a difference of two
+       quarter line current each, steered by nfets, so that an offset shows as a difference of two
        whole pulses. A narrow long copy (w=0.42 l=4.5) adds the window charge to the second
        capacitor of each side, through pfet switches on ref, while ref is high. Two pfet-input
        sense amplifiers compare the sides when ref falls.
@@ -73,10 +73,10 @@ block bench does.
        after ref rises, so that the sense amplifiers' kick lands while the reset still holds
        them, and sense amplifier inputs of 1 um instead of 2 um.
      - scratch deck, tt_1v80_27c, 400 MHz
-     - up 1.97 %, but dn leading set no miss up to 5 % of T, the end of the search. The run
+     - up 1.97 %, but dn ahead of up set no miss up to 5 % of T, the end of the search. The run
        was stopped there.
 
-The charge difference of run 4, read on the capacitors at the decision, is linear in the lead
+The charge difference of run 4, read on the capacitors at the decision, is linear in the offset
 and nearly equal for both signs (10 to 11 mV for each 0.01 T at tt at both frequencies), so the
 whole-pulse principle holds. The window charge does not. The narrow copy carries 209 nA at the
 400 MHz and 372 nA at the 800 MHz lock point (tt), so the window charge at 800 MHz should be
