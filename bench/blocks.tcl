@@ -1092,18 +1092,18 @@ end
 # Measurement
 # ----------------------------------------------------------------------------
 
-# Measures every block figure at the setup's corner and writes figures.json
+# Measures the block figures at the setup's corner and writes figures.json
 # in its folder. generator names the command that runs this, for the file.
 # Returns the path of the file. Each figure is printed as it is found.
-proc blocks::measure {setup generator} {
+# Without flags the monitor and detector are left out, for a model that
+# tracks with its controls held.
+proc blocks::measure {setup generator {flags 1}} {
     variable frequency
     variable line_misses
     variable filter_misses
-    variable detector_range
     set period [expr {1.0 / $frequency}]
     set corner [dict get $setup corner]
     set vdd [dict get $setup vdd]
-    set half [expr {$vdd / 2.0}]
     puts "block figures at $corner, [format %.3g $vdd] V, schematic netlist [dict get $setup netlist]"
 
     # Line delay and bias pole
@@ -1180,6 +1180,31 @@ proc blocks::measure {setup generator} {
     bench::figure precharge_slew_mv_ns [expr {$slew * 1e-6}]
     bench::figure c_filter_pf [expr {$capacitance * 1e12}]
 
+    set figures [dict create \
+        corner $corner generator $generator \
+        source "schematic: hand-written netlists with junction areas and estimated wire loads" \
+        vtop $vtop vbot $vbot \
+        delay_table $table first_delay_table $first_table period_slope $slope_table interpolation reciprocal i_up [dict get $pump i_up] i_dn [dict get $pump i_dn] \
+        pump_scale [dict get $pump pump_scale] t_rst $t_rst \
+        i_leak_hold [dict get $pump i_leak_hold] i_leak_track [dict get $pump i_leak_track] \
+        c_filter $capacitance tau_bias $tau tau_band $tau_band precharge_slew $slew]
+    if {$flags} {
+        set figures [dict merge $figures [flag_figures $setup $table $vtop]]
+    }
+
+    set path [file join [dict get $setup dir] figures.json]
+    write_figures $path $figures
+    puts "block figures written to $path"
+    return $path
+}
+
+# Monitor and detector figures at the 800 MHz lock point, as a dict.
+proc blocks::flag_figures {setup table vtop} {
+    variable frequency
+    variable detector_range
+    set period [expr {1.0 / $frequency}]
+    set half [expr {[dict get $setup vdd] / 2.0}]
+
     # Lock point of the band that holds one period
     set lock {}
     foreach band {0 1 2 3} {
@@ -1228,19 +1253,8 @@ proc blocks::measure {setup generator} {
         set $name $value
     }
 
-    # Figures file
-    set path [file join [dict get $setup dir] figures.json]
-    write_figures $path [dict create \
-        corner $corner generator $generator \
-        source "schematic: hand-written netlists with junction areas and estimated wire loads" \
-        vtop $vtop vbot $vbot vc_high_trip $high_trip vc_low_trip $low_trip \
-        delay_table $table first_delay_table $first_table period_slope $slope_table interpolation reciprocal i_up [dict get $pump i_up] i_dn [dict get $pump i_dn] \
-        pump_scale [dict get $pump pump_scale] t_rst $t_rst \
-        i_leak_hold [dict get $pump i_leak_hold] i_leak_track [dict get $pump i_leak_track] \
-        c_filter $capacitance tau_bias $tau tau_band $tau_band window_fraction $window_fraction \
-        early_fraction $early_fraction miss_fraction $miss_fraction precharge_slew $slew]
-    puts "block figures written to $path"
-    return $path
+    return [dict create vc_high_trip $high_trip vc_low_trip $low_trip window_fraction $window_fraction \
+                early_fraction $early_fraction miss_fraction $miss_fraction]
 }
 
 proc blocks::interpolate {points x} {
@@ -1280,9 +1294,13 @@ proc blocks::write_figures {path figures} {
     foreach key {corner generator source interpolation} {
         lappend lines "  \"$key\": \"[string map {\\ \\\\ \" \\\"} [dict get $figures $key]]\""
     }
-    foreach key {vtop vbot vc_high_trip vc_low_trip t_rst i_leak_hold i_leak_track c_filter tau_bias
-                 window_fraction early_fraction miss_fraction precharge_slew} {
+    foreach key {vtop vbot t_rst i_leak_hold i_leak_track c_filter tau_bias precharge_slew} {
         lappend lines "  \"$key\": [json_number [dict get $figures $key]]"
+    }
+    foreach key {vc_high_trip vc_low_trip window_fraction early_fraction miss_fraction} {
+        if {[dict exists $figures $key]} {
+            lappend lines "  \"$key\": [json_number [dict get $figures $key]]"
+        }
     }
     foreach key {delay_table first_delay_table period_slope} {
         set bands {}
@@ -1312,10 +1330,15 @@ proc blocks::write_figures {path figures} {
 # Main
 # ----------------------------------------------------------------------------
 
+# With the argument "tracking", the monitor and detector are left out.
 if {[info script] eq $argv0} {
     if {[catch {
+        if {$argv ni {{} tracking}} {
+            error "usage: tclsh bench/blocks.tcl ?tracking?"
+        }
         set setup [bench::setup blocks_measure]
-        blocks::measure $setup "SIGNOFF_CORNER=[dict get $setup corner] tclsh bench/blocks.tcl"
+        set command [string trim "tclsh bench/blocks.tcl $argv"]
+        blocks::measure $setup "SIGNOFF_CORNER=[dict get $setup corner] $command" [expr {$argv eq {}}]
     } message]} {
         puts stderr "block measurements failed: $message"
         exit 1

@@ -957,7 +957,8 @@ proc loop::write_records {dir data vdd ref errors delays clock_rises release} {
 
 # Block figures of this corner for the phase model, measured by the model
 # bench's own script in a process of its own beside the loop run, in the
-# folder blocks/ of the run folder. Returns the channel to wait on.
+# folder blocks/ of the run folder. The model's step holds its controls, so
+# the monitor and detector are not measured. Returns the channel to wait on.
 proc loop::start_blocks {setup} {
     global bench_dir
     set script [file join $bench_dir blocks.tcl]
@@ -967,7 +968,7 @@ proc loop::start_blocks {setup} {
     set dir [file join [dict get $setup dir] blocks]
     file mkdir $dir
     file delete -force [file join $dir figures.json]
-    set command [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=[dict get $setup corner] tclsh $script]
+    set command [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=[dict get $setup corner] tclsh $script tracking]
     return [open |[concat $command [list > [file join $dir blocks.log] 2>@1]] w]
 }
 

@@ -80,14 +80,22 @@ class DllModel:
     arrive: its time less that of the reference edge one period after the
     one that launched it, so a line settled on two periods reads +T. They
     are NaN while the line is closed and empty.
+
+    With flags False the detector, monitor and Vc window flags stay low, so
+    the figures may lack them. Only a run whose controls do not follow the
+    flags, such as a step in tracking, may do without them.
     """
 
-    def __init__(self, figures, frequency, vc0=None, start_phase=0.0):
+    def __init__(self, figures, frequency, vc0=None, start_phase=0.0, flags=True):
         if not isinstance(figures, BlockFigures):
             figures = BlockFigures.load(figures)
         if not 0.0 <= start_phase < 1.0:
             raise ValueError(f"start_phase must lie in [0, 1), not {start_phase}")
+        if flags and not figures.has_flags:
+            raise ValueError(f"figures of {figures.corner} hold no monitor or detector figures, "
+                             "which a model with flags needs")
         self.figures = figures
+        self.flags = flags
         self.period = 1.0 / frequency
         self.next_period = self.period
         self.ref_offset = start_phase * self.period
@@ -247,8 +255,9 @@ class DllModel:
         self._check_monitor(now)
         if not self.monitor_clear:
             self.miss = self.hit
-        self.vc_high = self.vc > self.figures.vc_high_trip
-        self.vc_low = self.vc < self.figures.vc_low_trip
+        if self.flags:
+            self.vc_high = self.vc > self.figures.vc_high_trip
+            self.vc_low = self.vc < self.figures.vc_low_trip
 
         self._pfd_edge(reference=True)
         self._sample_detector(now)
@@ -320,7 +329,7 @@ class DllModel:
     # ------------------------------------------------------------------------
 
     def _sample_detector(self, now):
-        if not self.start:
+        if not self.start or not self.flags:
             return
         valid = self.last_feedback is not None and self.last_feedback > self.last_sample
         gap = now - self.last_feedback if valid else math.inf
@@ -345,7 +354,7 @@ class DllModel:
     # ------------------------------------------------------------------------
 
     def _one_sided_long(self, now):
-        return (self.one_sided_since is not None
+        return (self.flags and self.one_sided_since is not None
                 and now - self.one_sided_since > self.figures.miss_fraction * self.period)
 
     def _check_monitor(self, now):
@@ -517,9 +526,9 @@ TRACK = Controls(band=0, precharge=False, line_en=True, pfd_clear=False,
                  ramp_start=False, hold=False, monitor_clear=False)
 
 
-def tracking_model(figures, frequency, vc0, band, start_phase=0.0, fill=4):
+def tracking_model(figures, frequency, vc0, band, start_phase=0.0, fill=4, flags=True):
     """Model with the line open and full and the PFD just released."""
-    model = DllModel(figures, frequency, vc0=vc0, start_phase=start_phase)
+    model = DllModel(figures, frequency, vc0=vc0, start_phase=start_phase, flags=flags)
     filling = replace(TRACK, band=band, pfd_clear=True)
     model.pending = replace(filling)
     for _ in range(fill):
@@ -538,7 +547,8 @@ def period_step(figures, frequency, step, cycles=80, band=None, settle=300, star
     arrives in the cycle after its launch while the error is under a quarter
     period, so entry k is read in the (k + 1)-th cycle after the change.
     Without a band, the one that band search keeps with the planned early
-    margin of 5 % of the period is taken.
+    margin of 5 % of the period is taken. The controls stay in tracking, so
+    the flags are left out and the figures need not hold them.
     """
     if not isinstance(figures, BlockFigures):
         figures = BlockFigures.load(figures)
@@ -550,7 +560,7 @@ def period_step(figures, frequency, step, cycles=80, band=None, settle=300, star
     if point is None:
         raise ValueError(f"band {band} holds no lock point at {frequency / 1e6:.0f} MHz")
     controls = replace(TRACK, band=band)
-    model = tracking_model(figures, frequency, point["vc"], band, start_phase)
+    model = tracking_model(figures, frequency, point["vc"], band, start_phase, flags=False)
     for _ in range(settle):
         model.step(controls)
     model.set_period(1.0 / frequency + step)

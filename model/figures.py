@@ -8,17 +8,19 @@ from dataclasses import MISSING, asdict, dataclass, field
 
 BANDS = (0, 1, 2, 3)
 
-SCALARS = (
-    "vtop", "vbot", "vc_high_trip", "vc_low_trip", "t_rst", "i_leak_hold", "i_leak_track",
-    "c_filter", "tau_bias", "window_fraction", "early_fraction", "miss_fraction",
-)
+SCALARS = ("vtop", "vbot", "t_rst", "i_leak_hold", "i_leak_track", "c_filter", "tau_bias")
+
+# Monitor and detector figures, measured together. A set without them
+# serves only a model whose flags are not read (a step in tracking).
+FLAGS = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_fraction", "miss_fraction")
 INTERPOLATIONS = ("linear", "reciprocal")
 
 # Share of the delay over which a period differs from the lock delay
 # before its slope is no longer followed
 PERIOD_REACH = 0.3
 
-POSITIVE = ("vtop", "vbot", "t_rst", "c_filter", "window_fraction", "early_fraction", "miss_fraction")
+POSITIVE = ("vtop", "vbot", "t_rst", "c_filter")
+POSITIVE_FLAGS = ("window_fraction", "early_fraction", "miss_fraction")
 
 
 @dataclass
@@ -28,7 +30,8 @@ class BlockFigures:
     Delays are buffered S0 to buffered S8 in seconds, currents in amperes and
     positive, leakage is the net current into Vc (positive raises Vc). The
     detector and monitor fractions are thresholds divided by the period at
-    which they were measured. pump_scale is the pump current of each band
+    which they were measured. They and the vc window trips may be left out
+    together, for a model that runs without its flags. pump_scale is the pump current of each band
     over that of the band in which i_up and i_dn were measured, and
     precharge_slew is the rate at which precharge moves Vc towards vtop.
     tau_band holds the bias pole of each band where it was measured apart,
@@ -47,8 +50,6 @@ class BlockFigures:
     corner: str
     vtop: float
     vbot: float
-    vc_high_trip: float
-    vc_low_trip: float
     delay_table: dict
     i_up: list
     i_dn: list
@@ -57,9 +58,11 @@ class BlockFigures:
     i_leak_track: float
     c_filter: float
     tau_bias: float
-    window_fraction: float
-    early_fraction: float
-    miss_fraction: float
+    vc_high_trip: float = None
+    vc_low_trip: float = None
+    window_fraction: float = None
+    early_fraction: float = None
+    miss_fraction: float = None
     pump_scale: dict = field(default_factory=lambda: {band: 1.0 for band in BANDS})
     precharge_slew: float = 1e8
     tau_band: dict = field(default_factory=dict)
@@ -89,20 +92,24 @@ class BlockFigures:
     def validate(self):
         if not isinstance(self.corner, str) or not self.corner:
             raise ValueError("corner must be a non-empty string")
-        for name in SCALARS + ("precharge_slew",):
+        given = [name for name in FLAGS if getattr(self, name) is not None]
+        if given and len(given) != len(FLAGS):
+            missing = [name for name in FLAGS if name not in given]
+            raise ValueError(f"monitor and detector figures come together, {missing} missing")
+        for name in SCALARS + ("precharge_slew",) + tuple(given):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, not {value!r}")
-        for name in POSITIVE + ("precharge_slew",):
+        for name in POSITIVE + ("precharge_slew",) + (POSITIVE_FLAGS if given else ()):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
         if self.tau_bias < 0:
             raise ValueError(f"tau_bias must not be negative, not {self.tau_bias}")
         if not self.vbot < self.vtop:
             raise ValueError(f"vbot ({self.vbot}) must lie below vtop ({self.vtop})")
-        if not self.vc_low_trip < self.vc_high_trip:
+        if given and not self.vc_low_trip < self.vc_high_trip:
             raise ValueError("vc_low_trip must lie below vc_high_trip")
-        for name in ("window_fraction", "early_fraction", "miss_fraction"):
+        for name in POSITIVE_FLAGS if given else ():
             if getattr(self, name) >= 1:
                 raise ValueError(f"{name} must be a fraction of the period, not {getattr(self, name)}")
         if sorted(self.delay_table) != list(BANDS):
@@ -135,6 +142,10 @@ class BlockFigures:
     # ------------------------------------------------------------------------
     # Look-ups
     # ------------------------------------------------------------------------
+
+    @property
+    def has_flags(self):
+        return self.miss_fraction is not None
 
     def delay(self, vc, band, period=None):
         """Line delay at vc, and at period where the slope against it is known."""

@@ -311,6 +311,15 @@ test figures-file-reads {the phase model reads the file that blocks.tcl writes} 
 f = BlockFigures.load('$path'); print(f.corner, '%.6e' % f.delay(0.85, 1), '%.4f' % f.period_slope\[2\]\[1\]\[1\], f.tau(2), f.pump_scale\[3\])"
 } -result {tt_1v80_27c 1.800000e-09 0.2000 3.8e-09 0.2}
 
+test figures-file-tracking {without the monitor and detector the file serves a model without flags} -body {
+    set path [file join $scratch tracking.json]
+    blocks::write_figures $path [dict remove [sample_figures] vc_high_trip vc_low_trip window_fraction \
+                                     early_fraction miss_fraction]
+    set model [file join $here .. model]
+    exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
+f = BlockFigures.load('$path'); print(f.has_flags, f.miss_fraction)"
+} -result {False None}
+
 test figures-file-nan {a figure that is not a number is never written} -body {
     blocks::write_figures [file join $scratch bad.json] [dict replace [sample_figures] t_rst nan]
 } -returnCodes error -result {'nan' is not a finite number}

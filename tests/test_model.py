@@ -371,6 +371,7 @@ class FigureFiles(unittest.TestCase):
             "unsorted": dict(self.data, i_up=[[1.2, 1e-4], [0.5, 1e-4]]),
             "short": dict(self.data, i_dn=[[0.5, 1e-4]]),
             "window": dict(self.data, vbot=1.2),
+            "one flag": {key: value for key, value in self.data.items() if key != "miss_fraction"},
         }
         for name, data in cases.items():
             with self.subTest(name):
@@ -382,6 +383,17 @@ class FigureFiles(unittest.TestCase):
                 self.write(text)
                 with self.assertRaises(ValueError):
                     BlockFigures.load(self.path)
+
+    def test_step_without_flags(self):
+        flags = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_fraction", "miss_fraction")
+        self.write({key: value for key, value in self.data.items() if key not in flags})
+        figures = BlockFigures.load(self.path)
+        self.assertFalse(figures.has_flags)
+        self.assertTrue(linear_figures().has_flags)
+        with self.assertRaises(ValueError):
+            DllModel(figures, FREQUENCY)
+        self.assertEqual(period_step(figures, FREQUENCY, 10e-12, cycles=12, band=0),
+                         period_step(linear_figures(), FREQUENCY, 10e-12, cycles=12, band=0))
 
     def test_missing_file_fails(self):
         with self.assertRaises(OSError):
