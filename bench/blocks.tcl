@@ -17,10 +17,24 @@ namespace eval blocks {
     variable first_guess     0.7e-9
     variable first_step      1.06
     variable band_ratio      {1.25 1.45 1.7}
-    variable settle_time     5e-9
-    variable period_stretch  1.1
-    variable period_match    0.12
+
+    # Lock delay and period slope of each point
+    # The delay follows the period more steeply the further the period is
+    # below lock, so every reading is taken within period_match of its
+    # delay. The slope steps are those of the loop bench (2 % of the period)
+    # and run at its 100 steps a cycle, because at 50 the slope reads about
+    # a quarter low at tt.
+    variable settle_time     2.5e-9
+    variable period_match    0.01
+    variable period_step     0.02
+    variable slope_guess     0.2
+    variable match_steps     4
     variable point_runs      3
+    variable steps_a_cycle   100
+
+    # Longest time from a clock source edge to ref (0.89 ns at ss_1v71_125c
+    # in band 3 at vbot)
+    variable edge_latency    0.9e-9
 
     # Bias pole, a Vc step with the clock stopped
     variable tau_step        0.05
@@ -249,44 +263,47 @@ proc blocks::records {text kind count} {
 # Reductions
 # ----------------------------------------------------------------------------
 
-# Tables of one band from records {band vc first delay period delay2
-# period2}: the delay at which the period equals the delay (lock delay),
-# the slope of the delay against the period there, and the delay of the
-# first edge into the empty line, each as points {vc value} sorted by
-# rising Vc. The lock delay moves the delay read at the run's period along
-# the slope, which is short because each run is within period_match of it.
+# Tables of one band from records {band vc first delay period slope drift}:
+# the delay at which the period equals the delay (lock delay), the slope of
+# the delay against the period there, and the delay of the first edge into
+# the empty line, each as points {vc value} sorted by rising Vc. The lock
+# delay moves the delay read at the run's period along the slope, which is
+# short because the run is within period_match of it.
 # The first edge is taken at vtop, where band tests read it, and its ratio
 # to the lock delay there is carried to the other points, because at a
 # period near the delay the line can drop its first pulses. Where it drops
 # the first pulse at vtop too (band 3 at ff_1v89_n40c), the ratio of the
 # highest point that passed it is taken.
-# A point whose stretched edge was lost (delay2 -1) takes the slope of
-# the nearest point that has one. Fails on a missing edge, a run too far
-# from its period, a slope of one or more, a band without any slope, or a
-# delay that does not fall as Vc rises.
+# A point without a slope (-1), or whose drift over the two slope steps is
+# more than half the delay change they measure, takes the slope of the
+# nearest point that has one. Fails on a missing edge, a run too far from
+# its period, a slope of one or more, a band without any slope, or a delay
+# that does not fall as Vc rises.
 proc blocks::lock_tables {records band} {
     variable period_match
+    variable period_step
     set points {}
     foreach record $records {
-        lassign $record tested vc first_delay delay period delay2 period2
+        lassign $record tested vc first_delay delay period slope drift
         if {int($tested) != $band} {
             continue
         }
         if {$first_delay <= 0 || $delay <= 0} {
             error "band $band at $vc V: an edge did not pass the line"
         }
-        if {$period <= 0 || $period2 <= $period} {
-            error "band $band at $vc V: the periods $period and $period2 do not rise"
+        if {$period <= 0} {
+            error "band $band at $vc V: the period $period is not positive"
         }
         if {abs($delay - $period) > 2 * $period_match * $period} {
             error "band $band at $vc V: the delay [format %.4g $delay] is too far from its period [format %.4g $period]"
         }
-        set slope {}
-        if {$delay2 > 0} {
-            set slope [expr {($delay2 - $delay) / ($period2 - $period)}]
-            if {$slope >= 1} {
-                error "band $band at $vc V: the delay rises with the period by $slope"
-            }
+        if {$slope >= 1} {
+            error "band $band at $vc V: the delay rises with the period by $slope"
+        }
+
+        # The long step is read three short periods after the short one
+        if {$slope < -0.2 || 3 * (1 - $period_step) * abs($drift) > $period_step * abs($slope)} {
+            set slope {}
         }
         lappend points [list $vc $first_delay $delay $period $slope]
     }
@@ -313,9 +330,10 @@ proc blocks::lock_tables {records band} {
         lappend lock [list $vc [expr {($delay - $slope * $period) / (1 - $slope)}]]
         lappend slopes [list $vc $slope]
     }
+
     # A lock delay that does not fall from the point below is left out,
     # the one with a borrowed slope first. At ff_1v89_n40c the delay is
-    # pulled towards a period near it (slopes up to 0.75), so the lock delay
+    # pulled towards a period near it (slopes near 0.8), so the lock delay
     # of two close points can come out in the wrong order.
     set index 1
     while {$index < [llength $lock]} {
@@ -562,33 +580,37 @@ alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]"
 # Decks
 # ----------------------------------------------------------------------------
 
-# Line path at every band. Each Vc point runs with the clock at a period
-# near the delay it is expected to give. After settle_time the delay of
-# one edge (a) is read, the clock stretches by period_stretch for two
-# edges (b) and returns for two more (c). The delay of an edge follows the
-# low time before it, so the second edge after each change is read. The
-# bias is still drifting
-# slowly after the line starts, so the stretched delay is moved by the
-# drift from a to c before it gives the slope against the period. Near
-# vbot the line can drop pulses for some time after it opens, so a traced
-# edge that lands a period late is not used: without a the slope is taken
-# from b and c alone, and without b, or with a slope outside -0.2 to 0.9
-# where the last stages shrink the stretched pulse, it is left out
-# (printed as -1).
-# A point whose delay is more than period_match away from its period runs
-# again at the delay found, because the delay of an edge follows the
-# period before it within one edge (7 % from 1.25 to 2.5 ns at tt). The
-# first edge into the empty line is read in the same run. Then the bias
-# pole of every band from a Vc step with the clock stopped.
+# Line path at every band. Each Vc point starts with the clock at a period
+# guessed from the points before it, and after settle_time the delay of one
+# edge (a) gives a lock delay estimate. Without ending the run, the clock
+# then moves to that period, less period_step for three cycles, plus
+# period_step for three, and back for a last reading (c). In each the
+# second edge after a changed low phase is read, because the delay of an
+# edge follows the low time before it. The bias is still settling from the
+# idle line, so the drift of c against the mean of the two steps is taken
+# out of the slope.
+# When c is more than period_match away from its period, the steps repeat
+# around a new estimate from c and the slope, up to match_steps times. An
+# edge that is lost or more than 60 % late lengthens the period by 30 %
+# instead. A point that ends unmatched runs again from its last reading.
+# A point whose steps lost an edge prints its slope as -1. The clock is
+# altered only in its low phase, and a reading waits for edge_latency and
+# up to 1.3 periods of delay (about one period for c) before it is taken.
+# The first edge into the empty line is read in the same run. Then the
+# bias pole of every band from a Vc step with the clock stopped.
 proc blocks::line_deck {setup} {
     variable shares
     variable first_guess
     variable first_step
     variable band_ratio
     variable settle_time
-    variable period_stretch
     variable period_match
+    variable period_step
+    variable slope_guess
+    variable match_steps
     variable point_runs
+    variable steps_a_cycle
+    variable edge_latency
     variable tau_step
     set vdd [dict get $setup vdd]
     set half [expr {$vdd / 2.0}]
@@ -608,8 +630,15 @@ echo \"blocks window \$&top \$&bot\"
 set top_text = \"\$&top\"
 set bot_text = \"\$&bot\"
 "
-    set point [string map [list @VH@ $half @VDD@ $vdd @SETTLE@ $settle_time @STRETCH@ $period_stretch \
-        @MATCH@ $period_match @RUNS@ $point_runs \
+
+    # A run is left paused once its last read edge has left the line, and
+    # the next point starts a new one. ngspice then warns that the first
+    # stop of the new run lies in the past, but the stop still holds. The
+    # plots of a point are dropped after its record, because paused runs
+    # keep their vectors (1.3 GB over the deck at tt, against 0.3 GB).
+    set point [string map [list @VDD@ $vdd @SETTLE@ $settle_time @MATCH@ $period_match \
+        @STEP@ $period_step @MATCHES@ $match_steps @RUNS@ $point_runs @STEPS@ $steps_a_cycle \
+        @LATENCY@ $edge_latency \
         @TRACE_FIRST@ [trace_edge first {} $half] @TRACE_A@ [trace_edge a {$a_text} $half] \
         @TRACE_B@ [trace_edge b {$b_text} $half] @TRACE_C@ [trace_edge c {$c_text} $half]] {
 let vcx = $bot_text + @SHARE@ * ($top_text - $bot_text)
@@ -620,86 +649,134 @@ set again_text = 1
 repeat @RUNS@
 if $again_text
 let per = $per_text
-let per2 = @STRETCH@ * per
-let high = per / 2 - 40e-12
-let high2 = per2 / 2 - 40e-12
 let count = floor(@SETTLE@ / per) + 1
 if count lt 3
   let count = 3
 end
 let t_a = 0.2e-9 + count * per
-let t_switch = t_a + 0.75 * per
-let t_next = t_a + per2
-let t_b = t_a + 2 * per2
-let t_switch2 = t_b + 0.75 * per2
-let t_back = t_b + per
-let t_c = t_b + 2 * per
-let t_stop = t_c + 1.4 * per + 1.2e-9
-let tstep = per / 50
+let t_stop = t_a + (floor(@LATENCY@ / per + 1.45) + 0.75) * per
+let t_end = t_stop + 100 * per
+let high = per / 2 - 40e-12
+let tstep = per / @STEPS@
 set high_text = "$&high"
-set high2_text = "$&high2"
-set per2_text = "$&per2"
 set a_text = "$&t_a"
-set b_text = "$&t_b"
-set c_text = "$&t_c"
-set switch_text = "$&t_switch"
-set switch2_text = "$&t_switch2"
-set next_text = "$&t_next"
-set back_text = "$&t_back"
 set stop_text = "$&t_stop"
+set end_text = "$&t_end"
 set step_text = "$&tstep"
-let share_b = (t_b - t_a) / (t_c - t_a)
-set share_text = "$&share_b"
 alter @vclk[pulse] = [ 0 @VDD@ 0.2n 40p 40p $high_text $per_text ]
 delete all
-stop when time = $switch_text
-tran $step_text $stop_text 0 $step_text
-alter @vclk[pulse] = [ 0 @VDD@ $next_text 40p 40p $high2_text $per2_text ]
-delete all
-stop when time = $switch2_text
-resume
-alter @vclk[pulse] = [ 0 @VDD@ $back_text 40p 40p $high_text $per_text ]
-resume
+stop when time = $stop_text
+tran $step_text $end_text 0 $step_text
 @TRACE_FIRST@
+@TRACE_A@
+let p_now = $per_text
+let d_now = delay_a
+let p_last = -1
+let d_last = -1
+let slope = -1
+let drift = 0
+let next = $stop_text + 0.25 * p_now
+let matched = 0
+repeat @MATCHES@
+if matched eq 0
+  let target = 1.3 * p_now
+  if (d_now gt 0) and (d_now lt 1.6 * p_now)
+    let known = $slope_guess_text
+    if slope gt -0.5
+      let known = slope
+    else
+      if (p_last gt 0) and (abs(p_now - p_last) gt 0.002 * p_now)
+        let known = (d_now - d_last) / (p_now - p_last)
+      end
+    end
+    if known lt 0
+      let known = 0
+    end
+    if known gt 0.8
+      let known = 0.8
+    end
+    let target = (d_now - known * p_now) / (1 - known)
+    let p_last = p_now
+    let d_last = d_now
+  end
+  let per = target
+  let p_short = per * (1 - @STEP@)
+  let p_long = per * (1 + @STEP@)
+  let next_long = next + 3 * p_short
+  let next_back = next_long + 3 * p_long
+  let switch_long = next_long - 0.25 * p_short
+  let switch_back = next_back - 0.25 * p_long
+  let t_short = next + 2 * p_short
+  let t_long = next_long + 2 * p_long
+  let t_back = next_back + 2 * per
+  let t_stop = t_back + (floor(@LATENCY@ / per + 1.15) + 0.75) * per
+  let high = per / 2 - 40e-12
+  let high_short = p_short / 2 - 40e-12
+  let high_long = p_long / 2 - 40e-12
+  set per_text = "$&per"
+  set short_text = "$&p_short"
+  set long_text = "$&p_long"
+  set high_text = "$&high"
+  set high_short_text = "$&high_short"
+  set high_long_text = "$&high_long"
+  set next_text = "$&next"
+  set next_long_text = "$&next_long"
+  set next_back_text = "$&next_back"
+  set switch_long_text = "$&switch_long"
+  set switch_back_text = "$&switch_back"
+  set stop_text = "$&t_stop"
+  set a_text = "$&t_short"
+  set b_text = "$&t_long"
+  set c_text = "$&t_back"
+  alter @vclk[pulse] = [ 0 @VDD@ $next_text 40p 40p $high_short_text $short_text ]
+  delete all
+  stop when time = $switch_long_text
+  resume
+  alter @vclk[pulse] = [ 0 @VDD@ $next_long_text 40p 40p $high_long_text $long_text ]
+  delete all
+  stop when time = $switch_back_text
+  resume
+  alter @vclk[pulse] = [ 0 @VDD@ $next_back_text 40p 40p $high_text $per_text ]
+  delete all
+  stop when time = $stop_text
+  resume
 @TRACE_A@
 @TRACE_B@
 @TRACE_C@
-let per = $per_text
-let per2 = @STRETCH@ * per
-let again = 0
-let found = delay_c gt 0
-let guess = 1.5 * per
-let stretched = -1
-if found
-  let guess = delay_c
-  let near_b = (delay_b gt 0) and (abs(delay_b - delay_c) lt 0.3 * delay_c)
-  if near_b
-    let stretched = delay_b
-    if (delay_a gt 0) and (abs(delay_a - delay_c) lt 0.05 * delay_c)
-      let stretched = delay_b - (delay_a + $share_text * (delay_c - delay_a)) + delay_c
-    end
-    let sens = (stretched - delay_c) / (per2 - per)
-    if (sens gt -0.2) and (sens lt 0.9)
-      let guess = (delay_c - sens * per) / (1 - sens)
-    else
-      let stretched = -1
-    end
+  let p_now = per
+  let d_now = delay_c
+  let next = t_stop + 0.25 * per
+  let slope = -1
+  let drift = 0
+  let clean = (delay_a gt 0) and (delay_b gt 0) and (delay_c gt 0)
+  let clean = clean and (abs(delay_a - p_short) lt 0.3 * p_short) and (abs(delay_b - p_long) lt 0.3 * p_long)
+  if clean
+    let drift = (delay_a + delay_b - 2 * delay_c) / (a_ref + b_ref - 2 * c_ref)
+    let slope = (delay_b - delay_a - drift * (b_ref - a_ref)) / (p_long - p_short)
   end
-  let again = abs(delay_c - per) gt @MATCH@ * per
-else
-  let again = 1
+  let matched = (d_now gt 0) and (abs(d_now - per) le @MATCH@ * per)
 end
-echo "blocks try @BAND@ $vc_text $&delay_first $&delay_c $&per $&stretched $&per2"
+end
+echo "blocks try @BAND@ $vc_text $&delay_first $&d_now $&p_now $&slope $&drift"
+let again = 1 - matched
+let target = 1.3 * p_now
+if (d_now gt 0) and (d_now lt 1.6 * p_now)
+  let target = d_now
+end
+if slope gt -0.5
+  set slope_guess_text = "$&slope"
+end
 set again_text = "$&again"
-set per_text = "$&guess"
+set per_text = "$&target"
 set first_text = "$&delay_first"
-set delay_text = "$&delay_c"
-set stretched_text = "$&stretched"
-set run_text = "$&per"
-set run2_text = "$&per2"
+set delay_text = "$&d_now"
+set run_text = "$&p_now"
+set slope_text = "$&slope"
+set drift_text = "$&drift"
 end
 end
-echo "blocks delay @BAND@ $vc_text $first_text $delay_text $run_text $stretched_text $run2_text"
+echo "blocks delay @BAND@ $vc_text $first_text $delay_text $run_text $slope_text $drift_text"
+destroy all
 }]
 
     # Guesses of the next period: 1/delay carried on along a straight line
@@ -720,6 +797,7 @@ set guess_text = "$&guess"
         append control "
 * band $band
 [band_control $vdd $band]
+set slope_guess_text = $slope_guess
 "
         if {$band == 0} {
             append control "set guess_text = $first_guess\nset ratio_text = $first_step\n"
@@ -994,9 +1072,15 @@ proc blocks::monitor_deck {setup band vc} {
             lappend lines "Xload_${flag}_$side ${flag}_$side 0 0 vdd vdd n${flag}_$side sky130_fd_sc_hd__inv_1"
         }
     }
+    # The operating point goes straight to source stepping, as in the line
+    # deck, because the default path left a point from which the first time
+    # step failed at tt with the monitor's Vc near the band 1 lock point.
     lappend lines ".options method=trap" "
 .control
 set num_threads=1
+option noinit
+option noopiter
+option gminsteps=-1
 alter @vref\[pulse\] = \[ 0 $vdd 1 40p 40p 1n 2n \]
 tran 1n 500n 0 1n
 meas tran up when v(xmon_a.$high_net)=$half cross=1

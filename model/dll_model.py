@@ -76,6 +76,12 @@ class DllModel:
     each rising input edge that the gate passes by start_phase periods, and
     the feedback edge follows it by the line delay.
 
+    The line delay takes its period slope from the cycle before the edge,
+    whose low phase the edge follows through the line, so after a step of
+    the input period the first edge keeps the old delay. The block figures
+    read the period slope from the second edge after a step, by which the
+    delay has settled.
+
     The error and delay in the flags are those of the last feedback edge to
     arrive: its time less that of the reference edge one period after the
     one that launched it, so a line settled on two periods reads +T. They
@@ -98,6 +104,7 @@ class DllModel:
         self.flags = flags
         self.period = 1.0 / frequency
         self.next_period = self.period
+        self.low_period = self.period
         self.ref_offset = start_phase * self.period
         self.time = 0.0
         self.now = 0.0
@@ -159,6 +166,7 @@ class DllModel:
 
     def step(self, controls):
         start = self.time
+        self.low_period = self.period
         self.period = self.next_period
         end = start + self.period
         applied, self.pending = self.pending, replace(controls)
@@ -244,7 +252,7 @@ class DllModel:
 
     def _reference(self, cycle):
         now = self.now
-        guess = self.figures.delay(self._bias_estimate(), self.band, self.period)
+        guess = self.figures.delay(self._bias_estimate(), self.band, self.low_period)
         first = self.in_flight == 0 and not self.launched_before
         edge = Edge(now, self.integral, guess, cycle, first)
         self.in_flight += 1
@@ -274,7 +282,7 @@ class DllModel:
         if edge.first:
             delay = self.figures.first_delay(effective, self.band)
         else:
-            delay = self.figures.delay(effective, self.band, self.period)
+            delay = self.figures.delay(effective, self.band, self.low_period)
         edge.arrival = max(edge.launch + delay, self.now)
         self._push(edge.arrival, FEEDBACK, edge)
 

@@ -45,6 +45,10 @@ class BlockFigures:
     (the delay when the period equals it). period_slope then gives the
     slope of the delay against the period at each point, so the delay at
     another period moves along it, by at most period_reach of the delay.
+    The slope is the local one at lock, from steps of 2 % of the period on
+    either side of the lock delay, and the lock delay is read within 1 % of
+    its period. Further below lock the delay follows the period more
+    steeply, which the table leaves out.
     """
 
     corner: str

@@ -55,13 +55,10 @@ XMA2  il   vmid s2   s2  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 p
 XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=140
 
 * Difference mirror
-* 2 um wide, so ia sits 80 mV lower and XMA1 keeps its gain at vbot at ff
-* and 125 C, where the low-Vt pfet needs almost no gate drive. A wider or
-* low-Vt mirror stretches band 2 at tt and ff until it holds 400 MHz next
-* to vbot, where the loop gain is too high. The pole stays above 750 MHz,
-* so the cancellation holds at 100 MHz.
-XMDA  ia   ia   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMDB  il   ia   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Short and narrow, so its pole stays near 700 MHz and the cancellation
+* holds at 100 MHz.
+XMDA  ia   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMDB  il   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Standing current
 * Half a tail into an nfet diode, filtered near 8 MHz, drawn from ia, so

@@ -39,14 +39,14 @@ test records-missing {a log without the kind fails} -body {
 # Delay table
 # ----------------------------------------------------------------------------
 
-# Records {band vc first delay period delay2 period2}. At 0.85 V the delay
+# Records {band vc first delay period slope drift}. At 0.85 V the delay
 # equals its period, so it is the lock delay. At 0.55 V the delay is 0.02 ns
 # over its period with a slope of 0.2, so the lock delay is 0.025 ns over.
 set delays {
-    {0 1.15 0.90e-9 0.92e-9 0.92e-9 0.9384e-9 1.012e-9}
-    {0 0.55 1.36e-9 1.40e-9 1.38e-9 1.4276e-9 1.518e-9}
-    {0 0.85 1.03e-9 1.05e-9 1.05e-9 1.071e-9 1.155e-9}
-    {1 1.15 1.20e-9 1.22e-9 1.22e-9 1.25e-9 1.342e-9}
+    {0 1.15 0.90e-9 0.92e-9 0.92e-9 0.2 0}
+    {0 0.55 1.36e-9 1.40e-9 1.38e-9 0.2 2e-5}
+    {0 0.85 1.03e-9 1.05e-9 1.05e-9 0.2 -2e-5}
+    {1 1.15 1.20e-9 1.22e-9 1.22e-9 0.2 0}
 }
 
 proc rounded {points} {
@@ -70,7 +70,7 @@ test lock-tables-first {first edges at the vtop ratio to the lock delay} -body {
 } -result {{0.55 1.3745e-09} {0.85 1.0272e-09} {1.15 9e-10}}
 
 test lock-tables-first-lost {a first edge lost at vtop takes the ratio of the next point down} -body {
-    rounded [dict get [blocks::lock_tables [lreplace $delays 0 0 {0 1.15 2.0e-9 0.92e-9 0.92e-9 0.9384e-9 1.012e-9}] 0] first]
+    rounded [dict get [blocks::lock_tables [lreplace $delays 0 0 {0 1.15 2.0e-9 0.92e-9 0.92e-9 0.2 0}] 0] first]
 } -result {{0.55 1.3782e-09} {0.85 1.03e-09} {1.15 9.0248e-10}}
 
 test lock-tables-first-never {a band whose first edge is lost everywhere fails} -body {
@@ -82,40 +82,46 @@ test lock-tables-band {another band's points stay out} -body {
 } -returnCodes error -result {band 1: fewer than two delay points}
 
 test lock-tables-lost-edge {a missing edge fails} -body {
-    blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 -1 1.2e-9 1.3e-9 1.32e-9}] 0
+    blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 -1 1.2e-9 0.2 0}] 0
 } -returnCodes error -match glob -result {band 0 at 0.7 V: an edge did not pass*}
 
-test lock-tables-lost-stretch {a point without its stretched edge takes the nearest slope} -body {
-    set lost [lreplace $delays 1 1 {0 0.55 1.36e-9 1.40e-9 1.38e-9 -1 1.518e-9}]
-    lset lost 2 5 1.0605e-9
+test lock-tables-lost-slope {a point without a slope takes the nearest slope} -body {
+    set lost [lreplace $delays 1 1 {0 0.55 1.36e-9 1.40e-9 1.38e-9 -1 0}]
+    lset lost 2 5 0.1
     list [rounded [dict get [blocks::lock_tables $lost 0] slopes]] \
          [rounded [dict get [blocks::lock_tables [lreverse $lost] 0] slopes]]
 } -result {{{0.55 0.1} {0.85 0.1} {1.15 0.2}} {{0.55 0.1} {0.85 0.1} {1.15 0.2}}}
 
+test lock-tables-drift {a slope whose drift over the steps is more than half its own change is not used} -body {
+    set drifting [lreplace $delays 1 1 {0 0.55 1.36e-9 1.40e-9 1.38e-9 0.3 3e-3}]
+    lset drifting 2 5 0.1
+    rounded [dict get [blocks::lock_tables $drifting 0] slopes]
+} -result {{0.55 0.1} {0.85 0.1} {1.15 0.2}}
+
 test lock-tables-drop-borrowed {a lock delay out of order with a borrowed slope is left out} -body {
-    set records [linsert $delays 0 {0 0.7 1.0e-9 1.0e-9 1.0e-9 -1 1.1e-9}]
+    set records [linsert $delays 0 {0 0.7 1.0e-9 1.0e-9 1.0e-9 -1 0}]
     list [rounded [dict get [blocks::lock_tables $records 0] lock]] \
          [rounded [dict get [blocks::lock_tables [lreverse $records] 0] lock]]
 } -result {{{0.55 1.405e-09} {0.85 1.05e-09} {1.15 9.2e-10}} {{0.55 1.405e-09} {0.85 1.05e-09} {1.15 9.2e-10}}}
 
-test lock-tables-no-slope {a band where every stretched edge was lost fails} -body {
+test lock-tables-no-slope {a band where every slope was lost fails} -body {
     blocks::lock_tables [lmap record $delays {lreplace $record 5 5 -1}] 0
 } -returnCodes error -result {band 0: no point gives the slope against the period}
 
-test lock-tables-far {a delay far from its period fails} -body {
-    blocks::lock_tables [linsert $delays 0 {0 0.7 1.3e-9 1.3e-9 1.0e-9 1.32e-9 1.1e-9}] 0
+test lock-tables-far {a delay more than twice period_match from its period fails} -body {
+    blocks::lock_tables [linsert $delays 0 {0 0.7 1.3e-9 1.25e-9 1.22e-9 0.2 0}] 0
 } -returnCodes error -match glob -result {band 0 at 0.7 V: the delay * is too far from its period*}
 
 test lock-tables-steep {a delay that grows as fast as the period fails} -body {
-    blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 1.2e-9 1.2e-9 1.32e-9 1.32e-9}] 0
+    blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 1.2e-9 1.2e-9 1.0 0}] 0
 } -returnCodes error -match glob -result {band 0 at 0.7 V: the delay rises with the period*}
 
 test lock-tables-rising {a lock delay out of order is left out} -body {
-    rounded [dict get [blocks::lock_tables [linsert $delays 0 {0 0.7 1.5e-9 1.5e-9 1.5e-9 1.53e-9 1.65e-9}] 0] lock]
+    rounded [dict get [blocks::lock_tables [linsert $delays 0 {0 0.7 1.5e-9 1.5e-9 1.5e-9 0.2 0}] 0] lock]
 } -result {{0.55 1.405e-09} {0.85 1.05e-09} {1.15 9.2e-10}}
 
 test lock-tables-rising-few {a band left with three points whose delay rises fails} -body {
-    blocks::lock_tables [lreplace $delays 2 2 {0 0.85 1.5e-9 1.5e-9 1.5e-9 1.53e-9 1.65e-9}] 0
+    blocks::lock_tables [lreplace $delays 2 2 {0 0.85 1.5e-9 1.5e-9 1.5e-9 0.2 0}] 0
 } -returnCodes error -match glob -result {band 0: the lock delay does not fall*}
 
 test vc-for-delay {Vc of a delay between two points, linear} -body {

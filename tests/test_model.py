@@ -133,6 +133,13 @@ class PhaseStep(unittest.TestCase):
             for earlier, later in zip(errors[:8], errors[1:9]):
                 self.assertAlmostEqual(later / earlier, 1 - beta, delta=2e-3)
 
+    def test_period_slope_reaches_the_second_edge(self):
+        # The first edge follows a low phase of the old period
+        figures = reciprocal_figures(sensitivity=0.2, beta=1e-4)
+        errors = period_step(figures, FREQUENCY, 10e-12, cycles=3, band=0)
+        self.assertAlmostEqual(errors[0], -10e-12, delta=0.05e-12)
+        self.assertAlmostEqual(errors[1], -8e-12, delta=0.05e-12)
+
     def test_offset_start_decays_towards_lock(self):
         figures = linear_figures(beta=0.1)
         model = tracking_model(figures, FREQUENCY, vc_for(figures, 0.95 * PERIOD), 0, 0.25)

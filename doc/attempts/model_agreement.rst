@@ -43,6 +43,25 @@ cycle, and the pole is the share of the delay's last state that the bias keeps.
      - tt: transistors 0.083 (pole 0.52), model 0.063 (pole 0.74), error 23.8 %;
        ss: transistors 0.050 (pole 0.59), model 0.062 (pole 0.79), error 24.5 %;
        ff: transistors 0.102 (no pole), model 0.090 (pole 0.72), error 12.0 %
+   * - 5
+     - Line deck that reads every point with the period within 1 % of its delay and takes
+       the period slope from steps of 2 % on either side of lock, at 100 time steps a
+       cycle. The model applies the period slope from the edge after a period step.
+       Netlists as in run 4. The model's step on the figures of the model bench, fitted
+       with the loop bench's own fit, against the transistor records of run 4. Band 1 at
+       tt and ss, band 2 at ff.
+     - ``signoff sim signoff/dll.toml model --corner CORNER``, then
+       ``python3 model/dll_model.py step FIGURES --step=-25e-12 --cycles 37 --band BAND``
+     - tt: transistors 0.083 (pole 0.52), model 0.096 (no pole), error 15.6 %;
+       ss: transistors 0.050 (pole 0.59), model 0.060 (no pole), error 19.0 %;
+       ff: transistors 0.102 (no pole), model 0.119 (no pole), error 16.6 %
+   * - 6
+     - The tree of run 5 in the loop bench, which measures its own block figures beside
+       the transistor loop. Band 1 at tt and ss, band 2 at ff.
+     - ``signoff sim signoff/dll.toml loop --corner CORNER``
+     - tt: transistors 0.083 (pole 0.52), model 0.096 (no pole), error 15.7 %;
+       ss: transistors 0.050 (pole 0.59), model 0.059 (no pole), error 18.8 %;
+       ff: transistors 0.102 (no pole), model 0.119 (no pole), error 16.7 %
 
 At ff_1v89_n40c the transistor loop removes a third of its error within three cycles of the
 step, while the model holds it back through a bias pole of 0.73 a cycle and a lower gain. The
@@ -55,3 +74,19 @@ In run 3 the model's first error after the step is 15.5 ps above its final level
 the transistors at tt, ss and ff. The model shortens its line delay with the period through
 the period slope of its block figures, so a quarter to two fifths of the step never reaches
 the loop, and a slower decay with a larger pole is fitted to what remains.
+
+Runs 5 and 6 use a line deck that reads every point with the period within 1 % of its
+delay. The earlier deck read each point 3 to 4 % short of its delay and took the slope
+over a 10 % stretch, both across the part below lock where the delay follows the period
+steeply. Its lock delays came out low (band 1 at tt and 0.70 V, 1.263 ns against
+1.303 ns) and its period slopes high (0.37 against 0.20 there), so the model's line
+gain at a fixed period at the 800 MHz lock point of tt was −1.076 ns/V, against
+−1.440 ns/V now. Separate steps of 2 % below and above the loop's lock point, each held
+for eight cycles, give slopes of 0.19 and 0.19 at tt, 0.12 and 0.13 at ss, and 0.36 and
+0.33 at ff, so one slope is kept for both sides.
+
+The first edge after a period step follows a low phase of the old period, so the
+transistor loop's first error after the step carries the whole step. The model now
+applies the period slope from the next edge on, and its first error also carries the
+whole step. In run 6 the model's first error lies 25.3, 26.8 and 22.7 ps above its final
+level, against 28.7, 30.6 and 25.0 ps for the transistors at tt, ss and ff.

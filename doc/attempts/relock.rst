@@ -66,7 +66,8 @@ its length, 160 cycles. Every figure comes from the model with schematic block f
        out, so the model's delay stays near 2.40 ns from 0.95 to 0.85 V and TRACK takes 88
        cycles.
    * - 8
-     - Difference mirror in nfets 2/0.5 um, tail replica as in run 4. Kept.
+     - Difference mirror in nfets 2/0.5 um, tail replica as in run 4. Kept at first and
+       taken back after run 10.
      - as run 5
      - ff_1v89_n40c at 125 C: band3_vbot_delay_ns 4.75, relock 0. tt_1v80_27c 95, 132 and
        2.23 %, ss_1v71_125c 105, 129 and 1.83 %, ff_1v89_n40c 101, 98 and 4.28 %.
@@ -78,6 +79,19 @@ its length, 160 cycles. Every figure comes from the model with schematic block f
        and 1.46 %. tt_1v80_27c: bandwidth_pct 5.89, because the band 2 point at vbot read
        2.89 ns against 2.64 ns in run 8 and put a 400 MHz lock point at 0.580 V with beta
        0.23. Not kept.
+   * - 10
+     - Run 8 with the line deck that reads every point within 1 % of lock and takes the
+       local period slope (run 5 of the attempts at model_agreement). Not kept.
+     - ``signoff sim signoff/dll.toml model --corner CORNER``
+     - ff_1v89_n40c at 125 C: band3_vbot_delay_ns 4.69, relock 0. ff_1v89_n40c:
+       bandwidth_pct 5.83, at 525 MHz in band 1 at 0.584 V, 6 mV above vbot, with kdl
+       −5.54 ns/V and beta 0.233. tt_1v80_27c: the monitor deck's first time step failed.
+   * - 11
+     - The 1/0.5 um difference mirror of run 4 with the line deck of run 10. Kept.
+     - as run 10
+     - ff_1v89_n40c at 125 C: band3_vbot_delay_ns 4.05, relock 0. ff_1v89_n40c: acquire
+       97 and 94 cycles, bandwidth_pct 4.97 at 550 MHz in band 1 at 0.584 V (beta 0.204).
+       tt_1v80_27c: 95 and 104 cycles, 2.87 %, relock 0.
 
 Band 3 fell short at ff_1v89_n40c and 125 C because XMA1, the Vc side of the V-to-I pair, went
 into triode at vbot. The low-Vt pfet needs almost no gate drive there, so its source sat only
@@ -96,6 +110,10 @@ reads 4.23 ns at the same corner and temperature (``signoff sim signoff/dll.toml
 ff_1v89_n40c --at temp=125``). Runs 7 and 9 show that acquire_cycles_400 and bandwidth_pct
 still move by tens of percent between netlists whose line currents differ by 0.2 %, wherever a
 band 2 or band 3 point loses pulses or reads a large period slope.
+
+With the line deck of run 10 the band 3 vbot end at ff_1v89_n40c and 125 C reads 4.05 ns on
+the 1 um mirror, so the wider mirror is not needed for the row, and it raises the loop gain at
+the slow end of band 1, where the bandwidth row has the least margin.
 
 Wherever the loop acquires, relock takes no cycles, because the droop moves the line by well
 under a picosecond.
