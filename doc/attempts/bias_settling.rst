@@ -41,7 +41,8 @@ The table below gives each design with its worst settling times (800 MHz bands, 
      - tt_1v80_27c: 7.7 and 8.3 ns, for 0.05 mW more at band 2. Not kept.
    * - 5
      - Run 2 with the difference mirror of the V-to-I pair at 2/0.5 um (run 8 of the attempts
-       at relock). Kept.
+       at relock). Kept at first, then taken back with that mirror (run 11 there), so the
+       bias is again that of run 2.
      - tt_1v80_27c: 8.07 and 8.58 ns. ss_1v71_125c: 8.49 and 8.81 ns. ff_1v89_n40c: 7.58 and
        8.33 ns. Bias power at tt_1v80_27c, band 1, Vc 0.75 V 0.533 mW (0.544 mW in run 2,
        whose line current there is 3 % higher).
