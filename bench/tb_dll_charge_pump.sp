@@ -43,8 +43,9 @@ XPS2  low vs  vs  low vds vtp2 ips2p low low low vs 0 dll_charge_pump
 
 * Precharge from 0.5 V until 40 ns, ramp with dn held from 45 to 51 ns, a
 * 4 ns up pulse at 55 ns and a 4 ns dn pulse at 63 ns, then up and dn pulses
-* of 290 ps together every 1.25 ns for 16 cycles from 75 ns, as a PFD in
-* lock gives them.
+* of 290 ps together every 1.25 ns for 80 cycles from 75 ns, as a PFD in
+* lock gives them. The ramp end at 51 ns starts the settle timer, which
+* runs out within the first 40 cycles of the train.
 * The bias input sits at 0.85 V in band 1, about the line current at lock.
 Vpre  presrc 0 PWL(0 {vdd} 40n {vdd} {40n+edge} 0)
 Vrmp  rmpsrc 0 PWL(0 0 45n 0 {45n+edge} {vdd} 51n {vdd} {51n+edge} 0)
@@ -56,16 +57,16 @@ XBR   rmpsrc 0 0 vdd vdd rmp  sky130_fd_sc_hd__buf_2
 * pair reaches the pump through equal kit buffers.
 Vdn1  dnm    0    PWL(0 0 45n 0 {45n+edge} {vdd} 51n {vdd} {51n+edge} 0
 +                     63n 0 {63n+edge} {vdd} 67n {vdd} {67n+edge} 0)
-Vdn2  dnsrc  dnm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
+Vdn2  dnsrc  dnm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 80)
 Vdnb0 dnbm1  0    {vdd}
 Vdnb1 dnbm2  dnbm1 PWL(0 0 45n 0 {45n+edge} {-vdd} 51n {-vdd} {51n+edge} 0
 +                     63n 0 {63n+edge} {-vdd} 67n {-vdd} {67n+edge} 0)
-Vdnb2 dnbsrc dnbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
+Vdnb2 dnbsrc dnbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 80)
 Vup1  upm    0    PWL(0 0 55n 0 {55n+edge} {vdd} 59n {vdd} {59n+edge} 0)
-Vup2  upsrc  upm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
+Vup2  upsrc  upm  PULSE(0 {vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 80)
 Vupb0 upbm1  0    {vdd}
 Vupb1 upbm2  upbm1 PWL(0 0 55n 0 {55n+edge} {-vdd} 59n {-vdd} {59n+edge} 0)
-Vupb2 upbsrc upbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 16)
+Vupb2 upbsrc upbm2 PULSE(0 {-vdd} 75n {edge} {edge} {tpulse-edge} {tclk} 80)
 XBD   dnsrc  0 0 vdd vdd dn   sky130_fd_sc_hd__buf_2
 XBDB  dnbsrc 0 0 vdd vdd dnb  sky130_fd_sc_hd__buf_2
 XBU   upsrc  0 0 vdd vdd up   sky130_fd_sc_hd__buf_2
@@ -176,7 +177,7 @@ echo "icp_mismatch_band3_pct = $&mismatch_band3"
 * Precharge, pulse slopes, ramp and power in lock
 * ----------------------------------------------------------------------------
 
-tran 10p 96n 0 10p
+tran 10p 176n 0 10p
 meas tran vpre   find v(vc3) at=39n
 meas tran vtop3  find v(vt3) at=39n
 meas tran tpre   when v(vc3)=1.1 rise=1
@@ -195,6 +196,12 @@ meas tran lockdev max dummy_dev from=85n to=95n
 meas tran ppump  avg i(vdp) from=75n to=95n
 meas tran vl1    find v(vc3) at=75n
 meas tran vl2    find v(vc3) at=95n
+meas tran settledev max dummy_dev from=155n to=175n
+meas tran psettle avg i(vdp) from=155n to=175n
+meas tran vs1    find v(vc3) at=155n
+meas tran vs2    find v(vc3) at=175n
+meas tran dumoff max dummy_dev from=80n to=155n
+meas tran tdone when v(x3.done)=0.9 rise=1 td=52n
 let cf = -icr/1e6
 set cf_text = "$&cf"
 let c_filter_pf = 1e12*cf
@@ -209,6 +216,11 @@ let lock_dummy_error_mv = 1e3*lockdev
 let lock_ipump_ua = 1e6*ilock
 let lock_power_uw = -1e6*ppump*v(vdd)[0]
 let lock_drift_mv = 1e3*(vl2-vl1)
+let settled_dummy_error_mv = 1e3*settledev
+let settled_power_uw = -1e6*psettle*v(vdd)[0]
+let settled_drift_mv = 1e3*(vs2-vs1)
+let settle_off_dummy_error_mv = 1e3*dumoff
+let settle_time_ns = 1e9*(tdone-51n)
 echo "c_filter_pf = $&c_filter_pf"
 echo "precharge_time_ns = $&precharge_time_ns"
 echo "precharge_error_mv = $&precharge_error_mv"
@@ -221,6 +233,11 @@ echo "lock_dummy_error_mv = $&lock_dummy_error_mv"
 echo "lock_ipump_ua = $&lock_ipump_ua"
 echo "lock_power_uw = $&lock_power_uw"
 echo "lock_drift_mv = $&lock_drift_mv"
+echo "settled_dummy_error_mv = $&settled_dummy_error_mv"
+echo "settled_power_uw = $&settled_power_uw"
+echo "settled_drift_mv = $&settled_drift_mv"
+echo "settle_off_dummy_error_mv = $&settle_off_dummy_error_mv"
+echo "settle_time_ns = $&settle_time_ns"
 
 * ----------------------------------------------------------------------------
 * Hold droop over 10 us

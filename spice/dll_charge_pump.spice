@@ -139,14 +139,14 @@ XMA4  a2    a1    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.
 * Output stage
 XMA5  dummy a2    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* Standing sink, two units
+* Standing sink, half a unit
 * Idle, the up and down currents into dummy cancel. While dn is on alone,
-* the whole up current lands on dummy for that time, and this sink must
+* the whole up current lands on dummy for that time, and the sinks must
 * carry it off within the cycle, or dummy rises and su and sd share their
-* charge with vc at the next switching. Two units against 4.3 keep up with
-* phase errors of 0.4 T, the largest that the detector hands over.
-XMA60 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMA67 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* charge with vc at the next switching. Half a unit covers phase errors up
+* to 0.1 T, and the settle sink below adds 1.5 units for the larger errors
+* that follow a hand-over.
+XMA60 dummy nbias vss   vss sky130_fd_pr__nfet_01v8     w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Ramp sink, six units
 * In ramp the PFD holds dn, so the whole up current lands on dummy and
@@ -159,6 +159,37 @@ XMRS  nramp rampb rr    vdd sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0
 XMRD  nramp nramp vss   vss sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRO  nramp rampb vss   vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMA61 dummy nramp vss   vss sky130_fd_pr__nfet_01v8     w=1  l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+
+* Settle sink, 1.5 units
+* The hand-over leaves phase errors up to 0.4 T, whose dn pulses need this
+* sink until the loop has taken them below 0.1 T. It is on while precharge
+* or ramp is high, and after both fall it fades out, half gone after about
+* 25 ns and wholly after 50 ns at the tt lock current (20 and 40 cycles at
+* 800 MHz). It has its own reference for the reason given above, and its
+* feed passes an nfet gated by the timer node, so the sink fades as the
+* timer falls. Cut at once by the timer's inverter, it lifted dummy by
+* 150 mV and kicked vc by 6 mV.
+XMSR  rs      ipump   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMSS  rs      timer   nsettle vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMSD  nsettle nsettle vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMSO  nsettle done    vss vss sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMA62 dummy   nsettle vss vss sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58 m=12
+
+* Settle timer
+* A MIM charged while precharge or ramp is high and then emptied by a
+* sixty-fourth of a unit, so its time scales with the line current and so
+* with the period. A counter of up pulses was tried first, but its kit flops
+* left the block benches' operating point to gmin stepping, which the
+* benches reject.
+XTAR  precharge ramp vss vss vdd vdd armb sky130_fd_sc_hd__nor2_1
+XTCH  timer   armb    vdd vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTDS  timer   nbias   vss vss sky130_fd_pr__nfet_01v8     w=1    l=3    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTCP  timer   vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* done clears nsettle once the fade is over. Long devices keep the crowbar
+* current small while timer falls slowly through the threshold.
+XTIP  done    timer   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XTIN  done    timer   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * Miller compensation
 * Rz sits above 1/gm of the output stage so the zero moves to the left half
@@ -186,5 +217,7 @@ Cwgupdm gupdm vss 1f
 Cwgdnvc gdnvc vss 1f
 Cwgdndm gdndm vss 1f
 Cwrampb rampb vss 1f
+Cwnsettle nsettle vss 1f
+Cwtimer   timer   vss 1f
 
 .ends dll_charge_pump

@@ -1,0 +1,190 @@
+=================================
+Attempts at the analog power
+=================================
+
+The plan holds the analog part to 3.5 mW at tt_1v80_27c in lock at 800 MHz. The loop bench
+feeds each block group from its own supply and prints its power over the 64 cycles before the
+period step. Before the work below the analog part drew 4.31 mW (run 7 of Attempts at
+lock_every_corner), of which the pump drew 0.69 mW, the PFD and its clear gate 0.53 mW, and
+the fast-lock detector and lock monitor 0.61 mW. This file covers those three groups. Every
+figure is from the schematic.
+
+1. Design
+=========
+
+Three changes were kept. Each removes power that was drawn in every cycle of tracking although
+nothing in tracking needs it.
+
+The fast-lock detector reads its flags only in the band test and the ramp, but its sample
+chain, clear pulse and flops ran on every reference edge. The inverter at its ref input is now
+a kit nand2_2 enabled by active = nand(start, idle), which is low once near is set and until
+start falls. refb then stays high, and samp and refd stay low, so everything after the input
+stands still in tracking. The nand2_2 has the ref load of the inverter it replaces, and adds
+about 25 ps to samp and refd.
+
+The pump's dummy amplifier had a standing sink of two units. All of it is needed only while
+the hand-over error is large, when dn pulses alone put the up current on dummy. The standing sink is
+now half a unit. A settle sink of 1.5 units is on during precharge and the ramp and fades out
+after both fall, timed by a MIM capacitor that a sixty-fourth of a unit empties. The ramp and
+the first cycles of tracking therefore see the same two units as before.
+
+The PFD's edge cells, state gates and both gate now use 1 um devices, since every one of their
+nodes switches once a cycle. The precharge pair of the edge cell and the reset gate stay wider,
+which keeps the reset overlap below its former value.
+
+2. Runs
+=======
+
+The table below gives every attempt in order. The probe deck is a scratch deck outside CI: the
+bias in band 1 with its input at 0.85 V, the pump on the filter MIM, the PFD and the detector,
+each block group on its own supply, ref and fb at 800 MHz through 50 ohm and kit clock buffers
+with fb 10 ps ahead. Its powers are averages over 110 to 130 ns, after the hand-over and after
+the settle sink has faded. Its delays are from the second ref edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Run
+     - What was tried
+     - Command
+     - Figure
+   * - 1
+     - Committed netlists, for comparison.
+     - probe deck, tt_1v80_27c
+     - pump 809 uW, PFD 491 uW, detector 538 uW; ref to samp 241 ps, ref to busy fall 551 ps
+   * - 2
+     - Detector: kit nand2_2 on ref, enabled by its own copy of busy.
+     - probe deck, tt_1v80_27c
+     - detector 93 uW; ref to samp 268 ps, ref to busy fall 596 ps
+   * - 3
+     - Detector: kit nor2_2 on ref with idle, which holds samp high in tracking.
+     - probe deck, then ``make block TB=tb_dll_fast_lock CORNER=tt_1v80_27c``
+     - detector 138 uW; ref to samp 248 ps. Block bench: early threshold failed in bands 0 to
+       2 and near window in bands 0 and 1, because start rising in the low half of ref left
+       samp high and the arming edge was lost.
+   * - 4
+     - Detector: kit nand2_2 on ref enabled by an inverter on idle, then with refd and sampv
+       drivers enlarged.
+     - probe deck, tt_1v80_27c
+     - detector 93 uW; ref to samp 266 ps, and 277 ps with the larger drivers
+   * - 5
+     - Detector: inverter on ref whose pull-down has a 6 um series nfet on active, with a
+       keeper on refb.
+     - probe deck, tt_1v80_27c
+     - detector 93 uW; ref to samp 244 ps, ref to busy fall 553 ps
+   * - 6
+     - PFD: every device of the edge cells, state, both and reset gates at half width.
+     - probe deck and ``tb_dll_pfd.sp`` at tt_1v80_27c
+     - PFD 366 uW; overlap 333 ps (293 ps before), fb to dn 215 ps (182 ps before)
+   * - 7
+     - PFD: as run 6, but the precharge pair at 2 and 1.5 um, and the reset gate at 2 um.
+     - probe deck and ``tb_dll_pfd.sp`` at tt_1v80_27c
+     - PFD 386 uW; overlap 281 ps, fb to dn 215 ps, net gain 1.07
+   * - 8
+     - Pump: standing sink of half a unit, and a settle sink of 1.5 units held on by a ripple
+       counter of kit flops for 64 up pulses after precharge and ramp.
+     - probe deck, then ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``
+     - probe: pump 702 uW. Loop: no figures, because the operating point of the block pump deck
+       needed gmin stepping with the counter's flops, which the bench rejects.
+   * - 9
+     - Pump: the counter replaced by a MIM timer whose inverter switches the settle sink off.
+     - ``make block TB=tb_dll_charge_pump CORNER=tt_1v80_27c``
+     - the sink cut lifted dummy 147 mV above vc and moved vc by 6 mV
+   * - 10
+     - Pump: the settle sink fed through an nfet gated by the timer node, so it fades as the
+       timer falls. Detector of run 5, PFD of run 7.
+     - ``make block TB=tb_dll_charge_pump CORNER=tt_1v80_27c`` and the probe deck
+     - no dummy step at the fade (49 mV against 45 mV in lock); pump 687 uW against 804 uW with
+       the settle sink on
+   * - 11
+     - Run 10 in the loop.
+     - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``
+     - locked = 1, 11.1 ps, 3.646 mW (pump 0.606, PFD 0.419, detector 0.160 mW)
+   * - 12
+     - Run 10 in the loop at ss_1v71_125c. The block detector deck's operating point needed
+       gmin stepping, which the bench rejects. A keeper on rgate, the node between the two
+       pull-downs of the ref gate, did not help.
+     - ``signoff sim signoff/dll.toml loop --corner ss_1v71_125c``
+     - no figures (bench exit 1)
+   * - 13
+     - Run 10 with the rgate keeper in the loop at ff_1v89_n40c.
+     - ``signoff sim signoff/dll.toml loop --corner ff_1v89_n40c``
+     - locked = 1, 8.04 ps, 3.832 mW (pump 0.629, PFD 0.460, detector 0.174 mW)
+   * - 14
+     - The ss block detector deck alone, under the bench's ngspice settings, with the ref gate
+       as a kit nand2_2, with active as a copy of busy, and with active opened while start
+       is low (active = nand(start, idle)). Only the last, whose gate cannot close in the
+       operating point, avoids gmin stepping. A gate held by busy alone closes a loop through
+       samp, the near flop and busy.
+     - ``ngspice -b blocks_detector.sp`` from the bench's run folder of run 12
+     - gmin stepping in every case but the last
+   * - 15
+     - Run 14's last gate (single devices, active = nand(start, idle)) in the loop at
+       ss_1v71_125c, and in the model bench at tt_1v80_27c.
+     - ``signoff sim signoff/dll.toml loop --corner ss_1v71_125c`` and ``signoff sim
+       signoff/dll.toml model --corner tt_1v80_27c``
+     - ss: locked = 1, 22.5 ps, 3.525 mW (pump 0.597, PFD 0.386, detector 0.153 mW). Model:
+       relock not measured, because the detector deck at tt and 125 C met gmin stepping.
+   * - 16
+     - Committed design: run 10 with the ref input gate a kit nand2_2 enabled by
+       active = nand(start, idle), which passes the detector decks at ss and at tt and 125 C.
+     - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``
+     - locked = 1, 11.1 ps, settled 0.991 T, overshoot 0 %, 3.646 mW (pump 0.606, PFD 0.419,
+       detector 0.160 mW); busy falls 238 ps ahead of fb (296 ps before)
+   * - 17
+     - Committed design in the model bench.
+     - ``signoff sim signoff/dll.toml model --corner tt_1v80_27c``
+     - acquire 96 and 133 cycles, no harmonic lock, relock 0 cycles, bandwidth 2.75 %
+   * - 18
+     - Committed design in the loop at ss_1v71_125c.
+     - ``signoff sim signoff/dll.toml loop --corner ss_1v71_125c``
+     - locked = 1, 22.4 ps (24.4 ps before), settled 0.984 T, overshoot 0 %, 3.524 mW (pump
+       0.597, PFD 0.386, detector 0.152 mW); busy falls 182 ps ahead of fb
+
+3. Result
+=========
+
+The table below gives the power of each group in lock at tt_1v80_27c from the loop bench,
+before (run 7 of Attempts at lock_every_corner) and with the committed design (run 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Before
+     - After
+   * - line and tap buffers
+     - 1.69 mW
+     - 1.67 mW
+   * - input buffer, re-timing flops and divider
+     - 0.25 mW
+     - 0.25 mW
+   * - bias
+     - 0.54 mW
+     - 0.54 mW
+   * - pump and filter
+     - 0.69 mW
+     - 0.61 mW
+   * - PFD and its clear gate
+     - 0.53 mW
+     - 0.42 mW
+   * - fast-lock detector and lock monitor
+     - 0.61 mW
+     - 0.16 mW
+   * - total
+     - 4.31 mW
+     - 3.65 mW
+
+The three groups draw 0.64 mW less, and the analog part is 0.15 mW over its budget of
+3.5 mW. The bias, which is outside this work, is the largest group left above its plan.
+
+The detector's block bench was run on the gate of run 5 (``make block TB=tb_dll_fast_lock
+CORNER=...``). It read the early threshold at tt as 0.0509, 0.0475, 0.0506 and 0.0514 T for
+bands 0 to 3, and at ss as 0.0523, 0.0497, 0.0534 and 0.0551 T, within 0.0006 T of commit
+16e4e69, because the early path is not changed. The block bench was not run on the committed
+gate, whose 25 ps on samp and refd narrow the near window by about that much. The loop at
+ff_1v89_n40c was run on the gate of run 13 only. The transistor
+loop's fitted step gain at tt rose from 0.083 to 0.095, so the model's gain error there grew
+from 23.8 % to 33.2 %. The cause has not been traced.
