@@ -17,6 +17,13 @@ buffers, as the block bench does. Runs 1 to 3 read the ramp or the discharged no
 fixed offsets of 0.01, 0.02 and 0.03 T. Runs 4 and 5 bisect the offset that sets miss, as the
 block bench does.
 
+Runs 6 to 11 used a second scratch deck, also not kept. It holds dll_bias with Vc set by a source
+to the block bench's lock points (tt 1.026 V band 2 and 0.909 V band 3, ss 0.712 V band 1 and
+0.867 V band 3, ff 1.049 V band 2 and 1.005 V band 3), an idle line on vbn and vbp, the
+detector's diode on itvc, and the PFD driven as in the block bench. It either bisects the offset
+over 0 to 0.05 T in seven steps, as the block bench does, or reads how far apart the fast and slow
+ramps cross half supply at zero offset. Run 12 is the block bench.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 45 25 25
@@ -75,6 +82,71 @@ block bench does.
      - scratch deck, tt_1v80_27c, 400 MHz
      - up 1.97 %, but dn ahead of up set no miss up to 5 % of T, the end of the search. The run
        was stopped there.
+   * - 6
+     - Four starved edges, one fast and one slow for each of up and dn, each the lower half of a
+       line stage with three copies of the starving nfet (w=3 l=0.6) on vbn below the switch and
+       a kit inv_1 as threshold. A 1 x 1 um MIM on each slow ramp sets the window, and two kit
+       nand2 latches race the slow edge of one input against the fast edge of the other.
+     - second scratch deck, tt_1v80_27c, 800 MHz, leads of 0, 20 and 30 ps
+     - The ramps crossed half supply 14.6 ps apart (0.0117 T). miss set at a lead of 32.1 ps
+       but not at 21.3 ps. Monitor supply 94 uA. The three copies' drains on the node between
+       switch and copies (about 8 fF) shared charge with the ramp, so the fast ramp fell
+       through the threshold when the switch closed.
+   * - 7
+     - As run 6 with the copies above the switch, so their drains are on the ramp.
+     - second scratch deck, tt_1v80_27c, 800 MHz
+     - vbn fell 48 mV (0.844 to 0.796 V) while up was high, through the copies' gate to source
+       capacitance, and the slow ramps did not reach half supply before up fell.
+   * - 8
+     - One copy of the starving nfet an edge, below the switch as in dll_delay_stage, and the
+       gate of an nfet (w=0.42 l=0.3) as the step capacitor. Thresholds and latches of
+       minimum-size transistors instead of kit cells, to save power.
+     - second scratch deck, tt_1v80_27c, 400 and 800 MHz
+     - The ramps crossed 14.6 ps (0.0117 T) apart at 800 MHz and 25.0 ps (0.0100 T) at
+       400 MHz. The smaller threshold gate left the ramp too little charge against the node
+       below the switch, so charge sharing again set most of the window. Supply 71.7 uA at
+       800 MHz.
+   * - 9
+     - As run 8 with a kit inv_1 as the threshold of each edge.
+     - second scratch deck, tt_1v80_27c, 400 and 800 MHz, with the line running for the taps
+     - Window 33.0 ps up and 34.4 ps dn (0.0264 and 0.0275 T) at 800 MHz, 72.8 and 75.7 ps
+       (0.0291 and 0.0303 T) at 400 MHz, so the window follows the period. Supply 76.8 uA at
+       800 MHz. With the line running at the 800 MHz lock point, vbn moved 26 mV peak to peak
+       against 7.8 mV with the monitor on a bias of its own, and clk_180 moved by +5.7 ps and
+       clk_270 by -4.3 ps, so the 180 to 270 spacing lost 10.0 ps.
+   * - 10
+     - As run 9, with the edges biased from a local nfet diode (w=1.5 l=0.6) fed half a line
+       current by a pfet (w=4 l=0.6) on itvc, and decoupled by a 20 x 20 um MIM. Step nfet
+       0.2 um long, then 0.22 um.
+     - second scratch deck, three corners, 400 and 800 MHz
+     - The local bias moved 7.9 mV peak to peak (28 mV with a 10 x 10 um MIM). At 0.2 um, tt:
+       0.0178 and 0.0182 T at 800 MHz, 0.0178 and 0.0186 T at 400 MHz, supply 93.1 uA. At
+       0.22 um, on the bias of commit 2da1111: tt 0.0193 and 0.0197 T
+       (800 MHz), 0.0197 and 0.0209 T (400 MHz), ss 0.0166 T both ways (800 MHz), 0.0162 and
+       0.0166 T (400 MHz), ff 0.0209 and 0.0217 T (800 MHz), 0.0209 and 0.0221 T (400 MHz).
+   * - 11
+     - As run 10 with a 1 x 1 um MIM as the step capacitor and a narrower local diode, so each
+       edge carries 2.5 (diode w=0.6) or 3.3 (w=0.45) line currents.
+     - second scratch deck, tt_1v80_27c and ss_1v71_125c, 800 MHz
+     - 2.5 currents: tt 0.0275 and 0.0287 T. 3.3 currents: tt 0.0236 and 0.0240 T, ss 0.0354
+       and 0.0365 T. Supply 98.6 uA (tt). The ratio of the narrow diode to the copies does not
+       hold over the corners.
+   * - 12
+     - The design of run 10 with the step nfet 0.23 um long and the monitor's new port itvc
+       wired to the detector's diode, in the block bench. Other netlists of commit 85c2ffa.
+       The ff run was stopped after 800 MHz, when commit 2da1111 changed the bias.
+     - ``make block TB=tb_dll_lock_monitor CORNER=C``
+     - tt: 24.7 ps up and 25.6 ps dn (0.0197 and 0.0205 T) at 800 MHz, 50.3 and 53.2 ps
+       (0.0201 and 0.0213 T) at 400 MHz. ss: 0.0170 and 0.0174 T at both frequencies. ff:
+       0.0221 and 0.0232 T at 800 MHz. Supply 93.1 uA (tt, 800 MHz) against 44.0 uA for run 0.
+       The loop bench on the netlists of commit 01be660 with this monitor (``signoff sim
+       signoff/dll.toml loop --corner tt_1v80_27c``) read locked = 1, lock flag at cycle 138,
+       static error 13.2 ps and 0.694 mW for the detector and monitor supply, and then exited
+       with 1, because the block run for its model step places the monitor without itvc.
+   * - 13
+     - Run 12 on the netlists of commit 2da1111 (difference mirror of the bias 2 um wide).
+     - ``make block TB=tb_dll_lock_monitor CORNER=C``
+     - The table below.
 
 The charge difference of run 4, read on the capacitors at the decision, is linear in the offset
 and nearly equal for both signs (10 to 11 mV for each 0.01 T at tt at both frequencies), so the
@@ -90,3 +162,80 @@ decision by more than 30 mV, so runs 4 and 5 give both outputs the same gate. Th
 must hold the capacitors above ground through the sense amplifiers' clock edges, for example
 with input switches that open before ref rises, and must then set the narrow copy's length at
 the three corners.
+
+The figures of run 13 are given below. The window is read by bisection in seven steps, so each
+figure is within 0.0002 T of the offset that first sets miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 8 10 10 14 14 14
+
+   * - Corner
+     - f (MHz)
+     - Band
+     - Vc (V)
+     - I_line (uA)
+     - up leading (T)
+     - dn leading (T)
+     - Supply (uA)
+   * - tt_1v80_27c
+     - 800
+     - 2
+     - 1.041
+     - 30.9
+     - 0.0197
+     - 0.0205
+     - 93.2
+   * - tt_1v80_27c
+     - 400
+     - 3
+     - 0.919
+     - 13.9
+     - 0.0205
+     - 0.0213
+     - 48.3
+   * - ss_1v71_125c
+     - 800
+     - 1
+     - 0.732
+     - 32.5
+     - 0.0170
+     - 0.0174
+     - 91.3
+   * - ss_1v71_125c
+     - 400
+     - 3
+     - 0.882
+     - 13.8
+     - 0.0170
+     - 0.0174
+     - 46.9
+   * - ff_1v89_n40c
+     - 800
+     - 2
+     - 1.040
+     - 29.3
+     - 0.0221
+     - 0.0229
+     - 96.3
+   * - ff_1v89_n40c
+     - 400
+     - 3
+     - 1.003
+     - 14.6
+     - 0.0217
+     - 0.0229
+     - 51.4
+
+Runs 6 to 13 race edges instead of comparing charges. Each of up and dn drives two starved edges,
+each the lower half of a line stage that discharges a ramp through one copy of the starving nfet.
+The slow edge of each input carries a step capacitor and trails the fast edge by the step's
+charge over the line current. A latch of two NAND gates races the slow edge of one input against
+the fast edge of the other, and the first to arrive sets the catch latch. Both racers start from
+whole PFD pulses, so the slow edges of up and dn delay both sides alike and no runt pulse has to
+pass a gate. As a share of T, the window is the step's charge over the line current's charge in
+one period (34 to 41 fC), and it grows with the supply. This leaves ss_1v71_125c lowest and
+ff_1v89_n40c highest. The ramp must hold well over the capacitance of the node below the switch,
+or charge sharing at switch-on sets the window (runs 6 and 8). Edges biased from vbn disturb the
+line's own bias (run 9), so the design feeds them from a local diode on itvc, and the monitor
+gains the port itvc.
