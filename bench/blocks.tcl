@@ -956,7 +956,7 @@ proc blocks::overlap_deck {setup} {
         [block $setup Xpump dll_charge_pump [dict create up up upb upb dn dn dnb dnb vc vcp vtop vtop_p \
             ipump ipump_p precharge low hold low ramp low]] \
         [block $setup Xmon dll_lock_monitor [dict create ref ref up up dn dn vc vcp vtop vtop_p vbot vbot_p \
-            itvc itvc_p clear clear miss miss vc_high vc_high vc_low vc_low]] \
+            clear clear miss miss vc_high vc_high vc_low vc_low]] \
         "* Vc held at mid window, a bench stimulus" "Vvcp vcp 0 DC 0.85" ".options method=trap"]
     set control "
 .control

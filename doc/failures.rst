@@ -200,3 +200,79 @@ conductance on the up and dn edges, not by the current. Whole-pulse charges comp
 amplifiers came closest (1.9 and 2.3 % of T at 400 MHz at tt), but the sense amplifiers kicked
 the capacitors below ground as ref rose, and the reversed nfets then ate the window charge.
 The committed monitor keeps its fixed window.
+
+1.24 Band 3 short at the fast, hot crossing
+-------------------------------------------
+
+At ff_1v89_n40c and 125 C the model bench read only 2.399 ns at the vbot end of band 3, so the
+400 MHz relock runs ended in FAIL. Part of it was the bias: the low-Vt Vc device of the V-to-I
+pair nearly loses its threshold there and runs into triode at vbot. Most of it was the model
+bench's line deck, which lost the stretched edge of that point and borrowed a period slope of
+0.68 from another one. A 2 um difference mirror lengthened the band but raised the loop gain at
+the slow end of band 1 beyond the bandwidth row. With the line deck of 1.25 the 1 um mirror reads
+4.05 ns there and relock takes no cycles, so the mirror stays as it was.
+
+1.25 Line delay table read off lock
+-----------------------------------
+
+The line deck read each point with the period 3 to 4 % short of the delay and took the period
+slope over a 10 % stretch, both across the part below lock where the delay follows the period
+steeply. Lock delays came out low (band 1 at tt and 0.70 V, 1.263 against 1.303 ns) and the
+slopes high (0.37 against 0.20), so the model's line gain at the tt 800 MHz lock point was
+25 % low and model_agreement missed. The deck now moves the period onto the delay within one
+transient until they agree within 1 %, and takes the local slope from 2 % steps on both sides.
+
+1.26 Line deck disturbed by its own return step
+-----------------------------------------------
+
+The earlier deck changed the clock back in a high phase, so one edge read 1.119 ns where the line
+settles near 1.30 ns (band 1, tt, 0.70 V). The deck now changes the clock only in a low phase
+and reads the second edge after a changed low phase.
+
+1.27 Model moved the first edge after a period step
+---------------------------------------------------
+
+The first edge after a step of the input period follows a low phase of the old period, so in
+the transistor loop it keeps the old delay. The model applied the new period's slope to it at
+once and removed part of the step before the loop saw it. Each edge now takes its period slope
+from the cycle before.
+
+1.28 Monitor deck stopped at its first time step
+------------------------------------------------
+
+With Vc at the new band 1 lock point of tt the model bench's monitor deck left its operating
+point in a state from which the first time step failed ("Timestep too small"). The deck now
+goes straight to source stepping, as the line deck does, and reads the same trips.
+
+1.29 Pump settle sink
+---------------------
+
+A ripple counter of kit flops that timed the pump's settle sink left the block decks needing
+gmin stepping, which the benches reject. A MIM timer replaced it. Cutting the sink at once lifted
+the dummy node by 147 mV and kicked Vc by 6 mV, so the sink now fades through an nfet gated by
+the timer node.
+
+1.30 Detector input gate
+------------------------
+
+Gating the detector's ref input so that it stands still in tracking failed three times. A nor
+gate held samp high and lost the arming edge when start rose in the low half of ref. A gate
+enabled by busy closed a loop through samp and near, and a gate of single transistors needed
+gmin stepping in the model bench's detector deck. A kit nand2_2 enabled only while start is
+high and near is clear passed the loop at tt and ss, but the model bench's detector deck at
+ss_1v71_125c then never set early up to 0.18 T. The gate was taken back, so the detector still
+switches in every cycle.
+
+1.31 Monitor window from the line current
+-----------------------------------------
+
+A monitor to replace the fixed window of 1.23 failed four times on the way. Three starving
+copies, or a minimum-size threshold gate, shared charge with the node below the switch and
+crossed the threshold as the switch closed. Copies with the switch below the starving device
+pulled vbn down by 48 mV a pulse. Copies biased straight from vbn kicked the line's own bias and
+moved its taps by up to 10 ps. A MIM step fed from a narrow diode read 0.024 T at tt but 0.036 T
+at ss. The kept design biases one copy of the stage's lower half per edge from a local diode on
+itvc, decoupled by a MIM, with a step of about 1 fF on an nfet gate. It read 0.017 to 0.023 T at
+400 and 800 MHz at three corners, but at ss_1v71_125c the loop's static error of 21.9 ps
+(0.0176 T) lies just above its window, so the logic reacquired after the period step. It was
+taken back, and the fixed window stays.

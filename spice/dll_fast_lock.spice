@@ -106,22 +106,11 @@ XDMP  chg idle     vss vss vdd vdd dumpg   sky130_fd_sc_hd__nor2_2
 * The capacitors are held from the ref edge to the decision sample. They are
 * emptied while fb is idle, and also from the sample to the fall of ref,
 * which covers gaps over half a period.
+XREFB ref  vss vss vdd vdd refb  sky130_fd_sc_hd__inv_2
 XREFD refb vss vss vdd vdd refd  sky130_fd_sc_hd__inv_4
 XHLD  refb samp vss vss vdd vdd hold  sky130_fd_sc_hd__nor2_1
 XDS1  fb seen hold vss vss vdd vdd dis1 sky130_fd_sc_hd__nor3_2
 XDS2  samp ref  vss vss vdd vdd dis2  sky130_fd_sc_hd__and2_1
-
-* Reference input gate
-* active holds refb high, and samp and refd low, once near is set and until
-* start falls. The sample chain, the clear pulse and every flop but seen
-* then stand still while the PFD tracks, and seen stays set, so the fb
-* gates stand still too. active is open while start is low, because a gate
-* held by busy alone closes a loop through samp and near that sent the
-* block's operating point to gmin stepping at ss. A kit nand2_2 has the ref
-* load of the inv_2 it replaced. It adds about 25 ps to samp and refd, and
-* gates built from single devices, which were faster, met the same gmin
-* stepping at tt and 125 C.
-XREFB ref  active vss vss vdd vdd refb sky130_fd_sc_hd__nand2_2
 
 * Near comparator
 * Inverter skewed to trip near 0.64 V, low enough that the pass switch and
@@ -197,9 +186,6 @@ XRAMP near startb vss vss vdd vdd ramp sky130_fd_sc_hd__nor2_1
 * start, and the early copy turns off, so neither ramp draws current while
 * the PFD tracks.
 XIDLE busy   vss vss vdd vdd idle   sky130_fd_sc_hd__inv_1
-
-* Reference gate enable
-XACTV start idle vss vss vdd vdd active sky130_fd_sc_hd__nand2_1
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -3,99 +3,46 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Starved edge
+* One-sided pulse width check
 * ----------------------------------------------------------------------------
 
-* The lower half of a line stage. A rising in discharges ramp through a
-* copy of the stage's starving nfet, so the time to the inverter's
-* threshold is a charge over the line current.
-* Keep the capacitance of ramp well above that of bot. With a minimum-size
-* threshold gate, charge sharing alone pulled ramp through the threshold
-* and the time stopped following the current.
-.subckt dll_lock_monitor_edge in ramp out vbias vdd vss
+* x is a nand of a and not b with a weak pull-down, so it falls through the
+* inverter threshold only when a leads b for longer than the window. The
+* window is a fixed time (about 25 ps at tt) set by the pull-down current
+* into x, not a fraction of the period. The local complement of b adds its
+* own delay to every pulse, so that delay is part of the window.
+.subckt dll_lock_monitor_width a b wide vdd vss
 
-* Recovery
-XMP  ramp in    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Local complement, minimum size for speed
+XBP  bb   b    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBN  bb   b    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Switch and starving device, as in dll_delay_stage
-XMN  ramp in    bot  vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 pd=2.08 ps=2.08
-XMS  bot  vbias vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58 ps=6.58
+* Slow recovery
+* Long pull-ups keep x low for 100 ps or more after a crossing, so a pulse
+* just past the window still reaches the latch through the kit gates.
+XXPA x    a    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XXPB x    bb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Threshold
-XINV ramp vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+* Pull-down, its width sets the window (wider is shorter)
+XXNA x    a    xm   vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.157 as=0.157 pd=1.66 ps=1.66
+XXNB xm   bb   vss  vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.157 as=0.157 pd=1.66 ps=1.66
 
-* Wire loads
-Cwramp ramp vss 0.3f
-Cwbot  bot  vss 0.3f
+* Threshold, minimum inverter
+XWP  wide x    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWN  wide x    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-.ends dll_lock_monitor_edge
-
-* ----------------------------------------------------------------------------
-* Arbiter
-* ----------------------------------------------------------------------------
-
-* Cross-coupled NAND pair. The first of a and b to rise pulls its own
-* output low and holds the other high until both fall. qb carries the same
-* inverter as qa, so the two sides are loaded alike and the pair has no
-* preference.
-.subckt dll_lock_monitor_arbiter a b wide vdd vss
-
-* a side
-XPA1 qa   a    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPA2 qa   qb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNA1 qa   a    sa   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNA2 sa   qb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* b side
-XPB1 qb   b    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPB2 qb   qa   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNB1 qb   b    sb   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNB2 sb   qa   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Output and matching load
-XPOA wide qa   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNOA wide qa   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPOB dumb qb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNOB dumb qb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-.ends dll_lock_monitor_arbiter
+Cwx  x    vss 0.5f
+.ends dll_lock_monitor_width
 
 * ----------------------------------------------------------------------------
 * Lock monitor
 * ----------------------------------------------------------------------------
 
-.subckt dll_lock_monitor ref up dn vc vtop vbot itvc clear miss vc_high vc_low vdd vss
+.subckt dll_lock_monitor ref up dn vc vtop vbot clear miss vc_high vc_low vdd vss
 
-* Local starving bias
-* Half a line current from the detector's itvc diode into a half-width
-* copy of the starving nfet. The edges are not biased from vbn, because
-* their drain steps kicked vbn by 26 mV peak to peak and moved a tap
-* spacing of the line by 10 ps at 800 MHz. Here the kick lands on the
-* local MIM (about 8 mV).
-XMBP  vbm   itvc vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.6 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMBN  vbm   vbm  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCBM  vbm   vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* Edges, a fast and a slow copy of each input
-XEUF  up    ramp_up_fast  up_fast  vbm vdd vss dll_lock_monitor_edge
-XEUS  up    ramp_up_slow  up_slow  vbm vdd vss dll_lock_monitor_edge
-XEDF  dn    ramp_dn_fast  dn_fast  vbm vdd vss dll_lock_monitor_edge
-XEDS  dn    ramp_dn_slow  dn_slow  vbm vdd vss dll_lock_monitor_edge
-
-* Window step
-* The gate of a short nfet adds about 1 fF to each slow ramp. The slow
-* edge then trails the fast one by the charge of that step over the line
-* current, about 0.02 T.
-* The smallest MIM (2.6 fF) needs over three line currents an edge, and
-* with that copy the window read 0.024 T at tt but 0.036 T at ss.
-XCUS  vss   ramp_up_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCDS  vss   ramp_dn_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Races
-* wideup rises when up, slowed by the step, still beats dn, so up leads
-* by more than the window. widedn is the mirror case.
-XAUP  up_slow dn_fast wideup vdd vss dll_lock_monitor_arbiter
-XADN  dn_slow up_fast widedn vdd vss dll_lock_monitor_arbiter
+* Width checks, up leading and dn leading
+XWUP  up dn wideup vdd vss dll_lock_monitor_width
+XWDN  dn up widedn vdd vss dll_lock_monitor_width
 XSET  wideup widedn vss vss vdd vdd setb sky130_fd_sc_hd__nor2_1
 
 * Sticky catch latch
@@ -162,7 +109,6 @@ Cwvc   vc     vss 2f
 Cwref  ref    vss 2f
 Cwup   up     vss 1f
 Cwdn   dn     vss 1f
-Cwitvc itvc   vss 1f
 Cwset  setb   vss 0.5f
 Cwnb   nbias  vss 1f
 Cwpb   pbias  vss 1f

@@ -141,12 +141,22 @@ the settle sink has faded. Its delays are from the second ref edge.
      - ``signoff sim signoff/dll.toml loop --corner ss_1v71_125c``
      - locked = 1, 22.4 ps (24.4 ps before), settled 0.984 T, overshoot 0 %, 3.524 mW (pump
        0.597, PFD 0.386, detector 0.152 mW); busy falls 182 ps ahead of fb
+   * - 19
+     - Run 16 in the clean-clone CI run of commit 4c6c2a0 (with the monitor of run 13 of the
+       attempts at monitor_window), all benches at three corners. The detector gate is taken
+       back, and the pump and PFD of run 16 are kept.
+     - ``bash .ci/run`` on a clean clone
+     - The model bench's detector deck at ss_1v71_125c never set early up to 0.18 T, the end of
+       its search, so the model took 0.2 T and needed 176 and 208 cycles to acquire at 800 and
+       400 MHz. At tt the loop read 3.74 mW (pump 0.606, PFD 0.421, detector and monitor
+       0.249 mW).
 
 3. Result
 =========
 
 The table below gives the power of each group in lock at tt_1v80_27c from the loop bench,
-before (run 7 of Attempts at lock_every_corner) and with the committed design (run 16).
+before (run 7 of Attempts at lock_every_corner) and with the design of run 16, whose
+detector gate was later taken back (run 19).
 
 .. list-table::
    :header-rows: 1
@@ -187,4 +197,8 @@ bands 0 to 3, and at ss as 0.0523, 0.0497, 0.0534 and 0.0551 T, within 0.0006 T 
 gate, whose 25 ps on samp and refd narrow the near window by about that much. The loop at
 ff_1v89_n40c was run on the gate of run 13 only. The transistor
 loop's fitted step gain at tt rose from 0.083 to 0.095, so the model's gain error there grew
-from 23.8 % to 33.2 %. The cause has not been traced.
+from 23.8 % to 33.2 % on the line deck of that time. The cause has not been traced.
+
+The gate was taken back after run 19, so the detector again switches in every cycle and the
+pump and PFD carry the savings that remain. The power of the committed design is given in the
+README with its run.

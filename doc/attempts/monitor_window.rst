@@ -147,6 +147,15 @@ ramps cross half supply at zero offset. Run 12 is the block bench.
      - Run 12 on the netlists of commit 2da1111 (difference mirror of the bias 2 um wide).
      - ``make block TB=tb_dll_lock_monitor CORNER=C``
      - The table below.
+   * - 14
+     - Run 13 in the clean-clone CI run of commit 4c6c2a0, every bench at three corners. Taken
+       back.
+     - ``bash .ci/run`` on a clean clone
+     - At ss_1v71_125c the loop's static error was 21.9 ps (0.0176 T), just above the window
+       of 0.017 to 0.018 T, so after the period step the monitor set miss twice and the logic
+       reacquired, and the step response was not measured. tt and ff stepped cleanly. The
+       window must sit nearer 0.02 T at ss, or the static error there must fall, before this
+       design can stay.
 
 The charge difference of run 4, read on the capacitors at the decision, is linear in the offset
 and nearly equal for both signs (10 to 11 mV for each 0.01 T at tt at both frequencies), so the
