@@ -168,8 +168,9 @@ names its run.
        vbot 7.84 ns at ff_1v89_n40c (outside CI, ``make line_drawn``). With the estimated loads
        the line bench gives band 0 at vtop 0.706, 0.870 and 0.606 ns at tt, ss and ff
        (``signoff sim signoff/dll.toml line --corner C``, commit 6116a97). At ff_1v89_n40c and
-       125 C band 3 reaches only 2.399 ns at vbot (model bench block run, commit cb9f0c6), so
-       400 MHz is out of range at that crossing and the relock row misses there.
+       125 C the model bench's line deck, which now reads each point at lock, gives band 3
+       4.05 ns at vbot, and the relock row is met there (run 11 of
+       doc/attempts/relock.rst).
    * - F3
      - vbn and vbp lagged Vc by two to three cycles and the lock transient rang with a damping
        ratio near 0.16.
@@ -187,16 +188,20 @@ names its run.
        (``signoff sim signoff/dll.toml psr --corner C``, commit 6116a97), against 15 ps.
    * - F5
      - 4.55 mW at tt, of which bias and pump 1.31 mW.
-     - The pump's dummy sink runs two units of line current outside RAMP and six more only in
-       RAMP. The loop bench feeds six block groups from their own supplies.
-     - Loop bench at tt (run 7 of doc/attempts/lock_every_corner.rst): 4.31 mW, of which bias
-       0.54 and pump 0.69 mW, against 3.5 mW planned for the analog part. Stays in
+     - The pump's dummy sink runs half a unit of line current in tracking, 1.5 units more in
+       precharge and RAMP that fade out after them, and six more only in RAMP. The PFD's
+       switching cells use 1 um devices (doc/attempts/analog_power.rst). The loop bench feeds
+       six block groups from their own supplies.
+     - Loop bench at tt in the clean-clone CI run of commit f31e34d: 4.10 mW, of which bias
+       0.54, pump 0.61 and PFD 0.42 mW, against 3.5 mW planned for the analog part. Stays in
        signoff/pending.
    * - F6
      - The lock monitor's miss window was a fixed time, about 25 ps at tt.
-     - Not changed yet. Designs that take the window from the line current were tried in
-       scratch decks (doc/attempts/monitor_window.rst). The model bench now reads the window
-       at the 800 MHz lock point's line current.
+     - Not changed yet. Designs that take the window from the line current were tried
+       (doc/attempts/monitor_window.rst). Copies of a line stage's lower half read 0.017 to
+       0.023 T at 400 and 800 MHz at three corners, but the loop's static error at ss lay
+       just above that window, so the design was taken back (run 14 there). The model bench
+       reads the window at the 800 MHz lock point's line current.
      - bench/tb_dll_lock_monitor.sp prints the window at the 400 and 800 MHz lock points: at
        tt 0.020 T at 800 MHz and 0.010 T at 400 MHz (``make block TB=tb_dll_lock_monitor``,
        commit 74b3898). Stays in signoff/pending.
@@ -205,10 +210,9 @@ names its run.
      - Every reason in signoff/pending was measured again and names its run.
      - signoff/pending.
 
-The PFD's reset overlap, already pending, reads 293, 383 and 236 ps at tt, ss and ff in the
-PFD bench (``make block TB=tb_dll_pfd CORNER=C``, commit eacaaa6), against 80 to 150 ps
-planned. It stays in signoff/pending. The hand-over and line_en timing at ss, also pending
-before, were measured by the three-corner loop runs with the logic acting (run 7 of
-doc/attempts/lock_every_corner.rst): busy falls 224 ps or more ahead of the next fb edge, and
-line_en reaches the input latch 0.50 ps ahead of its closing edge at ss_1v71_125c, which stays
-in signoff/pending.
+The PFD's reset overlap, already pending, reads 274, 366 and 212 ps at tt, ss and ff in the
+loop runs of the clean-clone CI run of commit f31e34d, against 80 to 150 ps planned. It stays
+in signoff/pending. The hand-over and line_en timing at ss, also pending before, were measured
+by the same three-corner loop runs with the logic acting: busy falls 225 ps or more ahead of
+the next fb edge, and line_en reaches the input latch 0.50 ps ahead of its closing edge at
+ss_1v71_125c, which stays in signoff/pending.

@@ -5,8 +5,7 @@
 
 # Caption of doc/plots/step_response.png
 # Schematic, loop bench at tt_1v80_27c with dll_ctrl acting, run by
-# signoff sim signoff/dll.toml loop --corner tt_1v80_27c on the netlists of
-# commit 16e4e69 with the loop bench of commit 91af1ef.
+# signoff run signoff/dll.toml in the clean-clone CI run of commit f31e34d.
 
 """Usage: step_response.py STEP_RESPONSE.TXT OUT.PNG [CAPTION]"""
 

@@ -36,59 +36,59 @@ not met or not yet built stand in `signoff/pending`, which CI prints. Figures in
 printed at a corner where the row does not bind.
 
 The table below gives every row of `signoff/dll.toml` that a bench measures, at the three
-sign-off corners. The runs are `signoff sim signoff/dll.toml BENCH --corner CORNER` on the
-netlists named in the Run column (loop: run 7 of `doc/attempts/lock_every_corner.rst`).
+sign-off corners. Every figure comes from one run, `bash .ci/run` on a clean clone of commit
+f31e34d, whose `signoff run signoff/dll.toml` simulated each bench at each corner.
 
-| Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source, run |
+| Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
 |---|---|---|---|---|---|
-| band_span_low | ≤ 1.25 ns | 0.706 ns | 0.870 ns | 0.606 ns | schematic, line, commit 6116a97 |
-| band_span_high | ≥ 2.5 ns | 5.46 ns | 4.87 ns | 6.31 ns | schematic, line, commit 6116a97 |
-| band_overlap | ≥ 10 % | 29.1 % | 17.2 % | 36.7 % | schematic, line, commit 6116a97 |
-| lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | schematic, loop with dll_ctrl, detector of 16e4e69 |
-| static_phase_error | ≤ 40 ps | 13.6 ps | 24.4 ps | 6.4 ps | schematic, loop, same run |
-| step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | schematic, loop, same run |
-| model_agreement | ≤ 20 % | 23.8 % (missed) | 24.5 % (missed) | 12.0 % | loop and model, same run |
-| power | ≤ 5 mW at tt | 4.31 mW | (4.13 mW) | (4.55 mW) | schematic, loop, same run |
-| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991 T | (0.984 T) | (1.005 T) | schematic, loop, same run |
-| acquire_800 | ≤ 150 cycles | 96 | 106 | 99 | model, commits 2783cae (tt, ss) and cb9f0c6 (ff) |
-| acquire_400 | ≤ 150 cycles | 133 | 138 | 102 | model, same runs |
-| harmonic_lock | 0 | 0 | 0 | 0 | model, same runs |
-| relock (at 125 °C) | ≤ 32 cycles | 0 | 0 | 160 (missed) | model, same runs |
-| loop_bandwidth | ≤ 5 % of f_in | 2.74 % | 1.25 % | 3.51 % | model, same runs |
-| standby_hold (at 125 °C) | ≤ 20 ps | 0.26 ps | 0.25 ps | 0.27 ps | schematic, pump, commit 6116a97 |
-| supply_jitter | ≤ 15 ps | 2.47 ps | 8.99 ps | 2.67 ps | schematic, psr, commit 6116a97 |
-| tap_spacing_min | ≥ 86° | 85.46° (missed) | 85.18° (missed) | 3 of 20 samples fail | schematic, taps, 20 samples, commit 6116a97 |
+| band_span_low | ≤ 1.25 ns | 0.706 ns | 0.870 ns | 0.606 ns | schematic, line |
+| band_span_high | ≥ 2.5 ns | 5.46 ns | 4.87 ns | 6.31 ns | schematic, line |
+| band_overlap | ≥ 10 % | 29.1 % | 17.2 % | 36.7 % | schematic, line |
+| lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | schematic, loop with dll_ctrl |
+| static_phase_error | ≤ 40 ps | 11.1 ps | 22.6 ps | 7.9 ps | schematic, loop |
+| step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | schematic, loop |
+| model_agreement | ≤ 20 % | 1.0 % | 10.2 % | 10.9 % | loop and model, same run |
+| power | ≤ 5 mW at tt | 4.10 mW | (3.92 mW) | (4.33 mW) | schematic, loop |
+| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991 T | (0.984 T) | (1.006 T) | schematic, loop |
+| acquire_800 | ≤ 150 cycles | 95 | 104 | 97 | model |
+| acquire_400 | ≤ 150 cycles | 104 | 112 | 94 | model |
+| harmonic_lock | 0 | 0 | 0 | 0 | model |
+| relock (at 125 °C) | ≤ 32 cycles | 0 | 0 | 0 | model |
+| loop_bandwidth | ≤ 5 % of f_in | 2.87 % | 2.08 % | 4.97 % | model |
+| standby_hold (at 125 °C) | ≤ 20 ps | 0.26 ps | 0.25 ps | 0.27 ps | schematic, pump |
+| supply_jitter | ≤ 15 ps | 2.47 ps | 8.99 ps | 2.67 ps | schematic, psr |
+| tap_spacing_min | ≥ 86° | 85.46° (missed) | 85.18° (missed) | 3 of 20 samples fail | schematic, taps, 20 samples |
 | tap_spacing_max | ≤ 94° | 97.40° (missed) | 98.61° (missed) | 3 of 20 samples fail | schematic, taps, same runs |
-| logic_bench | 0 failures | 0 of 58 cases | | | RTL with the model, logic, commit 15ee2a0 |
-| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic, same run |
+| logic_bench | 0 failures | 0 of 58 cases | | | RTL with the model, logic |
+| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
 
 The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
 ngspice's d_cosim bridge. The logic picks the band from the detector's early flag (band 1 at tt
-and ss, band 2 at ff), ramps, hands over and raises its lock flag at cycles 103, 122 and 112.
-The relock row at ff_1v89_n40c is missed because band 3 reaches only 2.4 ns at vbot at 125 °C,
-so the 400 MHz runs end in FAIL (`doc/attempts/relock.rst`). The taps rows are short by a
+and ss, band 2 at ff), ramps, hands over and raises its lock flag at cycles 138, 154 and 146.
+The model's line table is read with the period within 1 % of the delay and with the local slope
+of the delay against the period, so its step follows the transistors' to within 11 %
+(`doc/attempts/model_agreement.rst`). The bandwidth row is met with little margin at ff, where
+the worst lock point lies 6 mV above vbot in band 1 at 550 MHz. The taps rows are short by a
 σ of 6 to 9 ps a spacing, from threshold mismatch and from pulse shrinking along the line
-(`doc/attempts/tap_spacing_min.rst`). The model's gain differs from the transistors' by about a
-quarter at tt and ss, because the model's period slope takes part of the step
-(`doc/attempts/model_agreement.rst`). The flow rows (route, setup and hold slack) have no bench
+(`doc/attempts/tap_spacing_min.rst`). The flow rows (route, setup and hold slack) have no bench
 yet.
 
-The power of each block group, from the same tt loop run with each group on its own supply,
-is given below.
+The power of each block group in lock at tt, from the same loop run with each group on its own
+supply, is given below.
 
 | Group | Power at tt_1v80_27c |
 |---|---|
-| line and tap buffers | 1.69 mW |
+| line and tap buffers | 1.68 mW |
 | input buffer, re-timing flops and divider | 0.25 mW |
 | bias | 0.54 mW |
-| pump and filter | 0.69 mW |
-| PFD and its clear gate | 0.53 mW |
+| pump and filter | 0.61 mW |
+| PFD and its clear gate | 0.42 mW |
 | fast-lock detector and lock monitor | 0.61 mW |
-| total | 4.31 mW |
+| total | 4.10 mW |
 
-The lock transient below is Vc and the phase error of each cycle from the tt loop run with the
-logic acting, and the step response below it compares the transistor loop with the model after
-a −2 % step of the input period. Their scripts in `doc/plots/` name the runs.
+The lock transient below is Vc and the phase error of each cycle from the same tt loop run,
+with the logic acting, and the step response below it compares the transistor loop with the
+model after a −2 % step of the input period. Their scripts in `doc/plots/` name the run.
 
 ![Lock transient at tt_1v80_27c](doc/plots/lock_transient.png)
 
@@ -137,8 +137,8 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_delay_line | in en s0 tap90 tap180 tap270 tap0 vbn vbp | starved NAND S0, S1 to S8, two dummy stages, dummy tap loads on odd nodes |
 | dll_tap_buffer | in out | three inverters, low-Vt nfet in the first, 50 fF plus one gate |
 | dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I referenced to vbot, band units, four replica halves on vbn with a supply feed-forward on one, vbp decoupled to vdd |
-| dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells, reset through NAND gates, about 300 ps of overlap |
-| dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 I_line, dummy held at Vc by an amplifier with two standing sink units and six more in RAMP |
+| dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells of 1 um devices, reset through NAND gates, 212 to 366 ps of overlap |
+| dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 I_line, dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
 | dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
 | dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (a fixed window, about 25 ps at tt), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic | three-bit synchronous counter of kit flops |
@@ -159,16 +159,18 @@ open, the verdict is SIGNOFF OPEN, and `signoff/pending` says what is missing an
 ## 6. Set-up and commands
 
 The machine needs ngspice with its d_cosim bridge to Icarus (ivlng.so), Icarus Verilog, Tcl,
-make, Python 3 with NumPy, the sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs
-Tcl and make where they are missing and cocotb 2.0.1 from the Python registry, and stops when
-another of them is absent. It prints the CPU time of the whole run, which must stay under 150
-CPU-minutes. The clean-clone run of commit 3adbd1c took 191.5, which stands in `signoff/pending`.
+make, Python 3 with NumPy (and matplotlib for `make plots`), the sky130A kit under `$PDK_ROOT`
+and `signoff`. `.ci/run` installs Tcl and make where they are missing and cocotb 2.0.1 from the
+Python registry, and stops when another of them is absent. It prints the CPU time of the whole run, which must stay under 150
+CPU-minutes. The clean-clone run of commit f31e34d took 91.4 CPU-minutes and 18.5 minutes on
+the project's current machine (eight AMD EPYC cores). An earlier machine needed 191.5 for the run
+of commit 3adbd1c, which differed little, so the margin depends on the speed of the CI machine.
 `make test` is the test command of CI.
 
 | Command | What it does |
 |---|---|
 | `make test` | unit tests of the bench measurements, the logic harness and the phase model |
-| `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (18 to 20 CPU-minutes) |
+| `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (11 to 13 CPU-minutes on the current machine) |
 | `make line CORNER=C` | band span and overlap at one corner |
 | `make taps CORNER=C`, `make psr CORNER=C`, `make pump CORNER=C`, `make model CORNER=C` | one row bench at one corner |
 | `make logic` | the logic's cocotb bench around the phase model |
