@@ -240,9 +240,11 @@ from the cycle before.
 1.28 Monitor deck stopped at its first time step
 ------------------------------------------------
 
-With Vc at the new band 1 lock point of tt the model bench's monitor deck left its operating
-point in a state from which the first time step failed ("Timestep too small"). The deck now
-goes straight to source stepping, as the line deck does, and reads the same trips.
+With the 2 um difference mirror of 1.24 and the line deck of 1.25, the model bench's monitor
+deck at tt, with Vc at the band 1 lock point (0.752 V), left its operating point in a state
+from which the first time step failed ("Timestep too small"). The deck now goes straight to
+source stepping, as the line deck does. The failing deck then runs and reads the same trips as
+before (1.173 and 0.544 V). The mirror was taken back later, and the option stays.
 
 1.29 Pump settle sink
 ---------------------

@@ -31,9 +31,9 @@ class BlockFigures:
     positive, leakage is the net current into Vc (positive raises Vc). The
     detector and monitor fractions are thresholds divided by the period at
     which they were measured. They and the vc window trips may be left out
-    together, for a model that runs without its flags. pump_scale is the pump current of each band
-    over that of the band in which i_up and i_dn were measured, and
-    precharge_slew is the rate at which precharge moves Vc towards vtop.
+    together, for a model that runs without its flags. pump_scale is the
+    pump current of each band over that of the band in which i_up and i_dn
+    were measured, and precharge_slew is the rate at which precharge moves Vc towards vtop.
     tau_band holds the bias pole of each band where it was measured apart,
     and tau_bias, the largest of them, stands in for a band without one.
     first_delay_table, where given, is the delay of the first edge through a
