@@ -210,7 +210,8 @@ pair nearly loses its threshold there and runs into triode at vbot. Most of it w
 bench's line deck, which lost the stretched edge of that point and borrowed a period slope of
 0.68 from another one. A 2 um difference mirror lengthened the band but raised the loop gain at
 the slow end of band 1 beyond the bandwidth row. With the line deck of 1.25 the 1 um mirror reads
-4.05 ns there and relock takes no cycles, so the mirror stays as it was.
+4.05 ns there and relock takes no cycles, so the mirror stays as it was. The figures are from the
+model bench on the schematic (runs 4 to 11 of doc/attempts/relock.rst).
 
 1.25 Line delay table read off lock
 -----------------------------------
@@ -218,52 +219,56 @@ the slow end of band 1 beyond the bandwidth row. With the line deck of 1.25 the 
 The line deck read each point with the period 3 to 4 % short of the delay and took the period
 slope over a 10 % stretch, both across the part below lock where the delay follows the period
 steeply. Lock delays came out low (band 1 at tt and 0.70 V, 1.263 against 1.303 ns) and the
-slopes high (0.37 against 0.20), so the model's line gain at the tt 800 MHz lock point was
-25 % low and model_agreement missed. The deck now moves the period onto the delay within one
-transient until they agree within 1 %, and takes the local slope from 2 % steps on both sides.
+slopes high (0.37 against 0.20), so the model's line gain at the tt 800 MHz lock point was 25 %
+low and model_agreement missed. The deck now moves the period onto the delay within one transient
+until they agree within 1 %, and takes the local slope from 2 % steps on both sides. The figures
+are from the schematic line path (runs 5 and 6 of doc/attempts/model_agreement.rst).
 
 1.26 Line deck disturbed by its own return step
 -----------------------------------------------
 
 The earlier deck changed the clock back in a high phase, so one edge read 1.119 ns where the line
-settles near 1.30 ns (band 1, tt, 0.70 V). The deck now changes the clock only in a low phase
-and reads the second edge after a changed low phase.
+settles near 1.30 ns (band 1, tt, 0.70 V). The deck now changes the clock only in a low phase and
+reads the second edge after a changed low phase. The figures are from the model bench's line deck
+on the schematic at tt_1v80_27c, netlists of commit 85c2ffa.
 
 1.27 Model moved the first edge after a period step
 ---------------------------------------------------
 
-The first edge after a step of the input period follows a low phase of the old period, so in
-the transistor loop it keeps the old delay. The model applied the new period's slope to it at
-once and removed part of the step before the loop saw it. Each edge now takes its period slope
-from the cycle before.
+The first edge after a step of the input period follows a low phase of the old period, so in the
+transistor loop it keeps the old delay. The model applied the new period's slope to it at once
+and removed part of the step before the loop saw it. Each edge now takes its period slope from
+the cycle before.
 
 1.28 Monitor deck stopped at its first time step
 ------------------------------------------------
 
-With the 2 um difference mirror of 1.24 and the line deck of 1.25, the model bench's monitor
-deck at tt, with Vc at the band 1 lock point (0.752 V), left its operating point in a state
-from which the first time step failed ("Timestep too small"). The deck now goes straight to
-source stepping, as the line deck does. The failing deck then runs and reads the same trips as
-before (1.173 and 0.544 V). The mirror was taken back later, and the option stays.
+With the 2 um difference mirror of 1.24 and the line deck of 1.25, the model bench's monitor deck
+at tt, with Vc at the band 1 lock point (0.752 V), left its operating point in a state from which
+the first time step failed ("Timestep too small"). The deck now goes straight to source stepping,
+as the line deck does. The failing deck then runs and reads the same trips as before (1.173 and
+0.544 V). The mirror was taken back later, and the option stays. The figures are from the
+schematic (run 10 of doc/attempts/relock.rst, and that run's deck by hand).
 
 1.29 Pump settle sink
 ---------------------
 
-A ripple counter of kit flops that timed the pump's settle sink left the block decks needing
-gmin stepping, which the benches reject. A MIM timer replaced it. Cutting the sink at once lifted
-the dummy node by 147 mV and kicked Vc by 6 mV, so the sink now fades through an nfet gated by
-the timer node.
+A ripple counter of kit flops that timed the pump's settle sink left the block decks needing gmin
+stepping, which the benches reject. A MIM timer replaced it. Cutting the sink at once lifted the
+dummy node by 147 mV and kicked Vc by 6 mV, so the sink now fades through an nfet gated by the
+timer node. The figures are from the pump's block bench on the schematic (runs 8 and 9 of
+doc/attempts/analog_power.rst).
 
 1.30 Detector input gate
 ------------------------
 
 Gating the detector's ref input so that it stands still in tracking failed three times. A nor
 gate held samp high and lost the arming edge when start rose in the low half of ref. A gate
-enabled by busy closed a loop through samp and near, and a gate of single transistors needed
-gmin stepping in the model bench's detector deck. A kit nand2_2 enabled only while start is
-high and near is clear passed the loop at tt and ss, but the model bench's detector deck at
-ss_1v71_125c then never set early up to 0.18 T. The gate was taken back, so the detector still
-switches in every cycle.
+enabled by busy closed a loop through samp and near, and a gate of single transistors needed gmin
+stepping in the model bench's detector deck. A kit nand2_2 enabled only while start is high and
+near is clear passed the loop at tt and ss, but the model bench's detector deck at ss_1v71_125c
+then never set early up to 0.18 T. The gate was taken back, so the detector still switches in
+every cycle. The runs are 3 to 19 of doc/attempts/analog_power.rst, on the schematic.
 
 1.31 Monitor window from the line current
 -----------------------------------------
@@ -275,6 +280,7 @@ pulled vbn down by 48 mV a pulse. Copies biased straight from vbn kicked the lin
 moved its taps by up to 10 ps. A MIM step fed from a narrow diode read 0.024 T at tt but 0.036 T
 at ss. The kept design biases one copy of the stage's lower half per edge from a local diode on
 itvc, decoupled by a MIM, with a step of about 1 fF on an nfet gate. It read 0.017 to 0.023 T at
-400 and 800 MHz at three corners, but at ss_1v71_125c the loop's static error of 21.9 ps
-(0.0176 T) lies just above its window, so the logic reacquired after the period step. It was
-taken back, and the fixed window stays.
+400 and 800 MHz at three corners, but at ss_1v71_125c the loop's static error of 21.9 ps (0.0176
+T) lies just above its window, so the logic reacquired after the period step. It was taken back,
+and the fixed window stays. The figures are from the schematic (runs 6 to 14 of
+doc/attempts/monitor_window.rst, the last the clean-clone CI run of commit 4c6c2a0).
