@@ -73,8 +73,8 @@ the worst lock point lies 6 mV above vbot in band 1 at 550 MHz. The taps rows ar
 (`doc/attempts/tap_spacing_min.rst`). The flow rows (route, setup and hold slack) have no bench
 yet.
 
-The power of each block group in lock at tt, from the same loop run with each group on its own
-supply, is given below.
+The power of each block group in lock at tt, from the same loop run on the schematic with each
+group on its own supply, is given below.
 
 | Group | Power at tt_1v80_27c |
 |---|---|
