@@ -5,7 +5,7 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test loop line line_drawn taps psr pump model logic sim check plots corners blocks block clean
+.PHONY: all test layout loop line taps psr pump model logic sim check plots corners blocks block clean
 
 CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
 BLOCK_TBS  := $(wildcard bench/tb_*.sp)
@@ -20,6 +20,20 @@ test:
 	for script in $(TCL_TESTS); do tclsh $$script || exit 1; done
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
+# the drawn delay line, in batch Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dll_delay_line.gds
+
+build/layout/dll_delay_line.gds: layout/dll_delay_line.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dll_delay_line.tcl > magic.log 2>&1
+	test -s $@
+
+# the drawn line's extracted netlist, which the block testbenches include
+build/extracted/dll_delay_line.spice: build/layout/dll_delay_line.gds spice/dll_delay_line.spice spice/dll_delay_stage.spice
+	signoff extract signoff/dll_delay_line.toml
+
 # closed transistor loop at one corner (the main job)
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -31,10 +45,6 @@ line:
 # one row bench at one corner
 taps psr pump model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-# band ends with the line's estimated wire loads doubled, outside CI
-line_drawn:
-	LINE_WIRE_SCALE=2 SIGNOFF_CORNER=$(CORNER) tclsh bench/line.tcl
 
 # the logic's cocotb bench around the phase model
 logic:
@@ -67,14 +77,16 @@ blocks: corners
 
 # one block testbench at one corner: make block TB=tb_dll_pfd CORNER=ss_1v71_125c
 # The deck is copied with its corner header swapped and its paths made absolute.
-block: corners
+block: corners build/extracted/dll_delay_line.spice
 	mkdir -p build/blocks/$(CORNER)/$(TB)
 	sed -e 's#\.\./#$(CURDIR)/#g' -e 's#tt_1v80_27c\.spice#$(CORNER).spice#' \
 	    bench/$(TB).sp > build/blocks/$(CORNER)/$(TB)/$(TB).sp
 	cd build/blocks/$(CORNER)/$(TB) && ngspice -b $(TB).sp > run.log 2>&1
 
-# lock transient plot from the last loop run at the typical corner
-plots:
+# lock transient plot from the last loop run at the typical corner, and the
+# drawn line
+plots: layout
+	python3 doc/plots/dll_delay_line_layout.py build/layout/dll_delay_line.gds doc/plots/dll_delay_line.png
 	python3 doc/plots/lock_transient.py build/signoff/dll.sim.loop/spec/loop/tt_1v80_27c/loop_cycles.txt doc/plots/lock_transient.png
 	python3 doc/plots/step_response.py build/signoff/dll.sim.loop/spec/loop/tt_1v80_27c/step_response.txt doc/plots/step_response.png
 

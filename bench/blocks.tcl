@@ -1188,7 +1188,7 @@ proc blocks::measure {setup generator {flags 1}} {
     set period [expr {1.0 / $frequency}]
     set corner [dict get $setup corner]
     set vdd [dict get $setup vdd]
-    puts "block figures at $corner, [format %.3g $vdd] V, schematic netlist [dict get $setup netlist]"
+    puts "block figures at $corner, [format %.3g $vdd] V, transistor netlist [dict get $setup netlist]"
 
     # Line delay and bias pole
     set text [run $setup [line_deck $setup] $line_misses]

@@ -9,8 +9,8 @@ source [file join $bench_dir corner.tcl]
 
 namespace eval bench {
     variable leaf_cells {
-        dll_delay_stage dll_delay_line dll_input_buffer dll_tap_buffer dll_bias
-        dll_pfd dll_charge_pump dll_fast_lock dll_lock_monitor dll_divider
+        dll_input_buffer dll_tap_buffer dll_bias dll_pfd dll_charge_pump
+        dll_fast_lock dll_lock_monitor dll_divider
     }
 }
 
@@ -20,7 +20,9 @@ namespace eval bench {
 
 # Under signoff the corner header, the cell netlist and the run folder come
 # from its environment. Run by hand, the script writes both itself from
-# bench/corner.tcl and spice/, so a bench can be tried at one corner alone.
+# bench/corner.tcl, spice/ and the drawn line's extracted netlist (make
+# build/extracted/dll_delay_line.spice), so a bench can be tried at one
+# corner alone.
 proc bench::setup {name} {
     global env root
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "tt_1v80_27c"}]
@@ -41,7 +43,12 @@ proc bench::setup {name} {
         close $handle
         set netlist [file join $dir cells.spice]
         set handle [open $netlist w]
-        puts $handle "* cells of the $name bench, from spice/"
+        set line [file join $root build extracted dll_delay_line.spice]
+        if {![file exists $line]} {
+            error "$line is missing: make build/extracted/dll_delay_line.spice"
+        }
+        puts $handle "* cells of the $name bench, from spice/ and the extracted line"
+        puts $handle ".include $line"
         foreach cell $bench::leaf_cells {
             puts $handle ".include [file join $root spice $cell.spice]"
         }
@@ -63,6 +70,21 @@ proc bench::setup {name} {
 # ----------------------------------------------------------------------------
 # Decks and runs
 # ----------------------------------------------------------------------------
+
+# The next stage of every tap buffer: 50 fF and one gate, as in dll_core
+proc bench::tap_loads {} {
+    return [string trim {
+XCref ref     0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC90  clk_90  0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC180 clk_180 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC270 clk_270 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XC0   clk_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+Xgate_ref ref     0 0 vdd vdd gate_ref sky130_fd_sc_hd__inv_1
+Xgate_90  clk_90  0 0 vdd vdd gate_90  sky130_fd_sc_hd__inv_1
+Xgate_180 clk_180 0 0 vdd vdd gate_180 sky130_fd_sc_hd__inv_1
+Xgate_270 clk_270 0 0 vdd vdd gate_270 sky130_fd_sc_hd__inv_1
+Xgate_0   clk_0   0 0 vdd vdd gate_0   sky130_fd_sc_hd__inv_1}]
+}
 
 # Writes NAME.sp in the run folder: title, models, cells, core, then the body.
 proc bench::write_deck {setup name title body} {

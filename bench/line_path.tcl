@@ -54,16 +54,7 @@ Xtap_0   s8 clk_0   vdd 0 dll_tap_buffer
 Xbias $vc_node band0 band1 vbn vbp vtop vbot ipump itvc vdd 0 dll_bias
 
 * tap loads, 50 fF and one gate each
-XCref ref     0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XC90  clk_90  0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XC180 clk_180 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XC270 clk_270 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XC0   clk_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-Xgate_ref ref     0 0 vdd vdd gate_ref sky130_fd_sc_hd__inv_1
-Xgate_90  clk_90  0 0 vdd vdd gate_90  sky130_fd_sc_hd__inv_1
-Xgate_180 clk_180 0 0 vdd vdd gate_180 sky130_fd_sc_hd__inv_1
-Xgate_270 clk_270 0 0 vdd vdd gate_270 sky130_fd_sc_hd__inv_1
-Xgate_0   clk_0   0 0 vdd vdd gate_0   sky130_fd_sc_hd__inv_1
+[bench::tap_loads]
 
 * input diodes of the pump and the detector on the current outputs
 XMpump ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58

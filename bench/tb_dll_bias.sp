@@ -5,8 +5,7 @@ dll_bias testbench
 
 .include ../build/corner/tt_1v80_27c.spice
 .include ../build/corner/stdcells.spice
-.include ../spice/dll_delay_stage.spice
-.include ../spice/dll_delay_line.spice
+.include ../build/extracted/dll_delay_line.spice
 .include ../spice/dll_bias.spice
 
 * ----------------------------------------------------------------------------

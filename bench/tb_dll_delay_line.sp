@@ -5,9 +5,8 @@ gleanlock line path bench
 
 .include ../build/corner/tt_1v80_27c.spice
 .include ../build/corner/stdcells.spice
-.include ../spice/dll_delay_stage.spice
 .include ../spice/dll_input_buffer.spice
-.include ../spice/dll_delay_line.spice
+.include ../build/extracted/dll_delay_line.spice
 .include ../spice/dll_tap_buffer.spice
 .include ../spice/dll_divider.spice
 

@@ -5,8 +5,7 @@ tb_dll_fast_lock - fast-lock detector at the top of each band
 
 .include ../build/corner/tt_1v80_27c.spice
 .include ../build/corner/stdcells.spice
-.include ../spice/dll_delay_stage.spice
-.include ../spice/dll_delay_line.spice
+.include ../build/extracted/dll_delay_line.spice
 .include ../spice/dll_input_buffer.spice
 .include ../spice/dll_tap_buffer.spice
 .include ../spice/dll_bias.spice

@@ -5,8 +5,7 @@ tb_dll_lock_monitor - miss window at the lock points of 400 and 800 MHz, Vc wind
 
 .include ../build/corner/tt_1v80_27c.spice
 .include ../build/corner/stdcells.spice
-.include ../spice/dll_delay_stage.spice
-.include ../spice/dll_delay_line.spice
+.include ../build/extracted/dll_delay_line.spice
 .include ../spice/dll_input_buffer.spice
 .include ../spice/dll_tap_buffer.spice
 .include ../spice/dll_bias.spice

@@ -284,3 +284,69 @@ itvc, decoupled by a MIM, with a step of about 1 fF on an nfet gate. It read 0.0
 T) lies just above its window, so the logic reacquired after the period step. It was taken back,
 and the fixed window stays. The figures are from the schematic (runs 6 to 14 of
 doc/attempts/monitor_window.rst, the last the clean-clone CI run of commit 4c6c2a0).
+
+1.32 Devices placed off their rows
+----------------------------------
+
+The first layout script placed each generated device from its bounding box, assuming the poly
+end cap at its edge. A pfet's box holds its own n-well, 0.18 um past the diffusion, so every
+device but the first landed micrometres off its row. The script now reads the diffusion's box
+from the generated cell and places that. The layout plot of the first build showed it.
+
+1.33 Devices drawn into a device cell
+-------------------------------------
+
+After the first device of a cell was placed and named, Magic's `cellname list self` returned
+the selected instance's cell, so the next devices were placed inside the first device's cell.
+The script now takes the edit cell from `cellname list window` and clears the selection after
+each placement.
+
+1.34 Magic contact sizes
+------------------------
+
+Magic's full DRC reported 148 via1 and, later, via2 and metal3 errors. Magic draws a contact as
+the square of its cut and enclosure (0.26 um for via1), not as the cut alone, and the metal
+around via2 and the metal3 islands under via3 need their own enclosure and area (met3.6). The
+via procedures now paint the contact squares, and the islands are at least 0.24 um2.
+
+1.35 vdd shorted to vss in the end dummies
+------------------------------------------
+
+The first LVS found vdd and vss shorted. The end dummies' switch pfet (gate on vdd) and switch
+nfet (gate on vss) had their gate contacts joined in poly, as in a stage, where both gates are
+the stage input. The dummy pfet is now 1.2 um wide and 0.2 um higher, so its gate contact clears
+the nfet's without a poly join.
+1.36 First tap pair slow in the drawn line
+------------------------------------------
+
+On the first extracted line the stages bench read 94.2 deg from s0 to tap90 at ff_1v89_n40c,
+4.24 deg off against the 4 deg of drawn_tap_spacing (tt 3.29, ss 1.75 deg). The schematic had
+93.85 deg there. The clock switch of S0 turns on at once, and mid0 and bot0 then pull the
+falling s0 edge down faster than a stage's slow input lets its own output fall, so S1 sees a
+sharper input than any later stage. A 0.5 um enable nfet in S0 met the row (1.95, 2.13 and
+1.74 deg), but it slowed the whole pull-down of s0, so the pulse entered S1 narrower and
+vanished along the line at delays above about 2.1 ns in band 2 at tt (see 1.38). It was taken
+back. With the enable nfet at 1.5 um and the tap wires shielded (1.38), the extracted line reads
+2.99, 1.58 and 3.86 deg at tt, ss and ff (signoff sim signoff/dll_delay_line.toml stages --corner
+C). The attempts are in doc/attempts/drawn_tap_spacing.rst.
+
+1.37 Stages bench lost its pulses at the first current
+-----------------------------------------------------
+
+With the bias decoupling drawn over the line, the stages bench at ss_1v71_125c failed its first
+run: at 40 uA the line shrank the pulse until tap0 no longer switched. The search now starts at
+52 uA, above every corner's lock point, and reads the edges after 20 ns, which the larger
+decoupling needs to settle.
+
+1.38 Tap wires coupled as Miller loads
+--------------------------------------
+
+The first extracted line was about a fifth slower than the schematic with its estimated wire
+loads at the same Vc (band 0 at vtop 0.847 against 0.703 ns at tt), and the model bench's line
+deck failed in bands 2 and 3. Consecutive stage nodes were coupled by 0.345 fF. A flat
+extraction of three stages with the tap wires cut showed 0.25 fF of it between neighbouring tap
+wires on metal2, 1.6 um apart and 7 um long; the rest is inside a column. Each stage thus
+drove a Miller load from its own input. A metal2 shield on vss now runs between neighbouring tap
+wires over their whole length, and the coupling is 0.14 fF. The line's own pulse loss in that
+run came from the narrow enable nfet of 1.36, which a netlist test found: the schematic with the
+0.5 um enable nfet lost pulses at a period equal to its delay, and with 1.5 um it did not.

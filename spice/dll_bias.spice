@@ -116,23 +116,28 @@ XCBC  bc   vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * Four stage halves on vbp feed the nfet replica, so the nfet current copies
 * the pfet current and a supply error on one side is not added on the other.
 * Four rather than two, because with two the line delay and vbn kept
-* oscillating near 120 MHz at ff_1v89_n40c in band 2.
+* oscillating near 120 MHz at ff_1v89_n40c in band 2. The replica halves are
+* the schematic stage's size; the drawn line's starving devices are 1.2
+* times wider, so the line carries 1.2 times the replica's current.
 XMQP  qp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
 XMQS  vbn  vss  qp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=4
-XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=3
-XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=3
+XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=2
+XMRN  rn   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2
 
 * Supply feed-forward
-* The fourth nfet half has its gate on vbn at DC and coupled to vdd through
-* XCC at high frequency, with the RC corner near 100 MHz. A rising supply
-* makes it sink more, vbn falls and the line slows, which cancels the tap
-* buffers' and the line's own speed-up. The corner sets the phase so that
-* the cancellation is in phase at the specification's 100 MHz ripple. At
-* other ripple frequencies it cancels only in part.
+* Two of the four nfet halves have their gates on vbn at DC and coupled to
+* vdd through XCC at high frequency, with the RC corner near 100 MHz. A
+* rising supply makes them sink more, vbn falls and the line slows, which
+* cancels the tap buffers' and the line's own speed-up. The corner sets the
+* phase so that the cancellation is in phase at the specification's 100 MHz
+* ripple. At other ripple frequencies it cancels only in part. One half was
+* enough on the schematic's estimated wire loads; the drawn line's wiring
+* to the supply needs two (supply_jitter 15.3 against 7.4 ps at
+* ss_1v71_125c).
 * The resistor is high-resistance poly, because the short extra-high one let
 * the operating point settle with gc far outside the rails.
-XMNCS vbn  vdd  rc   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08
-XMNC  rc   gc   vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XMNCS vbn  vdd  rc   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=2
+XMNC  rc   gc   vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58  m=2
 XRC   gc   vbn  vss      sky130_fd_pr__res_high_po_0p35 l=56.3
 XCC   gc   vdd  sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
@@ -144,8 +149,10 @@ XMTS  itvc vdd  it   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
 XMTN  it   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * Decoupling
-XCN   vbn  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* The rest of vbp's decoupling and all of vbn's are drawn over the line
+* (XCDP, XCDN in dll_delay_line); the sum is as the 24 um and 5 um squares
+* that stood here.
+XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 
 * ----------------------------------------------------------------------------
 * Window levels

@@ -13,12 +13,17 @@
 * fully on at once, so the top node's charge loads s0, and with a stage's width
 * the s0 rise was 20 % slower than a stage's and the duty cycle shrank along
 * the line.
-XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.6  ad=3.248 as=3.248 pd=22.98 ps=22.98
-XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.6 ad=3.898 as=3.898 pd=27.46 ps=27.46
+XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=3.6  l=0.6  ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* Clock switches, same as a stage
+* Clock switches
+* The pfet is a stage's. The nfet is minimum width: the sharp clock edge
+* turns it on at once, and at a stage's width the charge below it pulled s0
+* down so fast that S1 and S2 took 4.1 deg more than the other tap pairs of
+* the drawn line at ff_1v89_n40c. At 0.42 um the worst pair is 1.8 deg off
+* there, and the pulse leaving S8 in band 2 at vbot narrows by 5 %.
 XMPA0 s0   in  top0 vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 pd=2.08 ps=2.08
+XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Enable switches
 * The enable pfet is minimum width to add little drain capacitance to s0.
@@ -26,9 +31,6 @@ XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 
 * switch, so the series stack still looks like one stage switch.
 XMPE0 s0   en  top0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNE0 mid0 en  bot0 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-Cwtop0  top0    vss 0.3f
-Cwbot0  bot0    vss 0.3f
 
 * ----------------------------------------------------------------------------
 * S1 to S8, dummies S9 and S10
@@ -48,6 +50,15 @@ XS9  tap0    s9      vbn vbp vdd vss dll_delay_stage
 * S10 loads s9 like a stage node, so the Miller charge of S9 reaches tap0 at
 * the same time as in the other stages.
 XS10 s9      s10     vbn vbp vdd vss dll_delay_stage
+
+* ----------------------------------------------------------------------------
+* Bias decoupling
+* ----------------------------------------------------------------------------
+
+* Drawn over the starving devices, with the plates tied to the buses and
+* rails in every column. Part of the bias's decoupling, see dll_bias.
+XCDP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=18.8 l=6.6
+XCDN vbn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=2.0
 
 * ----------------------------------------------------------------------------
 * Dummy tap loads
@@ -80,28 +91,5 @@ XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.2
 XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-Cws0    s0      vss 1.5f
-Cws1    s1      vss 1.5f
-Cws2    tap90   vss 1.5f
-Cws3    s3      vss 1.5f
-Cws4    tap180  vss 1.5f
-Cws5    s5      vss 1.5f
-Cws6    tap270  vss 1.5f
-Cws7    s7      vss 1.5f
-Cws8    tap0    vss 1.5f
-Cws9    s9      vss 1.5f
-Cws10   s10     vss 1.5f
-Cwd1    d1a     vss 0.3f
-Cwd3    d3a     vss 0.3f
-Cwd5    d5a     vss 0.3f
-Cwd7    d7a     vss 0.3f
-Cwd9    d9a     vss 0.3f
-Cwvbn   vbn     vss 5f
-Cwvbp   vbp     vss 5f
 
 .ends dll_delay_line
