@@ -272,8 +272,9 @@ proc blocks::records {text kind count} {
 # The first edge is taken at vtop, where band tests read it, and its ratio
 # to the lock delay there is carried to the other points, because at a
 # period near the delay the line can drop its first pulses. Where it drops
-# the first pulse at vtop too (band 3 at ff_1v89_n40c), the ratio of the
-# highest point that passed it is taken.
+# the first pulse at vtop too (band 3 at ff_1v89_n40c, band 0 at
+# ss_1v71_125c on the drawn line), the ratio of the highest point that
+# passed it is taken.
 # A point without a slope (-1), or whose drift over the two slope steps is
 # more than half the delay change they measure, takes the slope of the
 # nearest point that has one. Fails on a missing edge, a run too far from
@@ -288,7 +289,7 @@ proc blocks::lock_tables {records band} {
         if {int($tested) != $band} {
             continue
         }
-        if {$first_delay <= 0 || $delay <= 0} {
+        if {$delay <= 0} {
             error "band $band at $vc V: an edge did not pass the line"
         }
         if {$period <= 0} {
@@ -1266,7 +1267,7 @@ proc blocks::measure {setup generator {flags 1}} {
 
     set figures [dict create \
         corner $corner generator $generator \
-        source "schematic: hand-written netlists with junction areas and estimated wire loads" \
+        source "transistors: the drawn line extracted by Magic, the other blocks hand-written with junction areas and estimated wire loads" \
         vtop $vtop vbot $vbot \
         delay_table $table first_delay_table $first_table period_slope $slope_table interpolation reciprocal i_up [dict get $pump i_up] i_dn [dict get $pump i_dn] \
         pump_scale [dict get $pump pump_scale] t_rst $t_rst \

@@ -350,3 +350,26 @@ drove a Miller load from its own input. A metal2 shield on vss now runs between 
 wires over their whole length, and the coupling is 0.14 fF. The line's own pulse loss in that
 run came from the narrow enable nfet of 1.36, which a netlist test found: the schematic with the
 0.5 um enable nfet lost pulses at a period equal to its delay, and with 1.5 um it did not.
+
+1.39 Supply rejection lost on the drawn line
+-------------------------------------------
+
+With the drawn line in the psr bench, supply_jitter read 22.2 ps at ss_1v71_125c against 15 ps
+(8.99 ps on the schematic). The line is about a fifth slower at the same current, so band 1's
+first edge at vtop (1.21 ns) failed the band test and the lock fell into band 0, which is
+hardly starved. More current in every band brought band 1 back but locked it high in its
+window, still hardly starved (19.9 ps). The starving devices of the line are now 1.2 times the
+replica halves of the bias, so the line carries 1.2 times the replica's current at the same
+vbn and vbp and locks where it did on the schematic, and the supply feed-forward acts on two of
+the four nfet replica halves. supply_jitter then reads 7.2, 10.5 and 8.6 ps at tt, ss and ff
+(signoff run signoff/dll.toml at commit 6124c93, extracted line). Runs 11 to 19 of
+doc/attempts/supply_jitter.rst.
+
+1.40 Model bench lost the first edge at band 0's vtop
+-----------------------------------------------------
+
+On the drawn line the model bench's line deck at ss_1v71_125c read no first edge at band 0's
+vtop, where the period is set to the delay, and the bench stopped ("an edge did not pass the
+line"). The first-edge table already takes the ratio of the highest point whose first pulse
+passed, so a lost first edge is now left to that rule, and only a lost lock delay stops the
+bench.

@@ -281,19 +281,20 @@ proc line::stage_cell {} {
 
 # The first two inverters of the tap buffer, on the nodes that drive no tap,
 # so every stage node sees the same load. The first sits under the tap wire,
-# the second to its left.
-proc line::tap_load_cell {} {
+# the second to its left. The load on s1 has a narrower first pfet (see
+# dll_delay_line.spice).
+proc line::tap_load_cell {name {wp 0.7}} {
     variable yt_load_n
     variable yt_load_p
     variable y_landing
     variable y_ptap
     variable y_ntap_bottom
 
-    load dll_delay_line_tap_load -force
+    load $name -force
     set xa 0.42
     set xb -0.6
     set na [device XMNa sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 bottom $xa [expr {$yt_load_n - 0.42}]]
-    set pa [device XMPa sky130_fd_pr__pfet_01v8     0.7  0.15 top    $xa [expr {$yt_load_p - 0.7}]]
+    set pa [device XMPa sky130_fd_pr__pfet_01v8     $wp  0.15 top    $xa [expr {$yt_load_p - $wp}]]
     set nb [device XMNb sky130_fd_pr__nfet_01v8     1.1  0.15 bottom $xb [expr {$yt_load_n - 1.1}]]
     set pb [device XMPb sky130_fd_pr__pfet_01v8     2.2  0.15 top    $xb [expr {$yt_load_p - 2.2}]]
 
@@ -327,7 +328,7 @@ proc line::tap_load_cell {} {
     # Landing of the tap wire on the first gates
     set y_land [expr {([lindex $y_landing 0] + [lindex $y_landing 1]) / 2.0}]
     mcon_at $xa $y_land 0.06 0.03
-    save dll_delay_line_tap_load
+    save $name
 }
 
 # ----------------------------------------------------------------------------
@@ -360,7 +361,7 @@ proc line::s0_cell {} {
     set mpe [device XMPE0 sky130_fd_pr__pfet_01v8 0.42 0.15 bottom -0.65 $yb_mp]
     set mpa [device XMPA0 sky130_fd_pr__pfet_01v8 1.5  0.15 bottom 0.6  $yb_mp]
     set mne [device XMNE0 sky130_fd_pr__nfet_01v8 1.5  0.15 top    -0.65 [expr {$yb_mn + 0.75 - 1.5}]]
-    set mna [device XMNA0 sky130_fd_pr__nfet_01v8 0.42 0.2  top    0.6  [expr {$yb_mn + 0.33}]]
+    set mna [device XMNA0 sky130_fd_pr__nfet_01v8 0.75 0.2  top    0.6  $yb_mn]
     set mns [device XMNS0 sky130_fd_pr__nfet_01v8 $w_ns 0.6  top    0.6  $yb_mns]
 
     # Sources to the rails: the middle stripe of the starving pfet, the
@@ -609,7 +610,9 @@ proc line::top_cell {} {
         set x [expr {$dummy_width + $s0_width + ($i - 0.5) * $pitch}]
         lappend stage_x $x
         place dll_delay_line_stage XS$i $x
-        if {$i % 2} {
+        if {$i == 1} {
+            place dll_delay_line_tap_load_s1 XL$i $x
+        } elseif {$i % 2} {
             place dll_delay_line_tap_load XL$i $x
         }
     }
@@ -661,7 +664,8 @@ proc line::top_cell {} {
 # ----------------------------------------------------------------------------
 
 line::stage_cell
-line::tap_load_cell
+line::tap_load_cell dll_delay_line_tap_load
+line::tap_load_cell dll_delay_line_tap_load_s1 0.42
 line::s0_cell
 line::dummy_cell
 line::top_cell

@@ -16,14 +16,9 @@
 XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.6 ad=3.898 as=3.898 pd=27.46 ps=27.46
 XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=3.6  l=0.6  ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* Clock switches
-* The pfet is a stage's. The nfet is minimum width: the sharp clock edge
-* turns it on at once, and at a stage's width the charge below it pulled s0
-* down so fast that S1 and S2 took 4.1 deg more than the other tap pairs of
-* the drawn line at ff_1v89_n40c. At 0.42 um the worst pair is 1.8 deg off
-* there, and the pulse leaving S8 in band 2 at vbot narrows by 5 %.
+* Clock switches, same as a stage
 XMPA0 s0   in  top0 vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * Enable switches
 * The enable pfet is minimum width to add little drain capacitance to s0.
@@ -66,8 +61,13 @@ XCDN vbn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=2.0
 
 * Copies of the first two inverters of dll_tap_buffer on s1, s3, s5, s7 and
 * s9, so that every stage node sees the same gate and Miller load. Keep these
-* sizes and device types equal to the tap buffer's.
-XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* sizes and device types equal to the tap buffer's, but for the pfet on s1.
+* S0's clock switch pulls s0 down faster than a stage's slow input lets its
+* output fall, so S1 and S2 took 4.1 deg more than the other tap pairs of the
+* drawn line at ff_1v89_n40c. The 0.42 um pfet lightens s1 so that S1 makes
+* that up; a narrower clock switch in S0 did too, but it moved the loop's
+* static phase error at ss_1v71_125c from 17 to 29 ps through the ref pulse.
+XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78

@@ -85,6 +85,10 @@ test lock-tables-lost-edge {a missing edge fails} -body {
     blocks::lock_tables [linsert $delays 0 {0 0.7 1.2e-9 -1 1.2e-9 0.2 0}] 0
 } -returnCodes error -match glob -result {band 0 at 0.7 V: an edge did not pass*}
 
+test lock-tables-first-missing {a first edge missing at vtop takes the ratio of the next point down} -body {
+    rounded [dict get [blocks::lock_tables [lreplace $delays 0 0 {0 1.15 -1 0.92e-9 0.92e-9 0.2 0}] 0] first]
+} -result {{0.55 1.3782e-09} {0.85 1.03e-09} {1.15 9.0248e-10}}
+
 test lock-tables-lost-slope {a point without a slope takes the nearest slope} -body {
     set lost [lreplace $delays 1 1 {0 0.55 1.36e-9 1.40e-9 1.38e-9 -1 0}]
     lset lost 2 5 0.1

@@ -80,6 +80,45 @@ The table below gives each attempt with its figures at tt_1v80_27c unless named 
      - tt_1v80_27c: 2.4 ps (line 5.2, tap 7.2). ss_1v71_125c: 6.9 ps (line 2.1, tap 8.1).
        ff_1v89_n40c: 3.7 ps (line 5.1, tap 7.0). The planted fault (vbp decoupled to vss)
        gives 88.0 ps at tt_1v80_27c on the design of run 9.
+   * - 11
+     - The drawn line extracted into the psr bench, with the bias of run 10 and its vbn and
+       part of its vbp decoupling moved over the line. The line is about a fifth slower, so at
+       ss band 1 failed the band test (first edge 1.21 ns) and the lock fell into band 0.
+     - ``signoff run signoff/dll.toml``, working tree after commit a50323b: ss_1v71_125c
+       22.2 ps (band 0).
+   * - 12
+     - Band 1's diode fingers moved so that it carries 0.61 of band 0's current instead of
+       0.57. Band 1 passes the test at ss, but locks at 0.92 V, high in its window and hardly
+       starved.
+     - ``signoff sim signoff/dll.toml psr --corner ss_1v71_125c``: 19.6 ps (line 11.4, tap
+       8.1).
+   * - 13
+     - Fingers back; all band currents 1.2 times larger through the vbp replica sink (XMKP).
+       Band 1 locks at 0.85 V, with the line less starved than before.
+     - as run 12: 19.9 ps (line 11.7).
+   * - 14
+     - As run 13 with the feed-forward on two of the four nfet replica halves.
+     - ``signoff sim signoff/dll.toml psr --corner C``: tt 5.77, ss 14.36, ff 8.13 ps.
+   * - 15
+     - XMKP back at 36 um; instead the line's starving devices 1.2 times wider (netlist of
+       the extracted line with the widths changed), one feed-forward half.
+     - ``tclsh bench/psr.tcl`` on that netlist: tt 6.9, ss 15.5 ps (band 1 at 0.76 V).
+   * - 16
+     - As run 15 with a 10 x 10 um MIM on vbn in the bias, against the coupling of the stage
+       nodes into vbn.
+     - as run 15: ss 15.3 ps, so vbn's coupling is not the main path.
+   * - 17
+     - As run 15 with the feed-forward on two halves.
+     - as run 15: tt 6.6, ss 7.4, ff 6.3 ps.
+   * - 18
+     - As run 15 with one feed-forward half and its capacitor 2 or 4 times larger, its
+       resistor as much smaller.
+     - as run 15: ss 18.7 and 19.6 ps.
+   * - 19
+     - Run 17 drawn: the line's starving devices 9.6 and 3.6 um in the layout, S0's clock nfet
+       0.42 um, feed-forward on two halves (commit 6124c93).
+     - ``signoff run signoff/dll.toml``, commit 6124c93: tt 7.21, ss 10.52, ff 8.56 ps, on the
+       extracted line.
 
 The tails of the degenerated pair were the largest supply path, through their drain junctions and
 output conductance, and the vbp node the second, through the junction of its sink cascode and

@@ -133,10 +133,10 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | Subcircuit | Ports | Design |
 |---|---|---|
 | dll_input_buffer | clk_in line_en clk_buf en_latched | two inverters, kit latch on line_en transparent while the clock is low |
-| dll_delay_stage | in out vbn vbp | starved inverter, starving pfet 8/0.6 um and nfet 3/0.6 um, nfet switch 0.2 um long |
-| dll_delay_line | in en s0 tap90 tap180 tap270 tap0 vbn vbp | starved NAND S0, S1 to S8, two dummy stages, dummy tap loads on odd nodes |
+| dll_delay_stage | in out vbn vbp | starved inverter, starving pfet 9.6/0.6 um and nfet 3.6/0.6 um (1.2 times the bias's replica halves), nfet switch 0.2 um long |
+| dll_delay_line | in en s0 tap90 tap180 tap270 tap0 vbn vbp | starved NAND S0, S1 to S8, two dummy stages, dummy tap loads on odd nodes, part of the vbp and all of the vbn decoupling as MIMs over the line, drawn (section 5) |
 | dll_tap_buffer | in out | three inverters, low-Vt nfet in the first, 50 fF plus one gate |
-| dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I referenced to vbot, band units, four replica halves on vbn with a supply feed-forward on one, vbp decoupled to vdd |
+| dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I referenced to vbot, band units, four replica halves on vbn with a supply feed-forward on two, vbp decoupled to vdd |
 | dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells of 1 um devices, reset through NAND gates, 212 to 366 ps of overlap |
 | dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 I_line, dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
 | dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
@@ -149,18 +149,54 @@ dll_lock_detect, dll_standby and dll_registers. The phase model in model/ steps 
 cycle on time-stamped reference and feedback edges, with the PFD, pump, filter, bias pole,
 detector and monitor taken from block figures that the model bench measures at its corner.
 
-## 5. Sign-off
+## 5. Layout
+
+The delay line is the one drawn block. `layout/dll_delay_line.tcl` places the kit's Magic device
+generators and draws its own wiring, and `make layout` writes build/layout/dll_delay_line.gds.
+One stage column is drawn once and placed for S1 to S10, with S0 on the left, shorted dummy
+columns at both ends and every device in one orientation. Each stage node leaves its column on
+an equal metal2 tap wire to a landing in the row below, where the odd nodes meet their dummy tap
+loads and the even ones (s0 and the four taps) their port labels. A metal2 shield on vss runs
+between neighbouring tap wires. vbn and vbp run the length of the line on metal1 over the
+starving gates, with the vbn MIM and part of the vbp MIM drawn over the stages and tied down in
+every column. The n-tap and p-tap strips run under the vdd and vss rails.
+
+![The drawn delay line](doc/plots/dll_delay_line.png)
+
+The plot is made by `python3 doc/plots/dll_delay_line_layout.py build/layout/dll_delay_line.gds
+doc/plots/dll_delay_line.png` (part of `make plots`).
+
+`signoff run signoff/dll_delay_line.toml` passes Magic's and the kit's KLayout DRC, LVS against
+spice/dll_delay_line.spice and spice/dll_delay_stage.spice, and the row drawn_tap_spacing, and
+its planted missing contact fails the LVS. The figures below come from the run of that
+configuration at commit 6124c93, on the netlist that Magic extracts (capacitance only).
+
+| Figure | Value |
+|---|---|
+| area (dll_delay_line.area_um2) | 579.6 um2, 23.0 by 25.2 um |
+| wiring capacitance (dll_delay_line.wiring_fF) | 146.2 fF |
+| drawn_tap_spacing, limit 4 deg | 0.89, 0.57 and 1.76 deg at tt, ss and ff |
+
+The other blocks are not drawn. `python3 doc/area_estimate.py build/signoff/dll_delay_line/report.json`
+estimates them from their netlists: each transistor's diffusion and contacts times the wiring
+and spacing factor of the drawn line (1.73), each MIM with its bottom plate, and each kit cell at
+1.3 times its size. It gives about 10,500 um2 (0.011 mm2) for the whole IP, of which the pump
+(4,860 um2) and the bias (2,090 um2) with their long mirrors, and the 34 um filter MIM, are
+most. The logic is not in it.
+
+## 6. Sign-off
 
 The project needs the `signoff` tool, which the project's machines carry. It judges every row
-of `signoff/dll.toml` against the locked limits in `signoff/dll.limits.toml`. Its last line is
+of `signoff/dll.toml` against the locked limits in `signoff/dll.limits.toml`, and the drawn line
+in `signoff/dll_delay_line.toml` against `signoff/dll_delay_line.limits.toml`. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. While rows, benches, cells or faults are still
 open, the verdict is SIGNOFF OPEN, and `signoff/pending` says what is missing and why.
 
-## 6. Set-up and commands
+## 7. Set-up and commands
 
-The machine needs ngspice with its d_cosim bridge to Icarus (ivlng.so), Icarus Verilog, Tcl,
-make, Python 3 with NumPy (and matplotlib for `make plots`), the sky130A kit under `$PDK_ROOT`
-and `signoff`. `.ci/run` installs Tcl and make where they are missing and cocotb 2.0.1 from the
+The machine needs ngspice with its d_cosim bridge to Icarus (ivlng.so), Icarus Verilog, Magic,
+Tcl, make, Python 3 with NumPy (and matplotlib and KLayout's module for `make plots`), the
+sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs Tcl and make where they are missing and cocotb 2.0.1 from the
 Python registry, and stops when another of them is absent. It prints the CPU time of the whole run, which must stay under 150
 CPU-minutes. The clean-clone run of commit f31e34d took 91.4 CPU-minutes and 18.5 minutes on
 the project's current machine (eight AMD EPYC cores). An earlier machine needed 191.5 for the run
@@ -170,20 +206,20 @@ of commit 3adbd1c, which differed little, so the margin depends on the speed of 
 | Command | What it does |
 |---|---|
 | `make test` | unit tests of the bench measurements, the logic harness and the phase model |
+| `make layout` | the drawn line in batch Magic, build/layout/dll_delay_line.gds and its .mag views |
 | `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (11 to 13 CPU-minutes on the current machine) |
 | `make line CORNER=C` | band span and overlap at one corner |
 | `make taps CORNER=C`, `make psr CORNER=C`, `make pump CORNER=C`, `make model CORNER=C` | one row bench at one corner |
 | `make logic` | the logic's cocotb bench around the phase model |
-| `make line_drawn CORNER=C` | band ends with the line's wire loads doubled, outside CI |
 | `make check` | `signoff run signoff/dll.toml`, every row at every corner |
-| `make plots` | the lock transient and step response plots from the last typical loop run |
+| `make plots` | the layout plot, and the lock transient and step response plots from the last typical loop run |
 | `make blocks`, `make block TB=tb_dll_pfd CORNER=C` | block testbenches, every one at tt or one at a corner |
 
 Block testbenches are plain ngspice decks in `bench/tb_*.sp`. They include the corner headers
 and the kit's standard cells from `build/corner/`, which `make corners` writes, and each runs in
 its own folder under `build/blocks/`.
 
-## 7. Repository
+## 8. Repository
 
 | Folder | Contents |
 |---|---|
@@ -191,6 +227,7 @@ its own folder under `build/blocks/`.
 | rtl/ | dll_ctrl and its modules |
 | model/ | the phase model, its scenarios and the cocotb harness and logic bench |
 | bench/ | block testbenches, the row bench scripts, the measurements |
-| signoff/ | dll.toml, the copied limits, pending |
+| layout/ | the Magic Tcl script of the drawn line |
+| signoff/ | dll.toml, dll_delay_line.toml, the copied limits, pending |
 | tests/ | unit tests, test cases (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | design_review.rst, failures.rst, attempts/, plots/ |
+| doc/ | design_review.rst, failures.rst, attempts/, plots/, the area estimate |
