@@ -12,6 +12,10 @@ namespace eval line_path {
     variable settle_time     12.5e-9
     variable tolerance_delay 0.2e-12
     variable tolerance_vc    0.5e-3
+
+    # The search stops once its next step would be under a quarter of
+    # tolerance_vc. At the full tolerance it stopped 2.3 ps short in band 3
+    # at ff_1v89_n40c and 125 C, where the secants close slowly.
     variable max_steps       10
     variable steps_a_cycle   100
 
@@ -115,6 +119,7 @@ proc line_path::search_control {setup period searching_bands} {
         @K@ $k @K1@ [expr {$k + 1}] @KM1@ [expr {$k - 1}] @KM2@ [expr {$k - 2}] \
         @LATE@ [format %.6e [expr {(1.0 - $early_margin) * $period}]] \
         @TOLE@ [format %.3e $tolerance_delay] @TOLV@ [format %.3e $tolerance_vc] \
+        @STEPV@ [format %.3e [expr {$tolerance_vc / 4}]] \
         @MAX@ $max_steps @SLOPE@ $first_slope]
 
     # Window levels
@@ -399,7 +404,7 @@ if chosen ge 0
           let vc_next = bot_v
         end
       end
-      if abs(vc_next - vc_now) lt @TOLV@
+      if abs(vc_next - vc_now) lt @STEPV@
         let outcome = 1
       else
         let vc_last = vc_now

@@ -321,14 +321,17 @@ the nfet's without a poly join.
 
 On the first extracted line the stages bench read 94.2 deg from s0 to tap90 at ff_1v89_n40c,
 4.24 deg off against the 4 deg of drawn_tap_spacing (tt 3.29, ss 1.75 deg). The schematic had
-93.85 deg there. The clock switch of S0 turns on at once, and mid0 and bot0 then pull the
-falling s0 edge down faster than a stage's slow input lets its own output fall, so S1 sees a
-sharper input than any later stage. A 0.5 um enable nfet in S0 met the row (1.95, 2.13 and
-1.74 deg), but it slowed the whole pull-down of s0, so the pulse entered S1 narrower and
-vanished along the line at delays above about 2.1 ns in band 2 at tt (see 1.38). It was taken
-back. With the enable nfet at 1.5 um and the tap wires shielded (1.38), the extracted line reads
-2.99, 1.58 and 3.86 deg at tt, ss and ff (signoff sim signoff/dll_delay_line.toml stages --corner
-C). The attempts are in doc/attempts/drawn_tap_spacing.rst.
+93.85 deg there. S0's clock switch turns on at once with the sharp input edge, and the charge
+below it pulls s0 down differently from a stage whose input is a slow ramp, so S1 and S2 take
+longer than the later pairs. Three changes in S0 met the row and were taken back. A 0.5 um
+enable nfet slowed the whole pull-down of s0, so the pulse entered S1 narrower and vanished
+along the line in band 2 (see 1.38). A 0.42 um clock nfet (0.89, 0.57 and 1.76 deg) moved the
+loop's static phase error at ss_1v71_125c from 17 to 29 ps, because it also narrows the ref
+pulse that times the PFD's clear, and the loop no longer held 2 % of the period there. The kept
+fix leaves S0 as it was and gives the dummy tap load on s1 a 0.42 um pfet instead of the tap
+buffer's 0.7 um, so S1 runs a little faster: 1.19, 0.44 and 2.24 deg at tt, ss and ff (signoff
+sim signoff/dll_delay_line.toml stages --corner C, extracted line). The attempts are in
+doc/attempts/drawn_tap_spacing.rst.
 
 1.37 Stages bench lost its pulses at the first current
 -----------------------------------------------------

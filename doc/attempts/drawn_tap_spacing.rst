@@ -36,3 +36,20 @@ Every figure comes from the stages bench on the netlist that Magic extracts from
        consecutive nodes from 0.345 to 0.14 fF).
      - as run 1
      - tt 2.99, ss 1.58, ff 3.86 deg
+   * - 5
+     - Run 4 with the line's starving devices 1.2 times wider (9.6 and 3.6 um, S0's 13.44 um)
+       for the bias plan (doc/failures.rst, 1.39).
+     - as run 1
+     - tt 2.90, ss 1.45, ff 4.00 deg
+   * - 6
+     - Run 5 with S0's clock nfet 0.42 um. Met, but the closed loop at ss_1v71_125c then held
+       a static phase error of 29 ps against 17 ps at a stage's width and was not locked to
+       2 % of the period (``tclsh bench/loop.tcl`` on the extracted netlist, both widths), so it
+       was taken back.
+     - as run 1
+     - tt 0.89, ss 0.57, ff 1.76 deg
+   * - 7
+     - Run 5 with the dummy tap load on s1 given a 0.42 um pfet instead of 0.7 um, so S1 runs
+       a little faster than the later stages (commit 6effd91).
+     - as run 1
+     - tt 1.19, ss 0.44, ff 2.24 deg
