@@ -164,13 +164,13 @@ names its run.
      - With the line's wire loads doubled, band 0 at vtop was 1.416 ns at ss_1v71_125c.
      - Starving devices, switches and the tap buffer's first inverter re-sized and the bias
        re-centred (doc/attempts/band_ends_drawn_line.rst).
-     - Run 4 of that file, doubled loads: band 0 at vtop 1.056 ns at ss_1v71_125c, band 3 at
-       vbot 7.84 ns at ff_1v89_n40c (outside CI, ``make line_drawn``). With the estimated loads
-       the line bench gives band 0 at vtop 0.706, 0.870 and 0.606 ns at tt, ss and ff
-       (``signoff sim signoff/dll.toml line --corner C``, commit 6116a97). At ff_1v89_n40c and
-       125 C the model bench's line deck, which now reads each point at lock, gives band 3
-       4.05 ns at vbot, and the relock row is met there (run 11 of
-       doc/attempts/relock.rst).
+     - The line is now drawn (layout/dll_delay_line.tcl) and every bench simulates its
+       extracted netlist. Its wiring made it about a fifth slower at the same current, so its
+       starving devices are 1.2 times the bias's replica halves (doc/failures.rst, 1.39). The
+       line bench gives band 0 at vtop 0.763, 0.950 and 0.642 ns at tt, ss and ff, and band 3
+       at vbot 5.14, 4.57 and 5.93 ns, on the extracted line (clean-clone CI run of commit
+       b2d38b7). The relock row, which reads band 3 at ff_1v89_n40c and 125 C, is met there
+       (same run).
    * - F3
      - vbn and vbp lagged Vc by two to three cycles and the lock transient rang with a damping
        ratio near 0.16.
@@ -183,18 +183,19 @@ names its run.
    * - F4
      - A 25 mV supply step moved clk_in to clk_0 by 28.5 ps at ss_1v71_125c.
      - Degenerated V-to-I tails removed from the supply path, vbp decoupled to vdd, and a
-       supply feed-forward on one vbn replica half (doc/attempts/supply_jitter.rst).
-     - psr bench, 25 mV peak to peak at 100 MHz: 2.47, 8.99 and 2.67 ps at tt, ss and ff
-       (``signoff sim signoff/dll.toml psr --corner C``, commit 6116a97), against 15 ps.
+       supply feed-forward on vbn replica halves, two of four since the line is drawn
+       (doc/attempts/supply_jitter.rst).
+     - psr bench, 25 mV peak to peak at 100 MHz: 6.86, 7.38 and 8.14 ps at tt, ss and ff on the
+       extracted line (clean-clone CI run of commit b2d38b7), against 15 ps.
    * - F5
      - 4.55 mW at tt, of which bias and pump 1.31 mW.
      - The pump's dummy sink runs half a unit of line current in tracking, 1.5 units more in
        precharge and RAMP that fade out after them, and six more only in RAMP. The PFD's
        switching cells use 1 um devices (doc/attempts/analog_power.rst). The loop bench feeds
        six block groups from their own supplies.
-     - Loop bench at tt in the clean-clone CI run of commit f31e34d: 4.10 mW, of which bias
-       0.54, pump 0.61 and PFD 0.42 mW, against 3.5 mW planned for the analog part. Stays in
-       signoff/pending.
+     - Loop bench at tt in the clean-clone CI run of commit b2d38b7, extracted line: 4.17 mW,
+       of which line 1.74, bias 0.55, pump 0.61 and PFD 0.42 mW, against 3.5 mW planned for the
+       analog part. Stays in signoff/pending.
    * - F6
      - The lock monitor's miss window was a fixed time, about 25 ps at tt.
      - Not changed yet. Designs that take the window from the line current were tried
@@ -210,9 +211,9 @@ names its run.
      - Every reason in signoff/pending was measured again and names its run.
      - signoff/pending.
 
-The PFD's reset overlap, already pending, reads 274, 366 and 212 ps at tt, ss and ff in the
-loop runs of the clean-clone CI run of commit f31e34d, against 80 to 150 ps planned. It stays
-in signoff/pending. The hand-over and line_en timing at ss, also pending before, were measured
-by the same three-corner loop runs with the logic acting: busy falls 225 ps or more ahead of
-the next fb edge, and line_en reaches the input latch 0.50 ps ahead of its closing edge at
-ss_1v71_125c, which stays in signoff/pending.
+The PFD's reset overlap, already pending, reads 274, 372 and 212 ps at tt, ss and ff in the
+loop runs of the clean-clone CI run of commit b2d38b7 on the extracted line, against 80 to 150
+ps planned. It stays in signoff/pending. The hand-over and line_en timing at ss, also pending
+before, were measured by the same three-corner loop runs with the logic acting: busy falls
+292 ps or more ahead of the next fb edge, and line_en reaches the input latch 3.24 ps after its
+closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in signoff/pending.

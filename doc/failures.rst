@@ -364,8 +364,8 @@ hardly starved. More current in every band brought band 1 back but locked it hig
 window, still hardly starved (19.9 ps). The starving devices of the line are now 1.2 times the
 replica halves of the bias, so the line carries 1.2 times the replica's current at the same
 vbn and vbp and locks where it did on the schematic, and the supply feed-forward acts on two of
-the four nfet replica halves. supply_jitter then reads 7.2, 10.5 and 8.6 ps at tt, ss and ff
-(signoff run signoff/dll.toml at commit 6124c93, extracted line). Runs 11 to 19 of
+the four nfet replica halves. supply_jitter then reads 6.86, 7.38 and 8.14 ps at tt, ss and ff
+(clean-clone CI run of commit b2d38b7, extracted line). Runs 11 to 20 of
 doc/attempts/supply_jitter.rst.
 
 1.40 Model bench lost the first edge at band 0's vtop

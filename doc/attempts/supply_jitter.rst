@@ -119,6 +119,11 @@ The table below gives each attempt with its figures at tt_1v80_27c unless named 
        0.42 um, feed-forward on two halves (commit 6124c93).
      - ``signoff run signoff/dll.toml``, commit 6124c93: tt 7.21, ss 10.52, ff 8.56 ps, on the
        extracted line.
+   * - 20
+     - Run 19 with S0's clock nfet back at 0.75 um and the dummy tap load on s1 trimmed
+       instead (doc/failures.rst, 1.36).
+     - clean-clone run of ``.ci/run`` at commit b2d38b7: tt 6.86, ss 7.38, ff 8.14 ps, on the
+       extracted line.
 
 The tails of the degenerated pair were the largest supply path, through their drain junctions and
 output conductance, and the vbp node the second, through the junction of its sink cascode and

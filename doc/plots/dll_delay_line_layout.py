@@ -12,9 +12,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 1200
+WIDTH_PX = 1000
 MIN_HEIGHT_PX = 300
-MAX_HEIGHT_PX = 1200
+MAX_HEIGHT_PX = 1000
 LEFT_PX = 190
 RIGHT_PX = 40
 TOP_PX = 40

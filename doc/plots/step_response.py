@@ -4,8 +4,8 @@
 # ============================================================================
 
 # Caption of doc/plots/step_response.png
-# Schematic, loop bench at tt_1v80_27c with dll_ctrl acting, run by
-# signoff run signoff/dll.toml in the clean-clone CI run of commit f31e34d.
+# Extracted line, loop bench at tt_1v80_27c with dll_ctrl acting, run by
+# signoff run signoff/dll.toml in the clean-clone CI run of commit b2d38b7.
 
 """Usage: step_response.py STEP_RESPONSE.TXT OUT.PNG [CAPTION]"""
 

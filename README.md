@@ -29,62 +29,65 @@ clk_in ─► input buffer ─┬─► S0 (starved NAND, gate) ─► S1 S2 ─
 
 ## 2. Results
 
-Every figure below comes from the schematic (hand-written netlists with junction areas and
-estimated wire loads, no layout yet) or from the phase model run on block figures that the same
-bench measured on the schematic, as the Source column says. Each names its run. Rows that are
-not met or not yet built stand in `signoff/pending`, which CI prints. Figures in parentheses are
-printed at a corner where the row does not bind.
+The delay line is drawn (section 5), and every bench that holds it simulates the netlist that
+Magic extracts from it, with its wiring capacitance. The other blocks are simulated from their
+hand-written netlists with junction areas and estimated wire loads. The model rows come from the
+phase model on block figures that the same bench measured on those netlists. The Source column
+says which, and each figure names its run. Rows that are not met or not yet built stand in
+`signoff/pending`, which CI prints. Figures in parentheses are printed at a corner where the row
+does not bind.
 
 The table below gives every row of `signoff/dll.toml` that a bench measures, at the three
 sign-off corners. Every figure comes from one run, `bash .ci/run` on a clean clone of commit
-f31e34d, whose `signoff run signoff/dll.toml` simulated each bench at each corner.
+b2d38b7, whose `signoff run signoff/dll.toml` simulated each bench at each corner.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
 |---|---|---|---|---|---|
-| band_span_low | ≤ 1.25 ns | 0.706 ns | 0.870 ns | 0.606 ns | schematic, line |
-| band_span_high | ≥ 2.5 ns | 5.46 ns | 4.87 ns | 6.31 ns | schematic, line |
-| band_overlap | ≥ 10 % | 29.1 % | 17.2 % | 36.7 % | schematic, line |
-| lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | schematic, loop with dll_ctrl |
-| static_phase_error | ≤ 40 ps | 11.1 ps | 22.6 ps | 7.9 ps | schematic, loop |
-| step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | schematic, loop |
-| model_agreement | ≤ 20 % | 1.0 % | 10.2 % | 10.9 % | loop and model, same run |
-| power | ≤ 5 mW at tt | 4.10 mW | (3.92 mW) | (4.33 mW) | schematic, loop |
-| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991 T | (0.984 T) | (1.006 T) | schematic, loop |
-| acquire_800 | ≤ 150 cycles | 95 | 104 | 97 | model |
-| acquire_400 | ≤ 150 cycles | 104 | 112 | 94 | model |
+| band_span_low | ≤ 1.25 ns | 0.763 ns | 0.950 ns | 0.642 ns | extracted line, line |
+| band_span_high | ≥ 2.5 ns | 5.14 ns | 4.57 ns | 5.93 ns | extracted line, line |
+| band_overlap | ≥ 10 % | 26.2 % | 14.6 % | 34.0 % | extracted line, line |
+| lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | extracted line, loop with dll_ctrl |
+| static_phase_error | ≤ 40 ps | 10.7 ps | 17.2 ps | 6.7 ps | extracted line, loop |
+| step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | extracted line, loop |
+| model_agreement | ≤ 20 % | 0.6 % | 12.1 % | 3.1 % | loop and model, same run |
+| power | ≤ 5 mW at tt | 4.17 mW | (4.04 mW) | (4.39 mW) | extracted line, loop |
+| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.992 T | (0.989 T) | (1.005 T) | extracted line, loop |
+| acquire_800 | ≤ 150 cycles | 109 | 105 | 98 | model |
+| acquire_400 | ≤ 150 cycles | 108 | 116 | 100 | model |
 | harmonic_lock | 0 | 0 | 0 | 0 | model |
 | relock (at 125 °C) | ≤ 32 cycles | 0 | 0 | 0 | model |
-| loop_bandwidth | ≤ 5 % of f_in | 2.87 % | 2.08 % | 4.97 % | model |
-| standby_hold (at 125 °C) | ≤ 20 ps | 0.26 ps | 0.25 ps | 0.27 ps | schematic, pump |
-| supply_jitter | ≤ 15 ps | 2.47 ps | 8.99 ps | 2.67 ps | schematic, psr |
-| tap_spacing_min | ≥ 86° | 85.46° (missed) | 85.18° (missed) | 3 of 20 samples fail | schematic, taps, 20 samples |
-| tap_spacing_max | ≤ 94° | 97.40° (missed) | 98.61° (missed) | 3 of 20 samples fail | schematic, taps, same runs |
+| loop_bandwidth | ≤ 5 % of f_in | 3.19 % | 1.83 % | 4.34 % | model |
+| standby_hold (at 125 °C) | ≤ 20 ps | 0.25 ps | 0.22 ps | 0.25 ps | extracted line, pump |
+| supply_jitter | ≤ 15 ps | 6.86 ps | 7.38 ps | 8.14 ps | extracted line, psr |
+| tap_spacing_min | ≥ 86° | 81.13° (4 of 20 samples outside) | 84.58° (5 of 20 samples outside) | 83.06° (5 of 20 samples outside), 4 of 20 samples give no value | extracted line, taps, 20 samples |
+| tap_spacing_max | ≤ 94° | 97.39° (3 of 20 samples outside) | 97.91° (5 of 20 samples outside) | 96.70° (2 of 20 samples outside), 4 of 20 samples give no value | extracted line, taps, 20 samples |
 | logic_bench | 0 failures | 0 of 58 cases | | | RTL with the model, logic |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
 
 The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
 ngspice's d_cosim bridge. The logic picks the band from the detector's early flag (band 1 at tt
 and ss, band 2 at ff), ramps, hands over and raises its lock flag at cycles 138, 154 and 146.
-The model's line table is read with the period within 1 % of the delay and with the local slope
-of the delay against the period, so its step follows the transistors' to within 11 %
-(`doc/attempts/model_agreement.rst`). The bandwidth row is met with little margin at ff, where
-the worst lock point lies 6 mV above vbot in band 1 at 550 MHz. The taps rows are short by a
-σ of 6 to 9 ps a spacing, from threshold mismatch and from pulse shrinking along the line
-(`doc/attempts/tap_spacing_min.rst`). The flow rows (route, setup and hold slack) have no bench
-yet.
+The drawn line is about a fifth slower than the schematic was at the same current, so its
+starving devices are 1.2 times the bias's replica halves, which keeps the lock points, line gain
+and supply rejection where the bias put them (doc/failures.rst, 1.39). The worst lock point of
+the bandwidth row is at ff in band 1 at 575 MHz, 4.34 % of f_in. The taps rows are short by a
+sigma of 6 to 9 ps a spacing, from threshold mismatch and from pulse shrinking along the line,
+which at ff also keeps 4 of 20 samples from reaching one period (`doc/attempts/tap_spacing_min.rst`).
+The flow rows (route, setup and hold slack) have no bench yet.
 
-The power of each block group in lock at tt, from the same loop run on the schematic with each
-group on its own supply, is given below.
+The power of each block group in lock at tt, from the same loop run with each group on its own
+supply, is given below. The line's figure is from the extracted line, the others from the
+schematic.
 
 | Group | Power at tt_1v80_27c |
 |---|---|
-| line and tap buffers | 1.68 mW |
+| line and tap buffers | 1.74 mW |
 | input buffer, re-timing flops and divider | 0.25 mW |
-| bias | 0.54 mW |
+| bias | 0.55 mW |
 | pump and filter | 0.61 mW |
 | PFD and its clear gate | 0.42 mW |
 | fast-lock detector and lock monitor | 0.61 mW |
-| total | 4.10 mW |
+| total | 4.17 mW |
 
 The lock transient below is Vc and the phase error of each cycle from the same tt loop run,
 with the logic acting, and the step response below it compares the transistor loop with the
@@ -169,16 +172,19 @@ doc/plots/dll_delay_line.png` (part of `make plots`).
 `signoff run signoff/dll_delay_line.toml` passes Magic's and the kit's KLayout DRC, LVS against
 spice/dll_delay_line.spice and spice/dll_delay_stage.spice, and the row drawn_tap_spacing, and
 its planted missing contact fails the LVS. The figures below come from the run of that
-configuration at commit 6124c93, on the netlist that Magic extracts (capacitance only).
+configuration in the clean-clone CI run of commit b2d38b7, on the netlist that Magic extracts
+(capacitance only).
 
 | Figure | Value |
 |---|---|
 | area (dll_delay_line.area_um2) | 579.6 um2, 23.0 by 25.2 um |
-| wiring capacitance (dll_delay_line.wiring_fF) | 146.2 fF |
-| drawn_tap_spacing, limit 4 deg | 0.89, 0.57 and 1.76 deg at tt, ss and ff |
+| wiring capacitance (dll_delay_line.wiring_fF) | 146.1 fF |
+| drawn_tap_spacing, limit 4 deg | 1.19, 0.44 and 2.24 deg at tt, ss and ff |
 
-The other blocks are not drawn. `python3 doc/area_estimate.py build/signoff/dll_delay_line/report.json`
-estimates them from their netlists: each transistor's diffusion and contacts times the wiring
+The other blocks (input buffer, tap buffers, bias, PFD, pump, fast-lock detector, lock monitor,
+divider, and dll_core's re-timing flops and filter MIM) are not drawn.
+`python3 doc/area_estimate.py build/signoff/dll_delay_line/report.json`, run on the report of
+that same run, estimates them from their netlists: each transistor's diffusion and contacts times the wiring
 and spacing factor of the drawn line (1.73), each MIM with its bottom plate, and each kit cell at
 1.3 times its size. It gives about 10,500 um2 (0.011 mm2) for the whole IP, of which the pump
 (4,860 um2) and the bias (2,090 um2) with their long mirrors, and the 34 um filter MIM, are
@@ -196,11 +202,14 @@ open, the verdict is SIGNOFF OPEN, and `signoff/pending` says what is missing an
 
 The machine needs ngspice with its d_cosim bridge to Icarus (ivlng.so), Icarus Verilog, Magic,
 Tcl, make, Python 3 with NumPy (and matplotlib and KLayout's module for `make plots`), the
-sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs Tcl and make where they are missing and cocotb 2.0.1 from the
-Python registry, and stops when another of them is absent. It prints the CPU time of the whole run, which must stay under 150
-CPU-minutes. The clean-clone run of commit f31e34d took 91.4 CPU-minutes and 18.5 minutes on
-the project's current machine (eight AMD EPYC cores). An earlier machine needed 191.5 for the run
-of commit 3adbd1c, which differed little, so the margin depends on the speed of the CI machine.
+sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs Tcl and make where they are
+missing and cocotb 2.0.1 from the Python registry, builds the drawn line with `make layout`, and
+stops when another of them is absent. It prints the CPU time of the whole run, which must stay
+under 150 CPU-minutes. The clean-clone run of commit b2d38b7 took 104.4 CPU-minutes and 21
+minutes on the project's current machine (eight AMD EPYC cores); the extracted line made the
+loop and taps benches heavier than the schematic's 75.8 CPU-minutes. An earlier machine needed
+191.5 for the schematic run of commit 3adbd1c, so the margin depends on the speed of the CI
+machine.
 `make test` is the test command of CI.
 
 | Command | What it does |
