@@ -20,8 +20,9 @@ namespace eval stages {
     variable settle_limit     0.2e-12
 
     # Current search
-    # It starts above every corner's lock point: well below it the line
-    # shrinks the pulse until it vanishes (40 uA at ss_1v71_125c).
+    # It starts above every corner's lock point, because well below one the
+    # line can shrink the pulse until it vanishes (seen at 40 uA at
+    # ss_1v71_125c with an earlier S0).
     variable first_current    52e-6
     variable tolerance        0.5e-12
     variable max_runs         8
@@ -332,9 +333,10 @@ Cw_ref    ref     0 4f
 Cw_clk0   clk_0   0 4f
 
 * Starving bias
-* The set current is a bench stimulus. Its diode is sized like a stage's
-* starving nfet, and a copy of it pulls the same current through a diode
-* sized like a stage's starving pfet.
+* The set current is a bench stimulus. Its diode is sized like the bias's
+* nfet replica half, and a copy of it pulls the same current through a diode
+* sized like its pfet replica half, so each stage carries 1.2 times the set
+* current, as in the IP.
 Iset   vdd_tb vbn DC [format %.6e $current]
 XMbn   vbn vbn 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XMcopy vbp vbn 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58  ps=6.58
