@@ -5,7 +5,6 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-
 # A starved stage swallows pulses once it takes more than about a sixth of
 # the period, so bands 0 and 1 run from a 200 MHz input and bands 2 and 3
 # from 100 MHz, which their vbot ends still pass whole. Edges are paired by

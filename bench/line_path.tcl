@@ -118,8 +118,7 @@ proc line_path::search_control {setup period searching_bands} {
         @STEP@ $step @BANDSTOP@ $band_stop @STOP@ $search_stop @GSTOP@ $guided_stop \
         @K@ $k @K1@ [expr {$k + 1}] @KM1@ [expr {$k - 1}] @KM2@ [expr {$k - 2}] \
         @LATE@ [format %.6e [expr {(1.0 - $early_margin) * $period}]] \
-        @TOLE@ [format %.3e $tolerance_delay] @TOLV@ [format %.3e $tolerance_vc] \
-        @STEPV@ [format %.3e [expr {$tolerance_vc / 4}]] \
+        @TOLE@ [format %.3e $tolerance_delay] @STEPV@ [format %.3e [expr {$tolerance_vc / 4}]] \
         @MAX@ $max_steps @SLOPE@ $first_slope]
 
     # Window levels

@@ -268,3 +268,37 @@ proc measure::band_ranges {ranges} {
     set overlap_min [lindex [lsort -real $overlaps] 0]
     return [dict create span_low $span_low span_high $span_high overlaps $overlaps overlap_min $overlap_min]
 }
+
+# The four tap spacings of one edge in seconds add up to the line's delay,
+# which a bench sets to one period. A sum further off than limit, a share of
+# the period, means edges were paired wrongly. Returns the sum.
+proc measure::check_spacings {spacings period limit} {
+    if {[llength $spacings] != 4} {
+        error "expected four spacings, got [llength $spacings]"
+    }
+    set sum 0.0
+    foreach spacing $spacings {
+        if {![string is double -strict $spacing] || $spacing <= 0} {
+            error "spacing '$spacing' is not a positive number"
+        }
+        set sum [expr {$sum + $spacing}]
+    }
+    if {abs($sum - $period) > $limit * $period} {
+        error [format "spacings add up to %.2f ps, not one period (%.2f ps) within %g %%" \
+                   [expr {$sum * 1e12}] [expr {$period * 1e12}] [expr {100 * $limit}]]
+    }
+    return $sum
+}
+
+# Spacings in degrees of the period
+proc measure::spacing_degrees {spacings period} {
+    if {![string is double -strict $period] || $period <= 0} {
+        error "period '$period' is not a positive number"
+    }
+    return [lmap spacing $spacings {
+        if {![string is double -strict $spacing]} {
+            error "spacing '$spacing' is not a number"
+        }
+        expr {360.0 * $spacing / $period}
+    }]
+}

@@ -82,43 +82,6 @@ proc stages::spacings {times} {
     }]
 }
 
-# The spacings add up to the line's delay, which the search sets to one
-# period for falling s0 edges. A sum further off than limit, a fraction of
-# the period, fails.
-proc stages::period_check {spacings period {limit {}}} {
-    variable sum_limit
-    if {$limit eq {}} {
-        set limit $sum_limit
-    }
-    if {[llength $spacings] != 4} {
-        error "expected four spacings, got [llength $spacings]"
-    }
-    set sum 0.0
-    foreach spacing $spacings {
-        if {![string is double -strict $spacing] || $spacing <= 0} {
-            error "spacing '$spacing' is not a positive number"
-        }
-        set sum [expr {$sum + $spacing}]
-    }
-    if {abs($sum - $period) > $limit * $period} {
-        error [format "spacings add up to %.2f ps, not one period (%.2f ps) within %g %%" \
-                   [expr {$sum * 1e12}] [expr {$period * 1e12}] [expr {100 * $limit}]]
-    }
-    return $sum
-}
-
-proc stages::degrees {spacings period} {
-    if {![string is double -strict $period] || $period <= 0} {
-        error "period '$period' is not a positive number"
-    }
-    return [lmap spacing $spacings {
-        if {![string is double -strict $spacing]} {
-            error "spacing '$spacing' is not a number"
-        }
-        expr {360.0 * $spacing / $period}
-    }]
-}
-
 # Largest |spacing - 90| over the four spacings of one edge direction.
 proc stages::spacing_error {angles} {
     if {[llength $angles] != 4} {
@@ -136,21 +99,22 @@ proc stages::spacing_error {angles} {
 
 # Checks both edge directions of a run and returns spacing_error_deg.
 proc stages::judge {result period} {
+    variable sum_limit
     variable pairing_limit
     set spacings [dict get $result fall spacings]
-    if {[catch {period_check $spacings $period} message]} {
+    if {[catch {measure::check_spacings $spacings $period $sum_limit} message]} {
         error "falling s0 edges: $message"
     }
 
     # The line shrinks pulses, so rising edges cross it tens of ps faster.
     # Their sum is held only to pairing_limit, which catches edges paired wrongly.
-    if {[catch {period_check [dict get $result rise spacings] $period $pairing_limit} message]} {
+    if {[catch {measure::check_spacings [dict get $result rise spacings] $period $pairing_limit} message]} {
         error "rising s0 edges: $message"
     }
 
     # Falling s0 edges only: the inverting tap buffers turn them into the
     # rising ref and clk_0 edges that the phase detector locks.
-    return [spacing_error [degrees $spacings $period]]
+    return [spacing_error [measure::spacing_degrees $spacings $period]]
 }
 
 proc stages::settled {previous current limit} {
@@ -438,7 +402,7 @@ proc stages::run {} {
 
     # Falling s0 edges
     set spacings [dict get $result fall spacings]
-    set angles [degrees $spacings $period]
+    set angles [measure::spacing_degrees $spacings $period]
     bench::figure delay_ps [expr {[dict get $result fall delay] * 1e12}]
     foreach name $names spacing $spacings angle $angles {
         bench::figure spacing_${name}_ps [expr {$spacing * 1e12}]
@@ -449,7 +413,7 @@ proc stages::run {} {
     set rising_spacings [dict get $result rise spacings]
     bench::figure rising_delay_ps [expr {[dict get $result rise delay] * 1e12}]
     bench::figure rising_drift_ps [expr {[dict get $result rise drift] * 1e12}]
-    foreach name $names spacing $rising_spacings angle [degrees $rising_spacings $period] {
+    foreach name $names spacing $rising_spacings angle [measure::spacing_degrees $rising_spacings $period] {
         bench::figure rising_spacing_${name}_ps [expr {$spacing * 1e12}]
         bench::figure rising_spacing_${name}_deg $angle
     }

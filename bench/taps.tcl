@@ -23,24 +23,10 @@ set line_path::settle_time 6.25e-9
 # ----------------------------------------------------------------------------
 
 # Degrees of the period from the four spacings in seconds (ref to clk_90 to
-# clk_180 to clk_270 to clk_0). Their sum is the line's delay, which the
-# search has set to one period, so a sum more than 2 % away means edges
-# were paired wrongly.
+# clk_180 to clk_270 to clk_0), whose sum the search has set to one period.
 proc taps::degrees {spacings period} {
-    if {[llength $spacings] != 4} {
-        error "expected four spacings, got [llength $spacings]"
-    }
-    set sum 0.0
-    foreach spacing $spacings {
-        if {![string is double -strict $spacing] || $spacing <= 0} {
-            error "spacing '$spacing' is not a positive number"
-        }
-        set sum [expr {$sum + $spacing}]
-    }
-    if {abs($sum - $period) > 0.02 * $period} {
-        error [format "spacings add up to %.2f ps, not one period (%.2f ps)" [expr {$sum * 1e12}] [expr {$period * 1e12}]]
-    }
-    return [lmap spacing $spacings {expr {360.0 * $spacing / $period}}]
+    measure::check_spacings $spacings $period 0.02
+    return [measure::spacing_degrees $spacings $period]
 }
 
 # Smallest and largest of a list of degrees.

@@ -80,71 +80,71 @@ test spacings-count {four edge times fail} -body {
 # ----------------------------------------------------------------------------
 
 test period-sum {the check returns the sum of the spacings} -body {
-    format %.2f [expr {[stages::period_check {300e-12 310e-12 320e-12 320e-12} $period] * 1e12}]
+    format %.2f [expr {[measure::check_spacings {300e-12 310e-12 320e-12 320e-12} $period 0.02] * 1e12}]
 } -result {1250.00}
 
 test period-limit {sums 1.5 % off pass and 3 % off fail, long and short} -body {
     set results {}
     foreach spacing {317.19e-12 307.81e-12 321.88e-12 303.13e-12} {
-        lappend results [catch {stages::period_check [lrepeat 4 $spacing] $period}]
+        lappend results [catch {measure::check_spacings [lrepeat 4 $spacing] $period 0.02}]
     }
     set results
 } -result {0 0 1 1}
 
 test period-extra {a tap0 edge one period late (edges paired wrongly) fails} -body {
-    stages::period_check {300e-12 310e-12 320e-12 1570e-12} $period
+    measure::check_spacings {300e-12 310e-12 320e-12 1570e-12} $period 0.02
 } -returnCodes error -match glob -result {spacings add up to 2500.00 ps, not one period*}
 
 test period-rising {a rising sum 4 % short passes the pairing limit, 30 % off fails either way} -body {
     set results {}
     foreach spacing {300.0e-12 218.75e-12 406.25e-12} {
-        lappend results [catch {stages::period_check [lrepeat 4 $spacing] $period 0.25}]
+        lappend results [catch {measure::check_spacings [lrepeat 4 $spacing] $period 0.25}]
     }
-    lappend results [catch {stages::period_check [lrepeat 4 300.0e-12] $period}]
+    lappend results [catch {measure::check_spacings [lrepeat 4 300.0e-12] $period 0.02}]
 } -result {0 1 1 1}
 
 test period-rising-limit {sums 24 % off pass and 26 % off fail, long and short} -body {
     set results {}
     foreach spacing {387.5e-12 237.5e-12 393.75e-12 231.25e-12} {
-        lappend results [catch {stages::period_check [lrepeat 4 $spacing] $period 0.25}]
+        lappend results [catch {measure::check_spacings [lrepeat 4 $spacing] $period 0.25}]
     }
     set results
 } -result {0 0 1 1}
 
 test period-rising-extra {a rising tap0 edge one period late fails the pairing limit} -body {
-    stages::period_check {290e-12 300e-12 305e-12 1555e-12} $period 0.25
+    measure::check_spacings {290e-12 300e-12 305e-12 1555e-12} $period 0.25
 } -returnCodes error -match glob -result {spacings add up to 2450.00 ps, not one period (1250.00 ps) within 25 %}
 
 test period-rising-negative {a negative rising spacing fails} -body {
-    stages::period_check {300e-12 -10e-12 610e-12 300e-12} $period 0.25
+    measure::check_spacings {300e-12 -10e-12 610e-12 300e-12} $period 0.25
 } -returnCodes error -match glob -result {*not a positive number*}
 
 test period-three {three spacings fail} -body {
-    stages::period_check {400e-12 430e-12 420e-12} $period
+    measure::check_spacings {400e-12 430e-12 420e-12} $period 0.02
 } -returnCodes error -match glob -result {*four spacings*}
 
 test period-negative {a negative spacing fails} -body {
-    stages::period_check {-300e-12 610e-12 620e-12 320e-12} $period
+    measure::check_spacings {-300e-12 610e-12 620e-12 320e-12} $period 0.02
 } -returnCodes error -match glob -result {*not a positive number*}
 
 test period-garbled {a non-numeric spacing fails} -body {
-    stages::period_check {300e-12 3l0e-12 320e-12 320e-12} $period
+    measure::check_spacings {300e-12 3l0e-12 320e-12 320e-12} $period 0.02
 } -returnCodes error -match glob -result {*not a positive number*}
 
 test degrees-known {spacings of 300, 325, 310 and 315 ps at 800 MHz} -body {
-    rounded [stages::degrees {300e-12 325e-12 310e-12 315e-12} $period]
+    rounded [measure::spacing_degrees {300e-12 325e-12 310e-12 315e-12} $period]
 } -result {86.400 93.600 89.280 90.720}
 
 test degrees-other-period {the period scales the degrees} -body {
-    rounded [stages::degrees {600e-12 650e-12 620e-12 630e-12} 2.5e-9]
+    rounded [measure::spacing_degrees {600e-12 650e-12 620e-12 630e-12} 2.5e-9]
 } -result {86.400 93.600 89.280 90.720}
 
 test degrees-garbled {a non-numeric spacing fails} -body {
-    stages::degrees {300e-12 32S e-12 310e-12} $period
+    measure::spacing_degrees {300e-12 32S e-12 310e-12} $period
 } -returnCodes error -match glob -result {*is not a number}
 
 test degrees-period {a zero period fails} -body {
-    stages::degrees {300e-12 325e-12 310e-12 315e-12} 0
+    measure::spacing_degrees {300e-12 325e-12 310e-12 315e-12} 0
 } -returnCodes error -match glob -result {*not a positive number}
 
 # ----------------------------------------------------------------------------
