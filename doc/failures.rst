@@ -304,10 +304,11 @@ each placement.
 1.34 Magic contact sizes
 ------------------------
 
-Magic's full DRC reported 148 via1 and, later, via2 and metal3 errors. Magic draws a contact as
-the square of its cut and enclosure (0.26 um for via1), not as the cut alone, and the metal
-around via2 and the metal3 islands under via3 need their own enclosure and area (met3.6). The
-via procedures now paint the contact squares, and the islands are at least 0.24 um2.
+Magic's full DRC of the script's early builds, run by hand in batch Magic, reported 148 via1
+and, later, via2 and metal3 errors. Magic draws a contact as the square of its cut and
+enclosure (0.26 um for via1), not as the cut alone, and the metal around via2 and the metal3
+islands under via3 need their own enclosure and area (met3.6). The via procedures now paint the
+contact squares, and the islands are at least 0.24 um2.
 
 1.35 vdd shorted to vss in the end dummies
 ------------------------------------------
@@ -337,7 +338,8 @@ doc/attempts/drawn_tap_spacing.rst.
 -----------------------------------------------------
 
 With the bias decoupling drawn over the line, the stages bench at ss_1v71_125c failed its first
-run: at 40 uA the line shrank the pulse until tap0 no longer switched. The search now starts at
+run: at 40 uA the extracted line shrank the pulse until tap0 no longer switched (signoff sim
+signoff/dll_delay_line.toml stages --corner ss_1v71_125c). The search now starts at
 52 uA, above every corner's lock point, and reads the edges after 20 ns, which the larger
 decoupling needs to settle.
 
@@ -345,8 +347,10 @@ decoupling needs to settle.
 --------------------------------------
 
 The first extracted line was about a fifth slower than the schematic with its estimated wire
-loads at the same Vc (band 0 at vtop 0.847 against 0.703 ns at tt), and the model bench's line
-deck failed in bands 2 and 3. Consecutive stage nodes were coupled by 0.345 fF. A flat
+loads at the same Vc (band 0 at vtop 0.847 against 0.703 ns at tt, the model bench's line deck
+in signoff run signoff/dll.toml on the working tree after commit a50323b, against the
+clean-clone CI run of f31e34d), and that deck failed in bands 2 and 3. In Magic's extracted
+netlist consecutive stage nodes were coupled by 0.345 fF. A flat
 extraction of three stages with the tap wires cut showed 0.25 fF of it between neighbouring tap
 wires on metal2, 1.6 um apart and 7 um long; the rest is inside a column. Each stage thus
 drove a Miller load from its own input. A metal2 shield on vss now runs between neighbouring tap
