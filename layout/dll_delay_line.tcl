@@ -11,44 +11,96 @@ snap internal
 drc off
 
 namespace eval line {
-    # Stage column pitch and row levels (um). The line runs left to right;
-    # the stage row is above the shared vss rail at y = 0, the tap load row
-    # below it, mirrored.
-    variable pitch   1.6
-    variable s0_width 3.2
-    variable dummy_width 1.6
+    # ------------------------------------------------------------------------
+    # Device sizes (um)
+    # ------------------------------------------------------------------------
 
-    # Starving device widths of a stage and of S0 (two fingers)
-    variable w_ps    9.6
-    variable w_ns    3.6
-    variable w_ps0   13.44
+    # Stage: starving pair and switch pair
+    variable w_ps        10.75
+    variable l_ps        0.6
+    variable w_ns        4.03
+    variable l_ns        0.6
+    variable w_p         2.25
+    variable l_p         0.15
+    variable w_n         1.125
+    variable l_n         0.2
 
-    # Stage row, diffusion bottoms
-    variable yb_mns  0.5
-    variable yb_mn   [expr {$yb_mns + $w_ns + 0.8}]
-    variable yb_mp   [expr {$yb_mn + 1.7}]
-    variable yb_mps  [expr {$yb_mp + 2.35}]
+    # S0: starving pair, clock pair and enable pair. The starving pfet is
+    # split into nf_ps0 fingers of w_ps0 / nf_ps0.
+    variable w_ps0       15.05
+    variable nf_ps0      2
+    variable w_ns0       4.03
+    variable w_pa0       2.25
+    variable l_pa0       0.15
+    variable w_na0       1.125
+    variable l_na0       0.2
+    variable w_pe0       0.42
+    variable l_pe0       0.15
+    variable w_ne0       2.25
+    variable l_ne0       0.15
+
+    # Dummy tap loads: first and second inverter. The load on s1 has its own
+    # first pfet width.
+    variable w_pa_load      2.1
+    variable w_pa_load_s1   2.1
+    variable w_na_load      0.42
+    variable w_pb_load      3.3
+    variable w_nb_load      1.65
+    variable l_load         0.15
+
+    # Bias decoupling MIMs (w along the line, l across it)
+    variable w_cdp       18.8
+    variable l_cdp       6.6
+    variable w_cdn       12.4
+    variable l_cdn       2.0
+
+    # ------------------------------------------------------------------------
+    # Geometry from the sizes
+    # ------------------------------------------------------------------------
+
+    # Column widths. The line runs left to right; the stage row is above the
+    # shared vss rail at y = 0, the tap load row below it, mirrored. A
+    # column holds one starving finger with diffusion spacing to the next.
+    variable pitch       [expr {max(1.6, ceil(($l_ps + 0.29 + 0.29 + 0.27) / 0.1) * 0.1)}]
+    variable s0_width    [expr {max(2 * $pitch, ceil(($nf_ps0 * ($l_ps + 0.29) + 0.29 + 0.27) / 0.1) * 0.1)}]
+    variable dummy_width $pitch
+
+    # Row heights of the stage row, shared by S0 and the dummies
+    variable w_ps_row    [expr {max($w_ps, $w_ps0 / $nf_ps0)}]
+    variable w_ns_row    [expr {max($w_ns, $w_ns0)}]
+    variable w_p_row     [expr {max($w_p, $w_pa0)}]
+    variable w_n_row     [expr {max($w_n, $w_na0)}]
+
+    # Stage row: starving nfet tops, then diffusion bottoms. 0.95 um between
+    # the switch diffusions holds both gate contacts and the input wire.
+    variable yt_mns      [expr {0.5 + $w_ns_row}]
+    variable yb_mn       [expr {$yt_mns + 0.8}]
+    variable yb_mp       [expr {$yb_mn + $w_n_row + 0.95}]
+    variable yb_mps      [expr {$yb_mp + $w_p_row + 0.85}]
 
     # Tap strips (centres) and rails
-    variable y_ntap_top     [expr {$yb_mps + $w_ps + 0.55}]
-    variable y_ptap          0.0
-    variable y_ntap_bottom  -5.3
+    variable y_ntap_top  [expr {$yb_mps + $w_ps_row + 0.55}]
+    variable y_ptap      0.0
 
-    # Bias buses
-    variable vbn_y   [expr {$yb_mns + $w_ns + 0.275}]
-    variable vbp_y   [expr {$yb_mps - 0.32}]
+    # Bias buses, over the starving gates' contacts
+    variable vbn_y       [expr {$yt_mns + 0.275}]
+    variable vbp_y       [expr {$yb_mps - 0.32}]
+
+    # Stage input and output wires
+    variable y_in        [list [expr {$yb_mn + $w_n + 0.27}] [expr {$yb_mn + $w_n + 0.44}]]
+
+    # Load row: diffusion edges next to the vss rail and the vdd rail, the
+    # bottom n-tap, and the tap wire's landing on the first inverter's gates
+    variable w_load_n    [expr {max($w_na_load, $w_nb_load)}]
+    variable w_load_p    [expr {max($w_pa_load, $w_pa_load_s1, $w_pb_load)}]
+    variable yt_load_n   -0.5
+    variable yt_load_p   [expr {$yt_load_n - $w_load_n - 0.95}]
+    variable y_ntap_bottom [expr {$yt_load_p - $w_load_p - 0.55}]
+    variable y_land      [expr {round(($yt_load_n - $w_na_load - 0.19 + $yt_load_p + 0.235) * 100.0) / 200.0}]
 
     # Wells
     variable nwell_top    [list [expr {$yb_mp - 0.5}] [expr {$y_ntap_top + 0.4}]]
-    variable nwell_bottom {-5.7 -2.05}
-
-    # Stage input and output wires, and the tap wire's landing
-    variable y_in      [list [expr {$yb_mn + 1.02}] [expr {$yb_mn + 1.19}]]
-    variable y_landing {-1.7 -1.53}
-
-    # Load row, diffusion edges next to the vss rail and the vdd rail
-    variable yt_load_n -0.5
-    variable yt_load_p -2.55
+    variable nwell_bottom [list [expr {$y_ntap_bottom - 0.4}] [expr {$yt_load_p + 0.5}]]
 
     variable cells [dict create]
 }
@@ -99,7 +151,9 @@ proc line::device {instance type w l pad x yb {nf 1}} {
     identify $instance
     select clear
 
-    set yt [expr {$yb + $w}]
+    # The generator centres the diffusion on its own grid, so a width such
+    # as 1.125 um comes out 1.13 um high. Take the height it drew.
+    set yt [expr {$yb + ($dy1 - $dy0) / 200.0}]
     set half [expr {$l / 2.0}]
     set finger_pitch [expr {$l + 0.29}]
     set first [expr {$x - ($nf - 1) * $finger_pitch / 2.0}]
@@ -187,8 +241,7 @@ proc line::buses {x0 x1} {
 # Tap wire: from the node's contact at (x, y_out) down on metal2 to the
 # landing in the load row. Every stage node gets the same wire.
 proc line::tap_wire {x y_out} {
-    variable y_landing
-    set y_land [expr {([lindex $y_landing 0] + [lindex $y_landing 1]) / 2.0}]
+    variable y_land
     mcon_at $x $y_out
     via1_at $x $y_out
     via1_at $x $y_land
@@ -207,8 +260,14 @@ proc line::tap_wire {x y_out} {
 proc line::stage_cell {} {
     variable pitch
     variable w_ps
+    variable l_ps
     variable w_ns
-    variable yb_mns
+    variable l_ns
+    variable w_p
+    variable l_p
+    variable w_n
+    variable l_n
+    variable yt_mns
     variable yb_mn
     variable yb_mp
     variable yb_mps
@@ -222,10 +281,10 @@ proc line::stage_cell {} {
     lassign [buses -$half $half] vbn_y vbp_y
 
     # Devices
-    set mps [device XMPS sky130_fd_pr__pfet_01v8 $w_ps 0.6  bottom 0 $yb_mps]
-    set mp  [device XMP  sky130_fd_pr__pfet_01v8 1.5   0.15 bottom 0 $yb_mp]
-    set mn  [device XMN  sky130_fd_pr__nfet_01v8 0.75  0.2  top    0 $yb_mn]
-    set mns [device XMNS sky130_fd_pr__nfet_01v8 $w_ns 0.6  top    0 $yb_mns]
+    set mps [device XMPS sky130_fd_pr__pfet_01v8 $w_ps $l_ps bottom 0 $yb_mps]
+    set mp  [device XMP  sky130_fd_pr__pfet_01v8 $w_p  $l_p  bottom 0 $yb_mp]
+    set mn  [device XMN  sky130_fd_pr__nfet_01v8 $w_n  $l_n  top    0 $yb_mn]
+    set mns [device XMNS sky130_fd_pr__nfet_01v8 $w_ns $l_ns top    0 [expr {$yt_mns - $w_ns}]]
 
     # Sources to the rails
     stripe $mps 1 [dict get $mps yb] $y_ntap_top
@@ -238,16 +297,17 @@ proc line::stage_cell {} {
     # Top node: around the vbp contact on the left
     lassign [lindex [dict get $mps stripes] 0] mps_x0 mps_x1
     lassign [lindex [dict get $mp stripes] 0] mp_x0 mp_x1
-    rect li -0.75 [expr {$yb_mp + 1.0}] -0.58 [expr {$yb_mps + 1.0}]
+    set y_mp_top [expr {$yb_mp + $w_p}]
+    rect li -0.75 [expr {$y_mp_top - 0.5}] -0.58 [expr {$yb_mps + 1.0}]
     rect li -0.75 [expr {$yb_mps - 0.02}] $mps_x1 [expr {$yb_mps + 1.0}]
-    rect li -0.75 [expr {$yb_mp + 1.0}] $mp_x1 [expr {$yb_mp + 1.45}]
+    rect li -0.75 [expr {$y_mp_top - 0.5}] $mp_x1 [expr {$y_mp_top - 0.05}]
 
     # Bottom node: around the vbn contact on the left
     lassign [lindex [dict get $mn stripes] 0] mn_x0 mn_x1
     lassign [lindex [dict get $mns stripes] 0] mns_x0 mns_x1
-    set y0 [expr {$yb_mns + $w_ns - 1.0}]
+    set y0 [expr {$yt_mns - 1.0}]
     rect li -0.75 $y0 -0.58 [expr {$yb_mn - 0.1}]
-    rect li -0.75 $y0 $mns_x1 [expr {$yb_mns + $w_ns + 0.02}]
+    rect li -0.75 $y0 $mns_x1 [expr {$yt_mns + 0.02}]
     rect li -0.75 [expr {$yb_mn - 0.27}] $mn_x1 [expr {$yb_mn - 0.1}]
     rect li $mn_x0 [expr {$yb_mn - 0.27}] $mn_x1 [dict get $mn yb]
 
@@ -259,16 +319,16 @@ proc line::stage_cell {} {
     # Output: both drains on the right, wire to the right edge
     lassign [lindex [dict get $mp stripes] 1] mpd_x0 mpd_x1
     lassign [lindex [dict get $mn stripes] 1] mnd_x0 mnd_x1
-    rect li 0.335 $yb_mn 0.505 [expr {$yb_mp + 1.4}]
-    rect li $mpd_x0 [expr {$yb_mp - 0.02}] 0.505 [expr {$yb_mp + 1.4}]
-    rect li $mnd_x0 [expr {$yb_mn - 0.02}] 0.505 [expr {$yb_mn + 0.77}]
+    rect li 0.335 $yb_mn 0.505 [expr {$y_mp_top - 0.1}]
+    rect li $mpd_x0 [expr {$yb_mp - 0.02}] 0.505 [expr {$y_mp_top - 0.1}]
+    rect li $mnd_x0 [expr {$yb_mn - 0.02}] 0.505 [expr {[dict get $mn yt] + 0.02}]
     rect li 0.335 [lindex $y_in 0] $half [lindex $y_in 1]
 
     set y_out [expr {([lindex $y_in 0] + [lindex $y_in 1]) / 2.0}]
     set y_land [tap_wire 0.42 $y_out]
 
     # Shield on vss between neighbouring tap wires. Bare, two tap wires
-    # 1.6 um apart coupled by 0.25 fF, a Miller load on every stage that
+    # one pitch apart coupled by 0.25 fF, a Miller load on every stage that
     # slowed the line by a fifth and shrank pulses until they vanished.
     rect m2 -0.47 [expr {$y_land - 0.3}] -0.33 [expr {$y_out + 0.3}]
     via1_at -0.4 $y_ptap
@@ -281,22 +341,25 @@ proc line::stage_cell {} {
 
 # The first two inverters of the tap buffer, on the nodes that drive no tap,
 # so every stage node sees the same load. The first sits under the tap wire,
-# the second to its left. The load on s1 has a narrower first pfet (see
-# dll_delay_line.spice).
-proc line::tap_load_cell {name {wp 0.7}} {
+# the second to its left. w_pa is the first pfet's width.
+proc line::tap_load_cell {name w_pa} {
+    variable w_na_load
+    variable w_pb_load
+    variable w_nb_load
+    variable l_load
     variable yt_load_n
     variable yt_load_p
-    variable y_landing
+    variable y_land
     variable y_ptap
     variable y_ntap_bottom
 
     load $name -force
     set xa 0.42
     set xb -0.6
-    set na [device XMNa sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 bottom $xa [expr {$yt_load_n - 0.42}]]
-    set pa [device XMPa sky130_fd_pr__pfet_01v8     $wp  0.15 top    $xa [expr {$yt_load_p - $wp}]]
-    set nb [device XMNb sky130_fd_pr__nfet_01v8     1.1  0.15 bottom $xb [expr {$yt_load_n - 1.1}]]
-    set pb [device XMPb sky130_fd_pr__pfet_01v8     2.2  0.15 top    $xb [expr {$yt_load_p - 2.2}]]
+    set na [device XMNa sky130_fd_pr__nfet_01v8_lvt $w_na_load $l_load bottom $xa [expr {$yt_load_n - $w_na_load}]]
+    set pa [device XMPa sky130_fd_pr__pfet_01v8     $w_pa      $l_load top    $xa [expr {$yt_load_p - $w_pa}]]
+    set nb [device XMNb sky130_fd_pr__nfet_01v8     $w_nb_load $l_load bottom $xb [expr {$yt_load_n - $w_nb_load}]]
+    set pb [device XMPb sky130_fd_pr__pfet_01v8     $w_pb_load $l_load top    $xb [expr {$yt_load_p - $w_pb_load}]]
 
     # Sources on the right stripes to the rails
     foreach dev [list $na $nb] {
@@ -323,10 +386,10 @@ proc line::tap_load_cell {name {wp 0.7}} {
         rect li $vx0 [expr {[dict get $n yb] - 0.02}] $nx1 [expr {[dict get $n yt] + 0.02}]
         rect li $vx0 [expr {[dict get $p yb] - 0.02}] $px1 [expr {[dict get $p yt] + 0.02}]
     }
-    rect li [expr {$xb + 0.165}] -2.1 [expr {$xa - 0.335}] -1.93
+    set y_b [grid [expr {([lindex [dict get $pb pad_y] 0] + [lindex [dict get $nb pad_y] 1]) / 2.0}]]
+    rect li [expr {$xb + 0.165}] [expr {$y_b - 0.085}] [expr {$xa - 0.335}] [expr {$y_b + 0.085}]
 
     # Landing of the tap wire on the first gates
-    set y_land [expr {([lindex $y_landing 0] + [lindex $y_landing 1]) / 2.0}]
     mcon_at $xa $y_land 0.06 0.03
     save $name
 }
@@ -342,8 +405,19 @@ proc line::tap_load_cell {name {wp 0.7}} {
 proc line::s0_cell {} {
     variable s0_width
     variable w_ps0
-    variable w_ns
-    variable yb_mns
+    variable nf_ps0
+    variable l_ps
+    variable w_ns0
+    variable l_ns
+    variable w_pa0
+    variable l_pa0
+    variable w_na0
+    variable l_na0
+    variable w_pe0
+    variable l_pe0
+    variable w_ne0
+    variable l_ne0
+    variable yt_mns
     variable yb_mn
     variable yb_mp
     variable yb_mps
@@ -357,16 +431,19 @@ proc line::s0_cell {} {
     lassign [buses -$half $half] vbn_y vbp_y
 
     # Devices
-    set mps [device XMPS0 sky130_fd_pr__pfet_01v8 [expr {$w_ps0 / 2}] 0.6 bottom 0 $yb_mps 2]
-    set mpe [device XMPE0 sky130_fd_pr__pfet_01v8 0.42 0.15 bottom -0.65 $yb_mp]
-    set mpa [device XMPA0 sky130_fd_pr__pfet_01v8 1.5  0.15 bottom 0.6  $yb_mp]
-    set mne [device XMNE0 sky130_fd_pr__nfet_01v8 1.5  0.15 top    -0.65 [expr {$yb_mn + 0.75 - 1.5}]]
-    set mna [device XMNA0 sky130_fd_pr__nfet_01v8 0.75 0.2  top    0.6  $yb_mn]
-    set mns [device XMNS0 sky130_fd_pr__nfet_01v8 $w_ns 0.6  top    0.6  $yb_mns]
+    set w_finger [expr {round($w_ps0 / $nf_ps0 * 200.0) / 200.0}]
+    set mps [device XMPS0 sky130_fd_pr__pfet_01v8 $w_finger $l_ps bottom 0 $yb_mps $nf_ps0]
+    set mpe [device XMPE0 sky130_fd_pr__pfet_01v8 $w_pe0 $l_pe0 bottom -0.65 $yb_mp]
+    set mpa [device XMPA0 sky130_fd_pr__pfet_01v8 $w_pa0 $l_pa0 bottom 0.6  $yb_mp]
+    set mne [device XMNE0 sky130_fd_pr__nfet_01v8 $w_ne0 $l_ne0 top    -0.65 [expr {$yb_mn + $w_na0 - $w_ne0}]]
+    set mna [device XMNA0 sky130_fd_pr__nfet_01v8 $w_na0 $l_na0 top    0.6  $yb_mn]
+    set mns [device XMNS0 sky130_fd_pr__nfet_01v8 $w_ns0 $l_ns  top    0.6  [expr {$yt_mns - $w_ns0}]]
 
-    # Sources to the rails: the middle stripe of the starving pfet, the
-    # right stripe of the starving nfet
-    stripe $mps 1 [dict get $mps yb] $y_ntap_top
+    # Sources to the rails: the odd stripes of the starving pfet, the right
+    # stripe of the starving nfet
+    for {set index 1} {$index <= $nf_ps0} {incr index 2} {
+        stripe $mps $index [dict get $mps yb] $y_ntap_top
+    }
     stripe $mns 1 $y_ptap [dict get $mns yt]
 
     # Bias gates to the buses
@@ -375,31 +452,32 @@ proc line::s0_cell {} {
     }
     mcon_at 0.6 $vbn_y 0.2 0.03
 
-    # Top node: the outer stripes joined on metal1 above the middle one,
-    # the left one down around the vbp contacts to both switch pfets
+    # Top node: the even stripes joined on metal1 near their top, the left
+    # one down around the vbp contacts to both switch pfets
     set top_y [expr {[dict get $mps yt] - 0.4}]
-    foreach index {0 2} {
+    set last [expr {2 * ($nf_ps0 / 2)}]
+    for {set index 0} {$index <= $nf_ps0} {incr index 2} {
         lassign [lindex [dict get $mps stripes] $index] x0 x1
         mcon_at [expr {($x0 + $x1) / 2.0}] $top_y
     }
     lassign [lindex [dict get $mps stripes] 0] sx0 sx1
-    lassign [lindex [dict get $mps stripes] 2] ex0 ex1
+    lassign [lindex [dict get $mps stripes] $last] ex0 ex1
     rect m1 [expr {$sx0 - 0.03}] [expr {$top_y - 0.145}] [expr {$ex1 + 0.03}] [expr {$top_y + 0.145}]
     rect li -1.36 $yb_mp -1.19 [expr {$yb_mps + 1.0}]
     rect li -1.36 [expr {$yb_mps - 0.02}] $sx1 [expr {$yb_mps + 1.0}]
     lassign [lindex [dict get $mpe stripes] 0] px0 px1
     rect li -1.36 [expr {$yb_mp + 0.05}] $px1 [expr {$yb_mp + 0.35}]
     lassign [lindex [dict get $mpa stripes] 0] ax0 ax1
-    rect li -1.36 [expr {$yb_mp + 0.9}] $ax1 [expr {$yb_mp + 1.3}]
+    rect li -1.36 [expr {$yb_mp + $w_pa0 - 0.6}] $ax1 [expr {$yb_mp + $w_pa0 - 0.2}]
 
     # Output s0: the clock pair's drains on the right, the enable pfet's
     # drain over on metal1
     lassign [lindex [dict get $mpa stripes] 1] ad0 ad1
     lassign [lindex [dict get $mna stripes] 1] nd0 nd1
     set ox 1.02
-    rect li [expr {$ox - 0.085}] $yb_mn [expr {$ox + 0.085}] [expr {$yb_mp + 1.4}]
-    rect li $ad0 [expr {$yb_mp - 0.02}] [expr {$ox + 0.085}] [expr {$yb_mp + 1.4}]
-    rect li $nd0 [expr {$yb_mn - 0.02}] [expr {$ox + 0.085}] [expr {$yb_mn + 0.77}]
+    rect li [expr {$ox - 0.085}] $yb_mn [expr {$ox + 0.085}] [expr {$yb_mp + $w_pa0 - 0.1}]
+    rect li $ad0 [expr {$yb_mp - 0.02}] [expr {$ox + 0.085}] [expr {$yb_mp + $w_pa0 - 0.1}]
+    rect li $nd0 [expr {$yb_mn - 0.02}] [expr {$ox + 0.085}] [expr {[dict get $mna yt] + 0.02}]
     rect li [expr {$ox - 0.085}] [lindex $y_in 0] $half [lindex $y_in 1]
     lassign [lindex [dict get $mpe stripes] 1] ed0 ed1
     set y_s0 [expr {$yb_mp + 0.155}]
@@ -410,12 +488,12 @@ proc line::s0_cell {} {
     # mid0 between the clock nfet's source and the enable nfet's drain
     lassign [lindex [dict get $mne stripes] 1] md0 md1
     lassign [lindex [dict get $mna stripes] 0] ms0 ms1
-    rect li $md0 [expr {$yb_mn + 0.1}] $ms1 [expr {$yb_mn + 0.6}]
+    rect li $md0 [expr {$yb_mn + 0.1}] $ms1 [expr {$yb_mn + $w_na0 - 0.15}]
 
     # bot0 from the enable nfet's source under it to the starving nfet
     lassign [lindex [dict get $mne stripes] 0] bs0 bs1
     lassign [lindex [dict get $mns stripes] 0] bn0 bn1
-    set y0 [expr {$yb_mns + $w_ns - 0.9}]
+    set y0 [expr {min([dict get $mne yb] - 0.95, $yt_mns - 0.6)}]
     rect li $bs0 $y0 $bs1 [dict get $mne yb]
     rect li $bs0 $y0 $bn1 [expr {$y0 + 0.5}]
 
@@ -442,8 +520,14 @@ proc line::s0_cell {} {
 proc line::dummy_cell {} {
     variable dummy_width
     variable w_ps
+    variable l_ps
     variable w_ns
-    variable yb_mns
+    variable l_ns
+    variable w_p
+    variable l_p
+    variable w_n
+    variable l_n
+    variable yt_mns
     variable yb_mn
     variable yb_mp
     variable yb_mps
@@ -455,12 +539,12 @@ proc line::dummy_cell {} {
     rails -$half $half
     buses -$half $half
 
-    set mps [device XDPS sky130_fd_pr__pfet_01v8 $w_ps 0.6  bottom 0 $yb_mps]
-    # The switch pfet is shorter and higher than a stage's, to keep its vdd
+    set mps [device XDPS sky130_fd_pr__pfet_01v8 $w_ps $l_ps bottom 0 $yb_mps]
+    # The switch pfet is narrower and higher than a stage's, to keep its vdd
     # gate contact clear of the nfet's vss one.
-    set mp  [device XDP  sky130_fd_pr__pfet_01v8 1.2  0.15 bottom 0 [expr {$yb_mp + 0.2}]]
-    set mn  [device XDN  sky130_fd_pr__nfet_01v8 0.75 0.2  top    0 $yb_mn]
-    set mns [device XDNS sky130_fd_pr__nfet_01v8 $w_ns 0.6  top    0 $yb_mns]
+    set mp  [device XDP  sky130_fd_pr__pfet_01v8 [expr {$w_p - 0.3}] $l_p bottom 0 [expr {$yb_mp + 0.2}]]
+    set mn  [device XDN  sky130_fd_pr__nfet_01v8 $w_n  $l_n  top    0 $yb_mn]
+    set mns [device XDNS sky130_fd_pr__nfet_01v8 $w_ns $l_ns top    0 [expr {$yt_mns - $w_ns}]]
 
     # Every terminal on li to the rail: the outer devices' stripes run to
     # the taps, one li sheet covers the inner devices and both gate contacts
@@ -469,7 +553,7 @@ proc line::dummy_cell {} {
         stripe $mns $index $y_ptap [dict get $mns yt]
     }
     rect li -0.53 [lindex [dict get $mp pad_y] 0] 0.53 [expr {$yb_mps + 0.3}]
-    rect li -0.53 [expr {$yb_mns + $w_ns - 0.3}] 0.53 [lindex [dict get $mn pad_y] 1]
+    rect li -0.53 [expr {$yt_mns - 0.3}] 0.53 [lindex [dict get $mn pad_y] 1]
     save dll_delay_line_dummy
 }
 
@@ -521,9 +605,15 @@ proc line::mim {instance w l x y} {
 # vbp to vdd over the starving pfets, vbn to vss over the starving nfets.
 # Each bottom plate reaches over its rail, where stacks in every column tie
 # it down; the top plate reaches over its bus, where stacks tie it to the
-# bus. The stacks sit clear of the tap wires and their shields. A capm keeps 1.34 um from the bus stacks' metal3 (capm.11),
-# which sets the plates' heights.
+# bus. The stacks sit clear of the tap wires and their shields. A capm
+# keeps 1.34 um from the bus stacks' metal3 (capm.11), which sets the
+# plates' heights.
 proc line::decoupling {columns} {
+    variable w_cdp
+    variable l_cdp
+    variable w_cdn
+    variable l_cdn
+    variable pitch
     variable y_ntap_top
     variable y_ptap
     variable yb_mps
@@ -532,9 +622,20 @@ proc line::decoupling {columns} {
 
     set first [lindex $columns 0]
     set last [lindex $columns end]
+    set stages [lrange $columns 1 8]
+    set span_p [expr {[lindex $last 1] - [lindex $first 0]}]
+    set span_n [expr {[lindex [lindex $stages end] 1] - [lindex [lindex $stages 0] 0]}]
+    set y_cdp [expr {$yb_mps + 1.3 + $l_cdp / 2.0}]
+    set y_cdn [expr {0.25 + $l_cdn / 2.0}]
+    if {$w_cdp > $span_p - 0.4 || $y_cdp + $l_cdp / 2.0 > $y_ntap_top - 0.5} {
+        error "XCDP $w_cdp by $l_cdp does not fit over S0 to S10"
+    }
+    if {$w_cdn > $span_n - 0.4 || $y_cdn + $l_cdn / 2.0 > $vbn_y - 0.17 - 1.34} {
+        error "XCDN $w_cdn by $l_cdn does not fit over S1 to S8"
+    }
 
     # vbp
-    lassign [mim XCDP 18.8 6.6 [expr {([lindex $first 0] + [lindex $last 1]) / 2.0}] [expr {$yb_mps + 4.6}]] px0 py0 px1 py1
+    lassign [mim XCDP $w_cdp $l_cdp [expr {([lindex $first 0] + [lindex $last 1]) / 2.0}] $y_cdp] px0 py0 px1 py1
     rect m3 [expr {$px0 - 0.2}] [expr {$py1 - 0.4}] [expr {$px1 + 0.2}] [expr {$y_ntap_top + 0.3}]
     rect m4 [expr {$px0 + 0.2}] [expr {$vbp_y - 0.25}] [expr {$px1 - 0.2}] [expr {$py0 + 0.6}]
     foreach column $columns {
@@ -547,17 +648,16 @@ proc line::decoupling {columns} {
     }
 
     # vbn, over S1 to S8
-    set stages [lrange $columns 1 8]
     set x0 [lindex [lindex $stages 0] 0]
     set x1 [lindex [lindex $stages end] 1]
-    lassign [mim XCDN 12.4 2.0 [expr {($x0 + $x1) / 2.0}] 1.25] nx0 ny0 nx1 ny1
+    lassign [mim XCDN $w_cdn $l_cdn [expr {($x0 + $x1) / 2.0}] $y_cdn] nx0 ny0 nx1 ny1
     rect m3 [expr {$nx0 - 0.2}] [expr {$y_ptap - 0.3}] [expr {$nx1 + 0.2}] [expr {$ny0 + 0.4}]
     rect m4 [expr {$nx0 + 0.2}] [expr {$ny1 - 0.6}] [expr {$nx1 - 0.2}] [expr {$vbn_y + 0.25}]
     foreach column $stages {
         via2_at [expr {[lindex $column 2] - 0.4}] $y_ptap
     }
     foreach column [lrange $stages 0 end-1] {
-        set x [expr {[lindex $column 2] + 0.83}]
+        set x [expr {[lindex $column 1] + 0.03}]
         via1_at $x $vbn_y
         via2_at $x $vbn_y
         via3_at $x $vbn_y 0.4 0.17
@@ -591,12 +691,13 @@ proc line::top_cell {} {
     variable s0_width
     variable dummy_width
     variable y_in
-    variable y_landing
+    variable y_land
     variable y_ntap_top
     variable y_ptap
     variable y_ntap_bottom
     variable yb_mn
     variable yb_mp
+    variable w_na0
     variable vbn_y
     variable vbp_y
 
@@ -642,8 +743,7 @@ proc line::top_cell {} {
     }
 
     # Ports
-    set y_land [expr {([lindex $y_landing 0] + [lindex $y_landing 1]) / 2.0}]
-    set in_y [expr {($yb_mn + 0.94 + $yb_mp - 0.235) / 2.0}]
+    set in_y [expr {($yb_mn + $w_na0 + 0.19 + $yb_mp - 0.235) / 2.0}]
     label_port in     m1 [expr {$x0 + 0.5}]  [expr {$in_y - 0.1}] [expr {$x0 + 0.7}]  [expr {$in_y + 0.1}] 1 input signal
     label_port en     m1 [expr {$x0 - 0.75}] [expr {$in_y - 0.1}] [expr {$x0 - 0.55}] [expr {$in_y + 0.1}] 2 input signal
     label_port s0     m2 [expr {$x0 + 0.92}] [expr {$y_land - 0.1}] [expr {$x0 + 1.12}] [expr {$y_land + 0.1}] 3 output signal
@@ -664,8 +764,8 @@ proc line::top_cell {} {
 # ----------------------------------------------------------------------------
 
 line::stage_cell
-line::tap_load_cell dll_delay_line_tap_load
-line::tap_load_cell dll_delay_line_tap_load_s1 0.42
+line::tap_load_cell dll_delay_line_tap_load $line::w_pa_load
+line::tap_load_cell dll_delay_line_tap_load_s1 $line::w_pa_load_s1
 line::s0_cell
 line::dummy_cell
 line::top_cell

@@ -5,21 +5,21 @@
 .subckt dll_delay_stage in out vbn vbp vdd vss
 
 * Starving devices
-* 1.2 times the replica halves of dll_bias (8 and 3 um), because the drawn
-* line's wiring makes it about a fifth slower at the same current: the
-* wider devices carry that much more current at the same vbn and vbp, so
-* lock points, line gain and supply rejection stay where the bias put them.
-* L = 0.6 um and W*L of 5.8 um2 (p) and 2.2 um2 (n) keep the current
-* mismatch of a stage below 2 %.
-XMPS top  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6  l=0.6  ad=2.784 as=2.784 pd=19.78 ps=19.78
-XMNS bot  vbn vss vss sky130_fd_pr__nfet_01v8 w=3.6  l=0.6  ad=1.044 as=1.044 pd=7.78  ps=7.78
+* 1.34 times the replica halves of dll_bias (8 and 3 um). They were 1.2
+* times, because the drawn line is about a fifth slower at the same
+* current, and are now 1.12 times wider again to lower their share of the
+* tap spacing variance. L = 0.6 um keeps the current mismatch of a stage
+* below 2 %.
+XMPS top  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.75 l=0.6  ad=3.118 as=3.118 pd=22.08 ps=22.08
+XMNS bot  vbn vss vss sky130_fd_pr__nfet_01v8 w=4.03  l=0.6  ad=1.169 as=1.169 pd=8.64  ps=8.64
 
 * Switching pair
-* Wider switches load the previous stage more than they save here. The
-* nfet's threshold offset on the slow input edge is delay, and at 0.75/0.15
-* the kit gives it a sigma of about 27 mV, so it is 0.2 long (about 20 mV).
-* A longer pfet costs band 0 too much speed at its fast end.
-XMP  out  in  top vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XMN  out  in  bot vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 pd=2.08  ps=2.08
+* 1.5 times the earlier 1.5 and 0.75 um, because the tap buffers' first
+* inverters now trip at 1 to 1.5 V, where the starved edge is steepest, and
+* the switch pairs' threshold offsets became the largest share of the
+* spacing variance. The nfet is 0.2 long, which lowers its offset on the
+* slow input edge. A longer pfet costs band 0 too much speed.
+XMP  out  in  top vdd sky130_fd_pr__pfet_01v8 w=2.25  l=0.15 ad=0.653 as=0.653 pd=5.08  ps=5.08
+XMN  out  in  bot vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.2  ad=0.326 as=0.326 pd=2.83  ps=2.83
 
 .ends dll_delay_stage
