@@ -61,11 +61,14 @@ XCDN vbn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=2.0
 
 * Copies of the first two inverters of dll_tap_buffer on s1, s3, s5, s7 and
 * s9, so that every stage node sees the same gate and Miller load. Keep these
-* sizes and device types equal to the tap buffer's. The first inverter trips
-* at 1 to 1.5 V, where the starved edge is steepest, so its offset adds
-* little spacing variance. The first pfet on s1 is kept apart in the layout
-* script, because a lighter s1 once made up for S0's sharp clock edge.
-XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* sizes and device types equal to the tap buffer's, but for the pfet on s1.
+* The first inverter trips at 1 to 1.5 V, where the starved edge is
+* steepest, so its offset adds little spacing variance.
+* S0's clock switch pulls s0 down faster than a stage's slow input lets its
+* output fall, so S1 and S2 took 4.1 deg more than the other tap pairs of the
+* drawn line at ff_1v89_n40c with a 2.1 um pfet on s1. The 1.4 um pfet
+* lightens s1 so that S1 makes that up.
+XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8     w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
