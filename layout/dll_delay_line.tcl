@@ -53,7 +53,16 @@ namespace eval line {
     variable l_cdp       6.6
     variable w_cdn       12.4
     variable l_cdn       2.0
+}
 
+# The kit's generator centres a device's diffusion on the 0.005 um grid, so
+# it draws a width such as 1.125 um as 1.13 um. Rows are spaced by the drawn
+# height.
+proc line::drawn {width} {
+    return [expr {ceil($width * 100.0 - 1e-6) / 100.0}]
+}
+
+namespace eval line {
     # ------------------------------------------------------------------------
     # Geometry from the sizes
     # ------------------------------------------------------------------------
@@ -66,20 +75,22 @@ namespace eval line {
     variable dummy_width $pitch
 
     # Row heights of the stage row, shared by S0 and the dummies
-    variable w_ps_row    [expr {max($w_ps, $w_ps0 / $nf_ps0)}]
-    variable w_ns_row    [expr {max($w_ns, $w_ns0)}]
-    variable w_p_row     [expr {max($w_p, $w_pa0)}]
-    variable w_n_row     [expr {max($w_n, $w_na0)}]
+    variable w_ps_row    [expr {max([drawn $w_ps], [drawn [expr {$w_ps0 / $nf_ps0}]])}]
+    variable w_ns_row    [expr {max([drawn $w_ns], [drawn $w_ns0])}]
+    variable w_p_row     [expr {max([drawn $w_p], [drawn $w_pa0])}]
+    variable w_n_row     [expr {max([drawn $w_n], [drawn $w_na0])}]
 
     # Stage row: starving nfet tops, then diffusion bottoms. 0.95 um between
-    # the switch diffusions holds both gate contacts and the input wire.
+    # the switch diffusions holds both gate contacts and the input wire, and
+    # 1.1 um between the pfets holds an n-tap in every stage column.
     variable yt_mns      [expr {0.5 + $w_ns_row}]
     variable yb_mn       [expr {$yt_mns + 0.8}]
     variable yb_mp       [expr {$yb_mn + $w_n_row + 0.95}]
-    variable yb_mps      [expr {$yb_mp + $w_p_row + 0.85}]
+    variable yb_mps      [expr {$yb_mp + $w_p_row + 1.1}]
 
     # Tap strips (centres) and rails
     variable y_ntap_top  [expr {$yb_mps + $w_ps_row + 0.55}]
+    variable y_ntap_mid  [expr {$yb_mps - 0.55}]
     variable y_ptap      0.0
 
     # Bias buses, over the starving gates' contacts
@@ -87,16 +98,16 @@ namespace eval line {
     variable vbp_y       [expr {$yb_mps - 0.32}]
 
     # Stage input and output wires
-    variable y_in        [list [expr {$yb_mn + $w_n + 0.27}] [expr {$yb_mn + $w_n + 0.44}]]
+    variable y_in        [list [expr {$yb_mn + [drawn $w_n] + 0.27}] [expr {$yb_mn + [drawn $w_n] + 0.44}]]
 
     # Load row: diffusion edges next to the vss rail and the vdd rail, the
     # bottom n-tap, and the tap wire's landing on the first inverter's gates
-    variable w_load_n    [expr {max($w_na_load, $w_nb_load)}]
-    variable w_load_p    [expr {max($w_pa_load, $w_pa_load_s1, $w_pb_load)}]
+    variable w_load_n    [expr {max([drawn $w_na_load], [drawn $w_nb_load])}]
+    variable w_load_p    [expr {max([drawn $w_pa_load], [drawn $w_pa_load_s1], [drawn $w_pb_load])}]
     variable yt_load_n   -0.5
     variable yt_load_p   [expr {$yt_load_n - $w_load_n - 0.95}]
     variable y_ntap_bottom [expr {$yt_load_p - $w_load_p - 0.55}]
-    variable y_land      [expr {round(($yt_load_n - $w_na_load - 0.19 + $yt_load_p + 0.235) * 100.0) / 200.0}]
+    variable y_land      [expr {round(($yt_load_n - [drawn $w_na_load] - 0.19 + $yt_load_p + 0.235) * 100.0) / 200.0}]
 
     # Wells
     variable nwell_top    [list [expr {$yb_mp - 0.5}] [expr {$y_ntap_top + 0.4}]]
@@ -151,8 +162,6 @@ proc line::device {instance type w l pad x yb {nf 1}} {
     identify $instance
     select clear
 
-    # The generator centres the diffusion on its own grid, so a width such
-    # as 1.125 um comes out 1.13 um high. Take the height it drew.
     set yt [expr {$yb + ($dy1 - $dy0) / 200.0}]
     set half [expr {$l / 2.0}]
     set finger_pitch [expr {$l + 0.29}]
@@ -259,6 +268,7 @@ proc line::tap_wire {x y_out} {
 # tap wire.
 proc line::stage_cell {} {
     variable pitch
+    variable y_ntap_mid
     variable w_ps
     variable l_ps
     variable w_ns
@@ -284,11 +294,23 @@ proc line::stage_cell {} {
     set mps [device XMPS sky130_fd_pr__pfet_01v8 $w_ps $l_ps bottom 0 $yb_mps]
     set mp  [device XMP  sky130_fd_pr__pfet_01v8 $w_p  $l_p  bottom 0 $yb_mp]
     set mn  [device XMN  sky130_fd_pr__nfet_01v8 $w_n  $l_n  top    0 $yb_mn]
-    set mns [device XMNS sky130_fd_pr__nfet_01v8 $w_ns $l_ns top    0 [expr {$yt_mns - $w_ns}]]
+    set mns [device XMNS sky130_fd_pr__nfet_01v8 $w_ns $l_ns top    0 [expr {$yt_mns - [drawn $w_ns]}]]
 
     # Sources to the rails
     stripe $mps 1 [dict get $mps yb] $y_ntap_top
     stripe $mns 1 $y_ptap [dict get $mns yt]
+
+    # n-tap between the pfets, tied to the starving source on the diffusion
+    # and run past the vbp gate contact on the right. The rail alone is more
+    # than 15 um (LU.3) from the switch pfet once the pfets grow by a few
+    # percent.
+    set x0 [expr {$l_ps / 2.0 + 0.11}]
+    set xc [expr {$x0 + 0.175}]
+    rect nsd $x0 [expr {$y_ntap_mid - 0.21}] [expr {$x0 + 0.41}] [expr {$y_ntap_mid + 0.21}]
+    rect nsc [expr {$xc - 0.085}] [expr {$y_ntap_mid - 0.085}] [expr {$xc + 0.085}] [expr {$y_ntap_mid + 0.085}]
+    lassign [lindex [dict get $mps stripes] 1] sx0 sx1
+    rect li [expr {$xc - 0.085}] [expr {$y_ntap_mid - 0.165}] [expr {$xc + 0.085}] [expr {$yb_mps + 0.4}]
+    rect li $sx0 [expr {$yb_mps + 0.05}] [expr {$xc + 0.085}] [expr {$yb_mps + 0.4}]
 
     # Bias gates to the buses
     mcon_at 0 $vbp_y 0.2 0.03
@@ -297,7 +319,7 @@ proc line::stage_cell {} {
     # Top node: around the vbp contact on the left
     lassign [lindex [dict get $mps stripes] 0] mps_x0 mps_x1
     lassign [lindex [dict get $mp stripes] 0] mp_x0 mp_x1
-    set y_mp_top [expr {$yb_mp + $w_p}]
+    set y_mp_top [expr {$yb_mp + [drawn $w_p]}]
     rect li -0.75 [expr {$y_mp_top - 0.5}] -0.58 [expr {$yb_mps + 1.0}]
     rect li -0.75 [expr {$yb_mps - 0.02}] $mps_x1 [expr {$yb_mps + 1.0}]
     rect li -0.75 [expr {$y_mp_top - 0.5}] $mp_x1 [expr {$y_mp_top - 0.05}]
@@ -356,10 +378,10 @@ proc line::tap_load_cell {name w_pa} {
     load $name -force
     set xa 0.42
     set xb -0.6
-    set na [device XMNa sky130_fd_pr__nfet_01v8_lvt $w_na_load $l_load bottom $xa [expr {$yt_load_n - $w_na_load}]]
-    set pa [device XMPa sky130_fd_pr__pfet_01v8     $w_pa      $l_load top    $xa [expr {$yt_load_p - $w_pa}]]
-    set nb [device XMNb sky130_fd_pr__nfet_01v8     $w_nb_load $l_load bottom $xb [expr {$yt_load_n - $w_nb_load}]]
-    set pb [device XMPb sky130_fd_pr__pfet_01v8     $w_pb_load $l_load top    $xb [expr {$yt_load_p - $w_pb_load}]]
+    set na [device XMNa sky130_fd_pr__nfet_01v8_lvt $w_na_load $l_load bottom $xa [expr {$yt_load_n - [drawn $w_na_load]}]]
+    set pa [device XMPa sky130_fd_pr__pfet_01v8     $w_pa      $l_load top    $xa [expr {$yt_load_p - [drawn $w_pa]}]]
+    set nb [device XMNb sky130_fd_pr__nfet_01v8     $w_nb_load $l_load bottom $xb [expr {$yt_load_n - [drawn $w_nb_load]}]]
+    set pb [device XMPb sky130_fd_pr__pfet_01v8     $w_pb_load $l_load top    $xb [expr {$yt_load_p - [drawn $w_pb_load]}]]
 
     # Sources on the right stripes to the rails
     foreach dev [list $na $nb] {
@@ -435,9 +457,9 @@ proc line::s0_cell {} {
     set mps [device XMPS0 sky130_fd_pr__pfet_01v8 $w_finger $l_ps bottom 0 $yb_mps $nf_ps0]
     set mpe [device XMPE0 sky130_fd_pr__pfet_01v8 $w_pe0 $l_pe0 bottom -0.65 $yb_mp]
     set mpa [device XMPA0 sky130_fd_pr__pfet_01v8 $w_pa0 $l_pa0 bottom 0.6  $yb_mp]
-    set mne [device XMNE0 sky130_fd_pr__nfet_01v8 $w_ne0 $l_ne0 top    -0.65 [expr {$yb_mn + $w_na0 - $w_ne0}]]
+    set mne [device XMNE0 sky130_fd_pr__nfet_01v8 $w_ne0 $l_ne0 top    -0.65 [expr {$yb_mn + [drawn $w_na0] - [drawn $w_ne0]}]]
     set mna [device XMNA0 sky130_fd_pr__nfet_01v8 $w_na0 $l_na0 top    0.6  $yb_mn]
-    set mns [device XMNS0 sky130_fd_pr__nfet_01v8 $w_ns0 $l_ns  top    0.6  [expr {$yt_mns - $w_ns0}]]
+    set mns [device XMNS0 sky130_fd_pr__nfet_01v8 $w_ns0 $l_ns  top    0.6  [expr {$yt_mns - [drawn $w_ns0]}]]
 
     # Sources to the rails: the odd stripes of the starving pfet, the right
     # stripe of the starving nfet
@@ -468,15 +490,15 @@ proc line::s0_cell {} {
     lassign [lindex [dict get $mpe stripes] 0] px0 px1
     rect li -1.36 [expr {$yb_mp + 0.05}] $px1 [expr {$yb_mp + 0.35}]
     lassign [lindex [dict get $mpa stripes] 0] ax0 ax1
-    rect li -1.36 [expr {$yb_mp + $w_pa0 - 0.6}] $ax1 [expr {$yb_mp + $w_pa0 - 0.2}]
+    rect li -1.36 [expr {$yb_mp + [drawn $w_pa0] - 0.6}] $ax1 [expr {$yb_mp + [drawn $w_pa0] - 0.2}]
 
     # Output s0: the clock pair's drains on the right, the enable pfet's
     # drain over on metal1
     lassign [lindex [dict get $mpa stripes] 1] ad0 ad1
     lassign [lindex [dict get $mna stripes] 1] nd0 nd1
     set ox 1.02
-    rect li [expr {$ox - 0.085}] $yb_mn [expr {$ox + 0.085}] [expr {$yb_mp + $w_pa0 - 0.1}]
-    rect li $ad0 [expr {$yb_mp - 0.02}] [expr {$ox + 0.085}] [expr {$yb_mp + $w_pa0 - 0.1}]
+    rect li [expr {$ox - 0.085}] $yb_mn [expr {$ox + 0.085}] [expr {$yb_mp + [drawn $w_pa0] - 0.1}]
+    rect li $ad0 [expr {$yb_mp - 0.02}] [expr {$ox + 0.085}] [expr {$yb_mp + [drawn $w_pa0] - 0.1}]
     rect li $nd0 [expr {$yb_mn - 0.02}] [expr {$ox + 0.085}] [expr {[dict get $mna yt] + 0.02}]
     rect li [expr {$ox - 0.085}] [lindex $y_in 0] $half [lindex $y_in 1]
     lassign [lindex [dict get $mpe stripes] 1] ed0 ed1
@@ -488,7 +510,7 @@ proc line::s0_cell {} {
     # mid0 between the clock nfet's source and the enable nfet's drain
     lassign [lindex [dict get $mne stripes] 1] md0 md1
     lassign [lindex [dict get $mna stripes] 0] ms0 ms1
-    rect li $md0 [expr {$yb_mn + 0.1}] $ms1 [expr {$yb_mn + $w_na0 - 0.15}]
+    rect li $md0 [expr {$yb_mn + 0.1}] $ms1 [expr {$yb_mn + [drawn $w_na0] - 0.15}]
 
     # bot0 from the enable nfet's source under it to the starving nfet
     lassign [lindex [dict get $mne stripes] 0] bs0 bs1
@@ -544,7 +566,7 @@ proc line::dummy_cell {} {
     # gate contact clear of the nfet's vss one.
     set mp  [device XDP  sky130_fd_pr__pfet_01v8 [expr {$w_p - 0.3}] $l_p bottom 0 [expr {$yb_mp + 0.2}]]
     set mn  [device XDN  sky130_fd_pr__nfet_01v8 $w_n  $l_n  top    0 $yb_mn]
-    set mns [device XDNS sky130_fd_pr__nfet_01v8 $w_ns $l_ns top    0 [expr {$yt_mns - $w_ns}]]
+    set mns [device XDNS sky130_fd_pr__nfet_01v8 $w_ns $l_ns top    0 [expr {$yt_mns - [drawn $w_ns]}]]
 
     # Every terminal on li to the rail: the outer devices' stripes run to
     # the taps, one li sheet covers the inner devices and both gate contacts
@@ -743,7 +765,7 @@ proc line::top_cell {} {
     }
 
     # Ports
-    set in_y [expr {($yb_mn + $w_na0 + 0.19 + $yb_mp - 0.235) / 2.0}]
+    set in_y [expr {($yb_mn + [drawn $w_na0] + 0.19 + $yb_mp - 0.235) / 2.0}]
     label_port in     m1 [expr {$x0 + 0.5}]  [expr {$in_y - 0.1}] [expr {$x0 + 0.7}]  [expr {$in_y + 0.1}] 1 input signal
     label_port en     m1 [expr {$x0 - 0.75}] [expr {$in_y - 0.1}] [expr {$x0 - 0.55}] [expr {$in_y + 0.1}] 2 input signal
     label_port s0     m2 [expr {$x0 + 0.92}] [expr {$y_land - 0.1}] [expr {$x0 + 1.12}] [expr {$y_land + 0.1}] 3 output signal
