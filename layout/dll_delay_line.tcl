@@ -67,12 +67,17 @@ namespace eval line {
     # Geometry from the sizes
     # ------------------------------------------------------------------------
 
-    # Column widths. The line runs left to right; the stage row is above the
+    # Column widths. The line runs left to right. The stage row is above the
     # shared vss rail at y = 0, the tap load row below it, mirrored. A
-    # column holds one starving finger with diffusion spacing to the next.
-    variable pitch       [expr {max(1.6, ceil(($l_ps + 0.29 + 0.29 + 0.27) / 0.1) * 0.1)}]
+    # column holds one starving finger with diffusion spacing to the next,
+    # and the mid n-tap's contact between the vbp gate contact and the next
+    # column's top node.
+    variable pitch       [expr {max(1.6, ceil(max($l_ps + 0.85, $l_ps / 2.0 + 1.26) / 0.1) * 0.1)}]
     variable s0_width    [expr {max(2 * $pitch, ceil(($nf_ps0 * ($l_ps + 0.29) + 0.29 + 0.27) / 0.1) * 0.1)}]
     variable dummy_width $pitch
+
+    # S0's enable pair, left of its clock pair and starving nfet at 0.6 um
+    variable x_enable    [expr {min(-0.65, -0.325 - $l_ns / 2.0)}]
 
     # Row heights of the stage row, shared by S0 and the dummies
     variable w_ps_row    [expr {max([drawn $w_ps], [drawn [expr {$w_ps0 / $nf_ps0}]])}]
@@ -305,7 +310,7 @@ proc line::stage_cell {} {
     # than 15 um (LU.3) from the switch pfet once the pfets grow by a few
     # percent.
     set x0 [expr {$l_ps / 2.0 + 0.11}]
-    set xc [expr {$x0 + 0.175}]
+    set xc [expr {$l_ps / 2.0 + 0.255}]
     rect nsd $x0 [expr {$y_ntap_mid - 0.21}] [expr {$x0 + 0.41}] [expr {$y_ntap_mid + 0.21}]
     rect nsc [expr {$xc - 0.085}] [expr {$y_ntap_mid - 0.085}] [expr {$xc + 0.085}] [expr {$y_ntap_mid + 0.085}]
     lassign [lindex [dict get $mps stripes] 1] sx0 sx1
@@ -426,6 +431,7 @@ proc line::tap_load_cell {name w_pa} {
 # right next to S1.
 proc line::s0_cell {} {
     variable s0_width
+    variable x_enable
     variable w_ps0
     variable nf_ps0
     variable l_ps
@@ -448,6 +454,7 @@ proc line::s0_cell {} {
     variable y_ptap
 
     load dll_delay_line_s0 -force
+    set xe $x_enable
     set half [expr {$s0_width / 2.0}]
     rails -$half $half
     lassign [buses -$half $half] vbn_y vbp_y
@@ -455,9 +462,9 @@ proc line::s0_cell {} {
     # Devices
     set w_finger [expr {round($w_ps0 / $nf_ps0 * 200.0) / 200.0}]
     set mps [device XMPS0 sky130_fd_pr__pfet_01v8 $w_finger $l_ps bottom 0 $yb_mps $nf_ps0]
-    set mpe [device XMPE0 sky130_fd_pr__pfet_01v8 $w_pe0 $l_pe0 bottom -0.65 $yb_mp]
+    set mpe [device XMPE0 sky130_fd_pr__pfet_01v8 $w_pe0 $l_pe0 bottom $xe  $yb_mp]
     set mpa [device XMPA0 sky130_fd_pr__pfet_01v8 $w_pa0 $l_pa0 bottom 0.6  $yb_mp]
-    set mne [device XMNE0 sky130_fd_pr__nfet_01v8 $w_ne0 $l_ne0 top    -0.65 [expr {$yb_mn + [drawn $w_na0] - [drawn $w_ne0]}]]
+    set mne [device XMNE0 sky130_fd_pr__nfet_01v8 $w_ne0 $l_ne0 top    $xe  [expr {$yb_mn + [drawn $w_na0] - [drawn $w_ne0]}]]
     set mna [device XMNA0 sky130_fd_pr__nfet_01v8 $w_na0 $l_na0 top    0.6  $yb_mn]
     set mns [device XMNS0 sky130_fd_pr__nfet_01v8 $w_ns0 $l_ns  top    0.6  [expr {$yt_mns - [drawn $w_ns0]}]]
 
@@ -485,12 +492,13 @@ proc line::s0_cell {} {
     lassign [lindex [dict get $mps stripes] 0] sx0 sx1
     lassign [lindex [dict get $mps stripes] $last] ex0 ex1
     rect m1 [expr {$sx0 - 0.03}] [expr {$top_y - 0.145}] [expr {$ex1 + 0.03}] [expr {$top_y + 0.145}]
-    rect li -1.36 $yb_mp -1.19 [expr {$yb_mps + 1.0}]
-    rect li -1.36 [expr {$yb_mps - 0.02}] $sx1 [expr {$yb_mps + 1.0}]
+    set xl [expr {$xe - 0.71}]
+    rect li $xl $yb_mp [expr {$xl + 0.17}] [expr {$yb_mps + 1.0}]
+    rect li $xl [expr {$yb_mps - 0.02}] $sx1 [expr {$yb_mps + 1.0}]
     lassign [lindex [dict get $mpe stripes] 0] px0 px1
-    rect li -1.36 [expr {$yb_mp + 0.05}] $px1 [expr {$yb_mp + 0.35}]
+    rect li $xl [expr {$yb_mp + 0.05}] $px1 [expr {$yb_mp + 0.35}]
     lassign [lindex [dict get $mpa stripes] 0] ax0 ax1
-    rect li -1.36 [expr {$yb_mp + [drawn $w_pa0] - 0.6}] $ax1 [expr {$yb_mp + [drawn $w_pa0] - 0.2}]
+    rect li $xl [expr {$yb_mp + [drawn $w_pa0] - 0.6}] $ax1 [expr {$yb_mp + [drawn $w_pa0] - 0.2}]
 
     # Output s0: the clock pair's drains on the right, the enable pfet's
     # drain over on metal1
@@ -520,7 +528,7 @@ proc line::s0_cell {} {
     rect li $bs0 $y0 $bn1 [expr {$y0 + 0.5}]
 
     # Clock and enable inputs: gate pairs joined, each with a metal1 pad
-    foreach {p n x} [list $mpa $mna 0.6 $mpe $mne -0.65] {
+    foreach {p n x} [list $mpa $mna 0.6 $mpe $mne $xe] {
         set y0 [lindex [dict get $n pad_y] 0]
         set y1 [lindex [dict get $p pad_y] 1]
         rect li [expr {$x - 0.165}] $y0 [expr {$x + 0.165}] $y1
@@ -710,6 +718,7 @@ proc line::label_port {name layer x0 y0 x1 y1 index class use} {
 
 proc line::top_cell {} {
     variable pitch
+    variable x_enable
     variable s0_width
     variable dummy_width
     variable y_in
@@ -767,7 +776,7 @@ proc line::top_cell {} {
     # Ports
     set in_y [expr {($yb_mn + [drawn $w_na0] + 0.19 + $yb_mp - 0.235) / 2.0}]
     label_port in     m1 [expr {$x0 + 0.5}]  [expr {$in_y - 0.1}] [expr {$x0 + 0.7}]  [expr {$in_y + 0.1}] 1 input signal
-    label_port en     m1 [expr {$x0 - 0.75}] [expr {$in_y - 0.1}] [expr {$x0 - 0.55}] [expr {$in_y + 0.1}] 2 input signal
+    label_port en     m1 [expr {$x0 + $x_enable - 0.1}] [expr {$in_y - 0.1}] [expr {$x0 + $x_enable + 0.1}] [expr {$in_y + 0.1}] 2 input signal
     label_port s0     m2 [expr {$x0 + 0.92}] [expr {$y_land - 0.1}] [expr {$x0 + 1.12}] [expr {$y_land + 0.1}] 3 output signal
     foreach name {tap90 tap180 tap270 tap0} index {4 5 6 7} stage {2 4 6 8} {
         set xs [expr {[lindex $stage_x [expr {$stage - 1}]] + 0.42}]
