@@ -380,3 +380,51 @@ vtop, where the period is set to the delay, and the bench stopped ("an edge did 
 line"). The first-edge table already takes the ratio of the highest point whose first pulse
 passed, so a lost first edge is now left to that rule, and only a lost lock delay stops the
 bench.
+
+1.41 Gate contacts off the generator's grid
+-------------------------------------------
+
+The first build at the new sizes failed li.3 in every stage column (34 KLayout and 114 Magic
+errors, ``signoff run signoff/dll_delay_line.toml --only drc,lvs`` on the working tree after
+commit deec0c1). The kit's generator centres a diffusion on the 0.005 um grid, so it drew the
+1.125 um switch nfet 1.13 um high, while the script placed the wires around it from the nominal
+width. The drain wire then ended 0.165 um from the gate contact and left a 5 nm notch beside the
+drain stripe. The same happened to the vbn contacts with every width 0.8 times as large. The
+script now takes each device's top from the diffusion the generator drew, and spaces the rows
+by the drawn heights.
+
+1.42 S0's bot0 wire under the enable nfet
+-----------------------------------------
+
+In the same build the li wire from S0's enable nfet to its starving nfet passed 0.055 um below
+the enable nfet's drain stripe (li.3). The wire was placed from the starving nfet's top, and the
+2.25 um enable nfet now reaches lower. It is now placed 0.95 um below the enable nfet.
+
+1.43 Switch pfets too far from an n-tap
+---------------------------------------
+
+With every device width 1.3 times as large (a scratch copy of the layout script and netlists,
+``signoff run signoff/dll_delay_line.toml --only drc,lvs``), Magic found the switch pfets more
+than 15 um from an n-tap in 28 places (LU.3). The only n-tap of the upper well was under the vdd
+rail, beyond the starving pfets, and at the drawn sizes the margin was 0.6 um. Every stage
+column now has an n-tap between its switch pfet and its starving pfet, tied to the starving
+source. Both ends of the range, and a mix of stage, S0 and tap load widths at 0.8 and 1.3 times,
+then passed DRC and LVS.
+
+1.44 First tap pair slow at the new sizes
+-----------------------------------------
+
+With the new stage, S0 and tap load sizes and the s1 load equal to the others, drawn_tap_spacing
+read 2.87, 1.27 and 4.08 deg at tt, ss and ff (``signoff sim signoff/dll_delay_line.toml stages
+--corner C`` at commit d19f5ae, extracted line). s0 to tap90 was 94.08 deg at ff, for the cause
+given in 1.36. The first pfet of the s1 load is now 1.4 um instead of 2.1 um, which gives 0.65,
+1.36 and 1.36 deg (``signoff run signoff/dll_delay_line.toml`` at commit 41e01c5, extracted
+line). The attempts are runs 8 to 11 of Attempts at drawn_tap_spacing.
+
+1.45 Longer starving devices
+----------------------------
+
+With the starving devices 0.78 um long (a scratch copy, as in 1.43), S0's starving nfet came
+0.205 um from its enable nfet (difftap.3), and at 0.66 um the mid n-tap's contact came 0.15 um
+from the next column's top node (li.3). S0's enable pair now moves left and the column pitch
+grows with the starving length, and lengths of 0.66 to 0.78 um then passed DRC and LVS.

@@ -53,3 +53,23 @@ Every figure comes from the stages bench on the netlist that Magic extracts from
        a little faster than the later stages (commit 6effd91).
      - as run 1
      - tt 1.19, ss 0.44, ff 2.24 deg
+   * - 8
+     - Line redrawn at lower-variance sizes: stage starving devices 10.75 and 4.03 um, switch
+       pair 2.25 and 1.125 um, S0's starving pfet 15.05 um and enable nfet 2.25 um, dummy tap
+       loads 2.1/0.42 and 3.3/1.65 um with the s1 load like the others (commit d19f5ae). s0 to
+       tap90 is again the largest spacing (94.08 deg at ff).
+     - as run 1
+     - tt 2.87, ss 1.27, ff 4.08 deg
+   * - 9
+     - Run 8 with the first pfet of the s1 load at 1.7 um (working tree of commit d19f5ae).
+     - as run 1
+     - tt 1.30, ss 0.56, ff 2.45 deg
+   * - 10
+     - Run 8 with the first pfet of the s1 load at 1.4 um (commit 9db1501).
+     - as run 1
+     - tt 0.64, ss 1.37, ff 1.34 deg
+   * - 11
+     - Run 10 with the rows spaced by the drawn device heights and an n-tap between the pfets
+       of every stage column (commit 41e01c5).
+     - ``signoff run signoff/dll_delay_line.toml``
+     - tt 0.65, ss 1.36, ff 1.36 deg
