@@ -25,6 +25,13 @@ namespace eval line_path {
     # A band test passes when the first edge is short of the period by this
     # share, as the detector's early flag asks.
     variable early_margin    0.05
+
+    # Settled reads
+    # With settle_reads above zero, the search is followed by one longer run
+    # at its best Vc that reads the edges settle_reads times, settle_apart
+    # periods apart from the settle edge.
+    variable settle_reads    0
+    variable settle_apart    8
 }
 
 # ----------------------------------------------------------------------------
@@ -98,6 +105,8 @@ proc line_path::search_control {setup period searching_bands} {
     variable steps_a_cycle
     variable first_slope
     variable early_margin
+    variable settle_reads
+    variable settle_apart
 
     set vdd [dict get $setup vdd]
     set k [settle_edge $period]
@@ -119,7 +128,9 @@ proc line_path::search_control {setup period searching_bands} {
         @K@ $k @K1@ [expr {$k + 1}] @KM1@ [expr {$k - 1}] @KM2@ [expr {$k - 2}] \
         @LATE@ [format %.6e [expr {(1.0 - $early_margin) * $period}]] \
         @TOLE@ [format %.3e $tolerance_delay] @STEPV@ [format %.3e [expr {$tolerance_vc / 4}]] \
-        @MAX@ $max_steps @SLOPE@ $first_slope]
+        @MAX@ $max_steps @SLOPE@ $first_slope \
+        @READS@ $settle_reads @APART@ $settle_apart \
+        @SETTLESTOP@ [format %.4e [expr {$settle_apart * ($settle_reads - 1) * $period}]]]
 
     # Window levels
     # Direct Newton never converges on the operating point of this path, and
@@ -295,6 +306,9 @@ if chosen ge 0
   let span_lo = 0
   let span_hi = 0
   let clean_count = 0
+  let best_have = 0
+  let best_abs = 0
+  let best_vc = 0
   while searching
     let step_count = step_count + 1
     let outcome = 0
@@ -310,6 +324,11 @@ if chosen ge 0
       let error = (edge_fb0 - edge_next) * 1e-12
       let delay = edge_fb0 * 1e-12
       let u = -error / delay
+      if (best_have eq 0) or (abs(error) lt best_abs)
+        let best_have = 1
+        let best_abs = abs(error)
+        let best_vc = vc_now
+      end
       if error lt 0
         let hi_v = vc_now
       else
@@ -426,10 +445,32 @@ if chosen ge 0
     end
   end
 end
+}
+
+    # Settled reads
+    if {$settle_reads > 0} {
+        append text {
+if chosen ge 0
+  if best_have
+    let vc_now = best_vc
+    let settle_run = 1
+    set vc_text = "$&vc_now"
+    alter vvc dc = $vc_text
+    let settle_stop = stop_now + @SETTLESTOP@
+    set stop_text = "$&settle_stop"
+    tran @STEP@ $stop_text 0 @STEP@
+@SETTLEEDGES@    setplot const
+    destroy all
+  end
+end
+}
+    }
+    append text {
 echo "line_path end"
 .endc
 }
-    return [string map $map [string map [list @EDGES@ [step_edges]] $text]]
+    set edges [list @EDGES@ [step_edges] @SETTLEEDGES@ [settle_edges $period]]
+    return [string map $map [string map $edges $text]]
 }
 
 
@@ -518,6 +559,26 @@ proc line_path::step_edges {} {
 }
 }
 
+# The same edges for each settled read, settle_apart periods apart from the
+# settle edge, each printed as a settle line with its run and ref edge
+# index. The run's waveform must stay for the next read, so the values are
+# not moved to the const plot here.
+proc line_path::settle_edges {period} {
+    variable settle_reads
+    variable settle_apart
+    set one [step_edges]
+    set cut [string first "    set t0 = " $one]
+    set one [string range $one 0 [expr {$cut - 1}]]
+    set k [settle_edge $period]
+    set text ""
+    for {set read 0} {$read < $settle_reads} {incr read} {
+        set edge [expr {$k + $read * $settle_apart}]
+        append text [string map [list rise=@K@ rise=$edge rise=@K1@ rise=[expr {$edge + 1}]] $one]
+        append text "    echo \"line_path settle \$&settle_run $edge vc \$&vc_now found \$&found ref \$&ref_k edges_ps \$&edge_next \$&edge_fb2 \$&edge_fb1 \$&edge_fb0 \$&edge_90 \$&edge_180 \$&edge_270\"\n"
+    }
+    return $text
+}
+
 # ----------------------------------------------------------------------------
 # Reading the printed steps
 # ----------------------------------------------------------------------------
@@ -525,11 +586,12 @@ proc line_path::step_edges {} {
 # Parses the line_path lines of a search log into a dict: window {vtop vbot},
 # bands (list of {band ref first_delay}), chosen, steps (list of dicts with
 # index, vc, found, ref and edges) and ended (1 once the closing line is
-# printed). Edges are the next ref edge, three clk_0 edges and the clk_90,
+# printed), and settles (list of dicts with run, edge, vc, found, ref and
+# edges) from the settled reads. Edges are the next ref edge, three clk_0 edges and the clk_90,
 # clk_180 and clk_270 edges, in seconds from the measured ref edge; a step
 # that missed an edge has found 0. A line_path line of another shape fails.
 proc line_path::parse_log {text} {
-    set result [dict create window {} bands {} chosen {} steps {} ended 0]
+    set result [dict create window {} bands {} chosen {} steps {} settles {} ended 0]
     set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
     set seven [lrepeat 7 $number]
     foreach line [split $text \n] {
@@ -545,6 +607,7 @@ proc line_path::parse_log {text} {
             band    { set shape [list $number ref $number first_ps $number] }
             chosen  { set shape [list $number] }
             step    { set shape [list $number vc $number found {[01]} ref $number edges_ps {*}$seven] }
+            settle  { set shape [list $number $number vc $number found {[01]} ref $number edges_ps {*}$seven] }
             end     { set shape {} }
             default { error "unknown search line: $line" }
         }
@@ -567,6 +630,12 @@ proc line_path::parse_log {text} {
             }
             chosen {
                 dict set result chosen [expr {int([lindex $values 0])}]
+            }
+            settle {
+                lassign $values run edge - vc - found - ref -
+                set edges [lmap value [lrange $values 9 end] {expr {$value * 1e-12}}]
+                dict lappend result settles [dict create run [expr {int($run)}] edge [expr {int($edge)}] \
+                    vc $vc found $found ref $ref edges $edges]
             }
             step {
                 lassign $values index - vc - found - ref -
@@ -647,8 +716,10 @@ proc line_path::slope {points vc} {
 # ----------------------------------------------------------------------------
 
 # Result of a parsed search log for the given band (or "search") and period:
-# a dict with band, vc, delay, error, spacings, kdl, runs, vtop, vbot and
-# first_delays (band -> first-edge delay of the band tests). Fails when the
+# a dict with band, vc, delay, error, spacings, kdl, runs, vtop, vbot,
+# first_delays (band -> first-edge delay of the band tests) and
+# settled_reads (the step figures of each settled read, with its edge and
+# vc; empty when settle_reads is 0). Fails when the
 # band cannot reach one period between vbot and vtop, when no step passes
 # every edge, or when the search did not close on its tolerance.
 proc line_path::judge {parsed band period} {
@@ -750,9 +821,27 @@ proc line_path::judge {parsed band period} {
         error [format "band %s: the search did not close in %d steps (best error %.3f ps at %.4f V)" \
                    $band [llength $steps] [expr {$error * 1e12}] [dict get $best vc]]
     }
+    # Settled reads
+    variable settle_reads
+    set reads {}
+    if {$settle_reads > 0} {
+        set settles [dict get $parsed settles]
+        if {[llength $settles] == 0} {
+            error "band $band: the search log has no settled reads"
+        }
+        incr runs
+        foreach read $settles {
+            lappend reads [dict merge [step_figures $read $period] \
+                               [dict create edge [dict get $read edge] vc [dict get $read vc]]]
+        }
+        if {[llength $reads] != $settle_reads} {
+            error "band $band: the settled run printed [llength $reads] reads, not $settle_reads"
+        }
+    }
+
     return [dict create band $band vc [dict get $best vc] delay [dict get $best delay] error $error \
                 spacings [dict get $best spacings] kdl $kdl \
-                runs $runs vtop $vtop vbot $vbot first_delays $first_delays]
+                runs $runs vtop $vtop vbot $vbot first_delays $first_delays settled_reads $reads]
 }
 
 # ----------------------------------------------------------------------------

@@ -10,13 +10,21 @@ source [file join $bench_dir line_path.tcl]
 namespace eval taps {
     variable frequency 800e6
     variable names {ref_90 90_180 180_270 270_0}
+
+    # Two reads eight periods apart must agree this closely
+    variable agreement 0.2e-12
 }
 
-# Spacings are read at edge 6 (6.45 ns) to keep a sample inside 20 s of CPU.
-# In the schematic without mismatch, band 2 (commit c69ceac), they are
-# within 0.11 ps at tt_1v80_27c and 0.08 ps at ff_1v89_n40c of those read at
-# edge 14, though the lock point is 2.4 and 2.1 mV lower (line_path::find_vc).
-set line_path::settle_time 6.25e-9
+# The search reads its steps at edge 6 (6.45 ns) to keep a sample inside
+# 30 s of CPU, though the bias settles 7.5 to 8.8 ns after a step and a
+# line that loses pulses at ff takes about 20 ns. The spacings are therefore
+# read again at edges 6, 14 and 22 in one longer run at the found Vc. The
+# settled delay can differ from the one at edge 6 by a few ps, and
+# settled_error_ps prints it; a second run at a corrected Vc took a nominal
+# sample at tt_1v80_27c to 29.7 s.
+set line_path::settle_time  6.25e-9
+set line_path::settle_reads 3
+set line_path::settle_apart 8
 
 # ----------------------------------------------------------------------------
 # Spacing figures
@@ -27,6 +35,53 @@ set line_path::settle_time 6.25e-9
 proc taps::degrees {spacings period} {
     measure::check_spacings $spacings $period 0.02
     return [measure::spacing_degrees $spacings $period]
+}
+
+# The settled read from reads in edge order, each a dict with clean, edge,
+# delay, error and spacings as line_path::judge gives them: the later of the
+# first two neighbouring reads whose delays and spacings agree within
+# tolerance. Returns that read with change, the largest difference of the
+# pair. Fails when no pair agrees.
+proc taps::settled {reads tolerance} {
+    if {[llength $reads] < 2} {
+        error "two settled reads are needed, got [llength $reads]"
+    }
+    foreach read $reads {
+        foreach key {clean edge} {
+            if {![dict exists $read $key]} {
+                error "a settled read has no $key"
+            }
+        }
+        if {[dict get $read clean]} {
+            foreach value [list [dict get $read delay] {*}[dict get $read spacings]] {
+                if {![string is double -strict $value]} {
+                    error "settled read at edge [dict get $read edge]: '$value' is not a number"
+                }
+            }
+            if {[llength [dict get $read spacings]] != 4} {
+                error "settled read at edge [dict get $read edge]: expected four spacings"
+            }
+        }
+    }
+
+    set changes {}
+    foreach earlier [lrange $reads 0 end-1] later [lrange $reads 1 end] {
+        set pair "[dict get $earlier edge] and [dict get $later edge]"
+        if {![dict get $earlier clean] || ![dict get $later clean]} {
+            lappend changes "edges $pair: lost edges"
+            continue
+        }
+        set change [expr {abs([dict get $later delay] - [dict get $earlier delay])}]
+        foreach a [dict get $earlier spacings] b [dict get $later spacings] {
+            set change [expr {max($change, abs($b - $a))}]
+        }
+        if {$change <= $tolerance} {
+            return [dict merge $later [dict create change $change]]
+        }
+        lappend changes [format "edges %s: %.2f ps" $pair [expr {$change * 1e12}]]
+    }
+    error [format "the spacings did not settle within the run: no two reads eight periods apart agree within %.2f ps (%s)" \
+               [expr {$tolerance * 1e12}] [join $changes ", "]]
 }
 
 # Smallest and largest of a list of degrees.
@@ -60,8 +115,15 @@ proc taps::run {} {
     bench::figure kdl_ns_per_v [expr {[dict get $result kdl] * 1e9}]
     bench::figure search_runs [dict get $result runs]
 
-    set degrees [degrees [dict get $result spacings] $period]
-    foreach name $names spacing [dict get $result spacings] angle $degrees {
+    variable agreement
+    set read [settled [dict get $result settled_reads] $agreement]
+    bench::figure settled_vc_v [dict get $read vc]
+    bench::figure settled_edge [dict get $read edge]
+    bench::figure settled_change_ps [expr {[dict get $read change] * 1e12}]
+    bench::figure settled_error_ps [expr {[dict get $read error] * 1e12}]
+
+    set degrees [degrees [dict get $read spacings] $period]
+    foreach name $names spacing [dict get $read spacings] angle $degrees {
         bench::figure spacing_${name}_ps [expr {$spacing * 1e12}]
         bench::figure spacing_${name}_deg $angle
     }

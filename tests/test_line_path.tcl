@@ -353,6 +353,75 @@ test bands-no-ref {a band test without a reference edge fails} -body {
     line_path::judge [line_path::parse_log $log] search $period
 } -returnCodes error -match glob -result {*no reference edge*}
 
+# ----------------------------------------------------------------------------
+# Settled reads
+# ----------------------------------------------------------------------------
+
+# A settle line as the deck prints it, from a step line of the same edges
+proc settle_line {run edge vc delay spacings {found 1}} {
+    set step [step_line 1 $vc $delay $spacings 1250.0 $found]
+    return [string map [list "line_path step 1 " "line_path settle $run $edge "] $step]
+}
+
+set converged [list \
+    [step_line 1 1.15023 921.0 $even] \
+    [step_line 2 0.605 1250.1 $even]]
+
+test settle-parse {a settle line gives its run, edge, Vc and edges} -body {
+    set parsed [line_path::parse_log [search_log [list [settle_line 2 14 0.6051 1250.0 {310.0 315.0 312.0 313.0}]]]]
+    set read [lindex [dict get $parsed settles] 0]
+    list [dict get $read run] [dict get $read edge] [dict get $read vc] [dict get $read found] \
+        [format %.1f [expr {[lindex [dict get $read edges] 4] * 1e12}]]
+} -result {2 14 0.6051 1 310.0}
+
+test settle-garbled {a settle line cut short fails} -body {
+    line_path::parse_log "line_path settle 1 6 vc 0.6 found 1 ref 7e-9 edges_ps 1250 0 0\n"
+} -returnCodes error -match glob -result {*garbled search line*}
+
+test settle-reads {the judge returns the settled reads in order, with their edges and Vc} -body {
+    set line_path::settle_reads 2
+    set log [search_log [concat $converged [list \
+        [settle_line 1 6 0.605 1249.0 {310.0 315.0 312.0 312.0}] \
+        [settle_line 1 14 0.605 1251.5 {310.5 315.5 312.5 313.0}]]]]
+    set result [line_path::judge [line_path::parse_log $log] 0 $period]
+    set line_path::settle_reads 0
+    list [dict get $result runs] [lmap read [dict get $result settled_reads] {
+        list [dict get $read edge] [dict get $read vc] [format %.1f [expr {[dict get $read delay] * 1e12}]] \
+            [format %.1f [expr {[dict get $read error] * 1e12}]]
+    }]
+} -result {3 {{6 0.605 1249.0 -1.0} {14 0.605 1251.5 1.5}}}
+
+test settle-missing {settled reads asked for but not printed fail} -body {
+    set line_path::settle_reads 2
+    set code [catch {line_path::judge [line_path::parse_log [search_log $converged]] 0 $period} message]
+    set line_path::settle_reads 0
+    list $code $message
+} -match glob -result {1 *no settled reads*}
+
+test settle-short {a settled run with fewer reads than asked fails} -body {
+    set line_path::settle_reads 3
+    set log [search_log [concat $converged [list [settle_line 1 6 0.605 1250.0 $even] [settle_line 1 14 0.605 1250.0 $even]]]]
+    set code [catch {line_path::judge [line_path::parse_log $log] 0 $period} message]
+    set line_path::settle_reads 0
+    list $code $message
+} -match glob -result {1 *printed 2 reads, not 3*}
+
+test settle-deck {the deck reads the edges at the settle edge and every eight periods after it} -body {
+    set line_path::settle_reads 3
+    set line_path::settle_time 6.25e-9
+    set text [line_path::search_control [dict create vdd 1.8] $period 1]
+    set line_path::settle_reads 0
+    set line_path::settle_time 12.5e-9
+    set settling [string range $text [string first "let settle_run = 1" $text] end]
+    list [regexp -all {line_path settle \$&settle_run \d+ } $settling] \
+        [lmap {match edge} [regexp -inline -all {v\(ref\)=0.9 rise=(\d+)} $settling] {set edge}] \
+        [regexp {settle_stop = stop_now \+ 2\.0000e-08} $text]
+} -result {3 {6 7 14 15 22 23} 1}
+
+test settle-off {without settled reads the deck has no settled run} -body {
+    regexp {settle} [line_path::search_control [dict create vdd 1.8] $period 1]
+} -result 0
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

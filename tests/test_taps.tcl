@@ -74,6 +74,75 @@ test extremes-from-degrees {extremes of measured spacings, in both orders} -body
     list [rounded $forward] [rounded $backward]
 } -result {{86.400 93.600} {86.400 93.600}}
 
+# ----------------------------------------------------------------------------
+# Settled read
+# ----------------------------------------------------------------------------
+
+# A read as line_path::judge gives it, from four spacings in ps
+proc read_at {edge spacings {clean 1}} {
+    set seconds [lmap spacing $spacings {expr {$spacing * 1e-12}}]
+    set delay [expr {[tcl::mathop::+ {*}$seconds]}]
+    return [dict create clean $clean edge $edge delay $delay error [expr {$delay - 1.25e-9}] \
+                spacings $seconds vc 0.8]
+}
+
+set settling [list \
+    [read_at 6  {309.0 314.0 313.0 312.0}] \
+    [read_at 14 {310.5 313.2 312.9 312.4}] \
+    [read_at 22 {310.6 313.1 312.9 312.4}] \
+    [read_at 30 {310.6 313.1 312.9 312.4}]]
+
+test settled-known {the later read of the first agreeing pair is taken} -body {
+    set read [taps::settled $settling 0.2e-12]
+    list [dict get $read edge] [format %.2f [expr {[dict get $read change] * 1e12}]] \
+        [rounded [lmap spacing [dict get $read spacings] {expr {$spacing * 1e12}}]]
+} -result {22 0.10 {310.600 313.100 312.900 312.400}}
+
+test settled-tolerance {a change of 0.3 ps does not agree within 0.2 ps, within 0.4 ps it does} -body {
+    set reads [list [read_at 6 {312.5 312.5 312.5 312.5}] [read_at 14 {312.8 312.5 312.2 312.5}]]
+    list [catch {taps::settled $reads 0.2e-12}] [dict get [taps::settled $reads 0.4e-12] edge]
+} -result {1 14}
+
+test settled-delay {a drift of the delay alone is a change} -body {
+    set reads [list [read_at 6 {312.5 312.5 312.5 312.5}] [read_at 14 {312.6 312.6 312.6 312.6}] \
+                   [read_at 22 {312.6 312.6 312.6 312.6}]]
+    dict get [taps::settled $reads 0.2e-12] edge
+} -result 22
+
+test settled-orders {a large change first or last gives the agreeing pair's later read} -body {
+    set a [read_at 6 {300.0 320.0 315.0 315.0}]
+    set b [read_at 14 {312.5 312.5 312.5 312.5}]
+    set c [read_at 22 {312.5 312.5 312.5 312.6}]
+    set d [read_at 30 {320.0 300.0 315.0 315.0}]
+    list [dict get [taps::settled [list $a $b $c] 0.2e-12] edge] \
+        [dict get [taps::settled [list $b $c $d] 0.2e-12] edge]
+} -result {22 22}
+
+test settled-never {reads that keep moving fail with their changes} -body {
+    set reads [list [read_at 6 {309.0 314.0 313.0 312.0}] [read_at 14 {310.0 313.5 313.0 312.0}] \
+                   [read_at 22 {310.5 313.2 312.9 312.4}]]
+    taps::settled $reads 0.2e-12
+} -returnCodes error -match glob -result {*did not settle*edges 6 and 14: 1.00 ps*edges 14 and 22: 0.50 ps*}
+
+test settled-lost {a read that lost edges does not count} -body {
+    set reads [list [read_at 6 {312.5 312.5 312.5 312.5}] [dict create clean 0 edge 14] \
+                   [read_at 22 {312.5 312.5 312.5 312.5}]]
+    taps::settled $reads 0.2e-12
+} -returnCodes error -match glob -result {*edges 6 and 14: lost edges*edges 14 and 22: lost edges*}
+
+test settled-one {one read is not enough} -body {
+    taps::settled [list [read_at 6 {312.5 312.5 312.5 312.5}]] 0.2e-12
+} -returnCodes error -match glob -result {*two settled reads*}
+
+test settled-garbled {a non-numeric spacing fails} -body {
+    set bad [dict replace [read_at 14 {312.5 312.5 312.5 312.5}] spacings {312.5e-12 3l2.5e-12 312.5e-12 312.5e-12}]
+    taps::settled [list [read_at 6 {312.5 312.5 312.5 312.5}] $bad] 0.2e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+test settled-missing {a read without its edge fails} -body {
+    taps::settled [list [read_at 6 {312.5 312.5 312.5 312.5}] [dict create clean 1]] 0.2e-12
+} -returnCodes error -match glob -result {*has no edge*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
