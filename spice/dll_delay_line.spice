@@ -13,19 +13,19 @@
 * fully on at once, so the top node's charge loads s0, and with a stage's width
 * the s0 rise was 20 % slower than a stage's and the duty cycle shrank along
 * the line.
-XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.6 ad=3.898 as=3.898 pd=27.46 ps=27.46
-XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=3.6  l=0.6  ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMPS0 top0 vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=16.8  l=0.6  ad=4.872  as=4.872  pd=34.18 ps=34.18
+XMNS0 bot0 vbn vss  vss sky130_fd_pr__nfet_01v8 w=4.5   l=0.6  ad=1.305  as=1.305  pd=9.58  ps=9.58
 
 * Clock switches, same as a stage
-XMPA0 s0   in  top0 vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.2  ad=0.218 as=0.218 pd=2.08 ps=2.08
+XMPA0 s0   in  top0 vdd sky130_fd_pr__pfet_01v8 w=2.25  l=0.15 ad=0.6525 as=0.6525 pd=5.08  ps=5.08
+XMNA0 s0   in  mid0 vss sky130_fd_pr__nfet_01v8 w=1.125 l=0.2  ad=0.326  as=0.326  pd=2.83  ps=2.83
 
 * Enable switches
 * The enable pfet is minimum width to add little drain capacitance to s0.
 * The enable nfet sits next to the starving device and is twice the clock
 * switch, so the series stack still looks like one stage switch.
-XMPE0 s0   en  top0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNE0 mid0 en  bot0 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPE0 s0   en  top0 vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42
+XMNE0 mid0 en  bot0 vss sky130_fd_pr__nfet_01v8 w=2.25  l=0.15 ad=0.6525 as=0.6525 pd=5.08  ps=5.08
 
 * ----------------------------------------------------------------------------
 * S1 to S8, dummies S9 and S10
@@ -61,35 +61,34 @@ XCDN vbn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=2.0
 
 * Copies of the first two inverters of dll_tap_buffer on s1, s3, s5, s7 and
 * s9, so that every stage node sees the same gate and Miller load. Keep these
-* sizes and device types equal to the tap buffer's, but for the pfet on s1.
-* S0's clock switch pulls s0 down faster than a stage's slow input lets its
-* output fall, so S1 and S2 took 4.1 deg more than the other tap pairs of the
-* drawn line at ff_1v89_n40c. The 0.42 um pfet lightens s1 so that S1 makes
-* that up; a narrower clock switch in S0 did too, but it moved the loop's
-* static phase error at ss_1v71_125c from 17 to 29 ps through the ref pulse.
-XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sizes and device types equal to the tap buffer's, s1 included. The lighter
+* 0.42 um pfet that s1 had for drawn_tap_spacing made ref to clk_90 18 to
+* 20 ps short at every corner once the tap buffer's first pfet was 2.1 um.
+* Without it S1 is slower than the other stages, and s0 to tap90 reads
+* 3.5 deg long at ff_1v89_n40c, inside that row's 4 deg.
+XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8     w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
 
-XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMPD3a d3a s3  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMND3a d3a s3  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD3b d3b d3a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMND3b d3b d3a vss vss sky130_fd_pr__nfet_01v8     w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
 
-XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMPD5a d5a s5  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMND5a d5a s5  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD5b d5b d5a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMND5b d5b d5a vss vss sky130_fd_pr__nfet_01v8     w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
 
-XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMPD7a d7a s7  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMND7a d7a s7  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD7b d7b d7a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMND7b d7b d7a vss vss sky130_fd_pr__nfet_01v8     w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
 
-XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8     w=0.7  l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMPD9a d9a s9  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMND9a d9a s9  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8     w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8     w=1.1  l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPD9b d9b d9a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMND9b d9b d9a vss vss sky130_fd_pr__nfet_01v8     w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
 
 .ends dll_delay_line
