@@ -27,11 +27,14 @@ namespace eval line_path {
     variable early_margin    0.05
 
     # Settled reads
-    # With settle_reads above zero, the search is followed by one longer run
-    # at its best Vc that reads the edges settle_reads times, settle_apart
-    # periods apart from the settle edge.
+    # With settle_reads above zero, the edges are read settle_reads times,
+    # settle_apart periods apart from the settle edge, at the search's best
+    # Vc. A step that follows a clean step within settle_near of one period
+    # is run long enough for these reads, because it is likely the last, and
+    # only when the best step was not such a step does one more run follow.
     variable settle_reads    0
     variable settle_apart    8
+    variable settle_near     5e-12
 }
 
 # ----------------------------------------------------------------------------
@@ -107,6 +110,7 @@ proc line_path::search_control {setup period searching_bands} {
     variable early_margin
     variable settle_reads
     variable settle_apart
+    variable settle_near
 
     set vdd [dict get $setup vdd]
     set k [settle_edge $period]
@@ -129,7 +133,7 @@ proc line_path::search_control {setup period searching_bands} {
         @LATE@ [format %.6e [expr {(1.0 - $early_margin) * $period}]] \
         @TOLE@ [format %.3e $tolerance_delay] @STEPV@ [format %.3e [expr {$tolerance_vc / 4}]] \
         @MAX@ $max_steps @SLOPE@ $first_slope \
-        @READS@ $settle_reads @APART@ $settle_apart \
+        @READS@ $settle_reads @APART@ $settle_apart @NEAR@ [format %.3e $settle_near] \
         @SETTLESTOP@ [format %.4e [expr {$settle_apart * ($settle_reads - 1) * $period}]]]
 
     # Window levels
@@ -309,14 +313,18 @@ if chosen ge 0
   let best_have = 0
   let best_abs = 0
   let best_vc = 0
+  let best_long = 0
+  let best_run = 0
+  let long_now = 0
+  let last_abs = 1
   while searching
     let step_count = step_count + 1
     let outcome = 0
     set vc_text = "$&vc_now"
     alter vvc dc = $vc_text
     set stop_text = "$&stop_now"
-    tran @STEP@ $stop_text 0 @STEP@
-@EDGES@    let clean = 0
+@LONGSTOP@    tran @STEP@ $stop_text 0 @STEP@
+@LONGREADS@@EDGES@    let clean = 0
     if found
       let clean = (abs(edge_fb1 - edge_fb2 - @TPS@) lt 0.1 * @TPS@) and (abs(edge_fb0 - edge_fb1 - @TPS@) lt 0.1 * @TPS@)
     end
@@ -328,7 +336,10 @@ if chosen ge 0
         let best_have = 1
         let best_abs = abs(error)
         let best_vc = vc_now
+        let best_long = long_now
+        let best_run = step_count
       end
+      let last_abs = abs(error)
       if error lt 0
         let hi_v = vc_now
       else
@@ -389,6 +400,7 @@ if chosen ge 0
         let outcome = 2
       end
     else
+      let last_abs = 1
       let lo_v = vc_now
       if (step_count eq 1) and (guided eq 0)
         let outcome = 2
@@ -452,15 +464,19 @@ end
         append text {
 if chosen ge 0
   if best_have
-    let vc_now = best_vc
-    let settle_run = 1
-    set vc_text = "$&vc_now"
-    alter vvc dc = $vc_text
-    let settle_stop = stop_now + @SETTLESTOP@
-    set stop_text = "$&settle_stop"
-    tran @STEP@ $stop_text 0 @STEP@
-@SETTLEEDGES@    setplot const
-    destroy all
+    if best_long eq 0
+      let vc_now = best_vc
+      let settle_run = 0
+      let best_run = 0
+      set vc_text = "$&vc_now"
+      alter vvc dc = $vc_text
+      let settle_stop = stop_now + @SETTLESTOP@
+      set stop_text = "$&settle_stop"
+      tran @STEP@ $stop_text 0 @STEP@
+@SETTLEEDGES@      setplot const
+      destroy all
+    end
+    echo "line_path settled $&best_run"
   end
 end
 }
@@ -469,7 +485,20 @@ end
 echo "line_path end"
 .endc
 }
-    set edges [list @EDGES@ [step_edges] @SETTLEEDGES@ [settle_edges $period]]
+    set long_stop ""
+    set long_reads ""
+    if {$settle_reads > 0} {
+        set long_stop [string cat \
+            "    let long_now = 0\n" \
+            "    if (last_abs lt @NEAR@) and (slope_step eq 0)\n" \
+            "      let long_now = 1\n" \
+            "      let long_stop = stop_now + @SETTLESTOP@\n" \
+            "      set stop_text = \"\$&long_stop\"\n" \
+            "    end\n"]
+        set long_reads "    if long_now\n      let settle_run = step_count\n[settle_edges $period]    end\n"
+    }
+    set edges [list @EDGES@ [step_edges] @SETTLEEDGES@ [settle_edges $period] \
+                   @LONGSTOP@ $long_stop @LONGREADS@ $long_reads]
     return [string map $map [string map $edges $text]]
 }
 
@@ -586,12 +615,13 @@ proc line_path::settle_edges {period} {
 # Parses the line_path lines of a search log into a dict: window {vtop vbot},
 # bands (list of {band ref first_delay}), chosen, steps (list of dicts with
 # index, vc, found, ref and edges) and ended (1 once the closing line is
-# printed), and settles (list of dicts with run, edge, vc, found, ref and
-# edges) from the settled reads. Edges are the next ref edge, three clk_0 edges and the clk_90,
+# printed), settles (list of dicts with run, edge, vc, found, ref and
+# edges) from the settled reads, and settled, the run whose reads count: a
+# search step, or 0 for the run after the search. Edges are the next ref edge, three clk_0 edges and the clk_90,
 # clk_180 and clk_270 edges, in seconds from the measured ref edge; a step
 # that missed an edge has found 0. A line_path line of another shape fails.
 proc line_path::parse_log {text} {
-    set result [dict create window {} bands {} chosen {} steps {} settles {} ended 0]
+    set result [dict create window {} bands {} chosen {} steps {} settles {} settled {} ended 0]
     set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
     set seven [lrepeat 7 $number]
     foreach line [split $text \n] {
@@ -608,6 +638,7 @@ proc line_path::parse_log {text} {
             chosen  { set shape [list $number] }
             step    { set shape [list $number vc $number found {[01]} ref $number edges_ps {*}$seven] }
             settle  { set shape [list $number $number vc $number found {[01]} ref $number edges_ps {*}$seven] }
+            settled { set shape [list $number] }
             end     { set shape {} }
             default { error "unknown search line: $line" }
         }
@@ -630,6 +661,9 @@ proc line_path::parse_log {text} {
             }
             chosen {
                 dict set result chosen [expr {int([lindex $values 0])}]
+            }
+            settled {
+                dict set result settled [expr {int([lindex $values 0])}]
             }
             settle {
                 lassign $values run edge - vc - found - ref -
@@ -826,16 +860,21 @@ proc line_path::judge {parsed band period} {
     set reads {}
     if {$settle_reads > 0} {
         set settles [dict get $parsed settles]
-        if {[llength $settles] == 0} {
-            error "band $band: the search log has no settled reads"
+        set run [dict get $parsed settled]
+        if {$run eq {}} {
+            error "band $band: the search log names no settled run"
         }
-        incr runs
+        if {$run == 0} {
+            incr runs
+        }
         foreach read $settles {
-            lappend reads [dict merge [step_figures $read $period] \
-                               [dict create edge [dict get $read edge] vc [dict get $read vc]]]
+            if {[dict get $read run] == $run} {
+                lappend reads [dict merge [step_figures $read $period] \
+                                   [dict create edge [dict get $read edge] vc [dict get $read vc]]]
+            }
         }
         if {[llength $reads] != $settle_reads} {
-            error "band $band: the settled run printed [llength $reads] reads, not $settle_reads"
+            error "band $band: settled run $run printed [llength $reads] reads, not $settle_reads"
         }
     }
 

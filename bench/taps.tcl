@@ -18,10 +18,10 @@ namespace eval taps {
 # The search reads its steps at edge 6 (6.45 ns) to keep a sample inside
 # 30 s of CPU, though the bias settles 7.5 to 8.8 ns after a step and a
 # line that loses pulses at ff takes about 20 ns. The spacings are therefore
-# read again at edges 6, 14 and 22 in one longer run at the found Vc. The
-# settled delay can differ from the one at edge 6 by a few ps, and
-# settled_error_ps prints it; a second run at a corrected Vc took a nominal
-# sample at tt_1v80_27c to 29.7 s.
+# read again at edges 6, 14 and 22 at the found Vc (line_path settle_reads).
+# The settled delay was 1.5 to 1.8 ps longer than at edge 6 without
+# mismatch, and settled_error_ps prints it; a second run at a corrected Vc
+# took a nominal sample at tt_1v80_27c to 29.7 s of CPU.
 set line_path::settle_time  6.25e-9
 set line_path::settle_reads 3
 set line_path::settle_apart 8

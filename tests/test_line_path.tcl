@@ -378,33 +378,50 @@ test settle-garbled {a settle line cut short fails} -body {
     line_path::parse_log "line_path settle 1 6 vc 0.6 found 1 ref 7e-9 edges_ps 1250 0 0\n"
 } -returnCodes error -match glob -result {*garbled search line*}
 
-test settle-reads {the judge returns the settled reads in order, with their edges and Vc} -body {
+test settle-reads {the judge returns the reads of the run that the deck names, in order} -body {
     set line_path::settle_reads 2
     set log [search_log [concat $converged [list \
-        [settle_line 1 6 0.605 1249.0 {310.0 315.0 312.0 312.0}] \
-        [settle_line 1 14 0.605 1251.5 {310.5 315.5 312.5 313.0}]]]]
+        [settle_line 2 6 0.605 1249.0 {310.0 315.0 312.0 312.0}] \
+        [settle_line 2 14 0.605 1251.5 {310.5 315.5 312.5 313.0}] \
+        [settle_line 3 6 0.6049 1251.0 $even] \
+        [settle_line 3 14 0.6049 1252.0 $even] \
+        "line_path settled 2"]]]
     set result [line_path::judge [line_path::parse_log $log] 0 $period]
     set line_path::settle_reads 0
     list [dict get $result runs] [lmap read [dict get $result settled_reads] {
         list [dict get $read edge] [dict get $read vc] [format %.1f [expr {[dict get $read delay] * 1e12}]] \
             [format %.1f [expr {[dict get $read error] * 1e12}]]
     }]
-} -result {3 {{6 0.605 1249.0 -1.0} {14 0.605 1251.5 1.5}}}
+} -result {2 {{6 0.605 1249.0 -1.0} {14 0.605 1251.5 1.5}}}
+
+test settle-extra-run {reads of the run after the search count that run} -body {
+    set line_path::settle_reads 2
+    set log [search_log [concat $converged [list \
+        [settle_line 0 6 0.605 1250.0 $even] [settle_line 0 14 0.605 1250.1 $even] "line_path settled 0"]]]
+    set result [line_path::judge [line_path::parse_log $log] 0 $period]
+    set line_path::settle_reads 0
+    list [dict get $result runs] [llength [dict get $result settled_reads]]
+} -result {3 2}
 
 test settle-missing {settled reads asked for but not printed fail} -body {
     set line_path::settle_reads 2
     set code [catch {line_path::judge [line_path::parse_log [search_log $converged]] 0 $period} message]
     set line_path::settle_reads 0
     list $code $message
-} -match glob -result {1 *no settled reads*}
+} -match glob -result {1 *names no settled run*}
 
 test settle-short {a settled run with fewer reads than asked fails} -body {
     set line_path::settle_reads 3
-    set log [search_log [concat $converged [list [settle_line 1 6 0.605 1250.0 $even] [settle_line 1 14 0.605 1250.0 $even]]]]
+    set log [search_log [concat $converged [list [settle_line 0 6 0.605 1250.0 $even] \
+        [settle_line 0 14 0.605 1250.0 $even] "line_path settled 0"]]]
     set code [catch {line_path::judge [line_path::parse_log $log] 0 $period} message]
     set line_path::settle_reads 0
     list $code $message
 } -match glob -result {1 *printed 2 reads, not 3*}
+
+test settle-garbled-run {a settled line without its run fails} -body {
+    line_path::parse_log "line_path settled\n"
+} -returnCodes error -match glob -result {*garbled search line*}
 
 test settle-deck {the deck reads the edges at the settle edge and every eight periods after it} -body {
     set line_path::settle_reads 3
@@ -412,11 +429,20 @@ test settle-deck {the deck reads the edges at the settle edge and every eight pe
     set text [line_path::search_control [dict create vdd 1.8] $period 1]
     set line_path::settle_reads 0
     set line_path::settle_time 12.5e-9
-    set settling [string range $text [string first "let settle_run = 1" $text] end]
+    set settling [string range $text [string first "let settle_run = 0" $text] end]
     list [regexp -all {line_path settle \$&settle_run \d+ } $settling] \
         [lmap {match edge} [regexp -inline -all {v\(ref\)=0.9 rise=(\d+)} $settling] {set edge}] \
         [regexp {settle_stop = stop_now \+ 2\.0000e-08} $text]
 } -result {3 {6 7 14 15 22 23} 1}
+
+test settle-long {a step near one period runs to the last settled read} -body {
+    set line_path::settle_reads 3
+    set text [line_path::search_control [dict create vdd 1.8] $period 1]
+    set line_path::settle_reads 0
+    list [regexp {if \(last_abs lt 5\.000e-12\) and \(slope_step eq 0\)} $text] \
+        [regexp {let long_stop = stop_now \+ 2\.0000e-08} $text] \
+        [regexp -all {line_path settle \$&settle_run} $text]
+} -result {1 1 6}
 
 test settle-off {without settled reads the deck has no settled run} -body {
     regexp {settle} [line_path::search_control [dict create vdd 1.8] $period 1]
