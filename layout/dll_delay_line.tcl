@@ -16,9 +16,9 @@ namespace eval line {
     # ------------------------------------------------------------------------
 
     # Stage: starving pair and switch pair
-    variable w_ps        10.75
+    variable w_ps        12
     variable l_ps        0.6
-    variable w_ns        4.03
+    variable w_ns        4.5
     variable l_ns        0.6
     variable w_p         2.25
     variable l_p         0.15
@@ -27,9 +27,9 @@ namespace eval line {
 
     # S0: starving pair, clock pair and enable pair. The starving pfet is
     # split into nf_ps0 fingers of w_ps0 / nf_ps0.
-    variable w_ps0       15.05
+    variable w_ps0       16.8
     variable nf_ps0      2
-    variable w_ns0       4.03
+    variable w_ns0       4.5
     variable w_pa0       2.25
     variable l_pa0       0.15
     variable w_na0       1.125
@@ -42,7 +42,7 @@ namespace eval line {
     # Dummy tap loads: first and second inverter. The load on s1 has its own
     # first pfet width.
     variable w_pa_load      2.1
-    variable w_pa_load_s1   1.4
+    variable w_pa_load_s1   2.1
     variable w_na_load      0.42
     variable w_pb_load      3.3
     variable w_nb_load      1.65
