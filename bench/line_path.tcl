@@ -34,7 +34,7 @@ namespace eval line_path {
     # only when the best step was not such a step does one more run follow.
     variable settle_reads    0
     variable settle_apart    8
-    variable settle_near     5e-12
+    variable settle_near     10e-12
 }
 
 # ----------------------------------------------------------------------------

@@ -26,6 +26,12 @@ set line_path::settle_time  6.25e-9
 set line_path::settle_reads 3
 set line_path::settle_apart 8
 
+# The search closes at 0.5 ps rather than 0.2 ps. A step of 0.2 to 0.5 ps
+# at edge 6 otherwise cost one more long step, which took samples at
+# ff_1v89_n40c past 30 s of CPU, for a lock point that the settled read
+# moves by 1.5 ps anyway.
+set line_path::tolerance_delay 0.5e-12
+
 # ----------------------------------------------------------------------------
 # Spacing figures
 # ----------------------------------------------------------------------------

@@ -435,11 +435,11 @@ test settle-deck {the deck reads the edges at the settle edge and every eight pe
         [regexp {settle_stop = stop_now \+ 2\.0000e-08} $text]
 } -result {3 {6 7 14 15 22 23} 1}
 
-test settle-long {a step near one period runs to the last settled read} -body {
+test settle-long {a step after one within 10 ps of one period runs to the last settled read} -body {
     set line_path::settle_reads 3
     set text [line_path::search_control [dict create vdd 1.8] $period 1]
     set line_path::settle_reads 0
-    list [regexp {if \(last_abs lt 5\.000e-12\) and \(slope_step eq 0\)} $text] \
+    list [regexp {if \(last_abs lt 1\.000e-11\) and \(slope_step eq 0\)} $text] \
         [regexp {let long_stop = stop_now \+ 2\.0000e-08} $text] \
         [regexp -all {line_path settle \$&settle_run} $text]
 } -result {1 1 6}
