@@ -380,3 +380,55 @@ vtop, where the period is set to the delay, and the bench stopped ("an edge did 
 line"). The first-edge table already takes the ratio of the highest point whose first pulse
 passed, so a lost first edge is now left to that rule, and only a lost lock delay stops the
 bench.
+
+1.41 Tap buffers switched low on the starved edge
+-------------------------------------------------
+
+On the drawn line the taps rows missed at every corner, with a sigma of 8 to 9.6 ps a spacing at
+ff_1v89_n40c (runs 7 and 8 of doc/attempts/tap_spacing_min.rst). The first inverter of the
+tap buffer, a 0.7 um pfet against the low-Vt 0.42 um nfet, crossed mid-rail at its output when
+its input, falling at 3.6 V/ns, was at 0.41 V at tt (0.40 V at ss, 0.47 V at ff). A falling
+starved node is slow there, so the inverter's threshold sigma of 14.0 mV (16 samples, DC,
+tt_1v80_27c) became about 5 ps. A 2.1 um pfet crosses at 0.58 V on the same ramp, at 0.88 V in
+DC, with a sigma of 10.9 mV, and the middle inverter is 3.3/1.65 um so that the first one stays
+fast. The dummy copies on the odd nodes follow. The figures are from a deck of the tap buffer's
+inverters alone on the schematic.
+
+1.42 Supply rejection lost with wider switch pairs
+--------------------------------------------------
+
+With the switch pairs 1.5 times wider and the starving devices 1.12 times (run 9 of
+doc/attempts/tap_spacing_min.rst, stand-in line), band 1's first edge at vtop at ss_1v71_125c
+was 1262 ps, later than 0.95 T, so the lock fell into band 0, and supply_jitter read 14.8 ps
+(tclsh bench/psr.tcl on the stand-in). This is the failure of 1.39 again: the wider switches
+and tap buffer inputs slow the line at the same current. The starving devices are now 1.5
+times the replica halves (12/0.6 and 4.5/0.6 um, S0 16.8 and 4.5 um), band 1 is early there
+(1162 ps) and supply_jitter reads 5.53, 9.75 and 7.95 ps at tt, ss and ff on the stand-in. In
+8 of 20 mismatch samples at ss band 1 is still late and band 0 is picked.
+
+1.43 Lines at ff that could not reach one period
+------------------------------------------------
+
+In 3 to 4 of 20 samples at ff_1v89_n40c the drawn line's delay peaked short of one period, so
+the search did not close (runs 7 and 8 of doc/attempts/tap_spacing_min.rst). The pulse drifts
+along the line. In seed 15 of run 8, band 1, the pulse that each falling s0 edge launches
+widened from 637 ps at s0 to 775 ps at s8 at Vc = 0.741 V, and to 922 ps at 0.689 V. The
+opposite pulse left to the last stages was then too short for their inputs to settle, and at
+0.689 V S7 and S8 switched in 126 and 103 ps against about 150 ps for the others, so a lower Vc
+shortened the line. The drift comes from mismatch, because the nominal line does not drift. With
+the sizes of 1.42, whose sigma of a spacing is about half, the same seed drifts from 636 to 719
+ps at its lock point (band 1, 0.851 V), and every sample at every corner reaches one period in
+the band that band search picks (run 10). The widths are from a deck of the line path at a fixed
+Vc on the stand-in.
+
+1.44 Ripple on vbn lengthens S3 and S4
+--------------------------------------
+
+Without mismatch the spacings of the stand-in line of 1.42 are not T/4 within 1.5 ps: at
+ff_1v89_n40c clk_90 to clk_180 is 4.9 ps long and clk_180 to clk_270 4.2 ps short (run 12 of
+doc/attempts/tap_spacing_min.rst). vbn ripples by 10 mV peak to peak at the input frequency and
+is 3 to 6 mV low while S3 and S4 switch. Which stages' kicks make the ripple uneven over a
+period was not isolated. In a deck of the line path at a fixed Vc, an ideal 2 nF from vbn to vss
+brought the two spacings from 317.3 and 308.1 ps to 311.6 and 311.0 ps, 1 pF to 313.3 and 309.9
+ps, and 2 nF on vbp changed nothing. The line's own vbn decoupling is a 25 um2 MIM. It is not
+fixed yet, because the decoupling needs area beside the line or in the bias.

@@ -4,11 +4,17 @@ Attempts at tap_spacing_min
 
 The row asks every one of 20 mismatch samples at each corner for a smallest spacing of adjacent
 output clocks of at least 86 degrees at 800 MHz, with the line's delay searched to one period in
-the band that band search picks. Every run below is on the schematic. Where the command is
-``tclsh bench/taps.tcl``, it was run with the corner's model header, mismatch switched on and
-``.option seed=N`` for N from 1 to 20, so its draws differ from signoff's, whose netlist orders
-the devices differently. The second run 6 is on the bias of commit 5282ff3, which changes
-band 3 alone, a band that no 800 MHz run uses.
+the band that band search picks. Runs 1 to 6 are on the schematic and later runs on the
+extracted line. Where the command is ``tclsh bench/taps.tcl``, it was run with the corner's
+model header, mismatch switched on and ``.option seed=N`` for N from 1 to 20, so its draws
+differ from signoff's, whose netlist orders the devices differently. The second run 6 is on
+the bias of commit 5282ff3, which changes band 3 alone, a band that no 800 MHz run uses.
+
+From run 8 the line is a stand-in for a drawing that does not exist yet: the netlist that
+Magic extracts from the line drawn at commit deec0c1, with the width and junction areas of
+each device edited to the sizes tried and the drawn wiring capacitance kept. The tap buffers,
+input buffer and bias are their schematics. The stand-in misses the wiring that wider devices
+would add.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +52,8 @@ band 3 alone, a band that no 800 MHz run uses.
        7.7 to 9.4 ps; 2, 0 and 5 samples give no figure
    * - 5
      - Both clock switches of every stage 0.2 um long instead of 0.15 um, no other change.
-     - ``tclsh bench/taps.tcl``, seeds 1 to 20, tt_1v80_27c; ``LINE_WIRE_SCALE=2 tclsh bench/line.tcl``
+     - ``tclsh bench/taps.tcl``, seeds 1 to 20, tt_1v80_27c; ``LINE_WIRE_SCALE=2 tclsh
+       bench/line.tcl``
        at ss_1v71_125c
      - smallest 83.90 deg, σ 5.3 to 8.0 ps, every sample measured; band 0 at vtop with doubled
        wire loads 1.310 ns, over the 1.06 ns of F2, so it was not kept
@@ -62,6 +69,123 @@ band 3 alone, a band that no 800 MHz run uses.
      - ``signoff sim signoff/dll.toml taps -j 2`` (three corners)
      - smallest 85.46 / 85.18 / 85.56 deg at tt / ss / ff; σ 6.2 to 9.0, 6.5 to 9.1 and
        6.1 to 8.7 ps; 3 ff samples give no figure (band 2 search does not close)
+   * - 7
+     - The drawn line of commit deec0c1 as extracted, with the tap buffer and line as they
+       stood.
+     - ``signoff sim signoff/dll.toml taps --corner ff_1v89_n40c -j 4``
+     - smallest 83.06 deg over 16 samples, 5 outside; σ of a spacing 8.0 to 9.4 ps; 4 samples
+       give no figure (1, 9, 17, 20: band 1 or 2 cannot reach one period, best errors −50.7,
+       −82.0, −35.9 and −8.5 ps)
+   * - 8
+     - The same extracted netlist, unedited, by hand, to compare later stand-ins with the same
+       draws.
+     - ``tclsh bench/taps.tcl``, seeds 1 to 20, ff_1v89_n40c
+     - smallest 83.20 deg over 17 samples, 8 outside; σ 8.1 to 9.6 ps; seeds 6, 12 and 15 give
+       no figure (search does not close, best errors −22.4, −28.4 and −49.4 ps)
+   * - 9
+     - Stand-in: tap buffer of commit b25b141 (first inverter 2.1/0.15 pfet and low-Vt 0.42/0.15
+       nfet, middle inverter 3.3/1.65), its copies on the odd nodes with the s1 pfet also 2.1
+       um, switch pairs 2.25/0.15 and 1.125/0.2, starving devices 10.75/0.6 and 4.03/0.6 (1.12
+       times), S0 starving 15.05/0.6 and 4.03/0.6, S0 clock switches as a stage's, S0 enable
+       nfet 2.25 um.
+     - ``tclsh bench/taps.tcl``, seeds 1 to 20, three corners; ``tclsh bench/psr.tcl`` at
+       ss_1v71_125c; ``tclsh bench/line.tcl`` at ss_1v71_125c
+     - smallest 86.67 / 86.95 / 86.10 deg at tt / ss / ff, none outside, every sample measured;
+       σ 4.3 to 4.7, 4.5 to 4.8 and 4.7 to 5.4 ps; band 0's fast end 1.067 ns at ss;
+       supply_jitter 14.8 ps at ss, where band 1 is late and the lock falls into band 0, so it
+       was not kept
+   * - 10
+     - As run 9 with the starving devices 12/0.6 and 4.5/0.6 (1.5 times the replica halves), S0
+       starving 16.8/0.6 and 4.5/0.6. These are the sizes of commit 085d1c4.
+     - as run 9, and ``tclsh bench/psr.tcl`` at three corners
+     - smallest 86.56 / 86.90 / 86.03 deg at tt / ss / ff, none outside, every sample measured;
+       σ 4.4 to 4.9, 4.6 to 4.9 and 4.8 to 5.9 ps; band 0's fast end 1.001 ns at ss;
+       supply_jitter 5.53 / 9.75 / 7.95 ps
+   * - 11
+     - Variance by device group on the stand-in of run 10 at tt_1v80_27c, 12 samples. In a
+       scratch copy of the netlists one group at a time had mult=1e12 on its kit devices, which
+       removes their threshold mismatch and leaves every other draw as it was. The groups are
+       tabled below.
+     - ``tclsh bench/taps.tcl``, seeds 1 to 12, tt_1v80_27c, taps bench of commit deec0c1
+     - see the table below
+   * - 12
+     - Run 10 without mismatch, with the bench of commit 1f85cb9, which reads the spacings at
+       edges 6, 14 and 22 at the found Vc and keeps the later read of the first pair that
+       agrees within 0.2 ps.
+       Tried against the residue (edge-6 reads): S0's starving nfet 3.0 or 2.5 um, and the
+       dummy pfet on s1 at 1.6, 1.7 or 0.42 um.
+     - ``tclsh bench/taps.tcl`` without mismatch, three corners
+     - ref to clk_90 to clk_0, in ps from T/4: +4.3 +2.3 −3.2 −2.0 at tt, +2.6 +0.3 −1.2 −0.2
+       at ss, +4.4 +4.9 −4.2 −3.4 at ff (settled at edge 22, delay 1.5 to 1.8 ps longer than
+       at edge 6). No variant brought every corner within 1.5 ps: with the 3.0 um S0 nfet and
+       the 1.6 um s1 pfet the worst were 1.8, 2.6 and 6.1 ps, with the 0.42 um s1 pfet 19.9 ps.
+   * - 13
+     - Run 10 with the bench of commit 1f85cb9 (settled reads, search closed at 0.5 ps).
+     - ``tclsh bench/taps.tcl``, seeds 1 to 20, tt_1v80_27c and ff_1v89_n40c
+     - smallest 86.68 deg at tt, 86.22 deg at ff, none outside; σ 4.4 to 4.9 and 4.8 to 6.1 ps;
+       ff seed 11 (band 2, Vc 1.124 V) fails, its reads differing by 0.76 and 0.46 ps; 14.2 to
+       23.7 and 15.5 to 28.2 s of CPU a sample, four at once
+   * - 14
+     - The tree of commit 1f85cb9 as signoff simulates it: the line extracted from the
+       drawing of commit deec0c1, which keeps the line sizes and dummies of run 7, the tap
+       buffer of commit b25b141 from its schematic, and the bench of commit 1f85cb9.
+     - ``signoff sim signoff/dll.toml taps --corner tt_1v80_27c -j 4``
+     - smallest 86.08 deg, none outside, every sample measured; σ 5.2, 5.8, 7.0 and 6.1 ps (ref
+       to clk_90 to clk_0); settled delay 0.34 to 1.06 ps long; 6 min 18 s of CPU for the 20
+       samples
+
+Run 11 gave the σ of each spacing and the share of its variance that each group carries, as
+the table shows. Twelve samples give a σ to about ±21 %, so shares under about 20 % and the
+negative ones are within that noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Mismatch removed from
+     - ref to clk_90
+     - clk_90 to clk_180
+     - clk_180 to clk_270
+     - clk_270 to clk_0
+   * - none
+     - 4.12 ps
+     - 4.36 ps
+     - 4.50 ps
+     - 5.16 ps
+   * - tap buffers and their dummy copies
+     - 2.03 ps, 76 %
+     - 3.15 ps, 48 %
+     - 3.70 ps, 33 %
+     - 4.10 ps, 37 %
+   * - stage switch pairs (S1 to S10)
+     - 2.93 ps, 49 %
+     - 4.01 ps, 16 %
+     - 3.73 ps, 31 %
+     - 4.15 ps, 35 %
+   * - starving devices (S1 to S10)
+     - 4.60 ps, −24 %
+     - 4.32 ps, 2 %
+     - 4.11 ps, 17 %
+     - 4.39 ps, 28 %
+   * - S0
+     - 4.16 ps, −2 %
+     - 4.37 ps, 0 %
+     - 4.48 ps, 1 %
+     - 5.14 ps, 1 %
+   * - bias
+     - 4.13 ps, 0 %
+     - 4.44 ps, −3 %
+     - 4.50 ps, 0 %
+     - 5.20 ps, −2 %
+
+With the sizes of commit 085d1c4 on the stand-in, every sample at every corner reaches one
+period (run 10), and the sigma of a spacing is 4.4 to 6.1 ps against 8 to 9.6 ps before. The tap
+buffers with their dummy copies still carry a third to three quarters of the variance, and the
+switch pairs most of the rest. The rows pass at tt and ss by at least 0.56 deg and miss at ff,
+where the mismatch-free spacings are 4.9 ps long from clk_90 to clk_180 and 4.2 ps short from
+clk_180 to clk_270. That residue comes mostly from the vbn ripple of section 1.44 of
+doc/failures.rst, which is the next fix, ahead of the fine trim of the inner taps. The figures
+on the stand-in hold only until the line is drawn with these sizes.
 
 Three causes were separated at tt_1v80_27c with a fixed Vc and the bias free of mismatch, by
 removing the mismatch of one group of devices at a time (the lines of the diagnostic are not
