@@ -88,8 +88,12 @@ would add.
    * - 10
      - As run 9 with the starving devices 12/0.6 and 4.5/0.6 (1.5 times the replica halves), S0
        starving 16.8/0.6 and 4.5/0.6. These are the sizes of commit 085d1c4.
-     - as run 9, and ``tclsh bench/psr.tcl`` at three corners
-     - largest 93.24 / 92.56 / 94.78 deg at tt / ss / ff, 2 ff samples outside
+     - as run 9, ``tclsh bench/psr.tcl`` at three corners, ``tclsh bench/loop.tcl`` without
+       mismatch at tt_1v80_27c on this line and on the line of run 8
+     - largest 93.24 / 92.56 / 94.78 deg at tt / ss / ff, 2 ff samples outside; loop power 4.61
+       mW at tt against 4.17 mW on the line of run 8 (line and tap buffers 1.96 against 1.74 mW,
+       bias 0.64 against 0.55, pump 0.71 against 0.61), lock at cycle 92, static phase error 6.0
+       ps
    * - 11
      - Variance by device group on the stand-in of run 10 at tt_1v80_27c, 12 samples. In a
        scratch copy of the netlists one group at a time had mult=1e12 on its kit devices, which
