@@ -169,7 +169,7 @@ names its run.
        starving devices are 1.2 times the bias's replica halves (doc/failures.rst, 1.39). The
        line bench gives band 0 at vtop 0.763, 0.950 and 0.642 ns at tt, ss and ff, and band 3
        at vbot 5.14, 4.57 and 5.93 ns, on the extracted line (clean-clone CI run of commit
-       b2d38b7). The relock row, which reads band 3 at ff_1v89_n40c and 125 C, is met there
+       b2d38b7). The relock_hot row, which reads band 3 at ff_1v89_n40c and 125 C, is met there
        (same run).
    * - F3
      - vbn and vbp lagged Vc by two to three cycles and the lock transient rang with a damping

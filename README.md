@@ -55,7 +55,8 @@ b2d38b7, whose `signoff run signoff/dll.toml` simulated each bench at each corne
 | acquire_800 | ≤ 150 cycles | 109 | 105 | 98 | model |
 | acquire_400 | ≤ 150 cycles | 108 | 116 | 100 | model |
 | harmonic_lock | 0 | 0 | 0 | 0 | model |
-| relock (at 125 °C) | ≤ 32 cycles | 0 | 0 | 0 | model |
+| relock | ≤ 32 cycles | | 0 | | model |
+| relock_hot (at 125 °C) | ≤ 32 cycles | 0 | | 0 | model |
 | loop_bandwidth | ≤ 5 % of f_in | 3.19 % | 1.83 % | 4.34 % | model |
 | standby_hold (at 125 °C) | ≤ 20 ps | 0.25 ps | 0.22 ps | 0.25 ps | extracted line, pump |
 | supply_jitter | ≤ 15 ps | 6.86 ps | 7.38 ps | 8.14 ps | extracted line, psr |
