@@ -34,16 +34,19 @@ build/layout/dll_delay_line.gds: layout/dll_delay_line.tcl
 build/extracted/dll_delay_line.spice: build/layout/dll_delay_line.gds spice/dll_delay_line.spice spice/dll_delay_stage.spice
 	signoff extract signoff/dll_delay_line.toml
 
+# Every bench that holds the line simulates its drawn layout, so the layout
+# is built first.
+
 # closed transistor loop at one corner (the main job)
-loop:
+loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # band span and overlap at one corner
-line:
+line: layout
 	signoff sim $(CONFIG) line --corner $(CORNER)
 
 # one row bench at one corner
-taps psr pump model:
+taps psr pump model: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic's cocotb bench around the phase model
@@ -51,11 +54,11 @@ logic:
 	signoff sim $(CONFIG) logic
 
 # one bench by hand, outside signoff: make sim BENCH=loop
-sim:
+sim: build/extracted/dll_delay_line.spice
 	SIGNOFF_CORNER=$(CORNER) tclsh bench/$(BENCH).tcl
 
 # every row at every corner
-check:
+check: layout
 	signoff run $(CONFIG)
 
 # model headers that the block testbenches include
