@@ -5,7 +5,7 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test layout loop line taps psr pump model logic sim check plots corners blocks block clean
+.PHONY: all test cocotb layout loop line taps psr pump model logic sim check plots corners blocks block clean
 
 CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
 BLOCK_TBS  := $(wildcard bench/tb_*.sp)
@@ -16,9 +16,16 @@ all: test
 # unit tests of the bench measurements, the model and the logic
 TCL_TESTS := $(wildcard tests/test_*.tcl)
 
-test:
+test: cocotb
 	for script in $(TCL_TESTS); do tclsh $$script || exit 1; done
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# cocotb from the Python registry where it is missing, as CI installs it
+COCOTB_VERSION := 2.0.1
+
+cocotb:
+	python3 -c "import cocotb, sys; sys.exit(cocotb.__version__ != '$(COCOTB_VERSION)')" 2>/dev/null || \
+	    python3 -m pip install --quiet --disable-pip-version-check "cocotb==$(COCOTB_VERSION)"
 
 # the drawn delay line, in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -46,11 +53,14 @@ line: layout
 	signoff sim $(CONFIG) line --corner $(CORNER)
 
 # one row bench at one corner
-taps psr pump model: layout
+taps psr pump: layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model: layout cocotb
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic's cocotb bench around the phase model
-logic:
+logic: cocotb
 	signoff sim $(CONFIG) logic
 
 # one bench by hand, outside signoff: make sim BENCH=loop
@@ -58,7 +68,7 @@ sim: build/extracted/dll_delay_line.spice
 	SIGNOFF_CORNER=$(CORNER) tclsh bench/$(BENCH).tcl
 
 # every row at every corner
-check: layout
+check: layout cocotb
 	signoff run $(CONFIG)
 
 # model headers that the block testbenches include
