@@ -12,10 +12,12 @@ namespace eval blocks {
     # Vc points as shares of the window from vbot, vtop first, so each point
     # takes its clock period from the delays before it. band_ratio guesses
     # each band's vtop delay from the band before, and the second point of
-    # a band is guessed from the band before (first_step for band 0).
-    variable shares          {1.0 0.75 0.5 0.25 0.0}
+    # a band is guessed from the band before (first_step for band 0). Four
+    # points hold the lock delay of a dropped fifth at the 0.75 share to
+    # 0.5 % (tt_1v80_27c), because 1/delay is near linear in Vc there.
+    variable shares          {1.0 0.5 0.25 0.0}
     variable first_guess     0.7e-9
-    variable first_step      1.06
+    variable first_step      1.1
     variable band_ratio      {1.25 1.45 1.7}
 
     # Lock delay and period slope of each point
@@ -781,12 +783,12 @@ destroy all
 }]
 
     # Guesses of the next period: 1/delay carried on along a straight line
-    # from the last two points, which holds to a few percent because the
-    # delay goes with one over the line current.
+    # in Vc from the last two points, which holds to a few percent because
+    # the delay goes with one over the line current.
     set predict {
 let back = 1 / $last_text
 let here = 1 / $delay_text
-let ahead = 2 * here - back
+let ahead = here + (here - back) * @SCALE@
 if ahead lt 0.5 * here
   let ahead = 0.5 * here
 end
@@ -814,7 +816,11 @@ set slope_guess_text = $slope_guess
                 if {$index == 1} {
                     append control "let ratio = \$delay_text / \$top_delay_text\nset ratio_text = \"\$&ratio\"\n"
                 }
-                append control $predict
+                if {$index + 1 < [llength $shares]} {
+                    set spacing [expr {double([lindex $shares $index] - [lindex $shares [expr {$index + 1}]])
+                                       / ([lindex $shares [expr {$index - 1}]] - [lindex $shares $index])}]
+                    append control [string map [list @SCALE@ $spacing] $predict]
+                }
             }
             incr index
         }

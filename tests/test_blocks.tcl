@@ -138,6 +138,32 @@ test vc-for-delay-outside {a delay beyond both ends gives nothing} -body {
          [blocks::vc_for_delay {{0.55 1.4e-9} {1.15 0.9e-9}} 1.5e-9]
 } -result {{} {}}
 
+# Line deck: one record line for each point of each band, and the guess
+# of each point after the second carried on in 1/delay at the spacing of the
+# shares (half the step before it after the 0.5 share, a whole step after
+# the 0.25 share)
+set deck_setup [dict create dir $scratch header header.spice stdcells stdcells.spice \
+                    netlist cells.spice vdd 1.8]
+
+proc deck_text {} {
+    global deck_setup
+    set handle [open [blocks::line_deck $deck_setup] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test line-deck-points {four points a band, each from vtop down} -body {
+    set text [deck_text]
+    list [llength [regexp -all -inline {echo "blocks delay 0 } $text]] \
+         [llength [regexp -all -inline {echo "blocks delay 3 } $text]] \
+         [llength [regexp -all -inline {let vcx = \$bot_text \+ 0\.25 \*} $text]]
+} -result {4 4 4}
+
+test line-deck-guesses {guesses carried on at the spacing of the shares} -body {
+    regexp -all -inline {let ahead = here \+ \(here - back\) \* \S+} [deck_text]
+} -match glob -result {{let ahead = here + (here - back) * 0.5} {let ahead = here + (here - back) * 1.0} *}
+
 # ----------------------------------------------------------------------------
 # Pump
 # ----------------------------------------------------------------------------
