@@ -380,3 +380,34 @@ vtop, where the period is set to the delay, and the bench stopped ("an edge did 
 line"). The first-edge table already takes the ratio of the highest point whose first pulse
 passed, so a lost first edge is now left to that rule, and only a lost lock delay stops the
 bench.
+
+2. Failures met in the flow
+===========================
+
+Each entry below is a failure of the project's commands or benches rather than of the design.
+
+2.1 make loop stopped on a fresh clone
+--------------------------------------
+
+On a fresh clone with nothing else run, ``make loop`` stopped with "there is no file
+build/layout/dll_delay_line.gds", because every bench that holds the line simulates the drawn
+line and only ``make layout`` writes its GDS. Every make target that simulates the line now
+builds the layout first, and ``make sim`` builds the extracted netlist that a bench run by hand
+includes.
+
+2.2 make test failed on a fresh clone
+-------------------------------------
+
+On a fresh clone with an empty home folder, ``make test`` failed in four tests of the model's
+scenario report with "No module named 'cocotb'". Only ``.ci/run`` installed cocotb. ``make
+test``, ``make model``, ``make logic`` and ``make check`` now install cocotb 2.0.1 from the
+Python registry where that version is missing.
+
+2.3 Loop bench at 50 time steps a cycle
+---------------------------------------
+
+At 50 time steps a cycle the loop bench at tt_1v80_27c read a step overshoot of 8.8 % and a
+model gain error of 49.9 %, against 0 % and 0.6 % at 100 steps (commit deec0c1, extracted
+line). Trap moves the edge times around the logic's events at that step, so the fitted
+transistor gain fell by a third. The bench keeps 100 steps (run 7 of
+doc/attempts/model_agreement.rst).

@@ -62,6 +62,15 @@ cycle, and the pole is the share of the delay's last state that the bias keeps.
      - tt: transistors 0.083 (pole 0.52), model 0.096 (no pole), error 15.7 %;
        ss: transistors 0.050 (pole 0.59), model 0.059 (no pole), error 18.8 %;
        ff: transistors 0.102 (no pole), model 0.119 (no pole), error 16.7 %
+   * - 7
+     - The loop bench of commit deec0c1 on the extracted line, at its 100 time steps a cycle
+       and at 50 (scratch copy of the tree with steps_a_cycle at 50 in bench/loop.tcl, block
+       figures at 100 in both). Band 1. At 50 the lock flag rose at cycle 122 instead of 138
+       and the fitted transistor gain fell by a third, so the loop keeps 100 steps.
+     - ``SIGNOFF_CORNER=tt_1v80_27c tclsh bench/loop.tcl``
+     - tt at 100: static error 10.72 ps, overshoot 0 %, transistors 0.0884 (pole 0.68),
+       model 0.0879, error 0.6 %, 10.2 CPU-minutes; tt at 50: 10.87 ps, 8.8 %, transistors
+       0.0586 (pole 0.70), model 0.0879, error 49.9 %, 7.0 CPU-minutes
 
 At ff_1v89_n40c the transistor loop removes a third of its error within three cycles of the
 step, while the model holds it back through a bias pole of 0.73 a cycle and a lower gain. The

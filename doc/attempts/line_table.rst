@@ -1,0 +1,112 @@
+==================================
+Attempts at a cheaper line table
+==================================
+
+The model bench and the loop bench each measure the line's lock delay and its slope against
+the period at points of Vc in every band (the line deck of bench/blocks.tcl), so CI runs that
+deck eleven times. Each point starts from an operating point, reads one edge at a guessed
+period, moves the period to the lock estimate and steps it by 2 % either way for three cycles
+to read the slope. The deck of commit deec0c1 took 135 CPU-seconds at tt_1v80_27c on the
+project's current machine (``ngspice -b blocks_line.sp`` on the deck that
+``SIGNOFF_CORNER=tt_1v80_27c tclsh bench/loop.tcl`` wrote), against a budget of 2 minutes a
+corner. Every figure below is on the extracted line.
+
+1. Delay against the pulse width
+================================
+
+A fixed-period sweep of Vc would read every point of a band at the pulse width of that one
+period, which stands for a lock point only if the delay at a lock point does not depend on the
+pulse width. The line path of bench/line_path.tcl was run in band 1 at tt_1v80_27c with Vc
+held at 0.735 V, near the 800 MHz lock point, for 30 cycles from the operating point at 100
+time steps a cycle, with the high time of the clock source altered. The delay is ref to clk_0
+on rising edges, the same for the last ten edges to 0.01 ps. The deck was a scratch copy of
+the line path outside the repository, on the netlists of commit deec0c1.
+
+The table below gives the delay for each period and high time.
+
++-------------+---------------+------------+
+| Period (ps) | High time (ps)| Delay (ps) |
++=============+===============+============+
+| 1250        | 562.5 (45 %)  | 1292.3     |
++-------------+---------------+------------+
+| 1250        | 600           | 1273.8     |
++-------------+---------------+------------+
+| 1250        | 625 (50 %)    | 1253.4     |
++-------------+---------------+------------+
+| 1250        | 650           | 1224.5     |
++-------------+---------------+------------+
+| 1250        | 687.5 (55 %)  | 1148.8     |
++-------------+---------------+------------+
+| 1250        | 750 (60 %)    | pulses lost|
++-------------+---------------+------------+
+| 1225        | 612.5 (50 %)  | 1249.1     |
++-------------+---------------+------------+
+| 1275        | 637.5 (50 %)  | 1257.5     |
++-------------+---------------+------------+
+| 1275        | 650           | 1246.7     |
++-------------+---------------+------------+
+
+The delay at a lock point depends strongly on the pulse width. At a fixed period, 25 ps more
+high time (and 25 ps less low time) shortens the delay by 20 to 29 ps, while 25 ps more period
+at 50 % duty lengthens it by only 4 ps. With the high time held at 650 ps, 25 ps more low time
+lengthens the delay by 22 ps. The delay of a rising edge therefore follows the low time before
+it, as the line deck already assumes, and a band read at one period would carry an error that
+grows with the distance of each point from that period's lock point. The fixed-period sweep was
+not built.
+
+A sweep of band 1 at 1.25 ns from 1.2 to 0.5 V over 100 cycles took 41.6 s, 0.38 s a cycle,
+and an operating point of the line path takes 0.24 s, so a deck's cost is set by the cycles it
+simulates, not by its operating points.
+
+2. Runs
+=======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - Run
+     - What was tried
+     - Command
+     - Figure
+   * - 1
+     - The line deck of commit deec0c1 at 50 time steps a cycle instead of 100, on a scratch
+       copy of the tree. Against the deck at 100 steps in the same state, lock delays moved
+       by up to 15 ps (band 3 at 0.70 V), and the period slopes of band 2 fell from 0.12 to
+       0.20 to 0.06 to 0.17, with one slope of band 3 read as −0.16 and dropped. 100 steps
+       are kept.
+     - ``SIGNOFF_CORNER=tt_1v80_27c tclsh bench/blocks.tcl tracking``
+     - tt: 126 CPU-seconds for the whole tracking run (line, pump, PFD and filter decks)
+   * - 2
+     - Four points a band (shares 1.0, 0.5, 0.25 and 0.0 of the window) instead of five, the
+       guess of each point carried on in 1/delay along Vc at the spacing of the shares.
+       Leaving out any one inner point of the tt table of commit deec0c1 moves the
+       reciprocal cubic there by at most 0.45 % (band 0 at 1.00 V).
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/blocks.tcl tracking``
+     - see section 3
+
+3. Four points against five
+===========================
+
+The tables of run 2 were compared with those of commit deec0c1 at the lock points that the
+phase model reads, from 400 to 800 MHz (the Vc where the lock delay is one period, the line
+gain at a fixed period there and the period slope). The five-point tables come from
+``SIGNOFF_CORNER=CORNER tclsh bench/blocks.tcl tracking`` at commit deec0c1 (at tt from the
+block run inside ``SIGNOFF_CORNER=tt_1v80_27c tclsh bench/loop.tcl``), the four-point tables
+from the block runs inside ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c`` and
+``SIGNOFF_CORNER=CORNER tclsh bench/loop.tcl`` at commit 3b142ac. The band ends (vtop and
+vbot) are the same points in both and agree to 2 ps.
+
+The table below gives the largest differences over every band that holds a lock point.
+
++---------------+-------------------+----------------------------+---------------------------+
+| Corner        | Lock Vc           | Line gain at fixed period  | Period slope              |
++===============+===================+============================+===========================+
+| tt_1v80_27c   | 2.0 mV (band 2,   | 3.1 % (band 2, 700 MHz);   | 0.150 to 0.120 (band 3,   |
+|               | 800 MHz)          | 0.5 % at the 800 MHz lock  | 400 MHz); 0.193 to 0.192  |
+|               |                   | point in band 1            | at 800 MHz in band 1      |
++---------------+-------------------+----------------------------+---------------------------+
+| ss_1v71_125c  | 1.8 mV (band 3,   | 5.0 % (band 3, 400 MHz);   | 0.120 to 0.158 (band 3,   |
+|               | 400 MHz)          | 0.3 % at the 800 MHz lock  | 400 MHz); 0.133 to 0.132  |
+|               |                   | point in band 1            | at 800 MHz in band 1      |
++---------------+-------------------+----------------------------+---------------------------+
