@@ -110,3 +110,61 @@ The table below gives the largest differences over every band that holds a lock 
 |               | 400 MHz)          | 0.3 % at the 800 MHz lock  | 400 MHz); 0.133 to 0.132  |
 |               |                   | point in band 1            | at 800 MHz in band 1      |
 +---------------+-------------------+----------------------------+---------------------------+
+| ff_1v89_n40c  | 3.7 mV (band 2,   | 17.2 % (band 3, 400 MHz);  | 0.218 to 0.114 (band 3,   |
+|               | 500 MHz)          | 2.2 % at the 800 MHz lock  | 400 MHz); 0.333 to 0.317  |
+|               |                   | point in band 2            | at 800 MHz in band 2      |
++---------------+-------------------+----------------------------+---------------------------+
+
+At tt and ss the two tables agree to a few tenths of a percent wherever the loop locks, and
+the largest change, in band 3 at 400 MHz, comes with a change of the period slope there. At
+ff_1v89_n40c the period slope of bands 2 and 3 scatters from point to point in both tables
+(0.10 to 0.25 in band 3 on five points), and the fixed-period gain, which is the lock delay's
+slope times one less the period slope, follows that scatter. The rows that read these figures
+stay met, as the table below shows against the clean-clone CI run of commit b2d38b7 on five
+points. The loop figures come from the runs of run 8 of doc/attempts/model_agreement.rst, and
+the model rows from ``signoff sim signoff/dll.toml model --corner CORNER`` at commit 3b142ac,
+which also runs each corner at 125 C.
+
++-------------------------------+--------------+--------------+--------------+
+| Row (four points, b2d38b7)    | tt_1v80_27c  | ss_1v71_125c | ff_1v89_n40c |
++===============================+==============+==============+==============+
+| model_agreement               | 0.5 (0.6) %  | 12.1 (12.1) %| 3.6 (3.1) %  |
++-------------------------------+--------------+--------------+--------------+
+| acquire_800                   | 108 (109)    | 105 (105)    | 98 (98)      |
++-------------------------------+--------------+--------------+--------------+
+| acquire_400                   | 108 (108)    | 117 (116)    | 100 (100)    |
++-------------------------------+--------------+--------------+--------------+
+| harmonic_lock                 | 0 (0)        | 0 (0)        | 0 (0)        |
++-------------------------------+--------------+--------------+--------------+
+| relock                        |              | 0 (0)        |              |
++-------------------------------+--------------+--------------+--------------+
+| relock_hot, at 125 C          | 0 (0)        |              | 0 (0)        |
++-------------------------------+--------------+--------------+--------------+
+| loop_bandwidth                | 3.17 (3.19) %| 1.83 (1.83) %| 4.32 (4.34) %|
++-------------------------------+--------------+--------------+--------------+
+
+4. Time of the deck
+===================
+
+The decks of both tables were run again side by side, three at a time, with ``ngspice -b
+blocks_line.sp`` on the decks that the runs of section 3 wrote, on the project's current
+machine with other work on it (load about 6 on its 8 cores). The table below gives their CPU
+time.
+
++---------------+------------------------+------------------------+
+| Corner        | Five points (deec0c1)  | Four points (3b142ac)  |
++===============+========================+========================+
+| tt_1v80_27c   | 149 s                  | 117 s                  |
++---------------+------------------------+------------------------+
+| ss_1v71_125c  | 151 s                  | 124 s                  |
++---------------+------------------------+------------------------+
+| ff_1v89_n40c  | 156 s                  | 132 s                  |
++---------------+------------------------+------------------------+
+
+The deck on four points is 15 to 22 % cheaper and still reads 2 minutes or a little more under
+that load. Every point takes one operating point and about 16 cycles of the line at 100 time
+steps a cycle: three to five cycles to settle and one edge at a guessed period, two to three
+cycles for that edge to leave the line, and eleven for the steps either side of the lock
+estimate. The centring edge is needed because the guesses carried on from the points before
+are 2 to 5 % off, and readings that far below lock gave low lock delays and high slopes in
+the deck that came before run 5 of doc/attempts/model_agreement.rst.

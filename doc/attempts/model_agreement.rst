@@ -71,6 +71,17 @@ cycle, and the pole is the share of the delay's last state that the bias keeps.
      - tt at 100: static error 10.72 ps, overshoot 0 %, transistors 0.0884 (pole 0.68),
        model 0.0879, error 0.6 %, 10.2 CPU-minutes; tt at 50: 10.87 ps, 8.8 %, transistors
        0.0586 (pole 0.70), model 0.0879, error 49.9 %, 7.0 CPU-minutes
+   * - 8
+     - Line table on four points a band (commit 3b142ac, doc/attempts/line_table.rst), loop
+       bench otherwise as in run 7 at 100 steps. Band 1 at tt and ss, band 2 at ff. The
+       model's step was also fitted on the five-point tables of commit deec0c1 at each
+       corner, against the same transistor records (``python3 model/dll_model.py step``
+       through the loop bench's own fit).
+     - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``,
+       ``SIGNOFF_CORNER=CORNER tclsh bench/loop.tcl`` at ss and ff
+     - tt: transistors 0.0884, model 0.0880, error 0.5 % (0.6 % on five points);
+       ss: transistors 0.0447 (pole 0.61), model 0.0501, error 12.1 % (12.5 %);
+       ff: transistors 0.1054 (no pole), model 0.1091, error 3.6 % (9.1 %)
 
 At ff_1v89_n40c the transistor loop removes a third of its error within three cycles of the
 step, while the model holds it back through a bias pole of 0.73 a cycle and a lower gain. The

@@ -206,18 +206,41 @@ Tcl, make, Python 3 with NumPy (and matplotlib and KLayout's module for `make pl
 sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs Tcl and make where they are
 missing and cocotb 2.0.1 from the Python registry, builds the drawn line with `make layout`, and
 stops when another of them is absent. It prints the CPU time of the whole run, which must stay
-under 150 CPU-minutes. The clean-clone run of commit b2d38b7 took 104.4 CPU-minutes and 21
-minutes on the project's current machine (eight AMD EPYC cores); the extracted line made the
-loop and taps benches heavier than the schematic's 75.8 CPU-minutes. An earlier machine needed
-191.5 for the schematic run of commit 3adbd1c, so the margin depends on the speed of the CI
-machine.
+under 70 CPU-minutes, so that a CI machine three times slower with two cores finishes inside
+its 120 minutes. The clean-clone run of commit b2d38b7 took 104.4 CPU-minutes and 21 minutes on
+the project's current machine (eight AMD EPYC cores).
 `make test` is the test command of CI.
+
+The table below gives the CPU time of one run of each bench at tt_1v80_27c on that machine,
+with other work on it (`time signoff sim signoff/dll.toml BENCH --corner tt_1v80_27c` at commit
+3b142ac, two samples for taps), and the runs that `signoff run` makes of it. A bench runs at
+every corner of its rows, again for each `at = {temp = 125}` row, once for each mismatch
+sample, and once more at every corner for each planted fault aimed at one of its rows.
+
+| Bench | CPU-minutes a run | Runs in `signoff run` | CPU-minutes |
+|---|---|---|---|
+| loop | 11.4 | 3 corners | 34 |
+| model | 4.1 | 3 corners, relock_hot at tt and ff at 125 °C, fault pump_mirror_wide at 3 corners: 8 | 33 |
+| taps | 0.25 a sample | 20 samples at 3 corners: 60 | 15 |
+| psr | 2.0 | 3 corners, fault vbp_decoupled_to_vss at 3 corners: 6 | 12 |
+| line | 1.3 | 3 corners | 4.0 |
+| pump | 0.7 | 3 corners at 125 °C | 2.1 |
+| stages, of `signoff/dll_delay_line.toml` | 0.6 | 3 corners | 1.8 |
+| logic | 0.6 | once, fault early_inverted once: 2 | 1.3 |
+
+With `make test`, `make layout`, DRC and LVS the whole run comes to about 105 CPU-minutes,
+well over the 70 of the budget, and the loop and the model bench hold two thirds of it. The
+loop cannot be made short. It is one transient of the whole DLL with dll_ctrl from reset
+through band search, ramp, lock, the 64 cycles that the lock flag must hold and the 36-cycle
+step record, about 240 input cycles, and at 50 time steps a cycle instead of 100 its fitted
+gain moved by a third (doc/failures.rst, 2.3). The model bench runs eight times, five of them
+for one row each, and its line table takes half of each run (doc/attempts/line_table.rst).
 
 | Command | What it does |
 |---|---|
 | `make test` | unit tests of the bench measurements, the logic harness and the phase model |
 | `make layout` | the drawn line in batch Magic, build/layout/dll_delay_line.gds and its .mag views |
-| `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (11 to 13 CPU-minutes on the current machine) |
+| `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (10 to 12 CPU-minutes on the current machine) |
 | `make line CORNER=C` | band span and overlap at one corner |
 | `make taps CORNER=C`, `make psr CORNER=C`, `make pump CORNER=C`, `make model CORNER=C` | one row bench at one corner |
 | `make logic` | the logic's cocotb bench around the phase model |
