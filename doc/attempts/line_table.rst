@@ -168,3 +168,27 @@ cycles for that edge to leave the line, and eleven for the steps either side of 
 estimate. The centring edge is needed because the guesses carried on from the points before
 are 2 to 5 % off, and readings that far below lock gave low lock delays and high slopes in
 the deck that came before run 5 of doc/attempts/model_agreement.rst.
+
+5. Time steps of the line bench
+===============================
+
+The line bench (bench/line.tcl) reads the band ends from a 200 MHz or 100 MHz input at 400 time
+steps a cycle, which is 12.5 or 25 ps. It was run at tt_1v80_27c on scratch copies of the tree
+of commit deec0c1 with fewer steps, by hand (``SIGNOFF_CORNER=tt_1v80_27c tclsh
+bench/line.tcl``), where 400 steps give the same figures as ``signoff sim signoff/dll.toml line
+--corner tt_1v80_27c``. The table below gives the rows' figures and the CPU time of each run.
+
++-----------------+--------------+---------------+-----------------+------------+
+| Steps a cycle   | span_low     | span_high     | overlap_min     | CPU time   |
++=================+==============+===============+=================+============+
+| 400             | 0.7634 ns    | 5.1425 ns     | 26.18 %         | 81 s       |
++-----------------+--------------+---------------+-----------------+------------+
+| 200             | 0.7654 ns    | 5.1471 ns     | 26.06 %         | 60 s       |
++-----------------+--------------+---------------+-----------------+------------+
+| 100             | 0.7679 ns    | 5.1612 ns     | 25.69 %         | 42 s       |
++-----------------+--------------+---------------+-----------------+------------+
+| 50              | 0.7714 ns    | 5.1876 ns     | 27.39 %         | 38 s       |
++-----------------+--------------+---------------+-----------------+------------+
+
+Already at 200 steps the spans move by 2.0 and 4.6 ps, more than the 1 ps that a change of time
+step may cost, so the bench keeps 400 steps. It takes 1.3 CPU-minutes a corner.
