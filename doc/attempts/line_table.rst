@@ -84,6 +84,16 @@ simulates, not by its operating points.
        reciprocal cubic there by at most 0.45 % (band 0 at 1.00 V).
      - ``SIGNOFF_CORNER=CORNER tclsh bench/blocks.tcl tracking``
      - see section 3
+   * - 3
+     - Four points, with steps of two cycles instead of three and each step read on its
+       first edge after the changed low phase instead of its second (scratch copy of the
+       tree of commit d60a329). The slopes fell with Vc in every band, to below zero in
+       bands 2 and 3, and the drift over the steps grew about tenfold, so in band 3 no point
+       kept a slope and the bench stopped at every corner. The first edge after a change
+       still carries the line's response to the period before it.
+     - ``SIGNOFF_CORNER=CORNER tclsh bench/blocks.tcl tracking``
+     - tt: band 3 slopes 0.001 to −0.19 (0.12 to 0.20 with three cycles), deck 15 %
+       cheaper; ss and ff alike; "band 3: no point gives the slope against the period"
 
 3. Four points against five
 ===========================
