@@ -92,7 +92,7 @@ simulates, not by its operating points.
        kept a slope and the bench stopped at every corner. The first edge after a change
        still carries the line's response to the period before it.
      - ``SIGNOFF_CORNER=CORNER tclsh bench/blocks.tcl tracking``
-     - tt: band 3 slopes 0.001 to −0.19 (0.12 to 0.20 with three cycles), deck 15 %
+     - tt: band 3 slopes 0.001 to −0.19 (0.11 to 0.20 with three cycles), deck 15 %
        cheaper; ss and ff alike; "band 3: no point gives the slope against the period"
 
 3. Four points against five
