@@ -6,10 +6,10 @@ The model bench and the loop bench each measure the line's lock delay and its sl
 the period at points of Vc in every band (the line deck of bench/blocks.tcl), so CI runs that
 deck eleven times. Each point starts from an operating point, reads one edge at a guessed
 period, moves the period to the lock estimate and steps it by 2 % either way for three cycles
-to read the slope. The deck of commit deec0c1 took 135 CPU-seconds at tt_1v80_27c on the
-project's current machine (``ngspice -b blocks_line.sp`` on the deck that
-``SIGNOFF_CORNER=tt_1v80_27c tclsh bench/loop.tcl`` wrote), against a budget of 2 minutes a
-corner. Every figure below is on the extracted line.
+to read the slope. The deck of commit deec0c1 took 135 to 149 CPU-seconds at tt_1v80_27c on
+the project's current machine, depending on the other work on it (``ngspice -b
+blocks_line.sp`` on the deck that ``SIGNOFF_CORNER=tt_1v80_27c tclsh bench/loop.tcl`` wrote),
+against a budget of 2 minutes a corner. Every figure below is on the extracted line.
 
 1. Delay against the pulse width
 ================================
