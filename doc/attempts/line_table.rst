@@ -87,7 +87,7 @@ simulates, not by its operating points.
    * - 3
      - Four points, with steps of two cycles instead of three and each step read on its
        first edge after the changed low phase instead of its second (scratch copy of the
-       tree of commit d60a329). The slopes fell with Vc in every band, to below zero in
+       tree of commit 3c39100). The slopes fell with Vc in every band, to below zero in
        bands 2 and 3, and the drift over the steps grew about tenfold, so in band 3 no point
        kept a slope and the bench stopped at every corner. The first edge after a change
        still carries the line's response to the period before it.
