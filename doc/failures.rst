@@ -480,3 +480,34 @@ period was not isolated. In a deck of the line path at a fixed Vc, an ideal 2 nF
 brought the two spacings from 317.3 and 308.1 ps to 311.6 and 311.0 ps, 1 pF to 313.3 and 309.9
 ps, and 2 nF on vbp changed nothing. The line's own vbn decoupling is a 25 um2 MIM. It is not
 fixed yet, because the decoupling needs area beside the line or in the bias.
+
+2. Failures met in the flow
+===========================
+
+Each entry below is a failure of the project's commands or benches rather than of the design.
+
+2.1 make loop stopped on a fresh clone
+--------------------------------------
+
+On a fresh clone with nothing else run, ``make loop`` stopped with "there is no file
+build/layout/dll_delay_line.gds", because every bench that holds the line simulates the drawn
+line and only ``make layout`` writes its GDS. Every make target that simulates the line now
+builds the layout first, and ``make sim`` builds the extracted netlist that a bench run by hand
+includes.
+
+2.2 make test failed on a fresh clone
+-------------------------------------
+
+On a fresh clone with an empty home folder, ``make test`` failed in four tests of the model's
+scenario report with "No module named 'cocotb'". Only ``.ci/run`` installed cocotb. ``make
+test``, ``make model``, ``make logic`` and ``make check`` now install cocotb 2.0.1 from the
+Python registry where that version is missing.
+
+2.3 Loop bench at 50 time steps a cycle
+---------------------------------------
+
+At 50 time steps a cycle the loop bench at tt_1v80_27c read a step overshoot of 8.8 % and a
+model gain error of 49.9 %, against 0 % and 0.6 % at 100 steps (commit deec0c1, extracted
+line). Trap moves the edge times around the logic's events at that step, so the fitted
+transistor gain fell by a third. The bench keeps 100 steps (run 7 of
+doc/attempts/model_agreement.rst).
