@@ -600,8 +600,10 @@ alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]"
 # altered only in its low phase, and a reading waits for edge_latency and
 # up to 1.3 periods of delay (about one period for c) before it is taken.
 # The first edge into the empty line is read in the same run. Then the
-# bias pole of every band from a Vc step with the clock stopped.
-proc blocks::line_deck {setup} {
+# bias pole of every band from a Vc step with the clock stopped. A band
+# list without band 0 guesses its first vtop delay from first_guess and
+# the band ratios.
+proc blocks::line_deck {setup {bands {0 1 2 3}}} {
     variable shares
     variable first_guess
     variable first_step
@@ -796,7 +798,8 @@ let guess = 1 / ahead
 set last_text = $delay_text
 set guess_text = "$&guess"
 }
-    foreach band {0 1 2 3} {
+    set previous {}
+    foreach band $bands {
         append control "
 * band $band
 [band_control $vdd $band]
@@ -804,6 +807,12 @@ set slope_guess_text = $slope_guess
 "
         if {$band == 0} {
             append control "set guess_text = $first_guess\nset ratio_text = $first_step\n"
+        } elseif {$previous eq {} || $previous != $band - 1} {
+            set guess $first_guess
+            foreach ratio [lrange $band_ratio 0 [expr {$band - 1}]] {
+                set guess [expr {$guess * $ratio}]
+            }
+            append control "set guess_text = [format %.6e $guess]\nset ratio_text = $first_step\n"
         } else {
             append control "let guess = [lindex $band_ratio [expr {$band - 1}]] * \$top_delay_text\nset guess_text = \"\$&guess\"\n"
         }
@@ -824,6 +833,7 @@ set slope_guess_text = $slope_guess
             }
             incr index
         }
+        set previous $band
     }
 
     foreach band {0 1 2 3} {
@@ -1187,24 +1197,32 @@ end
 # in its folder. generator names the command that runs this, for the file.
 # Returns the path of the file. Each figure is printed as it is found.
 # Without flags the monitor and detector are left out, for a model that
-# tracks with its controls held.
-proc blocks::measure {setup generator {flags 1}} {
+# tracks with its controls held, and bands may then name the bands whose
+# delay tables are measured.
+proc blocks::measure {setup generator {flags 1} {bands {0 1 2 3}}} {
     variable frequency
     variable line_misses
     variable filter_misses
+    if {[llength $bands] == 0 || [lsort -integer -unique $bands] ne $bands
+        || [lindex $bands 0] < 0 || [lindex $bands end] > 3} {
+        error "bands must be a rising list of 0 to 3, not '$bands'"
+    }
+    if {$flags && $bands ne {0 1 2 3}} {
+        error "the monitor and detector need the delay table of every band"
+    }
     set period [expr {1.0 / $frequency}]
     set corner [dict get $setup corner]
     set vdd [dict get $setup vdd]
     puts "block figures at $corner, [format %.3g $vdd] V, transistor netlist [dict get $setup netlist]"
 
     # Line delay and bias pole
-    set text [run $setup [line_deck $setup] $line_misses]
+    set text [run $setup [line_deck $setup $bands] $line_misses]
     lassign [lindex [records $text window 2] 0] vtop vbot
     set delays [records $text delay 7]
     set table [dict create]
     set first_table [dict create]
     set slope_table [dict create]
-    foreach band {0 1 2 3} {
+    foreach band $bands {
         set tables [lock_tables $delays $band]
         dict set table $band [dict get $tables lock]
         dict set first_table $band [dict get $tables first]
@@ -1421,15 +1439,22 @@ proc blocks::write_figures {path figures} {
 # Main
 # ----------------------------------------------------------------------------
 
-# With the argument "tracking", the monitor and detector are left out.
+# With the argument "tracking", the monitor and detector are left out, and
+# the bands that follow it are the only ones whose delay is measured.
 if {[info script] eq $argv0} {
     if {[catch {
-        if {$argv ni {{} tracking}} {
-            error "usage: tclsh bench/blocks.tcl ?tracking?"
+        set bands [lrange $argv 1 end]
+        if {!([llength $argv] == 0 || [lindex $argv 0] eq "tracking")
+            || [lsearch -not -regexp $bands {^[0-3]$}] >= 0} {
+            error "usage: tclsh bench/blocks.tcl ?tracking ?band ...??"
+        }
+        if {[llength $bands] == 0} {
+            set bands {0 1 2 3}
         }
         set setup [bench::setup blocks_measure]
         set command [string trim "tclsh bench/blocks.tcl $argv"]
-        blocks::measure $setup "SIGNOFF_CORNER=[dict get $setup corner] $command" [expr {$argv eq {}}]
+        blocks::measure $setup "SIGNOFF_CORNER=[dict get $setup corner] $command" [expr {$argv eq {}}] \
+            [lsort -integer -unique $bands]
     } message]} {
         puts stderr "block measurements failed: $message"
         exit 1

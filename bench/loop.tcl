@@ -956,10 +956,12 @@ proc loop::write_records {dir data vdd ref errors delays clock_rises release} {
 # ----------------------------------------------------------------------------
 
 # Block figures of this corner for the phase model, measured by the model
-# bench's own script in a process of its own beside the loop run, in the
-# folder blocks/ of the run folder. The model's step holds its controls, so
-# the monitor and detector are not measured. Returns the channel to wait on.
-proc loop::start_blocks {setup} {
+# bench's own script in the folder blocks/ of the run folder, once the
+# transient has shown the band in which the step is taken. The model's step
+# holds its controls in that band, so the monitor, the detector and the
+# delay tables of the other bands are not measured. Returns the path of
+# the figures.
+proc loop::measure_blocks {setup band} {
     global bench_dir
     set script [file join $bench_dir blocks.tcl]
     if {![file exists $script]} {
@@ -967,26 +969,13 @@ proc loop::start_blocks {setup} {
     }
     set dir [file join [dict get $setup dir] blocks]
     file mkdir $dir
-    file delete -force [file join $dir figures.json]
-    set command [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=[dict get $setup corner] tclsh $script tracking]
-    return [open |[concat $command [list > [file join $dir blocks.log] 2>@1]] w]
-}
-
-# Ends the block measurements early, by the ids of their own processes.
-proc loop::stop_blocks {channel} {
-    foreach id [pid $channel] {
-        catch {exec kill $id}
-    }
-    catch {close $channel}
-}
-
-# Waits for the block measurements and returns the path of their figures.
-proc loop::finish_blocks {setup channel} {
-    set dir [file join [dict get $setup dir] blocks]
-    if {[catch {close $channel} message]} {
-        error "block measurements failed: $message (see [file join $dir blocks.log])"
-    }
     set path [file join $dir figures.json]
+    file delete -force $path
+    set log [file join $dir blocks.log]
+    if {[catch {exec env SIGNOFF_DIR=$dir SIGNOFF_CORNER=[dict get $setup corner] \
+                    tclsh $script tracking $band > $log 2>@1} message]} {
+        error "block measurements failed: $message (see $log)"
+    }
     if {![file exists $path]} {
         error "block measurements wrote no $path"
     }
@@ -1041,13 +1030,7 @@ proc loop::main {} {
     set setup [bench::setup loop]
     puts "loop bench at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist], logic from rtl/ in Icarus"
     set vvp [compile_logic $setup]
-    set blocks [start_blocks $setup]
-    if {[catch {closed_loop $setup $vvp} result options]} {
-        stop_blocks $blocks
-        return -options $options $result
-    }
-    set figures [finish_blocks $setup $blocks]
-    puts "block figures for the model: $figures"
+    set result [closed_loop $setup $vvp]
     if {$result eq {} || ![dict get $result locked]} {
         puts "step response not measured: no period step, or the loop was not in lock before it"
         return
@@ -1060,6 +1043,10 @@ proc loop::main {} {
         puts "step response not measured: the run ended before the step record was whole"
         return
     }
+    set started [clock milliseconds]
+    set figures [measure_blocks $setup [dict get $result band]]
+    puts [format "block figures for the model in band %d: %s (%.0f s)" [dict get $result band] $figures \
+              [expr {([clock milliseconds] - $started) / 1000.0}]]
     compare_step $setup $result $figures
 }
 

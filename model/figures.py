@@ -31,7 +31,8 @@ class BlockFigures:
     positive, leakage is the net current into Vc (positive raises Vc). The
     detector and monitor fractions are thresholds divided by the period at
     which they were measured. They and the vc window trips may be left out
-    together, for a model that runs without its flags. pump_scale is the
+    together, for a model that runs without its flags, and such a set may
+    hold the delay tables of some bands only (the band of a step). pump_scale is the
     pump current of each band over that of the band in which i_up and i_dn
     were measured, and precharge_slew is the rate at which precharge moves Vc towards vtop.
     tau_band holds the bias pole of each band where it was measured apart,
@@ -116,18 +117,21 @@ class BlockFigures:
         for name in POSITIVE_FLAGS if given else ():
             if getattr(self, name) >= 1:
                 raise ValueError(f"{name} must be a fraction of the period, not {getattr(self, name)}")
-        if sorted(self.delay_table) != list(BANDS):
-            raise ValueError(f"delay_table must hold bands 0 to 3, has {sorted(self.delay_table)}")
+        bands = sorted(self.delay_table)
+        if not bands or any(band not in BANDS for band in bands):
+            raise ValueError(f"delay_table must hold bands of 0 to 3, has {bands}")
+        if given and bands != list(BANDS):
+            raise ValueError(f"delay_table must hold bands 0 to 3 beside the flags, has {bands}")
         for band, table in self.delay_table.items():
             check_table(f"delay_table band {band}", table, falling=True)
-        if self.first_delay_table and sorted(self.first_delay_table) != list(BANDS):
-            raise ValueError(f"first_delay_table must hold bands 0 to 3, has {sorted(self.first_delay_table)}")
+        if self.first_delay_table and sorted(self.first_delay_table) != bands:
+            raise ValueError(f"first_delay_table must hold bands {bands}, has {sorted(self.first_delay_table)}")
         for band, table in self.first_delay_table.items():
             check_table(f"first_delay_table band {band}", table, falling=True)
         if self.interpolation not in INTERPOLATIONS:
             raise ValueError(f"interpolation must be one of {INTERPOLATIONS}, not {self.interpolation!r}")
-        if self.period_slope and sorted(self.period_slope) != list(BANDS):
-            raise ValueError(f"period_slope must hold bands 0 to 3, has {sorted(self.period_slope)}")
+        if self.period_slope and sorted(self.period_slope) != bands:
+            raise ValueError(f"period_slope must hold bands {bands}, has {sorted(self.period_slope)}")
         for band, table in self.period_slope.items():
             check_table(f"period_slope band {band}", table, positive=False)
             if any(not -1 < point[1] < 1 for point in table):

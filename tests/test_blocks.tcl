@@ -164,6 +164,29 @@ test line-deck-guesses {guesses carried on at the spacing of the shares} -body {
     regexp -all -inline {let ahead = here \+ \(here - back\) \* \S+} [deck_text]
 } -match glob -result {{let ahead = here + (here - back) * 0.5} {let ahead = here + (here - back) * 1.0} *}
 
+# One band alone: its four points from a guess of first_guess times the band
+# ratios, and the bias pole still at every band
+test line-deck-one-band {the table of one band, the bias pole of all} -body {
+    set handle [open [blocks::line_deck $deck_setup 2] r]
+    set text [read $handle]
+    close $handle
+    list [llength [regexp -all -inline {echo "blocks delay 2 } $text]] \
+         [llength [regexp -all -inline {echo "blocks delay [013] } $text]] \
+         [regexp -inline {set guess_text = \S+} $text] \
+         [llength [regexp -all -inline {echo \"blocks tau [0-3] } $text]]
+} -result {4 0 {{set guess_text = 1.268750e-09}} 4}
+
+test measure-bands-garbled {a band list out of order, out of range or empty fails} -body {
+    lmap bands {{2 1} {1 4} {} {1 1}} {
+        catch {blocks::measure $deck_setup test 0 $bands} message
+        set message
+    }
+} -match glob -result {{bands must be a rising list*} {bands must be a rising list*} {bands must be a rising list*} {bands must be a rising list*}}
+
+test measure-bands-flags {the monitor and detector need every band} -body {
+    blocks::measure $deck_setup test 1 {1}
+} -returnCodes error -result {the monitor and detector need the delay table of every band}
+
 # ----------------------------------------------------------------------------
 # Pump
 # ----------------------------------------------------------------------------
@@ -355,6 +378,26 @@ test figures-file-tracking {without the monitor and detector the file serves a m
     exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
 f = BlockFigures.load('$path'); print(f.has_flags, f.miss_fraction)"
 } -result {False None}
+
+test figures-file-one-band {a file without flags may hold one band's tables, one with them may not} -body {
+    set path [file join $scratch one_band.json]
+    set figures [dict remove [sample_figures] vc_high_trip vc_low_trip window_fraction early_fraction miss_fraction]
+    foreach key {delay_table first_delay_table period_slope} {
+        dict set figures $key [dict filter [dict get $figures $key] key 1]
+    }
+    blocks::write_figures $path $figures
+    set model [file join $here .. model]
+    set read [exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
+f = BlockFigures.load('$path'); print(sorted(f.delay_table), '%.6e' % f.delay(0.85, 1))"]
+    set flagged [file join $scratch one_band_flags.json]
+    foreach key {delay_table first_delay_table period_slope} {
+        dict set flagged_figures $key [dict get $figures $key]
+    }
+    blocks::write_figures $flagged [dict merge [sample_figures] $flagged_figures]
+    set status [catch {exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
+BlockFigures.load('$flagged')" 2>@1} message]
+    list $read $status [regexp {bands 0 to 3 beside the flags} $message]
+} -result {{[1] 1.800000e-09} 1 1}
 
 test figures-file-nan {a figure that is not a number is never written} -body {
     blocks::write_figures [file join $scratch bad.json] [dict replace [sample_figures] t_rst nan]

@@ -402,6 +402,29 @@ class FigureFiles(unittest.TestCase):
         self.assertEqual(period_step(figures, FREQUENCY, 10e-12, cycles=12, band=0),
                          period_step(linear_figures(), FREQUENCY, 10e-12, cycles=12, band=0))
 
+    def test_step_in_one_band(self):
+        flags = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_fraction", "miss_fraction")
+        data = {key: value for key, value in self.data.items() if key not in flags}
+        data["delay_table"] = {"0": self.data["delay_table"]["0"]}
+        self.write(data)
+        figures = BlockFigures.load(self.path)
+        self.assertEqual(sorted(figures.delay_table), [0])
+        self.assertEqual(period_step(figures, FREQUENCY, 10e-12, cycles=12, band=0),
+                         period_step(linear_figures(), FREQUENCY, 10e-12, cycles=12, band=0))
+        with self.assertRaises(KeyError):
+            period_step(figures, FREQUENCY, 10e-12, cycles=12, band=1)
+        cases = {
+            "flags": dict(self.data, delay_table=data["delay_table"]),
+            "no band": dict(data, delay_table={}),
+            "band 4": dict(data, delay_table={"4": self.data["delay_table"]["0"]}),
+            "slopes": dict(data, period_slope={"1": [[0.55, 0.1], [1.15, 0.2]]}),
+        }
+        for name, case in cases.items():
+            with self.subTest(name):
+                self.write(case)
+                with self.assertRaises(ValueError):
+                    BlockFigures.load(self.path)
+
     def test_missing_file_fails(self):
         with self.assertRaises(OSError):
             BlockFigures.load(Path(self.folder.name) / "absent.json")
