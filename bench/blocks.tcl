@@ -600,9 +600,11 @@ alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]"
 # altered only in its low phase, and a reading waits for edge_latency and
 # up to 1.3 periods of delay (about one period for c) before it is taken.
 # The first edge into the empty line is read in the same run. Then the
-# bias pole of every band from a Vc step with the clock stopped. A band
-# list without band 0 guesses its first vtop delay from first_guess and
-# the band ratios.
+# bias pole of every band from a Vc step with the clock stopped.
+# Each band takes its first two guesses from the band below, and the
+# readings of a point at ff_1v89_n40c move by a few ps with the guess it
+# starts from. So a band below the highest of bands that is not in bands
+# still runs its first two points, which only seed the guesses.
 proc blocks::line_deck {setup {bands {0 1 2 3}}} {
     variable shares
     variable first_guess
@@ -798,26 +800,20 @@ let guess = 1 / ahead
 set last_text = $delay_text
 set guess_text = "$&guess"
 }
-    set previous {}
-    foreach band $bands {
+    for {set band 0} {$band <= [tcl::mathfunc::max {*}$bands]} {incr band} {
+        set points [expr {$band in $bands ? [llength $shares] : 2}]
         append control "
-* band $band
+* band $band, [expr {$points < [llength $shares] ? "seed points" : "delay table"}]
 [band_control $vdd $band]
 set slope_guess_text = $slope_guess
 "
         if {$band == 0} {
             append control "set guess_text = $first_guess\nset ratio_text = $first_step\n"
-        } elseif {$previous eq {} || $previous != $band - 1} {
-            set guess $first_guess
-            foreach ratio [lrange $band_ratio 0 [expr {$band - 1}]] {
-                set guess [expr {$guess * $ratio}]
-            }
-            append control "set guess_text = [format %.6e $guess]\nset ratio_text = $first_step\n"
         } else {
             append control "let guess = [lindex $band_ratio [expr {$band - 1}]] * \$top_delay_text\nset guess_text = \"\$&guess\"\n"
         }
         set index 0
-        foreach share $shares {
+        foreach share [lrange $shares 0 [expr {$points - 1}]] {
             append control [string map [list @SHARE@ $share @BAND@ $band] $point]
             if {$index == 0} {
                 append control "set top_delay_text = \$delay_text\nset last_text = \$delay_text\nlet guess = \$ratio_text * \$delay_text\nset guess_text = \"\$&guess\"\n"
@@ -833,7 +829,6 @@ set slope_guess_text = $slope_guess
             }
             incr index
         }
-        set previous $band
     }
 
     foreach band {0 1 2 3} {

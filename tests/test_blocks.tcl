@@ -164,17 +164,16 @@ test line-deck-guesses {guesses carried on at the spacing of the shares} -body {
     regexp -all -inline {let ahead = here \+ \(here - back\) \* \S+} [deck_text]
 } -match glob -result {{let ahead = here + (here - back) * 0.5} {let ahead = here + (here - back) * 1.0} *}
 
-# One band alone: its four points from a guess of first_guess times the band
-# ratios, and the bias pole still at every band
-test line-deck-one-band {the table of one band, the bias pole of all} -body {
+# One band alone: its four points after the first two of every band below,
+# which seed its guesses as in the whole deck, and the bias pole at every band
+test line-deck-one-band {the table of one band, two seed points below it, the bias pole of all} -body {
     set handle [open [blocks::line_deck $deck_setup 2] r]
     set text [read $handle]
     close $handle
-    list [llength [regexp -all -inline {echo "blocks delay 2 } $text]] \
-         [llength [regexp -all -inline {echo "blocks delay [013] } $text]] \
-         [regexp -inline {set guess_text = \S+} $text] \
-         [llength [regexp -all -inline {echo \"blocks tau [0-3] } $text]]
-} -result {4 0 {{set guess_text = 1.268750e-09}} 4}
+    list [lmap band {0 1 2 3} {llength [regexp -all -inline "echo \"blocks delay $band " $text]}] \
+         [llength [regexp -all -inline {echo \"blocks tau [0-3] } $text]] \
+         [regexp -all -inline {let guess = \S+ \* \$top_delay_text} $text]
+} -result {{2 2 4 0} 4 {{let guess = 1.25 * $top_delay_text} {let guess = 1.45 * $top_delay_text}}}
 
 test measure-bands-garbled {a band list out of order, out of range or empty fails} -body {
     lmap bands {{2 1} {1 4} {} {1 1}} {
