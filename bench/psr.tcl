@@ -15,6 +15,10 @@ namespace eval psr {
     variable measure_time 30e-9
     variable steps_a_cycle 250
     variable filter_r     10e6
+
+    # The DC runs hold the supply still, so their delay has settled by
+    # settle_time and a shorter read gives the same mean.
+    variable dc_time      10e-9
 }
 
 # ----------------------------------------------------------------------------
@@ -139,13 +143,15 @@ proc psr::sections {data vdd period from to} {
 
 # The line path at the lock point, with Vc on the filter capacitor charged
 # through 10 Mohm from a bench source, and the IP's supply as the source
-# given. Three runs: ripple, and the supply 12.5 mV low and high at DC.
+# given. Three runs: ripple, and the supply 12.5 mV low and high at DC, the
+# last two dc_time long after settle_time.
 proc psr::deck_body {setup band vc} {
     variable frequency
     variable ripple_pp
     variable ripple_freq
     variable settle_time
     variable measure_time
+    variable dc_time
     variable steps_a_cycle
     variable filter_r
     set vdd [dict get $setup vdd]
@@ -157,6 +163,7 @@ proc psr::deck_body {setup band vc} {
     }
     set step [format %.4e [expr {$period / $steps_a_cycle}]]
     set stop [format %.4e [expr {$settle_time + $measure_time + 2 * $period}]]
+    set dc_stop [format %.4e [expr {$settle_time + $dc_time + 2 * $period}]]
     set low [expr {$vdd - $ripple_pp / 2}]
     set high [expr {$vdd + $ripple_pp / 2}]
     return "$circuit
@@ -178,11 +185,11 @@ tran $step $stop 0 $step
 wrdata psr_ripple.txt v(clk_in) v(clk_buf) v(s8) v(clk_0) v(vc) v(vdd)
 alter Vdd_ip dc = $low
 alter @Vdd_ip\[sin\] = \[ $low 0 [format %.4e $ripple_freq] \]
-tran $step $stop 0 $step
+tran $step $dc_stop 0 $step
 wrdata psr_low.txt v(clk_in) v(clk_buf) v(s8) v(clk_0) v(vc) v(vdd)
 alter Vdd_ip dc = $high
 alter @Vdd_ip\[sin\] = \[ $high 0 [format %.4e $ripple_freq] \]
-tran $step $stop 0 $step
+tran $step $dc_stop 0 $step
 wrdata psr_high.txt v(clk_in) v(clk_buf) v(s8) v(clk_0) v(vc) v(vdd)
 .endc
 "
@@ -219,9 +226,9 @@ if {[catch {
         dict set runs $name [measure::read_wrdata [file join $dir psr_$name.txt]]
     }
     set from $psr::settle_time
-    set to [expr {$psr::settle_time + $psr::measure_time}]
     dict for {name data} $runs {
-        dict set sections $name [psr::sections $data $vdd $period $from $to]
+        set length [expr {$name eq "ripple" ? $psr::measure_time : $psr::dc_time}]
+        dict set sections $name [psr::sections $data $vdd $period $from [expr {$from + $length}]]
     }
 
     # Ripple

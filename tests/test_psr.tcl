@@ -140,6 +140,15 @@ test sections-missing-signal {a waveform without s8 fails} -body {
     psr::sections $data 1.8 $period 2e-9 8e-9
 } -returnCodes error -match glob -result {*v(s8)*}
 
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+test deck-run-lengths {the ripple run reads 30 ns, the DC runs 10 ns, each after 15 ns} -body {
+    set setup [dict create vdd 1.8]
+    regexp -all -inline {tran \S+ \S+} [psr::deck_body $setup 1 0.9]
+} -result {{tran 5.0000e-12 4.7500e-08} {tran 5.0000e-12 2.7500e-08} {tran 5.0000e-12 2.7500e-08}}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} {
     exit 1
