@@ -602,8 +602,8 @@ alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]"
 # The first edge into the empty line is read in the same run. Then the
 # bias pole of every band from a Vc step with the clock stopped.
 # Each band takes its first two guesses from the band below, and the
-# readings of a point at ff_1v89_n40c move by a few ps with the guess it
-# starts from. So a band below the highest of bands that is not in bands
+# readings of a point move with the guess it starts from (up to 0.7 ps at
+# ff_1v89_n40c). So a band below the highest of bands that is not in bands
 # still runs its first two points, which only seed the guesses.
 proc blocks::line_deck {setup {bands {0 1 2 3}}} {
     variable shares

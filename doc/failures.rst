@@ -511,3 +511,32 @@ model gain error of 49.9 %, against 0 % and 0.6 % at 100 steps (commit deec0c1, 
 line). Trap moves the edge times around the logic's events at that step, so the fitted
 transistor gain fell by a third. The bench keeps 100 steps (run 7 of
 doc/attempts/model_agreement.rst).
+
+2.4 Loop at ff_1v89_n40c stopped in its operating point
+--------------------------------------------------------
+
+At commit fcc04f2 the loop bench at ff_1v89_n40c failed with "tran simulation(s) aborted" after
+about 500 CPU-seconds (``signoff sim signoff/dll.toml loop --corner ff_1v89_n40c``, in the tree
+and on a copy of it). Every attempt at the transient's operating point failed in gmin and
+source stepping, ngspice then reported "Too many analog/event-driven solution alternations" and
+"Too many iterations without convergence", and the logic wrote no event. The cause is not
+traced and the failure is not fixed.
+
+2.5 A changed step limit ignored at resume
+------------------------------------------
+
+ngspice 45 takes ``option maxstep``, ``option tmax``, ``option trtol`` and ``option reltol``
+between ``stop`` and ``resume`` without a message, and the resumed transient keeps the time
+steps it had (Attempts at a cheaper CI run, section 2). The maximum step of a transient is fixed
+by its ``tran`` line, so the loop cannot change its step part way.
+
+2.6 Block figures by hand differed from those under signoff
+-----------------------------------------------------------
+
+The line deck at ff_1v89_n40c read a first point of 686.3 ps at a period of 687.5 ps when run
+by hand (``SIGNOFF_CORNER=ff_1v89_n40c tclsh bench/blocks.tcl tracking 1``), against 688.0 ps
+at 688.9 ps in the loop run under signoff, on the same deck. Under signoff ngspice reads a
+start-up file that selects its HSPICE-compatible mode (the log says "Compatibility modes
+selected: hs a"), and by hand it selected none. Run with SPICE_USERINIT_DIR set to the folder
+of that start-up file, the hand run read the same figures as the signoff run. A bench run by
+hand (``make sim``) is therefore compared only with another run by hand.

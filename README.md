@@ -229,7 +229,11 @@ sample, and once more at every corner for each planted fault aimed at one of its
 | logic | 0.6 | once, fault early_inverted once: 2 | 1.3 |
 
 With `make test`, `make layout`, DRC and LVS the whole run comes to about 105 CPU-minutes,
-well over the 70 of the budget, and the loop and the model bench hold two thirds of it. The
+well over the 70 of the budget, and the loop and the model bench hold two thirds of it. Since
+commit 79cf604 the loop's block run follows its transient and measures the delay table of the
+locked band alone, which takes about 1.5 CPU-minutes off a loop run, and since commit 6777927
+the psr bench's DC runs are shorter, which takes 0.3 off a psr run, with every figure of the
+rows unchanged (Attempts at a cheaper CI run, sections 1 and 3). The
 loop cannot be made short. It is one transient of the whole DLL with dll_ctrl from reset
 through band search, ramp, lock, the 64 cycles that the lock flag must hold and the 36-cycle
 step record, about 240 input cycles, and at 50 time steps a cycle instead of 100 its fitted
