@@ -138,7 +138,8 @@ machine changed between those two runs, so the 18 s of tt_1v80_27c is taken for 
 ============================
 
 The loop's block run takes about 90 CPU-seconds less at tt_1v80_27c, and at ff_1v89_n40c,
-where the loop also locks in band 1, the new block run took 57 CPU-seconds. A corner whose
+where band 1 holds the 800 MHz lock point of the block figures (band 2 starts at 1.32 ns), the
+new block run took 57 CPU-seconds. A corner whose
 loop locks in band 2 runs four seed points and its table, eight of the sixteen points of the
 whole deck. Over the three loop runs of ``signoff run`` that is about 4.5 CPU-minutes, and
 the psr bench's six runs save about 1.8. The whole run, estimated at about 110 CPU-minutes
