@@ -42,7 +42,7 @@ namespace eval line {
     # Dummy tap loads: first and second inverter. The load on s1 has its own
     # first pfet width.
     variable w_pa_load      2.1
-    variable w_pa_load_s1   2.1
+    variable w_pa_load_s1   1.75
     variable w_na_load      0.42
     variable w_pb_load      3.3
     variable w_nb_load      1.65

@@ -66,7 +66,7 @@ XCDN vbn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=2.0
 * 20 ps short at every corner once the tap buffer's first pfet was 2.1 um.
 * Without it S1 is slower than the other stages, and s0 to tap90 reads
 * 3.5 deg long at ff_1v89_n40c, inside that row's 4 deg.
-XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
 XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 XMND1b d1b d1a vss vss sky130_fd_pr__nfet_01v8     w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88
