@@ -554,6 +554,10 @@ XC270 clk_270 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
     set saves [lmap probe [probes] {
         expr {[string match i(* $probe] ? "[string range $probe 2 end-1]#branch" : $probe}
     }]
+
+    # The transient's operating point at ff_1v89_n40c failed on the resized
+    # line, gmin and source stepping alike. 1 Tohm on every node lets gmin
+    # stepping finish, and draws about 1 pA from Vc.
     append body "
 .control
 set num_threads=1
@@ -561,6 +565,7 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 option klu
+option rshunt=1e12
 set xtrtol=7
 save [join $saves]
 stop when v(done) > [expr {$vdd / 2}]

@@ -299,7 +299,7 @@ Cw_clk0   clk_0   0 4f
 * Starving bias
 * The set current is a bench stimulus. Its diode is sized like the bias's
 * nfet replica half, and a copy of it pulls the same current through a diode
-* sized like its pfet replica half, so each stage carries 1.2 times the set
+* sized like its pfet replica half, so each stage carries 1.5 times the set
 * current, as in the IP.
 Iset   vdd_tb vbn DC [format %.6e $current]
 XMbn   vbn vbn 0   0   sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58  ps=6.58

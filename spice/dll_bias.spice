@@ -73,20 +73,24 @@ XMSB  ia   iof  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58 
 * Band scaling
 * ----------------------------------------------------------------------------
 
-* The pair's output enters a diode of 1, 1.77, 2.88 or 5.26 fingers, so the
-* mirrors below carry 1, 0.57, 0.35 or 0.19 of band 0's current. Band 3
+* The pair's output enters a diode of 1, 1.42, 2.87 or 5.26 fingers, so the
+* mirrors below carry 1, 0.71, 0.35 or 0.19 of band 0's current. Band 3
 * takes a larger step than the others, so the 400 MHz lock points sit high
-* in its window, where the line gain is lowest.
+* in its window, where the line gain is lowest. Band 1 is close to band 0
+* because at the line's fast end most of the delay does not scale with
+* current: at 0.57 its first edge at vtop came 0.95 T or later at
+* ss_1v71_125c, the search fell into band 0, and the loop there held a
+* static error of 24.6 ps, beyond the lock window.
 * Finger B is on unless both bits are low, C when band1 is high, D in band 3.
 * Finger A's switch is held on by vtop rather than vdd, whose ripple its
 * gate would couple into il.
 XMFA  fa   il   vss  vss sky130_fd_pr__nfet_01v8 w=1.6  l=0.3  ad=0.464 as=0.464 pd=3.78  ps=3.78
 XMGA  il   vtop fa   vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMFB  fb   il   vss  vss sky130_fd_pr__nfet_01v8 w=1.23 l=0.3  ad=0.357 as=0.357 pd=3.04  ps=3.04
-XMGB0 il   band0 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
-XMGB1 il   band1 fb   vss sky130_fd_pr__nfet_01v8 w=2.46 l=0.15 ad=0.713 as=0.713 pd=5.5   ps=5.5
-XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.3  ad=0.51  as=0.51  pd=4.1   ps=4.1
-XMGC  il   band1 fc   vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.15 ad=1.02  as=1.02  pd=7.62  ps=7.62
+XMFB  fb   il   vss  vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.3  ad=0.194 as=0.194 pd=1.92  ps=1.92
+XMGB0 il   band0 fb   vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.389 as=0.389 pd=3.26  ps=3.26
+XMGB1 il   band1 fb   vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.389 as=0.389 pd=3.26  ps=3.26
+XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.3  ad=0.676 as=0.676 pd=5.24  ps=5.24
+XMGC  il   band1 fc   vss sky130_fd_pr__nfet_01v8 w=4.66 l=0.15 ad=1.351 as=1.351 pd=9.9   ps=9.9
 XMFD  fd   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.83 l=0.3  ad=1.11  as=1.11  pd=8.24  ps=8.24
 XMGD0 fd1  band0 fd   vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
 XMGD1 il   band1 fd1  vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
@@ -117,8 +121,9 @@ XCBC  bc   vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the pfet current and a supply error on one side is not added on the other.
 * Four rather than two, because with two the line delay and vbn kept
 * oscillating near 120 MHz at ff_1v89_n40c in band 2. The replica halves are
-* the schematic stage's size; the drawn line's starving devices are 1.2
-* times wider, so the line carries 1.2 times the replica's current.
+* the size of an earlier schematic stage; the drawn line's starving devices
+* and switches are 1.5 times wider, so the line carries 1.5 times the
+* replica's current.
 XMQP  qp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4
 XMQS  vbn  vss  qp   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  m=4
 XMRNS vbn  vdd  rn   vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  m=2
@@ -150,8 +155,7 @@ XMTN  it   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.6  ad=0.87  as=0.87 
 
 * Decoupling
 * The rest of vbp's decoupling and all of vbn's are drawn over the line
-* (XCDP, XCDN in dll_delay_line); the sum is as the 24 um and 5 um squares
-* that stood here.
+* (XCDP, XCDN in dll_delay_line).
 XCP   vbp  vdd  sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 
 * ----------------------------------------------------------------------------
