@@ -89,8 +89,8 @@ XMGA  il   vtop fa   vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928
 XMFB  fb   il   vss  vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.3  ad=0.194 as=0.194 pd=1.92  ps=1.92
 XMGB0 il   band0 fb   vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.389 as=0.389 pd=3.26  ps=3.26
 XMGB1 il   band1 fb   vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.389 as=0.389 pd=3.26  ps=3.26
-XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.3  ad=0.676 as=0.676 pd=5.24  ps=5.24
-XMGC  il   band1 fc   vss sky130_fd_pr__nfet_01v8 w=4.66 l=0.15 ad=1.351 as=1.351 pd=9.9   ps=9.9
+XMFC  fc   il   vss  vss sky130_fd_pr__nfet_01v8 w=2.01 l=0.3  ad=0.583 as=0.583 pd=4.6   ps=4.6
+XMGC  il   band1 fc   vss sky130_fd_pr__nfet_01v8 w=4.02 l=0.15 ad=1.166 as=1.166 pd=8.62  ps=8.62
 XMFD  fd   il   vss  vss sky130_fd_pr__nfet_01v8 w=3.83 l=0.3  ad=1.11  as=1.11  pd=8.24  ps=8.24
 XMGD0 fd1  band0 fd   vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
 XMGD1 il   band1 fd1  vss sky130_fd_pr__nfet_01v8 w=11   l=0.15 ad=3.19  as=3.19  pd=22.58 ps=22.58
