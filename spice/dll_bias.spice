@@ -61,9 +61,13 @@ XMDA  ia   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29 
 XMDB  il   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Standing current
-* Half a tail into an nfet diode, filtered near 8 MHz, drawn from ia, so
-* it adds to il. It follows the tail at DC but not its supply ripple.
-XMSP  io   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* 0.58 of a tail into an nfet diode, filtered near 8 MHz, drawn from ia, so
+* it adds to il. It follows the tail at DC but not its supply ripple. It
+* sets il at vbot, where the line gain is steepest: at half a tail band 1
+* reached 475 MHz at ff_1v89_n40c 0.3 mV above vbot, and the loop
+* bandwidth there was 6.2 % of f_in. More than 0.6 of a tail closes the
+* band overlaps at ss_1v71_125c.
+XMSP  io   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4.6  l=0.5  ad=1.334 as=1.334 pd=9.78  ps=9.78
 XMSD  io   io   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XRF   io   iof  vss      sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 XCF   iof  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -73,8 +77,11 @@ XMSB  ia   iof  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58 
 * Band scaling
 * ----------------------------------------------------------------------------
 
-* The pair's output enters a diode of 1, 1.42, 2.87 or 5.26 fingers, so the
-* mirrors below carry 1, 0.71, 0.35 or 0.19 of band 0's current. Band 3
+* The pair's output enters a diode of fingers A to D, so the mirrors below
+* carry about 1, 0.7, 0.35 or 0.19 of band 0's current. B is narrow and
+* carries more than its width's share, so C is narrower than the width
+* ratios alone would give. With C at 2.33 um bands 2 and 3 were 4 to 6 %
+* slower and band 3 at vtop was 2.51 ns at ff_1v89_n40c. Band 3
 * takes a larger step than the others, so the 400 MHz lock points sit high
 * in its window, where the line gain is lowest. Band 1 is close to band 0
 * because at the line's fast end most of the delay does not scale with
