@@ -479,7 +479,55 @@ is 3 to 6 mV low while S3 and S4 switch. Which stages' kicks make the ripple une
 period was not isolated. In a deck of the line path at a fixed Vc, an ideal 2 nF from vbn to vss
 brought the two spacings from 317.3 and 308.1 ps to 311.6 and 311.0 ps, 1 pF to 313.3 and 309.9
 ps, and 2 nF on vbp changed nothing. The line's own vbn decoupling is a 25 um2 MIM. It is not
-fixed yet, because the decoupling needs area beside the line or in the bias.
+fixed yet (1.52).
+
+1.50 Band 1 late at ss on the redrawn line
+------------------------------------------
+
+Once the line was drawn at the sizes of 1.47, band 1 was slower at its fast end than on the
+stand-in: 1.214 ns at vtop at ss_1v71_125c (``signoff sim signoff/dll.toml line --corner
+ss_1v71_125c``, commit fcc04f2, extracted line). Band search picked band 0 in 10 of 20 taps
+samples there, supply_jitter read 13.35 ps in band 0 (psr bench, same commit), and the loop at
+ss_1v71_125c locked in band 0 with a static error of 24.6 ps, so its lock window of 2 % of the
+period was missed and locked read 0 (loop bench, commit e77abb4 and the working tree after
+commit 91b7ac4). At the fast end most of a stage's delay does not scale with current, so the
+line's 1.5 times wider starving devices bought little there. Band 1 now carries about 0.7 of
+band 0's current instead of 0.57 (the bias's finger B from 1.23 to 0.67 um). Its first edge at
+vtop is 1134 ps at ss_1v71_125c, and the loop locks in band 1 at every corner (commit 647976f).
+With 0.63 the first edge was 1155 ps and the loop still took band 0. Two repairs followed:
+
+- The narrow finger B carried more than its width's share, so with finger C at 2.33 um bands
+  2 and 3 were 4 to 6 % slower, band 3 at vtop read 2.51 ns at ff_1v89_n40c, and at 400 MHz
+  the model's search took band 3 and settled on two periods in all 8 start phases (harmonic
+  lock, ``signoff run signoff/dll.toml`` at commit 27ad773). Finger C is now 2.01 um, and band
+  3 at vtop reads 2.42 ns there (commit 36f1efe).
+- Band 1 then reached 475 MHz at ff_1v89_n40c 0.3 mV above vbot, where the line gain is
+  5.1 ns/V, and loop_bandwidth read 6.17 % (model bench, commit 36f1efe). The standing current
+  of the V-to-I is now 0.58 of a tail instead of a half, which shortens every band's vbot end
+  and takes the line gain there down. loop_bandwidth reads 3.21, 2.22 and 4.33 % at tt, ss and
+  ff, and the smallest band overlap 11.9 % at ss_1v71_125c (commit 45e3bcd). At 0.55 of a tail
+  the ff bandwidth was 4.97 %, and at 0.63 the overlap of bands 2 and 3 at ss_1v71_125c fell
+  to 7.4 %.
+
+1.51 Loop's operating point at ff on the resized line
+-----------------------------------------------------
+
+On the resized line the loop bench at ff_1v89_n40c failed in its transient's operating point
+(2.4), at commit fcc04f2 and at commit 91b7ac4 alike. A copy of the deck that ran the operating
+point alone converged by dynamic gmin stepping without KLU, and by true gmin stepping with KLU
+and 1 Tohm from every node to ground, while source stepping failed every time. The loop deck
+now sets ``rshunt=1e12``, which draws about 1 pA from Vc against the pump's nA, and the loop at
+ff_1v89_n40c locks (commit 647976f).
+
+1.52 More decoupling on vbn cost the model's agreement
+------------------------------------------------------
+
+A 0.5 pF MIM from vbn to vss in the bias took clk_90 to clk_180 at ff_1v89_n40c, without
+mismatch, from 318.9 to 316.4 ps, and 1 pF to 315.7 ps (taps bench with ``--samples 0``,
+commit e77abb4 and its working tree). At 1 pF the pole on vbn cut the supply feed-forward, and
+supply_jitter read 15.2 ps at ss_1v71_125c. At 0.5 pF supply_jitter read 3.6, 13.2 and 6.8 ps,
+but the loop's model_gain_error at tt_1v80_27c rose from 20.6 to 23.7 %, so the capacitor was
+taken back.
 
 2. Failures met in the flow
 ===========================
@@ -519,8 +567,8 @@ At commit fcc04f2 the loop bench at ff_1v89_n40c failed with "tran simulation(s)
 about 500 CPU-seconds (``signoff sim signoff/dll.toml loop --corner ff_1v89_n40c``, in the tree
 and on a copy of it). Every attempt at the transient's operating point failed in gmin and
 source stepping, ngspice then reported "Too many analog/event-driven solution alternations" and
-"Too many iterations without convergence", and the logic wrote no event. The cause is not
-traced and the failure is not fixed.
+"Too many iterations without convergence", and the logic wrote no event. 1.51 gives the
+cause and the fix.
 
 2.5 A changed step limit ignored at resume
 ------------------------------------------
