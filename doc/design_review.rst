@@ -217,3 +217,42 @@ ps planned. It stays in signoff/pending. The hand-over and line_en timing at ss,
 before, were measured by the same three-corner loop runs with the logic acting: busy falls
 292 ps or more ahead of the next fb edge, and line_en reaches the input latch 3.24 ps after its
 closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in signoff/pending.
+
+4. Review of the logic, the model and the drawn line
+====================================================
+
+The landed line with the real logic was reviewed again from its netlists, benches, pending list
+and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
+spacing and are acted on below. F10 (control capture against the logic's clock-to-output),
+F11 (the detector running in tracking) and F12 (lock detection at 400 MHz) have no change yet
+and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Finding
+     - Change
+     - Covered by
+   * - F8
+     - The tap buffers' first inverters switched at about 0.4 V, where a falling starved node is
+       slow, so threshold offsets in them, in the stage switches and in the starving devices
+       spread a spacing by 7.4 to 10.8 ps, and 4 of 20 samples at ff could not reach one
+       period.
+     - The tap buffer's first pfet is 2.1 um and its middle inverter 3.3/1.65 um, with the
+       dummy copies on the odd nodes to match. The stage switches are 2.25/0.15 and
+       1.125/0.2 um and the starving devices 12/0.6 and 4.5/0.6 um, 1.5 times the bias's
+       replica halves, and the line is drawn again at these sizes. Band 1 carries about 0.7
+       of band 0's current and the V-to-I's standing current is 0.58 of a tail, which keep
+       band search, supply rejection and the loop bandwidth where they were
+       (doc/failures.rst, 1.46 to 1.52).
+     - Taps bench, 20 samples a corner, and the variance by device group at tt in
+       doc/attempts/tap_spacing_min.rst. Figures and the samples still outside are in the
+       README and in signoff/pending.
+   * - F9
+     - The taps bench read its spacings at edge 6 (6.45 ns), before the bias settles.
+     - The bench reads the spacings at edges 6, 14 and 22 of one run at the found Vc and takes
+       the later read of the first pair eight periods apart that agrees within 0.2 ps. A
+       sample whose reads never agree fails with the list of differences.
+     - tests/test_taps.tcl, and the taps bench in every CI run.

@@ -588,3 +588,14 @@ start-up file that selects its HSPICE-compatible mode (the log says "Compatibili
 selected: hs a"), and by hand it selected none. Run with SPICE_USERINIT_DIR set to the folder
 of that start-up file, the hand run read the same figures as the signoff run. A bench run by
 hand (``make sim``) is therefore compared only with another run by hand.
+
+2.7 A planted fault that no longer applied
+------------------------------------------
+
+In the clean-clone CI run of commit eea043a the fault vbp_decoupled_to_vss failed with "1 out of
+1 hunk FAILED", because a comment above the decoupling capacitor in spice/dll_bias.spice had
+been shortened, so the fault check failed and the verdict was SIGNOFF FAIL. The patch is made
+again against the current file. Applied to a copy of the tree, it moves supply_jitter to 52.5,
+47.8 and 54.5 ps at tt, ss and ff (``signoff sim signoff/dll.toml psr --corner C``), against
+15 ps.
+

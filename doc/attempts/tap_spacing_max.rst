@@ -123,6 +123,23 @@ would add.
        buffer of commit b25b141 from its schematic, and the bench of commit 1f85cb9.
      - ``signoff sim signoff/dll.toml taps --corner tt_1v80_27c -j 4``
      - largest 94.38 deg, 3 samples outside; every sample measured
+   * - 15
+     - The line drawn at the sizes of run 10 (commit fcc04f2), the s1 load's first pfet 2.1 um
+       like the others, on the extracted line from here on.
+     - ``signoff sim signoff/dll.toml taps -j 7`` (three corners)
+     - largest 93.56 / 93.55 / 94.03 deg at tt / ss / ff, 1 ff sample outside; ff sample 7 cannot reach one period in band 1
+   * - 16
+     - Run 15 with the s1 load's first pfet 1.75 um (commit 91b7ac4), which brings ref to
+       clk_90 from 4.9 to 0.4 ps over T/4 on average at tt_1v80_27c and drawn_tap_spacing from
+       3.48 to 2.10 deg.
+     - ``signoff sim signoff/dll.toml taps -j 5`` (three corners)
+     - largest 92.65 / 92.78 / 94.10 deg, 1 ff sample outside; ff sample 7 as in run 15
+   * - 17
+     - Run 16 with 0.5 pF from vbn to vss in the bias (commit e77abb4), against the vbn ripple
+       of doc/failures.rst, 1.49. Taken back, because the loop's model agreement at
+       tt_1v80_27c fell (1.52 there).
+     - ``signoff sim signoff/dll.toml taps -j 3`` (three corners)
+     - largest 92.79 / 92.91 / 93.41 deg, none outside; ff sample 7 as in run 15
 
 Run 11 gave the σ of each spacing and the share of its variance that each group carries, as
 the table shows. Twelve samples give a σ to about ±21 %, so shares under about 20 % and the

@@ -136,6 +136,23 @@ would add.
      - smallest 86.08 deg, none outside, every sample measured; σ 5.2, 5.8, 7.0 and 6.1 ps (ref
        to clk_90 to clk_0); settled delay 0.34 to 1.06 ps long; 6 min 18 s of CPU for the 20
        samples
+   * - 15
+     - The line drawn at the sizes of run 10 (commit fcc04f2), the s1 load's first pfet 2.1 um
+       like the others, on the extracted line from here on.
+     - ``signoff sim signoff/dll.toml taps -j 7`` (three corners)
+     - smallest 86.81 / 87.35 / 84.25 deg at tt / ss / ff, 1 ff sample outside; σ 4.2 to 4.5, 3.9 to 5.4 and 4.6 to 5.7 ps; mean offsets from T/4 of ref to clk_90 to clk_0 +4.9 +1.7 −2.3 −3.0 ps at tt and +4.6 +4.6 −3.6 −4.3 ps at ff; ff sample 7 cannot reach one period in band 1 (best −43.4 ps at 0.828 V); band 0 picked in 10 of 20 ss samples
+   * - 16
+     - Run 15 with the s1 load's first pfet 1.75 um (commit 91b7ac4), which brings ref to
+       clk_90 from 4.9 to 0.4 ps over T/4 on average at tt_1v80_27c and drawn_tap_spacing from
+       3.48 to 2.10 deg.
+     - ``signoff sim signoff/dll.toml taps -j 5`` (three corners)
+     - smallest 86.85 / 86.71 / 86.59 deg, none outside; σ 4.2 to 4.5, 3.9 to 5.2 and 4.0 to 5.0 ps; mean offsets +0.4 +3.3 −0.9 −1.5 ps at tt and −0.5 +6.2 −2.1 −2.3 ps at ff; ff sample 7 as in run 15
+   * - 17
+     - Run 16 with 0.5 pF from vbn to vss in the bias (commit e77abb4), against the vbn ripple
+       of doc/failures.rst, 1.49. Taken back, because the loop's model agreement at
+       tt_1v80_27c fell (1.52 there).
+     - ``signoff sim signoff/dll.toml taps -j 3`` (three corners)
+     - smallest 86.95 / 86.88 / 86.39 deg, none outside; mean offsets +0.9 +1.3 +0.1 −1.3 ps at tt and +0.1 +3.6 −0.4 −2.3 ps at ff; ff sample 7 as in run 15
 
 Run 11 gave the σ of each spacing and the share of its variance that each group carries, as
 the table shows. Twelve samples give a σ to about ±21 %, so shares under about 20 % and the
