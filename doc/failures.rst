@@ -335,7 +335,7 @@ sim signoff/dll_delay_line.toml stages --corner C, extracted line). The attempts
 doc/attempts/drawn_tap_spacing.rst.
 
 1.37 Stages bench lost its pulses at the first current
------------------------------------------------------
+------------------------------------------------------
 
 With the bias decoupling drawn over the line, the stages bench at ss_1v71_125c failed its first
 run: at 40 uA the extracted line shrank the pulse until tap0 no longer switched (signoff sim
@@ -359,7 +359,7 @@ run came from the narrow enable nfet of 1.36, which a netlist test found: the sc
 0.5 um enable nfet lost pulses at a period equal to its delay, and with 1.5 um it did not.
 
 1.39 Supply rejection lost on the drawn line
--------------------------------------------
+--------------------------------------------
 
 With the drawn line in the psr bench, supply_jitter read 22.2 ps at ss_1v71_125c against 15 ps
 (8.99 ps on the schematic). The line is about a fifth slower at the same current, so band 1's
@@ -467,7 +467,10 @@ shortened the line. The drift comes from mismatch, because the nominal line does
 the sizes of 1.47, whose sigma of a spacing is about half, the same seed drifts from 636 to 719
 ps at its lock point (band 1, 0.851 V), and every sample at every corner reaches one period in
 the band that band search picks (run 10). The widths are from a deck of the line path at a fixed
-Vc on the stand-in.
+Vc on the stand-in. On the line as drawn and extracted at these sizes, 1 of 20 samples at
+ff_1v89_n40c (seed 7) still cannot reach one period in band 1: its delay peaks at about 1218 ps
+near 0.73 V and falls at lower Vc (run 18 of doc/attempts/tap_spacing_min.rst, clean-clone run of
+.ci/run at commit eea043a). It stays in signoff/pending.
 
 1.49 Ripple on vbn lengthens S3 and S4
 --------------------------------------

@@ -140,6 +140,11 @@ would add.
        tt_1v80_27c fell (1.52 there).
      - ``signoff sim signoff/dll.toml taps -j 3`` (three corners)
      - largest 92.79 / 92.91 / 93.41 deg, none outside; ff sample 7 as in run 15
+   * - 18
+     - As run 18 of Attempts at tap_spacing_min.
+     - clean-clone run of ``.ci/run`` at commit eea043a (``signoff run signoff/dll.toml``)
+     - largest 92.65 / 92.79 / 94.19 deg at tt / ss / ff, one ff sample outside; ff sample 7
+       cannot reach one period in band 1
 
 Run 11 gave the σ of each spacing and the share of its variance that each group carries, as
 the table shows. Twelve samples give a σ to about ±21 %, so shares under about 20 % and the

@@ -153,6 +153,23 @@ would add.
        tt_1v80_27c fell (1.52 there).
      - ``signoff sim signoff/dll.toml taps -j 3`` (three corners)
      - smallest 86.95 / 86.88 / 86.39 deg, none outside; mean offsets +0.9 +1.3 +0.1 −1.3 ps at tt and +0.1 +3.6 −0.4 −2.3 ps at ff; ff sample 7 as in run 15
+   * - 18
+     - The line and bias as released here: run 16 with band 1 at about 0.7 of band 0's current
+       and the V-to-I's standing current at 0.58 of a tail (commit 45e3bcd, doc/failures.rst
+       1.50), so band search picks band 1 in 18 of 20 ss samples instead of 10.
+     - clean-clone run of ``.ci/run`` at commit eea043a (``signoff run signoff/dll.toml``)
+     - smallest 86.85 / 86.72 / 86.60 deg at tt / ss / ff, none outside; σ 4.2 to 4.5, 3.9 to
+       5.2 and 4.0 to 4.9 ps; mean offsets from T/4 +0.4 +3.3 −0.9 −1.5 ps at tt, −1.4 +1.2
+       +1.0 +0.5 ps at ss, −0.5 +6.2 −2.1 −2.3 ps at ff; ff sample 7 cannot reach one period
+       in band 1 (best −31.5 ps at 0.731 V)
+   * - 19
+     - Variance by device group on the line of run 18, at tt_1v80_27c, 12 samples. Each
+       sample's netlist from run 18 was copied outside the tree, and one group at a time had
+       mult=1e12 on its kit devices: the tap buffers with the dummy copies on the odd nodes,
+       the switch pairs of S1 to S10, their starving devices, S0, and the bias. The bench was
+       run by hand with signoff's start-up file (doc/failures.rst, 2.6).
+     - ``tclsh bench/taps.tcl`` with the sample's header and netlist, commit 0ab1b45
+     - see the second table below
 
 Run 11 gave the σ of each spacing and the share of its variance that each group carries, as
 the table shows. Twelve samples give a σ to about ±21 %, so shares under about 20 % and the
@@ -232,3 +249,56 @@ sharing with its nfet stack and then falls more slowly than a stage node, and th
 on s0 fires late. An S0 starving nfet of 3.25 um brought the four spacings within 4 ps at
 tt_1v80_27c and ss_1v71_125c but left band 2 at ff_1v89_n40c unable to reach one period, so
 it was not kept.
+
+Run 19 gave the σ of each spacing on the extracted line, and the share of its variance that
+each group carries, as the table below shows. The switch pairs now carry the largest share,
+38 to 77 %. The shares of the tap buffers and of the starving devices lie within the ±21 % of a
+twelve-sample σ on either side of zero, so each of them is below about a third.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Mismatch removed from
+     - ref to clk_90
+     - clk_90 to clk_180
+     - clk_180 to clk_270
+     - clk_270 to clk_0
+   * - none
+     - 3.49 ps
+     - 2.77 ps
+     - 5.52 ps
+     - 5.00 ps
+   * - tap buffers and their dummy copies
+     - 4.00 ps, −32 %
+     - 3.28 ps, −40 %
+     - 4.28 ps, 40 %
+     - 4.59 ps, 16 %
+   * - stage switch pairs (S1 to S10)
+     - 1.68 ps, 77 %
+     - 2.19 ps, 38 %
+     - 3.42 ps, 62 %
+     - 3.70 ps, 45 %
+   * - starving devices (S1 to S10)
+     - 4.31 ps, −53 %
+     - 2.93 ps, −12 %
+     - 5.50 ps, 1 %
+     - 4.07 ps, 34 %
+   * - S0
+     - 3.63 ps, −8 %
+     - 2.65 ps, 9 %
+     - 5.54 ps, −1 %
+     - 5.08 ps, −3 %
+   * - bias
+     - 3.47 ps, 1 %
+     - 2.78 ps, 0 %
+     - 5.50 ps, 1 %
+     - 5.03 ps, −1 %
+
+On this line the rows hold at tt and ss in every sample, with 0.6 deg or more to spare, and miss
+at ff through one sample that cannot reach one period and one that reads 94.19 deg. Without
+mismatch clk_90 to clk_180 is 6.3 ps long at ff (``signoff sim signoff/dll.toml taps --corner
+ff_1v89_n40c --samples 0``, commit 0ab1b45), which uses up half of the 13.9 ps that the row
+allows. The switch pairs are the next group to widen, and the vbn ripple of doc/failures.rst
+1.49 the next systematic error to remove, ahead of the fine trim of the inner taps.
+

@@ -5,7 +5,7 @@
 
 # Caption of doc/plots/step_response.png
 # Extracted line, loop bench at tt_1v80_27c with dll_ctrl acting, run by
-# signoff run signoff/dll.toml in the clean-clone CI run of commit b2d38b7.
+# signoff run signoff/dll.toml in the clean-clone CI run of commit eea043a.
 
 """Usage: step_response.py STEP_RESPONSE.TXT OUT.PNG [CAPTION]"""
 
@@ -49,7 +49,7 @@ def main():
 
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     axes.plot(cycle, transistor, color="tab:red", marker=".", markersize=3, linewidth=1,
-              label="transistors (schematic)")
+              label="transistors, extracted line")
     axes.plot(cycle, model, color="tab:blue", linestyle="--", linewidth=1, label="phase model")
     axes.axhline(0, color="gray", linewidth=0.8)
     axes.set_xlabel("input cycle from the first one at the new period")

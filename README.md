@@ -39,42 +39,56 @@ does not bind.
 
 The table below gives every row of `signoff/dll.toml` that a bench measures, at the three
 sign-off corners. Every figure comes from one run, `bash .ci/run` on a clean clone of commit
-b2d38b7, whose `signoff run signoff/dll.toml` simulated each bench at each corner.
+eea043a, whose `signoff run signoff/dll.toml` simulated each bench at each corner. That run's
+verdict was SIGNOFF FAIL for one reason only: the patch of the planted fault
+vbp_decoupled_to_vss no longer applied to the bias's text. The patch is made again since, and
+the fault moves supply_jitter to 47.8 ps or more (doc/failures.rst, 2.7).
 
 | Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
 |---|---|---|---|---|---|
-| band_span_low | ≤ 1.25 ns | 0.763 ns | 0.950 ns | 0.642 ns | extracted line, line |
-| band_span_high | ≥ 2.5 ns | 5.14 ns | 4.57 ns | 5.93 ns | extracted line, line |
-| band_overlap | ≥ 10 % | 26.2 % | 14.6 % | 34.0 % | extracted line, line |
+| band_span_low | ≤ 1.25 ns | 0.828 ns | 1.019 ns | 0.705 ns | extracted line, line |
+| band_span_high | ≥ 2.5 ns | 5.42 ns | 4.91 ns | 6.25 ns | extracted line, line |
+| band_overlap | ≥ 10 % | 24.0 % | 11.9 % | 34.1 % | extracted line, line |
 | lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | extracted line, loop with dll_ctrl |
-| static_phase_error | ≤ 40 ps | 10.7 ps | 17.2 ps | 6.7 ps | extracted line, loop |
+| static_phase_error | ≤ 40 ps | 12.3 ps | 15.5 ps | 12.0 ps | extracted line, loop |
 | step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | extracted line, loop |
-| model_agreement | ≤ 20 % | 0.6 % | 12.1 % | 3.1 % | loop and model, same run |
-| power | ≤ 5 mW at tt | 4.17 mW | (4.04 mW) | (4.39 mW) | extracted line, loop |
-| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.992 T | (0.989 T) | (1.005 T) | extracted line, loop |
-| acquire_800 | ≤ 150 cycles | 109 | 105 | 98 | model |
-| acquire_400 | ≤ 150 cycles | 108 | 116 | 100 | model |
+| model_agreement | ≤ 20 % | 8.1 % | 2.9 % | 1.8 % | loop and model, same run |
+| power | ≤ 5 mW at tt | 4.70 mW | (4.59 mW) | (4.95 mW) | extracted line, loop |
+| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991 T | | | extracted line, loop |
+| acquire_800 | ≤ 150 cycles | 89 | 92 | 87 | model |
+| acquire_400 | ≤ 150 cycles | 96 | 88 | 100 | model |
 | harmonic_lock | 0 | 0 | 0 | 0 | model |
 | relock | ≤ 32 cycles | | 0 | | model |
 | relock_hot (at 125 °C) | ≤ 32 cycles | 0 | | 0 | model |
-| loop_bandwidth | ≤ 5 % of f_in | 3.19 % | 1.83 % | 4.34 % | model |
-| standby_hold (at 125 °C) | ≤ 20 ps | 0.25 ps | 0.22 ps | 0.25 ps | extracted line, pump |
-| supply_jitter | ≤ 15 ps | 6.86 ps | 7.38 ps | 8.14 ps | extracted line, psr |
-| tap_spacing_min | ≥ 86° | 81.13° (4 of 20 samples outside) | 84.58° (5 of 20 samples outside) | 83.06° (5 of 20 samples outside), 4 of 20 samples give no value | extracted line, taps, 20 samples |
-| tap_spacing_max | ≤ 94° | 97.39° (3 of 20 samples outside) | 97.91° (5 of 20 samples outside) | 96.70° (2 of 20 samples outside), 4 of 20 samples give no value | extracted line, taps, 20 samples |
+| loop_bandwidth | ≤ 5 % of f_in | 3.21 % | 2.22 % | 4.33 % | model |
+| standby_hold (at 125 °C) | ≤ 20 ps | 0.19 ps | 0.14 ps | 0.22 ps | extracted line, pump |
+| supply_jitter | ≤ 15 ps | 4.67 ps | 12.52 ps | 7.65 ps | extracted line, psr |
+| tap_spacing_min | ≥ 86° | 86.85° | 86.72° | 86.60°, 1 of 20 samples gives no value | extracted line, taps, 20 samples |
+| tap_spacing_max | ≤ 94° | 92.65° | 92.79° | 94.19° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples |
 | logic_bench | 0 failures | 0 of 58 cases | | | RTL with the model, logic |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
 
 The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
-ngspice's d_cosim bridge. The logic picks the band from the detector's early flag (band 1 at tt
-and ss, band 2 at ff), ramps, hands over and raises its lock flag at cycles 138, 154 and 146.
-The drawn line is about a fifth slower than the schematic was at the same current, so its
-starving devices are 1.2 times the bias's replica halves, which keeps the lock points, line gain
-and supply rejection where the bias put them (doc/failures.rst, 1.39). The worst lock point of
-the bandwidth row is at ff in band 1 at 575 MHz, 4.34 % of f_in. The taps rows are short by a
-sigma of 6 to 9 ps a spacing, from threshold mismatch and from pulse shrinking along the line,
-which at ff also keeps 4 of 20 samples from reaching one period (`doc/attempts/tap_spacing_min.rst`).
-The flow rows (route, setup and hold slack) have no bench yet.
+ngspice's d_cosim bridge. The logic picks band 1 from the detector's early flag at every corner,
+ramps, hands over and raises its lock flag at cycles 122, 154 and 106 at tt, ss and ff. The
+worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 4.33 % of f_in. The flow
+rows (route, setup and hold slack) have no bench yet.
+
+The taps rows are met at tt and ss in all 20 samples. At ff one sample (seed 7) cannot reach one
+period in band 1, which band search picks there, and one other reads 94.19°. The sigma of each
+spacing over the 20 samples of the same run is given below, with the mean offset from T/4.
+
+| Spacing | tt_1v80_27c sigma, mean | ss_1v71_125c sigma, mean | ff_1v89_n40c sigma, mean (19 samples) |
+|---|---|---|---|
+| ref to clk_90 | 4.23 ps, +0.39 ps | 5.22 ps, −1.36 ps | 4.00 ps, −0.49 ps |
+| clk_90 to clk_180 | 4.24 ps, +3.26 ps | 4.42 ps, +1.18 ps | 4.61 ps, +6.17 ps |
+| clk_180 to clk_270 | 4.51 ps, −0.88 ps | 4.86 ps, +1.04 ps | 4.93 ps, −2.10 ps |
+| clk_270 to clk_0 | 4.27 ps, −1.50 ps | 3.91 ps, +0.50 ps | 4.77 ps, −2.32 ps |
+
+The mismatch-free spacings are printed by the taps bench without samples (`signoff sim
+signoff/dll.toml taps --corner C --samples 0`, figures spacing_*_ps), and the variance of each
+spacing by device group is in doc/attempts/tap_spacing_min.rst. clk_90 to clk_180 is long at ff
+because vbn dips at the input frequency while S3 and S4 switch (doc/failures.rst, 1.49).
 
 The power of each block group in lock at tt, from the same loop run with each group on its own
 supply, is given below. The line's figure is from the extracted line, the others from the
@@ -82,13 +96,13 @@ schematic.
 
 | Group | Power at tt_1v80_27c |
 |---|---|
-| line and tap buffers | 1.74 mW |
-| input buffer, re-timing flops and divider | 0.25 mW |
-| bias | 0.55 mW |
-| pump and filter | 0.61 mW |
+| line and tap buffers | 1.98 mW |
+| input buffer, re-timing flops and divider | 0.26 mW |
+| bias | 0.68 mW |
+| pump and filter | 0.74 mW |
 | PFD and its clear gate | 0.42 mW |
-| fast-lock detector and lock monitor | 0.61 mW |
-| total | 4.17 mW |
+| fast-lock detector and lock monitor | 0.63 mW |
+| total | 4.70 mW |
 
 The lock transient below is Vc and the phase error of each cycle from the same tt loop run,
 with the logic acting, and the step response below it compares the transistor loop with the
@@ -173,22 +187,22 @@ doc/plots/dll_delay_line.png` (part of `make plots`).
 `signoff run signoff/dll_delay_line.toml` passes Magic's and the kit's KLayout DRC, LVS against
 spice/dll_delay_line.spice and spice/dll_delay_stage.spice, and the row drawn_tap_spacing, and
 its planted missing contact fails the LVS. The figures below come from the run of that
-configuration in the clean-clone CI run of commit b2d38b7, on the netlist that Magic extracts
+configuration in the clean-clone CI run of commit eea043a, on the netlist that Magic extracts
 (capacitance only).
 
 | Figure | Value |
 |---|---|
-| area (dll_delay_line.area_um2) | 579.6 um2, 23.0 by 25.2 um |
-| wiring capacitance (dll_delay_line.wiring_fF) | 146.1 fF |
-| drawn_tap_spacing, limit 4 deg | 1.19, 0.44 and 2.24 deg at tt, ss and ff |
+| area (dll_delay_line.area_um2) | 725.2 um2, 23.0 by 31.5 um |
+| wiring capacitance (dll_delay_line.wiring_fF) | 172.7 fF |
+| drawn_tap_spacing, limit 4 deg | 1.35, 0.36 and 2.10 deg at tt, ss and ff |
 
 The other blocks (input buffer, tap buffers, bias, PFD, pump, fast-lock detector, lock monitor,
 divider, and dll_core's re-timing flops and filter MIM) are not drawn.
 `python3 doc/area_estimate.py build/signoff/dll_delay_line/report.json`, run on the report of
 that same run, estimates them from their netlists: each transistor's diffusion and contacts times the wiring
-and spacing factor of the drawn line (1.73), each MIM with its bottom plate, and each kit cell at
-1.3 times its size. It gives about 10,500 um2 (0.011 mm2) for the whole IP, of which the pump
-(4,860 um2) and the bias (2,090 um2) with their long mirrors, and the 34 um filter MIM, are
+and spacing factor of the drawn line (1.71), each MIM with its bottom plate, and each kit cell at
+1.3 times its size. It gives about 10,600 um2 (0.011 mm2) for the whole IP, of which the pump
+(4,800 um2) and the bias (2,080 um2) with their long mirrors, and the 34 um filter MIM, are
 most. The logic is not in it.
 
 ## 6. Sign-off
@@ -207,8 +221,10 @@ sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs Tcl and make whe
 missing and cocotb 2.0.1 from the Python registry, builds the drawn line with `make layout`, and
 stops when another of them is absent. It prints the CPU time of the whole run, which must stay
 under 70 CPU-minutes, so that a CI machine three times slower with two cores finishes inside
-its 120 minutes. The clean-clone run of commit b2d38b7 took 104.4 CPU-minutes and 21 minutes on
-the project's current machine (eight AMD EPYC cores).
+its 120 minutes. It does not yet. The clean-clone run of commit eea043a took 99.8 CPU-minutes
+and 20.5 minutes on the project's current machine (eight AMD EPYC cores), without the three psr
+runs of one planted fault whose patch did not apply there (about 5 CPU-minutes more,
+doc/failures.rst 2.7), so the budget stands in signoff/pending as ci_cpu_time.
 `make test` is the test command of CI.
 
 The table below gives the CPU time of one run of each bench at tt_1v80_27c on that machine,
