@@ -74,6 +74,17 @@ through the loop bench's co-simulation from reset. Every run below is on the sch
        of 2 % of the period was not yet in the tree.
      - ``signoff sim signoff/dll.toml loop --corner CORNER``
      - tt: locked = 1, 13.6 ps, 16.3 CPU-minutes; ss: locked = 1, 24.4 ps, 15.4 CPU-minutes
+   * - 9
+     - The resized line of doc/failures.rst 1.47, drawn, with the bias unchanged (commit
+       e77abb4 and the working tree after commit 91b7ac4).
+     - ``signoff sim signoff/dll.toml loop --corner C``
+     - tt locked; ss in band 0 with a static error of 24.6 ps and locked 0; ff stopped in its
+       operating point (doc/failures.rst, 1.50 and 1.51)
+   * - 10
+     - Band 1 at about 0.7 of band 0's current, the loop deck with 1 Tohm shunts, finger C at
+       2.01 um and the standing current at 0.58 of a tail (commit 45e3bcd).
+     - clean-clone run of ``.ci/run`` at commit eea043a
+     - locked at every corner in band 1, static error 12.3, 15.5 and 12.0 ps
 
 Since run 7 the row is met at every corner with band search on the early flag, but the
 margin at ss_1v71_125c is 0.5 ps. The loop there settles at about −24.5 ps with Vc still

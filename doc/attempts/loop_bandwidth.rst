@@ -40,6 +40,22 @@ model with schematic block figures.
        and out of band 1's range. The cause of the 2 % has not been traced.
      - ``signoff sim signoff/dll.toml model --corner CORNER``
      - tt 2.74 %, ss 1.25 %, ff 3.51 %
+   * - 5
+     - The resized line (commit 27ad773) with band 1 at about 0.7 of band 0's current and finger
+       C at 2.33 um.
+     - ``signoff run signoff/dll.toml`` at commit 27ad773
+     - 6.30 % at ff_1v89_n40c, worst at 475 MHz in band 1, 0.3 mV above vbot, line gain 5.2 ns/V
+   * - 6
+     - Run 5 with finger C at 2.01 um (commit 36f1efe).
+     - ``signoff sim signoff/dll.toml model --corner ff_1v89_n40c``
+     - 6.17 %, same lock point
+   * - 7
+     - Run 6 with the V-to-I's standing current at 0.55, 0.63 and 0.58 of a tail.
+     - ``signoff sim signoff/dll.toml model --corner C`` and ``line --corner C``
+     - 4.97, 3.95 and 4.33 % at ff_1v89_n40c; at 0.63 the overlap of bands 2 and 3 at
+       ss_1v71_125c fell to 7.4 % and relock_hot stopped at ff; 0.58 is kept (commit 45e3bcd):
+       3.21, 2.22 and 4.33 % at tt, ss and ff in the clean-clone run of .ci/run at commit
+       eea043a, worst at 575 MHz in band 1
 
 The re-centred line is steeper near vbot, so beta there exceeds the planned 0.05 to 0.12 at the
 slow end of bands 1 and 2, and the bias pole adds peaking. At the 800 MHz lock points of run 3 beta

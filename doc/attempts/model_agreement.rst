@@ -82,6 +82,21 @@ cycle, and the pole is the share of the delay's last state that the bias keeps.
      - tt: transistors 0.0884, model 0.0880, error 0.5 % (0.6 % on five points);
        ss: transistors 0.0447 (pole 0.61), model 0.0501, error 12.1 % (12.5 %);
        ff: transistors 0.1054 (no pole), model 0.1091, error 3.6 % (9.1 %)
+   * - 9
+     - The resized line of doc/failures.rst 1.47 with the s1 load at 1.75 um (commit 91b7ac4),
+       with and without 0.5 pF on vbn (commit e77abb4).
+     - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``
+     - 20.6 % without and 23.7 % with the capacitor, at tt_1v80_27c; the transistor loop fits
+       a gain of 0.12 with a pole of 0.69 against the model's 0.097
+   * - 10
+     - Run 9 without the capacitor, band 1 at about 0.7 of band 0's current (commit 647976f).
+     - as run 9, three corners
+     - 20.27, 10.96 and 10.76 % at tt, ss and ff
+   * - 11
+     - Run 10 with finger C at 2.01 um and the standing current at 0.58 of a tail (commit
+       45e3bcd), which moves the tt lock point from 0.82 to 0.76 V.
+     - clean-clone run of ``.ci/run`` at commit eea043a
+     - 8.1, 2.9 and 1.8 % at tt, ss and ff
 
 At ff_1v89_n40c the transistor loop removes a third of its error within three cycles of the
 step, while the model holds it back through a bias pole of 0.73 a cycle and a lower gain. The
