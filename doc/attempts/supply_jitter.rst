@@ -127,23 +127,19 @@ The table below gives each attempt with its figures at tt_1v80_27c unless named 
    * - 21
      - The resized line of doc/failures.rst 1.47, drawn (commit fcc04f2). Band 1 is late at
        ss_1v71_125c and the lock falls into band 0.
-     - ``signoff sim signoff/dll.toml psr --corner C``
-     - tt 4.31, ss 13.35, ff 7.40 ps
+     - ``signoff sim signoff/dll.toml psr --corner C``: tt 4.31, ss 13.35, ff 7.40 ps
    * - 22
      - Run 21 with 0.5 pF and with 1 pF from vbn to vss in the bias.
-     - as run 21
-     - 0.5 pF: tt 3.62, ss 13.19, ff 6.76 ps; 1 pF: tt 5.75, ss 15.23, ff 6.95 ps; neither kept
-       (doc/failures.rst, 1.52)
+     - as run 21. 0.5 pF: tt 3.62, ss 13.19, ff 6.76 ps. 1 pF: tt 5.75, ss 15.23, ff 6.95 ps.
+       Neither was kept (doc/failures.rst, 1.52).
    * - 23
      - Band 1 at about 0.63 of band 0's current, so that band 1 is early at ss_1v71_125c.
-     - ``signoff sim signoff/dll.toml psr --corner ss_1v71_125c``
-     - 12.45 ps in band 1 at 0.89 V
+     - ``signoff sim signoff/dll.toml psr --corner ss_1v71_125c``: 12.45 ps in band 1 at 0.89 V
    * - 24
      - Band 1 at about 0.7, finger C at 2.01 um, standing current at 0.58 of a tail (commit
        45e3bcd).
-     - clean-clone run of ``.ci/run`` at commit eea043a
-     - tt 4.67, ss 12.52, ff 7.65 ps, band 1 at every corner; the 12 ps that would leave 20 %
-       of the limit is missed at ss by 0.5 ps
+     - clean-clone run of ``.ci/run`` at commit eea043a: tt 4.67, ss 12.52, ff 7.65 ps, band 1
+       at every corner. The 12 ps that would leave 20 % of the limit is missed at ss by 0.5 ps.
 
 The tails of the degenerated pair were the largest supply path, through their drain junctions and
 output conductance, and the vbp node the second, through the junction of its sink cascode and
