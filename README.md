@@ -42,7 +42,9 @@ sign-off corners. Every figure comes from one run, `bash .ci/run` on a clean clo
 eea043a, whose `signoff run signoff/dll.toml` simulated each bench at each corner. That run's
 verdict was SIGNOFF FAIL for one reason only: the patch of the planted fault
 vbp_decoupled_to_vss no longer applied to the bias's text. The patch is made again since, and
-the fault moves supply_jitter to 47.8 ps or more (doc/failures.rst, 2.7).
+the fault moves supply_jitter to 47.8 ps or more (doc/failures.rst, 2.7). The clean-clone run
+of commit 9b22be9, with that patch, gave the same figures, every planted fault caught, and the
+verdicts SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/dll_delay_line.toml`.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
 |---|---|---|---|---|---|
@@ -221,10 +223,13 @@ sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs Tcl and make whe
 missing and cocotb 2.0.1 from the Python registry, builds the drawn line with `make layout`, and
 stops when another of them is absent. It prints the CPU time of the whole run, which must stay
 under 70 CPU-minutes, so that a CI machine three times slower with two cores finishes inside
-its 120 minutes. It does not yet. The clean-clone run of commit eea043a took 99.8 CPU-minutes
-and 20.5 minutes on the project's current machine (eight AMD EPYC cores), without the three psr
-runs of one planted fault whose patch did not apply there (about 5 CPU-minutes more,
-doc/failures.rst 2.7), so the budget stands in signoff/pending as ci_cpu_time.
+its 120 minutes. The clean-clone run of commit 9b22be9 took 69.6 CPU-minutes and about 14 minutes
+on the project's current machine (eight AMD EPYC cores). The run of commit eea043a, with the
+same figures, took 99.8 CPU-minutes without the three psr runs of a fault whose patch did not
+apply there (doc/failures.rst, 2.7), because the machine ran at about half the speed: its loop
+transient at tt took 720 s of ngspice against 334 s for the same 22,286 time points. The budget
+is therefore met only within the machine's own spread, and stays in signoff/pending as
+ci_cpu_time.
 `make test` is the test command of CI.
 
 The table below gives the CPU time of one run of each bench at tt_1v80_27c on that machine,
