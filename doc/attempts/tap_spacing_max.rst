@@ -10,11 +10,11 @@ model header, mismatch switched on and ``.option seed=N`` for N from 1 to 20, so
 differ from signoff's, whose netlist orders the devices differently. The second run 6 is on
 the bias of commit 5282ff3, which changes band 3 alone, a band that no 800 MHz run uses.
 
-From run 8 the line is a stand-in for a drawing that does not exist yet: the netlist that
+In runs 8 to 13 the line is a stand-in for a drawing that did not exist yet: the netlist that
 Magic extracts from the line drawn at commit deec0c1, with the width and junction areas of
 each device edited to the sizes tried and the drawn wiring capacitance kept. The tap buffers,
 input buffer and bias are their schematics. The stand-in misses the wiring that wider devices
-would add.
+add. From run 15 the line is drawn at the sizes tried and its extracted netlist is simulated.
 
 .. list-table::
    :header-rows: 1
