@@ -158,7 +158,7 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_tap_buffer | in out | three inverters, the first a 2.1 um pfet against a 0.42 um low-Vt nfet so that it switches higher on the starved edge, the second 3.3/1.65 um, 50 fF plus one gate |
 | dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I referenced to vbot with a standing current of 0.58 of a tail, bands at about 1, 0.7, 0.35 and 0.19 of band 0's current, four replica halves on vbn with a supply feed-forward on two, vbp decoupled to vdd |
 | dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells of 1 um devices, reset through NAND gates, 212 to 366 ps of overlap |
-| dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 I_line, dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
+| dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 times the bias's replica current (2.9 times the line's, which runs at 1.5 times the replica), dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
 | dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
 | dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (a fixed window, about 25 ps at tt), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic | three-bit synchronous counter of kit flops |
@@ -265,7 +265,7 @@ for one row each, and its line table takes half of each run (doc/attempts/line_t
 |---|---|
 | `make test` | unit tests of the bench measurements, the logic harness and the phase model |
 | `make layout` | the drawn line in batch Magic, build/layout/dll_delay_line.gds and its .mag views |
-| `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (10 to 12 CPU-minutes on the current machine) |
+| `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (6 to 12 CPU-minutes on the current machine, whose speed varies by about two) |
 | `make line CORNER=C` | band span and overlap at one corner |
 | `make taps CORNER=C`, `make psr CORNER=C`, `make pump CORNER=C`, `make model CORNER=C` | one row bench at one corner |
 | `make logic` | the logic's cocotb bench around the phase model |
