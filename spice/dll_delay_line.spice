@@ -61,11 +61,12 @@ XCDN vbn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=2.0
 
 * Copies of the first two inverters of dll_tap_buffer on s1, s3, s5, s7 and
 * s9, so that every stage node sees the same gate and Miller load. Keep these
-* sizes and device types equal to the tap buffer's, s1 included. The lighter
-* 0.42 um pfet that s1 had for drawn_tap_spacing made ref to clk_90 18 to
-* 20 ps short at every corner once the tap buffer's first pfet was 2.1 um.
-* Without it S1 is slower than the other stages, and s0 to tap90 reads
-* 3.5 deg long at ff_1v89_n40c, inside that row's 4 deg.
+* sizes and device types equal to the tap buffer's, but for the first pfet
+* on s1. S0's clock switch pulls s0 down faster than a stage's slow input
+* lets its output fall, so with 2.1 um there S1 and S2 ran long: ref to
+* clk_90 4.9 ps over T/4 at tt_1v80_27c and drawn_tap_spacing 3.48 deg at
+* ff_1v89_n40c. 1.75 um brings them to 0.4 ps and 2.10 deg; the 0.42 um of
+* the earlier line made ref to clk_90 18 to 20 ps short.
 XMPD1a d1a s1  vdd vdd sky130_fd_pr__pfet_01v8     w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08
 XMND1a d1a s1  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPD1b d1b d1a vdd vdd sky130_fd_pr__pfet_01v8     w=3.3  l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18

@@ -9,7 +9,8 @@
 * with its wider switch pair and tap buffer inputs, is slower than the
 * replica at the same current, and at 1.34 times band 1 was late at
 * ss_1v71_125c, so the lock fell into band 0, which is hardly starved, and
-* supply_jitter read 14.8 ps there. L = 0.6 um, with W*L of 7.2 um2 (p)
+* supply_jitter read 14.8 ps there. At the fast end current buys little, so
+* the bias also gives band 1 more current. L = 0.6 um, with W*L of 7.2 um2 (p)
 * and 2.7 um2 (n) against current mismatch.
 XMPS top  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12   l=0.6  ad=3.48  as=3.48  pd=24.58 ps=24.58
 XMNS bot  vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5  l=0.6  ad=1.305 as=1.305 pd=9.58  ps=9.58

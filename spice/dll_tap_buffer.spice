@@ -14,8 +14,8 @@
 
 * It reads the falling edge of a starved node, which is steep near mid-rail
 * and slow near the bottom, so its pfet is three times the old 0.7 um to move
-* the switching point up from about 0.42 V into the steep part. Its threshold
-* offset then costs less delay.
+* the switching point up from about 0.42 V to about 0.58 V on that edge,
+* nearer the steep part. Its threshold offset then costs less delay.
 XMP1 n1  in  vdd vdd sky130_fd_pr__pfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78
 
 * Low-Vt, because the kit gives a 0.42/0.15 standard nfet a threshold sigma
