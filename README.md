@@ -224,7 +224,8 @@ missing and cocotb 2.0.1 from the Python registry, builds the drawn line with `m
 stops when another of them is absent. It prints the CPU time of the whole run, which must stay
 under 70 CPU-minutes, so that a CI machine three times slower with two cores finishes inside
 its 120 minutes. The clean-clone run of commit 9b22be9 took 69.6 CPU-minutes and about 14 minutes
-on the project's current machine (eight AMD EPYC cores). The run of commit eea043a, with the
+on the project's current machine (eight AMD EPYC cores), and that of commit b04c27d 56.8
+CPU-minutes, both with the figures of section 2. The run of commit eea043a, with the
 same figures, took 99.8 CPU-minutes without the three psr runs of a fault whose patch did not
 apply there (doc/failures.rst, 2.7), because the machine ran at about half the speed: its loop
 transient at tt took 720 s of ngspice against 334 s for the same 22,286 time points. The budget
