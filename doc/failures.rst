@@ -532,6 +532,20 @@ supply_jitter read 15.2 ps at ss_1v71_125c. At 0.5 pF supply_jitter read 3.6, 13
 but the loop's model_gain_error at tt_1v80_27c rose from 20.6 to 23.7 %, so the capacitor was
 taken back.
 
+1.53 Own bias for S0 and the dummy stages
+-----------------------------------------
+
+The mismatch-free spacings miss 1.5 ps of T/4 because S0, S9 and S10 kick vbn and vbp once a
+period (Attempts at the mismatch-free spacings, section 2). With their starving gates fed by
+an ideal copy of the bias, the largest offset fell from 6.29 to 1.60 ps at ff_1v89_n40c
+(taps bench with ``--samples 0`` on an edited copy of the run's netlist, commit 987af18,
+extracted line). Built from kit devices, the isolation failed. Poly resistors of 10 to 100
+kohm with up to 7 x 7 um of MIM left the spacings unsettled at tt_1v80_27c and ss_1v71_125c or
+2.5 to 3.8 ps off at ff, because the node then takes the group's own kicks in full and lags the bias
+after a step. Replica copies of one stage half gave 7.26 ps at ff, because a copy sits a few
+per cent from the shared bias and the spacings next to S0 and S9 follow their strength. None
+was kept. The row stays open, and the calibrated trim of the inner taps is the fix.
+
 2. Failures met in the flow
 ===========================
 

@@ -140,6 +140,15 @@ The table below gives each attempt with its figures at tt_1v80_27c unless named 
        45e3bcd).
      - clean-clone run of ``.ci/run`` at commit eea043a: tt 4.67, ss 12.52, ff 7.65 ps, band 1
        at every corner. The 12 ps that would leave 20 % of the limit is missed at ss by 0.5 ps.
+   * - 25
+     - Run 24 with the feed-forward capacitor XCC at 2.6 x 2.6 um and at 2.8 x 2.8 um instead
+       of 2.3 x 2.3 um, and at 2.0 x 2.0 um, so that more or less of the supply reaches the
+       feed-forward halves. Not kept.
+     - ``signoff sim signoff/dll.toml psr --corner C`` on a branch of commit 987af18: 2.6 um
+       tt 8.26, ss 10.36, ff 11.81 ps; 2.8 um tt 10.65, ss 8.90, ff 14.79 ps; 2.0 um ss
+       14.58 ps. The feed-forward that cancels the line's slope at ss over-cancels at tt and
+       ff, and the worst corner improves by at most 0.7 ps while tt and ff lose the 8 ps
+       stretch figure that they meet today.
 
 The tails of the degenerated pair were the largest supply path, through their drain junctions and
 output conductance, and the vbp node the second, through the junction of its sink cascode and

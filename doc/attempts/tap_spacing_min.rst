@@ -170,6 +170,16 @@ add. From run 15 the line is drawn at the sizes tried and its extracted netlist 
        run by hand with signoff's start-up file (doc/failures.rst, 2.6).
      - ``tclsh bench/taps.tcl`` with the sample's header and netlist, commit 0ab1b45
      - see the second table below
+   * - 20
+     - ff_1v89_n40c sample 7 alone, which cannot reach one period in band 1 (run 18), with
+       band 2 made faster so that band search would pick it: finger C of the bias at 1.7 and
+       1.5 um instead of 2.01 um, in a copy of the sample's netlist. Not kept.
+     - ``tclsh bench/taps.tcl`` with the sample's header (seed 7) and an edited netlist,
+       commit 987af18
+     - without the change the search fails as in run 18 (best −31.45 ps at 0.7306 V); at 1.7
+       and 1.5 um band search takes band 2, whose search fails the same way (best −32.55 ps at
+       1.058 V and −33.39 ps at 1.008 V), so the pulse's drift along the line caps the delay
+       near 1218 ps in either band
 
 Run 11 gave the σ of each spacing and the share of its variance that each group carries, as
 the table shows. Twelve samples give a σ to about ±21 %, so shares under about 20 % and the

@@ -89,8 +89,11 @@ spacing over the 20 samples of the same run is given below, with the mean offset
 
 The mismatch-free spacings are printed by the taps bench without samples (`signoff sim
 signoff/dll.toml taps --corner C --samples 0`, figures spacing_*_ps), and the variance of each
-spacing by device group is in doc/attempts/tap_spacing_min.rst. clk_90 to clk_180 is long at ff
-because vbn dips at the input frequency while S3 and S4 switch (doc/failures.rst, 1.49).
+spacing by device group is in doc/attempts/tap_spacing_min.rst. They read +0.52 +3.54 −1.71
+−1.03 ps from T/4 at tt, −1.43 +1.78 +0.17 +0.92 ps at ss and +0.14 +6.29 −3.24 −2.04 ps at ff
+(commit 987af18, extracted line), against 1.5 ps asked. S0 and the dummy stages S9 and S10 kick
+vbn and vbp once a period, and clk_90 to clk_180 is long at ff mostly from S0's kicks. The
+isolations tried so far are in doc/attempts/tap_spacing_systematic.rst.
 
 The power of each block group in lock at tt, from the same loop run with each group on its own
 supply, is given below. The line's figure is from the extracted line, the others from the
