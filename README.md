@@ -57,6 +57,7 @@ verdicts SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/dll_d
 | model_agreement | ≤ 20 % | 8.1 % | 2.9 % | 1.8 % | loop and model, same run |
 | power | ≤ 5 mW at tt | 4.70 mW | (4.59 mW) | (4.95 mW) | extracted line, loop |
 | handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991 T | | | extracted line, loop |
+| handover_before_feedback (own row) | ≥ 150 ps | 389.6 ps | 325.4 ps | 526.7 ps | extracted line, loop (figure handover_busy_to_fb_ps of the run of commit b04c27d) |
 | acquire_800 | ≤ 150 cycles | 89 | 92 | 87 | model |
 | acquire_400 | ≤ 150 cycles | 96 | 88 | 100 | model |
 | harmonic_lock | 0 | 0 | 0 | 0 | model |
