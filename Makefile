@@ -5,7 +5,7 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test cocotb layout loop line taps psr pump model logic sim check plots corners blocks block clean
+.PHONY: all test cocotb layout loop line taps psr pump model logic flow sim check plots corners blocks block clean
 
 CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
 BLOCK_TBS  := $(wildcard bench/tb_*.sp)
@@ -62,6 +62,10 @@ model: layout cocotb
 # the logic's cocotb bench around the phase model
 logic: cocotb
 	signoff sim $(CONFIG) logic
+
+# dll_ctrl through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/flow.sh
 
 # one bench by hand, outside signoff: make sim BENCH=loop
 sim: build/extracted/dll_delay_line.spice

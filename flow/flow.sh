@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+# ============================================================================
+# flow.sh  -  dll_ctrl through the stock OpenROAD flow
+# ============================================================================
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+stage_logs=$work/logs/sky130hd/dll_ctrl/base
+
+: "${FLOW_HOME:?FLOW_HOME must name OpenROAD-flow-scripts}"
+: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+
+# Yosys's abc hangs where TMPDIR is long
+export TMPDIR=/tmp
+
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+
+# Synthesis to the final report, without the GDS
+echo "flow: OpenROAD-flow-scripts in $FLOW_HOME, log in $work/flow.log"
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    "$stage_logs/6_report.log" > "$work/flow.log" 2>&1 ||
+    { tail -n 30 "$work/flow.log" >&2; echo "flow: the flow failed" >&2; exit 1; }
+
+# Slack at each corner, power and size
+FLOW_RESULTS=$work/results/sky130hd/dll_ctrl/base \
+FLOW_REPORT=$work/dll_ctrl.rpt \
+FLOW_SDC=$root/flow/dll_ctrl.sdc \
+    openroad -exit -no_init -threads 1 "$root/flow/report.tcl" > "$work/report.log" 2>&1 ||
+    { tail -n 30 "$work/report.log" >&2; echo "flow: the report failed" >&2; exit 1; }
+
+# CPU time of every process above. times runs in this shell, because the
+# subshell of a pipeline has waited for nothing.
+times > "$work/times.txt"
+awk 'NR == 2 {
+    split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+    printf "flow: CPU time %.1f s\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$work/times.txt"
