@@ -4,8 +4,15 @@
 # ============================================================================
 set -euo pipefail
 
+# Settings after the script's name go to the flow's make, and FLOW_WORK
+# names another run folder under build/, so that attempts can run side by
+# side: FLOW_WORK=build/flow_cts bash flow/flow.sh CTS_BUF_LIST=...
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+work=$(realpath -m "${FLOW_WORK:-$root/build/flow}")
+case "$work" in
+    "$root"/build/*) ;;
+    *) echo "flow: FLOW_WORK must lie under $root/build" >&2; exit 1 ;;
+esac
 stage_logs=$work/logs/sky130hd/dll_ctrl/base
 
 : "${FLOW_HOME:?FLOW_HOME must name OpenROAD-flow-scripts}"
@@ -21,7 +28,7 @@ cd "$work"
 # Synthesis to the final report, without the GDS
 echo "flow: OpenROAD-flow-scripts in $FLOW_HOME, log in $work/flow.log"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    "$stage_logs/6_report.log" > "$work/flow.log" 2>&1 ||
+    "$@" "$stage_logs/6_report.log" > "$work/flow.log" 2>&1 ||
     { tail -n 30 "$work/flow.log" >&2; echo "flow: the flow failed" >&2; exit 1; }
 
 # Slack at each corner, power and size
