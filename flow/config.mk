@@ -33,3 +33,7 @@ export CORE_UTILIZATION  = 40
 export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN = 0.1
 export NUM_CORES         = 1
+
+# Small clock buffers for a tree of 39 flops. The stock list gave clkbuf_16
+# throughout, which drew 0.175 of the 0.64 mW at the typical library.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
