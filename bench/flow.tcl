@@ -70,8 +70,9 @@ proc flow::endpoint {line kind} {
 }
 
 # Reads the report that flow/report.tcl writes. Returns a dict: for each
-# scene, setup and hold with the worst slack and its endpoint; power_mw;
-# cells; area_um2. A missing scene, group, row, section or end fails.
+# scene, setup and hold with the worst slack and its endpoint; power_mw and
+# power_still_mw; cells; area_um2. A missing scene, group, row, section or
+# end fails.
 proc flow::parse_report {text} {
     variable number
     variable scenes
@@ -82,7 +83,7 @@ proc flow::parse_report {text} {
     set result [dict create]
     set section {}
     set kind {}
-    set totals {}
+    set totals [dict create]
     set finished 0
     foreach line [lrange $lines 1 end] {
         set line [string trimright $line]
@@ -96,11 +97,15 @@ proc flow::parse_report {text} {
             dict set result $scene [dict create]
             set section scene
             set kind {}
-        } elseif {[regexp {^power (\S+)$} $line -> library]} {
+        } elseif {[regexp {^power (\S+)( inputs_still)?$} $line -> library still]} {
             if {$library ne "typical"} {
                 error "power at the $library library instead of the typical one"
             }
-            set section power
+            set section [expr {$still eq {} ? "power_mw" : "power_still_mw"}]
+            if {[dict exists $totals $section]} {
+                error "two '$line' sections"
+            }
+            dict set totals $section {}
         } elseif {[regexp {^cells ([0-9]+)$} $line -> cells]} {
             dict set result cells $cells
             set section {}
@@ -123,10 +128,10 @@ proc flow::parse_report {text} {
                     dict set result $scene $kind [dict create slack $slack endpoint $endpoint]
                 }
             }
-        } elseif {$section eq "power"} {
+        } elseif {$section in {power_mw power_still_mw}} {
             if {[regexp "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+\[0-9.\]+%\$" \
                      $line -> internal switching leakage total]} {
-                lappend totals [list $internal $switching $leakage $total]
+                dict lappend totals $section [list $internal $switching $leakage $total]
             }
         } elseif {$line ne {}} {
             error "unreadable line: $line"
@@ -143,14 +148,16 @@ proc flow::parse_report {text} {
             }
         }
     }
-    if {[llength $totals] != 1} {
-        error "the power section has [llength $totals] total lines instead of one"
+    foreach key {power_mw power_still_mw} {
+        if {![dict exists $totals $key] || [llength [dict get $totals $key]] != 1} {
+            error "the report has no single power total for $key"
+        }
+        lassign [lindex [dict get $totals $key] 0] internal switching leakage total
+        if {$total <= 0 || abs($internal + $switching + $leakage - $total) > 1e-3 * $total} {
+            error "power total $total W does not add up"
+        }
+        dict set result $key [expr {$total * 1e3}]
     }
-    lassign [lindex $totals 0] internal switching leakage total
-    if {$total <= 0 || abs($internal + $switching + $leakage - $total) > 1e-3 * $total} {
-        error "power total $total W does not add up"
-    }
-    dict set result power_mw [expr {$total * 1e3}]
     foreach key {cells area_um2} {
         if {![dict exists $result $key]} {
             error "the report gives no $key"
@@ -231,11 +238,13 @@ proc flow::main {} {
                   [dict get $report $scene hold endpoint]]
     }
     puts "  worst setup at $setup_scene, worst hold at $hold_scene"
-    puts "  power from OpenSTA at the typical library, default activity, OpenRCX parasitics"
+    puts "  power from OpenSTA at the typical library with OpenRCX parasitics: power_mw at the"
+    puts "  default activity of 0.1 on every input, power_still_mw with every input but clk still"
     bench::figure route_violations $violations
     bench::figure setup_slack_ns $setup
     bench::figure hold_slack_ns $hold
     bench::figure power_mw [dict get $report power_mw]
+    bench::figure power_still_mw [dict get $report power_still_mw]
     bench::figure cells [dict get $report cells]
     bench::figure area_um2 [dict get $report area_um2]
 }

@@ -50,8 +50,14 @@ foreach corner {slow fast} {
 }
 
 # Power at 100 MHz with OpenSTA's default activity (0.1 transitions a clock
-# cycle on every input, propagated through the logic)
+# cycle on every input, propagated through the logic), then with every input
+# but the clock still, as in lock
 note "power typical"
+report_power -scene typical -digits 4 >> $report
+
+note "power typical inputs_still"
+set_power_activity -input -activity 0
+set_power_activity -input_ports [get_ports clk] -activity 2 -duty 0.5
 report_power -scene typical -digits 4 >> $report
 
 # Standard cells without fill and well taps

@@ -25,8 +25,9 @@ test report-known {slack, power, cells and area of one report} -body {
     set report [flow::parse_report $slow_worse]
     list [dict get $report slow setup slack] [dict get $report slow hold slack] \
         [dict get $report fast setup slack] [dict get $report fast hold slack] \
-        [near [dict get $report power_mw] 0.63974] [dict get $report cells] [dict get $report area_um2]
-} -result {1.3733 0.0857 3.2280 0.1189 1 270 2867.75}
+        [near [dict get $report power_mw] 0.63974] [near [dict get $report power_still_mw] 0.26085] \
+        [dict get $report cells] [dict get $report area_um2]
+} -result {1.3733 0.0857 3.2280 0.1189 1 1 270 2867.75}
 
 test report-endpoints {the worst row of each kind names its endpoint} -body {
     set report [flow::parse_report $slow_worse]
@@ -44,8 +45,9 @@ test worst-slow {slow worse in setup and hold} -body {
 
 test worst-fast {fast worse in setup and hold, a violated hold read as negative} -body {
     set report [flow::parse_report $fast_worse]
-    list [flow::worst $report setup] [flow::worst $report hold] [near [dict get $report power_mw] 0.9001]
-} -result {{1.2600 fast line_en} {-0.0420 fast {vc_high_sampled$_DFF_PN0_/RESET_B}} 1}
+    list [flow::worst $report setup] [flow::worst $report hold] [near [dict get $report power_mw] 0.9001] \
+        [near [dict get $report power_still_mw] 0.3]
+} -result {{1.2600 fast line_en} {-0.0420 fast {vc_high_sampled$_DFF_PN0_/RESET_B}} 1 1}
 
 # ----------------------------------------------------------------------------
 # Broken reports
@@ -92,6 +94,15 @@ test report-power-corner {power at another library fails} -body {
 test report-power-total {a power total that does not add up fails} -body {
     flow::parse_report [string map {"6.3974e-04 100.0%" "3.1987e-04 100.0%"} $slow_worse]
 } -returnCodes error -result {power total 3.1987e-04 W does not add up}
+
+test report-no-still {a report without the power of still inputs fails} -body {
+    set cut [string first "power typical inputs_still" $slow_worse]
+    flow::parse_report [string replace $slow_worse $cut [string first "cells 270" $slow_worse]-1]
+} -returnCodes error -result {the report has no single power total for power_still_mw}
+
+test report-power-twice {a power section given twice fails} -body {
+    flow::parse_report [string map {"power typical inputs_still" "power typical"} $slow_worse]
+} -returnCodes error -result {two 'power typical' sections}
 
 test report-no-cells {a report without its cell count fails} -body {
     flow::parse_report [string map {"cells 270\n" ""} $slow_worse]
