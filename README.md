@@ -73,8 +73,8 @@ verdicts SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/dll_d
 The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
 ngspice's d_cosim bridge. The logic picks band 1 from the detector's early flag at every corner,
 ramps, hands over and raises its lock flag at cycles 122, 154 and 106 at tt, ss and ff. The
-worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 4.33 % of f_in. The flow
-rows (route, setup and hold slack) have no bench yet.
+worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 4.33 % of f_in. The rows
+of the routed logic are given at the end of this section.
 
 The taps rows are met at tt and ss in all 20 samples. At ff one sample (seed 7) cannot reach one
 period in band 1, which band search picks there, and one other reads 94.19°. The sigma of each
@@ -113,6 +113,49 @@ model after a −2 % step of the input period. Their scripts in `doc/plots/` nam
 ![Lock transient at tt_1v80_27c](doc/plots/lock_transient.png)
 
 ![Step response at tt_1v80_27c](doc/plots/step_response.png)
+
+dll_ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd (`make flow`, which
+runs `flow/flow.sh` into build/flow), with clk_logic at 100 MHz and a 5 % derate on every cell
+and net delay. The flow repairs and times two corners, the kit's slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) libraries. The kit has no standard-cell library at 1.71 V and 125 °C, so the
+slow corner is the kit's own. The flow bench reads the router's log and a report that
+`flow/report.tcl` writes from the routed design with OpenRCX parasitics, and it runs the flow
+again where its results are missing or older than rtl/ and flow/. The table gives its figures
+from `signoff sim signoff/dll.toml flow --out /work/flowrun` at commit 48f5276.
+
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| logic_route | 0 violations | 0 | |
+| logic_setup_slack | ≥ 0 ns | 1.289 ns | slow library, monitor_clear against the earliest capture edge |
+| logic_hold_slack | ≥ 0 ns | 0.119 ns | fast library, reset removal of the restart register |
+| logic_power (stretch) | ≤ 5 mW | 0.570 mW | typical library, default activity |
+
+The SDC (`flow/dll_ctrl.sdc`) takes the analog core's timing from variables at its top. The
+core captures every control on one clk_buf edge that lies 4.4 to 5.6 ns after clk_logic rises
+at the clk port of dll_ctrl, and a virtual clock (core_capture) rises at 4.4 ns. A control must
+settle by 4.2 ns and hold until 5.8 ns, 200 ps inside the window on both sides, so a positive
+slack of the group core_capture at both corners shows that every control arrives inside its
+window. The flags are taken as settled 2.7 ns and held 0.1 ns after the clock edge, which is
+the core's 2.5 and 0.3 ns with the same margin. The register port, standby and the status
+outputs are given 3 ns of the cycle outside dll_ctrl. rst_n is not timed, because its release
+is synchronised inside.
+
+Power is OpenSTA's report_power at the typical library (tt_025C_1v80) on the routed netlist,
+at OpenSTA's default activity of 0.1 transitions a cycle on every input. With the loop's
+4.70 mW, total_power_mw is 5.27 mW against its 5 mW, and the goal stands in `signoff/pending`.
+The same run gives the figures below, and the attempts at a lower power are in
+doc/attempts/logic_flow.rst.
+
+| Figure | Value |
+|---|---|
+| standard cells, without fill and well taps (flow.cells) | 273 |
+| their area (flow.area_um2) | 2,810 um2 |
+| die | 77.9 by 77.9 um, 40 % core utilisation |
+| power with every input but clk still, as in lock (flow.power_still_mw) | 0.261 mW |
+| CPU time of the flow | 162.5 s |
+
+Nearly all of the still figure is drawn by the clock tree and the flops' clock pins. With it,
+total_power_mw would be 4.96 mW.
 
 ## 3. Operation
 
@@ -219,7 +262,8 @@ open, the verdict is SIGNOFF OPEN, and `signoff/pending` says what is missing an
 
 The machine needs ngspice with its d_cosim bridge to Icarus (ivlng.so), Icarus Verilog, Magic,
 Tcl, make, Python 3 with NumPy (and matplotlib and KLayout's module for `make plots`), the
-sky130A kit under `$PDK_ROOT` and `signoff`. `.ci/run` installs Tcl and make where they are
+sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys
+for the flow bench, and `signoff`. `.ci/run` installs Tcl and make where they are
 missing and cocotb 2.0.1 from the Python registry, builds the drawn line with `make layout`, and
 stops when another of them is absent. It prints the CPU time of the whole run, which must stay
 under 70 CPU-minutes, so that a CI machine three times slower with two cores finishes inside
@@ -250,6 +294,9 @@ sample, and once more at every corner for each planted fault aimed at one of its
 | stages, of `signoff/dll_delay_line.toml` | 0.6 | 3 corners | 1.8 |
 | logic | 0.6 | once, fault early_inverted once: 2 | 1.3 |
 
+The flow bench, added since, took 2.7 CPU-minutes in the run of section 2 (commit 48f5276),
+nearly all of it in the flow, which `signoff run` starts once in a fresh clone.
+
 With `make test`, `make layout`, DRC and LVS the whole run comes to about 105 CPU-minutes,
 well over the 70 of the budget, and the loop and the model bench hold two thirds of it. Since
 commit 79cf604 the loop's block run follows its transient and measures the delay table of the
@@ -270,6 +317,7 @@ for one row each, and its line table takes half of each run (doc/attempts/line_t
 | `make line CORNER=C` | band span and overlap at one corner |
 | `make taps CORNER=C`, `make psr CORNER=C`, `make pump CORNER=C`, `make model CORNER=C` | one row bench at one corner |
 | `make logic` | the logic's cocotb bench around the phase model |
+| `make flow` | dll_ctrl through the stock OpenROAD flow into build/flow, with flow/report.tcl's report |
 | `make check` | `signoff run signoff/dll.toml`, every row at every corner |
 | `make plots` | the layout plot, and the lock transient and step response plots from the last typical loop run |
 | `make blocks`, `make block TB=tb_dll_pfd CORNER=C` | block testbenches, every one at tt or one at a corner |
@@ -284,6 +332,7 @@ its own folder under `build/blocks/`.
 |---|---|
 | spice/ | one subcircuit a file, dll_core last |
 | rtl/ | dll_ctrl and its modules |
+| flow/ | the flow settings, SDC, flow script and report script of dll_ctrl |
 | model/ | the phase model, its scenarios and the cocotb harness and logic bench |
 | bench/ | block testbenches, the row bench scripts, the measurements |
 | layout/ | the Magic Tcl script of the drawn line |
