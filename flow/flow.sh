@@ -15,8 +15,14 @@ case "$work" in
 esac
 stage_logs=$work/logs/sky130hd/dll_ctrl/base
 
-: "${FLOW_HOME:?FLOW_HOME must name OpenROAD-flow-scripts}"
-: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+# Where the machine image puts the flow and the kit, unless set
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD-flow-scripts at $FLOW_HOME" >&2; exit 1; }
+[ -d "$PDK_ROOT/sky130A" ] || { echo "flow: no sky130A kit under $PDK_ROOT" >&2; exit 1; }
+for tool in openroad yosys; do
+    command -v "$tool" > /dev/null || { echo "flow: $tool is not on PATH" >&2; exit 1; }
+done
 
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR=/tmp
