@@ -6,18 +6,21 @@
 # Window of the analog core
 # ----------------------------------------------------------------------------
 
+set period          10.0
+set derate          0.05
+
 # Times in ns after a rising clk_logic edge at the clk port of dll_ctrl,
 # valid at every corner
-set period          10.0
 set capture_early   4.4
 set capture_late    5.6
 set flag_change_max 2.5
 set flag_hold_min   0.3
 set margin          0.2
-set derate          0.05
 
-# Host side of the register port, reset and standby
+# Host side of the register port and standby
 set host_budget     3.0
+
+# Load of every output in pF
 set output_load     0.02
 
 # ----------------------------------------------------------------------------
