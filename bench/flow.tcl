@@ -70,9 +70,9 @@ proc flow::endpoint {line kind} {
 }
 
 # Reads the report that flow/report.tcl writes. Returns a dict: for each
-# scene, setup and hold with the worst slack and its endpoint; power_mw and
-# power_still_mw; cells; area_um2. A missing scene, group, row, section or
-# end fails.
+# scene, setup and hold with the worst slack and its endpoint; the same for
+# each path group under groups; power_mw and power_still_mw; cells;
+# area_um2. A missing scene, group, row, section or end fails.
 proc flow::parse_report {text} {
     variable number
     variable scenes
@@ -117,6 +117,9 @@ proc flow::parse_report {text} {
         } elseif {$section eq "scene"} {
             if {[regexp {^(min_delay/hold|max_delay/setup) group (\S+)$} $line -> check group]} {
                 set kind [expr {$check eq "max_delay/setup" ? "setup" : "hold"}]
+                if {[dict exists $result groups $scene $kind $group]} {
+                    error "group $group appears twice for $kind at the $scene corner"
+                }
             } elseif {$line eq {} || [regexp {^\s*Required\s+Actual$} $line] ||
                       [regexp {^Endpoint\s+Delay\s+Delay\s+Slack$} $line] || [regexp {^-+$} $line]} {
                 continue
@@ -126,6 +129,10 @@ proc flow::parse_report {text} {
                 lassign [endpoint $line $kind] endpoint slack
                 if {![dict exists $result $scene $kind] || $slack < [dict get $result $scene $kind slack]} {
                     dict set result $scene $kind [dict create slack $slack endpoint $endpoint]
+                }
+                if {![dict exists $result groups $scene $kind $group] ||
+                    $slack < [dict get $result groups $scene $kind $group slack]} {
+                    dict set result groups $scene $kind $group [dict create slack $slack endpoint $endpoint]
                 }
             }
         } elseif {$section in {power_mw power_still_mw}} {
@@ -231,11 +238,14 @@ proc flow::main {} {
     lassign [worst $report hold] hold hold_scene hold_endpoint
 
     puts "dll_ctrl on sky130hd through the stock OpenROAD flow, clk_logic at 100 MHz, 5 % derate"
+    puts "  worst slack of each path group; core_capture holds the controls against the core's window"
     foreach scene $flow::scenes {
-        puts [format "  %-5s setup %8.4f ns at %s" $scene [dict get $report $scene setup slack] \
-                  [dict get $report $scene setup endpoint]]
-        puts [format "  %-5s hold  %8.4f ns at %s" $scene [dict get $report $scene hold slack] \
-                  [dict get $report $scene hold endpoint]]
+        foreach kind {setup hold} {
+            dict for {group worst} [dict get $report groups $scene $kind] {
+                puts [format "  %-5s %-5s %-13s %8.4f ns at %s" $scene $kind $group \
+                          [dict get $worst slack] [dict get $worst endpoint]]
+            }
+        }
     }
     puts "  worst setup at $setup_scene, worst hold at $hold_scene"
     puts "  power from OpenSTA at the typical library with OpenRCX parasitics: power_mw at the"

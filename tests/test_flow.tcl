@@ -34,6 +34,13 @@ test report-endpoints {the worst row of each kind names its endpoint} -body {
     list [dict get $report slow setup endpoint] [dict get $report fast hold endpoint]
 } -result {monitor_clear {vc_high_sampled$_DFF_PN0_/RESET_B}}
 
+test report-groups {each path group keeps its own worst row} -body {
+    set report [flow::parse_report $slow_worse]
+    list [dict keys [dict get $report groups slow hold]] \
+        [dict get $report groups slow hold core_capture slack] \
+        [dict get $report groups fast setup clk_logic endpoint]
+} -result {{asynchronous clk_logic core_capture} 5.9488 {registers.reg_rdata[3]$_DFFE_PN0P_/D}}
+
 # ----------------------------------------------------------------------------
 # Worst of the corners
 # ----------------------------------------------------------------------------
