@@ -121,7 +121,8 @@ and net delay. The flow repairs and times two corners, the kit's slow (ss_100C_1
 slow corner is the kit's own. The flow bench reads the router's log and a report that
 `flow/report.tcl` writes from the routed design with OpenRCX parasitics, and it runs the flow
 again where its results are missing or older than rtl/ and flow/. The table gives its figures
-from `signoff sim signoff/dll.toml flow --out /work/flowrun` at commit 48f5276.
+from `signoff sim signoff/dll.toml flow` in a fresh clone of commit 4140909, where the bench ran
+the flow itself. Runs at commits 48f5276 to 4140909 in the work tree gave the same figures.
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -152,7 +153,7 @@ doc/attempts/logic_flow.rst.
 | their area (flow.area_um2) | 2,810 um2 |
 | die | 77.9 by 77.9 um, 40 % core utilisation |
 | power with every input but clk still, as in lock (flow.power_still_mw) | 0.261 mW |
-| CPU time of the flow | 162.5 s |
+| CPU time of the bench, the flow included | 167 s |
 
 Nearly all of the still figure is drawn by the clock tree and the flops' clock pins. With it,
 total_power_mw would be 4.96 mW.
@@ -294,8 +295,10 @@ sample, and once more at every corner for each planted fault aimed at one of its
 | stages, of `signoff/dll_delay_line.toml` | 0.6 | 3 corners | 1.8 |
 | logic | 0.6 | once, fault early_inverted once: 2 | 1.3 |
 
-The flow bench, added since, took 2.7 CPU-minutes in the run of section 2 (commit 48f5276),
-nearly all of it in the flow, which `signoff run` starts once in a fresh clone.
+The flow bench, added since, took 2.8 CPU-minutes in the run of section 2 (a fresh clone of
+commit 4140909), nearly all of it in the flow, which `signoff run` starts once in a fresh
+clone. Six runs of the flow alone with its present settings took 136 to 178 CPU-seconds, about
+120 of them in pin access and detailed routing.
 
 With `make test`, `make layout`, DRC and LVS the whole run comes to about 105 CPU-minutes,
 well over the 70 of the budget, and the loop and the model bench hold two thirds of it. Since
