@@ -117,8 +117,8 @@ model after a −2 % step of the input period. Their scripts in `doc/plots/` nam
 dll_ctrl is placed and routed by the kit's stock OpenROAD flow on sky130hd (`make flow`, which
 runs `flow/flow.sh` into build/flow), with clk_logic at 100 MHz and a 5 % derate on every cell
 and net delay. The flow repairs and times two corners, the kit's slow (ss_100C_1v60) and fast
-(ff_n40C_1v95) libraries. The kit has no standard-cell library at 1.71 V and 125 °C, so the
-slow corner is the kit's own. The flow bench reads the router's log and a report that
+(ff_n40C_1v95) libraries, because the kit has no standard-cell library at 1.71 V and 125 °C or
+at 1.89 V and −40 °C. The flow bench reads the router's log and a report that
 `flow/report.tcl` writes from the routed design with OpenRCX parasitics, and it runs the flow
 again where its results are missing or older than rtl/ and flow/. The table gives its figures
 from `signoff sim signoff/dll.toml flow` in a fresh clone of commit 4140909, where the bench ran
