@@ -187,32 +187,6 @@ proc flow::worst {report kind} {
 }
 
 # ----------------------------------------------------------------------------
-# Results against sources
-# ----------------------------------------------------------------------------
-
-# True where a result is missing or older than the newest source
-proc flow::stale {results sources} {
-    set newest 0
-    foreach path $sources {
-        set newest [expr {max($newest, [file mtime $path])}]
-    }
-    foreach path $results {
-        if {![file exists $path] || [file mtime $path] < $newest} {
-            return 1
-        }
-    }
-    return 0
-}
-
-proc flow::sources {root} {
-    set paths [concat [glob -nocomplain [file join $root rtl *.sv]] [glob -nocomplain [file join $root flow *]]]
-    if {[llength $paths] == 0} {
-        error "no sources of the flow under $root"
-    }
-    return [lsort $paths]
-}
-
-# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -222,15 +196,11 @@ proc flow::main {} {
     set report_path [file join $work dll_ctrl.rpt]
     set route_log [file join $work logs sky130hd dll_ctrl base 5_2_route.log]
 
-    if {[stale [list $report_path $route_log] [sources $root]]} {
-        puts "flow bench: results missing or older than rtl/ and flow/, running flow/flow.sh"
-        if {[catch {exec bash [file join $root flow flow.sh] 2>@1} message]} {
-            error "flow/flow.sh failed: $message"
-        }
-        puts $message
-    } else {
-        puts "flow bench: results in $work are newer than rtl/ and flow/"
+    # Every run routes again, because benches share no results.
+    if {[catch {exec bash [file join $root flow flow.sh] 2>@1} message]} {
+        error "flow/flow.sh failed: $message"
     }
+    puts $message
 
     set violations [route_violations [read_text $route_log]]
     set report [parse_report [read_text $report_path]]

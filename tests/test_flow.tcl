@@ -141,18 +141,6 @@ test route-no-count {a log without a count fails} -body {
 
 set scratch [makeDirectory flow_scratch]
 
-test stale-order {results older than a source, missing or newer} -body {
-    set source [makeFile "module m; endmodule" source.sv $scratch]
-    set result [makeFile "report" result.rpt $scratch]
-    file mtime $source 1000
-    file mtime $result 2000
-    set newer [flow::stale [list $result] [list $source]]
-    file mtime $source 3000
-    set older [flow::stale [list $result] [list $source]]
-    set missing [flow::stale [list $result [file join $scratch absent.rpt]] [list $source]]
-    list $newer $older $missing
-} -result {0 1 1}
-
 removeDirectory flow_scratch
 
 set passed $::tcltest::numTests(Passed)
