@@ -20,6 +20,7 @@ namespace eval loop {
     # the same edges as the default solver and factors faster.
     variable steps_a_cycle  100
     variable groups         {line clk bias pump pfd det}
+    variable controls       {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
 
     # Schedule, in input cycles
     # The period steps once the lock flag has held for hold_cycles, and the
@@ -43,9 +44,12 @@ namespace eval loop {
     variable final_cycles   16
 
     # Bridge timing
-    # The logic's outputs change one flop clock-to-output after clk_logic,
-    # which the d_cosim delay stands for; the bridges themselves add little.
-    variable logic_delay    300e-12
+    # The d_cosim delay stands for the logic's clock tree, flops and output
+    # cells, whose outputs change 0.5 to 1.2 ns after clk_logic at dll_ctrl's
+    # clock pin. The bridges and the kit output buffers add about 0.1 ns, so
+    # the controls reach dll_core inside that range (control_delay_min_ps,
+    # control_delay_max_ps).
+    variable logic_delay    700e-12
     variable bridge_delay   10e-12
     variable bridge_edge    40e-12
 }
@@ -311,51 +315,67 @@ proc loop::handover_margins {ref fb busy_fall} {
     return [list [expr {$busy_fall - $sample}] [expr {$next - $busy_fall}]]
 }
 
-# line_en margins: for each edge of the re-timed enable, the latch must
-# pass it before the clock low phase that began with the flop's clock edge
-# ends. Returns the smallest margin (next clock rise less the latched edge)
-# and the longest delay from the clock fall to the latched edge.
-proc loop::line_en_margins {retimed_rises retimed_falls latched_rises latched_falls clock_rises clock_falls} {
-    set margins {}
-    set delays {}
-    foreach {retimed latched} [list $retimed_rises $latched_rises $retimed_falls $latched_falls] {
-        foreach edge $retimed {
-            set clock_fall [last_before $clock_falls $edge]
-            if {$clock_fall eq {}} {
-                error "no clock fall before the re-timed line_en edge at $edge"
+# Setup and hold of data edges at a clock pin: the time from each edge to
+# the first clock edge at or after it, and from the last clock edge at or
+# before it, each the smallest over the edges. An edge with no clock edge
+# on one side does not bound that side, which is then {} when no edge
+# bounds it.
+proc loop::edge_margins {edges clock_edges} {
+    check_numbers "data edges" $edges
+    check_numbers "clock edges" $clock_edges
+    if {[llength $edges] == 0 || [llength $clock_edges] == 0} {
+        error "edge margins need data edges and clock edges"
+    }
+    if {[lsort -real $clock_edges] ne $clock_edges} {
+        error "the clock edges are not in time order"
+    }
+    set setup {}
+    set hold {}
+    foreach edge $edges {
+        set index [lsearch -sorted -real -bisect $clock_edges $edge]
+        if {$index >= 0} {
+            set margin [expr {$edge - [lindex $clock_edges $index]}]
+            if {$hold eq {} || $margin < $hold} {
+                set hold $margin
             }
-            set clock_rise [first_after $clock_rises $clock_fall]
-            set passed [first_after $latched $edge]
-            if {$clock_rise eq {} || $passed eq {}} {
-                error "line_en edge at $edge has no latched edge or no following clock rise"
+            if {$margin == 0} {
+                set setup 0.0
+                continue
             }
-            lappend margins [expr {$clock_rise - $passed}]
-            lappend delays [expr {$passed - $clock_fall}]
+        }
+        set next [lindex $clock_edges $index+1]
+        if {$next ne {}} {
+            set margin [expr {$next - $edge}]
+            if {$setup eq {} || $margin < $setup} {
+                set setup $margin
+            }
         }
     }
-    if {[llength $margins] == 0} {
-        error "line_en never changed"
-    }
-    return [list [lindex [lsort -real $margins] 0] [lindex [lsort -real $delays] end]]
+    return [list $setup $hold]
 }
 
-# Smallest distance from any of the edges to the nearest clock edge.
-proc loop::clearance {edges clock_edges} {
-    if {[llength $edges] == 0 || [llength $clock_edges] == 0} {
-        error "clearance needs edges and clock edges"
+# Delay from each edge back to the last reference edge before it (a
+# capturing edge from clk_logic, a control from clk_logic), as the smallest
+# and the largest. Edges before the first reference edge fail.
+proc loop::delay_range {edges references} {
+    check_numbers "edges" $edges
+    check_numbers "reference edges" $references
+    if {[llength $edges] == 0 || [llength $references] == 0} {
+        error "a delay range needs edges and reference edges"
     }
-    set result {}
+    if {[lsort -real $references] ne $references} {
+        error "the reference edges are not in time order"
+    }
+    set delays {}
     foreach edge $edges {
-        foreach neighbour [list [last_before $clock_edges $edge] [first_after $clock_edges [expr {$edge - 1e-15}]]] {
-            if {$neighbour ne {}} {
-                set distance [expr {abs($edge - $neighbour)}]
-                if {$result eq {} || $distance < $result} {
-                    set result $distance
-                }
-            }
+        set reference [last_before $references $edge]
+        if {$reference eq {}} {
+            error "no reference edge before the edge at $edge"
         }
+        lappend delays [expr {$edge - $reference}]
     }
-    return $result
+    set delays [lsort -real $delays]
+    return [list [lindex $delays 0] [lindex $delays end]]
 }
 
 # Intervals where a signal is above threshold, clipped to [from, to].
@@ -473,8 +493,8 @@ proc loop::logic {vdd vvp} {
     variable after_cycles
     variable tail_cycles
     variable max_cycles
+    variable controls
     set inputs {clk_logic near early miss vc_high vc_low}
-    set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
     set status {locked cal_fail}
     set half [expr {$vdd / 2}]
     set digital [lmap name [concat $controls $status clock done] {string cat d_$name}]
@@ -509,8 +529,10 @@ proc loop::probes {} {
     variable groups
     set probes {
         v(clk_src) v(done) v(xcore.clk_buf) v(xcore.ref) v(clk_90) v(clk_180) v(clk_270) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
-        v(xcore.up) v(xcore.dn) v(xcore.line_en_rt) v(xcore.en_latched)
-        v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(locked) v(cal_fail)
+        v(xcore.up) v(xcore.dn) v(xcore.en_latched) v(clk_logic) v(xcore.capture) v(xcore.clk_capture)
+        v(xcore.line_en_rt) v(xcore.pfd_clear_rt)
+        v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(hold) v(monitor_clear)
+        v(locked) v(cal_fail)
         v(near) v(early) v(miss) v(vc_high) v(vc_low)
     }
     foreach group $groups {
@@ -760,33 +782,10 @@ proc loop::closed_loop {setup vvp} {
         set step_edge [lindex $source $index]
         set until $step_edge
     }
+
+    # Control capture, measured whether or not the loop locks
+    capture_timing $data $vdd $release $clock_rises
     set enable [measure::column $data v(xcore.en_latched)]
-
-    # line_en re-timing, measured whether or not the loop locks
-    set retimed [measure::column $data v(xcore.line_en_rt)]
-    set retimed_rises [measure::crossings $times $retimed $half rise $release]
-    set retimed_falls [measure::crossings $times $retimed $half fall $release]
-    if {[llength $retimed_rises] + [llength $retimed_falls] == 0} {
-        puts "line_en never changed after reset release"
-    } else {
-        lassign [line_en_margins $retimed_rises $retimed_falls \
-                     [measure::crossings $times $enable $half rise $release] \
-                     [measure::crossings $times $enable $half fall $release] \
-                     $clock_rises $clock_falls] line_en_margin line_en_delay
-        bench::figure line_en_margin_ps [expr {$line_en_margin * 1e12}]
-        bench::figure line_en_delay_ps [expr {$line_en_delay * 1e12}]
-    }
-
-    # Controls at the re-timing flops, against their falling clock edges
-    set control_edges {}
-    foreach pin {line_en pfd_clear ramp_start} {
-        foreach direction {rise fall} {
-            lappend control_edges {*}[measure::crossings $times [measure::column $data v($pin)] $half $direction $release]
-        }
-    }
-    if {[llength $control_edges] > 0} {
-        bench::figure control_to_fall_ps [expr {[clearance $control_edges $clock_falls] * 1e12}]
-    }
 
     set open [last_before [measure::crossings $times $enable $half rise $release] $until]
     if {$open eq {} || ![level_at $data v(xcore.en_latched) $until $half]} {
@@ -909,6 +908,93 @@ proc loop::closed_loop {setup vvp} {
     }
     return [dict create band $band locked [measure::locked $before $tolerance $window] reacquired $reacquired \
                 step $step after $after]
+}
+
+# Setup and hold of every captured control against its clock pin, printed
+# a check each with the smallest over them all, and the capture window: the
+# capturing edge's delay from clk_logic at dll_ctrl's clock pin. The checks
+# are the capture flops (controls at dll_core's pins against the gated
+# clock), the clock gate's enable against clk_buf, the latch in front of
+# S0, which closes on the clk_buf rise, and the release of pfd_clear on a
+# falling ref edge. Only the release's falling D counts there, because the
+# logic's own pfd_clear already holds the flop set when the captured D rises.
+proc loop::capture_timing {data vdd release clock_rises} {
+    variable controls
+    set half [expr {$vdd / 2}]
+    set capture [signal_edges $data xcore.clk_capture $half $release rise]
+    set logic [signal_edges $data clk_logic $half 0 rise]
+    if {[llength $capture] < 2} {
+        error "the capture clock gave [llength $capture] edges after reset release"
+    }
+    lassign [delay_range $capture $logic] earliest latest
+    bench::figure capture_skew_min_ps [expr {$earliest * 1e12}]
+    bench::figure capture_skew_max_ps [expr {$latest * 1e12}]
+
+    # Capture flops
+    set checks {}
+    set changes {}
+    foreach name $controls {
+        set edges [signal_edges $data $name $half $release]
+        if {[llength $edges] == 0} {
+            puts "capture of $name: no edge after reset release, not judged"
+            continue
+        }
+        lappend changes {*}$edges
+        set late 0
+        foreach edge $edges {
+            if {$edge > [lindex $capture end]} {
+                incr late
+            }
+        }
+        if {$late} {
+            puts "capture of $name: $late edges after the last capturing edge of the record"
+        }
+        lappend checks capture_$name $edges $capture
+    }
+    if {[llength $changes] == 0} {
+        error "no control changed after reset release"
+    }
+    lassign [delay_range [lsort -real $changes] $logic] fastest slowest
+    bench::figure control_delay_min_ps [expr {$fastest * 1e12}]
+    bench::figure control_delay_max_ps [expr {$slowest * 1e12}]
+
+    # Clock gate, latch and release
+    lappend checks capture_enable [signal_edges $data xcore.capture $half $release] $clock_rises
+    lappend checks latch_line_en [signal_edges $data xcore.line_en_rt $half $release] $clock_rises
+    lappend checks release_pfd_clear [signal_edges $data xcore.pfd_clear_rt $half $release fall] \
+        [signal_edges $data xcore.ref $half 0 fall]
+
+    set smallest {}
+    foreach {name edges clocks} $checks {
+        if {[llength $edges] == 0} {
+            error "$name: no edge after reset release"
+        }
+        lassign [edge_margins $edges $clocks] setup hold
+        foreach side {setup hold} {
+            set margin [set $side]
+            if {$margin eq {}} {
+                puts "$name: no clock edge bounds the $side side"
+                continue
+            }
+            bench::figure ${name}_${side}_ps [expr {$margin * 1e12}]
+            if {$smallest eq {} || $margin < $smallest} {
+                set smallest $margin
+            }
+        }
+    }
+    bench::figure capture_margin_ps [expr {$smallest * 1e12}]
+}
+
+# Crossings of one probed node from a time on, rising, falling or both in
+# time order.
+proc loop::signal_edges {data name threshold from {directions {rise fall}}} {
+    set times [measure::column $data time]
+    set values [measure::column $data v($name)]
+    set edges {}
+    foreach direction $directions {
+        lappend edges {*}[measure::crossings $times $values $threshold $direction $from]
+    }
+    return [lsort -real $edges]
 }
 
 # Band search, ramp and lock as the logic saw them, one line an event.

@@ -21,7 +21,7 @@ Xclkdr clk_drv vss vss vdd vdd clk_in sky130_fd_sc_hd__clkbuf_4
 Xendr  vdd     vss vss vdd vdd line_en sky130_fd_sc_hd__buf_2
 
 Xin    clk_in line_en clk_buf en_latched vdd vss dll_input_buffer
-Xdiv   clk_buf clk_logic vdd vss dll_divider
+Xdiv   clk_buf clk_logic capture vdd vss dll_divider
 
 * ----------------------------------------------------------------------------
 * Loads
