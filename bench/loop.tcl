@@ -914,10 +914,13 @@ proc loop::closed_loop {setup vvp} {
 # a check each with the smallest over them all, and the capture window: the
 # capturing edge's delay from clk_logic at dll_ctrl's clock pin. The checks
 # are the capture flops (controls at dll_core's pins against the gated
-# clock), the clock gate's enable against clk_buf, the latch in front of
-# S0, which closes on the clk_buf rise, and the release of pfd_clear on a
-# falling ref edge. Only the release's falling D counts there, because the
-# logic's own pfd_clear already holds the flop set when the captured D rises.
+# clock), the latch in front of S0, which closes on the clk_buf rise, and
+# the release of pfd_clear on a falling ref edge. Only the release's falling
+# D counts there, because the logic's own pfd_clear already holds the flop
+# set when the captured D rises.
+# The clock gate's enable is printed apart and left out of the smallest.
+# It is the divider's own path from one clk_buf rise to the next, whose
+# hold need is the kit latch's, a few tens of ps, not the logic's spread.
 proc loop::capture_timing {data vdd release clock_rises} {
     variable controls
     set half [expr {$vdd / 2}]
@@ -958,31 +961,54 @@ proc loop::capture_timing {data vdd release clock_rises} {
     bench::figure control_delay_min_ps [expr {$fastest * 1e12}]
     bench::figure control_delay_max_ps [expr {$slowest * 1e12}]
 
-    # Clock gate, latch and release
-    lappend checks capture_enable [signal_edges $data xcore.capture $half $release] $clock_rises
+    # Clock gate
+    lassign [edge_margins [signal_edges $data xcore.capture $half $release] $clock_rises] setup hold
+    bench::figure capture_enable_setup_ps [expr {$setup * 1e12}]
+    bench::figure capture_enable_hold_ps [expr {$hold * 1e12}]
+
+    # Latch and release
     lappend checks latch_line_en [signal_edges $data xcore.line_en_rt $half $release] $clock_rises
     lappend checks release_pfd_clear [signal_edges $data xcore.pfd_clear_rt $half $release fall] \
         [signal_edges $data xcore.ref $half 0 fall]
 
+    set margins [capture_margins $checks]
+    dict for {name margin} $margins {
+        if {$margin eq {}} {
+            puts "[string range $name 0 end-3]: no clock edge bounds this side"
+        } else {
+            bench::figure $name [expr {$margin * 1e12}]
+        }
+    }
+}
+
+# Setup and hold of each check, a list of name, data edges and clock edges,
+# as a dict from NAME_setup_ps and NAME_hold_ps to the margin in seconds
+# ({} for a side that no clock edge bounds), ending with capture_margin_ps,
+# the smallest of them all.
+proc loop::capture_margins {checks} {
+    if {[llength $checks] == 0 || [llength $checks] % 3} {
+        error "capture checks come as name, edges and clock edges"
+    }
+    set margins [dict create]
     set smallest {}
     foreach {name edges clocks} $checks {
         if {[llength $edges] == 0} {
-            error "$name: no edge after reset release"
+            error "$name: no edge to judge"
         }
         lassign [edge_margins $edges $clocks] setup hold
-        foreach side {setup hold} {
-            set margin [set $side]
-            if {$margin eq {}} {
-                puts "$name: no clock edge bounds the $side side"
-                continue
-            }
-            bench::figure ${name}_${side}_ps [expr {$margin * 1e12}]
-            if {$smallest eq {} || $margin < $smallest} {
+        dict set margins ${name}_setup_ps $setup
+        dict set margins ${name}_hold_ps $hold
+        foreach margin [list $setup $hold] {
+            if {$margin ne {} && ($smallest eq {} || $margin < $smallest)} {
                 set smallest $margin
             }
         }
     }
-    bench::figure capture_margin_ps [expr {$smallest * 1e12}]
+    if {$smallest eq {}} {
+        error "no capture check is bounded by a clock edge"
+    }
+    dict set margins capture_margin_ps $smallest
+    return $margins
 }
 
 # Crossings of one probed node from a time on, rising, falling or both in

@@ -75,6 +75,18 @@ let t_back = t_logic - 1n
 meas tran t_clk when v(clk_buf)=0.9 rise=1 td=$&t_back
 let clk_to_logic = (t_logic - t_clk)*1e12
 echo "clk_buf_to_clk_logic_ps = $&clk_to_logic"
+
+* Capture enable: one input cycle wide, ending after the clk_buf edge at
+* which clk_logic falls
+meas tran t_en_rise when v(capture)=0.9 rise=1 td=$&t_logic
+meas tran t_en_fall when v(capture)=0.9 fall=1 td=$&t_en_rise
+meas tran t_logic_fall when v(clk_logic)=0.9 fall=1 td=$&t_logic
+let t_before = t_logic_fall - 0.9n
+meas tran t_edge when v(clk_buf)=0.9 rise=1 td=$&t_before
+let en_width = (t_en_fall - t_en_rise)*1e12
+let en_hold = (t_en_fall - t_edge)*1e12
+echo "capture_width_ps = $&en_width"
+echo "capture_hold_after_clk_buf_ps = $&en_hold"
 meas tran i_avg avg i(vvdd) from=10n to=50n
 let p_total = -1.8e6*i_avg
 echo "power_input_and_divider_uw = $&p_total"

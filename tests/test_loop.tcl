@@ -282,48 +282,98 @@ test handover-no-fb {no fb edge after the fall fails} -body {
     loop::handover_margins {0 1} {0.5} 1.2
 } -returnCodes error -match glob -result {*no fb edge*}
 
-# Clock of period 1.25 with falls half a period after each rise
-set clock_rises {0 1.25 2.5 3.75 5.0}
-set clock_falls {0.625 1.875 3.125 4.375}
+# Capture clock once a logic cycle of 10, the first at 4.6
+set capture_edges {4.6 14.6 24.6}
 
-test line-en-known {the smallest margin and the longest delay of both edges} -body {
-    lassign [loop::line_en_margins {0.7} {3.2} {0.8} {3.5} $clock_rises $clock_falls] margin delay
-    list [near $margin 0.25] [near $delay 0.375]
+test capture-known {a control changing once a cycle gives its setup and hold} -body {
+    lassign [loop::edge_margins {10.8 20.8} $capture_edges] setup hold
+    list [near $setup 3.8] [near $hold 6.2]
 } -result {1 1}
 
-test line-en-orders {the worst edge wins whichever direction it is} -body {
-    lassign [loop::line_en_margins {0.7} {3.2} {1.1} {3.25} $clock_rises $clock_falls] margin delay
-    list [near $margin 0.15] [near $delay 0.475]
+test capture-orders {the worst edge wins on each side in either order} -body {
+    set forward [loop::edge_margins {10.8 21.5} $capture_edges]
+    set backward [loop::edge_margins {21.5 10.8} $capture_edges]
+    list [near [lindex $forward 0] 3.1] [near [lindex $forward 1] 6.2] \
+        [near [lindex $backward 0] 3.1] [near [lindex $backward 1] 6.2]
+} -result {1 1 1 1}
+
+test capture-swapped {an edge just after the capturing edge is short of hold, not setup} -body {
+    lassign [loop::edge_margins {14.65} $capture_edges] setup hold
+    list [near $setup 9.95] [near $hold 0.05]
 } -result {1 1}
 
-test line-en-late {a latched edge after the clock rises gives a negative margin} -body {
-    lassign [loop::line_en_margins {0.7} {} {1.35} {} $clock_rises $clock_falls] margin delay
-    near $margin -0.1
-} -result 1
+test capture-on-edge {an edge on the capturing edge has no margin on either side} -body {
+    loop::edge_margins {14.6} $capture_edges
+} -result {0.0 0.0}
 
-test line-en-no-clock {an edge before any clock fall fails} -body {
-    loop::line_en_margins {0.3} {} {0.4} {} $clock_rises $clock_falls
-} -returnCodes error -match glob -result {*no clock fall*}
+test capture-open-side {a side with no clock edge is not bounded} -body {
+    lassign [loop::edge_margins {2.0} {4.6}] setup hold
+    list [near $setup 2.6] $hold
+} -result {1 {}}
 
-test line-en-unlatched {an edge that the latch never passes fails} -body {
-    loop::line_en_margins {0.7} {} {} {} $clock_rises $clock_falls
-} -returnCodes error -match glob -result {*no latched edge*}
+test capture-no-edges {no data edge fails} -body {
+    loop::edge_margins {} $capture_edges
+} -returnCodes error -match glob -result {*need data edges and clock edges*}
 
-test line-en-none {no line_en edge at all fails} -body {
-    loop::line_en_margins {} {} {} {} $clock_rises $clock_falls
-} -returnCodes error -match glob -result {*never changed*}
+test capture-no-clock {no clock edge fails} -body {
+    loop::edge_margins {10.8} {}
+} -returnCodes error -match glob -result {*need data edges and clock edges*}
 
-test clearance-known {the nearest clock edge on either side counts} -body {
-    list [near [loop::clearance {0.7} {0.625 1.875}] 0.075] [near [loop::clearance {1.8} {0.625 1.875}] 0.075]
+test capture-garbled {a garbled edge fails} -body {
+    loop::edge_margins {10.8 2O.8} $capture_edges
+} -returnCodes error -match glob -result {*not a number*}
+
+test capture-unsorted {clock edges out of time order fail} -body {
+    loop::edge_margins {10.8} {14.6 4.6 24.6}
+} -returnCodes error -match glob -result {*not in time order*}
+
+test margins-known {each check's sides and the smallest of all} -body {
+    set margins [loop::capture_margins [list capture_line_en {10.8} $capture_edges latch {5.0 6.0} {4.9 6.1}]]
+    list [near [dict get $margins capture_line_en_setup_ps] 3.8] [near [dict get $margins latch_hold_ps] 0.1] \
+        [near [dict get $margins capture_margin_ps] 0.1]
+} -result {1 1 1}
+
+test margins-orders {the smallest is found whichever check comes first} -body {
+    set first [list tight {4.55} $capture_edges loose {9.0} $capture_edges]
+    set second [list loose {9.0} $capture_edges tight {4.55} $capture_edges]
+    list [near [dict get [loop::capture_margins $first] capture_margin_ps] 0.05] \
+        [near [dict get [loop::capture_margins $second] capture_margin_ps] 0.05]
 } -result {1 1}
 
-test clearance-orders {the closest of several edges wins in either order} -body {
-    list [near [loop::clearance {0.9 1.85} {0.625 1.875}] 0.025] [near [loop::clearance {1.85 0.9} {0.625 1.875}] 0.025]
+test margins-open-side {a side that no clock edge bounds stays empty and out of the smallest} -body {
+    set margins [loop::capture_margins [list release {2.0} {4.6}]]
+    list [dict get $margins release_hold_ps] [near [dict get $margins capture_margin_ps] 2.6]
+} -result {{} 1}
+
+test margins-no-edges {a check without edges fails} -body {
+    loop::capture_margins [list capture_hold {} $capture_edges]
+} -returnCodes error -match glob -result {*no edge to judge*}
+
+test margins-garbled {a check without its clock edges fails} -body {
+    loop::capture_margins [list capture_hold {10.8}]
+} -returnCodes error -match glob -result {*name, edges and clock edges*}
+
+test delay-known {the earliest and latest delay from the last reference edge} -body {
+    lassign [loop::delay_range {4.6 14.9 24.4} {0 10 20}] earliest latest
+    list [near $earliest 4.4] [near $latest 4.9]
 } -result {1 1}
 
-test clearance-none {no edges fail} -body {
-    loop::clearance {} {0.625}
-} -returnCodes error -match glob -result {*needs edges*}
+test delay-orders {the extremes are found whatever the order of the edges} -body {
+    lassign [loop::delay_range {24.4 14.9 4.6} {0 10 20}] earliest latest
+    list [near $earliest 4.4] [near $latest 4.9]
+} -result {1 1}
+
+test delay-before {an edge before every reference edge fails} -body {
+    loop::delay_range {4.6} {5 15}
+} -returnCodes error -match glob -result {*no reference edge*}
+
+test delay-missing {no reference edges fail} -body {
+    loop::delay_range {4.6} {}
+} -returnCodes error -match glob -result {*needs edges and reference edges*}
+
+test delay-garbled {a garbled reference edge fails} -body {
+    loop::delay_range {4.6} {0 1O}
+} -returnCodes error -match glob -result {*not a number*}
 
 test intervals {high intervals of a pulse, clipped to the window} -body {
     set intervals [loop::high_intervals {0 1 2 3 4 5} {0 0 1 1 0 0} 0.5 0 3.2]
