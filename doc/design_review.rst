@@ -223,9 +223,9 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
-spacing and are acted on below. F10 (control capture against the logic's clock-to-output),
-F11 (the detector running in tracking) and F12 (lock detection at 400 MHz) have no change yet
-and stand in signoff/pending.
+spacing, and F10 the capture of the controls, and they are acted on below. F11 (the detector
+running in tracking) and F12 (lock detection at 400 MHz) have no change yet and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +256,19 @@ and stand in signoff/pending.
        the later read of the first pair eight periods apart that agrees within 0.2 ps. A
        sample whose reads never agree fails with the list of differences.
      - tests/test_taps.tcl, and the taps bench in every CI run.
+   * - F10
+     - dll_core re-timed line_en and ramp_start on falling clk_buf edges, while the logic's
+       clock-to-output spreads over about 0.5 to 1.2 ns across the corners. The controls
+       changed 4.53 ps from the capturing edge at ff, and line_en reached the latch in front
+       of S0 9.55 ps after it closed at ss (clean-clone CI run of commit eea043a).
+     - Every control is captured by a kit flop on the one clk_buf edge a logic cycle at which
+       clk_logic falls, 4.61 to 4.87 ns after clk_logic at 800 MHz, through a kit clock gate
+       enabled at the divider's count seven. line_en passes from its flop to the latch, and
+       the captured pfd_clear is released on a falling ref edge while the logic's own
+       pfd_clear still sets the release flop at once. The loop bench's logic delay is 700 ps,
+       which puts the controls at dll_core 0.78 to 0.85 ns after clk_logic (design
+       failures, 1.53).
+     - Own row capture_margin, at least 200 ps at every corner: 383, 452 and 304 ps at tt, ss
+       and ff (``signoff sim signoff/dll.toml loop --corner C``, commit 9f40f34, extracted
+       line). A sweep of the logic's delay from 150 to 1200 ps at ss and ff is in Attempts
+       at the control capture, section 2. The flow bench's slack is pending with the flow.

@@ -532,6 +532,22 @@ supply_jitter read 15.2 ps at ss_1v71_125c. At 0.5 pF supply_jitter read 3.6, 13
 but the loop's model_gain_error at tt_1v80_27c rose from 20.6 to 23.7 %, so the capacitor was
 taken back.
 
+1.53 Controls re-timed on a fixed falling edge
+----------------------------------------------
+
+dll_core re-timed line_en and ramp_start by kit flops on falling clk_buf edges, and the loop
+bench gave the logic a fixed clock-to-output of 300 ps. In the loop runs of the clean-clone CI
+run of commit eea043a (extracted line) the controls changed 4.53 ps from a falling edge at
+ff_1v89_n40c (103.1 ps at tt, 279.2 ps at ss), and line_en reached the latch in front of S0
+9.55 ps after it closed at ss_1v71_125c. The routed logic's flops, clock tree and output cells
+spread its clock-to-output over about 0.5 to 1.2 ns across the corners (an estimate), more than
+half a period at 800 MHz, so no fixed clk_buf edge serves every corner. Every control is now
+captured on the one clk_buf edge a logic cycle at which clk_logic falls, four input cycles after
+it rose, by kit flops behind a kit clock gate that the divider enables at count seven, and
+line_en passes from its flop to the latch. The smallest setup or hold over the captures, the
+latch and the pfd_clear release is 383, 452 and 304 ps at tt, ss and ff (``signoff sim
+signoff/dll.toml loop --corner C``, commit 9f40f34, extracted line).
+
 2. Failures met in the flow
 ===========================
 

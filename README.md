@@ -21,7 +21,7 @@ clk_in ─► input buffer ─┬─► S0 (starved NAND, gate) ─► S1 S2 ─
                         │  tap buffer               tap buffers, identical, 50 fF + one gate each
                         │    └─► ref ─► PFD ◄── fb ◄────── clk_90  clk_180 clk_270 clk_0
                         │               │ up, dn       clear = pfd_clear or busy, ramp
-                        ├─► ÷8 ─► clk_logic            controls re-timed on falling edges in dll_core
+                        ├─► ÷8 ─► clk_logic            controls captured once a logic cycle in dll_core
                         │       charge pump ─► Vc ─┬─ MIM capacitor, 2.07 pF at low capacitance
                         │   (precharge, hold)      └─► bias: beta multiplier, V-to-I, band, replica ─► vbn, vbp
                         └─ fast-lock detector (ref, fb): busy, ramp, near, early; lock monitor (up, dn, Vc)
@@ -76,6 +76,41 @@ ramps, hands over and raises its lock flag at cycles 122, 154 and 106 at tt, ss 
 worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 4.33 % of f_in. The flow
 rows (route, setup and hold slack) have no bench yet.
 
+Since commit 9f40f34 dll_core captures every control once a logic cycle (section 3). The loop
+rows after that change are given below beside the clean-clone figures of commit eea043a. Each
+new figure comes from `signoff sim signoff/dll.toml loop --corner C` at commit 9f40f34, with the
+extracted line and the other blocks from their schematics, and the logic's delay in the loop
+bench at 700 ps. The row capture_margin is new. Its old figures are the clearance of the
+controls from the falling edge that re-timed them at tt and ff, and at ss the margin of line_en
+at the latch in front of S0, which was smaller there.
+
+| Row | Limit | tt_1v80_27c, before and after | ss_1v71_125c, before and after | ff_1v89_n40c, before and after |
+|---|---|---|---|---|
+| lock_typical, lock_every_corner | locked = 1 | 1, 1 | 1, 1 | 1, 1 |
+| static_phase_error | ≤ 40 ps | 12.3, 12.4 ps | 15.5, 15.6 ps | 12.0, 12.0 ps |
+| step_overshoot (own row) | ≤ 10 % | 0, 0 % | 0, 0 % | 0, 0 % |
+| model_agreement | ≤ 20 % | 8.1, 8.2 % | 2.9, 3.5 % | 1.8, 4.2 % |
+| power | ≤ 5 mW at tt | 4.70, 4.71 mW | (4.59, 4.59 mW) | (4.95, 4.96 mW) |
+| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991, 0.991 T | | |
+| capture_margin (own row) | ≥ 200 ps | 103.1, 383.3 ps | −9.55, 451.8 ps | 4.53, 304.3 ps |
+
+The logic raises its lock flag at cycles 122, 154 and 114 at tt, ss and ff, against 122, 154
+and 106 before. The capture figures of each check are given below from the same runs. Setup is
+the time from a control's change to the capturing edge at the flop's clock pin, and hold the
+time from the edge before it. The latch in front of S0 closes on the clk_buf rise, and the
+captured pfd_clear is judged on its falls against the falling ref edges at its release flop.
+The capture window is the capturing edge's delay from clk_logic at dll_ctrl's clock pin, and it
+spans 100 ps at each corner because the run steps the input period by 2 %.
+
+| Figure | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c |
+|---|---|---|---|
+| controls at dll_core after clk_logic | 0.79 to 0.83 ns | 0.82 to 0.85 ns | 0.78 to 0.80 ns |
+| capture window after clk_logic | 4.70 to 4.80 ns | 4.61 to 4.71 ns | 4.77 to 4.87 ns |
+| capture flops, smallest setup and hold | 3974, 5991 ps | 3862, 6102 ps | 4062, 5910 ps |
+| line_en at the latch, setup and hold | 843, 383 ps | 694, 526 ps | 931, 304 ps |
+| pfd_clear at its release, setup and hold | 522, 728 ps | 452, 798 ps | 550, 700 ps |
+| capture enable at the clock gate, setup and hold (not in the row) | 858, 274 ps | 708, 388 ps | 947, 207 ps |
+
 The taps rows are met at tt and ss in all 20 samples. At ff one sample (seed 7) cannot reach one
 period in band 1, which band search picks there, and one other reads 94.19°. The sigma of each
 spacing over the 20 samples of the same run is given below, with the mean offset from T/4.
@@ -99,7 +134,7 @@ schematic.
 | Group | Power at tt_1v80_27c |
 |---|---|
 | line and tap buffers | 1.98 mW |
-| input buffer, re-timing flops and divider | 0.26 mW |
+| input buffer, capture flops and divider | 0.26 mW |
 | bias | 0.68 mW |
 | pump and filter | 0.74 mW |
 | PFD and its clear gate | 0.42 mW |
@@ -117,9 +152,12 @@ model after a −2 % step of the input period. Their scripts in `doc/plots/` nam
 ## 3. Operation
 
 dll_ctrl (rtl/) runs on clk_logic, the input divided by eight, and drives the controls of
-dll_core, which re-times line_en and ramp_start on falling input edges. pfd_clear clears the PFD
-at once and is let go on a falling edge of ref, half a period from the ref and fb pair. The
-states are listed below in the order of a start-up.
+dll_core. Its outputs change 0.5 to 1.2 ns after clk_logic, so dll_core takes every control on
+the one rising input edge a logic cycle at which clk_logic falls, four input cycles after it
+rose, through a kit clock gate that the divider's count enables. line_en passes from its
+capture flop straight to the latch in front of S0. pfd_clear clears the PFD at once and is let
+go on a falling edge of ref, half a period from the ref and fb pair. The states are listed
+below in the order of a start-up.
 
 | State | Code | Controls | Leaves when |
 |---|---|---|---|
@@ -161,8 +199,8 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 times the bias's replica current (2.9 times the line's, which runs at 1.5 times the replica), dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
 | dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
 | dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (a fixed window, about 25 ps at tt), offset comparators, flags re-timed on ref |
-| dll_divider | clk_buf clk_logic | three-bit synchronous counter of kit flops |
-| dll_core | all pins | the blocks, the falling-edge re-timing flops, the pfd_clear flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
+| dll_divider | clk_buf clk_logic capture | three-bit synchronous counter of kit flops, capture enable high at count seven |
+| dll_core | all pins | the blocks, a kit clock gate and eight capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
 
 The logic is synthesisable SystemVerilog in rtl/: dll_ctrl with dll_sequencer, dll_band_search,
 dll_lock_detect, dll_standby and dll_registers. The phase model in model/ steps once per input
@@ -199,7 +237,7 @@ configuration in the clean-clone CI run of commit eea043a, on the netlist that M
 | drawn_tap_spacing, limit 4 deg | 1.35, 0.36 and 2.10 deg at tt, ss and ff |
 
 The other blocks (input buffer, tap buffers, bias, PFD, pump, fast-lock detector, lock monitor,
-divider, and dll_core's re-timing flops and filter MIM) are not drawn.
+divider, and dll_core's capture flops and filter MIM) are not drawn.
 `python3 doc/area_estimate.py build/signoff/dll_delay_line/report.json`, run on the report of
 that same run, estimates them from their netlists: each transistor's diffusion and contacts times the wiring
 and spacing factor of the drawn line (1.71), each MIM with its bottom plate, and each kit cell at
