@@ -32,8 +32,8 @@ Xinput clk_in line_en_rt clk_buf en_latched vdd_clk vss dll_input_buffer
 Xcapture_gate clk_buf capture vss vss vdd_clk vdd_clk clk_capture sky130_fd_sc_hd__dlclkp_1
 
 * Capture flops
-* line_en_rt goes straight to the latch in front of S0, which is closed while
-* the flop's output changes and passes it at the next clock fall.
+* line_en_rt goes straight to the latch in front of S0. The latch is closed
+* while the flop's output changes and passes it at the next clock fall.
 Xcap_band0     clk_capture band0         vss vss vdd_clk vdd_clk band0_rt         sky130_fd_sc_hd__dfxtp_1
 Xcap_band1     clk_capture band1         vss vss vdd_clk vdd_clk band1_rt         sky130_fd_sc_hd__dfxtp_1
 Xcap_precharge clk_capture precharge     vss vss vdd_clk vdd_clk precharge_rt     sky130_fd_sc_hd__dfxtp_1
@@ -77,8 +77,9 @@ Xbias vc band0_rt band1_rt vbn vbp vtop vbot ipump itvc vdd_bias vss dll_bias
 * period at 800 MHz, so a release on a falling input edge could split a ref
 * and fb pair and leave the PFD a pulse of nearly a period.
 * The set stays asynchronous on the logic's own pfd_clear, so the PFD is
-* cleared at once, also while the clock stands. It ends before the captured
-* D falls, so the flop never leaves the set against a different D.
+* cleared at once, also while the clock stands. The set ends about four
+* input cycles before the captured D falls, so the flop never leaves its set
+* with D low.
 Xclear_inv pfd_clear vss vss vdd_pfd vdd_pfd pfd_clear_b sky130_fd_sc_hd__inv_1
 Xrelease ref pfd_clear_rt vdd_pfd pfd_clear_b vss vss vdd_pfd vdd_pfd pfd_release pfd_release_b
 + sky130_fd_sc_hd__dfbbn_1

@@ -1,0 +1,74 @@
+==================================
+Attempts at the control capture
+==================================
+
+dll_ctrl's outputs change 0.5 to 1.2 ns after clk_logic over the corners, so dll_core takes
+every control on the one rising clk_buf edge a logic cycle at which clk_logic falls, four input
+cycles after it rose. A kit clock gate (dlclkp) passes that edge alone, enabled by the
+divider's count seven, and eight kit flops (dfxtp) capture the controls behind it. line_en
+passes from its flop straight to the latch in front of S0, and the captured pfd_clear is
+released on a falling ref edge, while the logic's own pfd_clear still sets the release flop at
+once. The own row capture_margin holds the smallest setup or hold over the capture flops, the
+latch and the release to 200 ps or more at every corner. Every figure below comes from the
+loop bench with the extracted line and the other blocks from their schematics.
+
+1. Design runs
+==============
+
+The table below lists the runs of the capture design. CPU time is that of the whole ``signoff
+sim`` command, the block measurements and the model's step included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Run
+     - What was tried
+     - Command
+     - Figure
+   * - 1
+     - Capture as above, with the clock gate's enable judged among the checks. Its hold is
+       the divider's own path from one clk_buf rise to the next and needs only the kit
+       latch's hold of a few tens of ps, so from run 2 on it is printed apart and left out
+       of the row.
+     - ``signoff sim signoff/dll.toml loop --corner tt_1v80_27c``, commit c640cac
+     - tt: smallest 273.8 ps (the enable's hold), latch hold 383.3 ps, locked 1,
+       7.2 CPU-minutes
+   * - 2
+     - The design of run 1, with the row capture_margin.
+     - ``signoff sim signoff/dll.toml loop --corner C``, commit 9f40f34
+     - capture_margin 383.3, 451.8 and 304.3 ps at tt, ss and ff, every loop row met,
+       6.3, 6.7 and 6.7 CPU-minutes
+
+A flop with an enable was not taken. Eight of them clock at the input rate, and a scratch deck
+of the kit cells alone at tt_1v80_27c and 800 MHz, with the enable high one cycle in eight,
+drew 116 uW for eight sky130_fd_sc_hd__edfxtp_1 against 32 uW for one dlclkp_1 and eight
+dfxtp_1, not counting their clock pins (ngspice on a deck outside the repository, kit cells from
+the PDK). The power row stood at 4.70 mW of 5 mW at tt.
+
+2. Sweep of the logic's delay
+=============================
+
+The sweep moves the d_cosim delay of the logic (loop::logic_delay, 700 ps in the product) in a
+scratch copy of commit 9f40f34 for each point, and runs the loop bench there with ``signoff sim
+signoff/dll.toml loop --corner C``. The copy differs from the commit in that one value alone.
+The table below gives the controls' delay at dll_core's pins after clk_logic, the smallest
+setup and hold of the capture flops, the latch and the release, and the row's figure. The
+point at 700 ps is run 2 of section 1.
+
+SWEEP_TABLE
+
+The capture window, the capturing edge's delay from clk_logic at dll_ctrl's clock pin, does not
+depend on the logic's delay. It is 4.61 to 4.71 ns at ss_1v71_125c and 4.77 to 4.87 ns at
+ff_1v89_n40c in every run of the sweep, and 4.70 to 4.80 ns at tt_1v80_27c (run 2). Each
+window spans 100 ps because the run steps the input period by −2 %, which moves the fourth
+edge by four times 25 ps. At 800 MHz the capturing edge therefore lies 4.61 to 4.87 ns after
+clk_logic at every corner. At another input frequency it moves with four input periods.
+
+The capture flops' setup shrinks and their hold grows by the logic's delay, while the latch
+and the release, which follow the capturing edge, keep their margins to within 0.1 ps. The
+loop locks at the same cycle to within one at every point. The model's agreement moves
+between the points (SWEEP_AGREEMENT). The controls are captured on the same edges at every
+point, but the bench's input clock leaves the same d_cosim model and shifts with its delay, so
+the transient's time steps fall differently against the period step. That cause has not been
+traced further.
