@@ -9,7 +9,9 @@ divider's count seven, and eight kit flops (dfxtp) capture the controls behind i
 passes from its flop straight to the latch in front of S0, and the captured pfd_clear is
 released on a falling ref edge, while the logic's own pfd_clear still sets the release flop at
 once. The own row capture_margin holds the smallest setup or hold over the capture flops, the
-latch and the release to 200 ps or more at every corner. Every figure below comes from the
+latch and the release to 200 ps or more at every corner. The hold control never changes in
+the loop bench, which does not stand by, so its flop, a copy of the others on the same clock,
+is not judged there. Every figure below comes from the
 loop bench with the extracted line and the other blocks from their schematics.
 
 1. Design runs
@@ -49,14 +51,119 @@ the PDK). The power row stood at 4.70 mW of 5 mW at tt.
 2. Sweep of the logic's delay
 =============================
 
-The sweep moves the d_cosim delay of the logic (loop::logic_delay, 700 ps in the product) in a
-scratch copy of commit 9f40f34 for each point, and runs the loop bench there with ``signoff sim
-signoff/dll.toml loop --corner C``. The copy differs from the commit in that one value alone.
+The sweep moves the d_cosim delay of the logic (loop::logic_delay, 700 ps in the product). Each
+point is a scratch copy outside the repository, ``git archive 9f40f34`` with that one value
+changed in bench/loop.tcl, in which the loop bench runs with ``signoff sim signoff/dll.toml
+loop --corner C``.
 The table below gives the controls' delay at dll_core's pins after clk_logic, the smallest
 setup and hold of the capture flops, the latch and the release, and the row's figure. The
 point at 700 ps is run 2 of section 1.
 
-SWEEP_TABLE
+The figures are in ps, and the CPU time is in minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 14 14 12 12 10 8 8
+
+   * - Corner
+     - Logic delay
+     - Controls after clk_logic
+     - Capture flops, setup and hold
+     - Latch, setup and hold
+     - Release, setup and hold
+     - capture_margin
+     - Lock flag cycle
+     - CPU time
+   * - ss_1v71_125c
+     - 150
+     - 266 to 303
+     - 4412, 5552
+     - 694, 526
+     - 452, 798
+     - 451.8
+     - 154
+     - 7.6
+   * - ss_1v71_125c
+     - 500
+     - 615 to 652
+     - 4062, 5900
+     - 694, 526
+     - 452, 798
+     - 451.8
+     - 154
+     - 8.1
+   * - ss_1v71_125c
+     - 700
+     - 816 to 853
+     - 3862, 6102
+     - 694, 526
+     - 452, 798
+     - 451.8
+     - 154
+     - 6.7
+   * - ss_1v71_125c
+     - 900
+     - 1016 to 1053
+     - 3662, 6302
+     - 694, 526
+     - 452, 798
+     - 451.8
+     - 155
+     - 7.7
+   * - ss_1v71_125c
+     - 1200
+     - 1316 to 1353
+     - 3362, 6602
+     - 694, 526
+     - 452, 798
+     - 451.8
+     - 155
+     - 7.6
+   * - ff_1v89_n40c
+     - 150
+     - 226 to 253
+     - 4613, 5360
+     - 931, 304
+     - 550, 700
+     - 304.2
+     - 113
+     - 7.7
+   * - ff_1v89_n40c
+     - 500
+     - 576 to 604
+     - 4262, 5710
+     - 931, 304
+     - 550, 700
+     - 304.3
+     - 114
+     - 8.1
+   * - ff_1v89_n40c
+     - 700
+     - 776 to 804
+     - 4062, 5910
+     - 931, 304
+     - 550, 700
+     - 304.3
+     - 114
+     - 6.7
+   * - ff_1v89_n40c
+     - 900
+     - 976 to 1004
+     - 3862, 6110
+     - 931, 304
+     - 550, 699
+     - 304.3
+     - 114
+     - 7.9
+   * - ff_1v89_n40c
+     - 1200
+     - 1276 to 1304
+     - 3562, 6410
+     - 931, 304
+     - 550, 700
+     - 304.3
+     - 115
+     - 8.1
 
 The capture window, the capturing edge's delay from clk_logic at dll_ctrl's clock pin, does not
 depend on the logic's delay. It is 4.61 to 4.71 ns at ss_1v71_125c and 4.77 to 4.87 ns at
@@ -66,9 +173,9 @@ edge by four times 25 ps. At 800 MHz the capturing edge therefore lies 4.61 to 4
 clk_logic at every corner. At another input frequency it moves with four input periods.
 
 The capture flops' setup shrinks and their hold grows by the logic's delay, while the latch
-and the release, which follow the capturing edge, keep their margins to within 0.1 ps. The
+and the release, which follow the capturing edge, keep their margins to within 1 ps. The
 loop locks at the same cycle to within one at every point. The model's agreement moves
-between the points (SWEEP_AGREEMENT). The controls are captured on the same edges at every
+between the points (at ss_1v71_125c 3.15, 3.51, 3.51, 3.51, 3.51 % and at ff_1v89_n40c 0.20, 1.13, 4.21, 1.05, 1.05 % from 150 to 1200 ps). The controls are captured on the same edges at every
 point, but the bench's input clock leaves the same d_cosim model and shifts with its delay, so
 the transient's time steps fall differently against the period step. That cause has not been
 traced further.
