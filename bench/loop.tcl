@@ -20,7 +20,7 @@ namespace eval loop {
     # the same edges as the default solver and factors faster.
     variable steps_a_cycle  100
     variable groups         {line clk bias pump pfd det}
-    variable controls       {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
+    variable captured       {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
 
     # Schedule, in input cycles
     # The period steps once the lock flag has held for hold_cycles, and the
@@ -493,8 +493,8 @@ proc loop::logic {vdd vvp} {
     variable after_cycles
     variable tail_cycles
     variable max_cycles
-    variable controls
     set inputs {clk_logic near early miss vc_high vc_low}
+    set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
     set status {locked cal_fail}
     set half [expr {$vdd / 2}]
     set digital [lmap name [concat $controls $status clock done] {string cat d_$name}]
@@ -922,7 +922,7 @@ proc loop::closed_loop {setup vvp} {
 # It is the divider's own path from one clk_buf rise to the next, whose
 # hold need is the kit latch's, a few tens of ps, not the logic's spread.
 proc loop::capture_timing {data vdd release clock_rises} {
-    variable controls
+    variable captured
     set half [expr {$vdd / 2}]
     set capture [signal_edges $data xcore.clk_capture $half $release rise]
     set logic [signal_edges $data clk_logic $half 0 rise]
@@ -936,7 +936,7 @@ proc loop::capture_timing {data vdd release clock_rises} {
     # Capture flops
     set checks {}
     set changes {}
-    foreach name $controls {
+    foreach name $captured {
         set edges [signal_edges $data $name $half $release]
         if {[llength $edges] == 0} {
             puts "capture of $name: no edge after reset release, not judged"
