@@ -317,9 +317,8 @@ proc loop::handover_margins {ref fb busy_fall} {
 
 # Setup and hold of data edges at a clock pin: the time from each edge to
 # the first clock edge at or after it, and from the last clock edge at or
-# before it, each the smallest over the edges. An edge with no clock edge
-# on one side does not bound that side, which is then {} when no edge
-# bounds it.
+# before it, each the smallest over the edges. An edge without a clock edge
+# on one side leaves that side open, and a side that no edge bounds is {}.
 proc loop::edge_margins {edges clock_edges} {
     check_numbers "data edges" $edges
     check_numbers "clock edges" $clock_edges
@@ -354,9 +353,9 @@ proc loop::edge_margins {edges clock_edges} {
     return [list $setup $hold]
 }
 
-# Delay from each edge back to the last reference edge before it (a
-# capturing edge from clk_logic, a control from clk_logic), as the smallest
-# and the largest. Edges before the first reference edge fail.
+# Smallest and largest delay of the edges from the last reference edge
+# before each, such as a capturing edge or a control's change after
+# clk_logic. An edge ahead of every reference edge fails.
 proc loop::delay_range {edges references} {
     check_numbers "edges" $edges
     check_numbers "reference edges" $references

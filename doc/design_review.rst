@@ -223,9 +223,9 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
-spacing, and F10 the capture of the controls, and they are acted on below. F11 (the detector
-running in tracking) and F12 (lock detection at 400 MHz) have no change yet and stand in
-signoff/pending.
+spacing and F10 the capture of the controls, and all three are acted on below. F11 (the
+detector running in tracking) and F12 (lock detection at 400 MHz) have no change yet and stand
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
