@@ -41,6 +41,10 @@ sim`` command, the block measurements and the model's step included.
      - ``signoff sim signoff/dll.toml loop --corner C``, commit 9f40f34
      - capture_margin 383.3, 451.8 and 304.3 ps at tt, ss and ff, every loop row met,
        6.3, 6.7 and 6.7 CPU-minutes
+   * - 3
+     - Run 2 again on a bench that keeps the captured controls in a list of its own.
+     - ``signoff sim signoff/dll.toml loop --corner C``, commit cb9c6c5
+     - every figure of run 2 again, 7.3, 7.9 and 7.9 CPU-minutes
 
 A flop with an enable was not taken. Eight of them clock at the input rate, and a scratch deck
 of the kit cells alone at tt_1v80_27c and 800 MHz, with the enable high one cycle in eight,
