@@ -65,9 +65,16 @@ namespace eval blocks {
     variable fast_step       25e-12
     variable search_steps    6
 
-    # Gaps searched, in periods. A gap over about 0.5 T puts the fb edge in
-    # the detector's clear pulse after the arming edge.
-    variable detector_range  {near {0.1 0.6} early {0.0 0.2}}
+    # Near window searched, in periods. A gap over about 0.5 T puts the fb
+    # edge in the detector's clear pulse after the arming edge.
+    variable detector_range  {near {0.1 0.6}}
+
+    # Early thresholds, searched up to early_range of each band's test period.
+    # The threshold is a few tens of ps, and at 25 ps time steps it read 5 ps
+    # high at ff_1v89_n40c against a run at 2 ps, so these runs step finer.
+    variable early_range     0.08
+    variable early_steps     7
+    variable early_step      5e-12
 
     # Monitor pulses: the one-sided width grows by slide a cycle from
     # slide_start, and both outputs then stay high for about the PFD's reset
@@ -1118,25 +1125,30 @@ wrdata monitor.txt v(ref) v(up_a) v(dn_a) v(up_b) v(dn_b) v(miss_a) v(miss_b)
 }
 
 # Detector thresholds by bisection on the gap from an fb edge to the next
-# ref edge: the near window with the bias at vc_window, then the early
-# threshold at vc_early, both at the given band. start rises after the first
-# ref edge, the second arms the detector and the third decides. fb runs from
-# before the arming edge, as it does in the loop, because the early clamp
-# holds its state from the fb edge of the cycle before. The flags are read
-# 1.4 ns after the deciding edge, once the slow corner's flops have settled.
-proc blocks::detector_deck {setup band vc_window vc_early} {
+# ref edge: the near window at 800 MHz with the bias at vc_window in the
+# given band, then the early threshold of each band with the bias at
+# vc_early, at the period in early_periods. start rises half a period after
+# the first ref edge, the second arms the detector and the third decides.
+# fb runs from before the arming edge, as it does in the loop, because the
+# early clamp holds its state from the fb edge of the cycle before. The
+# gaps are read at the detector's pins, which the line's tap buffers drive
+# in the core, because the drivers here are loaded unequally by the block.
+# The flags are read 1.4 ns after the deciding edge, once the slow corner's
+# flops have settled.
+proc blocks::detector_deck {setup band vc_window vc_early early_periods} {
     variable frequency
     variable search_steps
     variable fast_step
+    variable early_step
+    variable early_steps
+    variable early_range
+    variable detector_range
     set period [expr {1.0 / $frequency}]
     set vdd [dict get $setup vdd]
-    set half [expr {$vdd / 2.0}]
     set start 0.2e-9
-    set stop [expr {$start + 2 * $period + 1.45e-9}]
-    set sample [format %.6e [expr {$stop - 0.05e-9}]]
-    set high [format %.6e [expr {$period / 2 - 40e-12}]]
     set lines [list [supplies $vdd] [levels $vdd $band] \
-        [bench::control_source start [list 0 0 [expr {$start + 0.5 * $period}] 1] $vdd] \
+        "Vstart start_src 0 PULSE(0 $vdd [format %.6e [expr {$start + 0.5 * $period}]] 40p 40p 1u 2u)" \
+        "Xstart_drv start_src 0 0 vdd_tb vdd_tb start sky130_fd_sc_hd__buf_2" \
         [clock ref $vdd $period $start] [clock fb $vdd $period [expr {$start + 0.6 * $period}]] \
         "Vvc vc 0 DC [format %.5f $vc_window]" [bias $setup d vc] [diode d ipump_d] \
         [block $setup Xfast dll_fast_lock [dict create ref ref fb fb itvc itvc_d start start ramp ramp \
@@ -1148,29 +1160,55 @@ proc blocks::detector_deck {setup band vc_window vc_early} {
 .control
 set num_threads=1
 "
-    variable detector_range
-    foreach {flag vc rising} [list near $vc_window 0 early $vc_early 1] {
-        lassign [dict get $detector_range $flag] gap_low gap_high
-        set when_set [expr {$rising ? "hi" : "lo"}]
-        set when_clear [expr {$rising ? "lo" : "hi"}]
-        append control "
-* $flag threshold
-alter vvc dc = [format %.5f $vc]
+
+    # Near window, as a share of the period
+    lassign [dict get $detector_range near] gap_low gap_high
+    append control [detector_search near $vdd $period $start $fast_step $search_steps $gap_low $gap_high 0 \
+        "alter vvc dc = [format %.5f $vc_window]"]
+
+    # Early threshold of each band, in seconds
+    foreach early_band {0 1 2 3} {
+        set band_period [dict get $early_periods $early_band]
+        append control [detector_search early$early_band $vdd $band_period $start $early_step $early_steps \
+            0 $early_range 1 \
+            "alter vvc dc = [format %.5f $vc_early]\n[band_control $vdd $early_band]"]
+    }
+    append control ".endc\n"
+    lappend lines ".options method=trap" $control
+    return [bench::write_deck $setup blocks_detector "fast-lock detector window and early thresholds" [join $lines \n]]
+}
+
+# The .control lines of one bisection on the gap, as a share of period
+# from gap_low to gap_high. Each run prints the gap read at the pins in
+# seconds (early) or as a share of the period (near) and the flag.
+proc blocks::detector_search {kind vdd period start step steps gap_low gap_high rising settings} {
+    set flag [expr {[string match early* $kind] ? "early" : "near"}]
+    set stop [expr {$start + 2 * $period + 1.45e-9}]
+    set sample [format %.6e [expr {$stop - 0.05e-9}]]
+    set high [format %.6e [expr {$period / 2 - 40e-12}]]
+    set when_set [expr {$rising ? "hi" : "lo"}]
+    set when_clear [expr {$rising ? "lo" : "hi"}]
+    set scale [expr {$flag eq "near" ? "/ [format %.6e $period]" : ""}]
+    return "
+* $kind threshold
+$settings
+alter @vref\[pulse\] = \[ 0 $vdd [format %.6e $start] 40p 40p $high [format %.6e $period] \]
+alter @vstart\[pulse\] = \[ 0 $vdd [format %.6e [expr {$start + 0.5 * $period}]] 40p 40p 1u 2u \]
 set lo = $gap_low
 set hi = $gap_high
-repeat $search_steps
+repeat $steps
   let mid = (\$lo + \$hi) / 2
-  let delay = $start + $period * (1 - mid)
+  let delay = $start + [format %.6e $period] * (1 - mid)
   set mid_text = \"\$&mid\"
   set delay_text = \"\$&delay\"
-  alter @vfb\[pulse\] = \[ 0 $vdd \$delay_text 40p 40p $high $period \]
-  tran [format %.4e $fast_step] [format %.6e $stop] 0 [format %.4e $fast_step]
+  alter @vfb\[pulse\] = \[ 0 $vdd \$delay_text 40p 40p $high [format %.6e $period] \]
+  tran [format %.4e $step] [format %.6e $stop] 0 [format %.4e $step]
   meas tran flag find v($flag) at=$sample
-  meas tran r when v(ref)=$half rise=3
-  meas tran f when v(fb)=$half rise=2
-  let gap = (r - f) / $period
-  let bit = flag gt $half
-  echo \"blocks $flag \$&gap \$&bit\"
+  meas tran r when v(ref)=[expr {$vdd / 2.0}] rise=3
+  meas tran f when v(fb)=[expr {$vdd / 2.0}] rise=2
+  let gap = (r - f) $scale
+  let bit = flag gt [expr {$vdd / 2.0}]
+  echo \"blocks $kind \$&gap \$&bit\"
   if bit
     set $when_set = \"\$mid_text\"
   else
@@ -1178,10 +1216,6 @@ repeat $search_steps
   end
 end
 "
-    }
-    append control ".endc\n"
-    lappend lines ".options method=trap" $control
-    return [bench::write_deck $setup blocks_detector "fast-lock detector window and early threshold" [join $lines \n]]
 }
 
 # ----------------------------------------------------------------------------
@@ -1293,7 +1327,7 @@ proc blocks::measure {setup generator {flags 1} {bands {0 1 2 3}}} {
         i_leak_hold [dict get $pump i_leak_hold] i_leak_track [dict get $pump i_leak_track] \
         c_filter $capacitance tau_bias $tau tau_band $tau_band precharge_slew $slew]
     if {$flags} {
-        set figures [dict merge $figures [flag_figures $setup $table $vtop]]
+        set figures [dict merge $figures [flag_figures $setup $table $first_table $vtop]]
     }
 
     set path [file join [dict get $setup dir] figures.json]
@@ -1303,7 +1337,7 @@ proc blocks::measure {setup generator {flags 1} {bands {0 1 2 3}}} {
 }
 
 # Monitor and detector figures at the 800 MHz lock point, as a dict.
-proc blocks::flag_figures {setup table vtop} {
+proc blocks::flag_figures {setup table first_table vtop} {
     variable frequency
     variable detector_range
     set period [expr {1.0 / $frequency}]
@@ -1344,21 +1378,39 @@ proc blocks::flag_figures {setup table vtop} {
     bench::figure vc_high_trip_v $high_trip
     bench::figure vc_low_trip_v $low_trip
 
-    # Detector at the lock point and at vtop of the band that holds one period
-    set text [run $setup [detector_deck $setup $band $lock $vtop]]
-    foreach {name flag rising} {window_fraction near 0 early_fraction early 1} {
-        lassign [dict get $detector_range $flag] low high
-        lassign [threshold [records $text $flag 2] $rising $low $high] value clipped
+    # Detector: the near window at the lock point, and the early threshold of
+    # each band at vtop. A band test reads early when its first edge leads the
+    # next ref edge by the threshold, so each band is searched at a period
+    # that its first edge leaves about 5 % early, and at least 800 MHz's,
+    # for which the detector's sample and clear timing is made.
+    set early_periods {}
+    foreach early_band {0 1 2 3} {
+        set first [interpolate [dict get $first_table $early_band] $vtop]
+        dict set early_periods $early_band [expr {max($period, $first / 0.95)}]
+    }
+    set text [run $setup [detector_deck $setup $band $lock $vtop $early_periods]]
+    lassign [dict get $detector_range near] low high
+    lassign [threshold [records $text near 2] 0 $low $high] window_fraction clipped
+    if {$clipped} {
+        puts [format "window_fraction: the threshold lies beyond the gaps searched (%.2f to %.2f of the period),\
+                      so the end of that range is taken" $low $high]
+    }
+    bench::figure window_fraction $window_fraction
+    variable early_range
+    set early_threshold {}
+    foreach early_band {0 1 2 3} {
+        set high [expr {$early_range * [dict get $early_periods $early_band]}]
+        lassign [threshold [records $text early$early_band 2] 1 0 $high] value clipped
         if {$clipped} {
-            puts [format "%s: the threshold lies beyond the gaps searched (%.2f to %.2f of the period),\
-                          so the end of that range is taken" $name $low $high]
+            error [format "band %d: the early threshold lies beyond the gaps searched (0 to %.1f ps)" \
+                       $early_band [expr {$high * 1e12}]]
         }
-        bench::figure $name $value
-        set $name $value
+        bench::figure early_threshold_ps_b$early_band [expr {$value * 1e12}]
+        dict set early_threshold $early_band $value
     }
 
     return [dict create vc_high_trip $high_trip vc_low_trip $low_trip window_fraction $window_fraction \
-                early_fraction $early_fraction miss_fraction $miss_fraction]
+                early_threshold $early_threshold miss_fraction $miss_fraction]
 }
 
 proc blocks::interpolate {points x} {
@@ -1401,10 +1453,17 @@ proc blocks::write_figures {path figures} {
     foreach key {vtop vbot t_rst i_leak_hold i_leak_track c_filter tau_bias precharge_slew} {
         lappend lines "  \"$key\": [json_number [dict get $figures $key]]"
     }
-    foreach key {vc_high_trip vc_low_trip window_fraction early_fraction miss_fraction} {
+    foreach key {vc_high_trip vc_low_trip window_fraction miss_fraction} {
         if {[dict exists $figures $key]} {
             lappend lines "  \"$key\": [json_number [dict get $figures $key]]"
         }
+    }
+    if {[dict exists $figures early_threshold]} {
+        set bands {}
+        dict for {band value} [dict get $figures early_threshold] {
+            lappend bands "\"$band\": [json_number $value]"
+        }
+        lappend lines "  \"early_threshold\": \{[join $bands {, }]\}"
     }
     foreach key {delay_table first_delay_table period_slope} {
         set bands {}

@@ -96,7 +96,9 @@ XLER early vss vss vdd vdd nearly sky130_fd_sc_hd__inv_1
 * Each band is measured at its own vtop current. The line delay D at vtop
 * comes first. The early threshold t is the smallest gap that reads early,
 * given as a fraction t / (D + t) of the period for which the band's vtop
-* delay leaves exactly that gap. The near window w is the largest gap that
+* delay leaves exactly that gap. It is read between the ref and fb pins,
+* as the core's tap buffers drive them, because the block loads the two
+* drivers here unequally and their outputs differ by about 12 ps. The near window w is the largest gap that
 * sets near, given the same way. The detector runs at that period or at
 * 1.25 ns, whichever is longer, because its sample and clear timing is
 * made for input periods from 1.25 ns up. Flags are read 1.4 ns after the
@@ -227,7 +229,14 @@ foreach band 0 1 2 3
       let k = k + 1
     end
     if seenlo*seenhi = 1
-      let tth = (lo + hi)/2
+      * the threshold's gap as the pins see it
+      let g = (lo + hi)/2
+      let tfb = 1e-9 + per - g
+      alter @vfb[pulse] = [ 0 $&vsup $&tfb 40p 40p $&pw $&per ]
+      tran 2p $&tend 0 2p
+      meas tran tpr when v(ref)=$&vhalf rise=3
+      meas tran tpf when v(fb)=$&vhalf rise=2
+      let tth = tpr - tpf
       let tps = tth*1e12
       let frac = tth/(dl + tth)
       echo "early_threshold_ps_b$band = $&tps"

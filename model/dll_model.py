@@ -342,7 +342,7 @@ class DllModel:
         valid = self.last_feedback is not None and self.last_feedback > self.last_sample
         gap = now - self.last_feedback if valid else math.inf
         short = valid and gap < self.figures.window_fraction * self.period
-        long = valid and gap > self.figures.early_fraction * self.period
+        long = valid and gap > self.figures.early_threshold[self.band]
         near = self.near or (self.armed and short)
         early = self.early if self.decided else (self.armed and long)
         self.decided = self.armed
@@ -511,17 +511,16 @@ def worst_bandwidth(figures, low=400e6, high=800e6, steps=16):
 
 
 def searched_band(figures, frequency, margin=None):
-    """Band that band search keeps: the slowest whose vtop delay leads by margin.
+    """Band that band search keeps: the slowest whose vtop delay leads.
 
-    The margin is the detector's early threshold unless one is given.
+    It must lead by the detector's early threshold of its band, or by margin
+    times the period where a margin is given.
     """
     period = 1.0 / frequency
-    if margin is None:
-        margin = figures.early_fraction
-    limit = (1.0 - margin) * period
     chosen = None
     for band in (0, 1, 2, 3):
-        if figures.delay(figures.vtop, band) <= limit:
+        lead = figures.early_threshold[band] if margin is None else margin * period
+        if figures.delay(figures.vtop, band) <= period - lead:
             chosen = band
     return chosen
 

@@ -12,7 +12,7 @@ SCALARS = ("vtop", "vbot", "t_rst", "i_leak_hold", "i_leak_track", "c_filter", "
 
 # Monitor and detector figures, measured together. A set without them
 # serves only a model whose flags are not read (a step in tracking).
-FLAGS = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_fraction", "miss_fraction")
+FLAGS = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_threshold", "miss_fraction")
 INTERPOLATIONS = ("linear", "reciprocal")
 
 # Share of the delay over which a period differs from the lock delay
@@ -20,7 +20,7 @@ INTERPOLATIONS = ("linear", "reciprocal")
 PERIOD_REACH = 0.3
 
 POSITIVE = ("vtop", "vbot", "t_rst", "c_filter")
-POSITIVE_FLAGS = ("window_fraction", "early_fraction", "miss_fraction")
+POSITIVE_FLAGS = ("window_fraction", "miss_fraction")
 
 
 @dataclass
@@ -29,8 +29,12 @@ class BlockFigures:
 
     Delays are buffered S0 to buffered S8 in seconds, currents in amperes and
     positive, leakage is the net current into Vc (positive raises Vc). The
-    detector and monitor fractions are thresholds divided by the period at
-    which they were measured. They and the vc window trips may be left out
+    detector's near window and the monitor's miss window are thresholds
+    divided by the period at which they were measured. early_threshold holds,
+    for each band, the smallest gap from an fb edge to the next ref edge that
+    the detector reads as early with the bias at vtop, in seconds at the
+    detector's pins, because the ramp current follows the band's current and
+    not the period. They and the vc window trips may be left out
     together, for a model that runs without its flags, and such a set may
     hold the delay tables of some bands only (the band of a step). pump_scale is the
     pump current of each band over that of the band in which i_up and i_dn
@@ -66,7 +70,7 @@ class BlockFigures:
     vc_high_trip: float = None
     vc_low_trip: float = None
     window_fraction: float = None
-    early_fraction: float = None
+    early_threshold: dict = None
     miss_fraction: float = None
     pump_scale: dict = field(default_factory=lambda: {band: 1.0 for band in BANDS})
     precharge_slew: float = 1e8
@@ -86,6 +90,8 @@ class BlockFigures:
                              for band, table in self.period_slope.items()}
         self.pump_scale = {int(band): float(scale) for band, scale in self.pump_scale.items()}
         self.tau_band = {int(band): float(tau) for band, tau in self.tau_band.items()}
+        if isinstance(self.early_threshold, dict):
+            self.early_threshold = {int(band): value for band, value in self.early_threshold.items()}
         self.i_up = [list(map(float, point)) for point in self.i_up]
         self.i_dn = [list(map(float, point)) for point in self.i_dn]
         self.validate()
@@ -101,7 +107,8 @@ class BlockFigures:
         if given and len(given) != len(FLAGS):
             missing = [name for name in FLAGS if name not in given]
             raise ValueError(f"monitor and detector figures come together, {missing} missing")
-        for name in SCALARS + ("precharge_slew",) + tuple(given):
+        scalar_flags = tuple(name for name in given if name != "early_threshold")
+        for name in SCALARS + ("precharge_slew",) + scalar_flags:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, not {value!r}")
@@ -112,6 +119,14 @@ class BlockFigures:
             raise ValueError(f"tau_bias must not be negative, not {self.tau_bias}")
         if not self.vbot < self.vtop:
             raise ValueError(f"vbot ({self.vbot}) must lie below vtop ({self.vtop})")
+        if given:
+            thresholds = self.early_threshold
+            if not isinstance(thresholds, dict) or sorted(thresholds) != list(BANDS):
+                raise ValueError(f"early_threshold must hold bands 0 to 3, not {thresholds!r}")
+            for band, value in thresholds.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                        or not math.isfinite(value) or not 0 < value < 1e-9:
+                    raise ValueError(f"early_threshold of band {band} must lie between 0 and 1 ns, not {value!r}")
         if given and not self.vc_low_trip < self.vc_high_trip:
             raise ValueError("vc_low_trip must lie below vc_high_trip")
         for name in POSITIVE_FLAGS if given else ():

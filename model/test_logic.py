@@ -52,7 +52,7 @@ def load_figures(corner):
 
 def early_at_vtop(figures, band, period):
     """The detector's early flag in a band test: the first edge through an empty line."""
-    return figures.first_delay(figures.vtop, band) <= (1 - figures.early_fraction) * period
+    return figures.first_delay(figures.vtop, band) <= period - figures.early_threshold[band]
 
 
 def expected_search(figures, period):
@@ -70,11 +70,11 @@ def holds(figures, band, period):
 
 def band_period(figures, band):
     """A period in the middle of the range where search keeps band and the band holds it."""
-    low = max(figures.first_delay(figures.vtop, band) / (1 - figures.early_fraction),
+    low = max(figures.first_delay(figures.vtop, band) + figures.early_threshold[band],
               figures.delay(figures.vtop, band))
     high = figures.delay(figures.vbot, band)
     if band < 3:
-        high = min(high, figures.first_delay(figures.vtop, band + 1) / (1 - figures.early_fraction))
+        high = min(high, figures.first_delay(figures.vtop, band + 1) + figures.early_threshold[band + 1])
     if not low < high:
         raise AssertionError(f"no period is kept and held by band {band} at {figures.corner}")
     return math.sqrt(low * high)
@@ -318,7 +318,7 @@ async def acquire(loop, limit=600, acquisition_limit=None):
     path = path_names(records)
     assert tested_bands(records) == tests, f"bands tested {tested_bands(records)}, expected {tests}"
     assert kept is not None, \
-        f"no band early by the detector's threshold of {figures.early_fraction:.3f} T, path {path}"
+        f"no band early by the detector's thresholds of {figures.early_threshold}, path {path}"
     assert not record.cal_fail, f"cal_fail set, path {path}"
 
     # Band search, Vc held at vtop

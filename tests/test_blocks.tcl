@@ -357,7 +357,7 @@ proc sample_figures {} {
         interpolation reciprocal \
         i_up {{0.4 1e-4} {1.3 3e-4}} i_dn {{0.4 1e-4} {1.3 3e-4}} pump_scale {0 1 1 0.5 2 0.3 3 0.2} \
         t_rst 2.9e-10 i_leak_hold 1e-12 i_leak_track -2e-12 c_filter 2.3e-12 tau_bias 4e-9 \
-        tau_band {0 3e-9 1 3.5e-9 2 3.8e-9 3 4e-9} window_fraction 0.35 early_fraction 0.05 \
+        tau_band {0 3e-9 1 3.5e-9 2 3.8e-9 3 4e-9} window_fraction 0.35 early_threshold {0 2.2e-11 1 2.9e-11 2 4.1e-11 3 7.5e-11} \
         miss_fraction 0.02 precharge_slew 2e8]
 }
 
@@ -366,13 +366,13 @@ test figures-file-reads {the phase model reads the file that blocks.tcl writes} 
     blocks::write_figures $path [sample_figures]
     set model [file join $here .. model]
     exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
-f = BlockFigures.load('$path'); print(f.corner, '%.6e' % f.delay(0.85, 1), '%.4f' % f.period_slope\[2\]\[1\]\[1\], f.tau(2), f.pump_scale\[3\])"
-} -result {tt_1v80_27c 1.800000e-09 0.2000 3.8e-09 0.2}
+f = BlockFigures.load('$path'); print(f.corner, '%.6e' % f.delay(0.85, 1), '%.4f' % f.period_slope\[2\]\[1\]\[1\], f.tau(2), f.pump_scale\[3\], f.early_threshold\[1\], f.early_threshold\[3\])"
+} -result {tt_1v80_27c 1.800000e-09 0.2000 3.8e-09 0.2 2.9e-11 7.5e-11}
 
 test figures-file-tracking {without the monitor and detector the file serves a model without flags} -body {
     set path [file join $scratch tracking.json]
     blocks::write_figures $path [dict remove [sample_figures] vc_high_trip vc_low_trip window_fraction \
-                                     early_fraction miss_fraction]
+                                     early_threshold miss_fraction]
     set model [file join $here .. model]
     exec python3 -c "import sys; sys.path.insert(0, '$model'); from figures import BlockFigures; \
 f = BlockFigures.load('$path'); print(f.has_flags, f.miss_fraction)"
@@ -380,7 +380,7 @@ f = BlockFigures.load('$path'); print(f.has_flags, f.miss_fraction)"
 
 test figures-file-one-band {a file without flags may hold one band's tables, one with them may not} -body {
     set path [file join $scratch one_band.json]
-    set figures [dict remove [sample_figures] vc_high_trip vc_low_trip window_fraction early_fraction miss_fraction]
+    set figures [dict remove [sample_figures] vc_high_trip vc_low_trip window_fraction early_threshold miss_fraction]
     foreach key {delay_table first_delay_table period_slope} {
         dict set figures $key [dict filter [dict get $figures $key] key 1]
     }

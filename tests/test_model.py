@@ -13,7 +13,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from dll_model import (Controls, DllModel, TRACK, bandwidth_fraction, bias_weight,  # noqa: E402
-                       loop_bandwidths, period_step, tracking_model, worst_bandwidth)
+                       loop_bandwidths, period_step, searched_band, tracking_model,
+                       worst_bandwidth)
 from figures import BlockFigures  # noqa: E402
 
 FREQUENCY = 800e6
@@ -33,7 +34,8 @@ def linear_figures(beta=0.1, slope=2e-9, shortest=0.9e-9, tau=0.0, **changes):
         delay_table=delays, i_up=[[0.5, current], [1.2, current]],
         i_dn=[[0.5, current], [1.2, current]], t_rst=1e-15, i_leak_hold=0.0,
         i_leak_track=0.0, c_filter=capacitance, tau_bias=tau, window_fraction=0.35,
-        early_fraction=0.05, miss_fraction=0.02, precharge_slew=0.5e9)
+        early_threshold={band: 0.05 * PERIOD for band in range(4)}, miss_fraction=0.02,
+        precharge_slew=0.5e9)
     figures.update(changes)
     return BlockFigures(**figures)
 
@@ -288,6 +290,28 @@ class BandTest(unittest.TestCase):
         self.assertFalse(self.early_after_opening(0.97))
         self.assertFalse(self.early_after_opening(1.1))
 
+    def test_threshold_of_the_band_under_test(self):
+        # band 0's first edge leads the ref edge by 50 ps; only its own threshold decides
+        figures = linear_figures(shortest=PERIOD - 50e-12)
+        for own, other, early in ((40e-12, 60e-12, True), (60e-12, 40e-12, False)):
+            thresholds = {band: other for band in range(4)}
+            thresholds[0] = own
+            model = DllModel(replace(figures, early_threshold=thresholds), FREQUENCY, start_phase=0.25)
+            closed = Controls(band=0, ramp_start=True)
+            run(model, closed, 8)
+            with self.subTest(own=own):
+                self.assertEqual(run(model, replace(closed, line_en=True), 8)[-1].early, early)
+
+    def test_searched_band_by_band_threshold(self):
+        # band 1's vtop delay is 1.2 ns against 1.25 ns; band 2 is far too slow
+        figures = linear_figures(shortest=0.8e-9)
+        for threshold, kept in ((40e-12, 1), (60e-12, 0)):
+            thresholds = {0: 10e-12, 1: threshold, 2: 10e-12, 3: 10e-12}
+            with self.subTest(threshold=threshold):
+                self.assertEqual(searched_band(replace(figures, early_threshold=thresholds), FREQUENCY), kept)
+        self.assertEqual(searched_band(figures, FREQUENCY, margin=0.05), 0)
+        self.assertEqual(searched_band(figures, FREQUENCY, margin=0.03), 1)
+
     def test_band_test_reads_the_first_edge(self):
         steady = linear_figures(shortest=0.97 * PERIOD)
         first = linear_figures(shortest=0.90 * PERIOD)
@@ -379,6 +403,11 @@ class FigureFiles(unittest.TestCase):
             "short": dict(self.data, i_dn=[[0.5, 1e-4]]),
             "window": dict(self.data, vbot=1.2),
             "one flag": {key: value for key, value in self.data.items() if key != "miss_fraction"},
+            "early band": dict(self.data, early_threshold={k: v for k, v in self.data["early_threshold"].items()
+                                                           if k != "2"}),
+            "early scalar": dict(self.data, early_threshold=0.05),
+            "early text": dict(self.data, early_threshold=dict(self.data["early_threshold"], **{"1": "30 ps"})),
+            "early period": dict(self.data, early_threshold=dict(self.data["early_threshold"], **{"1": 1.25e-9})),
         }
         for name, data in cases.items():
             with self.subTest(name):
@@ -392,7 +421,7 @@ class FigureFiles(unittest.TestCase):
                     BlockFigures.load(self.path)
 
     def test_step_without_flags(self):
-        flags = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_fraction", "miss_fraction")
+        flags = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_threshold", "miss_fraction")
         self.write({key: value for key, value in self.data.items() if key not in flags})
         figures = BlockFigures.load(self.path)
         self.assertFalse(figures.has_flags)
@@ -403,7 +432,7 @@ class FigureFiles(unittest.TestCase):
                          period_step(linear_figures(), FREQUENCY, 10e-12, cycles=12, band=0))
 
     def test_step_in_one_band(self):
-        flags = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_fraction", "miss_fraction")
+        flags = ("vc_high_trip", "vc_low_trip", "window_fraction", "early_threshold", "miss_fraction")
         data = {key: value for key, value in self.data.items() if key not in flags}
         data["delay_table"] = {"0": self.data["delay_table"]["0"]}
         self.write(data)
