@@ -562,6 +562,59 @@ line_en passes from its flop to the latch. The smallest setup or hold over the c
 latch and the pfd_clear release is 383, 452 and 304 ps at tt, ss and ff (``signoff sim
 signoff/dll.toml loop --corner C``, commit 9f40f34, extracted line).
 
+1.56 Early threshold read two ways
+----------------------------------
+
+The detector's block bench read the early threshold as 0.0446 to 0.0548 of the period (``make
+block TB=tb_dll_fast_lock CORNER=C``, commit 16e4e69) and the model bench's block run as 0.023
+to 0.029 T. Neither was the threshold that band search meets. The block bench set the gap at
+its pulse sources, ahead of two kit clock buffers that the detector loads unequally, so the gap
+at the detector's pins was about 12 ps narrower. In the core the tap buffers drive those pins,
+and the model's gap is the one between buffered ref and clk_0. The model bench read the gap at
+the pins, but at 25 ps time steps, and it searched only the band that holds one period at 800
+MHz and gave the threshold as a share of 1.25 ns. At ff_1v89_n40c in band 1 the same threshold
+read 33.6 ps at the sources and 21 to 23 ps at the pins at 2 ps steps (single runs on copies of
+both decks, commit 987af18). The threshold follows the band's ramp current and not the period,
+so the model's single share, taken in band 1 at 800 MHz, gave band 3 at 400 MHz 53 to 63 ps
+where the detector needs 81 to 96 ps.
+
+The block bench now reads the gap at the pins. The model bench searches each band at its vtop
+current at 5 ps steps, at a period that the band's first edge leaves about 5 % early, and the
+model holds one threshold a band in seconds. The table below gives both benches' figures at
+commit fa2d1ba (the model bench by ``signoff sim signoff/dll.toml model --corner C`` on that
+tree, extracted line).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Band
+     - tt_1v80_27c, model / block
+     - ss_1v71_125c, model / block
+     - ff_1v89_n40c, model / block
+   * - 0
+     - 23.7 / 23.9 ps
+     - 30.3 / 30.3 ps
+     - 16.4 / 16.1 ps
+   * - 1
+     - 26.8 / 26.6 ps
+     - 31.8 / 32.3 ps
+     - 21.9 / 21.2 ps
+   * - 2
+     - 44.1 / 44.7 ps
+     - 47.1 / 48.2 ps
+     - 40.3 / 40.2 ps
+   * - 3
+     - 88.7 / 89.5 ps
+     - 95.9 / 95.8 ps
+     - 81.4 / 81.6 ps
+
+As a share t / (D + t) of the period at which the band's vtop delay D leaves the gap t, the
+thresholds are 0.022 to 0.039, below the 0.04 to 0.06 that the detector was sized for. Band
+search therefore keeps a band whose first edge leads by 2 to 4 % of the period rather than 5 %.
+The model bench's rows did not move: acquire_800 89, 92 and 87 cycles and acquire_400 96, 88 and
+100 cycles at tt, ss and ff, no harmonic lock.
+
 2. Failures met in the flow
 ===========================
 
