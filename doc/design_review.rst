@@ -157,7 +157,9 @@ names its run.
        MIM is about a third of the ramp node (a quarter at ss), and the devices' drains the
        rest, because a larger MIM share moved the threshold with the MIM corner.
      - bench/tb_dll_fast_lock.sp (``make block TB=tb_dll_fast_lock CORNER=C`` at three
-       corners, commit 16e4e69) prints 0.0446 to 0.0548 T over four bands and three corners.
+       corners, commit 16e4e69) printed 0.0446 to 0.0548 T over four bands and three corners
+       with the gap set at its sources; read at the detector's pins it prints 0.0223 to 0.0391
+       T (commit fa2d1ba, design failures 1.56), which stays open in signoff/pending.
        The loop bench takes its band from band search on the early flag: band 1 at tt and ss and band 2 at ff, with the lock flag at cycles 103, 122 and 112 (run 7
        of doc/attempts/lock_every_corner.rst).
    * - F2
