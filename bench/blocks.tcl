@@ -71,10 +71,11 @@ namespace eval blocks {
 
     # Early thresholds, searched up to early_range of each band's test period.
     # The threshold is a few tens of ps, and at 25 ps time steps it read 5 ps
-    # high at ff_1v89_n40c against a run at 2 ps, so these runs step finer.
+    # high at ff_1v89_n40c in band 1, while at 10 ps every decision and gap
+    # of the search matched a run at 2 ps within 0.2 ps.
     variable early_range     0.08
     variable early_steps     7
-    variable early_step      5e-12
+    variable early_step      10e-12
 
     # Monitor pulses: the one-sided width grows by slide a cycle from
     # slide_start, and both outputs then stay high for about the PFD's reset

@@ -579,10 +579,11 @@ so the model's single share, taken in band 1 at 800 MHz, gave band 3 at 400 MHz 
 where the detector needs 81 to 96 ps.
 
 The block bench now reads the gap at the pins. The model bench searches each band at its vtop
-current at 5 ps steps, at a period that the band's first edge leaves about 5 % early, and the
-model holds one threshold a band in seconds. The table below gives both benches' figures at
-commit fa2d1ba (the model bench by ``signoff sim signoff/dll.toml model --corner C`` on that
-tree, extracted line).
+current, at a period that the band's first edge leaves about 5 % early, and the model holds one
+threshold a band in seconds. The table below gives both benches' figures at commit fa2d1ba (the
+model bench by ``signoff sim signoff/dll.toml model --corner C`` on that tree, at 5 ps steps,
+extracted line). The model bench now steps at 10 ps, where a search at ff_1v89_n40c in band 1
+made the same decisions as at 2 ps, with gaps within 0.2 ps, at less cost.
 
 .. list-table::
    :header-rows: 1
