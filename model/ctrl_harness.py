@@ -38,7 +38,7 @@ class UnknownOutput(RuntimeError):
 
 @dataclass
 class CycleRecord:
-    """One input cycle: the controls that the model saw and the flags it gave."""
+    """One input cycle: the controls given to the model and the flags it gave."""
 
     cycle: int
     controls: Controls
@@ -104,8 +104,11 @@ async def run_closed_loop(dut, model, cycles, on_cycle=None):
     """Step the model for cycles input cycles with dll_ctrl in the loop.
 
     clk rises at the start of every input cycle whose number (model.cycle) is
-    a multiple of eight, so dll_ctrl samples the flags of the cycle before
-    and its new controls reach the model in the cycle that the edge starts.
+    a multiple of eight and falls four cycles later, as the divider's top bit
+    does on clk_buf, so dll_ctrl samples the flags of the cycle before and
+    its new controls are given to the model in the cycle that the edge
+    starts. The model holds them until the clk fall, where dll_core captures
+    them.
     on_cycle(record) is called after each step and may be a coroutine; a
     true result ends the run early. Returns the list of CycleRecord.
 

@@ -7,6 +7,7 @@ import cmath
 import heapq
 import math
 import sys
+from collections import deque
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -16,6 +17,10 @@ from figures import BlockFigures  # noqa: E402
 
 VC_FLOOR = 0.0
 VC_CEILING = 2.0
+
+# dll_core captures the controls on the clk_buf rise at which clk_logic falls,
+# four input cycles after the rise that launched them (the divider's count seven).
+CAPTURE_DELAY = 4
 
 
 @dataclass
@@ -67,12 +72,15 @@ class DllModel:
     """Edge-driven phase model of dll_core, stepped once per input cycle.
 
     A call of step() covers one input cycle, from a rising input edge to the
-    next. Its controls are the logic's outputs during that cycle, and dll_core
-    acts on them in the following cycle: band, precharge, hold and
-    monitor_clear from its rising edge, line_en and ramp_start from its falling
-    edge, where dll_core re-times them. pfd_clear clears the PFD at once and
-    lets it go on the next falling edge of the reference, half a period from
-    the reference and feedback pair. The reference edge follows
+    next. Its controls are the logic's outputs during that cycle. dll_core
+    captures them CAPTURE_DELAY cycles later and acts on every one from that
+    cycle's rising edge, except line_en, which the latch in front of S0 passes
+    at its falling edge. A control given on any step is passed on after the
+    same delay, which is exact for the logic's changes on a clk_logic rise.
+    The logic's own pfd_clear sets the PFD's release flop at once. The
+    captured pfd_clear lets the PFD go on the next falling edge of the
+    reference, half a period from the reference and feedback pair, once the
+    set has ended too. The reference edge follows
     each rising input edge that the gate passes by start_phase periods, and
     the feedback edge follows it by the line delay.
 
@@ -116,14 +124,16 @@ class DllModel:
         self.integral = 0.0
 
         # Controls as dll_core sees them
-        self.pending = Controls()
-        self.band = self.pending.band
+        self.captured = deque()
+        self.preset(Controls())
+        self.band = self.captured[0].band
         self.precharge = True
         self.hold = False
         self.monitor_clear = True
         self.enable = False
         self.pfd_clear = True
-        self.release_wanted = False
+        self.clear_set = True
+        self.clear_captured = True
         self.start = False
 
         # PFD
@@ -169,24 +179,33 @@ class DllModel:
         self.low_period = self.period
         self.period = self.next_period
         end = start + self.period
-        applied, self.pending = self.pending, replace(controls)
+        given = replace(controls)
+        if int(given.band) not in (0, 1, 2, 3):
+            raise ValueError(f"band must be 0 to 3, not {given.band}")
+        self.captured.append(given)
+        applied = self.captured.popleft()
 
         self.up_time = 0.0
         self.dn_time = 0.0
 
+        # Asynchronous set of the release flop
+        # Taken from the start of the cycle, although the logic's output settles
+        # about 0.8 ns after clk_logic.
+        self.clear_set = bool(given.pfd_clear)
+        if self.clear_set and not self.pfd_clear:
+            self.pfd_clear = True
+            self._update_pfd_hold()
+
+        # Capturing edge
         self.band = int(applied.band)
-        if self.band not in (0, 1, 2, 3):
-            raise ValueError(f"band must be 0 to 3, not {applied.band}")
         self.precharge = bool(applied.precharge)
         self.hold = bool(applied.hold)
         self.monitor_clear = bool(applied.monitor_clear)
-        self.release_wanted = not applied.pfd_clear
-        if applied.pfd_clear and not self.pfd_clear:
-            self.pfd_clear = True
-            self._update_pfd_hold()
+        self.clear_captured = bool(applied.pfd_clear)
         if self.monitor_clear:
             self.miss = False
             self.hit = self._one_sided_long(start)
+        self._set_start(bool(applied.ramp_start))
 
         self.launched_before = self.launched
         self.launched = self.enable
@@ -213,6 +232,10 @@ class DllModel:
         """Input period from the next call on."""
         self.next_period = period
 
+    def preset(self, controls):
+        """Controls already captured, so they apply from the next call on."""
+        self.captured = deque(replace(controls) for _ in range(CAPTURE_DELAY))
+
     # ------------------------------------------------------------------------
     # Events
     # ------------------------------------------------------------------------
@@ -235,14 +258,19 @@ class DllModel:
         elif kind == FALL:
             self._fall(payload)
         elif kind == REFERENCE_FALL:
-            if self.release_wanted and self.pfd_clear:
-                self.pfd_clear = False
-                self._update_pfd_hold()
+            self._release_edge()
 
     def _fall(self, applied):
         # The enable latch is transparent while the clock is low.
         self.enable = bool(applied.line_en)
-        start = bool(applied.ramp_start)
+
+    def _release_edge(self):
+        clear = self.clear_captured or self.clear_set
+        if clear != self.pfd_clear:
+            self.pfd_clear = clear
+            self._update_pfd_hold()
+
+    def _set_start(self, start):
         if start and not self.start:
             self.last_sample = max(self.last_sample, self.now)
         if not start:
@@ -538,10 +566,10 @@ def tracking_model(figures, frequency, vc0, band, start_phase=0.0, fill=4, flags
     """Model with the line open and full and the PFD just released."""
     model = DllModel(figures, frequency, vc0=vc0, start_phase=start_phase, flags=flags)
     filling = replace(TRACK, band=band, pfd_clear=True)
-    model.pending = replace(filling)
+    model.preset(filling)
     for _ in range(fill):
         model.step(filling)
-    model.pending = replace(TRACK, band=band)
+    model.preset(replace(TRACK, band=band))
     return model
 
 

@@ -201,11 +201,59 @@ class Pfd(unittest.TestCase):
         figures = linear_figures()
         model = DllModel(figures, FREQUENCY, vc0=vc_for(figures, 0.9 * PERIOD), start_phase=0.25)
         controls = replace(TRACK, pfd_clear=True)
-        model.pending = replace(controls)
+        model.preset(controls)
         vc = model.vc
         for flags in run(model, controls, 6):
             self.assertEqual((flags.up, flags.dn), (0.0, 0.0))
         self.assertEqual(model.vc, vc)
+
+
+class ControlCapture(unittest.TestCase):
+
+    def test_precharge_from_the_fourth_cycle(self):
+        figures = linear_figures(precharge_slew=0.2e9)
+        model = DllModel(figures, FREQUENCY, vc0=0.55)
+        model.preset(Controls(precharge=False))
+        flags = run(model, Controls(precharge=False), 3) + run(model, Controls(), 6)
+        for index in range(7):
+            self.assertEqual(flags[index].vc, 0.55)
+        self.assertAlmostEqual(flags[7].vc - 0.55, 0.2e9 * PERIOD, delta=1e-9)
+        self.assertAlmostEqual(flags[8].vc - flags[7].vc, 0.2e9 * PERIOD, delta=1e-9)
+
+    def test_line_opens_after_the_latch(self):
+        # captured at the rise of cycle 6, passed at its fall, first edge in cycle 7
+        figures = linear_figures(shortest=0.5 * PERIOD)
+        model = DllModel(figures, FREQUENCY)
+        flags = run(model, Controls(band=0), 2) + run(model, Controls(band=0, line_en=True), 7)
+        for index in range(7):
+            self.assertTrue(math.isnan(flags[index].delay))
+        self.assertAlmostEqual(flags[7].delay, 0.5 * PERIOD, delta=1e-15)
+        self.assertAlmostEqual(flags[8].delay, 0.5 * PERIOD, delta=1e-15)
+
+    def test_ramp_from_the_capturing_edge(self):
+        figures = linear_figures()
+        model = DllModel(figures, FREQUENCY, start_phase=0.25)
+        model.preset(Controls(precharge=False))
+        flags = run(model, Controls(precharge=False), 1) + \
+            run(model, Controls(precharge=False, ramp_start=True), 6)
+        for index in range(5):
+            self.assertEqual(flags[index].dn, 0.0)
+        self.assertAlmostEqual(flags[5].dn, PERIOD, delta=1e-15)
+        self.assertAlmostEqual(flags[6].dn, PERIOD, delta=1e-15)
+
+    def test_clear_sets_at_once_and_releases_after_capture(self):
+        figures = linear_figures(beta=0.01, t_rst=100e-12)
+        model = tracking_model(figures, FREQUENCY, vc_for(figures, 0.9 * PERIOD), 0, 0.25)
+        before = run(model, TRACK, 4)
+        self.assertTrue(all(flags.dn > 0 for flags in before[1:]))
+
+        # one logic cycle of pfd_clear, then captured low at cycle 12
+        clear = replace(TRACK, pfd_clear=True)
+        flags = run(model, clear, 8) + run(model, TRACK, 8)
+        for index in range(13):
+            self.assertEqual((flags[index].up, flags[index].dn), (0.0, 0.0))
+        self.assertGreater(flags[13].dn, 0.0)
+        self.assertGreater(flags[14].dn, 0.0)
 
 
 class HarmonicLock(unittest.TestCase):
@@ -215,7 +263,7 @@ class HarmonicLock(unittest.TestCase):
         model = DllModel(figures, FREQUENCY, vc0=vc_for(figures, start_periods * PERIOD),
                          start_phase=0.25)
         filling = replace(TRACK, pfd_clear=True)
-        model.pending = replace(filling)
+        model.preset(filling)
         run(model, filling, 4)
         flags = run(model, TRACK, 300)
         return flags[-1]
@@ -248,7 +296,9 @@ class RampAndHandOver(unittest.TestCase):
         self.assertAlmostEqual(history[-1].vc, figures.vtop, delta=1e-6)
         handover = next(index for index, flags in enumerate(ramping) if flags.near)
         self.assertGreater(handover, 6)
-        for flags in ramping[2:handover]:
+        # captured four cycles on, and the ramp holds dn from that rising edge
+        self.assertEqual(ramping[3].dn, 0.0)
+        for flags in ramping[4:handover]:
             self.assertAlmostEqual(flags.dn, PERIOD, delta=1e-15)
             self.assertEqual(flags.up, 0.0)
         gap = -ramping[handover].error
@@ -261,7 +311,7 @@ class RampAndHandOver(unittest.TestCase):
         figures = linear_figures(beta=0.1)
         model = DllModel(figures, FREQUENCY, start_phase=0.25)
         controls = replace(TRACK, precharge=True)
-        model.pending = replace(controls)
+        model.preset(controls)
         self.assertFalse(any(flags.near for flags in run(model, controls, 20)))
 
     def test_precharge_moves_vc_at_its_slew(self):
@@ -317,7 +367,7 @@ class Monitor(unittest.TestCase):
         figures = linear_figures()
         model = DllModel(figures, FREQUENCY, vc0=1.2, start_phase=0.25)
         controls = replace(TRACK, pfd_clear=True)
-        model.pending = replace(controls)
+        model.preset(controls)
         flags = run(model, controls, 3)[-1]
         self.assertTrue(flags.vc_high)
         self.assertFalse(flags.vc_low)
