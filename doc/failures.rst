@@ -562,6 +562,60 @@ line_en passes from its flop to the latch. The smallest setup or hold over the c
 latch and the pfd_clear release is 383, 452 and 304 ps at tt, ss and ff (``signoff sim
 signoff/dll.toml loop --corner C``, commit 9f40f34, extracted line).
 
+1.55 Phase model applied the controls three cycles early
+---------------------------------------------------------
+
+After the capture of 1.54 the phase model still applied the logic's controls from the first
+input edge after clk_logic rose, with line_en and ramp_start from the falling edge of that
+cycle. dll_core takes them four input cycles later, so the model bench and the logic bench
+timed every control change about three input cycles early. The model now holds the controls
+for four input cycles and applies them from the rising edge of the capture cycle, and line_en
+from its falling edge, where the latch in front of S0 opens. ramp_start acts from the rising
+edge because its flop drives the detector directly. The logic's own pfd_clear sets the release
+flop at once, and the release waits for the captured pfd_clear on a falling ref edge. The
+logic harness needed no change. Its clk is high for four input cycles and low for four from the
+rising edge of every eighth cycle, as the divider's top bit is.
+
+The model rows before and after the change are given below. Each figure comes from ``signoff
+sim signoff/dll.toml model --corner C`` at commit 96c774f (before) and commit dc01b8c (after),
+from the model on block figures of the extracted line and the other blocks' schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt_1v80_27c, before and after
+     - ss_1v71_125c, before and after
+     - ff_1v89_n40c, before and after
+   * - acquire_800
+     - 89, 94 cycles
+     - 92, 102 cycles
+     - 87, 91 cycles
+   * - acquire_400
+     - 96, 94 cycles
+     - 88, 98 cycles
+     - 100, 97 cycles
+   * - harmonic_lock
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - relock, relock_hot
+     - 0, 0 cycles
+     - 0, 0 cycles
+     - 0, 0 cycles
+   * - loop_bandwidth
+     - 3.21, 3.21 %
+     - 2.22, 2.22 %
+     - 4.33, 4.33 %
+
+At 400 MHz the worst acquisition at tt and ff is shorter than before, because the ramp now
+begins at the capturing rise, half a cycle sooner. With ramp_start moved to the falling edge of
+the capture cycle, the scenarios on the same tt block figures gave 92 and 99 cycles at 800 and
+400 MHz (``python3 model/run_cocotb.py scenarios`` on a scratch copy of commit dc01b8c so
+edited, model). The logic bench passes all 58 cases with no unknown output (``signoff sim
+signoff/dll.toml logic``, commit dc01b8c), and its start-up cases reach the lock window 5 to
+10 input cycles later than at commit 96c774f.
+
 2. Failures met in the flow
 ===========================
 

@@ -254,6 +254,8 @@ The logic is synthesisable SystemVerilog in rtl/: dll_ctrl with dll_sequencer, d
 dll_lock_detect, dll_standby and dll_registers. The phase model in model/ steps once per input
 cycle on time-stamped reference and feedback edges, with the PFD, pump, filter, bias pole,
 detector and monitor taken from block figures that the model bench measures at its corner.
+It applies the logic's controls four input cycles after clk_logic rises, where dll_core
+captures them, and line_en half a cycle later through the latch in front of S0.
 
 ## 5. Layout
 
