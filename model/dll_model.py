@@ -73,16 +73,17 @@ class DllModel:
 
     A call of step() covers one input cycle, from a rising input edge to the
     next. Its controls are the logic's outputs during that cycle. dll_core
-    captures them CAPTURE_DELAY cycles later and acts on every one from that
-    cycle's rising edge, except line_en, which the latch in front of S0 passes
-    at its falling edge. A control given on any step is passed on after the
-    same delay, which is exact for the logic's changes on a clk_logic rise.
-    The logic's own pfd_clear sets the PFD's release flop at once. The
-    captured pfd_clear lets the PFD go on the next falling edge of the
-    reference, half a period from the reference and feedback pair, once the
-    set has ended too. The reference edge follows
-    each rising input edge that the gate passes by start_phase periods, and
-    the feedback edge follows it by the line delay.
+    captures them CAPTURE_DELAY cycles later and acts on them from the rising
+    edge of that cycle, except line_en, which the latch in front of S0 passes
+    at its falling edge. Every step's controls are delayed alike, which is
+    exact for the logic's changes on a clk_logic rise. A change under an
+    asynchronous reset between two clk edges reaches dll_core at the next
+    capturing edge instead. The logic's own pfd_clear sets the PFD's release
+    flop at once. The captured pfd_clear lets the PFD go on the next falling
+    edge of the reference, half a period from the reference and feedback
+    pair, once the set has ended too. The reference edge follows each rising
+    input edge that the gate passes by start_phase periods, and the feedback
+    edge follows it by the line delay.
 
     The line delay takes its period slope from the cycle before the edge,
     whose low phase the edge follows through the line, so after a step of
@@ -189,8 +190,8 @@ class DllModel:
         self.dn_time = 0.0
 
         # Asynchronous set of the release flop
-        # Taken from the start of the cycle, although the logic's output settles
-        # about 0.8 ns after clk_logic.
+        # The set is taken from the start of the cycle, although the logic's
+        # output settles about 0.8 ns after clk_logic.
         self.clear_set = bool(given.pfd_clear)
         if self.clear_set and not self.pfd_clear:
             self.pfd_clear = True
