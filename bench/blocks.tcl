@@ -967,7 +967,7 @@ proc blocks::overlap_deck {setup} {
         [bias $setup p vcp] [diode p itvc_p] \
         [block $setup Xpump dll_charge_pump [dict create up up upb upb dn dn dnb dnb vc vcp vtop vtop_p \
             ipump ipump_p precharge low hold low ramp low]] \
-        [block $setup Xmon dll_lock_monitor [dict create ref ref up up dn dn vc vcp vtop vtop_p vbot vbot_p \
+        [block $setup Xmon dll_lock_monitor [dict create ref ref up up dn dn vc vcp vtop vtop_p vbot vbot_p vbn vbn_p \
             clear clear miss miss vc_high vc_high vc_low vc_low]] \
         "* Vc held at mid window, a bench stimulus" "Vvcp vcp 0 DC 0.85" ".options method=trap"]
     set control "
@@ -1078,7 +1078,7 @@ proc blocks::monitor_deck {setup band vc} {
         "Vvcb vc_b vbot_m PWL(0 0.06 250n -0.10 500n 0.06)"]
     foreach side {a b} {
         lappend lines [block $setup Xmon_$side dll_lock_monitor [dict create ref ref up up_$side dn dn_$side \
-            vc vc_$side vtop vtop_m vbot vbot_m itvc itvc_m clear clear miss miss_$side vc_high vc_high_$side \
+            vc vc_$side vtop vtop_m vbot vbot_m vbn vbn_m clear clear miss miss_$side vc_high vc_high_$side \
             vc_low vc_low_$side]]
         foreach flag {miss vc_high vc_low} {
             lappend lines "Xload_${flag}_$side ${flag}_$side 0 0 vdd vdd n${flag}_$side sky130_fd_sc_hd__inv_1"

@@ -84,7 +84,7 @@ XBCL clrin vss vss vdd vdd clear sky130_fd_sc_hd__buf_1
 
 XPFD ref fb clear vss up upb dn dnb vdd vss dll_pfd
 Vmon vdd vddmon 0
-XDUT refmon up dn vc vtop vbot clear miss vc_high vc_low vddmon vss dll_lock_monitor
+XDUT refmon up dn vc vtop vbot vbn clear miss vc_high vc_low vddmon vss dll_lock_monitor
 
 * Pump switch gates and the logic's flag inputs
 XLUP up      vss vss vdd vdd nup   sky130_fd_sc_hd__inv_2

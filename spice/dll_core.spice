@@ -83,7 +83,7 @@ XCfilter vc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 Xfast ref clk_0 itvc ramp_start_rt ramp busy near early vdd_det vss dll_fast_lock
 
-Xmonitor ref up dn vc vtop vbot monitor_clear miss vc_high vc_low vdd_det vss dll_lock_monitor
+Xmonitor ref up dn vc vtop vbot vbn monitor_clear miss vc_high vc_low vdd_det vss dll_lock_monitor
 
 Xdivider clk_buf clk_logic vdd_clk vss dll_divider
 
