@@ -198,14 +198,8 @@ names its run.
        analog part. Stays in signoff/pending.
    * - F6
      - The lock monitor's miss window was a fixed time, about 25 ps at tt.
-     - Not changed yet. Designs that take the window from the line current were tried
-       (doc/attempts/monitor_window.rst). Copies of a line stage's lower half read 0.017 to
-       0.023 T at 400 and 800 MHz at three corners, but the loop's static error at ss lay
-       just above that window, so the design was taken back (run 14 there). The model bench
-       reads the window at the 800 MHz lock point's line current.
-     - bench/tb_dll_lock_monitor.sp prints the window at the 400 and 800 MHz lock points: at
-       tt 0.020 T at 800 MHz and 0.010 T at 400 MHz (``make block TB=tb_dll_lock_monitor``,
-       commit 74b3898). Stays in signoff/pending.
+     - Replaced by the monitor of F12 (section 4), whose window follows the period.
+     - As F12.
    * - F7
      - A pending reason quoted a figure that no run had made.
      - Every reason in signoff/pending was measured again and names its run.
@@ -223,9 +217,9 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
-spacing and are acted on below. F10 (control capture against the logic's clock-to-output),
-F11 (the detector running in tracking) and F12 (lock detection at 400 MHz) have no change yet
-and stand in signoff/pending.
+spacing and are acted on below. F10 (control capture against the logic's clock-to-output) and
+F11 (the detector running in tracking) have no change yet and stand in signoff/pending. F12
+(lock detection at 400 MHz) is acted on in part below.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +250,16 @@ and stand in signoff/pending.
        the later read of the first pair eight periods apart that agrees within 0.2 ps. A
        sample whose reads never agree fails with the list of differences.
      - tests/test_taps.tcl, and the taps bench in every CI run.
+   * - F12
+     - The monitor's miss window was a fixed time, 18.1 ps (0.007 T) at ff at 400 MHz, and the
+       loop bench runs at 800 MHz only.
+     - Each of up and dn drives a fast and a slow starved edge on a local copy of vbn, and the
+       slow edge of one races the fast edge of the other. A 0.42 um step gate and a narrower
+       switch on the slow edges set the window, so it follows the period. The monitor has the
+       port vbn (Design failures, section 1.53). The loop at 400 MHz and its row are not built
+       yet.
+     - Block bench, 0.0275 to 0.0322 T (34.9 to 80.6 ps) at 400 and 800 MHz at three corners
+       (``make block TB=tb_dll_lock_monitor CORNER=C``, commit 5498042, monitor schematic at the
+       extracted line's lock points). Loop bench at ss_1v71_125c with the logic, same commit,
+       extracted line: locked, no miss after lock through the period step, static error 14.1 ps
+       against a window of 34.9 ps (Attempts at monitor_window, runs 18 and 19).

@@ -532,6 +532,20 @@ supply_jitter read 15.2 ps at ss_1v71_125c. At 0.5 pF supply_jitter read 3.6, 13
 but the loop's model_gain_error at tt_1v80_27c rose from 20.6 to 23.7 %, so the capacitor was
 taken back.
 
+1.53 Monitor window narrow at the slow corner
+---------------------------------------------
+
+With the window step on equal starved edges, the monitor read 0.0229 T at ss_1v71_125c and
+800 MHz but 0.0346 T at ff_1v89_n40c and 400 MHz. The line's stage switch adds most to its delay
+where its current is high and the devices are slow, so I_line * T was largest there, while the
+edges' difference carried no switch part. I_line * T was 57 fC at ss and 800 MHz against
+44 fC at ff and 400 MHz. The slow edges now have a 0.55 um switch against the
+fast edges' 0.75 um, and the step nfet is 0.42 um long, so the window reads 0.0275 to 0.0322 T
+at the six points. A 0.42 um switch went too far (0.0395 T at ss and 800 MHz, 0.0265 T at ff
+and 400 MHz). The figures are from the monitor's schematic on the extracted line's lock points
+(Attempts at monitor_window, runs 15 to 18, the last ``make block TB=tb_dll_lock_monitor`` at
+commit 5498042).
+
 2. Failures met in the flow
 ===========================
 

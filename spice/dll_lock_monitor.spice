@@ -6,9 +6,9 @@
 * Starved edges
 * ----------------------------------------------------------------------------
 
-* The lower half of a bias replica half. A rising in discharges ramp through
-* a copy of the starving nfet, so the time to the inverter's threshold is a
-* charge over the line current.
+* The lower half of a line stage at the size of the bias's replica half. A
+* rising in discharges ramp through a copy of the starving nfet, so the time
+* to the inverter's threshold is a charge over the line current.
 * Keep the capacitance of ramp well above that of bot. With a minimum-size
 * threshold gate, charge sharing alone pulled ramp through the threshold
 * and the time stopped following the current.
@@ -30,11 +30,11 @@ Cwbot  bot  vss 0.3f
 
 .ends dll_lock_monitor_edge
 
-* The slow edge has a narrower switch. Where the line runs fast against its
-* current (800 MHz, ss), the line stage's switch adds to its delay, and this
-* switch adds to the window in about the same share. With the full switch
-* the window read 0.023 T at ss at 800 MHz against 0.034 T at ff at
-* 400 MHz, and with a 0.42 um switch 0.038 against 0.027 T.
+* The slow edge has a narrower switch. Where the line runs at a high current
+* on slow devices (ss, 800 MHz), its stage switches add to its delay, and
+* this switch adds to the window in about the same share. With the full
+* switch the window read 0.0229 T at ss at 800 MHz against 0.0338 T at ff
+* at 400 MHz, and with a 0.42 um switch 0.0375 against 0.0265 T.
 .subckt dll_lock_monitor_edge_slow in ramp out vbias vdd vss
 
 * Recovery

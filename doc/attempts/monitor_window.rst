@@ -2,11 +2,12 @@
 Attempts at monitor_window
 ==================================
 
-The lock monitor must flag a miss when up or dn is ahead of the other by more than 2 % of the period,
-within about 0.5 % of the period, at the 400 and 800 MHz lock points of the three corners. The
-line current on itvc is roughly 13 to 15 uA at 400 MHz and 30 to 34 uA at 800 MHz there, and the
-product I_line * T ranges from 34 to 41 fC over the six lock points, so a window made from a
-charge ratio of the line current can follow the period to about 10 %. Every run below is on the
+The lock monitor must flag a miss when up or dn is ahead of the other by more than its window,
+which must lie within 0.025 to 0.04 of the period at the 400 and 800 MHz lock points of the three
+corners and be at least twice the loop's static phase error. Runs 0 to 14 aimed at 0.02 T. There
+the line current on itvc was roughly 13 to 15 uA at 400 MHz and 30 to 34 uA at 800 MHz, and the
+product I_line * T ranged from 34 to 41 fC over the six lock points, so a window made from a
+charge ratio of the line current can follow the period to about 10 %. Runs 0 to 14 are on the
 schematic.
 
 Runs 1 to 5 used a scratch deck in build/monitor that is not kept in the repository. It holds
@@ -23,6 +24,15 @@ to the block bench's lock points (tt 1.026 V band 2 and 0.909 V band 3, ss 0.712
 detector's diode on itvc, and the PFD driven as in the block bench. It either bisects the offset
 over 0 to 0.05 T in seven steps, as the block bench does, or reads how far apart the fast and slow
 ramps cross half supply at zero offset. Run 12 is the block bench.
+
+Runs 15 to 19 come after the line was resized and drawn, so their lock points differ from those
+above. The block bench finds them on the extracted line, and the monitor is simulated from its
+schematic. The replica current at lock is now 38 to 45 uA at 800 MHz (band 1) and 17 to 18 uA
+at 400 MHz (band 3), and I_line * T is 48 to 57 fC at 800 MHz and 43 to 44 fC at 400 MHz. Runs
+16 and 17 use a third scratch deck, not kept. It is the block bench with each corner's lock
+points of run 15 fixed, and it bisects the offset over 0.015 to 0.047 T in five steps (within
+0.001 T). At ff_1v89_n40c and 400 MHz it reads 0.0335 T for the design of run 15, against
+0.0338 T in the block bench.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +166,43 @@ ramps cross half supply at zero offset. Run 12 is the block bench.
        reacquired, and the step response was not measured. tt and ff stepped cleanly. The
        window must sit nearer 0.02 T at ss, or the static error there must fall, before this
        design can stay.
+   * - 15
+     - The design of run 13 with its local diode fed through a pfet mirror from a half-width copy
+       of the bias's replica nfet on vbn, instead of from itvc, so the monitor has the port vbn
+       in place of itvc. The step nfet is 0.38 um long instead of 0.23 um, because I_line * T
+       at the 800 MHz lock points is now up to 1.4 times that of run 13.
+     - scratch copy of the block bench with the monitor under test (``ngspice -b``), netlists
+       of commit 987af18, ss_1v71_125c and ff_1v89_n40c
+     - ss: 0.0229 up and 0.0240 dn at 800 MHz (band 1, Vc 0.780 V, 45.3 uA), 0.0268 and 0.0275
+       at 400 MHz (band 3, Vc 0.954 V, 17.0 uA). ff: 0.0307 and 0.0318 at 800 MHz (band 1,
+       0.759 V, 38.3 uA), 0.0338 and 0.0346 at 400 MHz (band 3, 1.088 V, 17.7 uA). Supply
+       116.9 uA (ss) and 118.1 uA (ff) at 800 MHz. The six points span a ratio of 1.51, which
+       0.025 to 0.04 T (1.6) barely holds.
+   * - 16
+     - As run 15 with the slow edges' switch 0.42 um wide instead of 0.75 um, so that the part
+       of the line's delay that its switches add at high current also enters the window.
+     - third scratch deck, ss_1v71_125c at 800 MHz, ff_1v89_n40c at 400 and 800 MHz
+     - ss: 0.0375 up and 0.0395 dn at 800 MHz. ff: 0.0265 up at 400 MHz, 0.0275 up at
+       800 MHz. The spread is reversed. At ff and 400 MHz with a lead of 0.03 T, the slow up
+       edge crossed its threshold 193 ps after up rose, against 210 ps with the 0.75 um switch,
+       while the fast edges were unchanged.
+   * - 17
+     - As run 15 with the slow edges' switch 0.55 um wide.
+     - third scratch deck, ss_1v71_125c at 800 MHz, ff_1v89_n40c at 400 MHz
+     - ss: 0.0265 up and 0.0275 dn at 800 MHz. ff: 0.0285 up at 400 MHz.
+   * - 18
+     - Run 17 with the step nfet 0.42 um long, to centre the window in 0.025 to 0.04 T, in the
+       block bench.
+     - ``make block TB=tb_dll_lock_monitor CORNER=C``, commit 5498042
+     - 0.0275 to 0.0322 T at the six points (the second table below).
+   * - 19
+     - The design of run 18 in the transistor loop with dll_ctrl, on the extracted line.
+     - ``signoff sim signoff/dll.toml loop --corner ss_1v71_125c``, commit 5498042
+     - locked = 1, lock flag at cycle 154, no miss after the lock flag through the −2 % period
+       step and its record (reacquired_after_step = 0), static error 14.1 ps (0.0113 T, 0.40
+       of the 800 MHz window), step overshoot 0 %, model agreement 2.4 %, power 4.71 mW of
+       which 0.70 mW for the detector and monitor, against 4.59 mW in the clean-clone CI run
+       of commit eea043a. 5.9 CPU-minutes.
 
 The charge difference of run 4, read on the capacitors at the decision, is linear in the offset
 and nearly equal for both signs (10 to 11 mV for each 0.01 T at tt at both frequencies), so the
@@ -236,6 +283,73 @@ figure is within 0.0002 T of the offset that first sets miss.
      - 0.0229
      - 51.4
 
+The figures of run 18 are given below, in ps and as a share of T. Each is within 0.0002 T of
+the offset that first sets miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 7 9 10 16 16 12
+
+   * - Corner
+     - f (MHz)
+     - Band
+     - Vc (V)
+     - I_line (uA)
+     - up leading
+     - dn leading
+     - Supply (uA)
+   * - tt_1v80_27c
+     - 800
+     - 1
+     - 0.741
+     - 40.7
+     - 34.9 ps, 0.0279 T
+     - 36.4 ps, 0.0291 T
+     - 115.4
+   * - tt_1v80_27c
+     - 400
+     - 3
+     - 1.005
+     - 17.2
+     - 74.7 ps, 0.0299 T
+     - 77.6 ps, 0.0311 T
+     - 56.7
+   * - ss_1v71_125c
+     - 800
+     - 1
+     - 0.780
+     - 45.3
+     - 34.9 ps, 0.0279 T
+     - 36.4 ps, 0.0291 T
+     - 116.2
+   * - ss_1v71_125c
+     - 400
+     - 3
+     - 0.954
+     - 17.0
+     - 68.8 ps, 0.0275 T
+     - 70.8 ps, 0.0283 T
+     - 54.9
+   * - ff_1v89_n40c
+     - 800
+     - 1
+     - 0.759
+     - 38.3
+     - 35.9 ps, 0.0287 T
+     - 37.4 ps, 0.0299 T
+     - 118.0
+   * - ff_1v89_n40c
+     - 400
+     - 3
+     - 1.088
+     - 17.7
+     - 78.6 ps, 0.0314 T
+     - 80.6 ps, 0.0322 T
+     - 59.9
+
+The Vc window comparators are not changed. In the same runs vc_high trips 22.3, 29.9 and
+18.3 mV above vtop and vc_low 11.1, 16.2 and 6.2 mV below vbot at tt, ss and ff.
+
 Runs 6 to 13 race edges instead of comparing charges. Each of up and dn drives two starved edges,
 each the lower half of a line stage that discharges a ramp through one copy of the starving nfet.
 The slow edge of each input carries a step capacitor and trails the fast edge by the step's
@@ -246,5 +360,9 @@ pass a gate. As a share of T, the window is the step's charge over the line curr
 one period (34 to 41 fC), and it grows with the supply. This leaves ss_1v71_125c lowest and
 ff_1v89_n40c highest. The ramp must hold well over the capacitance of the node below the switch,
 or charge sharing at switch-on sets the window (runs 6 and 8). Edges biased from vbn disturb the
-line's own bias (run 9), so the design feeds them from a local diode on itvc, and the monitor
-gains the port itvc.
+line's own bias (run 9), so the edges hang on a local diode with its own MIM. In runs 10 to 14
+that diode was fed from itvc. From run 15 it is fed through a pfet mirror from a copy of the
+replica nfet on vbn, whose drain stays still, and the monitor has the port vbn. On the resized
+line the equal edges left ss_1v71_125c at 800 MHz lowest, where the line's switches add most to
+its delay (run 15). The slow edges' narrower switch adds a part that grows in the same way, and
+with it the six points lie within 0.0275 to 0.0322 T (runs 17 and 18).

@@ -160,7 +160,7 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells of 1 um devices, reset through NAND gates, 212 to 366 ps of overlap |
 | dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 times the bias's replica current (2.9 times the line's, which runs at 1.5 times the replica), dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
 | dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
-| dll_lock_monitor | ref up dn vc vtop vbot clear miss vc_high vc_low | one-sided pulse-width cells (a fixed window, about 25 ps at tt), offset comparators, flags re-timed on ref |
+| dll_lock_monitor | ref up dn vc vtop vbot vbn clear miss vc_high vc_low | starved edges of up and dn on a local copy of vbn raced in NAND latches, the slow edges behind by a gate step and a narrower switch (a window of about 0.03 T), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic | three-bit synchronous counter of kit flops |
 | dll_core | all pins | the blocks, the falling-edge re-timing flops, the pfd_clear flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
 
