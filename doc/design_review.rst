@@ -260,6 +260,7 @@ F11 (the detector running in tracking) have no change yet and stand in signoff/p
        yet.
      - Block bench, 0.0275 to 0.0322 T (34.9 to 80.6 ps) at 400 and 800 MHz at three corners
        (``make block TB=tb_dll_lock_monitor CORNER=C``, commit 5498042, monitor schematic at the
-       extracted line's lock points). Loop bench at ss_1v71_125c with the logic, same commit,
-       extracted line: locked, no miss after lock through the period step, static error 14.1 ps
-       against a window of 34.9 ps (Attempts at monitor_window, runs 18 and 19).
+       extracted line's lock points). Loop bench with the logic at the three corners, same
+       commit, extracted line: locked, no miss after lock through the period step, static error
+       11.0, 14.1 and 10.9 ps at tt, ss and ff against 800 MHz windows of 34.9 to 37.4 ps
+       (Attempts at monitor_window, runs 18 to 20).

@@ -180,7 +180,8 @@ points of run 15 fixed, and it bisects the offset over 0.015 to 0.047 T in five 
        0.025 to 0.04 T (1.6) barely holds.
    * - 16
      - As run 15 with the slow edges' switch 0.42 um wide instead of 0.75 um, so that the part
-       of the line's delay that its switches add at high current also enters the window.
+       of the line's delay that its switches add at high current also enters the window. Runs
+       16 and 17 keep the junction areas of the 0.75 um switch.
      - third scratch deck, ss_1v71_125c at 800 MHz, ff_1v89_n40c at 400 and 800 MHz
      - ss: 0.0375 up and 0.0395 dn at 800 MHz. ff: 0.0265 up at 400 MHz, 0.0275 up at
        800 MHz. The spread is reversed. At ff and 400 MHz with a lead of 0.03 T, the slow up
@@ -203,6 +204,18 @@ points of run 15 fixed, and it bisects the offset over 0.015 to 0.047 T in five 
        of the 800 MHz window), step overshoot 0 %, model agreement 2.4 %, power 4.71 mW of
        which 0.70 mW for the detector and monitor, against 4.59 mW in the clean-clone CI run
        of commit eea043a. 5.9 CPU-minutes.
+   * - 20
+     - Run 19 at the other two corners, and the model bench, whose monitor deck now wires vbn.
+     - ``signoff sim signoff/dll.toml loop --corner C`` (tt_1v80_27c, ff_1v89_n40c) and
+       ``signoff sim signoff/dll.toml model --corner tt_1v80_27c``, commit 5498042
+     - tt: locked = 1, lock flag at cycle 122, no miss after it, static error 11.0 ps against a
+       window of 34.9 ps, step overshoot 0 %, model agreement 10.2 %, power 4.83 mW of which
+       0.75 mW for the detector and monitor (4.70 and 0.63 mW in the clean-clone CI run of
+       commit eea043a). ff: locked = 1, lock flag at cycle 106, no miss after it, static error
+       10.9 ps against 35.9 ps, model agreement 0.3 %, power 5.08 mW (the row binds at tt
+       only), of which 0.82 mW for the detector and monitor. Model bench: window 0.0305 T read
+       by its monitor deck, acquire_800 89 and acquire_400 96 cycles, relock 0 cycles,
+       loop_bandwidth 3.21 %, as in that CI run.
 
 The charge difference of run 4, read on the capacitors at the decision, is linear in the offset
 and nearly equal for both signs (10 to 11 mV for each 0.01 T at tt at both frequencies), so the
