@@ -25,7 +25,7 @@ detector's diode on itvc, and the PFD driven as in the block bench. It either bi
 over 0 to 0.05 T in seven steps, as the block bench does, or reads how far apart the fast and slow
 ramps cross half supply at zero offset. Run 12 is the block bench.
 
-Runs 15 to 19 come after the line was resized and drawn, so their lock points differ from those
+Runs 15 to 20 come after the line was resized and drawn, so their lock points differ from those
 above. The block bench finds them on the extracted line, and the monitor is simulated from its
 schematic. The replica current at lock is now 38 to 45 uA at 800 MHz (band 1) and 17 to 18 uA
 at 400 MHz (band 3), and I_line * T is 48 to 57 fC at 800 MHz and 43 to 44 fC at 400 MHz. Runs
@@ -214,8 +214,8 @@ points of run 15 fixed, and it bisects the offset over 0.015 to 0.047 T in five 
        commit eea043a). ff: locked = 1, lock flag at cycle 106, no miss after it, static error
        10.9 ps against 35.9 ps, model agreement 0.3 %, power 5.08 mW (the row binds at tt
        only), of which 0.82 mW for the detector and monitor. Model bench: window 0.0305 T read
-       by its monitor deck, acquire_800 89 and acquire_400 96 cycles, relock 0 cycles,
-       loop_bandwidth 3.21 %, as in that CI run.
+       by its monitor deck, acquire_800 89 and acquire_400 96 cycles and loop_bandwidth
+       3.21 %, as in that CI run.
 
 The charge difference of run 4, read on the capacitors at the decision, is linear in the offset
 and nearly equal for both signs (10 to 11 mV for each 0.01 T at tt at both frequencies), so the
