@@ -200,14 +200,8 @@ names its run.
        analog part. Stays in signoff/pending.
    * - F6
      - The lock monitor's miss window was a fixed time, about 25 ps at tt.
-     - Not changed yet. Designs that take the window from the line current were tried
-       (doc/attempts/monitor_window.rst). Copies of a line stage's lower half read 0.017 to
-       0.023 T at 400 and 800 MHz at three corners, but the loop's static error at ss lay
-       just above that window, so the design was taken back (run 14 there). The model bench
-       reads the window at the 800 MHz lock point's line current.
-     - bench/tb_dll_lock_monitor.sp prints the window at the 400 and 800 MHz lock points: at
-       tt 0.020 T at 800 MHz and 0.010 T at 400 MHz (``make block TB=tb_dll_lock_monitor``,
-       commit 74b3898). Stays in signoff/pending.
+     - Replaced by the monitor of F12 (section 4), whose window follows the period.
+     - As F12.
    * - F7
      - A pending reason quoted a figure that no run had made.
      - Every reason in signoff/pending was measured again and names its run.
@@ -225,9 +219,9 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
-spacing and F10 the capture of the controls, and all three are acted on below. F11 (the
-detector running in tracking) and F12 (lock detection at 400 MHz) have no change yet and stand
-in signoff/pending.
+spacing and F10 the capture of the controls, and all three are acted on below. F12
+(lock detection at 400 MHz) is acted on below too. F11 (the detector running in
+tracking) has no change yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -273,4 +267,21 @@ in signoff/pending.
      - Own row capture_margin, at least 200 ps at every corner: 383, 452 and 304 ps at tt, ss
        and ff (``signoff sim signoff/dll.toml loop --corner C``, commit 9f40f34, extracted
        line). A sweep of the logic's delay from 150 to 1200 ps at ss and ff is in Attempts
-       at the control capture, section 2. The flow bench's slack is pending with the flow.
+       at the control capture, section 2. The flow's SDC holds the controls to a capture edge
+       from 4.4 ns after clk_logic, and its worst setup and hold slack are 1.289 and 0.119
+       ns at the slow and fast libraries with a 5 % derate (``signoff sim signoff/dll.toml
+       flow``, commit 4140909).
+   * - F12
+     - The monitor's miss window was a fixed time, 18.1 ps (0.007 T) at ff at 400 MHz, and the
+       loop bench runs at 800 MHz only.
+     - Each of up and dn drives a fast and a slow starved edge on a local copy of vbn, and the
+       slow edge of one races the fast edge of the other. A 0.42 um step gate and a narrower
+       switch on the slow edges set the window, so it follows the period. The monitor has the
+       port vbn (Design failures, section 1.57). The loop at 400 MHz and its row are not built
+       yet.
+     - Block bench, 0.0275 to 0.0322 T (34.9 to 80.6 ps) at 400 and 800 MHz at three corners
+       (``make block TB=tb_dll_lock_monitor CORNER=C``, commit 5498042, monitor schematic at the
+       extracted line's lock points). Loop bench with the logic at the three corners, same
+       commit, extracted line: locked, no miss after lock through the period step, static error
+       11.0, 14.1 and 10.9 ps at tt, ss and ff against 800 MHz windows of 34.9 to 37.4 ps
+       (Attempts at monitor_window, runs 18 to 20).

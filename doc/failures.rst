@@ -670,6 +670,20 @@ search therefore keeps a band whose first edge leads by 2 to 4 % of the period r
 The model bench's rows did not move: acquire_800 89, 92 and 87 cycles and acquire_400 96, 88 and
 100 cycles at tt, ss and ff, no harmonic lock.
 
+1.57 Monitor window narrow at the slow corner
+---------------------------------------------
+
+With the window step on equal starved edges, the monitor read 0.0229 T at ss_1v71_125c and
+800 MHz but 0.0346 T at ff_1v89_n40c and 400 MHz. The line's stage switch adds most to its delay
+where its current is high and the devices are slow, so I_line * T was largest there, while the
+edges' difference carried no switch part. I_line * T was 57 fC at ss and 800 MHz against
+44 fC at ff and 400 MHz. The slow edges now have a 0.55 um switch against the
+fast edges' 0.75 um, and the step nfet is 0.42 um long, so the window reads 0.0275 to 0.0322 T
+at the six points. A 0.42 um switch went too far (0.0395 T at ss and 800 MHz, 0.0265 T at ff
+and 400 MHz). The figures are from the monitor's schematic on the extracted line's lock points
+(Attempts at monitor_window, runs 15 to 18, the last ``make block TB=tb_dll_lock_monitor`` at
+commit 5498042).
+
 2. Failures met in the flow
 ===========================
 
