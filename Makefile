@@ -5,7 +5,7 @@
 CORNER ?= tt_1v80_27c
 CONFIG := signoff/dll.toml
 
-.PHONY: all test cocotb layout loop line taps psr pump model logic flow sim check plots corners blocks block clean
+.PHONY: all test cocotb layout loop loop400 line taps psr pump model logic flow sim check plots corners blocks block clean
 
 CORNERS    := tt_1v80_27c ss_1v71_125c ff_1v89_n40c
 BLOCK_TBS  := $(wildcard bench/tb_*.sp)
@@ -47,6 +47,12 @@ build/extracted/dll_delay_line.spice: build/layout/dll_delay_line.gds spice/dll_
 # closed transistor loop at one corner (the main job)
 loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the same loop at 400 MHz at every corner, each in build/loop400/CORNER
+loop400: layout
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) loop400 --corner $$corner --out build/loop400/$$corner || exit 1; \
+	done
 
 # band span and overlap at one corner
 line: layout

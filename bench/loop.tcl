@@ -733,7 +733,33 @@ proc loop::level_at {data name time threshold} {
 # Runs the loop from reset through band search, ramp, tracking and lock,
 # steps the input period and writes the per-cycle records. Returns a dict
 # of what the step comparison and the plots need.
+# Miss flag rises, from a list that starts at the lock flag, before until
+proc loop::misses_before {misses until} {
+    set count 0
+    foreach time $misses {
+        if {$time >= $until} {
+            break
+        }
+        incr count
+    }
+    return $count
+}
+
+# The input frequency, from the command line; 800 MHz by default.
+proc loop::set_frequency {text} {
+    variable frequency
+    variable period
+    variable tolerance
+    if {![string is double -strict $text] || $text < 400e6 || $text > 800e6} {
+        error "the input frequency must lie from 400e6 to 800e6 Hz, not '$text'"
+    }
+    set frequency [expr {double($text)}]
+    set period [expr {1.0 / $frequency}]
+    set tolerance [expr {0.02 / $frequency}]
+}
+
 proc loop::closed_loop {setup vvp} {
+    variable frequency
     variable period
     variable tolerance
     variable window
@@ -751,7 +777,7 @@ proc loop::closed_loop {setup vvp} {
     set release [expr {$first_edge + ($reset_cycles + 0.3) * $period}]
     set step [expr {round($period * $step_fraction * 1e12) * 1e-12}]
 
-    set title "closed loop with the logic at 800 MHz, period step of [expr {100 * $step_fraction}] % after lock"
+    set title "closed loop with the logic at [format %.0f [expr {$frequency / 1e6}]] MHz, period step of [expr {100 * $step_fraction}] % after lock"
     set deck [bench::write_deck $setup loop $title [deck_body $setup [file tail $vvp]]]
     file delete -force [file join $dir logic_events.txt]
     set started [clock milliseconds]
@@ -848,6 +874,10 @@ proc loop::closed_loop {setup vvp} {
     bench::figure lock_cycle [expr {$settle < 0 ? -1 : [{*}$cycle_of [lindex $ref $settle+1]]}]
     bench::figure lock_flag_cycle [expr {[llength $locked_rises] ? [{*}$cycle_of [lindex $locked_rises 0]] : -1}]
     bench::figure lock_flag_at_step [level_at $data v(locked) $until $half]
+    if {[llength $locked_rises]} {
+        set misses [measure::crossings $times [measure::column $data v(miss)] $half rise [lindex $locked_rises 0]]
+        bench::figure misses_after_lock [misses_before $misses $until]
+    }
     if {$ramp ne {}} {
         set first_ramp [lsearch -sorted -real -bisect $ref $ramp]
         if {$first_ramp + 1 < [llength $before]} {
@@ -1142,9 +1172,16 @@ proc loop::write_step {dir transistor_errors transistor model_errors model} {
 # Main
 # ----------------------------------------------------------------------------
 
-proc loop::main {} {
+proc loop::main {arguments} {
+    variable frequency
+    if {[llength $arguments] > 1} {
+        error "usage: tclsh bench/loop.tcl ?frequency in Hz?"
+    }
+    if {[llength $arguments]} {
+        set_frequency [lindex $arguments 0]
+    }
     set setup [bench::setup loop]
-    puts "loop bench at [dict get $setup corner], [dict get $setup vdd] V, transistor netlist [dict get $setup netlist], logic from rtl/ in Icarus"
+    puts "loop bench at [dict get $setup corner], [dict get $setup vdd] V, [format %.0f [expr {$frequency / 1e6}]] MHz, transistor netlist [dict get $setup netlist], logic from rtl/ in Icarus"
     set vvp [compile_logic $setup]
     set result [closed_loop $setup $vvp]
     if {$result eq {} || ![dict get $result locked]} {
@@ -1159,6 +1196,12 @@ proc loop::main {} {
         puts "step response not measured: the run ended before the step record was whole"
         return
     }
+    # The step against the model is the 800 MHz bench's. At 400 MHz the run
+    # shows lock and the monitor's misses only.
+    if {$frequency != 800e6} {
+        puts "step response not compared with the model at [format %.0f [expr {$frequency / 1e6}]] MHz"
+        return
+    }
     set started [clock milliseconds]
     set figures [measure_blocks $setup [dict get $result band]]
     puts [format "block figures for the model in band %d: %s (%.0f s)" [dict get $result band] $figures \
@@ -1167,7 +1210,7 @@ proc loop::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {loop::main} message]} {
+    if {[catch {loop::main $argv} message]} {
         puts stderr "loop bench failed: $message"
         exit 1
     }

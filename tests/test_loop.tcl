@@ -506,6 +506,26 @@ test bench-log-timestep {a time step too small fails} -body {
     bench::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
 } -returnCodes error -match glob -result {*Timestep too small*}
 
+test misses-before {miss rises before the period step are counted, later ones are not} -body {
+    list [loop::misses_before {1e-9 2e-9 5e-9} 3e-9] [loop::misses_before {} 3e-9] \
+        [loop::misses_before {4e-9} 3e-9] [loop::misses_before {1e-9 3e-9} 3e-9]
+} -result {2 0 0 1}
+
+test frequency-400 {400 MHz sets a period of 2.5 ns and a 2 % tolerance of 50 ps} -body {
+    loop::set_frequency 400e6
+    set result [list $loop::period $loop::tolerance]
+    loop::set_frequency 800e6
+    set result
+} -result {2.5e-9 5e-11}
+
+test frequency-garbled {a frequency outside the range or not a number fails} -body {
+    set rejected 0
+    foreach text {4e8x 300e6 1.6e9 {}} {
+        incr rejected [catch {loop::set_frequency $text}]
+    }
+    list $rejected $loop::frequency
+} -result {4 800000000.0}
+
 cleanupTests
 if {$failed > 0} {
     exit 1
