@@ -810,6 +810,13 @@ proc loop::closed_loop {setup vvp} {
 
     # Control capture, measured whether or not the loop locks
     capture_timing $data $vdd $release $clock_rises
+
+    # Monitor misses from the first rise of the lock flag to the step
+    set flag_rises [measure::crossings $times [measure::column $data v(locked)] $half rise $release]
+    if {[llength $flag_rises]} {
+        set misses [measure::crossings $times [measure::column $data v(miss)] $half rise [lindex $flag_rises 0]]
+        bench::figure misses_after_lock [misses_before $misses $until]
+    }
     set enable [measure::column $data v(xcore.en_latched)]
 
     set open [last_before [measure::crossings $times $enable $half rise $release] $until]
@@ -874,10 +881,6 @@ proc loop::closed_loop {setup vvp} {
     bench::figure lock_cycle [expr {$settle < 0 ? -1 : [{*}$cycle_of [lindex $ref $settle+1]]}]
     bench::figure lock_flag_cycle [expr {[llength $locked_rises] ? [{*}$cycle_of [lindex $locked_rises 0]] : -1}]
     bench::figure lock_flag_at_step [level_at $data v(locked) $until $half]
-    if {[llength $locked_rises]} {
-        set misses [measure::crossings $times [measure::column $data v(miss)] $half rise [lindex $locked_rises 0]]
-        bench::figure misses_after_lock [misses_before $misses $until]
-    }
     if {$ramp ne {}} {
         set first_ramp [lsearch -sorted -real -bisect $ref $ramp]
         if {$first_ramp + 1 < [llength $before]} {
