@@ -1,0 +1,28 @@
+===========================
+Lock of the loop at 400 MHz
+===========================
+
+The transistor loop with the logic runs at 800 MHz in the loop bench. The same bench runs at
+400 MHz with ``tclsh bench/loop.tcl 400e6`` (bench loop400, ``make loop400`` at every corner),
+where clk_logic is 50 MHz and the monitor's miss window, as a share of the period, is at its
+smallest. It must lock and then raise no miss in the 64 cycles from the lock flag to the
+period step (own rows lock_400 and lock_400_misses, held at ff_1v89_n40c in CI). Every figure
+is from the extracted line and the other blocks' schematics, with dll_ctrl in Icarus.
+
+The table below gives each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - Run
+     - What was run
+     - Figures
+   * - 1
+     - The monitor with its fixed miss window, 17.8 ps at ff_1v89_n40c (0.007 T at 400
+       MHz), at commit 5dddb26 (``signoff sim signoff/dll.toml loop400 --corner
+       ff_1v89_n40c``).
+     - The logic took band 3 and ramped. miss was read high at the logic's samples of cycles
+       172 and 191, with the lock flag up from cycle 178, and after the second miss the logic
+       went back to SEARCH at cycle 202 and was still searching when the run ended at cycle
+       290. locked 0.
