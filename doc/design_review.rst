@@ -277,11 +277,13 @@ tracking) has no change yet and stands in signoff/pending.
      - Each of up and dn drives a fast and a slow starved edge on a local copy of vbn, and the
        slow edge of one races the fast edge of the other. A 0.42 um step gate and a narrower
        switch on the slow edges set the window, so it follows the period. The monitor has the
-       port vbn (Design failures, section 1.57). The loop at 400 MHz and its row are not built
-       yet.
+       port vbn (Design failures, section 1.57). The loop bench runs at 400 MHz too (bench
+       loop400, ``make loop400``).
      - Block bench, 0.0275 to 0.0322 T (34.9 to 80.6 ps) at 400 and 800 MHz at three corners
        (``make block TB=tb_dll_lock_monitor CORNER=C``, commit 5498042, monitor schematic at the
        extracted line's lock points). Loop bench with the logic at the three corners, same
        commit, extracted line: locked, no miss after lock through the period step, static error
        11.0, 14.1 and 10.9 ps at tt, ss and ff against 800 MHz windows of 34.9 to 37.4 ps
-       (Attempts at monitor_window, runs 18 to 20).
+       (Attempts at monitor_window, runs 18 to 20). At 400 MHz the loop locks at every corner
+       with no miss after lock, static error 16.0, 6.6 and 18.7 ps (commit 161023f, Attempts at
+       lock at 400 MHz, run 2), and own rows lock_400 and lock_400_misses hold ff in CI.

@@ -26,3 +26,11 @@ The table below gives each run.
        172 and 191, with the lock flag up from cycle 178, and after the second miss the logic
        went back to SEARCH at cycle 202 and was still searching when the run ended at cycle
        290. locked 0.
+   * - 2
+     - The monitor whose miss window follows the period (design failures 1.57), with the
+       controls captured on the divider-selected clk_buf edge, at commit 161023f (``signoff
+       sim signoff/dll.toml loop400 --corner C`` at each corner).
+     - Locked in band 3 at every corner with the lock flag at cycle 122 and no miss from the
+       lock flag to the period step, nor a reacquisition after it. Static error 16.0, 6.6 and
+       18.7 ps at tt, ss and ff against miss windows of 74.7, 68.8 and 78.6 ps on the block
+       bench. Smallest capture margin 389, 530 and 307 ps. Loop power 2.41, 2.26 and 2.62 mW.
