@@ -158,8 +158,8 @@ runs `flow/flow.sh` into build/flow), with clk_logic at 100 MHz and a 5 % derate
 and net delay. The flow repairs and times two corners, the kit's slow (ss_100C_1v60) and fast
 (ff_n40C_1v95) libraries, because the kit has no standard-cell library at 1.71 V and 125 °C or
 at 1.89 V and −40 °C. The flow bench reads the router's log and a report that
-`flow/report.tcl` writes from the routed design with OpenRCX parasitics, and it runs the flow
-again where its results are missing or older than rtl/ and flow/. The table gives its figures
+`flow/report.tcl` writes from the routed design with OpenRCX parasitics, and it runs the whole
+flow on every run, because benches share no results. The table gives its figures
 from `signoff sim signoff/dll.toml flow` in a fresh clone of commit 4140909, where the bench ran
 the flow itself. Runs at commits 48f5276 to 4140909 in the work tree gave the same figures.
 
