@@ -474,7 +474,7 @@ proc loop::logic {vdd vvp} {
     variable tail_cycles
     variable max_cycles
     set inputs {clk_logic near early miss vc_high vc_low}
-    set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
+    set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear detector_enable}
     set status {locked cal_fail}
     set half [expr {$vdd / 2}]
     set digital [lmap name [concat $controls $status clock done] {string cat d_$name}]
@@ -534,7 +534,7 @@ proc loop::deck_body {setup vvp} {
 [logic $vdd $vvp]
 * core
 Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
-+ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
++ detector_enable clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
 + vdd_line vdd_clk vdd_bias vdd_pump vdd_pfd vdd_det 0 dll_core
 
 * Preset Vc

@@ -532,6 +532,19 @@ supply_jitter read 15.2 ps at ss_1v71_125c. At 0.5 pF supply_jitter read 3.6, 13
 but the loop's model_gain_error at tt_1v80_27c rose from 20.6 to 23.7 %, so the capacitor was
 taken back.
 
+1.53 Detector enable switch in the line current's path
+------------------------------------------------------
+
+A pfet switch between the detector's diode and the bias's itvc sink, opened by the enable,
+starved the detector at ss_1v71_125c. In band 0 the diode's gate sits near 0.45 V there, so the
+switch had almost no drive, itvc fell to 38 mV and its current to 7.9 uA against 64.5 uA. A
+transmission gate in the same place passed the current with a 29 mV drop, but the sink's nfet
+on vbn works near triode at that corner, and the current fell by 2.8 %, which would move both
+thresholds of the detector. The switch now closes the diode's gate to its drain, so it carries
+no current, and itvc and its current read as before (0.4463 V and 64.53 uA). The runs are a
+scratch deck of the bias and the detector with the enable stepped, outside CI, on the
+schematic (Attempts at the analog power, runs 20 to 22).
+
 2. Failures met in the flow
 ===========================
 

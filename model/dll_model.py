@@ -27,6 +27,7 @@ class Controls:
     ramp_start: bool = False
     hold: bool = False
     monitor_clear: bool = True
+    detector_enable: bool = True
 
 
 @dataclass
@@ -68,9 +69,9 @@ class DllModel:
 
     A call of step() covers one input cycle, from a rising input edge to the
     next. Its controls are the logic's outputs during that cycle, and dll_core
-    acts on them in the following cycle: band, precharge, hold and
-    monitor_clear from its rising edge, line_en and ramp_start from its falling
-    edge, where dll_core re-times them. pfd_clear clears the PFD at once and
+    acts on them in the following cycle: band, precharge, hold, monitor_clear
+    and detector_enable from its rising edge, line_en and ramp_start from its
+    falling edge, where dll_core re-times them. pfd_clear clears the PFD at once and
     lets it go on the next falling edge of the reference, half a period from
     the reference and feedback pair. The reference edge follows
     each rising input edge that the gate passes by start_phase periods, and
@@ -121,6 +122,7 @@ class DllModel:
         self.precharge = True
         self.hold = False
         self.monitor_clear = True
+        self.detector_enable = True
         self.enable = False
         self.pfd_clear = True
         self.release_wanted = False
@@ -180,6 +182,9 @@ class DllModel:
         self.precharge = bool(applied.precharge)
         self.hold = bool(applied.hold)
         self.monitor_clear = bool(applied.monitor_clear)
+        if bool(applied.detector_enable) != self.detector_enable:
+            self.detector_enable = bool(applied.detector_enable)
+            self._update_detector_outputs()
         self.release_wanted = not applied.pfd_clear
         if applied.pfd_clear and not self.pfd_clear:
             self.pfd_clear = True
@@ -337,7 +342,8 @@ class DllModel:
     # ------------------------------------------------------------------------
 
     def _sample_detector(self, now):
-        if not self.start or not self.flags:
+        # A disabled detector's sample chain stands still and its flags hold.
+        if not self.start or not self.flags or not self.detector_enable:
             return
         valid = self.last_feedback is not None and self.last_feedback > self.last_sample
         gap = now - self.last_feedback if valid else math.inf
@@ -352,7 +358,7 @@ class DllModel:
         self._update_detector_outputs()
 
     def _update_detector_outputs(self):
-        busy = self.start and not self.near
+        busy = self.start and not self.near and self.detector_enable
         if busy != self.busy or busy != self.ramp:
             self.busy = self.ramp = busy
         self._update_pfd_hold()

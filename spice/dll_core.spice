@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt dll_core clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
-+ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
++ detector_enable clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
 + vdd_line vdd_clk vdd_bias vdd_pump vdd_pfd vdd_det vss
 
 * Supply groups
@@ -81,7 +81,9 @@ XCfilter vc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * Fast lock, lock monitor and divider
 * ----------------------------------------------------------------------------
 
-Xfast ref clk_0 itvc ramp_start_rt ramp busy near early vdd_det vss dll_fast_lock
+* The detector enable is not re-timed. The logic raises it only while
+* ramp_start is low, and drops it only after the hand-over.
+Xfast ref clk_0 itvc ramp_start_rt detector_enable ramp busy near early vdd_det vss dll_fast_lock
 
 Xmonitor ref up dn vc vtop vbot monitor_clear miss vc_high vc_low vdd_det vss dll_lock_monitor
 

@@ -32,6 +32,18 @@ The PFD's edge cells, state gates and both gate now use 1 um devices, since ever
 nodes switches once a cycle. The precharge pair of the edge cell and the reset gate stay wider,
 which keeps the reset overlap below its former value.
 
+The detector later gained an enable from the logic (runs 20 to 29). dll_ctrl holds
+detector_enable high in RESET, SEARCH and RAMP and in the last two logic cycles of PRECHARGE,
+and low in TRACK, LOCKED, STANDBY, WAKE and FAIL. While it is low, a transmission gate between
+the diode's gate and its drain opens and a small pfet pulls the mirror gates to vdd, so the
+diode, the near mirror and the early copy are off and the bias's itvc sink runs dry. A 6 um
+footer under the reference inverter opens and a small pfet holds refb high, so samp and refd
+stay low, and the sample chain, the clear pulse and the flops stand still with near set. A
+minimum nfet holds each ramp node empty, and busy and ramp are held low. The gate follows a
+level from the logic instead of the detector's own flags, which avoids the loop through samp
+and near of runs 3 to 14. The switch in the diode's gate link carries no current, so the
+detector's current and both its thresholds' paths are as before while it is enabled.
+
 2. Runs
 =======
 
@@ -150,6 +162,30 @@ the settle sink has faded. Its delays are from the second ref edge.
        its search, so the model took 0.2 T and needed 176 and 208 cycles to acquire at 800 and
        400 MHz. At tt the loop read 3.74 mW (pump 0.606, PFD 0.421, detector and monitor
        0.249 mW).
+   * - 20
+     - Detector enable: a pfet between the diode and the bias's itvc sink, gate at the inverted
+       enable, and a pfet that pulls the mirror gates to vdd while disabled. Enable stepped
+       at 5 ns, ref and fb held low, band 0, Vc at vtop.
+     - scratch deck of the bias and the detector, ss_1v71_125c
+     - itvc 38 mV and 7.9 uA against 0.446 V and 64.5 uA before, because the diode's gate sits
+       near 0.45 V and the pfet has almost no drive there (Design failures, 1.53)
+   * - 21
+     - As run 20 with a transmission gate of 4 um devices in place of the pfet.
+     - scratch deck, ss_1v71_125c
+     - 62.70 uA, 2.8 % low, with 29 mV across the switch, because the sink works near triode
+   * - 22
+     - The transmission gate (1 um devices) between the diode's gate and its drain, so it
+       carries no current.
+     - scratch deck, ss_1v71_125c and ff_1v89_n40c, bands 0 and 3
+     - 64.53 uA and 0.4463 V at ss in band 0, as before. Idle supply current with the clocks
+       stopped 7.4 nA at ss and 0.57 nA at ff. The mirror gate is within 1 mV of its level
+       3.75 ns after the enable in band 0 and 7.1 ns in band 3 at ss (6.6 ns at ff)
+   * - 23
+     - Run 22 with ref and fb at 800 MHz, start high from 1.6 ns and the enable falling at
+       12 ns, after the hand-over, band 3, Vc at vtop.
+     - scratch deck, tt_1v80_27c
+     - 286 uA after the hand-over while enabled, 13.4 uA once disabled; busy stays below
+       15 mV, samp below 2 mV and both ramp nodes below 1 mV
 
 3. Result
 =========
