@@ -223,9 +223,9 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
-spacing and are acted on below. F10 (control capture against the logic's clock-to-output),
-F11 (the detector running in tracking) and F12 (lock detection at 400 MHz) have no change yet
-and stand in signoff/pending.
+spacing and F11 the detector's power, and they are acted on below. F10 (control capture against
+the logic's clock-to-output) and F12 (lock detection at 400 MHz) have no change yet and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +256,17 @@ and stand in signoff/pending.
        the later read of the first pair eight periods apart that agrees within 0.2 ps. A
        sample whose reads never agree fails with the list of differences.
      - tests/test_taps.tcl, and the taps bench in every CI run.
+   * - F11
+     - The fast-lock detector switched in every cycle of tracking and drew about 0.5 mW, of
+       the 0.63 mW of the detector and monitor group in a loop total of 4.70 mW at tt, while
+       the loop and the routed logic may draw 4.5 mW together.
+     - dll_ctrl drives detector_enable, high in RESET, SEARCH and RAMP and in the last two
+       logic cycles of PRECHARGE. While it is low the detector's diode and mirrors are off,
+       its reference input and flops stand still with near set, both ramps are held empty,
+       and busy and ramp are held low. The detector settles within 7.2 ns of the enable at
+       ss_1v71_125c, against two logic cycles (20 ns or more).
+     - The logic bench's case detector_enable_by_state and the enable checks of every
+       start-up, precharge and standby case. The fast-lock block bench at three corners for
+       the thresholds, the disabled supply current and the wake-up time, the model bench's
+       detector deck at ss_1v71_125c, and the loop bench's power by group (Attempts at the
+       analog power, runs 24 to 29).

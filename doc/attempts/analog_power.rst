@@ -186,6 +186,40 @@ the settle sink has faded. Its delays are from the second ref edge.
      - scratch deck, tt_1v80_27c
      - 286 uA after the hand-over while enabled, 13.4 uA once disabled; busy stays below
        15 mV, samp below 2 mV and both ramp nodes below 1 mV
+   * - 24
+     - Run 22 in the fast-lock block bench, which now also drops the enable two periods after
+       the deciding edge of its hand-over run, and times the wake-up from the enable with ref,
+       fb and start low.
+     - ``make block TB=tb_dll_fast_lock CORNER=ss_1v71_125c``, commit 099690e, extracted line
+     - No failed measurement. Early threshold 0.0449, 0.0429, 0.0435 and 0.0466 T (47.9, 50.0,
+       66.6 and 115.0 ps) in bands 0 to 3, near window 0.343, 0.329, 0.315 and 0.2998 T.
+       Supply current after the hand-over 298, 274, 203 and 118 uA while enabled, 10.7, 9.6,
+       7.2 and 4.4 uA once disabled with ref and fb running, 7.4 nA with the clocks stopped.
+       Wake-up 3.8, 4.0, 5.1 and 7.2 ns
+   * - 25
+     - As run 24 at the typical corner.
+     - ``make block TB=tb_dll_fast_lock CORNER=tt_1v80_27c``, commit 099690e, extracted line
+     - No failed measurement. Early threshold 0.0438, 0.0412, 0.0418 and 0.0438 T (37.9, 40.7,
+       59.5 and 105.1 ps), near window 0.312, 0.2998, 0.287 and 0.274 T. Supply current after
+       the hand-over 366, 322, 215 and 125 uA while enabled, 13.4, 11.5, 7.8 and 4.6 uA once
+       disabled, 0.73 nA with the clocks stopped. Wake-up 3.1, 3.5, 4.8 and 7.0 ns. busy falls
+       556 ps after the deciding ref edge (552 ps at commit 16e4e69)
+   * - 26
+     - As run 24 at the fast corner.
+     - ``make block TB=tb_dll_fast_lock CORNER=ff_1v89_n40c``, commit 099690e, extracted line
+     - No failed measurement. Early threshold 0.0395, 0.0383, 0.0392 and 0.0395 T (28.9, 34.2,
+       53.5 and 95.5 ps), near window 0.278, 0.268, 0.258 and 0.243 T. Supply current after
+       the hand-over 418, 352, 228 and 127 uA while enabled, 15.3, 13.2, 8.5 and 4.7 uA once
+       disabled, 0.57 nA with the clocks stopped. Wake-up 2.7, 3.2, 4.5 and 6.7 ns. busy falls
+       440 ps after the deciding ref edge (437 ps at commit 16e4e69)
+   * - 27
+     - The model bench at the corner of run 19, whose detector deck reads the flags at the
+       800 MHz lock point with the enable high.
+     - ``signoff sim signoff/dll.toml model -j 1 --corner ss_1v71_125c --out
+       /work/runs-det/model_ss``, commit f059f5e, extracted line
+     - early_fraction 0.0286 in both runs (0.0286 in the figures of the logic bench's ss
+       case), window at the end of its search (0.6 T) as there; acquire 92 and 88 cycles,
+       relock 0 cycles at ss and at 125 C, bandwidth 2.22 %, all as in the README
 
 3. Result
 =========
