@@ -263,10 +263,13 @@ signoff/pending.
      - dll_ctrl drives detector_enable, high in RESET, SEARCH and RAMP and in the last two
        logic cycles of PRECHARGE. While it is low the detector's diode and mirrors are off,
        its reference input and flops stand still with near set, both ramps are held empty,
-       and busy and ramp are held low. The detector settles within 7.2 ns of the enable at
-       ss_1v71_125c, against two logic cycles (20 ns or more).
+       and busy and ramp are held low. The detector is ready within 7.3 ns of the enable at
+       every corner and band, against two logic cycles (20 ns or more). Its current with the
+       clocks stopped is 7.4 nA at ss_1v71_125c, and the loop at tt draws 4.17 mW, with
+       0.10 mW in the detector and monitor group.
      - The logic bench's case detector_enable_by_state and the enable checks of every
        start-up, precharge and standby case. The fast-lock block bench at three corners for
        the thresholds, the disabled supply current and the wake-up time, the model bench's
        detector deck at ss_1v71_125c, and the loop bench's power by group (Attempts at the
-       analog power, runs 24 to 29).
+       analog power, runs 24 to 29). The routed logic's share of the 4.5 mW waits for the
+       flow bench and stays in signoff/pending.

@@ -220,6 +220,14 @@ the settle sink has faded. Its delays are from the second ref edge.
      - early_fraction 0.0286 in both runs (0.0286 in the figures of the logic bench's ss
        case), window at the end of its search (0.6 T) as there; acquire 92 and 88 cycles,
        relock 0 cycles at ss and at 125 C, bandwidth 2.22 %, all as in the README
+   * - 29
+     - The loop with dll_ctrl driving detector_enable through d_cosim and dll_core.
+     - ``signoff sim signoff/dll.toml loop -j 1 --corner tt_1v80_27c --out
+       /work/runs-det/loop_tt``, commit f059f5e, extracted line
+     - locked = 1, 12.3 ps, settled 0.991 T, overshoot 0 %, model agreement 8.4 %, lock flag
+       at cycle 122; hand-over 564 ps after ref and 385 ps ahead of fb; the enable falls at
+       cycle 82, when TRACK begins. 4.170 mW (line 1.975, input buffer and divider 0.255, bias
+       0.675, pump 0.742, PFD 0.420, detector and monitor 0.103 mW)
 
 3. Result
 =========
@@ -269,6 +277,40 @@ ff_1v89_n40c was run on the gate of run 13 only. The transistor
 loop's fitted step gain at tt rose from 0.083 to 0.095, so the model's gain error there grew
 from 23.8 % to 33.2 % on the line deck of that time. The cause has not been traced.
 
-The gate was taken back after run 19, so the detector again switches in every cycle and the
-pump and PFD carry the savings that remain. The power of the committed design is given in the
-README with its run.
+The gate was taken back after run 19, and the detector switched in every cycle until its
+enable (runs 20 to 29). The table below gives the power of each group in lock at tt_1v80_27c
+from the loop bench before the enable, in the clean-clone CI run of commit eea043a that the
+README quotes, and with it (run 29). The line is extracted in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Commit eea043a
+     - Run 29
+   * - line and tap buffers
+     - 1.98 mW
+     - 1.97 mW
+   * - input buffer, re-timing flops and divider
+     - 0.26 mW
+     - 0.26 mW
+   * - bias
+     - 0.68 mW
+     - 0.68 mW
+   * - pump and filter
+     - 0.74 mW
+     - 0.74 mW
+   * - PFD and its clear gate
+     - 0.42 mW
+     - 0.42 mW
+   * - fast-lock detector and lock monitor
+     - 0.63 mW
+     - 0.10 mW
+   * - total
+     - 4.70 mW
+     - 4.17 mW
+
+The enable takes 0.53 mW off, all of it in the detector's group, and leaves 0.33 mW of the
+4.5 mW for the routed logic, whose power the flow bench will give. The analog part stays
+0.67 mW over its plan of 3.5 mW.
