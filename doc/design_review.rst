@@ -266,7 +266,9 @@ signoff/pending.
        and busy and ramp are held low. The detector is ready within 7.3 ns of the enable at
        every corner and band, against two logic cycles (20 ns or more). Its current with the
        clocks stopped is 7.4 nA at ss_1v71_125c, and the loop at tt draws 4.17 mW, with
-       0.10 mW in the detector and monitor group.
+       0.10 mW in the detector and monitor group. Against the detector without the enable,
+       the early threshold is 0.4 to 0.7 ps higher and the near window at most 7 ps
+       narrower, and the model bench at ss_1v71_125c reads early at 0.0286 T as before.
      - The logic bench's case detector_enable_by_state and the enable checks of every
        start-up, precharge and standby case. The fast-lock block bench at three corners for
        the thresholds, the disabled supply current and the wake-up time, the model bench's

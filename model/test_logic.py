@@ -625,9 +625,6 @@ async def detector_enable_by_state(dut):
     check_detector_enable(loop.records)
     visited = {record.state for record in loop.records}
     assert visited == set(STATE_NAMES), f"states not visited: {set(STATE_NAMES) - visited}"
-    tracking = [record for record in loop.records if record.state in DETECTOR_OFF]
-    assert tracking and not any(record.controls.detector_enable for record in tracking), \
-        "detector enabled outside search and ramp"
 
 
 @cocotb.test()

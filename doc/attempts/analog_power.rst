@@ -42,7 +42,9 @@ stay low, and the sample chain, the clear pulse and the flops stand still with n
 minimum nfet holds each ramp node empty, and busy and ramp are held low. The gate follows a
 level from the logic instead of the detector's own flags, which avoids the loop through samp
 and near of runs 3 to 14. The switch in the diode's gate link carries no current, so the
-detector's current and both its thresholds' paths are as before while it is enabled.
+detector's current is as before while it is enabled. The early ramp's clamp raises the early
+threshold by about 0.6 ps, and the footer narrows the near window by at most one step of the
+block bench's bisection (run 28).
 
 2. Runs
 =======
@@ -220,6 +222,18 @@ the settle sink has faded. Its delays are from the second ref edge.
      - early_fraction 0.0286 in both runs (0.0286 in the figures of the logic bench's ss
        case), window at the end of its search (0.6 T) as there; acquire 92 and 88 cycles,
        relock 0 cycles at ss and at 125 C, bandwidth 2.22 %, all as in the README
+   * - 28
+     - The block bench of commit 987af18, before the enable, in bands 0 and 1 (its band loop
+       cut to those bands in a scratch copy), for the change that the enable makes.
+     - ``ngspice -b`` on that copy of bench/tb_dll_fast_lock.sp with the detector of commit
+       987af18, extracted line, at tt_1v80_27c, ss_1v71_125c and ff_1v89_n40c
+     - Early threshold 37.4 and 40.1 ps at tt, 47.3 and 49.3 ps at ss and 28.5 and 33.6 ps
+       at ff, so the idle clamp on the early ramp raises it by 0.4 to 0.7 ps (0.0006 T).
+       Near window 380.2 and 405.2 ps at tt, 538.2 and 553.9 ps at ss and 270.7 and 313.5 ps
+       at ff. With the enable it is one bisection step narrower (5 to 7 ps, 0.003 T) at tt in
+       band 0 and at ss, and the same elsewhere, from the footer's few ps on refd. busy falls
+       552 ps after ref at tt, 760 ps at ss and 437 ps at ff, 2.6 to 6.9 ps earlier than with
+       the enable
    * - 29
      - The loop with dll_ctrl driving detector_enable through d_cosim and dll_core.
      - ``signoff sim signoff/dll.toml loop -j 1 --corner tt_1v80_27c --out
