@@ -219,9 +219,8 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
-spacing and F10 the capture of the controls, and all three are acted on below. F12
-(lock detection at 400 MHz) is acted on below too. F11 (the detector running in
-tracking) has no change yet and stands in signoff/pending.
+spacing, F10 the capture of the controls, F11 the detector's power and F12 lock detection
+at 400 MHz, and all five are acted on below.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +286,22 @@ tracking) has no change yet and stands in signoff/pending.
        (Attempts at monitor_window, runs 18 to 20). At 400 MHz the loop locks at every corner
        with no miss after lock, static error 16.0, 6.6 and 18.7 ps (commit 161023f, Attempts at
        lock at 400 MHz, run 2), and own rows lock_400 and lock_400_misses hold ff in CI.
+   * - F11
+     - The fast-lock detector switched in every cycle of tracking and drew about 0.5 mW, of
+       the 0.63 mW of the detector and monitor group in a loop total of 4.70 mW at tt, while
+       the loop and the routed logic may draw 4.5 mW together.
+     - dll_ctrl drives detector_enable, high in RESET, SEARCH and RAMP and in the last two
+       logic cycles of PRECHARGE. While it is low the detector's diode and mirrors are off,
+       its reference input and flops stand still with near set, both ramps are held empty,
+       and busy and ramp are held low. The detector is ready within 7.3 ns of the enable at
+       every corner and band, against two logic cycles (20 ns or more). Its current with the
+       clocks stopped is 7.4 nA at ss_1v71_125c, and the loop at tt draws 4.17 mW, with
+       0.10 mW in the detector and monitor group. Against the detector without the enable,
+       the early threshold is 0.4 to 0.7 ps higher and the near window at most 7 ps
+       narrower, and the model bench at ss_1v71_125c reads early at 0.0286 T as before.
+     - The logic bench's case detector_enable_by_state and the enable checks of every
+       start-up, precharge and standby case. The fast-lock block bench at three corners for
+       the thresholds, the disabled supply current and the wake-up time, the model bench's
+       detector deck at ss_1v71_125c, and the loop bench's power by group (Attempts at the
+       analog power, runs 24 to 29). The routed logic's share of the 4.5 mW waits for the
+       flow bench and stays in signoff/pending.

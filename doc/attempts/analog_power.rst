@@ -32,6 +32,20 @@ The PFD's edge cells, state gates and both gate now use 1 um devices, since ever
 nodes switches once a cycle. The precharge pair of the edge cell and the reset gate stay wider,
 which keeps the reset overlap below its former value.
 
+The detector later gained an enable from the logic (runs 20 to 29). dll_ctrl holds
+detector_enable high in RESET, SEARCH and RAMP and in the last two logic cycles of PRECHARGE,
+and low in TRACK, LOCKED, STANDBY, WAKE and FAIL. While it is low, a transmission gate between
+the diode's gate and its drain opens and a small pfet pulls the mirror gates to vdd, so the
+diode, the near mirror and the early copy are off and the bias's itvc sink runs dry. A 6 um
+footer under the reference inverter opens and a small pfet holds refb high, so samp and refd
+stay low, and the sample chain, the clear pulse and the flops stand still with near set. A
+minimum nfet holds each ramp node empty, and busy and ramp are held low. The gate follows a
+level from the logic instead of the detector's own flags, which avoids the loop through samp
+and near of runs 3 to 14. The switch in the diode's gate link carries no current, so the
+detector's current is as before while it is enabled. The early ramp's clamp raises the early
+threshold by about 0.6 ps, and the footer narrows the near window by at most one step of the
+block bench's bisection (run 28).
+
 2. Runs
 =======
 
@@ -150,6 +164,84 @@ the settle sink has faded. Its delays are from the second ref edge.
        its search, so the model took 0.2 T and needed 176 and 208 cycles to acquire at 800 and
        400 MHz. At tt the loop read 3.74 mW (pump 0.606, PFD 0.421, detector and monitor
        0.249 mW).
+   * - 20
+     - Detector enable: a pfet between the diode and the bias's itvc sink, gate at the inverted
+       enable, and a pfet that pulls the mirror gates to vdd while disabled. Enable stepped
+       at 5 ns, ref and fb held low, band 0, Vc at vtop.
+     - scratch deck of the bias and the detector, ss_1v71_125c
+     - itvc 38 mV and 7.9 uA against 0.446 V and 64.5 uA before, because the diode's gate sits
+       near 0.45 V and the pfet has almost no drive there (Design failures, 1.58)
+   * - 21
+     - As run 20 with a transmission gate of 4 um devices in place of the pfet.
+     - scratch deck, ss_1v71_125c
+     - 62.70 uA, 2.8 % low, with 29 mV across the switch, because the sink works near triode
+   * - 22
+     - The transmission gate (1 um devices) between the diode's gate and its drain, so it
+       carries no current.
+     - scratch deck, ss_1v71_125c and ff_1v89_n40c, bands 0 and 3
+     - 64.53 uA and 0.4463 V at ss in band 0, as before. Idle supply current with the clocks
+       stopped 7.4 nA at ss and 0.57 nA at ff. The mirror gate is within 1 mV of its level
+       3.75 ns after the enable in band 0 and 7.1 ns in band 3 at ss (6.6 ns at ff)
+   * - 23
+     - Run 22 with ref and fb at 800 MHz, start high from 1.6 ns and the enable falling at
+       12 ns, after the hand-over, band 3, Vc at vtop.
+     - scratch deck, tt_1v80_27c
+     - 286 uA after the hand-over while enabled, 13.4 uA once disabled; busy stays below
+       15 mV, samp below 2 mV and both ramp nodes below 1 mV
+   * - 24
+     - Run 22 in the fast-lock block bench, which now also drops the enable two periods after
+       the deciding edge of its hand-over run, and times the wake-up from the enable with ref,
+       fb and start low.
+     - ``make block TB=tb_dll_fast_lock CORNER=ss_1v71_125c``, commit 099690e, extracted line
+     - No failed measurement. Early threshold 0.0449, 0.0429, 0.0435 and 0.0466 T (47.9, 50.0,
+       66.6 and 115.0 ps) in bands 0 to 3, near window 0.343, 0.329, 0.315 and 0.2998 T.
+       Supply current after the hand-over 298, 274, 203 and 118 uA while enabled, 10.7, 9.6,
+       7.2 and 4.4 uA once disabled with ref and fb running, 7.4 nA with the clocks stopped.
+       Wake-up 3.8, 4.0, 5.1 and 7.2 ns
+   * - 25
+     - As run 24 at the typical corner.
+     - ``make block TB=tb_dll_fast_lock CORNER=tt_1v80_27c``, commit 099690e, extracted line
+     - No failed measurement. Early threshold 0.0438, 0.0412, 0.0418 and 0.0438 T (37.9, 40.7,
+       59.5 and 105.1 ps), near window 0.312, 0.2998, 0.287 and 0.274 T. Supply current after
+       the hand-over 366, 322, 215 and 125 uA while enabled, 13.4, 11.5, 7.8 and 4.6 uA once
+       disabled, 0.73 nA with the clocks stopped. Wake-up 3.1, 3.5, 4.8 and 7.0 ns. busy falls
+       556 ps after the deciding ref edge (552 ps at commit 16e4e69)
+   * - 26
+     - As run 24 at the fast corner.
+     - ``make block TB=tb_dll_fast_lock CORNER=ff_1v89_n40c``, commit 099690e, extracted line
+     - No failed measurement. Early threshold 0.0395, 0.0383, 0.0392 and 0.0395 T (28.9, 34.2,
+       53.5 and 95.5 ps), near window 0.278, 0.268, 0.258 and 0.243 T. Supply current after
+       the hand-over 418, 352, 228 and 127 uA while enabled, 15.3, 13.2, 8.5 and 4.7 uA once
+       disabled, 0.57 nA with the clocks stopped. Wake-up 2.7, 3.2, 4.5 and 6.7 ns. busy falls
+       440 ps after the deciding ref edge (437 ps at commit 16e4e69)
+   * - 27
+     - The model bench at the corner of run 19, whose detector deck reads the flags at the
+       800 MHz lock point with the enable high.
+     - ``signoff sim signoff/dll.toml model -j 1 --corner ss_1v71_125c --out
+       /work/runs-det/model_ss``, commit f059f5e, extracted line
+     - early_fraction 0.0286 in both runs (0.0286 in the figures of the logic bench's ss
+       case), window at the end of its search (0.6 T) as there; acquire 92 and 88 cycles,
+       relock 0 cycles at ss and at 125 C, bandwidth 2.22 %, all as in the README
+   * - 28
+     - The block bench of commit 987af18, before the enable, in bands 0 and 1 (its band loop
+       cut to those bands in a scratch copy), for the change that the enable makes.
+     - ``ngspice -b`` on that copy of bench/tb_dll_fast_lock.sp with the detector of commit
+       987af18, extracted line, at tt_1v80_27c, ss_1v71_125c and ff_1v89_n40c
+     - Early threshold 37.4 and 40.1 ps at tt, 47.3 and 49.3 ps at ss and 28.5 and 33.6 ps
+       at ff, so the idle clamp on the early ramp raises it by 0.4 to 0.7 ps (0.0006 T).
+       Near window 380.2 and 405.2 ps at tt, 538.2 and 553.9 ps at ss and 270.7 and 313.5 ps
+       at ff. With the enable it is one bisection step narrower (5 to 7 ps, 0.003 T) at tt in
+       band 0 and at ss, and the same elsewhere, from the footer's few ps on refd. busy falls
+       552 ps after ref at tt, 760 ps at ss and 437 ps at ff, 2.6 to 6.9 ps earlier than with
+       the enable
+   * - 29
+     - The loop with dll_ctrl driving detector_enable through d_cosim and dll_core.
+     - ``signoff sim signoff/dll.toml loop -j 1 --corner tt_1v80_27c --out
+       /work/runs-det/loop_tt``, commit f059f5e, extracted line
+     - locked = 1, 12.3 ps, settled 0.991 T, overshoot 0 %, model agreement 8.4 %, lock flag
+       at cycle 122; hand-over 564 ps after ref and 385 ps ahead of fb; the enable falls at
+       cycle 82, when TRACK begins. 4.170 mW (line 1.975, input buffer and divider 0.255, bias
+       0.675, pump 0.742, PFD 0.420, detector and monitor 0.103 mW)
 
 3. Result
 =========
@@ -199,6 +291,40 @@ ff_1v89_n40c was run on the gate of run 13 only. The transistor
 loop's fitted step gain at tt rose from 0.083 to 0.095, so the model's gain error there grew
 from 23.8 % to 33.2 % on the line deck of that time. The cause has not been traced.
 
-The gate was taken back after run 19, so the detector again switches in every cycle and the
-pump and PFD carry the savings that remain. The power of the committed design is given in the
-README with its run.
+The gate was taken back after run 19, and the detector switched in every cycle until its
+enable (runs 20 to 29). The table below gives the power of each group in lock at tt_1v80_27c
+from the loop bench before the enable, in the clean-clone CI run of commit eea043a that the
+README quotes, and with it (run 29). The line is extracted in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Commit eea043a
+     - Run 29
+   * - line and tap buffers
+     - 1.98 mW
+     - 1.97 mW
+   * - input buffer, re-timing flops and divider
+     - 0.26 mW
+     - 0.26 mW
+   * - bias
+     - 0.68 mW
+     - 0.68 mW
+   * - pump and filter
+     - 0.74 mW
+     - 0.74 mW
+   * - PFD and its clear gate
+     - 0.42 mW
+     - 0.42 mW
+   * - fast-lock detector and lock monitor
+     - 0.63 mW
+     - 0.10 mW
+   * - total
+     - 4.70 mW
+     - 4.17 mW
+
+The enable takes 0.53 mW off, all of it in the detector's group, and leaves 0.33 mW of the
+4.5 mW for the routed logic, whose power the flow bench will give. The analog part stays
+0.67 mW over its plan of 3.5 mW.
