@@ -530,7 +530,7 @@ proc loop::probes {} {
         v(clk_src) v(done) v(xcore.clk_buf) v(xcore.ref) v(clk_90) v(clk_180) v(clk_270) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
         v(xcore.up) v(xcore.dn) v(xcore.en_latched) v(clk_logic) v(xcore.capture) v(xcore.clk_capture)
         v(xcore.line_en_rt) v(xcore.pfd_clear_rt)
-        v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(hold) v(monitor_clear)
+        v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(hold) v(monitor_clear) v(detector_enable)
         v(locked) v(cal_fail)
         v(near) v(early) v(miss) v(vc_high) v(vc_low)
     }
