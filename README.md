@@ -365,6 +365,7 @@ for one row each, and its line table takes half of each run (doc/attempts/line_t
 | `make test` | unit tests of the bench measurements, the logic harness and the phase model |
 | `make layout` | the drawn line in batch Magic, build/layout/dll_delay_line.gds and its .mag views |
 | `make loop CORNER=C` | the closed transistor loop with dll_ctrl acting, one corner (6 to 12 CPU-minutes on the current machine, whose speed varies by about two) |
+| `make loop400` | the same loop at 400 MHz at every corner, each in build/loop400/CORNER (bench loop400, whose rows hold ff in CI) |
 | `make line CORNER=C` | band span and overlap at one corner |
 | `make taps CORNER=C`, `make psr CORNER=C`, `make pump CORNER=C`, `make model CORNER=C` | one row bench at one corner |
 | `make logic` | the logic's cocotb bench around the phase model |
