@@ -220,7 +220,7 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
 spacing, F10 the capture of the controls, F11 the detector's power and F12 lock detection
-at 400 MHz, and all five are acted on below.
+at 400 MHz, and all five are acted on below. The change of F11 was taken back.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ at 400 MHz, and all five are acted on below.
        11.0, 14.1 and 10.9 ps at tt, ss and ff against 800 MHz windows of 34.9 to 37.4 ps
        (Attempts at monitor_window, runs 18 to 20). At 400 MHz the loop locks at every corner
        with no miss after lock, static error 16.0, 6.6 and 18.7 ps (commit 161023f, Attempts at
-       lock at 400 MHz, run 2), and own rows lock_400 and lock_400_misses hold ff in CI.
+       lock at 400 MHz, run 2). Its rows are kept out of CI for its CPU time (signoff/pending).
    * - F11
      - The fast-lock detector switched in every cycle of tracking and drew about 0.5 mW, of
        the 0.63 mW of the detector and monitor group in a loop total of 4.70 mW at tt, while
@@ -305,4 +305,6 @@ at 400 MHz, and all five are acted on below.
        detector deck at ss_1v71_125c, and the loop bench's power by group (Attempts at the
        analog power, runs 24 to 29). The routed logic draws 0.570 mW at the default activity
        and 0.261 mW with its inputs still (``signoff sim signoff/dll.toml flow``, commit
-       4140909), so the 4.5 mW of loop and logic stays in signoff/pending.
+       4140909), so the 4.5 mW of loop and logic stays in signoff/pending. The enable was
+       taken back, because captured by dll_core it left the detector without an early
+       flag in the loop at ss_1v71_125c (design failures, 1.59), and F11 is open again.

@@ -697,6 +697,22 @@ no current, and itvc and its current read as before (0.4463 V and 64.53 uA). The
 scratch deck of the bias and the detector with the enable stepped, outside CI, on the
 schematic (Attempts at the analog power, runs 20 to 22).
 
+1.59 Detector enable lost the early flag at the slow corner
+-----------------------------------------------------------
+
+With the detector enable of 1.58 captured by dll_core on the divider-selected clk_buf edge like
+the other controls, the loop at ss_1v71_125c never saw early or near. Band 1 and band 0 each
+ramped (busy and ramp high from 30.8 and 60.8 ns) without a flag, and the logic went to FAIL at
+cycle 58 (clean-clone run of .ci/run at commit 4eaa1ab, extracted line). The loops at
+tt_1v80_27c and ff_1v89_n40c and the 400 MHz loop at ff_1v89_n40c locked in the same run. The
+same tree with the detector's enable tied to its supply locked at ss_1v71_125c with a static
+error of 14.2 ps, as did the tree without the enable (``signoff sim signoff/dll.toml loop
+--corner ss_1v71_125c`` on two scratch branches of commit 4eaa1ab), so the fault lies in the
+enable's path into the detector and not in the detector's other changes. The enabled loop had
+been run at tt_1v80_27c alone, with the enable passed to the detector without capture. The
+cause was not traced before the run that this release rests on, so the enable was taken back
+(commit of this entry), and the detector runs in tracking as before.
+
 2. Failures met in the flow
 ===========================
 

@@ -328,3 +328,8 @@ README quotes, and with it (run 29). The line is extracted in both.
 The enable takes 0.53 mW off, all of it in the detector's group, and leaves 0.33 mW of the
 4.5 mW for the routed logic, whose power the flow bench will give. The analog part stays
 0.67 mW over its plan of 3.5 mW.
+
+The detector enable of runs 20 to 29 was taken back after the clean-clone run of .ci/run at
+commit 4eaa1ab, in which the loop at ss_1v71_125c, with the enable captured by dll_core, read
+no early flag and ended in FAIL (design failures, 1.59). That run's tt loop drew 4.31 mW with
+the enable and the monitor of design failures 1.57.

@@ -6,7 +6,8 @@ The transistor loop with the logic runs at 800 MHz in the loop bench. The same b
 400 MHz with ``tclsh bench/loop.tcl 400e6`` (bench loop400, ``make loop400`` at every corner),
 where clk_logic is 50 MHz and the monitor's miss window, as a share of the period, is at its
 smallest. It must lock and then raise no miss in the 64 cycles from the lock flag to the
-period step (own rows lock_400 and lock_400_misses, held at ff_1v89_n40c in CI). Every figure
+period step. Its rows are kept out of CI, because the clean-clone run of .ci/run at
+commit 4eaa1ab, which held them at ff_1v89_n40c, took 82.5 CPU-minutes against 70. Every figure
 is from the extracted line and the other blocks' schematics, with dll_ctrl in Icarus.
 
 The table below gives each run.
