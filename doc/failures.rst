@@ -710,8 +710,8 @@ error of 14.2 ps, as did the tree without the enable (``signoff sim signoff/dll.
 --corner ss_1v71_125c`` on two scratch branches of commit 4eaa1ab), so the fault lies in the
 enable's path into the detector and not in the detector's other changes. The enabled loop had
 been run at tt_1v80_27c alone, with the enable passed to the detector without capture. The
-cause was not traced before the run that this release rests on, so the enable was taken back
-(commit of this entry), and the detector runs in tracking as before.
+cause was not traced in time, so the enable was taken back, and the detector runs in
+tracking as before.
 
 2. Failures met in the flow
 ===========================
