@@ -39,12 +39,9 @@ does not bind.
 
 The table below gives every row of `signoff/dll.toml` that a bench measures, at the three
 sign-off corners. Every figure comes from one run, `bash .ci/run` on a clean clone of commit
-eea043a, whose `signoff run signoff/dll.toml` simulated each bench at each corner. That run's
-verdict was SIGNOFF FAIL for one reason only: the patch of the planted fault
-vbp_decoupled_to_vss no longer applied to the bias's text. The patch is made again since, and
-the fault moves supply_jitter to 47.8 ps or more (doc/failures.rst, 2.7). The clean-clone run
-of commit 9b22be9, with that patch, gave the same figures, every planted fault caught, and the
-verdicts SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/dll_delay_line.toml`.
+080dc86, whose `signoff run signoff/dll.toml` simulated each bench at each corner. Its verdicts
+were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and SIGNOFF PASS for
+`signoff/dll_delay_line.toml`.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
 |---|---|---|---|---|---|
@@ -52,14 +49,15 @@ verdicts SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/dll_d
 | band_span_high | ≥ 2.5 ns | 5.42 ns | 4.91 ns | 6.25 ns | extracted line, line |
 | band_overlap | ≥ 10 % | 24.0 % | 11.9 % | 34.1 % | extracted line, line |
 | lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | extracted line, loop with dll_ctrl |
-| static_phase_error | ≤ 40 ps | 12.3 ps | 15.5 ps | 12.0 ps | extracted line, loop |
+| static_phase_error | ≤ 40 ps | 11.0 ps | 14.2 ps | 10.8 ps | extracted line, loop |
 | step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | extracted line, loop |
-| model_agreement | ≤ 20 % | 8.1 % | 2.9 % | 1.8 % | loop and model, same run |
-| power | ≤ 5 mW at tt | 4.70 mW | (4.59 mW) | (4.95 mW) | extracted line, loop |
-| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991 T | | | extracted line, loop |
-| handover_before_feedback (own row) | ≥ 150 ps | 389.6 ps | 325.4 ps | 526.7 ps | extracted line, loop (figure handover_busy_to_fb_ps of the run of commit b04c27d) |
-| acquire_800 | ≤ 150 cycles | 89 | 92 | 87 | model |
-| acquire_400 | ≤ 150 cycles | 96 | 88 | 100 | model |
+| model_agreement | ≤ 20 % | 10.2 % | 3.0 % | 3.1 % | loop and model, same run |
+| power | ≤ 5 mW at tt | 4.84 mW | (4.72 mW) | (5.09 mW) | extracted line, loop |
+| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.992 T | | | extracted line, loop |
+| handover_before_feedback (own row) | ≥ 150 ps | 382.6 ps | 327.1 ps | 612.9 ps | extracted line, loop |
+| capture_margin (own row) | ≥ 200 ps | 383.3 ps | 451.8 ps | 304.3 ps | extracted line, loop |
+| acquire_800 | ≤ 150 cycles | 94 | 102 | 91 | model |
+| acquire_400 | ≤ 150 cycles | 94 | 98 | 97 | model |
 | harmonic_lock | 0 | 0 | 0 | 0 | model |
 | relock | ≤ 32 cycles | | 0 | | model |
 | relock_hot (at 125 °C) | ≤ 32 cycles | 0 | | 0 | model |
@@ -70,33 +68,20 @@ verdicts SIGNOFF OPEN for `signoff/dll.toml` and SIGNOFF PASS for `signoff/dll_d
 | tap_spacing_max | ≤ 94° | 92.65° | 92.79° | 94.19° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples |
 | logic_bench | 0 failures | 0 of 58 cases | | | RTL with the model, logic |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
+| logic_route | 0 violations | 0 | | | routed dll_ctrl, flow |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 1.289, 0.119 ns | | | routed dll_ctrl, slow and fast libraries, flow |
+| logic_power (stretch) | ≤ 5 mW | 0.570 mW | | | routed dll_ctrl, typical library, flow |
+| total_power_mw (goal) | ≤ 5 mW | 5.40 mW, missed | | | loop and flow |
 
 The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
 ngspice's d_cosim bridge. The logic picks band 1 from the detector's early flag at every corner,
-ramps, hands over and raises its lock flag at cycles 122, 154 and 106 at tt, ss and ff. The
+ramps, hands over and raises its lock flag at cycles 122, 154 and 114 at tt, ss and ff. The
 worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 4.33 % of f_in. The rows
 of the routed logic are given at the end of this section.
 
-Since commit 9f40f34 dll_core captures every control once a logic cycle (section 3). The loop
-rows after that change are given below beside the clean-clone figures of commit eea043a. Each
-new figure comes from `signoff sim signoff/dll.toml loop --corner C` at commit 9f40f34, with the
-extracted line and the other blocks from their schematics, and the logic's delay in the loop
-bench at 700 ps. The row capture_margin is new. Its old figures are the clearance of the
-controls from the falling edge that re-timed them at tt and ff, and at ss the margin of line_en
-at the latch in front of S0, which was smaller there.
-
-| Row | Limit | tt_1v80_27c, before and after | ss_1v71_125c, before and after | ff_1v89_n40c, before and after |
-|---|---|---|---|---|
-| lock_typical, lock_every_corner | locked = 1 | 1, 1 | 1, 1 | 1, 1 |
-| static_phase_error | ≤ 40 ps | 12.3, 12.4 ps | 15.5, 15.6 ps | 12.0, 12.0 ps |
-| step_overshoot (own row) | ≤ 10 % | 0, 0 % | 0, 0 % | 0, 0 % |
-| model_agreement | ≤ 20 % | 8.1, 8.2 % | 2.9, 3.5 % | 1.8, 4.2 % |
-| power | ≤ 5 mW at tt | 4.70, 4.71 mW | (4.59, 4.59 mW) | (4.95, 4.96 mW) |
-| handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.991, 0.991 T | | |
-| capture_margin (own row) | ≥ 200 ps | 103.1, 383.3 ps | −9.55, 451.8 ps | 4.53, 304.3 ps |
-
-The logic raises its lock flag at cycles 122, 154 and 114 at tt, ss and ff, against 122, 154
-and 106 before. The capture figures of each check are given below from the same runs. Setup is
+dll_core captures every control once a logic cycle (section 3). The capture figures of each
+check are given below from the loop runs of commit 9f40f34 (`signoff sim signoff/dll.toml loop
+--corner C`), with the logic's delay in the loop bench at 700 ps. Setup is
 the time from a control's change to the capturing edge at the flop's clock pin, and hold the
 time from the edge before it. The latch in front of S0 closes on the clk_buf rise, and the
 captured pfd_clear is judged on its falls against the falling ref edges at its release flop.
@@ -131,19 +116,19 @@ spacing by device group is in doc/attempts/tap_spacing_min.rst. They read +0.52 
 vbn and vbp once a period, and clk_90 to clk_180 is long at ff mostly from S0's kicks. The
 isolations tried so far are in doc/attempts/tap_spacing_systematic.rst.
 
-The power of each block group in lock at tt, from the same loop run with each group on its own
-supply, is given below. The line's figure is from the extracted line, the others from the
+The power of each block group in lock at tt, from the loop run of the same CI run with each
+group on its own supply, is given below. The line's figure is from the extracted line, the others from the
 schematic.
 
 | Group | Power at tt_1v80_27c |
 |---|---|
 | line and tap buffers | 1.98 mW |
 | input buffer, capture flops and divider | 0.26 mW |
-| bias | 0.68 mW |
+| bias | 0.67 mW |
 | pump and filter | 0.74 mW |
 | PFD and its clear gate | 0.42 mW |
-| fast-lock detector and lock monitor | 0.63 mW |
-| total | 4.70 mW |
+| fast-lock detector and lock monitor | 0.75 mW |
+| total | 4.84 mW |
 
 The lock transient below is Vc and the phase error of each cycle from the same tt loop run,
 with the logic acting, and the step response below it compares the transistor loop with the
@@ -182,7 +167,12 @@ is synchronised inside.
 
 Power is OpenSTA's report_power at the typical library (tt_025C_1v80) on the routed netlist,
 at OpenSTA's default activity of 0.1 transitions a cycle on every input. With the loop's
-4.70 mW, total_power_mw is 5.27 mW against its 5 mW, and the goal stands in `signoff/pending`.
+4.84 mW, total_power_mw is 5.40 mW against its 5 mW in the clean-clone run of commit 080dc86,
+and the goal stands in `signoff/pending`. The lock monitor whose window follows the period
+added about 0.12 mW. A detector enable that stopped the detector in tracking took the loop to
+4.31 mW and the goal to 5.01 mW (clean-clone run of commit 4eaa1ab), but it was taken back,
+because captured by dll_core it left the loop at ss_1v71_125c without an early flag
+(doc/failures.rst, 1.59).
 The same run gives the figures below, and the attempts at a lower power are in
 doc/attempts/logic_flow.rst.
 
@@ -312,14 +302,13 @@ for the flow bench, and `signoff`. `.ci/run` installs Tcl and make where they ar
 missing and cocotb 2.0.1 from the Python registry, builds the drawn line with `make layout`, and
 stops when another of them is absent. It prints the CPU time of the whole run, which must stay
 under 70 CPU-minutes, so that a CI machine three times slower with two cores finishes inside
-its 120 minutes. The clean-clone run of commit 9b22be9 took 69.6 CPU-minutes and about 14 minutes
-on the project's current machine (eight AMD EPYC cores), and that of commit b04c27d 56.8
-CPU-minutes, both with the figures of section 2. The run of commit eea043a, with the
-same figures, took 99.8 CPU-minutes without the three psr runs of a fault whose patch did not
-apply there (doc/failures.rst, 2.7), because the machine ran at about half the speed: its loop
-transient at tt took 720 s of ngspice against 334 s for the same 22,286 time points. The budget
-is therefore met only within the machine's own spread, and stays in signoff/pending as
-ci_cpu_time.
+its 120 minutes. The clean-clone run of commit b04c27d took 56.8 CPU-minutes on the project's
+current machine (eight AMD EPYC cores). Since then the flow bench, the model bench's early
+threshold of each band and the lock monitor's new decks were added, and the clean-clone run of
+commit 080dc86, whose figures section 2 gives, took 76.3 CPU-minutes and 17 minutes. The run of
+commit 4eaa1ab, which also held the 400 MHz loop at ff_1v89_n40c, took 82.5, so the 400 MHz
+rows were taken out of CI, and `make loop400` runs them. The budget stays in signoff/pending as
+ci_cpu_time. The machine's speed varies by about two from run to run.
 `make test` is the test command of CI.
 
 The table below gives the CPU time of one run of each bench at tt_1v80_27c on that machine,
