@@ -315,19 +315,25 @@ proc loop::handover_margins {ref fb busy_fall} {
     return [list [expr {$busy_fall - $sample}] [expr {$next - $busy_fall}]]
 }
 
+# Data edges against edges that time them: numbers, neither list empty, and
+# the timing edges in time order.
+proc loop::check_edge_lists {edges timing name} {
+    check_numbers "data edges" $edges
+    check_numbers $name $timing
+    if {[llength $edges] == 0 || [llength $timing] == 0} {
+        error "the data edges and the $name must not be empty"
+    }
+    if {[lsort -real $timing] ne $timing} {
+        error "the $name are not in time order"
+    }
+}
+
 # Setup and hold of data edges at a clock pin: the time from each edge to
 # the first clock edge at or after it, and from the last clock edge at or
 # before it, each the smallest over the edges. An edge without a clock edge
 # on one side leaves that side open, and a side that no edge bounds is {}.
 proc loop::edge_margins {edges clock_edges} {
-    check_numbers "data edges" $edges
-    check_numbers "clock edges" $clock_edges
-    if {[llength $edges] == 0 || [llength $clock_edges] == 0} {
-        error "edge margins need data edges and clock edges"
-    }
-    if {[lsort -real $clock_edges] ne $clock_edges} {
-        error "the clock edges are not in time order"
-    }
+    check_edge_lists $edges $clock_edges "clock edges"
     set setup {}
     set hold {}
     foreach edge $edges {
@@ -357,14 +363,7 @@ proc loop::edge_margins {edges clock_edges} {
 # before each, such as a capturing edge or a control's change after
 # clk_logic. An edge ahead of every reference edge fails.
 proc loop::delay_range {edges references} {
-    check_numbers "edges" $edges
-    check_numbers "reference edges" $references
-    if {[llength $edges] == 0 || [llength $references] == 0} {
-        error "a delay range needs edges and reference edges"
-    }
-    if {[lsort -real $references] ne $references} {
-        error "the reference edges are not in time order"
-    }
+    check_edge_lists $edges $references "reference edges"
     set delays {}
     foreach edge $edges {
         set reference [last_before $references $edge]
@@ -730,9 +729,6 @@ proc loop::level_at {data name time threshold} {
     return [expr {[value_at $times [measure::column $data $name] $time] > $threshold}]
 }
 
-# Runs the loop from reset through band search, ramp, tracking and lock,
-# steps the input period and writes the per-cycle records. Returns a dict
-# of what the step comparison and the plots need.
 # Miss flag rises, from a list that starts at the lock flag, before until
 proc loop::misses_before {misses until} {
     set count 0
@@ -758,6 +754,9 @@ proc loop::set_frequency {text} {
     set tolerance [expr {0.02 / $frequency}]
 }
 
+# Runs the loop from reset through band search, ramp, tracking and lock,
+# steps the input period and writes the per-cycle records. Returns a dict
+# of what the step comparison and the plots need.
 proc loop::closed_loop {setup vvp} {
     variable frequency
     variable period
@@ -812,9 +811,9 @@ proc loop::closed_loop {setup vvp} {
     capture_timing $data $vdd $release $clock_rises
 
     # Monitor misses from the first rise of the lock flag to the step
-    set flag_rises [measure::crossings $times [measure::column $data v(locked)] $half rise $release]
-    if {[llength $flag_rises]} {
-        set misses [measure::crossings $times [measure::column $data v(miss)] $half rise [lindex $flag_rises 0]]
+    set locked_rises [measure::crossings $times [measure::column $data v(locked)] $half rise $release]
+    if {[llength $locked_rises]} {
+        set misses [measure::crossings $times [measure::column $data v(miss)] $half rise [lindex $locked_rises 0]]
         bench::figure misses_after_lock [misses_before $misses $until]
     }
     set enable [measure::column $data v(xcore.en_latched)]
@@ -857,7 +856,6 @@ proc loop::closed_loop {setup vvp} {
     set precharge_falls [measure::crossings $times [measure::column $data v(precharge)] $half fall $release]
     set ramp [last_before $precharge_falls $until]
     set busy_falls [measure::crossings $times [measure::column $data v(xcore.busy)] $half fall]
-    set locked_rises [measure::crossings $times [measure::column $data v(locked)] $half rise $release]
     set cycle_of [list count_between $clock_rises $release]
 
     set settle [measure::settle_index $before $tolerance]

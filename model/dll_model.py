@@ -125,7 +125,6 @@ class DllModel:
         self.integral = 0.0
 
         # Controls as dll_core sees them
-        self.captured = deque()
         self.preset(Controls())
         self.band = self.captured[0].band
         self.precharge = True

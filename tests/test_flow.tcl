@@ -135,14 +135,6 @@ test route-no-count {a log without a count fails} -body {
     flow::route_violations [regsub -all -line {^\[INFO DRT-0199\].*$} $route_log ""]
 } -returnCodes error -result {the router log holds no violation count}
 
-# ----------------------------------------------------------------------------
-# Results against sources
-# ----------------------------------------------------------------------------
-
-set scratch [makeDirectory flow_scratch]
-
-removeDirectory flow_scratch
-
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -313,11 +313,11 @@ test capture-open-side {a side with no clock edge is not bounded} -body {
 
 test capture-no-edges {no data edge fails} -body {
     loop::edge_margins {} $capture_edges
-} -returnCodes error -match glob -result {*need data edges and clock edges*}
+} -returnCodes error -match glob -result {*data edges and the clock edges must not be empty*}
 
 test capture-no-clock {no clock edge fails} -body {
     loop::edge_margins {10.8} {}
-} -returnCodes error -match glob -result {*need data edges and clock edges*}
+} -returnCodes error -match glob -result {*data edges and the clock edges must not be empty*}
 
 test capture-garbled {a garbled edge fails} -body {
     loop::edge_margins {10.8 2O.8} $capture_edges
@@ -369,7 +369,7 @@ test delay-before {an edge before every reference edge fails} -body {
 
 test delay-missing {no reference edges fail} -body {
     loop::delay_range {4.6} {}
-} -returnCodes error -match glob -result {*needs edges and reference edges*}
+} -returnCodes error -match glob -result {*data edges and the reference edges must not be empty*}
 
 test delay-garbled {a garbled reference edge fails} -body {
     loop::delay_range {4.6} {0 1O}
