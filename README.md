@@ -308,8 +308,9 @@ threshold of each band and the lock monitor's new decks were added, and the clea
 commit 080dc86, whose figures section 2 gives, took 76.3 CPU-minutes and 17 minutes. The run of
 commit 4eaa1ab, which also held the 400 MHz loop at ff_1v89_n40c, took 82.5, so the 400 MHz
 rows were taken out of CI, and `make loop400` runs them. The budget stays in signoff/pending as
-ci_cpu_time. The machine's speed varies by about two from run to run, and the clean-clone run
-of commit 65d4c7c, with the same benches as that of 080dc86, took 86.0 CPU-minutes.
+ci_cpu_time. The machine's speed varies by about two from run to run, and the clean-clone runs
+of commits 65d4c7c and 07eccfc, with the same benches as that of 080dc86, took 86.0 and 81.9
+CPU-minutes.
 `make test` is the test command of CI.
 
 The table below gives the CPU time of one run of each bench at tt_1v80_27c on that machine,
