@@ -1152,8 +1152,8 @@ proc blocks::detector_deck {setup band vc_window vc_early early_periods} {
         "Xstart_drv start_src 0 0 vdd_tb vdd_tb start sky130_fd_sc_hd__buf_2" \
         [clock ref $vdd $period $start] [clock fb $vdd $period [expr {$start + 0.6 * $period}]] \
         "Vvc vc 0 DC [format %.5f $vc_window]" [bias $setup d vc] [diode d ipump_d] \
-        [block $setup Xfast dll_fast_lock [dict create ref ref fb fb itvc itvc_d start start ramp ramp \
-            busy busy near near early early]]]
+        [block $setup Xfast dll_fast_lock [dict create ref ref fb fb itvc itvc_d start start enable high \
+            ramp ramp busy busy near near early early]]]
     foreach flag {ramp busy near early} {
         lappend lines "Xload_$flag $flag 0 0 vdd vdd n$flag sky130_fd_sc_hd__inv_1"
     }

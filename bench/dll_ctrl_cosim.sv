@@ -13,7 +13,7 @@
 // into the bench's 50 ohm source resistor and kit clock buffer.
 module dll_ctrl_cosim (
     input  wire [0:5]  inputs,
-    output wire [0:11] outputs
+    output wire [0:12] outputs
 );
 
     wire       clk     = inputs[0];
@@ -30,6 +30,7 @@ module dll_ctrl_cosim (
     wire       ramp_start;
     wire       hold;
     wire       monitor_clear;
+    wire       detector_enable;
     wire       locked;
     wire       cal_fail;
 
@@ -43,32 +44,33 @@ module dll_ctrl_cosim (
 
     // Standby and the register block stay idle in the loop bench
     dll_ctrl control (
-        .clk           (clk),
-        .rst_n         (rst_n),
-        .standby       (1'b0),
-        .reg_sel       (1'b0),
-        .reg_write     (1'b0),
-        .reg_addr      (3'd0),
-        .reg_wdata     (8'd0),
-        .reg_rdata     (),
-        .band          (band),
-        .precharge     (precharge),
-        .line_en       (line_en),
-        .pfd_clear     (pfd_clear),
-        .ramp_start    (ramp_start),
-        .hold          (hold),
-        .monitor_clear (monitor_clear),
-        .near          (near),
-        .early         (early),
-        .miss          (miss),
-        .vc_high       (vc_high),
-        .vc_low        (vc_low),
-        .locked        (locked),
-        .cal_fail      (cal_fail)
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .standby         (1'b0),
+        .reg_sel         (1'b0),
+        .reg_write       (1'b0),
+        .reg_addr        (3'd0),
+        .reg_wdata       (8'd0),
+        .reg_rdata       (),
+        .band            (band),
+        .precharge       (precharge),
+        .line_en         (line_en),
+        .pfd_clear       (pfd_clear),
+        .ramp_start      (ramp_start),
+        .hold            (hold),
+        .monitor_clear   (monitor_clear),
+        .detector_enable (detector_enable),
+        .near            (near),
+        .early           (early),
+        .miss            (miss),
+        .vc_high         (vc_high),
+        .vc_low          (vc_low),
+        .locked          (locked),
+        .cal_fail        (cal_fail)
     );
 
     assign outputs = {band[0], band[1], precharge, line_en, pfd_clear, ramp_start,
-                      hold, monitor_clear, locked, cal_fail, clock, done};
+                      hold, monitor_clear, detector_enable, locked, cal_fail, clock, done};
 
     // ------------------------------------------------------------------------
     // Bench schedule
@@ -148,10 +150,10 @@ module dll_ctrl_cosim (
     // would split these in its log. The loop bench parses them: a tag, the
     // time in ps, then name=value pairs.
     always @(band or precharge or line_en or pfd_clear or ramp_start or hold
-             or monitor_clear or locked or cal_fail) begin
-        $fdisplay(events, "logic_out %0t band=%0d precharge=%b line_en=%b pfd_clear=%b ramp_start=%b hold=%b monitor_clear=%b locked=%b cal_fail=%b",
+             or monitor_clear or detector_enable or locked or cal_fail) begin
+        $fdisplay(events, "logic_out %0t band=%0d precharge=%b line_en=%b pfd_clear=%b ramp_start=%b hold=%b monitor_clear=%b detector_enable=%b locked=%b cal_fail=%b",
                   $time, band, precharge, line_en, pfd_clear, ramp_start, hold,
-                  monitor_clear, locked, cal_fail);
+                  monitor_clear, detector_enable, locked, cal_fail);
         $fflush(events);
     end
 

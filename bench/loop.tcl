@@ -20,7 +20,7 @@ namespace eval loop {
     # the same edges as the default solver and factors faster.
     variable steps_a_cycle  100
     variable groups         {line clk bias pump pfd det}
-    variable captured       {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
+    variable captured       {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear detector_enable}
 
     # Schedule, in input cycles
     # The period steps once the lock flag has held for hold_cycles, and the
@@ -492,7 +492,7 @@ proc loop::logic {vdd vvp} {
     variable tail_cycles
     variable max_cycles
     set inputs {clk_logic near early miss vc_high vc_low}
-    set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear}
+    set controls {band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear detector_enable}
     set status {locked cal_fail}
     set half [expr {$vdd / 2}]
     set digital [lmap name [concat $controls $status clock done] {string cat d_$name}]
@@ -529,7 +529,7 @@ proc loop::probes {} {
         v(clk_src) v(done) v(xcore.clk_buf) v(xcore.ref) v(clk_90) v(clk_180) v(clk_270) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
         v(xcore.up) v(xcore.dn) v(xcore.en_latched) v(clk_logic) v(xcore.capture) v(xcore.clk_capture)
         v(xcore.line_en_rt) v(xcore.pfd_clear_rt)
-        v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(hold) v(monitor_clear)
+        v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(hold) v(monitor_clear) v(detector_enable)
         v(locked) v(cal_fail)
         v(near) v(early) v(miss) v(vc_high) v(vc_low)
     }
@@ -554,7 +554,7 @@ proc loop::deck_body {setup vvp} {
 [logic $vdd $vvp]
 * core
 Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
-+ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
++ detector_enable clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
 + vdd_line vdd_clk vdd_bias vdd_pump vdd_pfd vdd_det 0 dll_core
 
 * Preset Vc

@@ -77,9 +77,15 @@ Vst  stsrc 0 PULSE(0 {vdd} 1.6n 40p 40p 1u 2u)
 Rst  stsrc stin 50
 XBST stin vss vss vdd vdd start sky130_fd_sc_hd__buf_1
 
+* Detector enable, high at the operating point of every run but the
+* wake-up run, and dropped after the hand-over in the hand-over run
+Vden densrc 0 PULSE({vdd} {vdd} 0 40p 40p 1u 2u)
+Rden densrc denin 50
+XBDE denin vss vss vdd vdd enable sky130_fd_sc_hd__buf_2
+
 * The detector has its own supply source, as vdd_det in the core, so that
 * its current can be read.
-XDUT ref fb itvc start ramp busy near early vdet vss dll_fast_lock
+XDUT ref fb itvc start enable ramp busy near early vdet vss dll_fast_lock
 
 * busy and ramp each drive one gate in the core, near and early one flop
 XLBY busy  vss vss vdd vdd nbusy  sky130_fd_sc_hd__inv_1
@@ -104,6 +110,12 @@ XLER early vss vss vdd vdd nearly sky130_fd_sc_hd__inv_1
 * made for input periods from 1.25 ns up. Flags are read 1.4 ns after the
 * deciding ref edge, after the slow flops at ss have settled and before
 * the next edge can act.
+*
+* The enable is held high for these. The hand-over run drops it two periods
+* after the deciding edge and reads the idle supply current with ref and fb
+* still running. A wake-up run then holds ref, fb and start low, reads the
+* idle current with the clocks stopped, raises the enable, and times the
+* mirror gate to within 1 mV of its final level.
 *
 * A bisection whose gaps all read the same way has not found its edge, and
 * a measurement that fails prints "failed" instead of a number. Either
@@ -145,6 +157,12 @@ let viramp = 0
 let viidle = 0
 let tw0 = 0
 let tw1 = 0
+let tdis = 0
+let vioff = 0
+let vistop = 0
+let vmfin = 0
+let vmset = 0
+let vtwake = 0
 op
 let vsup = v(vdd)
 let vhalf = 0.5*vsup
@@ -301,9 +319,12 @@ foreach band 0 1 2 3
     let g = 0.8*wth
     let tfb = 1e-9 + per - g
     let tdec = 1e-9 + 2*per
-    let tend = 1e-9 + 3*per + 1.4e-9
+    let tdis = tdec + 2*per
+    let tend = tdis + 3*per + 0.1e-9
     alter @vfb[pulse] = [ 0 $&vsup $&tfb 40p 40p $&pw $&per ]
+    alter @vden[pulse] = [ $&vsup 0 $&tdis 40p 40p 1u 2u ]
     tran 2p $&tend 0 2p
+    alter @vden[pulse] = [ $&vsup $&vsup 0 40p 40p 1u 2u ]
     let vtref = -1
     let vtbusy = -1
     let vtramp = -1
@@ -359,6 +380,52 @@ foreach band 0 1 2 3
       echo "detector_supply_ua_tracking_b$band = $&iua"
     else
       echo "detector_supply_ua_tracking_b$band = failed"
+      let nfail = nfail + 1
+    end
+    let vioff = 1
+    let tw0 = tdis + per
+    let tw1 = tw0 + 2*per
+    meas tran ioff avg i(vdet) from=$&tw0 to=$&tw1
+    let vioff = ioff
+    if vioff < 1
+      let iua = -vioff*1e6
+      echo "detector_supply_ua_disabled_b$band = $&iua"
+    else
+      echo "detector_supply_ua_disabled_b$band = failed"
+      let nfail = nfail + 1
+    end
+  end
+
+  * wake-up: idle current with the clocks stopped, then the enable rises at
+  * 5 ns and the mirror gate settles
+  if bandok = 1
+    alter @vref[pulse] = [ 0 0 1n 40p 40p 1n 2n ]
+    alter @vfb[pulse] = [ 0 0 1n 40p 40p 1n 2n ]
+    alter @vst[pulse] = [ 0 0 1n 40p 40p 1u 2u ]
+    alter @vden[pulse] = [ 0 $&vsup 5n 40p 40p 1u 2u ]
+    tran 10p 45n 0 10p
+    alter @vden[pulse] = [ $&vsup $&vsup 0 40p 40p 1u 2u ]
+    let vistop = 1
+    let vmset = -1
+    meas tran istop avg i(vdet) from=2n to=5n
+    let vistop = istop
+    let vmfin = v(xdut.mirror)[length(v(xdut.mirror))-1]
+    let vmset = vmfin + 1e-3
+    meas tran twake when v(xdut.mirror)=$&vmset fall=last
+    let vtwake = -1
+    let vtwake = twake
+    if vistop < 1
+      let iua = -vistop*1e6
+      echo "detector_supply_ua_stopped_b$band = $&iua"
+    else
+      echo "detector_supply_ua_stopped_b$band = failed"
+      let nfail = nfail + 1
+    end
+    if vtwake > 5e-9
+      let tns = (vtwake - 5e-9)*1e9
+      echo "enable_settle_ns_b$band = $&tns"
+    else
+      echo "enable_settle_ns_b$band = failed"
       let nfail = nfail + 1
     end
   end

@@ -16,7 +16,8 @@ from dll_model import Controls, Flags  # noqa: E402
 LOGIC_RATIO   = 8
 HALF_CYCLE_PS = 500
 
-CONTROL_PORTS = ("band", "precharge", "line_en", "pfd_clear", "ramp_start", "hold", "monitor_clear")
+CONTROL_PORTS = ("band", "precharge", "line_en", "pfd_clear", "ramp_start", "hold", "monitor_clear",
+                 "detector_enable")
 FLAG_PORTS    = ("near", "early", "miss", "vc_high", "vc_low")
 STATUS_PORTS  = ("locked", "cal_fail")
 OUTPUT_PORTS  = CONTROL_PORTS + STATUS_PORTS + ("reg_rdata",)

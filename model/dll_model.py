@@ -32,6 +32,7 @@ class Controls:
     ramp_start: bool = False
     hold: bool = False
     monitor_clear: bool = True
+    detector_enable: bool = True
 
 
 @dataclass
@@ -130,6 +131,7 @@ class DllModel:
         self.precharge = True
         self.hold = False
         self.monitor_clear = True
+        self.detector_enable = True
         self.enable = False
         self.pfd_clear = True
         self.clear_set = True
@@ -201,6 +203,9 @@ class DllModel:
         self.precharge = bool(applied.precharge)
         self.hold = bool(applied.hold)
         self.monitor_clear = bool(applied.monitor_clear)
+        if bool(applied.detector_enable) != self.detector_enable:
+            self.detector_enable = bool(applied.detector_enable)
+            self._update_detector_outputs()
         self.clear_captured = bool(applied.pfd_clear)
         if self.monitor_clear:
             self.miss = False
@@ -365,7 +370,8 @@ class DllModel:
     # ------------------------------------------------------------------------
 
     def _sample_detector(self, now):
-        if not self.start or not self.flags:
+        # A disabled detector's sample chain stands still and its flags hold.
+        if not self.start or not self.flags or not self.detector_enable:
             return
         valid = self.last_feedback is not None and self.last_feedback > self.last_sample
         gap = now - self.last_feedback if valid else math.inf
@@ -380,7 +386,7 @@ class DllModel:
         self._update_detector_outputs()
 
     def _update_detector_outputs(self):
-        busy = self.start and not self.near
+        busy = self.start and not self.near and self.detector_enable
         if busy != self.busy or busy != self.ramp:
             self.busy = self.ramp = busy
         self._update_pfd_hold()

@@ -34,12 +34,16 @@ WAKE_CYCLES      = 4       # logic cycles
 STANDBY_TIME     = 10e-6   # seconds
 PRECHARGE_ERROR  = 0.01    # V, Vc from vtop when PRECHARGE ends
 DRIFT_RATE       = 1e-4    # period change a cycle, slow enough to track in the window
+DETECTOR_WAKE    = 2       # logic cycles of detector enable before a band test or ramp
 
 RESET_LEVELS = {"precharge": 1, "pfd_clear": 1, "monitor_clear": 1, "line_en": 0,
-                "ramp_start": 0, "hold": 0, "band": 1, "locked": 0, "cal_fail": 0}
+                "ramp_start": 0, "hold": 0, "band": 1, "locked": 0, "cal_fail": 0,
+                "detector_enable": 1}
 FAIL_LEVELS  = {"precharge": 1, "pfd_clear": 1, "monitor_clear": 1, "line_en": 0,
-                "ramp_start": 0, "hold": 0, "locked": 0, "cal_fail": 1}
+                "ramp_start": 0, "hold": 0, "locked": 0, "cal_fail": 1, "detector_enable": 0}
 START_PATH   = ["RESET", "SEARCH", "RAMP", "TRACK", "LOCKED"]
+DETECTOR_ON  = ("SEARCH", "RAMP")
+DETECTOR_OFF = ("TRACK", "LOCKED", "STANDBY", "WAKE", "FAIL")
 
 
 # ----------------------------------------------------------------------------
@@ -233,8 +237,30 @@ def check_precharge(loop, records, band, to_search):
     check_levels(records, {"precharge": 1, "pfd_clear": 1, "monitor_clear": 1, "ramp_start": 0,
                            "hold": 0, "line_en": 0 if to_search else 1, "band": band},
                  "precharge")
+    idle = (PRECHARGE_CYCLES - DETECTOR_WAKE) * LOGIC_RATIO
+    check_levels(records[:idle], {"detector_enable": 0}, "precharge before the detector wakes")
+    check_levels(records[idle:], {"detector_enable": 1}, "precharge as the detector wakes")
     error = records[-1].flags.vc - loop.figures.vtop
     assert abs(error) <= PRECHARGE_ERROR, f"Vc {1e3 * error:.1f} mV from vtop when PRECHARGE ends"
+
+
+def check_detector_enable(records):
+    """The detector enabled in SEARCH and RAMP and idle in the states that track, hold or
+    fail, and enabled for DETECTOR_WAKE logic cycles before each band test and ramp."""
+    enabled_for = 0
+    starting = False
+    for record in records:
+        enabled = record.controls.detector_enable
+        if record.state in DETECTOR_ON:
+            assert enabled, f"detector idle in {record.state} at cycle {record.cycle}"
+        if record.state in DETECTOR_OFF:
+            assert not enabled, f"detector enabled in {record.state} at cycle {record.cycle}"
+        if record.controls.ramp_start and not starting and record.state in DETECTOR_ON:
+            assert enabled_for >= DETECTOR_WAKE * LOGIC_RATIO, \
+                f"{record.state} at cycle {record.cycle} starts the detector {enabled_for} " \
+                f"input cycles after its enable"
+        starting = record.controls.ramp_start
+        enabled_for = enabled_for + 1 if enabled else 0
 
 
 def check_start_path(path, steps):
@@ -338,6 +364,7 @@ async def acquire(loop, limit=600, acquisition_limit=None):
         assert 0 <= band <= 3, f"no band holds {period:.4e} s"
         steps.append(band)
     check_start_path(path, len(steps))
+    check_detector_enable(loop.records)
     searched = next(record.cycle for record in records if record.state == "SEARCH")
     for visit, band in zip(visits(loop.since(searched), "PRECHARGE"), steps):
         check_precharge(loop, visit, band, to_search=False)
@@ -366,9 +393,10 @@ async def acquire(loop, limit=600, acquisition_limit=None):
 
 
 async def hold_lock(loop, cycles):
-    """Locked and inside the window for cycles input cycles."""
+    """Locked, inside the window and with the detector idle for cycles input cycles."""
     for record in await loop.run(cycles):
         assert record.locked, f"locked fell at cycle {record.cycle}"
+        assert not record.controls.detector_enable, f"detector enabled at cycle {record.cycle}"
         assert loop.in_window(record), \
             f"error {record.flags.error:.3e} s outside the lock window at cycle {record.cycle}"
 
@@ -415,7 +443,8 @@ async def standby_and_relock(loop, time, use_register=False):
     vc_before = entered.flags.vc
     records = await loop.run(round(time / loop.period))
     check_levels(records, {"hold": 1, "pfd_clear": 1, "precharge": 0, "line_en": 1,
-                           "ramp_start": 1, "monitor_clear": 1, "band": band, "locked": 0},
+                           "ramp_start": 1, "monitor_clear": 1, "band": band, "locked": 0,
+                           "detector_enable": 0},
                  "standby")
     droop = records[-1].flags.vc - vc_before
 
@@ -426,6 +455,7 @@ async def standby_and_relock(loop, time, use_register=False):
     loop.log(f"droop {1e3 * droop:.2f} mV, relock {relock} input cycles from the wake edge")
     assert relock <= RELOCK_LIMIT, f"locked {relock} input cycles after the wake edge"
     assert loop.in_window(record), f"error {record.flags.error:.3e} s at relock"
+    check_detector_enable(loop.records)
     return relock
 
 
@@ -563,6 +593,38 @@ async def input_too_fast(dut):
     await loop.write(ADDR_CONTROL, CONTROL_RESTART)
     await loop.run_until(lambda record: record.locked, 400, "locked after restart")
     await hold_lock(loop, 100)
+
+
+@cocotb.test()
+async def detector_enable_by_state(dut):
+    """The detector enable through every state: high in SEARCH and RAMP and for two logic
+    cycles before them, low in TRACK, LOCKED, STANDBY, WAKE and FAIL.
+
+    The input starts too fast for band 0, so the search ends in FAIL, and a
+    restart on an input that band 1 holds leads to lock, standby and wake. A
+    second restart passes PRECHARGE on its way to SEARCH.
+    """
+    figures = load_figures("tt")
+    period = band_period(figures, 1)
+    loop = Loop(dut, figures, 1 / (0.85 * figures.delay(figures.vtop, 0)))
+    await loop.start()
+    await loop.run_until(lambda record: record.cal_fail, 200, "cal_fail")
+    await loop.run(4 * LOGIC_RATIO)
+
+    loop.set_period(period)
+    await loop.write(ADDR_CONTROL, CONTROL_RESTART)
+    await loop.run_until(lambda record: record.locked, 400, "locked after restart")
+    await hold_lock(loop, 64)
+    await standby_and_relock(loop, 1e-6)
+    await hold_lock(loop, 64)
+    await loop.write(ADDR_CONTROL, CONTROL_RESTART)
+    await loop.run_until(lambda record: record.state == "PRECHARGE", 2 * LOGIC_RATIO, "restart")
+    await loop.run_until(lambda record: record.locked, 400, "locked after the second restart")
+    await hold_lock(loop, 64)
+
+    check_detector_enable(loop.records)
+    visited = {record.state for record in loop.records}
+    assert visited == set(STATE_NAMES), f"states not visited: {set(STATE_NAMES) - visited}"
 
 
 @cocotb.test()

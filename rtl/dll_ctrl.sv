@@ -20,6 +20,7 @@ module dll_ctrl (
     output logic       ramp_start,
     output logic       hold,
     output logic       monitor_clear,
+    output logic       detector_enable,
 
     input  logic       near,
     input  logic       early,
@@ -131,6 +132,7 @@ module dll_ctrl (
         .line_en           (line_en),
         .ramp_start        (ramp_start),
         .hold              (hold),
+        .detector_enable   (detector_enable),
         .locked            (locked),
         .cal_fail          (cal_fail)
     );

@@ -5,10 +5,18 @@
 // PRECHARGE_CYCLES covers a precharge of Vc from vbot to vtop at the
 // smallest pump current of band 3 and the settling of the bias after a band
 // change. The logic bench checks Vc at vtop when every PRECHARGE ends.
+//
+// The fast-lock detector is enabled for the last DETECTOR_WAKE_CYCLES of
+// PRECHARGE, because its current mirror starts from off and must settle
+// before the first band test or ramp samples it. It settles within 7.3 ns,
+// and two logic cycles are 20 ns at 800 MHz. RESET holds it enabled for the
+// same reason, since the first band test opens on the first clock after
+// reset.
 module dll_sequencer #(
-    parameter int PRECHARGE_CYCLES = 6,
-    parameter int RAMP_CYCLES      = 8,
-    parameter int TRACK_CYCLES     = 12
+    parameter int PRECHARGE_CYCLES     = 6,
+    parameter int DETECTOR_WAKE_CYCLES = 2,
+    parameter int RAMP_CYCLES          = 8,
+    parameter int TRACK_CYCLES         = 12
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -49,6 +57,7 @@ module dll_sequencer #(
     output logic       line_en,
     output logic       ramp_start,
     output logic       hold,
+    output logic       detector_enable,
     output logic       locked,
     output logic       cal_fail
 );
@@ -69,6 +78,7 @@ module dll_sequencer #(
 
     logic [3:0] state_next;
     logic [3:0] cycles;
+    logic [3:0] cycles_next;
     logic       restart_search;
     logic       ramp_again;
     logic       resume_search;
@@ -177,6 +187,15 @@ module dll_sequencer #(
     // State, cycle count and precharge target
     // ------------------------------------------------------------------------
 
+    always_comb begin
+        if (state_next != state || band_reset || ramp_again)
+            cycles_next = 4'd0;
+        else if (cycles != 4'hf)
+            cycles_next = cycles + 4'd1;
+        else
+            cycles_next = cycles;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= RESET;
@@ -184,11 +203,8 @@ module dll_sequencer #(
             to_search <= 1'b0;
         end else begin
             state     <= state_next;
+            cycles    <= cycles_next;
             to_search <= to_search_next;
-            if (state_next != state || band_reset || ramp_again)
-                cycles <= 4'd0;
-            else if (cycles != 4'hf)
-                cycles <= cycles + 4'd1;
         end
     end
 
@@ -200,20 +216,24 @@ module dll_sequencer #(
     // at dll_core, where precharge, hold and the band act without re-timing.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            precharge  <= 1'b1;
-            pfd_clear  <= 1'b1;
-            line_en    <= 1'b0;
-            ramp_start <= 1'b0;
-            hold       <= 1'b0;
-            locked     <= 1'b0;
-            cal_fail   <= 1'b0;
+            precharge       <= 1'b1;
+            pfd_clear       <= 1'b1;
+            line_en         <= 1'b0;
+            ramp_start      <= 1'b0;
+            hold            <= 1'b0;
+            locked          <= 1'b0;
+            cal_fail        <= 1'b0;
+            detector_enable <= 1'b1;
         end else begin
-            precharge  <= state_next == SEARCH || state_next == PRECHARGE || state_next == FAIL;
-            pfd_clear  <= state_next == SEARCH || state_next == PRECHARGE || state_next == FAIL
-                          || state_next == STANDBY;
-            hold       <= state_next == STANDBY;
-            locked     <= state_next == LOCKED;
-            cal_fail   <= state_next == FAIL;
+            precharge       <= state_next == SEARCH || state_next == PRECHARGE || state_next == FAIL;
+            pfd_clear       <= state_next == SEARCH || state_next == PRECHARGE || state_next == FAIL
+                               || state_next == STANDBY;
+            hold            <= state_next == STANDBY;
+            locked          <= state_next == LOCKED;
+            cal_fail        <= state_next == FAIL;
+            detector_enable <= state_next == SEARCH || state_next == RAMP
+                               || (state_next == PRECHARGE
+                                   && cycles_next >= 4'(PRECHARGE_CYCLES - DETECTOR_WAKE_CYCLES));
             case (state_next)
                 SEARCH:    line_en <= search_line_en;
                 PRECHARGE: line_en <= !to_search_next;

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt dll_core clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_clear
-+ clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
++ detector_enable clk_0 clk_90 clk_180 clk_270 clk_logic near early miss vc_high vc_low
 + vdd_line vdd_clk vdd_bias vdd_pump vdd_pfd vdd_det vss
 
 * Supply groups
@@ -26,9 +26,9 @@ Xinput clk_in line_en_rt clk_buf en_latched vdd_clk vss dll_input_buffer
 * The logic's outputs settle anywhere from about 0.5 to 1.2 ns after
 * clk_logic, so every control is taken on the one clk_buf edge a logic cycle
 * at which clk_logic falls, half a logic cycle after it rose. A clock gate
-* passes that edge alone. Eight flops with an enable would each clock at the
-* input rate and draw about three times the power of the gate and eight
-* plain flops.
+* passes that edge alone. Flops with an enable would each clock at the
+* input rate, and eight of them drew about three times the power of the
+* gate and eight plain flops.
 Xcapture_gate clk_buf capture vss vss vdd_clk vdd_clk clk_capture sky130_fd_sc_hd__dlclkp_1
 
 * Capture flops
@@ -42,6 +42,7 @@ Xcap_clear     clk_capture pfd_clear     vss vss vdd_clk vdd_clk pfd_clear_rt   
 Xcap_ramp      clk_capture ramp_start    vss vss vdd_clk vdd_clk ramp_start_rt    sky130_fd_sc_hd__dfxtp_1
 Xcap_hold      clk_capture hold          vss vss vdd_clk vdd_clk hold_rt          sky130_fd_sc_hd__dfxtp_1
 Xcap_monitor   clk_capture monitor_clear vss vss vdd_clk vdd_clk monitor_clear_rt sky130_fd_sc_hd__dfxtp_1
+Xcap_detector  clk_capture detector_enable vss vss vdd_clk vdd_clk detector_enable_rt sky130_fd_sc_hd__dfxtp_1
 
 * ----------------------------------------------------------------------------
 * Delay line and tap buffers
@@ -100,7 +101,9 @@ XCfilter vc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * Fast lock, lock monitor and divider
 * ----------------------------------------------------------------------------
 
-Xfast ref clk_0 itvc ramp_start_rt ramp busy near early vdd_det vss dll_fast_lock
+* The detector enable is not re-timed. The logic raises it only while
+* ramp_start is low, and drops it only after the hand-over.
+Xfast ref clk_0 itvc ramp_start_rt detector_enable_rt ramp busy near early vdd_det vss dll_fast_lock
 
 Xmonitor ref up dn vc vtop vbot vbn monitor_clear_rt miss vc_high vc_low vdd_det vss dll_lock_monitor
 

@@ -2,7 +2,7 @@
 * dll_fast_lock.spice  -  time-to-voltage detector and hand-over latch
 * ============================================================================
 
-.subckt dll_fast_lock ref fb itvc start ramp busy near early vdd vss
+.subckt dll_fast_lock ref fb itvc start enable ramp busy near early vdd vss
 
 * ----------------------------------------------------------------------------
 * Detector current
@@ -11,10 +11,23 @@
 * Diode and mirror fingers match the line's starving pfet (w=8 l=0.6), so
 * itvc sits near vbp, the bias's cascoded sink stays saturated, and the ramp
 * slopes track I_line.
-XMDIO  itvc   itvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDIO  itvc   mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 2:1 for the near ramp, so the capacitor outweighs the switch parasitics
-XMNR1  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNR2  mnear  itvc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNR1  mnear  mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNR2  mnear  mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Enable
+* The switch closes the diode's gate to its drain, so it carries no current
+* and leaves the diode's level, and the sink's, as they were. With enable low
+* it opens and the gates go to vdd, which turns the diode and every mirror
+* off, and the idle detector carries no current. A transmission gate keeps the
+* link's resistance low at every level of the diode's gate (0.45 V in band 0
+* at ss to 0.63 V in band 3 at ff). The mirrors settle within 7.3 ns of the
+* enable, at band 3's current.
+XENB   enable vss vss vdd vdd enableb sky130_fd_sc_hd__inv_1
+XSWN   mirror enable  itvc   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSWP   itvc   enableb mirror vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XOFF   mirror enable  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * Cascodes
 * Gate at ground, so the large mirror drains sit near 1 V and never load
@@ -38,6 +51,11 @@ XRNR2 tnear  dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * About 42 fF in all reaches the inverter threshold after 0.35 T at 50 uA.
 XCAPN tnear  vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
+* Idle clamp
+* The reset switches stop with samp, so a minimum nfet holds the ramp empty
+* while enable is low and keeps the comparator out of its crossover.
+XIDN  tnear  enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------------
 * Early ramp
 * ----------------------------------------------------------------------------
@@ -53,7 +71,7 @@ XCAPN tnear  vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 * window (Attempts at the early threshold, section 2).
 * The copy is off while idle, and busy pulls gearly up, so the fingers carry
 * nothing outside the band test and the ramp.
-XMCE  mcopy  itvc   vdd   vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCE  mcopy  mirror vdd   vdd sky130_fd_pr__pfet_01v8 w=8    l=0.6  ad=2.32  as=2.32  pd=16.58 ps=16.58
 XENE  ncopy  idle   mcopy vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XNDE  ncopy  ncopy  vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XNFE  gearly ncopy  vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -81,6 +99,12 @@ XCLE  tearly clampe vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 p
 * capacitance is the devices'.
 XCAPE tearly vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
+* Idle clamp
+* Once samp stands still the clamp above stays open, so this minimum nfet
+* holds the node at vss while enable is low. Its 0.3 fF raises the early
+* threshold by about 0.6 ps.
+XIDE  tearly enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * Sampler
 * The early flop samples the running ramp at the decision ref edge, and its
 * input inverter (about 0.78 V) is the comparator. The clock gate passes
@@ -106,7 +130,17 @@ XDMP  chg idle     vss vss vdd vdd dumpg   sky130_fd_sc_hd__nor2_2
 * The capacitors are held from the ref edge to the decision sample. They are
 * emptied while fb is idle, and also from the sample to the fall of ref,
 * which covers gaps over half a period.
-XREFB ref  vss vss vdd vdd refb  sky130_fd_sc_hd__inv_2
+XREFB ref  refs vss vdd vdd refb  sky130_fd_sc_hd__inv_2
+
+* Reference gate
+* enable low cuts the inverter's pull-down and holds refb high, so samp and
+* refd stay low, and the sample chain, the clear pulse and every flop but
+* seen stand still. seen stays set, so the fb gates stand still too. The
+* footer is almost five times the inverter's nfets, and still makes samp and
+* refd 3 to 7 ps later. enable rises only while start is low, when the edge
+* it may make on samp finds every flop held in reset.
+XRFT  refs enable vss vss sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XRPU  refb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XREFD refb vss vss vdd vdd refd  sky130_fd_sc_hd__inv_4
 XHLD  refb samp vss vss vdd vdd hold  sky130_fd_sc_hd__nor2_1
 XDS1  fb seen hold vss vss vdd vdd dis1 sky130_fd_sc_hd__nor3_2
@@ -178,8 +212,10 @@ XNEAR samp neard  start vss vss vdd vdd near  sky130_fd_sc_hd__dfrtp_1
 * flop times just after a ref edge. The PFD is then released with the fb edge
 * of the current cycle still ahead of it, so a ramp that overshoots one
 * period is met by up pulses of the right sign.
-XBUSY near startb vss vss vdd vdd busy sky130_fd_sc_hd__nor2_1
-XRAMP near startb vss vss vdd vdd ramp sky130_fd_sc_hd__nor2_1
+* enable also holds both low, whatever the frozen flops say.
+XSTE  start enable vss vss vdd vdd startbe sky130_fd_sc_hd__nand2_1
+XBUSY near startbe vss vss vdd vdd busy sky130_fd_sc_hd__nor2_1
+XRAMP near startbe vss vss vdd vdd ramp sky130_fd_sc_hd__nor2_1
 
 * Mirrors off after the hand-over
 * The near charge and dump paths both open once near is set, as before
@@ -194,6 +230,8 @@ XIDLE busy   vss vss vdd vdd idle   sky130_fd_sc_hd__inv_1
 Cwref   ref    vss 2f
 Cwfb    fb     vss 2f
 Cwitvc  itvc   vss 1f
+Cwmir   mirror vss 1f
+Cwen    enable vss 2f
 Cwsamp  samp   vss 3f
 Cwtn    tnear  vss 0.5f
 Cwte    tearly vss 0.5f

@@ -309,6 +309,24 @@ class RampAndHandOver(unittest.TestCase):
         self.assertAlmostEqual(ramping[-1].delay / PERIOD, 1.0, delta=0.02)
         self.assertLess(abs(ramping[-1].error), 0.02 * PERIOD)
 
+    def test_disabled_detector_never_hands_over(self):
+        figures = linear_figures(beta=0.05, shortest=0.4e-9)
+        model = DllModel(figures, FREQUENCY, start_phase=0.25)
+        reset = Controls(band=0, detector_enable=False)
+        ramp = replace(TRACK, band=0, ramp_start=True, detector_enable=False)
+        run(model, reset, 8)
+        run(model, replace(reset, line_en=True), 8)
+        self.assertFalse(any(flags.near or flags.early for flags in run(model, ramp, 40)))
+
+    def test_flags_hold_once_the_detector_is_disabled(self):
+        figures = linear_figures(beta=0.05, shortest=0.4e-9)
+        model, _, ramping = self.acquire(figures)
+        self.assertTrue(ramping[-1].near)
+        tracking = replace(TRACK, band=0, ramp_start=True, detector_enable=False)
+        flags = run(model, tracking, 40)
+        self.assertTrue(all(flag.near for flag in flags))
+        self.assertLess(abs(flags[-1].error), 0.02 * PERIOD)
+
     def test_no_hand_over_without_ramp_start(self):
         figures = linear_figures(beta=0.1)
         model = DllModel(figures, FREQUENCY, start_phase=0.25)
