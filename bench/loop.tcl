@@ -526,7 +526,7 @@ proc loop::logic {vdd vvp} {
 proc loop::probes {} {
     variable groups
     set probes {
-        v(clk_src) v(done) v(xcore.clk_buf) v(xcore.ref) v(clk_90) v(clk_180) v(clk_270) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
+        v(clk_src) v(done) v(xcore.vtop) v(xcore.vbot) v(xcore.clk_buf) v(xcore.ref) v(clk_90) v(clk_180) v(clk_270) v(clk_0) v(xcore.vc) v(xcore.busy) v(xcore.ramp)
         v(xcore.up) v(xcore.dn) v(xcore.en_latched) v(clk_logic) v(xcore.capture) v(xcore.clk_capture)
         v(xcore.line_en_rt) v(xcore.pfd_clear_rt)
         v(band0) v(band1) v(precharge) v(line_en) v(pfd_clear) v(ramp_start) v(hold) v(monitor_clear) v(detector_enable)
@@ -537,6 +537,24 @@ proc loop::probes {} {
         lappend probes i(vdd_$group)
     }
     return $probes
+}
+
+# Taps of the bias's window divider at 23/36, 17/36 and 11/36 of the supply
+proc loop::window_nodeset {vdd} {
+    return [format ".nodeset v(xcore.vtop)=%.4f v(xcore.xbias.vmid)=%.4f v(xcore.vbot)=%.4f" \
+                [expr {$vdd * 23 / 36.0}] [expr {$vdd * 17 / 36.0}] [expr {$vdd * 11 / 36.0}]]
+}
+
+# Fails unless the window levels at the start of the transient lie in order
+# between the rails, which a dead bias from a false operating point does not.
+proc loop::check_operating_point {vtop vbot vdd} {
+    if {![string is double -strict $vtop] || ![string is double -strict $vbot]} {
+        error "operating point: window levels '$vtop' and '$vbot' are not numbers"
+    }
+    if {!(0 < $vbot && $vbot < $vtop && $vtop < $vdd)} {
+        error [format "operating point: vtop %.4g V and vbot %.4g V are not in order between 0 and %.3g V" \
+                   $vtop $vbot $vdd]
+    }
 }
 
 proc loop::deck_body {setup vvp} {
@@ -561,6 +579,12 @@ Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_cle
 * The bridges hold every control low in the operating point, so Vc is set
 * there to the planned vtop, where precharge in reset will hold it.
 .ic v(xcore.vc)=1.15
+
+* Window divider hint
+* Without it the transient's operating point at ss_1v71_125c once settled
+* with vbot near 1e9 V, where the kit's poly resistor model turns negative,
+* and the bias stood dead. The hint is the divider's own taps.
+[window_nodeset $vdd]
 
 * loads, 50 fF on each clock and one logic gate on each flag and clk_logic
 XC0   clk_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
@@ -782,6 +806,8 @@ proc loop::closed_loop {setup vvp} {
     set started [clock milliseconds]
     set data [bench::run $setup $deck [file join $dir wave.txt] loop::check_log]
     set times [measure::column $data time]
+    check_operating_point [lindex [measure::column $data v(xcore.vtop)] 0] \
+        [lindex [measure::column $data v(xcore.vbot)] 0] $vdd
     set source [measure::crossings $times [measure::column $data v(clk_src)] $half rise]
     puts [format "loop run: %.0f s of ngspice with Icarus, %d input cycles, %d time points" \
               [expr {([clock milliseconds] - $started) / 1000.0}] [llength $source] [llength $times]]

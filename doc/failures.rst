@@ -704,14 +704,22 @@ With the detector enable of 1.58 captured by dll_core on the divider-selected cl
 the other controls, the loop at ss_1v71_125c never saw early or near. Band 1 and band 0 each
 ramped (busy and ramp high from 30.8 and 60.8 ns) without a flag, and the logic went to FAIL at
 cycle 58 (clean-clone run of .ci/run at commit 4eaa1ab, extracted line). The loops at
-tt_1v80_27c and ff_1v89_n40c and the 400 MHz loop at ff_1v89_n40c locked in the same run. The
-same tree with the detector's enable tied to its supply locked at ss_1v71_125c with a static
-error of 14.2 ps, as did the tree without the enable (``signoff sim signoff/dll.toml loop
---corner ss_1v71_125c`` on two scratch branches of commit 4eaa1ab), so the fault lies in the
-enable's path into the detector and not in the detector's other changes. The enabled loop had
-been run at tt_1v80_27c alone, with the enable passed to the detector without capture. The
-cause was not traced in time, so the enable was taken back, and the detector runs in
-tracking as before.
+tt_1v80_27c and ff_1v89_n40c locked in the same run.
+
+The enable was not the cause. The transient's operating point had settled on a false solution
+with vtop at -0.97 V, the bias's window midpoint at 2.5e5 V and vbot at 8.9e8 V. At such
+voltages the voltage coefficients of the kit's extra-high-resistance poly model make its
+resistance negative, so the divider satisfies its equations there. Finger A of the band
+scaling has its gate on vtop, so the pair's output carried no current, vbn stood at 0.14 V, the
+line never ran and ref never toggled. The plain operating point of the same deck, and the
+transient's with the enable tied high, found vtop at 1.092 V. The solver's path, not the
+circuit, picked the false root (scratch copies of the loop deck at commit 6b1c860, probes of
+vtop, vmid and vbot at the first time point).
+
+The loop deck now gives ngspice a .nodeset of the divider's own taps (23/36, 17/36 and 11/36 of
+the supply), and the loop bench fails when vtop and vbot at the start of the transient do not
+lie in order between the rails. With both, the loop with the captured enable locks at all three
+corners (``signoff sim signoff/dll.toml loop --corner C`` on the detector enable's branch).
 
 2. Failures met in the flow
 ===========================

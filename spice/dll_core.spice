@@ -101,8 +101,8 @@ XCfilter vc vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * Fast lock, lock monitor and divider
 * ----------------------------------------------------------------------------
 
-* The detector enable is not re-timed. The logic raises it only while
-* ramp_start is low, and drops it only after the hand-over.
+* The logic raises the detector enable only while ramp_start is low and
+* drops it only after the hand-over, so both captured copies change apart.
 Xfast ref clk_0 itvc ramp_start_rt detector_enable_rt ramp busy near early vdd_det vss dll_fast_lock
 
 Xmonitor ref up dn vc vtop vbot vbn monitor_clear_rt miss vc_high vc_low vdd_det vss dll_lock_monitor
@@ -110,19 +110,20 @@ Xmonitor ref up dn vc vtop vbot vbn monitor_clear_rt miss vc_high vc_low vdd_det
 Xdivider clk_buf clk_logic capture vdd_clk vss dll_divider
 
 * Wire loads
-Cw_ref              ref              vss 4f
-Cw_clk0             clk_0            vss 4f
-Cw_vc               vc               vss 2f
-Cw_vbn              vbn              vss 10f
-Cw_vbp              vbp              vss 10f
-Cw_clk_capture      clk_capture      vss 4f
-Cw_band0_rt         band0_rt         vss 2f
-Cw_band1_rt         band1_rt         vss 2f
-Cw_precharge_rt     precharge_rt     vss 2f
-Cw_line_en_rt       line_en_rt       vss 1f
-Cw_pfd_clear_rt     pfd_clear_rt     vss 1f
-Cw_ramp_start_rt    ramp_start_rt    vss 2f
-Cw_hold_rt          hold_rt          vss 2f
-Cw_monitor_clear_rt monitor_clear_rt vss 2f
+Cw_ref                ref                vss 4f
+Cw_clk0               clk_0              vss 4f
+Cw_vc                 vc                 vss 2f
+Cw_vbn                vbn                vss 10f
+Cw_vbp                vbp                vss 10f
+Cw_clk_capture        clk_capture        vss 4f
+Cw_band0_rt           band0_rt           vss 2f
+Cw_band1_rt           band1_rt           vss 2f
+Cw_precharge_rt       precharge_rt       vss 2f
+Cw_line_en_rt         line_en_rt         vss 1f
+Cw_pfd_clear_rt       pfd_clear_rt       vss 1f
+Cw_ramp_start_rt      ramp_start_rt      vss 2f
+Cw_hold_rt            hold_rt            vss 2f
+Cw_monitor_clear_rt   monitor_clear_rt   vss 2f
+Cw_detector_enable_rt detector_enable_rt vss 2f
 
 .ends dll_core
