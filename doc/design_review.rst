@@ -220,7 +220,7 @@ closing edge at ss_1v71_125c (0.50 ps ahead on the schematic), which stays in si
 The landed line with the real logic was reviewed again from its netlists, benches, pending list
 and a clean-clone CI run, and five findings were entered (F8 to F12). F8 and F9 concern the tap
 spacing, F10 the capture of the controls, F11 the detector's power and F12 lock detection
-at 400 MHz, and all five are acted on below. The change of F11 was taken back.
+at 400 MHz, and all five are acted on below.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +305,4 @@ at 400 MHz, and all five are acted on below. The change of F11 was taken back.
        detector deck at ss_1v71_125c, and the loop bench's power by group (Attempts at the
        analog power, runs 24 to 29). The routed logic draws 0.570 mW at the default activity
        and 0.261 mW with its inputs still (``signoff sim signoff/dll.toml flow``, commit
-       4140909), so the 4.5 mW of loop and logic stays in signoff/pending. The enable was
-       taken back, because captured by dll_core it left the detector without an early
-       flag in the loop at ss_1v71_125c (design failures, 1.59), and F11 is open again.
+       4140909), so the 4.5 mW of loop and logic stays in signoff/pending.

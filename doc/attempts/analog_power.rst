@@ -329,7 +329,10 @@ The enable takes 0.53 mW off, all of it in the detector's group, and leaves 0.33
 4.5 mW for the routed logic, whose power the flow bench will give. The analog part stays
 0.67 mW over its plan of 3.5 mW.
 
-The detector enable of runs 20 to 29 was taken back after the clean-clone run of .ci/run at
-commit 4eaa1ab, in which the loop at ss_1v71_125c, with the enable captured by dll_core, read
-no early flag and ended in FAIL (design failures, 1.59). That run's tt loop drew 4.31 mW with
-the enable and the monitor of design failures 1.57.
+The enable was taken out once, after the clean-clone run of .ci/run at commit 4eaa1ab, in which
+the loop at ss_1v71_125c, with the enable captured by dll_core, ended in FAIL. The cause was a
+false operating point of the transient, not the enable (design failures, 1.59). With the loop
+deck's hint for the bias's window divider, the enable is back, and the loop with it locks at
+every corner. At tt_1v80_27c it draws 4.31 mW: line 1.97, clocks 0.27, bias 0.67, pump 0.74,
+PFD 0.42, and 0.23 mW for the detector and the lock monitor of design failures 1.57 (``signoff
+sim signoff/dll.toml loop --corner tt_1v80_27c``, commit 6b1c860, extracted line).

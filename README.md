@@ -196,18 +196,22 @@ rose, through a kit clock gate that the divider's count enables. line_en passes 
 capture flop straight to the latch in front of S0. pfd_clear clears the PFD at once and is let
 go on a falling edge of ref, half a period from the ref and fb pair. The states are listed
 below in the order of a start-up.
+detector_enable is high in RESET, SEARCH and RAMP and in the last two logic cycles of
+PRECHARGE, so the detector's mirror has settled before a band test or ramp, and the
+fast-lock detector draws no static current while it is low. dll_core captures it with
+the other controls.
 
 | State | Code | Controls | Leaves when |
 |---|---|---|---|
-| RESET | 0 | precharge, pfd_clear and monitor_clear high, line_en low, band 1 | reset is released |
+| RESET | 0 | precharge, pfd_clear, monitor_clear and detector_enable high, line_en low, band 1 | reset is released |
 | SEARCH | 1 | as RESET, the line opened for each band test | a band is kept by the early flag (band 1 first, then band 0 or band 2, band 3 only after an early band 2), or FAIL when none holds the period |
-| PRECHARGE | 2 | precharge and pfd_clear high for six logic cycles | Vc is back at vtop and the bias has settled |
+| PRECHARGE | 2 | precharge and pfd_clear high for six logic cycles, detector_enable high in the last two | Vc is back at vtop and the bias has settled |
 | RAMP | 3 | ramp_start high, the detector holds the PFD cleared and pumps down | near is set, and busy and ramp fall just after a reference edge |
-| TRACK | 4 | line_en high, PFD and pump free | the monitor gives clean samples, or vc_low steps one band slower through PRECHARGE |
+| TRACK | 4 | line_en high, PFD and pump free, detector_enable low | the monitor gives clean samples, or vc_low steps one band slower through PRECHARGE |
 | LOCKED | 5 | as TRACK, locked high | two misses, or vc_high, start a new SEARCH through PRECHARGE |
-| STANDBY | 6 | hold high, pfd_clear high, Vc held on the filter capacitor | standby falls |
+| STANDBY | 6 | hold high, pfd_clear high, detector_enable low, Vc held on the filter capacitor | standby falls |
 | WAKE | 7 | as TRACK | a clean sample with vc_low and vc_high clear gives LOCKED; a flag or four logic cycles without one give PRECHARGE and SEARCH |
-| FAIL | 8 | as RESET, cal_fail high | restart or reset |
+| FAIL | 8 | as RESET, cal_fail high, detector_enable low | restart or reset |
 
 The registers are read and written on clk_logic through reg_sel, reg_write, reg_addr and
 reg_wdata. Read data appears on reg_rdata one clock after the access. The table gives the map.
@@ -235,10 +239,10 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I referenced to vbot with a standing current of 0.58 of a tail, bands at about 1, 0.7, 0.35 and 0.19 of band 0's current, four replica halves on vbn with a supply feed-forward on two, vbp decoupled to vdd |
 | dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells of 1 um devices, reset through NAND gates, 212 to 366 ps of overlap |
 | dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 times the bias's replica current (2.9 times the line's, which runs at 1.5 times the replica), dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
-| dll_fast_lock | ref fb itvc start ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop |
+| dll_fast_lock | ref fb itvc start enable ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop; enable low opens the switch from the diode's gate to its drain, stops the reference input and clamps both ramps |
 | dll_lock_monitor | ref up dn vc vtop vbot vbn clear miss vc_high vc_low | starved edges of up and dn on a local copy of vbn raced in NAND latches, the slow edges behind by a gate step and a narrower switch (a window of about 0.03 T), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic capture | three-bit synchronous counter of kit flops, capture enable high at count seven |
-| dll_core | all pins | the blocks, a kit clock gate and eight capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
+| dll_core | all pins | the blocks, a kit clock gate and nine capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
 
 The logic is synthesisable SystemVerilog in rtl/: dll_ctrl with dll_sequencer, dll_band_search,
 dll_lock_detect, dll_standby and dll_registers. The phase model in model/ steps once per input
