@@ -35,3 +35,11 @@ The table below gives each run.
        lock flag to the period step, nor a reacquisition after it. Static error 16.0, 6.6 and
        18.7 ps at tt, ss and ff against miss windows of 74.7, 68.8 and 78.6 ps on the block
        bench. Smallest capture margin 389, 530 and 307 ps. Loop power 2.41, 2.26 and 2.62 mW.
+   * - 3
+     - As run 2, with the detector enable of design failures 1.58, captured by dll_core, and
+       the loop deck's hint for the bias's window divider (design failures 1.59), at commit
+       fde94c6 (``signoff sim signoff/dll.toml loop400 --corner C`` at each corner).
+     - Locked in band 3 at every corner with the lock flag at cycle 122 and no miss from the
+       lock flag to the period step. Static error 16.4, 6.6 and 22.6 ps at tt, ss and ff.
+       Smallest capture margin 400, 546 and 316 ps. Loop power 2.15, 2.02 and 2.34 mW. The
+       transients took 618, 563 and 817 s of ngspice with Icarus.
