@@ -34,9 +34,13 @@ module dll_band_search (
         FILL  = 2'd3
     } phase_t;
 
+    // Kept in two bits, because a one-hot recoding adds two flops
+    (* fsm_encoding = "none" *)
     phase_t     phase;
     phase_t     phase_next;
     logic [1:0] band_next;
+    logic       active;
+    logic       search_clk;
 
     // ------------------------------------------------------------------------
     // Decision
@@ -102,7 +106,17 @@ module dll_band_search (
     // Registers
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Outside a search the phase rests at OPEN and the band moves only on a
+    // reset or a step, so the clock is stopped otherwise.
+    assign active = searching || band_reset || step_slower || phase != OPEN;
+
+    dll_clock_gate gate (
+        .clk       (clk),
+        .enable    (active),
+        .gated_clk (search_clk)
+    );
+
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= OPEN;
             band  <= 2'd1;

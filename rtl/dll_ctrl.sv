@@ -44,7 +44,6 @@ module dll_ctrl (
     logic       searching;
     logic       tracking;
     logic       holding_lock;
-    logic       waking;
     logic       observe_next;
 
     logic       band_reset;
@@ -60,7 +59,6 @@ module dll_ctrl (
 
     logic       standby_bit;
     logic       standby_request;
-    logic       wake_timeout;
     logic       restart;
 
     // ------------------------------------------------------------------------
@@ -123,9 +121,7 @@ module dll_ctrl (
         .tracking          (tracking),
         .holding_lock      (holding_lock),
         .standby_request   (standby_request),
-        .wake_timeout      (wake_timeout),
         .restart           (restart),
-        .waking            (waking),
         .state             (state),
         .precharge         (precharge),
         .pfd_clear         (pfd_clear),
@@ -164,15 +160,10 @@ module dll_ctrl (
         .lock_lost     (lock_lost)
     );
 
-    dll_standby standby_control (
-        .clk          (clk),
-        .rst_n        (reset_n),
-        .standby      (standby),
-        .standby_bit  (standby_bit),
-        .waking       (waking),
-        .request      (standby_request),
-        .wake_timeout (wake_timeout)
-    );
+    // Both sources are synchronous to clk, so the request goes to the
+    // sequencer without a synchroniser and a wake is taken on the first edge
+    // that sees it low.
+    assign standby_request = standby || standby_bit;
 
     dll_registers registers (
         .clk             (clk),

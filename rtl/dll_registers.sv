@@ -33,16 +33,28 @@ module dll_registers (
 
     logic write_control;
     logic read;
+    logic register_clk;
 
     assign write_control = reg_sel && reg_write && reg_addr == ADDR_CONTROL;
     assign read          = reg_sel && !reg_write;
+
+    // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+
+    // The registers change only on an access and when restart falls
+    dll_clock_gate gate (
+        .clk       (clk),
+        .enable    (reg_sel || restart),
+        .gated_clk (register_clk)
+    );
 
     // ------------------------------------------------------------------------
     // Control
     // ------------------------------------------------------------------------
 
     // restart reads back as 0 and lasts one cycle
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge register_clk or negedge rst_n) begin
         if (!rst_n) begin
             standby_bit <= 1'b0;
             restart     <= 1'b0;
@@ -57,7 +69,7 @@ module dll_registers (
     // Read data
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge register_clk or negedge rst_n) begin
         if (!rst_n) begin
             reg_rdata <= 8'h00;
         end else if (read) begin

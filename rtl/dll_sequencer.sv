@@ -16,7 +16,8 @@ module dll_sequencer #(
     parameter int PRECHARGE_CYCLES     = 6,
     parameter int DETECTOR_WAKE_CYCLES = 2,
     parameter int RAMP_CYCLES          = 8,
-    parameter int TRACK_CYCLES         = 12
+    parameter int TRACK_CYCLES         = 12,
+    parameter int WAKE_CYCLES          = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -46,9 +47,7 @@ module dll_sequencer #(
 
     // Standby and registers
     input  logic       standby_request,
-    input  logic       wake_timeout,
     input  logic       restart,
-    output logic       waking,
 
     // Controls and status
     output logic [3:0] state,
@@ -85,11 +84,12 @@ module dll_sequencer #(
     logic       to_search_next;
     logic       to_search;
     logic       band_exhausted;
+    logic       idle;
+    logic       sequencer_clk;
 
     assign searching    = state == SEARCH;
     assign tracking     = state == TRACK;
     assign holding_lock = state == LOCKED;
-    assign waking       = state == WAKE;
 
     // A flag at the end of the band range cannot be met by another band.
     assign band_exhausted = (vc_low && band == 2'd3) || (vc_high && band == 2'd0);
@@ -163,7 +163,7 @@ module dll_sequencer #(
                     state_next = STANDBY;
                 else if (clean_sample)
                     state_next = LOCKED;
-                else if (wake_timeout)
+                else if (cycles == 4'(WAKE_CYCLES - 1))
                     resume_search = 1'b1;
             end
 
@@ -184,6 +184,20 @@ module dll_sequencer #(
     assign observe_next   = state_next == TRACK || state_next == LOCKED || state_next == WAKE;
 
     // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+
+    // LOCKED, STANDBY and FAIL hold every control, and the cycle count is
+    // cleared on the way out of them, so the clock stops while they last.
+    assign idle = state_next == state && (state == LOCKED || state == STANDBY || state == FAIL);
+
+    dll_clock_gate gate (
+        .clk       (clk),
+        .enable    (!idle),
+        .gated_clk (sequencer_clk)
+    );
+
+    // ------------------------------------------------------------------------
     // State, cycle count and precharge target
     // ------------------------------------------------------------------------
 
@@ -196,7 +210,7 @@ module dll_sequencer #(
             cycles_next = cycles;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequencer_clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= RESET;
             cycles    <= 4'd0;
@@ -214,7 +228,7 @@ module dll_sequencer #(
 
     // Every control is a flop loaded from the next state, so none can glitch
     // at dll_core, where precharge, hold and the band act without re-timing.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge sequencer_clk or negedge rst_n) begin
         if (!rst_n) begin
             precharge       <= 1'b1;
             pfd_clear       <= 1'b1;
