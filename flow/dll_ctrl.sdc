@@ -41,7 +41,7 @@ set_timing_derate -late  [expr {1 + $derate}]
 # Ports
 # ----------------------------------------------------------------------------
 
-set controls [get_ports {band[*] precharge line_en pfd_clear ramp_start hold monitor_clear}]
+set controls [get_ports {band[*] precharge line_en pfd_clear ramp_start hold monitor_clear detector_enable}]
 set flags    [get_ports {near early miss vc_high vc_low}]
 set host_in  [get_ports {standby reg_sel reg_write reg_addr[*] reg_wdata[*]}]
 set host_out [get_ports {reg_rdata[*] locked cal_fail}]
