@@ -45,9 +45,6 @@ module dll_ctrl (
     logic       tracking;
     logic       holding_lock;
     logic       observe_next;
-    logic       sample_next;
-    logic       monitor_settled;
-    logic       sample_clk;
 
     logic       band_reset;
     logic       step_slower;
@@ -82,19 +79,10 @@ module dll_ctrl (
     // Flag sampling
     // ------------------------------------------------------------------------
 
-    // The flags are read only in SEARCH, RAMP, TRACK, LOCKED and WAKE, and
-    // the lock monitor's flops rest once it is cleared, so their clock stops
-    // in RESET, PRECHARGE, STANDBY and FAIL.
-    dll_clock_gate sample_gate (
-        .clk       (clk),
-        .enable    (sample_next || !monitor_settled),
-        .gated_clk (sample_clk)
-    );
-
     // One flop a flag and no synchroniser, because each flag is set on a
     // known ref edge and stays for six input cycles or more around the edge
     // that samples it. miss is sampled inside dll_lock_detect.
-    always_ff @(posedge sample_clk or negedge reset_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             near_sampled    <= 1'b0;
             early_sampled   <= 1'b0;
@@ -130,7 +118,6 @@ module dll_ctrl (
         .lock_gained       (lock_gained),
         .lock_lost         (lock_lost),
         .observe_next      (observe_next),
-        .sample_next       (sample_next),
         .tracking          (tracking),
         .holding_lock      (holding_lock),
         .standby_request   (standby_request),
@@ -161,14 +148,13 @@ module dll_ctrl (
     );
 
     dll_lock_detect lock_detect (
-        .clk           (sample_clk),
+        .clk           (clk),
         .rst_n         (reset_n),
         .miss          (miss),
         .observe_next  (observe_next),
         .tracking      (tracking),
         .holding_lock  (holding_lock),
         .monitor_clear (monitor_clear),
-        .settled       (monitor_settled),
         .clean_sample  (clean_sample),
         .lock_gained   (lock_gained),
         .lock_lost     (lock_lost)

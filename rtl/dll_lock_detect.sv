@@ -12,7 +12,6 @@ module dll_lock_detect (
     input  logic holding_lock,
 
     output logic monitor_clear,
-    output logic settled,
     output logic clean_sample,
     output logic lock_gained,
     output logic lock_lost
@@ -66,9 +65,5 @@ module dll_lock_detect (
 
     assign lock_gained = tracking && clean_sample && clean_seen;
     assign lock_lost   = holding_lock && dirty_sample && miss_seen;
-
-    // Cleared monitor and no sample pending, so no flop here can change
-    // while observe_next is low
-    assign settled = monitor_clear && cleared_before && !clean_seen && !miss_seen;
 
 endmodule

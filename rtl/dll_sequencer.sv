@@ -42,7 +42,6 @@ module dll_sequencer #(
     input  logic       lock_gained,
     input  logic       lock_lost,
     output logic       observe_next,
-    output logic       sample_next,
     output logic       tracking,
     output logic       holding_lock,
 
@@ -183,7 +182,6 @@ module dll_sequencer #(
     assign band_reset     = resume_search || restart_search;
     assign to_search_next = band_reset || (state == PRECHARGE && to_search);
     assign observe_next   = state_next == TRACK || state_next == LOCKED || state_next == WAKE;
-    assign sample_next    = searching || observe_next || state_next == RAMP;
 
     // ------------------------------------------------------------------------
     // Clock gate
