@@ -47,6 +47,6 @@ export DONT_BUFFER_PORTS = 1
 # clock gate drives its flops without buffers, because the stock tree put
 # three clkbuf_4 on every gated net, and neither dummy loads nor delay
 # buffers are added to balance the gates against the free-running flops.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export CTS_ARGS     = -sink_clustering_enable -repair_clock_nets -buf_list $(CTS_BUF_LIST) \
                       -clk_nets clk -dont_use_dummy_load -no_insertion_delay
