@@ -783,3 +783,14 @@ again against the current file. Applied to a copy of the tree, it moves supply_j
 47.8 and 54.5 ps at tt, ss and ff (``signoff sim signoff/dll.toml psr --corner C``), against
 15 ps.
 
+
+2.8 Clock gates that raised the clock's power
+---------------------------------------------
+
+With the sequencer, band search and registers of dll_ctrl behind kit clock gates (commit
+f3e0d60), the routed logic drew 0.244 mW with its inputs still, against 0.234 mW without the
+gates (doc/attempts/logic_flow.rst, runs 10 and 11). The stock clock tree synthesis built a
+tree of three clkbuf_4 on every gated net, however few its flops, and balanced the gates
+against the free-running flops with delay buffers, 18 buffers in all. The tree is now built on
+clk alone with neither dummy loads nor delay buffers (CTS_ARGS in flow/config.mk), so each gate
+drives its flops directly, and the still figure fell to 0.179 mW (run 13).

@@ -144,16 +144,16 @@ and net delay. The flow repairs and times two corners, the kit's slow (ss_100C_1
 (ff_n40C_1v95) libraries, because the kit has no standard-cell library at 1.71 V and 125 °C or
 at 1.89 V and −40 °C. The flow bench reads the router's log and a report that
 `flow/report.tcl` writes from the routed design with OpenRCX parasitics, and it runs the whole
-flow on every run, because benches share no results. The table gives its figures
-from `signoff sim signoff/dll.toml flow` in a fresh clone of commit 4140909, where the bench ran
-the flow itself. Runs at commits 48f5276 to 4140909 in the work tree gave the same figures.
+flow on every run, because benches share no results. The table gives its figures from
+`signoff sim signoff/dll.toml flow --out DIR` in the work tree at commit 0547677, where the
+bench ran the flow itself, on the logic with the detector enable and its clock gates.
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
 | logic_route | 0 violations | 0 | |
-| logic_setup_slack | ≥ 0 ns | 1.289 ns | slow library, monitor_clear against the earliest capture edge |
-| logic_hold_slack | ≥ 0 ns | 0.119 ns | fast library, reset removal of the restart register |
-| logic_power (stretch) | ≤ 5 mW | 0.570 mW | typical library, default activity |
+| logic_setup_slack | ≥ 0 ns | 1.200 ns | slow library, pfd_clear against the earliest capture edge |
+| logic_hold_slack | ≥ 0 ns | 0.130 ns | fast library, reset removal of the lock monitor's cleared_before flop |
+| logic_power (stretch) | ≤ 5 mW | 0.498 mW | typical library, default activity |
 
 The SDC (`flow/dll_ctrl.sdc`) takes the analog core's timing from variables at its top. The
 core captures every control on one clk_buf edge that lies 4.4 to 5.6 ns after clk_logic rises
@@ -173,19 +173,30 @@ added about 0.12 mW. A detector enable that stopped the detector in tracking too
 4.31 mW and the goal to 5.01 mW (clean-clone run of commit 4eaa1ab), but it was taken back,
 because captured by dll_core it left the loop at ss_1v71_125c without an early flag
 (doc/failures.rst, 1.59).
-The same run gives the figures below, and the attempts at a lower power are in
-doc/attempts/logic_flow.rst.
+
+The detector enable itself raised the logic from 0.570 to 0.699 mW (295 cells), mostly in the
+next-state logic that loads it (flow runs at commits f0f77c1 and 6b1c860, runs 7 and 8 of
+doc/attempts/logic_flow.rst). Three kit clock gates, on the sequencer, band search and
+registers, stop 26 of the 36 flops whenever their state cannot change, so in LOCKED and
+STANDBY, between register accesses, only the reset synchroniser, the flag samples and the lock
+monitor are clocked. With the stock flow's port buffers and the clock tree's dummy loads and
+delay buffers removed, the routed logic draws 0.498 mW, which with the loop's 4.31 mW of
+commit 4eaa1ab would make 4.81 mW. The same run gives the figures below, and the attempts at a
+lower power are in doc/attempts/logic_flow.rst.
 
 | Figure | Value |
 |---|---|
-| standard cells, without fill and well taps (flow.cells) | 273 |
-| their area (flow.area_um2) | 2,810 um2 |
-| die | 77.9 by 77.9 um, 40 % core utilisation |
-| power with every input but clk still, as in lock (flow.power_still_mw) | 0.261 mW |
-| CPU time of the bench, the flow included | 167 s |
+| standard cells, without fill and well taps (flow.cells) | 246 |
+| their area (flow.area_um2) | 2,411 um2 |
+| die | 76.4 by 76.4 um, 40 % core utilisation |
+| flops and clock gates | 36 and 3 (sky130_fd_sc_hd__dlclkp_1) |
+| power with every input but clk still, as in lock (flow.power_still_mw) | 0.174 mW |
+| CPU time of the flow script in the bench | 184 s |
 
-Nearly all of the still figure is drawn by the clock tree and the flops' clock pins. With it,
-total_power_mw would be 4.96 mW.
+All of the still figure is drawn by the clock tree, the gates and the flops' clock pins.
+OpenSTA rates each gate's enable from signal probabilities, which leave the sequencer's gate
+open in 84 % of the clock cycles, so the figure does not show the sequencer stopped through
+LOCKED. With it, total_power_mw would be 4.48 mW.
 
 ## 3. Operation
 
@@ -241,7 +252,8 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_core | all pins | the blocks, a kit clock gate and eight capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
 
 The logic is synthesisable SystemVerilog in rtl/: dll_ctrl with dll_sequencer, dll_band_search,
-dll_lock_detect, dll_standby and dll_registers. The phase model in model/ steps once per input
+dll_lock_detect and dll_registers, and dll_clock_gate, which places the kit's clock gate in
+synthesis and models it as a latch in simulation. The phase model in model/ steps once per input
 cycle on time-stamped reference and feedback edges, with the PFD, pump, filter, bias pole,
 detector and monitor taken from block figures that the model bench measures at its corner.
 It applies the logic's controls four input cycles after clk_logic rises, where dll_core
