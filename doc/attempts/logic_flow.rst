@@ -16,7 +16,7 @@ Each figure is from the report that ``flow/report.tcl`` writes, read by ``bench/
 Power is at the typical library with OpenSTA's default activity (0.1 transitions a cycle on
 every input), as logic_power takes it. Every CPU time is that of the flow script alone on the
 project's current machine, with two flows running side by side in runs 2 to 5 and other work
-on the machine from run 7 on. Runs 7, 8 and 10 ran on an export of the commit they name (``git
+on the machine from run 7 on. Runs 7 and 10 ran on an export of the commit they name (``git
 archive``), so that the work tree could move on.
 
 .. list-table::
@@ -230,11 +230,11 @@ stops in LOCKED, STANDBY and FAIL instead of counting up to 15, which no output 
 because it is cleared on every change of state. The same run keeps the band search phase in
 two bits, where Yosys had recoded it one-hot, and counts the wake window with the sequencer's
 cycle count in place of its own two-bit counter, so dll_ctrl holds 36 flops. Its outputs are
-those of commit 6b1c860 in every clock cycle: a scratch comparison of the two in Icarus over
-600,000 clock cycles of random flags, register accesses, standby requests and resets found no
-difference, the logic bench passes its 59 cases with no unknown output after reset
-(``signoff sim signoff/dll.toml logic`` at commit f3e0d60), and the planted fault
-early_inverted still applies and fails 57 of them.
+meant to match those of commit 6b1c860 in every clock cycle, and a scratch comparison of the
+two in Icarus over 600,000 clock cycles of random flags, register accesses, standby requests
+and resets found no difference. The logic bench passes its 59 cases with no unknown output
+after reset (``signoff sim signoff/dll.toml logic`` at commit f3e0d60), and the planted fault
+early_inverted still applies and, on a patched copy, fails 57 of them.
 
 The stock clock tree put three clkbuf_4 on each gated net, and a tree for the gates and one for
 the other flops with delay buffers between them, 18 buffers in all, so the still figure rose
