@@ -130,7 +130,7 @@ below with what was found for it.
        the controller stays in WAKE with neither locked nor cal_fail.
      - Held for the plan. Rule for the sequencer: WAKE accepts a clean sample only with
        vc_low and vc_high clear, and on either flag or after four logic cycles without a
-       clean sample it precharges Vc and returns to SEARCH. dll_standby and dll_sequencer do so.
+       clean sample it precharges Vc and returns to SEARCH. dll_sequencer does so.
      - Logic bench cases standby_long_droop and wake_timeout.
 
 3. Review of the first loop
