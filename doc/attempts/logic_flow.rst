@@ -293,3 +293,8 @@ sequencer in RESET or SEARCH most of the time, so the sequencer's gate is open i
 clock cycles in its figure (the band search's in 32 %, the registers' in 51 %), although it is
 shut through LOCKED and STANDBY. With the loop's 4.31 mW (commit 4eaa1ab) the default figure
 makes 4.81 mW against the goal's 5 mW and the budget's 4.5 mW, and the still figure 4.48 mW.
+
+The gated logic runs in the loop bench through its d_cosim wrapper unchanged. At tt_1v80_27c
+(``signoff sim signoff/dll.toml loop --corner tt_1v80_27c`` at commit 036b59d, extracted line)
+it locked with every row of the bench met, a capture margin of 395.8 ps and a loop power of
+4.309 mW, which with run 18 makes 4.81 mW.
