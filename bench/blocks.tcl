@@ -72,9 +72,12 @@ namespace eval blocks {
     # Early thresholds, searched up to early_range of each band's test period.
     # The threshold is a few tens of ps, and at 25 ps time steps it read 5 ps
     # high at ff_1v89_n40c in band 1, while at 10 ps every decision and gap
-    # of the search matched a run at 2 ps within 0.2 ps.
-    variable early_range     0.08
-    variable early_steps     7
+    # of the search matched a run at 2 ps within 0.2 ps. The thresholds read
+    # 0.012 to 0.040 of the test period at every corner and at 125 C, and six
+    # steps close the search to 0.094 % of it (1.2 ps at 800 MHz). A threshold
+    # beyond the range fails the bench.
+    variable early_range     0.06
+    variable early_steps     6
     variable early_step      10e-12
 
     # Monitor pulses: the one-sided width grows by slide a cycle from

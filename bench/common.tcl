@@ -86,12 +86,16 @@ Xgate_270 clk_270 0 0 vdd vdd gate_270 sky130_fd_sc_hd__inv_1
 Xgate_0   clk_0   0 0 vdd vdd gate_0   sky130_fd_sc_hd__inv_1}]
 }
 
-# Writes NAME.sp in the run folder: title, models, cells, core, then the body.
+# Writes NAME.sp in the run folder: title, solver, models, cells, core, then
+# the body. KLU runs every bench deck faster than the default solver
+# (Attempts at a cheaper CI run, section 5). It breaks .noise, so a deck
+# that runs .noise must be written elsewhere.
 proc bench::write_deck {setup name title body} {
     global root
     set path [file join [dict get $setup dir] $name.sp]
     set handle [open $path w]
     puts $handle "* $title"
+    puts $handle ".options klu"
     puts $handle ".include [dict get $setup header]"
     puts $handle ".include [dict get $setup stdcells]"
     puts $handle ".include [dict get $setup netlist]"
