@@ -87,15 +87,22 @@ Xgate_0   clk_0   0 0 vdd vdd gate_0   sky130_fd_sc_hd__inv_1}]
 }
 
 # Writes NAME.sp in the run folder: title, solver, models, cells, core, then
-# the body. KLU runs every bench deck faster than the default solver
-# (Attempts at a cheaper CI run, section 5). It breaks .noise, so a deck
-# that runs .noise must be written elsewhere.
-proc bench::write_deck {setup name title body} {
+# the body. With solver klu the deck runs on KLU, which the benches of the
+# line path take (Attempts at a cheaper CI run, section 5). The block decks
+# of the model bench stay on the default solver, because on KLU one of them
+# stopped at ss_1v71_125c and another crawled at ff_1v89_n40c and 125 C
+# (design failures, 2.8). KLU also breaks .noise.
+proc bench::write_deck {setup name title body {solver sparse}} {
     global root
+    if {$solver ni {sparse klu}} {
+        error "unknown solver '$solver'"
+    }
     set path [file join [dict get $setup dir] $name.sp]
     set handle [open $path w]
     puts $handle "* $title"
-    puts $handle ".options klu"
+    if {$solver eq "klu"} {
+        puts $handle ".options klu"
+    }
     puts $handle ".include [dict get $setup header]"
     puts $handle ".include [dict get $setup stdcells]"
     puts $handle ".include [dict get $setup netlist]"

@@ -58,7 +58,7 @@ proc line_delay {setup band level} {
     set open_time [expr {0.2e-9 + 2.2 * [dict get $periods $band]}]
     set name line_b${band}_$level
     set deck [bench::write_deck $setup $name "line delay, band $band, Vc at $level" \
-                  [line_circuit $setup $band $level]]
+                  [line_circuit $setup $band $level] klu]
     set dir [dict get $setup dir]
     set data [bench::run $setup $deck [file join $dir wave.txt]]
     file rename -force [file join $dir wave.txt] [file join $dir $name.txt]

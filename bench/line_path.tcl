@@ -139,13 +139,17 @@ proc line_path::search_control {setup period searching_bands} {
     # Window levels
     # Direct Newton never converges on the operating point of this path, and
     # gmin stepping takes about 1000 iterations where source stepping takes
-    # 400, so every run goes straight to source stepping.
+    # 400, so every run goes straight to source stepping. On KLU, source
+    # stepping overflowed the kit's poly resistor and failed at two of the
+    # twenty taps samples at ff_1v89_n40c. 1 Tohm on every node lets it
+    # finish there, as in the loop, and draws about 1 pA from each node.
     set text {
 .control
 set num_threads=1
 option noinit
 option noopiter
 option gminsteps=-1
+option rshunt=1e12
 save ref clk_90 clk_180 clk_270 clk_0 vtop vbot
 op
 let top_now = v(vtop)
@@ -900,7 +904,7 @@ proc line_path::find_vc {setup band frequency} {
 * control voltage, a bench stimulus
 Vvc vc 0 DC 0.8
 [search_control $setup $period $searching]"
-    set deck [bench::write_deck $setup $name "line path lock point search, band $band, [format %.4g [expr {$frequency / 1e6}]] MHz" $body]
+    set deck [bench::write_deck $setup $name "line path lock point search, band $band, [format %.4g [expr {$frequency / 1e6}]] MHz" $body klu]
     set text [run_search $setup $deck]
     return [judge [parse_log $text] $band $period]
 }

@@ -218,7 +218,7 @@ if {[catch {
     bench::figure lock_vc_v $vc
 
     # Runs
-    set deck [bench::write_deck $setup psr "supply ripple, band $band, Vc $vc" [psr::deck_body $setup $band $vc]]
+    set deck [bench::write_deck $setup psr "supply ripple, band $band, Vc $vc" [psr::deck_body $setup $band $vc] klu]
     set dir [dict get $setup dir]
     set ripple [bench::run $setup $deck [file join $dir psr_ripple.txt]]
     set runs [dict create ripple $ripple]

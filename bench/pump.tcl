@@ -100,7 +100,7 @@ tran $step [format %.4e $hold_time] 0 $step
 wrdata hold.txt v(vc) i(vcref)
 .endc
 "
-    return [bench::write_deck $setup $name "pump hold on the filter, band $band, Vc [format %.4f $vc] V" $body]
+    return [bench::write_deck $setup $name "pump hold on the filter, band $band, Vc [format %.4f $vc] V" $body klu]
 }
 
 # ----------------------------------------------------------------------------
@@ -284,7 +284,7 @@ let power = -supply * $vdd
 echo \"pump_gain power \$&power\"
 .endc
 "
-    return [bench::write_deck $setup $name "pump gain at the lock point, band $band, Vc [format %.4f $vc] V" [join $lines \n]]
+    return [bench::write_deck $setup $name "pump gain at the lock point, band $band, Vc [format %.4f $vc] V" [join $lines \n] klu]
 }
 
 # Runs a deck that prints its figures and returns its log. Any ngspice error

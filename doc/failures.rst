@@ -783,3 +783,18 @@ again against the current file. Applied to a copy of the tree, it moves supply_j
 47.8 and 54.5 ps at tt, ss and ff (``signoff sim signoff/dll.toml psr --corner C``), against
 15 ps.
 
+
+2.8 Line path operating point lost on KLU
+-----------------------------------------
+
+With every bench deck on KLU (commit 7e4a369), the taps bench gave no value at ff_1v89_n40c for
+samples 9 and 15, which the default solver had passed (``signoff sim signoff/dll.toml model loop
+taps line psr pump --corner tt_1v80_27c,ss_1v71_125c,ff_1v89_n40c -j 3``). The first
+operating point of the search deck overflowed a power in the kit's poly resistor body of the
+bias (``Error: 3.31171e+276, 2 out of range for ^``) at every source step, source stepping
+failed, and the search read no window levels. The same draws pass on the default solver. The
+search deck now puts 1 Tohm on every node (``option rshunt=1e12``), as the loop deck does, and
+source stepping then finishes. On a copy of the sample 9 deck, the search settled at 1.02153 V,
+as on the default solver, with every edge within 0.01 ps of that run. The taps, psr and pump
+benches, which share the search deck, were compared again at three corners (Attempts at a
+cheaper CI run, section 5).
