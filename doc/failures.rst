@@ -784,8 +784,8 @@ again against the current file. Applied to a copy of the tree, it moves supply_j
 15 ps.
 
 
-2.8 Line path operating point lost on KLU
------------------------------------------
+2.8 Bench runs lost on KLU
+--------------------------
 
 With every bench deck on KLU (commit 7e4a369), the taps bench gave no value at ff_1v89_n40c for
 samples 9 and 15, which the default solver had passed (``signoff sim signoff/dll.toml model loop
@@ -798,3 +798,10 @@ source stepping then finishes. On a copy of the sample 9 deck, the search settle
 as on the default solver, with every edge within 0.01 ps of that run. The taps, psr and pump
 benches, which share the search deck, were compared again at three corners (Attempts at a
 cheaper CI run, section 5).
+
+The same run lost two model bench runs on KLU. At ss_1v71_125c the monitor deck stopped in its
+second transient with "Timestep too small; time = 6.61378e-09, timestep = 3.125e-23: trouble
+with node vvcb#branch", and at ff_1v89_n40c and 125 C the line deck had run 16 minutes and
+reached band 2 when it was stopped, against about 1.5 minutes for the whole deck on the default
+solver. Both run on the default solver again, as do the other block decks of the model and loop
+benches, and only the line, taps, psr and pump benches take KLU (commit 8bb9784).
