@@ -150,3 +150,234 @@ changed.
 The loop run of commit fcc04f2 at tt_1v80_27c misses model_agreement (22.09 % against at most
 20 %), and that at ff_1v89_n40c does not run, so ``signoff run`` fails at that commit
 whatever its time.
+
+5. KLU on the line path benches
+===============================
+
+KLU factors a bench deck faster than ngspice's default solver, and the loop deck has used it
+since its first run. bench::write_deck now writes ``.options klu`` into a deck when its bench
+asks for it, and the line, taps, psr and pump benches do. Every other deck stays on the default
+solver, the model bench's and the loop's block decks included, because two model runs were lost
+on KLU (gleanlock DLL: design failures, 2.8). The same section of the failures records why the
+search deck of the line path, which the taps, psr and pump benches share, now puts 1 Tohm on
+every node (``option rshunt=1e12``).
+
+The old runs below are those of the clean-clone run of ``.ci/run`` at commit 07eccfc
+(``signoff run signoff/dll.toml``). The new line bench is ``signoff sim signoff/dll.toml model
+loop taps line psr pump --corner tt_1v80_27c,ss_1v71_125c,ff_1v89_n40c -j 3`` at commit
+7e4a369, whose line decks are the same as at commit 8bb9784. The new taps, psr and pump benches
+are ``signoff sim signoff/dll.toml taps psr pump --corner tt_1v80_27c,ss_1v71_125c,ff_1v89_n40c
+-j 2``, started in the work tree just before commit 8bb9784 was made. Every deck it wrote is
+the one that commit writes, with KLU and the search deck's 1 Tohm. Every figure is from the extracted line with the other
+blocks from their schematics, and every bench and sample printed the figures that its old run
+printed. Old and new runs alike ran under signoff, with its start-up file of ngspice.
+
+The line bench printed every figure equal to six digits at every corner. The table below gives
+the figures of its rows and the window levels.
+
++-----------------+----------+----------+----------+----------+----------+----------+
+| Figure          | tt, old  | tt, new  | ss, old  | ss, new  | ff, old  | ff, new  |
++=================+==========+==========+==========+==========+==========+==========+
+| span_low_ns     | 0.828134 | 0.828134 | 1.01924  | 1.01924  | 0.704968 | 0.704968 |
++-----------------+----------+----------+----------+----------+----------+----------+
+| span_high_ns    | 5.41995  | 5.41995  | 4.90717  | 4.90717  | 6.25353  | 6.25353  |
++-----------------+----------+----------+----------+----------+----------+----------+
+| overlap_min_pct | 23.985   | 23.985   | 11.8981  | 11.8981  | 34.1451  | 34.1451  |
++-----------------+----------+----------+----------+----------+----------+----------+
+| vtop_v          | 1.14991  | 1.14991  | 1.09233  | 1.09233  | 1.20742  | 1.20742  |
++-----------------+----------+----------+----------+----------+----------+----------+
+| vbot_v          | 0.550393 | 0.550393 | 0.522901 | 0.522901 | 0.577922 | 0.577922 |
++-----------------+----------+----------+----------+----------+----------+----------+
+
+The psr bench's figures are given below. jitter_pp_ps, the figure of supply_jitter, moved by at
+most 0.0002 ps against 15 ps, and the DC figures, which no row reads, by at most 0.005 ps.
+
++-------------------+----------+----------+----------+----------+-----------+-----------+
+| Figure            | tt, old  | tt, new  | ss, old  | ss, new  | ff, old   | ff, new   |
++===================+==========+==========+==========+==========+===========+===========+
+| lock_vc_v         | 0.749724 | 0.74973  | 0.788904 | 0.7889   | 0.766391  | 0.766396  |
++-------------------+----------+----------+----------+----------+-----------+-----------+
+| jitter_pp_ps      | 4.66789  | 4.66795  | 12.5185  | 12.5184  | 7.64513   | 7.64494   |
++-------------------+----------+----------+----------+----------+-----------+-----------+
+| jitter_line_pp_ps | 9.60553  | 9.60529  | 5.77258  | 5.77245  | 11.8566   | 11.8566   |
++-------------------+----------+----------+----------+----------+-----------+-----------+
+| jitter_tap_pp_ps  | 5.41194  | 5.4122   | 6.41199  | 6.41203  | 4.96679   | 4.96681   |
++-------------------+----------+----------+----------+----------+-----------+-----------+
+| ripple_total_ps   | 3.24698  | 3.24681  | −12.0442 | −12.0441 | 5.99881   | 5.9987    |
++-------------------+----------+----------+----------+----------+-----------+-----------+
+| dc_total_ps       | −7.41416 | −7.41832 | −19.5419 | −19.5416 | −0.758954 | −0.758412 |
++-------------------+----------+----------+----------+----------+-----------+-----------+
+
+The pump bench's figures at 125 °C are given below. hold_shift_ps, the figure of standby_hold,
+moved by at most 0.003 ps against 20 ps. The line gain at 400 MHz (kdl_400_ns_per_v) is the
+slope of the search's last secant, so it follows the Vc points that the search visited and
+moved by up to 2 %, which moves hold_shift_ps in proportion.
+
++------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| Figure           | tt, old   | tt, new   | ss, old   | ss, new   | ff, old   | ff, new   |
++==================+===========+===========+===========+===========+===========+===========+
+| vc_800_v         | 0.673323  | 0.673314  | 0.788904  | 0.7889    | 1.0414    | 1.04144   |
++------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| kdl_800_ns_per_v | −1.05868  | −1.05844  | −0.750694 | −0.750706 | −0.854474 | −0.852337 |
++------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| vc_400_v         | 0.985023  | 0.984952  | 0.970641  | 0.970642  | 0.991176  | 0.991065  |
++------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| kdl_400_ns_per_v | −2.64797  | −2.66174  | −2.144    | −2.19     | −2.5961   | −2.60639  |
++------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| droop_400_mv     | 0.0734324 | 0.0734479 | 0.0651414 | 0.0651413 | 0.0844722 | 0.0844841 |
++------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| hold_shift_ps    | 0.194447  | 0.195499  | 0.139663  | 0.142659  | 0.219299  | 0.220199  |
++------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+
+The taps bench ran its 20 samples at each corner. Sample 7 at ff_1v89_n40c gives no value in
+both runs, as signoff/pending records, and every other sample gave a value in both. The table
+below gives the figures of the two rows over the samples and the largest change of any single
+spacing. At tt_1v80_27c and ss_1v71_125c every spacing is within 0.01 ps of its old value. At
+ff_1v89_n40c samples 3 and 12 settled at Vc 0.2 and 0.5 mV from their old points, inside the
+search's own tolerance of 0.5 ps, and sample 12's smallest spacing moved from 86.976 to 87.039
+degrees, 6.5 % of that sample's margin. The row figures moved by at most 0.003 degrees.
+
++-----------------------------+---------+---------+---------+---------+---------+---------+
+| Figure                      | tt, old | tt, new | ss, old | ss, new | ff, old | ff, new |
++=============================+=========+=========+=========+=========+=========+=========+
+| spacing_min_deg, smallest   | 86.8464 | 86.8464 | 86.7226 | 86.7226 | 86.5958 | 86.5958 |
++-----------------------------+---------+---------+---------+---------+---------+---------+
+| spacing_max_deg, largest    | 92.6496 | 92.6496 | 92.7878 | 92.7878 | 94.1933 | 94.1904 |
++-----------------------------+---------+---------+---------+---------+---------+---------+
+| samples with a value        | 20      | 20      | 20      | 20      | 19      | 19      |
++-----------------------------+---------+---------+---------+---------+---------+---------+
+| search runs, sum            | 104     | 104     | 132     | 132     | 116     | 120     |
++-----------------------------+---------+---------+---------+---------+---------+---------+
+| largest change of a spacing |         | 0.01 ps |         | 0.01 ps |         | 0.22 ps |
++-----------------------------+---------+---------+---------+---------+---------+---------+
+
+The planted fault vbp_decoupled_to_vss reruns the psr bench at every corner, so it was applied
+to a copy of commit 11a1f6b and run the same way (``signoff sim signoff/dll.toml psr --corner
+tt_1v80_27c,ss_1v71_125c,ff_1v89_n40c -j 1``). On KLU it ran at every corner and read
+jitter_pp_ps 52.465, 47.7765 and 54.5016 ps at tt, ss and ff against 15 ps, as on the default
+solver (gleanlock DLL: design failures, 2.7), so it is still caught. The other two faults run
+the model and logic benches, whose decks did not change solver.
+
+ngspice's device bypass (``option bypass=1``) on top of KLU was tried on a copy of the search
+deck of taps sample 1 at tt_1v80_27c. It ran about a sixth faster, but the search settled at
+0.853536 V against 0.854902 V and clk_0 moved by 0.56 ps, so it was not kept. Source stepping
+in place of gmin stepping for the detector deck's operating points saved 52 of about 2340
+Newton iterations of a transient, and was not kept either.
+
+6. Early threshold search
+=========================
+
+The model bench's detector deck took about half of a model run (122 of about 250 s at
+tt_1v80_27c in the run of commit 07eccfc). Each of its 34 transients simulates 4.2 to 6.3 ns
+at a 10 ps step, about 490 time points for a deck of 430 transistors, 343 of them in the
+detector, with about four Newton iterations a point. Device evaluation took about three
+quarters of the time and the operating point of each transient about a sixth (``rusage all``
+on a copy of the deck). The step cannot be longer, because at 25 ps the threshold read 5 ps
+high, and ngspice cannot start a transient from an operating point found before it, since
+``tran ... uic`` after ``op`` starts from zero. So the number of runs was cut.
+
+The near window is searched in six runs at a 25 ps step and was not changed. The early
+threshold of each band was searched in seven runs over 0 to 0.08 of the band's test period,
+which closes the bracket to 0.000625 of the period (0.78 ps at 1.25 ns, 1.45 ps in band 3 at
+2.32 ns). Over the five model runs of the CI run of commit 07eccfc the thresholds read 0.012
+to 0.040 of the test period, so the search now takes six runs over 0 to 0.06. That closes the
+bracket to 0.00094 of the period (1.17 ps at 1.25 ns, 2.2 ps in band 3), and the threshold,
+the middle of the bracket, is known to half of that. A threshold beyond 0.06 of the period
+fails the bench, as one beyond 0.08 did. The threshold decides a band test, and in every model
+run of commit 07eccfc each band test's first edge lies 66 ps or more from the gap at which its
+decision would flip (band 2 at 800 MHz at ff_1v89_n40c, 25 ps late against a threshold of
+41 ps). Half a bracket there is 0.63 ps, about 1 % of that margin.
+
+The table below compares the thresholds and the model rows of the CI run of commit 07eccfc
+(old) with ``signoff sim signoff/dll.toml model --corner C -j 1`` at commit 8bb9784 (new), on
+the default solver. Every other figure of the model bench is equal in both runs.
+
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| Figure, old / new     | tt                  | ss                | ff                  | tt, 125 °C        | ff, 125 °C          |
++=======================+=====================+===================+=====================+===================+=====================+
+| early_threshold_ps_b0 | 24.5685 / 24.7245   | 30.311 / 30.518   | 16.2225 / 16.0215   | 23.924 / 23.708   | 14.914 / 14.708     |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| early_threshold_ps_b1 | 26.869 / 27.0915    | 31.8495 / 31.674  | 22.0845 / 22.631    | 26.2115 / 26.017  | 17.341 / 17.0935    |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| early_threshold_ps_b2 | 44.926 / 45.1465    | 48.0385 / 47.8215 | 41.1155 / 41.333    | 40.6815 / 40.9035 | 28.791 / 28.5385    |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| early_threshold_ps_b3 | 88.827 / 89.9065    | 96.0435 / 96.413  | 81.5305 / 82.642    | 77.359 / 78.391   | 55.448 / 56.4305    |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| window_fraction       | 0.397975 / 0.397975 | 0.6 / 0.6         | 0.344686 / 0.344686 | 0.37486 / 0.37486 | 0.304026 / 0.304026 |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| acquire_cycles_800    | 94 / 94             | 102 / 102         | 91 / 91             | 100 / 100         | 102 / 102           |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| acquire_cycles_400    | 94 / 94             | 98 / 98           | 97 / 97             | 98 / 98           | 96 / 96             |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| harmonic_locks        | 0 / 0               | 0 / 0             | 0 / 0               | 0 / 0             | 0 / 0               |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| relock_cycles         | 0 / 0               | 0 / 0             | 0 / 0               | 0 / 0             | 0 / 0               |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+| bandwidth_pct         | 3.20625 / 3.20625   | 2.21875 / 2.21875 | 4.33375 / 4.33375   | 2.08125 / 2.08125 | 2.39375 / 2.39375   |
++-----------------------+---------------------+-------------------+---------------------+-------------------+---------------------+
+
+Every other figure of the five runs is equal to its old value, the line table, pump, PFD,
+filter and monitor figures included. Each threshold moved by at most 1.11 ps, within half of
+the old and the new brackets together, and no model row moved. The loop bench writes the same
+decks as at commit 07eccfc, because its block run measures no detector, so model_agreement and
+every other loop figure are unchanged.
+
+7. CPU time of each bench and estimate of the whole run
+=======================================================
+
+The CPU time of a run on this machine depends on its load, and the same benches took 76.3,
+86.0 and 81.9 CPU-minutes in three clean-clone runs of ``.ci/run``. Each bench was therefore
+run at tt_1v80_27c on the tree of commit 8bb9784 (new) and, at the same time and under the
+same load, on a copy of commit f0f77c1 (``git archive``, old), whose benches are those of
+commit 07eccfc. Each command was ``signoff sim signoff/dll.toml BENCH --corner tt_1v80_27c
+-j 1`` under ``/usr/bin/time``, and the taps bench ran four samples (``--samples 4``), which
+signoff ran side by side. The table below gives user and system time of each command.
+
++--------+------------------------+---------+---------+---------+
+| Bench  | Runs                   | Old     | New     | Change  |
++========+========================+=========+=========+=========+
+| model  | 2 runs (27 and 125 °C) | 580.7 s | 548.5 s | −5.5 %  |
++--------+------------------------+---------+---------+---------+
+| taps   | 4 samples              | 71.9 s  | 68.8 s  | −4.3 %  |
++--------+------------------------+---------+---------+---------+
+| psr    | 1 run                  | 64.7 s  | 56.7 s  | −12.4 % |
++--------+------------------------+---------+---------+---------+
+| line   | 1 run                  | 52.8 s  | 50.8 s  | −3.8 %  |
++--------+------------------------+---------+---------+---------+
+| pump   | 1 run at 125 °C        | 27.8 s  | 24.2 s  | −12.8 % |
++--------+------------------------+---------+---------+---------+
+
+The whole run is estimated from the run of commit 07eccfc, whose commands took the times in
+the table below by the times of their folders, in the number of runs that ``signoff run``
+makes. The model bench runs five times for its rows and three more for the planted fault
+pump_mirror_wide, which reruns loop_bandwidth at every corner, and the psr bench three times
+and three more for vbp_decoupled_to_vss. Each bench's time is scaled by its ratio above, and
+the loop, flow and logic benches did not change.
+
++--------+---------------------+------------------+-----------------------+
+| Bench  | Runs in signoff run | Old, CPU-minutes | Estimate, CPU-minutes |
++========+=====================+==================+=======================+
+| model  | 8                   | 32.3             | 30.5                  |
++--------+---------------------+------------------+-----------------------+
+| loop   | 3                   | 21.3             | 21.3                  |
++--------+---------------------+------------------+-----------------------+
+| taps   | 60                  | 14.9             | 14.3                  |
++--------+---------------------+------------------+-----------------------+
+| psr    | 6                   | 5.2              | 4.6                   |
++--------+---------------------+------------------+-----------------------+
+| line   | 3                   | 3.2              | 3.1                   |
++--------+---------------------+------------------+-----------------------+
+| flow   | 1                   | 2.1              | 2.1                   |
++--------+---------------------+------------------+-----------------------+
+| pump   | 3                   | 1.0              | 0.9                   |
++--------+---------------------+------------------+-----------------------+
+| logic  | 2                   | 0.4              | 0.4                   |
++--------+---------------------+------------------+-----------------------+
+| sum    |                     | 80.6             | 77.2                  |
++--------+---------------------+------------------+-----------------------+
+
+The rest of the run (unit tests, layout, extraction, the line configuration and signoff
+itself) took about 1.3 CPU-minutes. The estimate for the whole run is therefore about
+78.5 CPU-minutes against 81.9, still over the budget of 70 and well over the target of
+60. Two thirds of the run are the model bench's eight runs and the loop's three, and the
+three model runs of the planted fault pump_mirror_wide alone took 11.1 CPU-minutes.
