@@ -448,6 +448,39 @@ test settle-off {without settled reads the deck has no settled run} -body {
     regexp {settle} [line_path::search_control [dict create vdd 1.8] $period 1]
 } -result 0
 
+# ----------------------------------------------------------------------------
+# Deck and solver
+# ----------------------------------------------------------------------------
+
+set deck_dir [makeDirectory decks]
+set deck_setup [dict create dir $deck_dir header h.spice stdcells s.spice netlist n.spice]
+
+proc deck_lines {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return [split [string trim $text] \n]
+}
+
+test deck-klu {a deck on KLU names the solver under its title} -body {
+    lrange [deck_lines [bench::write_deck $deck_setup klu_deck "title" "* body" klu]] 0 2
+} -result [list "* title" ".options klu" ".include h.spice"]
+
+test deck-default-solver {a deck without a solver stays on the default one} -body {
+    set lines [deck_lines [bench::write_deck $deck_setup sparse_deck "title" "* body"]]
+    list [lindex $lines 1] [lsearch -glob $lines "*klu*"]
+} -result [list ".include h.spice" -1]
+
+test deck-unknown-solver {an unknown solver fails} -body {
+    bench::write_deck $deck_setup bad_deck "title" "* body" umfpack
+} -returnCodes error -result "unknown solver 'umfpack'"
+
+test search-shunt {the search deck's operating point has 1 Tohm on every node} -body {
+    regexp -line {^option rshunt=1e12$} [line_path::search_control $setup $period 1]
+} -result 1
+
+removeDirectory decks
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
