@@ -256,7 +256,10 @@ to a copy of commit 11a1f6b and run the same way (``signoff sim signoff/dll.toml
 tt_1v80_27c,ss_1v71_125c,ff_1v89_n40c -j 1``). On KLU it ran at every corner and read
 jitter_pp_ps 52.465, 47.7765 and 54.5016 ps at tt, ss and ff against 15 ps, as on the default
 solver (gleanlock DLL: design failures, 2.7), so it is still caught. The other two faults run
-the model and logic benches, whose decks did not change solver.
+the model and logic benches, whose decks did not change solver. pump_mirror_wide, applied to a
+copy of commit ac86fbe with the early threshold search of section 6, read bandwidth_pct
+15.5713 % at ff_1v89_n40c (``signoff sim signoff/dll.toml model --corner ff_1v89_n40c``), as
+in the CI run of commit 07eccfc, against 5 %.
 
 ngspice's device bypass (``option bypass=1``) on top of KLU was tried on a copy of the search
 deck of taps sample 1 at tt_1v80_27c. It ran about a sixth faster, but the search settled at
@@ -381,3 +384,9 @@ itself) took about 1.3 CPU-minutes. The estimate for the whole run is therefore 
 78.5 CPU-minutes against 81.9, still over the budget of 70 and well over the target of
 60. Two thirds of the run are the model bench's eight runs and the loop's three, and the
 three model runs of the planted fault pump_mirror_wide alone took 11.1 CPU-minutes.
+
+The changes above keep every figure, row, corner, sample and fault. The larger cuts left all
+change what a run measures or which run measures it. The planted fault pump_mirror_wide could
+be held by a figure of a shorter bench, the block decks could take KLU once the two lost model
+runs of section 5 are understood, and the detector's early thresholds could be searched in
+fewer transients only if one transient could decide more than one gap.
