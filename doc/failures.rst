@@ -802,3 +802,25 @@ tree of three clkbuf_4 on every gated net, however few its flops, and balanced t
 against the free-running flops with delay buffers, 18 buffers in all. The tree is now built on
 clk alone with neither dummy loads nor delay buffers (CTS_ARGS in flow/config.mk), so each gate
 drives its flops directly, and the still figure fell to 0.179 mW (run 13).
+
+2.9 Bench runs lost on KLU
+--------------------------
+
+With every bench deck on KLU (commit 7e4a369), the taps bench gave no value at ff_1v89_n40c for
+samples 9 and 15, which the default solver had passed (``signoff sim signoff/dll.toml model loop
+taps line psr pump --corner tt_1v80_27c,ss_1v71_125c,ff_1v89_n40c -j 3``). The first
+operating point of the search deck overflowed a power in the kit's poly resistor body of the
+bias (``Error: 3.31171e+276, 2 out of range for ^``) at every source step, source stepping
+failed, and the search read no window levels. The same draws pass on the default solver. The
+search deck now puts 1 Tohm on every node (``option rshunt=1e12``), as the loop deck does, and
+source stepping then finishes. On a copy of the sample 9 deck, the search settled at 1.02153 V,
+as on the default solver, with every edge within 0.01 ps of that run. The taps, psr and pump
+benches, which share the search deck, were compared again at three corners (Attempts at a
+cheaper CI run, section 5).
+
+The same run lost two model bench runs on KLU. At ss_1v71_125c the monitor deck stopped in its
+second transient with "Timestep too small; time = 6.61378e-09, timestep = 3.125e-23: trouble
+with node vvcb#branch", and at ff_1v89_n40c and 125 C the line deck had run 16 minutes and
+reached band 2 when it was stopped, against about 1.5 minutes for the whole deck on the default
+solver. Both run on the default solver again, as do the other block decks of the model and loop
+benches, and only the line, taps, psr and pump benches take KLU (commit 8bb9784).
