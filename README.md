@@ -166,13 +166,11 @@ outputs are given 3 ns of the cycle outside dll_ctrl. rst_n is not timed, becaus
 is synchronised inside.
 
 Power is OpenSTA's report_power at the typical library (tt_025C_1v80) on the routed netlist,
-at OpenSTA's default activity of 0.1 transitions a cycle on every input. With the loop's
-4.84 mW, total_power_mw is 5.40 mW against its 5 mW in the clean-clone run of commit 080dc86,
-and the goal stands in `signoff/pending`. The lock monitor whose window follows the period
-added about 0.12 mW. A detector enable that stopped the detector in tracking took the loop to
-4.31 mW and the goal to 5.01 mW (clean-clone run of commit 4eaa1ab), but it was taken back,
-because captured by dll_core it left the loop at ss_1v71_125c without an early flag
-(doc/failures.rst, 1.59).
+at OpenSTA's default activity of 0.1 transitions a cycle on every input. The goal
+total_power_mw adds it to the loop's power at tt_1v80_27c. The detector enable stops the
+fast-lock detector in tracking, which took the loop from 4.84 to 4.31 mW. Captured by
+dll_core, it once left the loop at ss_1v71_125c dead, through a false operating point of the
+transient that the loop deck now rules out (doc/failures.rst, 1.59).
 
 The detector enable itself raised the logic from 0.570 to 0.699 mW (295 cells), mostly in the
 next-state logic that loads it (flow runs at commits f0f77c1 and 6b1c860, runs 7 and 8 of
@@ -180,8 +178,8 @@ doc/attempts/logic_flow.rst). Three kit clock gates, on the sequencer, band sear
 registers, stop 26 of the 36 flops whenever their state cannot change, so in LOCKED and
 STANDBY, between register accesses, only the reset synchroniser, the flag samples and the lock
 monitor are clocked. With the stock flow's port buffers and the clock tree's dummy loads and
-delay buffers removed, the routed logic draws 0.498 mW, which with the loop's 4.31 mW of
-commit 4eaa1ab would make 4.81 mW. The same run gives the figures below, and the attempts at a
+delay buffers removed, the routed logic draws 0.498 mW, which with the loop's 4.31 mW makes
+4.81 mW. The same run gives the figures below, and the attempts at a
 lower power are in doc/attempts/logic_flow.rst.
 
 | Figure | Value |
