@@ -303,6 +303,8 @@ at 400 MHz, and all five are acted on below.
        start-up, precharge and standby case. The fast-lock block bench at three corners for
        the thresholds, the disabled supply current and the wake-up time, the model bench's
        detector deck at ss_1v71_125c, and the loop bench's power by group (Attempts at the
-       analog power, runs 24 to 29). The routed logic draws 0.570 mW at the default activity
-       and 0.261 mW with its inputs still (``signoff sim signoff/dll.toml flow``, commit
-       4140909), so the 4.5 mW of loop and logic stays in signoff/pending.
+       analog power, runs 24 to 29). In the clean-clone run of .ci/run at commit 8824732 the
+       loop with the captured enable locks at every corner and draws 4.31 mW at tt, 0.23 mW
+       of it in the detector and monitor group, and the routed logic, behind three kit clock
+       gates, draws 0.498 mW at the default activity, so total_power_mw is 4.81 mW against
+       5 mW, while the 4.5 mW of loop and logic stays in signoff/pending.

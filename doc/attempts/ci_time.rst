@@ -390,3 +390,9 @@ change what a run measures or which run measures it. The planted fault pump_mirr
 be held by a figure of a shorter bench, the block decks could take KLU once the two lost model
 runs of section 5 are understood, and the detector's early thresholds could be searched in
 fewer transients only if one transient could decide more than one gap.
+
+The clean-clone run of .ci/run at commit 8824732, which holds these changes together with the
+detector enable and the gated logic, took 89.7 CPU-minutes and about 27 minutes of wall time.
+Its loop transients took 461 to 487 s of wall time against 403 to 443 s in the run of 07eccfc,
+and its model runs 233 to 298 s against 234 to 271 s, so the machine ran more slowly in that
+run than the estimate above assumed, and the budget stays in signoff/pending.

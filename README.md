@@ -39,7 +39,7 @@ does not bind.
 
 The table below gives every row of `signoff/dll.toml` that a bench measures, at the three
 sign-off corners. Every figure comes from one run, `bash .ci/run` on a clean clone of commit
-080dc86, whose `signoff run signoff/dll.toml` simulated each bench at each corner. Its verdicts
+8824732, whose `signoff run signoff/dll.toml` simulated each bench at each corner. Its verdicts
 were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and SIGNOFF PASS for
 `signoff/dll_delay_line.toml`.
 
@@ -49,13 +49,13 @@ were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and S
 | band_span_high | ≥ 2.5 ns | 5.42 ns | 4.91 ns | 6.25 ns | extracted line, line |
 | band_overlap | ≥ 10 % | 24.0 % | 11.9 % | 34.1 % | extracted line, line |
 | lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | extracted line, loop with dll_ctrl |
-| static_phase_error | ≤ 40 ps | 11.0 ps | 14.2 ps | 10.8 ps | extracted line, loop |
+| static_phase_error | ≤ 40 ps | 11.0 ps | 14.2 ps | 10.7 ps | extracted line, loop |
 | step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | extracted line, loop |
-| model_agreement | ≤ 20 % | 10.2 % | 3.0 % | 3.1 % | loop and model, same run |
-| power | ≤ 5 mW at tt | 4.84 mW | (4.72 mW) | (5.09 mW) | extracted line, loop |
+| model_agreement | ≤ 20 % | 10.5 % | 3.5 % | 3.2 % | loop and model, same run |
+| power | ≤ 5 mW at tt | 4.31 mW | (4.24 mW) | (4.52 mW) | extracted line, loop |
 | handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.992 T | | | extracted line, loop |
-| handover_before_feedback (own row) | ≥ 150 ps | 382.6 ps | 327.1 ps | 612.9 ps | extracted line, loop |
-| capture_margin (own row) | ≥ 200 ps | 383.3 ps | 451.8 ps | 304.3 ps | extracted line, loop |
+| handover_before_feedback (own row) | ≥ 150 ps | 378.2 ps | 319.9 ps | 605.9 ps | extracted line, loop |
+| capture_margin (own row) | ≥ 200 ps | 395.8 ps | 436.5 ps | 315.3 ps | extracted line, loop |
 | acquire_800 | ≤ 150 cycles | 94 | 102 | 91 | model |
 | acquire_400 | ≤ 150 cycles | 94 | 98 | 97 | model |
 | harmonic_lock | 0 | 0 | 0 | 0 | model |
@@ -66,12 +66,12 @@ were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and S
 | supply_jitter | ≤ 15 ps | 4.67 ps | 12.52 ps | 7.65 ps | extracted line, psr |
 | tap_spacing_min | ≥ 86° | 86.85° | 86.72° | 86.60°, 1 of 20 samples gives no value | extracted line, taps, 20 samples |
 | tap_spacing_max | ≤ 94° | 92.65° | 92.79° | 94.19° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples |
-| logic_bench | 0 failures | 0 of 58 cases | | | RTL with the model, logic |
+| logic_bench | 0 failures | 0 of 59 cases | | | RTL with the model, logic |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
 | logic_route | 0 violations | 0 | | | routed dll_ctrl, flow |
-| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 1.289, 0.119 ns | | | routed dll_ctrl, slow and fast libraries, flow |
-| logic_power (stretch) | ≤ 5 mW | 0.570 mW | | | routed dll_ctrl, typical library, flow |
-| total_power_mw (goal) | ≤ 5 mW | 5.40 mW, missed | | | loop and flow |
+| logic_setup_slack, logic_hold_slack | ≥ 0 ns | 1.200, 0.130 ns | | | routed dll_ctrl, slow and fast libraries, flow |
+| logic_power (stretch) | ≤ 5 mW | 0.498 mW | | | routed dll_ctrl, typical library, flow |
+| total_power_mw (goal) | ≤ 5 mW | 4.81 mW | | | loop and flow |
 
 The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
 ngspice's d_cosim bridge. The logic picks band 1 from the detector's early flag at every corner,
@@ -80,8 +80,8 @@ worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 4.33 % of f
 of the routed logic are given at the end of this section.
 
 dll_core captures every control once a logic cycle (section 3). The capture figures of each
-check are given below from the loop runs of commit 9f40f34 (`signoff sim signoff/dll.toml loop
---corner C`), with the logic's delay in the loop bench at 700 ps. Setup is
+check are given below from the loop runs of the same CI run, with the logic's delay in the loop
+bench at 700 ps. Setup is
 the time from a control's change to the capturing edge at the flop's clock pin, and hold the
 time from the edge before it. The latch in front of S0 closes on the clk_buf rise, and the
 captured pfd_clear is judged on its falls against the falling ref edges at its release flop.
@@ -91,10 +91,10 @@ spans 100 ps at each corner because the run steps the input period by 2 %.
 | Figure | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c |
 |---|---|---|---|
 | controls at dll_core after clk_logic | 0.79 to 0.83 ns | 0.82 to 0.85 ns | 0.78 to 0.80 ns |
-| capture window after clk_logic | 4.70 to 4.80 ns | 4.61 to 4.71 ns | 4.77 to 4.87 ns |
-| capture flops, smallest setup and hold | 3974, 5991 ps | 3862, 6102 ps | 4062, 5910 ps |
-| line_en at the latch, setup and hold | 843, 383 ps | 694, 526 ps | 931, 304 ps |
-| pfd_clear at its release, setup and hold | 522, 728 ps | 452, 798 ps | 550, 700 ps |
+| capture window after clk_logic | 4.71 to 4.81 ns | 4.63 to 4.73 ns | 4.77 to 4.88 ns |
+| capture flops, smallest setup and hold | 3984, 5981 ps | 3872, 6091 ps | 4071, 5901 ps |
+| line_en at the latch, setup and hold | 830, 396 ps | 678, 542 ps | 919, 315 ps |
+| pfd_clear at its release, setup and hold | 510, 740 ps | 436, 813 ps | 539, 711 ps |
 | capture enable at the clock gate, setup and hold (not in the row) | 858, 274 ps | 708, 388 ps | 947, 207 ps |
 
 The taps rows are met at tt and ss in all 20 samples. At ff one sample (seed 7) cannot reach one
@@ -122,13 +122,15 @@ schematic.
 
 | Group | Power at tt_1v80_27c |
 |---|---|
-| line and tap buffers | 1.98 mW |
-| input buffer, capture flops and divider | 0.26 mW |
+| line and tap buffers | 1.97 mW |
+| input buffer, capture flops and divider | 0.27 mW |
 | bias | 0.67 mW |
 | pump and filter | 0.74 mW |
 | PFD and its clear gate | 0.42 mW |
-| fast-lock detector and lock monitor | 0.75 mW |
-| total | 4.84 mW |
+| fast-lock detector and lock monitor | 0.23 mW |
+| total | 4.31 mW |
+| routed dll_ctrl (flow bench, default activity) | 0.50 mW |
+| total with the logic | 4.81 mW |
 
 The lock transient below is Vc and the phase error of each cycle from the same tt loop run,
 with the logic acting, and the step response below it compares the transistor loop with the
@@ -168,7 +170,8 @@ is synchronised inside.
 Power is OpenSTA's report_power at the typical library (tt_025C_1v80) on the routed netlist,
 at OpenSTA's default activity of 0.1 transitions a cycle on every input. The goal
 total_power_mw adds it to the loop's power at tt_1v80_27c. The detector enable stops the
-fast-lock detector in tracking, which took the loop from 4.84 to 4.31 mW. Captured by
+fast-lock detector in tracking, which took the loop from 4.84 to 4.31 mW (clean-clone runs of
+.ci/run at commits 080dc86 and 8824732). Captured by
 dll_core, it once left the loop at ss_1v71_125c dead, through a false operating point of the
 transient that the loop deck now rules out (doc/failures.rst, 1.59).
 
@@ -179,8 +182,9 @@ registers, stop 26 of the 36 flops whenever their state cannot change, so in LOC
 STANDBY, between register accesses, only the reset synchroniser, the flag samples and the lock
 monitor are clocked. With the stock flow's port buffers and the clock tree's dummy loads and
 delay buffers removed, the routed logic draws 0.498 mW, which with the loop's 4.31 mW makes
-4.81 mW. The same run gives the figures below, and the attempts at a
-lower power are in doc/attempts/logic_flow.rst.
+4.81 mW against the goal's 5 mW and the project's own budget of 4.5 mW, which stays in
+`signoff/pending` (clean-clone run of commit 8824732). The same run gives the figures below,
+and the attempts at a lower power are in doc/attempts/logic_flow.rst.
 
 | Figure | Value |
 |---|---|
@@ -189,7 +193,7 @@ lower power are in doc/attempts/logic_flow.rst.
 | die | 76.4 by 76.4 um, 40 % core utilisation |
 | flops and clock gates | 36 and 3 (sky130_fd_sc_hd__dlclkp_1) |
 | power with every input but clk still, as in lock (flow.power_still_mw) | 0.174 mW |
-| CPU time of the flow script in the bench | 184 s |
+| CPU time of the flow script in the bench | 163 s |
 
 All of the still figure is drawn by the clock tree, the gates and the flops' clock pins.
 OpenSTA rates each gate's enable from signal probabilities, which leave the sequencer's gate
@@ -324,7 +328,10 @@ commit 4eaa1ab, which also held the 400 MHz loop at ff_1v89_n40c, took 82.5, so 
 rows were taken out of CI, and `make loop400` runs them. The budget stays in signoff/pending as
 ci_cpu_time. The machine's speed varies by about two from run to run, and the clean-clone runs
 of commits 65d4c7c and 07eccfc, with the same benches as that of 080dc86, took 86.0 and 81.9
-CPU-minutes.
+CPU-minutes. The run of commit 8824732, with the detector enable, the gated logic and KLU on
+the line path benches (doc/attempts/ci_time.rst, sections 5 to 7), took 89.7 CPU-minutes and
+about 27 minutes, and its loop transients took 461 to 487 s of wall time against 403 to 443 s
+in the run of 07eccfc.
 `make test` is the test command of CI.
 
 The table below gives the CPU time of one run of each bench at tt_1v80_27c on that machine,
