@@ -713,8 +713,8 @@ resistance negative, so the divider satisfies its equations there. Finger A of t
 scaling has its gate on vtop, so the pair's output carried no current, vbn stood at 0.14 V, the
 line never ran and ref never toggled. The plain operating point of the same deck, and the
 transient's with the enable tied high, found vtop at 1.092 V. The solver's path, not the
-circuit, picked the false root (scratch copies of the loop deck at commit 6b1c860, probes of
-vtop, vmid and vbot at the first time point).
+circuit, picked the false root (scratch copies of the loop deck at commit 6b1c860, extracted
+line, probes of vtop, vmid and vbot at the first time point).
 
 The loop deck now gives ngspice a .nodeset of the divider's own taps (23/36, 17/36 and 11/36 of
 the supply), and the loop bench fails when vtop and vbot at the start of the transient do not
