@@ -198,6 +198,33 @@ proc bench::level_source {name value vdd} {
     return $lines
 }
 
+# ----------------------------------------------------------------------------
+# Bias operating point
+# ----------------------------------------------------------------------------
+
+# .nodeset of the bias's window divider taps at 23/36, 17/36 and 11/36 of the
+# supply, prefix being the path down to the bias's ports (xcore. in dll_core).
+# Without it a transient's operating point can settle with the taps near
+# 1e8 V or more, where the kit's poly resistor model turns negative, and the
+# bias stands dead.
+proc bench::window_nodeset {vdd {prefix ""}} {
+    return [format ".nodeset v(%svtop)=%.4f v(%sxbias.vmid)=%.4f v(%svbot)=%.4f" \
+                $prefix [expr {$vdd * 23 / 36.0}] $prefix [expr {$vdd * 17 / 36.0}] \
+                $prefix [expr {$vdd * 11 / 36.0}]]
+}
+
+# Fails unless the window levels lie in order between the rails, which a
+# dead bias from a false operating point does not.
+proc bench::check_window {vtop vbot vdd} {
+    if {![string is double -strict $vtop] || ![string is double -strict $vbot]} {
+        error "operating point: window levels '$vtop' and '$vbot' are not numbers"
+    }
+    if {!(0 < $vbot && $vbot < $vtop && $vtop < $vdd)} {
+        error [format "operating point: vtop %.4g V and vbot %.4g V are not in order between 0 and %.3g V" \
+                   $vtop $vbot $vdd]
+    }
+}
+
 # Prints one figure in the form signoff reads.
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]

@@ -73,6 +73,11 @@ Xbias $vc_node band0 band1 vbn vbp vtop vbot ipump itvc vdd 0 dll_bias
 * input diodes of the pump and the detector on the current outputs
 XMpump ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtvc  itvc  itvc  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Window divider hint
+* Without it one taps sample at ss_1v71_125c started its band tests with
+* vmid near -2e8 V and the line dead.
+[bench::window_nodeset $vdd]
 "
 }
 
@@ -100,7 +105,8 @@ proc line_path::settle_edge {period} {
 # that loses edges counts as too long, and a guess below vbot is tried at
 # vbot once the bracket is within 50 mV of it. When the clean steps span
 # less than 5 mV at the end, one more step 10 mV away gives the slope. Each
-# step prints its edges relative to ref, and the Tcl side judges them.
+# step prints its edges relative to ref, and the Tcl side judges them. Every
+# run also prints the window levels at its start, which find_vc checks.
 proc line_path::search_control {setup period searching_bands} {
     variable tolerance_delay
     variable tolerance_vc
@@ -191,7 +197,7 @@ while chosen eq -2
   alter vband1 dc = $level1_text
   alter vvc dc = $vc_text
   tran @STEP@ @BANDSTOP@ 0 @STEP@
-  let ref_1 = -1
+@START@  let ref_1 = -1
   let fb_1 = -1
   meas tran ref_1 when v(ref)=@VH@ rise=1
   meas tran fb_1 when v(clk_0)=@VH@ rise=1
@@ -328,7 +334,7 @@ if chosen ge 0
     alter vvc dc = $vc_text
     set stop_text = "$&stop_now"
 @LONGSTOP@    tran @STEP@ $stop_text 0 @STEP@
-@LONGREADS@@EDGES@    let clean = 0
+@START@@LONGREADS@@EDGES@    let clean = 0
     if found
       let clean = (abs(edge_fb1 - edge_fb2 - @TPS@) lt 0.1 * @TPS@) and (abs(edge_fb0 - edge_fb1 - @TPS@) lt 0.1 * @TPS@)
     end
@@ -477,7 +483,7 @@ if chosen ge 0
       let settle_stop = stop_now + @SETTLESTOP@
       set stop_text = "$&settle_stop"
       tran @STEP@ $stop_text 0 @STEP@
-@SETTLEEDGES@      setplot const
+@START@@SETTLEEDGES@      setplot const
       destroy all
     end
     echo "line_path settled $&best_run"
@@ -501,8 +507,10 @@ echo "line_path end"
             "    end\n"]
         set long_reads "    if long_now\n      let settle_run = step_count\n[settle_edges $period]    end\n"
     }
+    set start "  let start_top = v(vtop)\[0\]\n  let start_bot = v(vbot)\[0\]\n"
+    append start "  echo \"line_path start \$&start_top \$&start_bot\"\n"
     set edges [list @EDGES@ [step_edges] @SETTLEEDGES@ [settle_edges $period] \
-                   @LONGSTOP@ $long_stop @LONGREADS@ $long_reads]
+                   @LONGSTOP@ $long_stop @LONGREADS@ $long_reads @START@ $start]
     return [string map $map [string map $edges $text]]
 }
 
@@ -617,7 +625,7 @@ proc line_path::settle_edges {period} {
 # ----------------------------------------------------------------------------
 
 # Parses the line_path lines of a search log into a dict: window {vtop vbot},
-# bands (list of {band ref first_delay}), chosen, steps (list of dicts with
+# starts (list of {vtop vbot} at the start of each run), bands (list of {band ref first_delay}), chosen, steps (list of dicts with
 # index, vc, found, ref and edges) and ended (1 once the closing line is
 # printed), settles (list of dicts with run, edge, vc, found, ref and
 # edges) from the settled reads, and settled, the run whose reads count: a
@@ -625,7 +633,7 @@ proc line_path::settle_edges {period} {
 # clk_180 and clk_270 edges, in seconds from the measured ref edge; a step
 # that missed an edge has found 0. A line_path line of another shape fails.
 proc line_path::parse_log {text} {
-    set result [dict create window {} bands {} chosen {} steps {} settles {} settled {} ended 0]
+    set result [dict create window {} starts {} bands {} chosen {} steps {} settles {} settled {} ended 0]
     set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
     set seven [lrepeat 7 $number]
     foreach line [split $text \n] {
@@ -638,6 +646,7 @@ proc line_path::parse_log {text} {
         set values [lrange $fields 1 end]
         switch -- $kind {
             window  { set shape [list $number $number] }
+            start   { set shape [list $number $number] }
             band    { set shape [list $number ref $number first_ps $number] }
             chosen  { set shape [list $number] }
             step    { set shape [list $number vc $number found {[01]} ref $number edges_ps {*}$seven] }
@@ -657,6 +666,9 @@ proc line_path::parse_log {text} {
         switch -- $kind {
             window {
                 dict set result window $values
+            }
+            start {
+                dict lappend result starts $values
             }
             band {
                 lassign $values band - ref - first
@@ -906,7 +918,21 @@ Vvc vc 0 DC 0.8
 [search_control $setup $period $searching]"
     set deck [bench::write_deck $setup $name "line path lock point search, band $band, [format %.4g [expr {$frequency / 1e6}]] MHz" $body klu]
     set text [run_search $setup $deck]
-    return [judge [parse_log $text] $band $period]
+    set parsed [parse_log $text]
+    check_starts $parsed [dict get $setup vdd]
+    return [judge $parsed $band $period]
+}
+
+# Fails unless every run of a search started with its window levels in order
+# between the rails, or when no run printed them.
+proc line_path::check_starts {parsed vdd} {
+    set starts [dict get $parsed starts]
+    if {[llength $starts] == 0} {
+        error "the search printed no window levels at the start of its runs"
+    }
+    foreach levels $starts {
+        bench::check_window {*}$levels $vdd
+    }
 }
 
 # Runs a search deck and returns its log. Any ngspice error other than a

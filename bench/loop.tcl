@@ -539,24 +539,6 @@ proc loop::probes {} {
     return $probes
 }
 
-# Taps of the bias's window divider at 23/36, 17/36 and 11/36 of the supply
-proc loop::window_nodeset {vdd} {
-    return [format ".nodeset v(xcore.vtop)=%.4f v(xcore.xbias.vmid)=%.4f v(xcore.vbot)=%.4f" \
-                [expr {$vdd * 23 / 36.0}] [expr {$vdd * 17 / 36.0}] [expr {$vdd * 11 / 36.0}]]
-}
-
-# Fails unless the window levels at the start of the transient lie in order
-# between the rails, which a dead bias from a false operating point does not.
-proc loop::check_operating_point {vtop vbot vdd} {
-    if {![string is double -strict $vtop] || ![string is double -strict $vbot]} {
-        error "operating point: window levels '$vtop' and '$vbot' are not numbers"
-    }
-    if {!(0 < $vbot && $vbot < $vtop && $vtop < $vdd)} {
-        error [format "operating point: vtop %.4g V and vbot %.4g V are not in order between 0 and %.3g V" \
-                   $vtop $vbot $vdd]
-    }
-}
-
 proc loop::deck_body {setup vvp} {
     variable period
     variable steps_a_cycle
@@ -584,7 +566,7 @@ Xcore clk_in band0 band1 precharge line_en pfd_clear ramp_start hold monitor_cle
 * Without it the transient's operating point at ss_1v71_125c once settled
 * with vbot near 1e9 V, where the kit's poly resistor model turns negative,
 * and the bias stood dead. The hint is the divider's own taps.
-[window_nodeset $vdd]
+[bench::window_nodeset $vdd xcore.]
 
 * loads, 50 fF on each clock and one logic gate on each flag and clk_logic
 XC0   clk_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
@@ -806,7 +788,7 @@ proc loop::closed_loop {setup vvp} {
     set started [clock milliseconds]
     set data [bench::run $setup $deck [file join $dir wave.txt] loop::check_log]
     set times [measure::column $data time]
-    check_operating_point [lindex [measure::column $data v(xcore.vtop)] 0] \
+    bench::check_window [lindex [measure::column $data v(xcore.vtop)] 0] \
         [lindex [measure::column $data v(xcore.vbot)] 0] $vdd
     set source [measure::crossings $times [measure::column $data v(clk_src)] $half rise]
     puts [format "loop run: %.0f s of ngspice with Icarus, %d input cycles, %d time points" \

@@ -55,6 +55,11 @@ test circuit-bad-band {a band outside 0 to 3 fails} -body {
     line_path::circuit $setup 4 vc $period
 } -returnCodes error -match glob -result {*band must be 0 to 3*}
 
+test circuit-window-hint {the bias's window taps get a hint at 23/36, 17/36 and 11/36 of the supply} -body {
+    regexp -line {^\.nodeset v\(vtop\)=1\.1500 v\(xbias\.vmid\)=0\.8500 v\(vbot\)=0\.5500$} \
+        [line_path::circuit $setup 1 vc $period]
+} -result 1
+
 test settle-edge {edge index from the settle time} -body {
     set line_path::settle_time 12.5e-9
     set at_800 [line_path::settle_edge 1.25e-9]
@@ -98,6 +103,38 @@ test parse-short-line {a step line cut short fails} -body {
 test parse-unknown {an unknown search line fails} -body {
     line_path::parse_log "line_path stride 1\n"
 } -returnCodes error -match glob -result {*unknown*}
+
+test parse-starts {the window levels at the start of each run are kept in order} -body {
+    dict get [line_path::parse_log "line_path start 1.0923 0.5229\nline_path start 1.0921 0.5228\n"] starts
+} -result {{1.0923 0.5229} {1.0921 0.5228}}
+
+test parse-start-garbled {a start line with one level fails} -body {
+    line_path::parse_log "line_path start 1.0923\n"
+} -returnCodes error -match glob -result {*garbled search line*}
+
+test starts-good {runs that all start inside the window pass} -body {
+    line_path::check_starts [line_path::parse_log "line_path start 1.0923 0.5229\nline_path start 1.0921 0.5228\n"] 1.71
+} -result {}
+
+test starts-dead-either-order {a dead start fails, first or last} -body {
+    set good "line_path start 1.0923 0.5229"
+    set dead "line_path start -2.241e+08 4.582e+08"
+    list [catch {line_path::check_starts [line_path::parse_log "$good\n$dead\n"] 1.71} first] \
+        [catch {line_path::check_starts [line_path::parse_log "$dead\n$good\n"] 1.71} last] \
+        [string match "*not in order*" $first] [string match "*not in order*" $last]
+} -result {1 1 1 1}
+
+test starts-swapped {vtop below vbot fails} -body {
+    line_path::check_starts [line_path::parse_log "line_path start 0.5229 1.0923\n"] 1.71
+} -returnCodes error -match glob -result {*not in order*}
+
+test starts-above-rail {a level above the supply fails} -body {
+    line_path::check_starts [line_path::parse_log "line_path start 1.75 0.5229\n"] 1.71
+} -returnCodes error -match glob -result {*not in order*}
+
+test starts-missing {a search that printed no start levels fails} -body {
+    line_path::check_starts [line_path::parse_log [search_log {}]] 1.71
+} -returnCodes error -match glob -result {*no window levels*}
 
 test parse-ignores-other {ngspice's own lines are left alone} -body {
     set parsed [line_path::parse_log "Error: measure  ref_k  when(WHEN) : out of interval\nNote: done\n"]
@@ -443,6 +480,15 @@ test settle-long {a step after one within 10 ps of one period runs to the last s
         [regexp {let long_stop = stop_now \+ 2\.0000e-08} $text] \
         [regexp -all {line_path settle \$&settle_run} $text]
 } -result {1 1 6}
+
+test deck-starts {every run of the deck prints its window levels at its start} -body {
+    set line_path::settle_reads 3
+    set text [line_path::search_control [dict create vdd 1.8] $period 1]
+    set line_path::settle_reads 0
+    set runs [regexp -all -line {^\s*tran } $text]
+    list [expr {$runs >= 3}] [expr {[regexp -all {echo "line_path start \$&start_top \$&start_bot"} $text] == $runs}] \
+        [regexp {let start_top = v\(vtop\)\[0\]} $text] [regexp {let start_bot = v\(vbot\)\[0\]} $text]
+} -result {1 1 1 1}
 
 test settle-off {without settled reads the deck has no settled run} -body {
     regexp {settle} [line_path::search_control [dict create vdd 1.8] $period 1]

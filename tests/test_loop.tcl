@@ -527,15 +527,15 @@ test frequency-garbled {a frequency outside the range or not a number fails} -bo
 } -result {4 800000000.0}
 
 test operating-point {window levels in order between the rails pass, a dead bias, swapped levels and garbage fail} -body {
-    set results [list [catch {loop::check_operating_point 1.0923 0.5229 1.71}]]
+    set results [list [catch {bench::check_window 1.0923 0.5229 1.71}]]
     foreach pair {{-0.9716 8.9e8} {0.5229 1.0923} {1.0923 -0.01} {1.75 0.5229} {{} 0.5229} {1.0923 nan1}} {
-        lappend results [catch {loop::check_operating_point {*}$pair 1.71}]
+        lappend results [catch {bench::check_window {*}$pair 1.71}]
     }
     set results
 } -result {0 1 1 1 1 1 1}
 
 test window-nodeset {the hint puts the window taps at 23/36, 17/36 and 11/36 of the supply} -body {
-    loop::window_nodeset 1.8
+    bench::window_nodeset 1.8 xcore.
 } -result {.nodeset v(xcore.vtop)=1.1500 v(xcore.xbias.vmid)=0.8500 v(xcore.vbot)=0.5500}
 
 cleanupTests
