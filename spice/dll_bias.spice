@@ -27,17 +27,20 @@ XMS3  su   bn   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29 
 * ----------------------------------------------------------------------------
 
 * Tail current
-* A slow loop sets the tail current to vbot over a resistor of the same
+* A slow loop sets the tail current to vmid over a resistor of the same
 * kind as the degeneration, so the pair's range is a fixed share of the
 * supply at every corner, like the window it must cover. The capacitor
-* keeps the pair's source swing out of the tail gates.
-XMQ1  bt   vbot qt   qt  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keeps the pair's source swing out of the tail gates. The loop compares
+* at vmid, not vbot: with fast devices at 125 C an input at vbot left XMQ1
+* 0.17 V across it, in triode, the tail and the standing current ran 13 %
+* high and bands 2 and 3 lost their overlap.
+XMQ1  bt   vmid qt   qt  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ2  tb   xt   qt   qt  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQT  qt   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMQ3  tb   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQ4  bt   tb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQO  xt   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2
-XRT   xt   vss  vss      sky130_fd_pr__res_high_po_0p35 l=34.3
+XRT   xt   vss  vss      sky130_fd_pr__res_high_po_0p35 l=54
 XCT   bt   vdd  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Degenerated pair
@@ -56,18 +59,19 @@ XRD   s1   s2   vss      sky130_fd_pr__res_high_po_0p35 l=140
 
 * Difference mirror
 * Short and narrow, so its pole stays near 700 MHz and the cancellation
-* holds at 100 MHz.
-XMDA  ia   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMDB  il   ia   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* holds at 100 MHz. Low-Vt, so ia sits low enough that XMA1 keeps its drain
+* headroom with vc at vbot when hot, where its own threshold is near 0.13 V.
+XMDA  ia   ia   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMDB  il   ia   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Standing current
-* 0.58 of a tail into an nfet diode, filtered near 8 MHz, drawn from ia, so
+* 0.61 of a tail into an nfet diode, filtered near 8 MHz, drawn from ia, so
 * it adds to il. It follows the tail at DC but not its supply ripple. It
 * sets il at vbot, where the line gain is steepest: at half a tail band 1
 * reached 475 MHz at ff_1v89_n40c 0.3 mV above vbot, and the loop
-* bandwidth there was 6.2 % of f_in. More than 0.6 of a tail closes the
-* band overlaps at ss_1v71_125c.
-XMSP  io   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4.6  l=0.5  ad=1.334 as=1.334 pd=9.78  ps=9.78
+* bandwidth there was 6.2 % of f_in. More standing current narrows the
+* band overlaps when hot.
+XMSP  io   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4.9  l=0.5  ad=1.421 as=1.421 pd=10.38 ps=10.38
 XMSD  io   io   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XRF   io   iof  vss      sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 XCF   iof  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
