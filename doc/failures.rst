@@ -721,6 +721,32 @@ the supply), and the loop bench fails when vtop and vbot at the start of the tra
 lie in order between the rails. With both, the loop with the captured enable locks at all three
 corners (``signoff sim signoff/dll.toml loop --corner C`` on the detector enable's branch).
 
+1.60 Bands 2 and 3 closed with fast devices at 125 C
+----------------------------------------------------
+
+With fast devices at 125 C, bands 2 and 3 overlapped by 1.91 % at 1.71 V and 3.97 % at 1.89 V
+against the specification's 10 % (own row band_overlap_fast_hot, ``signoff sim signoff/dll.toml
+line --corner ff_1v89_n40c --at temp=125 --at vdd=1.71,1.89``, commit a2e3bdd, extracted line).
+The sign-off corners put fast devices at −40 C, where every overlap was 34.1 % or more
+(clean-clone run of .ci/run at commit 8824732).
+
+Two low-Vt pfets of the bias left saturation when hot, because their thresholds fall to about
+0.13 V there. The tail loop's input XMQ1 had its gate at vbot and its drain on the tail gates,
+0.35 V higher, so the loop set the tail resistor's voltage 76 mV above vbot at 1.89 V, and the
+tails and the standing current ran 13 % high. XMA1, the pair's Vc side, had its drain on the
+difference mirror's diode 0.2 V above its gate, so with Vc at vbot it had 0.12 V across it and
+the pair's current difference fell by a third. Both raised the line current at vbot alone, and
+band 3's current range fell from 2.75 to 1.89 (DC operating points of the bias at ff, 1.89 V,
+probed by one starving pfet).
+
+The tail loop now compares at vmid with a 54 um tail resistor, and the difference mirror is in
+low-Vt nfets of the same size, which sets ia about 0.12 V lower. Removing the compression also
+lengthened the slow end of every band, so band 1 at ff_1v89_n40c reached lock points where the
+line gain broke the bandwidth row (5.19 %). The standing current is therefore 0.59 of a tail
+instead of 0.58, and no more, because at 0.61 band 1 of one taps sample at ff_1v89_n40c fell
+short of one period at 800 MHz. The row now reads 17.30 and 23.31 % (Attempts at
+band_overlap_fast_hot, run 6).
+
 2. Failures met in the flow
 ===========================
 
@@ -824,3 +850,16 @@ with node vvcb#branch", and at ff_1v89_n40c and 125 C the line deck had run 16 m
 reached band 2 when it was stopped, against about 1.5 minutes for the whole deck on the default
 solver. Both run on the default solver again, as do the other block decks of the model and loop
 benches, and only the line, taps, psr and pump benches take KLU (commit 8bb9784).
+
+2.10 A false operating point in a search deck
+---------------------------------------------
+
+With the bias of design failure 1.60, taps sample 15 at ss_1v71_125c stopped with "Timestep too
+small" in its band 0 test (``signoff sim signoff/dll.toml taps --corner ss_1v71_125c,...``,
+working tree of commit 9fd6f9a). Its band 1 test had started from vmid at −2.2e8 V and vbot at
+4.6e8 V, the false root of design failure 1.59, where the line never ran, so band 1 read late
+with no edge at all. The search deck's first operating point had found the window at 1.085 and
+0.522 V. The line path decks of the taps, psr and pump benches and of the model's line table now
+carry the same divider hint as the loop, and every search run prints the window levels at its
+start, which the bench holds in order between the rails. With the hint the sample reads its
+spacings (taps bench at ss_1v71_125c, the same tree with the hint).
