@@ -308,3 +308,28 @@ at 400 MHz, and all five are acted on below.
        of it in the detector and monitor group, and the routed logic, behind three kit clock
        gates, draws 0.498 mW at the default activity, so total_power_mw is 4.81 mW against
        5 mW, while the 4.5 mW of loop and logic stays in signoff/pending.
+
+5. Fast devices at 125 C
+========================
+
+The specification's ranges also cross fast devices with 125 C, which no sign-off corner
+combines. The line bench run there is entered below as one finding, with its change and the
+row that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Finding
+     - Change
+     - Covered by
+   * - H1
+     - With fast devices at 125 C bands 2 and 3 overlapped by 1.91 % at 1.71 V and 3.97 % at
+       1.89 V against 10 % (commit a2e3bdd, extracted line). The tail loop's input and the V-to-I
+       pair's Vc side, both low-Vt pfets, left saturation when hot, so the line current rose at
+       vbot alone and each band's range narrowed.
+     - The tail loop compares at vmid, the difference mirror is in low-Vt nfets, and the
+       standing current is 0.59 of a tail (design failures, 1.60).
+     - Own row band_overlap_fast_hot, the line bench at ff_1v89_n40c with 125 C at 1.71 and
+       1.89 V: 17.30 and 23.31 % (Attempts at band_overlap_fast_hot, run 6).

@@ -249,7 +249,7 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_delay_stage | in out vbn vbp | starved inverter, starving pfet 12/0.6 um and nfet 4.5/0.6 um, switches 2.25/0.15 um and 1.125/0.2 um (1.5 times the bias's replica halves) |
 | dll_delay_line | in en s0 tap90 tap180 tap270 tap0 vbn vbp | starved NAND S0, S1 to S8, two dummy stages, copies of the tap buffer's first two inverters on the odd nodes (the first pfet on s1 1.75 um instead of 2.1 um), part of the vbp and all of the vbn decoupling as MIMs over the line, drawn (section 5) |
 | dll_tap_buffer | in out | three inverters, the first a 2.1 um pfet against a 0.42 um low-Vt nfet so that it switches higher on the starved edge, the second 3.3/1.65 um, 50 fF plus one gate |
-| dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I referenced to vbot with a standing current of 0.58 of a tail, bands at about 1, 0.7, 0.35 and 0.19 of band 0's current, four replica halves on vbn with a supply feed-forward on two, vbp decoupled to vdd |
+| dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I with its tail set at vmid, a low-Vt difference mirror and a standing current of 0.59 of a tail, bands at about 1, 0.7, 0.35 and 0.19 of band 0's current, four replica halves on vbn with a supply feed-forward on two, vbp decoupled to vdd |
 | dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells of 1 um devices, reset through NAND gates, 212 to 366 ps of overlap |
 | dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 times the bias's replica current (2.9 times the line's, which runs at 1.5 times the replica), dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
 | dll_fast_lock | ref fb itvc start enable ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop; enable low opens the switch from the diode's gate to its drain, stops the reference input and clamps both ramps |
