@@ -13,6 +13,11 @@ namespace eval line_path {
     variable tolerance_delay 0.2e-12
     variable tolerance_vc    0.5e-3
 
+    # Edges are printed to six digits, 0.01 ps near one period, so an error
+    # read from two of them can pass the deck's tolerance and miss the
+    # judge's by that much.
+    variable print_resolution 0.01e-12
+
     # The search stops once its next step would be under a quarter of
     # tolerance_vc. At the full tolerance it stopped 2.3 ps short in band 3
     # at ff_1v89_n40c and 125 C, where the secants close slowly.
@@ -776,6 +781,8 @@ proc line_path::judge {parsed band period} {
     variable tolerance_delay
     variable tolerance_vc
     variable early_margin
+    variable print_resolution
+    set closed_delay [expr {$tolerance_delay + $print_resolution}]
 
     if {![dict get $parsed ended]} {
         error "the search log stops before its end"
@@ -859,7 +866,7 @@ proc line_path::judge {parsed band period} {
         error "band $band: the line loses edges at every step of the search"
     }
     set error [dict get $best error]
-    if {abs($error) > $tolerance_delay} {
+    if {abs($error) > $closed_delay} {
         set lowest [lindex [lsort -real $short_side] 0]
         if {[llength $long_side] == 0 && $lowest ne {} && $lowest - $vbot < $tolerance_vc} {
             error [format "band %s cannot reach one period: at %.4f V (vbot %.4f V) the delay is %.2f ps" \
@@ -867,7 +874,7 @@ proc line_path::judge {parsed band period} {
         }
     }
     set kdl [slope $points [dict get $best vc]]
-    if {abs($error) > $tolerance_delay && abs($error / $kdl) > $tolerance_vc} {
+    if {abs($error) > $closed_delay && abs($error / $kdl) > $tolerance_vc} {
         error [format "band %s: the search did not close in %d steps (best error %.3f ps at %.4f V)" \
                    $band [llength $steps] [expr {$error * 1e12}] [dict get $best vc]]
     }

@@ -863,3 +863,14 @@ with no edge at all. The search deck's first operating point had found the windo
 carry the same divider hint as the loop, and every search run prints the window levels at its
 start, which the bench holds in order between the rails. With the hint the sample reads its
 spacings (taps bench at ss_1v71_125c, the same tree with the hint).
+
+2.11 A closed search judged open
+--------------------------------
+
+In the clean-clone CI run of commit d6f6100, taps sample 20 at ss_1v71_125c failed with "the
+search did not close in 4 steps (best error 0.500 ps at 0.7633 V)". The search deck had closed
+on its own comparison, an error within the taps bench's 0.5 ps, but it prints each edge to six
+digits, and the two printed edges near one period (1250.03 and 1250.53 ps) put the error just
+over 0.5 ps in the Tcl judge. The judge now allows the 0.01 ps of the print on top of the
+tolerance, and the sample reads its spacings (``signoff sim signoff/dll.toml taps --corner
+ss_1v71_125c``, all 20 samples).

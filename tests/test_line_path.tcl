@@ -291,6 +291,23 @@ test judge-not-closed {an error of 0.3 ps on a shallow slope fails} -body {
     line_path::judge [line_path::parse_log $log] 1 $period
 } -returnCodes error -match glob -result {*did not close*}
 
+# Steps 2 to 4 of taps sample 20 at ss_1v71_125c, whose deck closed on an
+# error that its printed edges put at 0.50 ps
+proc print_case {last_delay} {
+    return [search_log [list \
+        [step_line 1 0.647017 1356.55 $::even 1250.06] \
+        [step_line 2 0.785677 1234.59 $::even 1250.03] \
+        [step_line 3 0.763252 $last_delay $::even 1250.03]]]
+}
+
+test judge-print-resolution {an error at the tolerance by its printed edges passes, 0.03 ps more fails} -body {
+    set line_path::tolerance_delay 0.5e-12
+    set at [catch {line_path::judge [line_path::parse_log [print_case 1250.53]] 1 $period} result]
+    set beyond [catch {line_path::judge [line_path::parse_log [print_case 1250.56]] 1 $period} message]
+    set line_path::tolerance_delay 0.2e-12
+    list $at [dict get $result vc] $beyond [string match "*did not close*" $message]
+} -result {0 0.763252 1 1}
+
 test judge-vtop-long {a band longer than one period at vtop fails} -body {
     set log [search_log [list [step_line 1 1.15023 1310.0 $even]]]
     line_path::judge [line_path::parse_log $log] 2 $period
