@@ -332,4 +332,5 @@ row that now holds it.
      - The tail loop compares at vmid, the difference mirror is in low-Vt nfets, and the
        standing current is 0.59 of a tail (design failures, 1.60).
      - Own row band_overlap_fast_hot, the line bench at ff_1v89_n40c with 125 C at 1.71 and
-       1.89 V: 17.30 and 23.31 % (Attempts at band_overlap_fast_hot, run 6).
+       1.89 V: 17.30 and 23.31 % in the clean-clone run of .ci/run at commit e471bac,
+       extracted line (Attempts at band_overlap_fast_hot, run 6).

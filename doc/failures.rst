@@ -744,8 +744,8 @@ low-Vt nfets of the same size, which sets ia about 0.12 V lower. Removing the co
 lengthened the slow end of every band, so band 1 at ff_1v89_n40c reached lock points where the
 line gain broke the bandwidth row (5.19 %). The standing current is therefore 0.59 of a tail
 instead of 0.58, and no more, because at 0.61 band 1 of one taps sample at ff_1v89_n40c fell
-short of one period at 800 MHz. The row now reads 17.30 and 23.31 % (Attempts at
-band_overlap_fast_hot, run 6).
+short of one period at 800 MHz. The row now reads 17.30 and 23.31 % (clean-clone run of .ci/run
+at commit e471bac, extracted line; Attempts at band_overlap_fast_hot, run 6).
 
 2. Failures met in the flow
 ===========================

@@ -62,7 +62,8 @@ The table below gives each attempt.
        samples gave no value: sample 7 as before, and sample 19, whose band 1 reached only
        1234.68 ps at vbot at 800 MHz.
    * - 6
-     - Run 4 with the standing current at 0.59 of a tail (XMSP 4.75 um). Kept.
+     - Run 4 with the standing current at 0.59 of a tail (XMSP 4.75 um). Kept (commit
+       1c45950). The clean-clone run of .ci/run at commit e471bac gave the same figures.
      - as run 5
      - 17.30 % at 1.71 V and 23.31 % at 1.89 V. tt, ss and ff 25.77, 16.34 and 35.08 %.
        loop_bandwidth 3.39, 2.69 and 4.58 % at tt, ss and ff, the last at 575 MHz in band 1,

@@ -5,7 +5,7 @@
 
 # Caption of doc/plots/lock_transient.png
 # Extracted line, loop bench at tt_1v80_27c with dll_ctrl acting, run by
-# signoff run signoff/dll.toml in the clean-clone CI run of commit 8824732.
+# signoff run signoff/dll.toml in the clean-clone CI run of commit e471bac.
 
 """Usage: lock_transient.py LOOP_CYCLES.TXT OUT.PNG [CAPTION]
 

@@ -39,33 +39,34 @@ does not bind.
 
 The table below gives every row of `signoff/dll.toml` that a bench measures, at the three
 sign-off corners. Every figure comes from one run, `bash .ci/run` on a clean clone of commit
-8824732, whose `signoff run signoff/dll.toml` simulated each bench at each corner. Its verdicts
+e471bac, whose `signoff run signoff/dll.toml` simulated each bench at each corner. Its verdicts
 were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and SIGNOFF PASS for
 `signoff/dll_delay_line.toml`.
 
 | Row | Limit | tt_1v80_27c | ss_1v71_125c | ff_1v89_n40c | Source |
 |---|---|---|---|---|---|
-| band_span_low | ≤ 1.25 ns | 0.828 ns | 1.019 ns | 0.705 ns | extracted line, line |
-| band_span_high | ≥ 2.5 ns | 5.42 ns | 4.91 ns | 6.25 ns | extracted line, line |
-| band_overlap | ≥ 10 % | 24.0 % | 11.9 % | 34.1 % | extracted line, line |
+| band_span_low | ≤ 1.25 ns | 0.827 ns | 1.019 ns | 0.703 ns | extracted line, line |
+| band_span_high | ≥ 2.5 ns | 5.48 ns | 5.16 ns | 6.28 ns | extracted line, line |
+| band_overlap | ≥ 10 % | 25.8 % | 16.3 % | 35.1 % | extracted line, line |
+| band_overlap_fast_hot (own row, fast devices at 125 °C, 1.71 and 1.89 V) | ≥ 10 % | | | 17.3 %, 23.3 % | extracted line, line |
 | lock_typical, lock_every_corner | locked = 1 | 1 | 1 | 1 | extracted line, loop with dll_ctrl |
-| static_phase_error | ≤ 40 ps | 11.0 ps | 14.2 ps | 10.7 ps | extracted line, loop |
+| static_phase_error | ≤ 40 ps | 11.2 ps | 14.1 ps | 10.8 ps | extracted line, loop |
 | step_overshoot (own row) | ≤ 10 % | 0 % | 0 % | 0 % | extracted line, loop |
-| model_agreement | ≤ 20 % | 10.5 % | 3.5 % | 3.2 % | loop and model, same run |
+| model_agreement | ≤ 20 % | 10.1 % | 3.7 % | 3.6 % | loop and model, same run |
 | power | ≤ 5 mW at tt | 4.31 mW | (4.24 mW) | (4.52 mW) | extracted line, loop |
 | handover_inside_window (own row) | 0.98 to 1.02 T at tt | 0.992 T | | | extracted line, loop |
-| handover_before_feedback (own row) | ≥ 150 ps | 378.2 ps | 319.9 ps | 605.9 ps | extracted line, loop |
-| capture_margin (own row) | ≥ 200 ps | 395.8 ps | 436.5 ps | 315.3 ps | extracted line, loop |
-| acquire_800 | ≤ 150 cycles | 94 | 102 | 91 | model |
-| acquire_400 | ≤ 150 cycles | 94 | 98 | 97 | model |
+| handover_before_feedback (own row) | ≥ 150 ps | 374.7 ps | 319.5 ps | 603.1 ps | extracted line, loop |
+| capture_margin (own row) | ≥ 200 ps | 395.8 ps | 436.5 ps | 315.5 ps | extracted line, loop |
+| acquire_800 | ≤ 150 cycles | 94 | 101 | 91 | model |
+| acquire_400 | ≤ 150 cycles | 96 | 98 | 95 | model |
 | harmonic_lock | 0 | 0 | 0 | 0 | model |
 | relock | ≤ 32 cycles | | 0 | | model |
 | relock_hot (at 125 °C) | ≤ 32 cycles | 0 | | 0 | model |
-| loop_bandwidth | ≤ 5 % of f_in | 3.21 % | 2.22 % | 4.33 % | model |
-| standby_hold (at 125 °C) | ≤ 20 ps | 0.19 ps | 0.14 ps | 0.22 ps | extracted line, pump |
-| supply_jitter | ≤ 15 ps | 4.67 ps | 12.52 ps | 7.65 ps | extracted line, psr |
-| tap_spacing_min | ≥ 86° | 86.85° | 86.72° | 86.60°, 1 of 20 samples gives no value | extracted line, taps, 20 samples |
-| tap_spacing_max | ≤ 94° | 92.65° | 92.79° | 94.19° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples |
+| loop_bandwidth | ≤ 5 % of f_in | 3.39 % | 2.69 % | 4.58 % | model |
+| standby_hold (at 125 °C) | ≤ 20 ps | 0.19 ps | 0.13 ps | 0.20 ps | extracted line, pump |
+| supply_jitter | ≤ 15 ps | 4.74 ps | 12.42 ps | 7.79 ps | extracted line, psr |
+| tap_spacing_min | ≥ 86° | 86.83° | 86.75° | 86.01°, 1 of 20 samples gives no value | extracted line, taps, 20 samples |
+| tap_spacing_max | ≤ 94° | 92.68° | 92.74° | 94.01° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples |
 | logic_bench | 0 failures | 0 of 59 cases | | | RTL with the model, logic |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
 | logic_route | 0 violations | 0 | | | routed dll_ctrl, flow |
@@ -76,8 +77,11 @@ were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and S
 The loop figures come from the real dll_ctrl in Icarus, coupled to the transistor blocks through
 ngspice's d_cosim bridge. The logic picks band 1 from the detector's early flag at every corner,
 ramps, hands over and raises its lock flag at cycles 122, 154 and 114 at tt, ss and ff. The
-worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 4.33 % of f_in. The rows
-of the routed logic are given at the end of this section.
+worst lock point of the bandwidth row is at ff in band 1 at 575 MHz, 8.4 mV above vbot, 4.58 %
+of f_in. The rows of the routed logic are given at the end of this section. The own row
+band_overlap_fast_hot runs the line bench with fast devices at 125 °C at both ends of the
+supply, a crossing that no sign-off corner holds and where the bands once overlapped by 1.91 %
+(doc/failures.rst, 1.60).
 
 dll_core captures every control once a logic cycle (section 3). The capture figures of each
 check are given below from the loop runs of the same CI run, with the logic's delay in the loop
@@ -94,25 +98,25 @@ spans 100 ps at each corner because the run steps the input period by 2 %.
 | capture window after clk_logic | 4.71 to 4.81 ns | 4.63 to 4.73 ns | 4.77 to 4.88 ns |
 | capture flops, smallest setup and hold | 3984, 5981 ps | 3872, 6091 ps | 4071, 5901 ps |
 | line_en at the latch, setup and hold | 830, 396 ps | 678, 542 ps | 919, 315 ps |
-| pfd_clear at its release, setup and hold | 510, 740 ps | 436, 813 ps | 539, 711 ps |
+| pfd_clear at its release, setup and hold | 509, 740 ps | 436, 813 ps | 539, 711 ps |
 | capture enable at the clock gate, setup and hold (not in the row) | 858, 274 ps | 708, 388 ps | 947, 207 ps |
 
 The taps rows are met at tt and ss in all 20 samples. At ff one sample (seed 7) cannot reach one
-period in band 1, which band search picks there, and one other reads 94.19°. The sigma of each
+period in band 2, which band search picks there by 1.7 ps, and one other (seed 2) reads 94.01°. The sigma of each
 spacing over the 20 samples of the same run is given below, with the mean offset from T/4.
 
 | Spacing | tt_1v80_27c sigma, mean | ss_1v71_125c sigma, mean | ff_1v89_n40c sigma, mean (19 samples) |
 |---|---|---|---|
-| ref to clk_90 | 4.23 ps, +0.39 ps | 5.22 ps, −1.36 ps | 4.00 ps, −0.49 ps |
-| clk_90 to clk_180 | 4.24 ps, +3.26 ps | 4.42 ps, +1.18 ps | 4.61 ps, +6.17 ps |
-| clk_180 to clk_270 | 4.51 ps, −0.88 ps | 4.86 ps, +1.04 ps | 4.93 ps, −2.10 ps |
-| clk_270 to clk_0 | 4.27 ps, −1.50 ps | 3.91 ps, +0.50 ps | 4.77 ps, −2.32 ps |
+| ref to clk_90 | 4.24 ps, +0.33 ps | 5.18 ps, −1.41 ps | 4.04 ps, −0.52 ps |
+| clk_90 to clk_180 | 4.24 ps, +3.27 ps | 4.39 ps, +1.20 ps | 4.60 ps, +6.15 ps |
+| clk_180 to clk_270 | 4.51 ps, −0.88 ps | 4.88 ps, +1.05 ps | 4.90 ps, −2.10 ps |
+| clk_270 to clk_0 | 4.31 ps, −1.43 ps | 3.91 ps, +0.55 ps | 5.06 ps, −2.25 ps |
 
 The mismatch-free spacings are printed by the taps bench without samples (`signoff sim
 signoff/dll.toml taps --corner C --samples 0`, figures spacing_*_ps), and the variance of each
 spacing by device group is in doc/attempts/tap_spacing_min.rst. They read +0.52 +3.54 −1.71
-−1.03 ps from T/4 at tt, −1.43 +1.78 +0.17 +0.92 ps at ss and +0.14 +6.29 −3.24 −2.04 ps at ff
-(commit 987af18, extracted line), against 1.5 ps asked. S0 and the dummy stages S9 and S10 kick
+−1.02 ps from T/4 at tt, −1.42 +1.79 +0.18 +0.93 ps at ss and +0.19 +6.42 −3.07 −1.92 ps at ff
+(commit e471bac, extracted line), against 1.5 ps asked. S0 and the dummy stages S9 and S10 kick
 vbn and vbp once a period, and clk_90 to clk_180 is long at ff mostly from S0's kicks. The
 isolations tried so far are in doc/attempts/tap_spacing_systematic.rst.
 
@@ -124,7 +128,7 @@ schematic.
 |---|---|
 | line and tap buffers | 1.97 mW |
 | input buffer, capture flops and divider | 0.27 mW |
-| bias | 0.67 mW |
+| bias | 0.68 mW |
 | pump and filter | 0.74 mW |
 | PFD and its clear gate | 0.42 mW |
 | fast-lock detector and lock monitor | 0.23 mW |
@@ -183,7 +187,8 @@ STANDBY, between register accesses, only the reset synchroniser, the flag sample
 monitor are clocked. With the stock flow's port buffers and the clock tree's dummy loads and
 delay buffers removed, the routed logic draws 0.498 mW, which with the loop's 4.31 mW makes
 4.81 mW against the goal's 5 mW and the project's own budget of 4.5 mW, which stays in
-`signoff/pending` (clean-clone run of commit 8824732). The same run gives the figures below,
+`signoff/pending` (clean-clone runs of commits 8824732 and e471bac). The same runs give the
+figures below,
 and the attempts at a lower power are in doc/attempts/logic_flow.rst.
 
 | Figure | Value |
@@ -193,7 +198,7 @@ and the attempts at a lower power are in doc/attempts/logic_flow.rst.
 | die | 76.4 by 76.4 um, 40 % core utilisation |
 | flops and clock gates | 36 and 3 (sky130_fd_sc_hd__dlclkp_1) |
 | power with every input but clk still, as in lock (flow.power_still_mw) | 0.174 mW |
-| CPU time of the flow script in the bench | 163 s |
+| CPU time of the flow script in the bench | 163 s and 129 s |
 
 All of the still figure is drawn by the clock tree, the gates and the flops' clock pins.
 OpenSTA rates each gate's enable from signal probabilities, which leave the sequencer's gate
@@ -323,7 +328,7 @@ under 70 CPU-minutes, so that a CI machine three times slower with two cores fin
 its 120 minutes. The clean-clone run of commit b04c27d took 56.8 CPU-minutes on the project's
 current machine (eight AMD EPYC cores). Since then the flow bench, the model bench's early
 threshold of each band and the lock monitor's new decks were added, and the clean-clone run of
-commit 080dc86, whose figures section 2 gives, took 76.3 CPU-minutes and 17 minutes. The run of
+commit 080dc86 took 76.3 CPU-minutes and 17 minutes. The run of
 commit 4eaa1ab, which also held the 400 MHz loop at ff_1v89_n40c, took 82.5, so the 400 MHz
 rows were taken out of CI, and `make loop400` runs them. The budget stays in signoff/pending as
 ci_cpu_time. The machine's speed varies by about two from run to run, and the clean-clone runs
@@ -331,7 +336,9 @@ of commits 65d4c7c and 07eccfc, with the same benches as that of 080dc86, took 8
 CPU-minutes. The run of commit 8824732, with the detector enable, the gated logic and KLU on
 the line path benches (doc/attempts/ci_time.rst, sections 5 to 7), took 89.7 CPU-minutes and
 about 27 minutes, and its loop transients took 461 to 487 s of wall time against 403 to 443 s
-in the run of 07eccfc.
+in the run of 07eccfc. The run of commit e471bac, whose figures section 2 gives, with two more
+line runs for the row band_overlap_fast_hot, took 77.0 CPU-minutes and 17 minutes, and its loop
+transients took 390 to 437 s.
 `make test` is the test command of CI.
 
 The table below gives the CPU time of one run of each bench at tt_1v80_27c on that machine,
@@ -346,7 +353,7 @@ sample, and once more at every corner for each planted fault aimed at one of its
 | model | 4.1 | 3 corners, relock_hot at tt and ff at 125 °C, fault pump_mirror_wide at 3 corners: 8 | 33 |
 | taps | 0.25 a sample | 20 samples at 3 corners: 60 | 15 |
 | psr | 2.0 | 3 corners, fault vbp_decoupled_to_vss at 3 corners: 6 | 12 |
-| line | 1.3 | 3 corners | 4.0 |
+| line | 1.3 | 3 corners, band_overlap_fast_hot at ff_1v89_n40c at 125 °C, 1.71 and 1.89 V: 5 | 6.5 |
 | pump | 0.7 | 3 corners at 125 °C | 2.1 |
 | stages, of `signoff/dll_delay_line.toml` | 0.6 | 3 corners | 1.8 |
 | logic | 0.6 | once, fault early_inverted once: 2 | 1.3 |
