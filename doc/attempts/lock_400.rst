@@ -43,3 +43,11 @@ The table below gives each run.
        lock flag to the period step. Static error 16.4, 6.6 and 22.6 ps at tt, ss and ff.
        Smallest capture margin 400, 546 and 316 ps. Loop power 2.15, 2.02 and 2.34 mW. The
        transients took 618, 563 and 817 s of ngspice with Icarus.
+   * - 4
+     - As run 3, with the bias of design failures 1.60 (tail loop at vmid, low-Vt difference
+       mirror, standing current 0.59 of a tail), at commit e471bac (``signoff sim
+       signoff/dll.toml loop400 --corner C`` at each corner).
+     - Locked in band 3 at every corner with the lock flag at cycle 122 and no miss from the
+       lock flag to the period step, nor a reacquisition after it. Static error 16.3, 6.7 and
+       22.4 ps at tt, ss and ff. Smallest capture margin 399, 546 and 316 ps. Loop power 2.15,
+       2.02 and 2.34 mW. The transients took 443, 429 and 643 s of ngspice with Icarus.
