@@ -67,10 +67,11 @@ XMDB  il   ia   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0
 * Standing current
 * 0.59 of a tail into an nfet diode, filtered near 8 MHz, drawn from ia, so
 * it adds to il. It follows the tail at DC but not its supply ripple. It
-* sets il at vbot, where the line gain is steepest: at half a tail band 1
-* reached 475 MHz at ff_1v89_n40c 0.3 mV above vbot, and the loop
-* bandwidth there was 6.2 % of f_in. More standing current narrows the
-* band overlaps when hot.
+* sets il at vbot, where the line gain is steepest: at 0.58 of a tail band 1
+* reached 550 MHz at ff_1v89_n40c 7 mV above vbot, and the loop bandwidth
+* there was 5.19 % of f_in. At 0.61 band 1 of one taps sample there fell
+* short of one period at 800 MHz, and more also narrows the overlaps when
+* hot.
 XMSP  io   bt   vdd  vdd sky130_fd_pr__pfet_01v8 w=4.75 l=0.5  ad=1.378 as=1.378 pd=10.08 ps=10.08
 XMSD  io   io   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XRF   io   iof  vss      sky130_fd_pr__res_xhigh_po_0p35 l=17.5
