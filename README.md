@@ -102,8 +102,9 @@ spans 100 ps at each corner because the run steps the input period by 2 %.
 | capture enable at the clock gate, setup and hold (not in the row) | 858, 274 ps | 708, 388 ps | 947, 207 ps |
 
 The taps rows are met at tt and ss in all 20 samples. At ff one sample (seed 7) cannot reach one
-period in band 2, which band search picks there by 1.7 ps, and one other (seed 2) reads 94.01°. The sigma of each
-spacing over the 20 samples of the same run is given below, with the mean offset from T/4.
+period in band 2, which band search picks there by 1.7 ps, and one other (seed 2) reads 94.01°.
+The sigma of each spacing over the 20 samples of the same run is given below, with the mean
+offset from T/4.
 
 | Spacing | tt_1v80_27c sigma, mean | ss_1v71_125c sigma, mean | ff_1v89_n40c sigma, mean (19 samples) |
 |---|---|---|---|
