@@ -630,7 +630,8 @@ proc line_path::settle_edges {period} {
 # ----------------------------------------------------------------------------
 
 # Parses the line_path lines of a search log into a dict: window {vtop vbot},
-# starts (list of {vtop vbot} at the start of each run), bands (list of {band ref first_delay}), chosen, steps (list of dicts with
+# starts (list of {vtop vbot} at the start of each run), bands (list of
+# {band ref first_delay}), chosen, steps (list of dicts with
 # index, vc, found, ref and edges) and ended (1 once the closing line is
 # printed), settles (list of dicts with run, edge, vc, found, ref and
 # edges) from the settled reads, and settled, the run whose reads count: a

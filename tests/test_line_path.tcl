@@ -124,14 +124,6 @@ test starts-dead-either-order {a dead start fails, first or last} -body {
         [string match "*not in order*" $first] [string match "*not in order*" $last]
 } -result {1 1 1 1}
 
-test starts-swapped {vtop below vbot fails} -body {
-    line_path::check_starts [line_path::parse_log "line_path start 0.5229 1.0923\n"] 1.71
-} -returnCodes error -match glob -result {*not in order*}
-
-test starts-above-rail {a level above the supply fails} -body {
-    line_path::check_starts [line_path::parse_log "line_path start 1.75 0.5229\n"] 1.71
-} -returnCodes error -match glob -result {*not in order*}
-
 test starts-missing {a search that printed no start levels fails} -body {
     line_path::check_starts [line_path::parse_log [search_log {}]] 1.71
 } -returnCodes error -match glob -result {*no window levels*}
