@@ -61,7 +61,10 @@ Xtap_0   s8 clk_0   vdd_line vss dll_tap_buffer
 XCref ref vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * Dummy gates
-* The 90, 180 and 270 clocks see one gate each, as ref and clk_0 do at the PFD.
+* Loads of the five taps: ref drives the 50 fF above, the PFD, the fast-lock
+* detector, the lock monitor and the clock of the pfd_clear release flop;
+* clk_0 drives the PFD and the detector besides the user's 50 fF; clk_90,
+* clk_180 and clk_270 drive the user's 50 fF and the one gate below each.
 Xdummy_90  clk_90  vss vss vdd_line vdd_line dummy_90  sky130_fd_sc_hd__inv_1
 Xdummy_180 clk_180 vss vss vdd_line vdd_line dummy_180 sky130_fd_sc_hd__inv_1
 Xdummy_270 clk_270 vss vss vdd_line vdd_line dummy_270 sky130_fd_sc_hd__inv_1

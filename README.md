@@ -13,12 +13,16 @@ kit devices, one block a file in `spice/`.
 ## 1. Block diagram
 
 The diagram shows the signal path and the control loop. ref and fb are the tap-buffered S0 and
-S8 nodes, so lock sets S1 to S8, and nothing else, to one period.
+S8 nodes, so lock sets S1 to S8, and nothing else, to one period. The five tap buffers are
+identical, but their loads are not. ref drives a 50 fF MIM, the PFD, the fast-lock detector, the
+lock monitor and the clock of the pfd_clear release flop. clk_0 drives the PFD and the detector
+besides the user's 50 fF. clk_90, clk_180 and clk_270 each drive the user's 50 fF and one
+inverter.
 
 ```
 clk_in ─► input buffer ─┬─► S0 (starved NAND, gate) ─► S1 S2 ─ S3 S4 ─ S5 S6 ─ S7 S8 ─► dummy stages
                         │    │ en (latched)                 │       │       │       │
-                        │  tap buffer               tap buffers, identical, 50 fF + one gate each
+                        │  tap buffer               tap buffers, identical, unequal loads
                         │    └─► ref ─► PFD ◄── fb ◄────── clk_90  clk_180 clk_270 clk_0
                         │               │ up, dn       clear = pfd_clear or busy, ramp
                         ├─► ÷8 ─► clk_logic            controls captured once a logic cycle in dll_core
@@ -64,9 +68,9 @@ were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and S
 | relock_hot (at 125 °C) | ≤ 32 cycles | 0 | | 0 | model |
 | loop_bandwidth | ≤ 5 % of f_in | 3.39 % | 2.69 % | 4.58 % | model |
 | standby_hold (at 125 °C) | ≤ 20 ps | 0.19 ps | 0.13 ps | 0.20 ps | extracted line, pump |
-| supply_jitter | ≤ 15 ps | 4.74 ps | 12.42 ps | 7.79 ps | extracted line, psr |
-| tap_spacing_min | ≥ 86° | 86.83° | 86.75° | 86.01°, 1 of 20 samples gives no value | extracted line, taps, 20 samples |
-| tap_spacing_max | ≤ 94° | 92.68° | 92.74° | 94.01° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples |
+| supply_jitter | ≤ 15 ps | 4.74 ps | 12.42 ps | 7.79 ps | extracted line, psr: the line path with clean controls and equal tap loads; dll_core as wired reads higher |
+| tap_spacing_min | ≥ 86° | 86.83° on equal tap loads, fails with dll_core's | 86.75° on equal tap loads, fails with dll_core's | 86.01°, 1 of 20 samples gives no value | extracted line, taps, 20 samples, equal tap loads |
+| tap_spacing_max | ≤ 94° | 92.68° on equal tap loads, fails with dll_core's | 92.74° on equal tap loads, fails with dll_core's | 94.01° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples, equal tap loads |
 | logic_bench | 0 failures | 0 of 59 cases | | | RTL with the model, logic |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
 | logic_route | 0 violations | 0 | | | routed dll_ctrl, flow |
@@ -82,6 +86,12 @@ of f_in. The rows of the routed logic are given at the end of this section. The 
 band_overlap_fast_hot runs the line bench with fast devices at 125 °C at both ends of the
 supply, a crossing that no sign-off corner holds and where the bands once overlapped by 1.91 %
 (doc/failures.rst, 1.60).
+
+The supply_jitter figures hold for the line path alone. The psr bench feeds the band code and
+line_en from kit buffers on a clean bench supply and loads every tap buffer alike. In dll_core
+the band code and line_en come from capture flops on vdd_clk, which carries the same ripple, and
+clk_0 drives the PFD and the detector, so dll_core as wired reads higher than the table. No
+bench of the project measures the jitter of dll_core as wired.
 
 dll_core captures every control once a logic cycle (section 3). The capture figures of each
 check are given below from the loop runs of the same CI run, with the logic's delay in the loop
@@ -101,10 +111,15 @@ spans 100 ps at each corner because the run steps the input period by 2 %.
 | pfd_clear at its release, setup and hold | 509, 740 ps | 436, 813 ps | 539, 711 ps |
 | capture enable at the clock gate, setup and hold (not in the row) | 858, 274 ps | 708, 388 ps | 947, 207 ps |
 
-The taps rows are met at tt and ss in all 20 samples. At ff one sample (seed 7) cannot reach one
-period in band 2, which band search picks there by 1.7 ps, and one other (seed 2) reads 94.01°.
-The sigma of each spacing over the 20 samples of the same run is given below, with the mean
-offset from T/4.
+The figures of the taps rows and of the sigma table below come from the taps bench, which loads
+every tap buffer alike with 50 fF and one gate. With the tap buffers loaded as in dll_core
+(section 1), ref's and clk_0's buffers are slower than the other three. In lock clk_0 sits where
+ref sits, so clk_0 to clk_90 is short and clk_270 to clk_0 is long by several degrees, and both
+rows fail at every corner: at ss_1v71_125c even without mismatch, and under mismatch at
+tt_1v80_27c as at ff_1v89_n40c. No bench of the project measures the spacings with dll_core's
+tap loads. On equal loads, at ff one sample (seed 7) cannot reach one period in band 2, which
+band search picks there by 1.7 ps, and one other (seed 2) reads 94.01°. The sigma of each
+spacing over the 20 samples of the same run is given below, with the mean offset from T/4.
 
 | Spacing | tt_1v80_27c sigma, mean | ss_1v71_125c sigma, mean | ff_1v89_n40c sigma, mean (19 samples) |
 |---|---|---|---|
@@ -114,12 +129,14 @@ offset from T/4.
 | clk_270 to clk_0 | 4.31 ps, −1.43 ps | 3.91 ps, +0.55 ps | 5.06 ps, −2.25 ps |
 
 The mismatch-free spacings are printed by the taps bench without samples (`signoff sim
-signoff/dll.toml taps --corner C --samples 0`, figures spacing_*_ps), and the variance of each
-spacing by device group is in doc/attempts/tap_spacing_min.rst. They read +0.52 +3.54 −1.71
-−1.02 ps from T/4 at tt, −1.42 +1.79 +0.18 +0.93 ps at ss and +0.19 +6.42 −3.07 −1.92 ps at ff
-(commit e471bac, extracted line), against 1.5 ps asked. S0 and the dummy stages S9 and S10 kick
-vbn and vbp once a period, and clk_90 to clk_180 is long at ff mostly from S0's kicks. The
-isolations tried so far are in doc/attempts/tap_spacing_systematic.rst.
+signoff/dll.toml taps --corner C --samples 0`, figures spacing_*_ps), on equal tap loads, and
+the variance of each spacing by device group is in doc/attempts/tap_spacing_min.rst. They read
++0.52 +3.54 −1.71 −1.02 ps from T/4 at tt, −1.42 +1.79 +0.18 +0.93 ps at ss and +0.19 +6.42
+−3.07 −1.92 ps at ff (commit e471bac, extracted line), against 1.5 ps asked. With dll_core's
+loads ref to clk_90 is shorter and clk_270 to clk_0 longer than these by the difference between
+the heavy and light buffers' delays. S0 and the dummy stages S9 and S10 kick vbn and vbp once a
+period, and clk_90 to clk_180 is long at ff mostly from S0's kicks. The isolations tried so far
+are in doc/attempts/tap_spacing_systematic.rst.
 
 The power of each block group in lock at tt, from the loop run of the same CI run with each
 group on its own supply, is given below. The line's figure is from the extracted line, the others from the
@@ -213,8 +230,11 @@ dll_core. Its outputs change 0.5 to 1.2 ns after clk_logic, so dll_core takes ev
 the one rising input edge a logic cycle at which clk_logic falls, four input cycles after it
 rose, through a kit clock gate that the divider's count enables. line_en passes from its
 capture flop straight to the latch in front of S0. pfd_clear clears the PFD at once and is let
-go on a falling edge of ref, half a period from the ref and fb pair. The states are listed
-below in the order of a start-up.
+go on a falling edge of ref, half a period from the ref and fb pair. rst_n is released only
+after the supplies are up and the bias has started, because every band test before that reads
+late and dll_ctrl ends in FAIL with cal_fail and no lock. The project gives no figure for the
+shortest wait: its loop bench starts with the supplies and the bias at their operating point.
+The states are listed below in the order of a start-up.
 detector_enable is high in RESET, SEARCH and RAMP and in the last two logic cycles of
 PRECHARGE, so the detector's mirror has settled before a band test or ramp, and the
 fast-lock detector draws no static current while it is low. dll_core captures it with
@@ -254,14 +274,14 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_input_buffer | clk_in line_en clk_buf en_latched | two inverters, kit latch on line_en transparent while the clock is low |
 | dll_delay_stage | in out vbn vbp | starved inverter, starving pfet 12/0.6 um and nfet 4.5/0.6 um, switches 2.25/0.15 um and 1.125/0.2 um (1.5 times the bias's replica halves) |
 | dll_delay_line | in en s0 tap90 tap180 tap270 tap0 vbn vbp | starved NAND S0, S1 to S8, two dummy stages, copies of the tap buffer's first two inverters on the odd nodes (the first pfet on s1 1.75 um instead of 2.1 um), part of the vbp and all of the vbn decoupling as MIMs over the line, drawn (section 5) |
-| dll_tap_buffer | in out | three inverters, the first a 2.1 um pfet against a 0.42 um low-Vt nfet so that it switches higher on the starved edge, the second 3.3/1.65 um, 50 fF plus one gate |
+| dll_tap_buffer | in out | three inverters, the first a 2.1 um pfet against a 0.42 um low-Vt nfet so that it switches higher on the starved edge, the second 3.3/1.65 um, sized for 50 fF plus one gate, which ref and clk_0 exceed in dll_core (section 1) |
 | dll_bias | vc band0 band1 vbn vbp vtop vbot ipump itvc | beta multiplier, V-to-I with its tail set at vmid, a low-Vt difference mirror and a standing current of 0.59 of a tail, bands at about 1, 0.7, 0.35 and 0.19 of band 0's current, four replica halves on vbn with a supply feed-forward on two, vbp decoupled to vdd |
 | dll_pfd | ref fb clear ramp up upb dn dnb | transistor edge cells of 1 um devices, reset through NAND gates, 212 to 366 ps of overlap |
 | dll_charge_pump | up upb dn dnb vc vtop ipump precharge hold ramp | current steering, Icp = 4.3 times the bias's replica current (2.9 times the line's, which runs at 1.5 times the replica), dummy held at Vc by an amplifier with half a standing sink unit, 1.5 more in precharge and RAMP that fade out after them, and six more in RAMP |
 | dll_fast_lock | ref fb itvc start enable ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop; enable low opens the switch from the diode's gate to its drain, stops the reference input and clamps both ramps |
 | dll_lock_monitor | ref up dn vc vtop vbot vbn clear miss vc_high vc_low | starved edges of up and dn on a local copy of vbn raced in NAND latches, the slow edges behind by a gate step and a narrower switch (a window of about 0.03 T), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic capture | three-bit synchronous counter of kit flops, capture enable high at count seven |
-| dll_core | all pins | the blocks, a kit clock gate and nine capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM |
+| dll_core | all pins | the blocks, a kit clock gate and nine capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM; ref and clk_0 carry the heavier tap loads of section 1, clk_90, clk_180 and clk_270 one inverter each besides the user's 50 fF |
 
 The logic is synthesisable SystemVerilog in rtl/: dll_ctrl with dll_sequencer, dll_band_search,
 dll_lock_detect and dll_registers, and dll_clock_gate, which places the kit's clock gate in
