@@ -856,13 +856,14 @@ benches, and only the line, taps, psr and pump benches take KLU (commit 8bb9784)
 
 With the bias of design failure 1.60, taps sample 15 at ss_1v71_125c stopped with "Timestep too
 small" in its band 0 test (``signoff sim signoff/dll.toml taps --corner
-ff_1v89_n40c,tt_1v80_27c,ss_1v71_125c``, working tree of commit 9fd6f9a). Its band 1 test had started from vmid at −2.2e8 V and vbot at
-4.6e8 V, the false root of design failure 1.59, where the line never ran, so band 1 read late
-with no edge at all. The search deck's first operating point had found the window at 1.085 and
-0.522 V. The line path decks of the taps, psr and pump benches and of the model's line table now
-carry the same divider hint as the loop, and every search run prints the window levels at its
-start, which the bench holds in order between the rails. With the hint the sample reads its
-spacings (taps bench at ss_1v71_125c, the same tree with the hint).
+ff_1v89_n40c,tt_1v80_27c,ss_1v71_125c``, working tree of commit 9fd6f9a). Its band 1 test had
+started from vmid at −2.2e8 V and vbot at 4.6e8 V, the false root of design failure 1.59, where
+the line never ran, so band 1 read late with no edge at all. The search deck's first operating
+point had found the window at 1.085 and 0.522 V. The line path decks of the taps, psr and pump
+benches and of the model's line table now carry the same divider hint as the loop, and every
+search run prints the window levels at its start, which the bench holds in order between the
+rails. With the hint the sample reads its spacings (taps bench at ss_1v71_125c, the same tree
+with the hint).
 
 2.11 A closed search judged open
 --------------------------------

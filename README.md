@@ -69,8 +69,8 @@ were SIGNOFF OPEN for `signoff/dll.toml`, with every planted fault caught, and S
 | loop_bandwidth | ≤ 5 % of f_in | 3.39 % | 2.69 % | 4.58 % | model |
 | standby_hold (at 125 °C) | ≤ 20 ps | 0.19 ps | 0.13 ps | 0.20 ps | extracted line, pump |
 | supply_jitter | ≤ 15 ps | 4.74 ps | 12.42 ps | 7.79 ps | extracted line, psr: the line path with clean controls and equal tap loads; dll_core as wired reads higher |
-| tap_spacing_min | ≥ 86° | 86.83° on equal tap loads, fails with dll_core's | 86.75° on equal tap loads, fails with dll_core's | 86.01°, 1 of 20 samples gives no value | extracted line, taps, 20 samples, equal tap loads |
-| tap_spacing_max | ≤ 94° | 92.68° on equal tap loads, fails with dll_core's | 92.74° on equal tap loads, fails with dll_core's | 94.01° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples, equal tap loads |
+| tap_spacing_min | ≥ 86° | 86.83°, fails with dll_core's loads | 86.75°, fails with dll_core's loads | 86.01°, 1 of 20 samples gives no value | extracted line, taps, 20 samples, equal tap loads |
+| tap_spacing_max | ≤ 94° | 92.68°, fails with dll_core's loads | 92.74°, fails with dll_core's loads | 94.01° (1 of 20 samples outside), 1 of 20 samples gives no value | extracted line, taps, 20 samples, equal tap loads |
 | logic_bench | 0 failures | 0 of 59 cases | | | RTL with the model, logic |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, logic |
 | logic_route | 0 violations | 0 | | | routed dll_ctrl, flow |
@@ -206,8 +206,7 @@ monitor are clocked. With the stock flow's port buffers and the clock tree's dum
 delay buffers removed, the routed logic draws 0.498 mW, which with the loop's 4.31 mW makes
 4.81 mW against the goal's 5 mW and the project's own budget of 4.5 mW, which stays in
 `signoff/pending` (clean-clone runs of commits 8824732 and e471bac). The same runs give the
-figures below,
-and the attempts at a lower power are in doc/attempts/logic_flow.rst.
+figures below, and the attempts at a lower power are in doc/attempts/logic_flow.rst.
 
 | Figure | Value |
 |---|---|
@@ -281,7 +280,7 @@ vdd_bias, vdd_pump, vdd_pfd and vdd_det, then vss.
 | dll_fast_lock | ref fb itvc start enable ramp busy near early | near ramp on a kit MIM with a skewed-inverter comparator, early ramp from a 15-finger copy of the line current on a clamp and a 1.7 um MIM sampled by a kit flop; enable low opens the switch from the diode's gate to its drain, stops the reference input and clamps both ramps |
 | dll_lock_monitor | ref up dn vc vtop vbot vbn clear miss vc_high vc_low | starved edges of up and dn on a local copy of vbn raced in NAND latches, the slow edges behind by a gate step and a narrower switch (a window of about 0.03 T), offset comparators, flags re-timed on ref |
 | dll_divider | clk_buf clk_logic capture | three-bit synchronous counter of kit flops, capture enable high at count seven |
-| dll_core | all pins | the blocks, a kit clock gate and nine capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM; ref and clk_0 carry the heavier tap loads of section 1, clk_90, clk_180 and clk_270 one inverter each besides the user's 50 fF |
+| dll_core | all pins | the blocks, a kit clock gate and nine capture flops, the pfd_clear release flop on ref, the PFD clear gate, the 34 × 34 um filter MIM; the tap loads of section 1 |
 
 The logic is synthesisable SystemVerilog in rtl/: dll_ctrl with dll_sequencer, dll_band_search,
 dll_lock_detect and dll_registers, and dll_clock_gate, which places the kit's clock gate in
